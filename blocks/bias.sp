@@ -1,0 +1,3 @@
+* bias: placeholder until its first cut lands (ports fixed by the plan)
+.subckt bias vctrl vbn vbp ibias vdd vss
+.ends bias

@@ -1,0 +1,3 @@
+* cp: placeholder until its first cut lands (ports fixed by the plan)
+.subckt cp up dn vc_preset vctrl ibias vdd vss
+.ends cp

@@ -1,0 +1,3 @@
+* soinv: placeholder until its first cut lands (ports fixed by the plan)
+.subckt soinv a outp outn vdd vss
+.ends soinv
