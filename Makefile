@@ -1,0 +1,33 @@
+# gastrel: build, test and sign-off entry points.
+PYTHON ?= python3
+CONFIG := signoff/gastrel.toml
+CORNER ?= tt
+
+.PHONY: test pytest rtl-lint blocks-lint signoff bench plots clean
+
+# The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
+test: pytest blocks-lint
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Blocks hold transistors, ideal R and C and instances only: no behavioural source, controlled source,
+# ideal switch or transmission line may stand in or between the analog blocks.
+blocks-lint:
+	$(PYTHON) tests/check_blocks.py blocks
+
+# Whole sign-off, as CI runs it (minutes: run it in the background while working).
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner while designing: make bench B=dline CORNER=tt
+bench:
+	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+# Committed plots, each from a run of its bench at tt (schematic); see docs/.
+plots:
+	$(PYTHON) benches/plot_dline.py
+	$(PYTHON) benches/plot_loop.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+"""Bench `loop`: the whole transistor deck of gastrel, closed, from preset codes, vctrl and a phase error.
+
+Command bench (signoff runs it once a corner with every leaf block in `cell`): it includes the corner's
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, the parents from blocks/, and the host clock (an ideal pulse with
+20 ps edges through a kit INVx4 and 1 fF) at 3.2 GHz with 40 % duty. The bench stands in for the logic: it
+presets band, trim code and vctrl as a calibration would have left them, with vctrl offset so that the line
+starts at least 10 % of T away from one period, and drives the drain-and-arm start (arm, then rx_on, cg = 1).
+
+Definitions (also in README.md):
+  phase error  e_k = t(d4 rise k) - t(nearest d0 rise): positive when the line is longer than one period.
+  locked       every one of the last 32 reference cycles has |e_k| <= DELTA (the window samplers' +-15 ps)
+               and the drift, |mean of the last 16 - mean of the 16 before|, is at most 1 ps.
+  spe_ps       |mean e_k| over the last 32 cycles (static phase error, d0 to d4).
+  duty_err_max_pct  worst |duty - 50 %| of the four rclk outputs over the last 32 cycles.
+  power_mw     mean power from the design's supply over the last 32 cycles (the host clock's driver has its
+               own supply and is not counted); the outputs' loads are charged from the design's supply.
+It prints those figures, the initial phase error, the wall time and the milliseconds per time point.
+"""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from gastrel import measure, ngspice  # noqa: E402
+
+F_IN = 3.2e9            # host clock, Hz
+DUTY_IN = 0.40          # host clock duty
+DELTA = 15e-12          # lock window, s (the plan's Delta)
+N_LOCK = 32             # reference cycles judged
+T_ARM = 0.6e-9          # arm rises while the line is empty
+T_ON = 0.8e-9           # rx_on rises; the gate opens at the trimmed clock's next low
+TSTOP = 40e-9           # simulated time: the loop has settled well before (g ~ 0.1)
+
+# Preset state per corner, as the band search and DCC search would have left it: band, receiver trim code
+# (positive: trim_up) and vctrl. VC_LOCK is the vctrl at which the line is one period long (dline bench at
+# that corner, band shown); the bench starts VC_OFFSET away from it, a phase error of over 10 % of T.
+PRESET = {
+    "tt": {"band": 0, "trim": 0, "vc_lock": 0.35},
+    "ss": {"band": 0, "trim": 0, "vc_lock": 0.35},
+    "ff": {"band": 0, "trim": 0, "vc_lock": 0.35},
+}
+VC_OFFSET = 0.15        # V, raised after the dline bench gives K_DL
+
+
+def deck(corner, vdd, tstop):
+    p = PRESET[corner]
+    period = 1.0 / F_IN
+    # The INVx4 inverts: its input is high for (1 - duty) of the period.
+    pw_src = (1 - DUTY_IN) * period - 20e-12
+    code = p["trim"]
+    up, dn = (code, 0) if code >= 0 else (0, -code)
+    bits = [(f"band{i}", (p["band"] >> i) & 1) for i in range(3)]
+    bits += [(f"trim_up{i}", (up >> i) & 1) for i in range(6)]
+    bits += [(f"trim_dn{i}", (dn >> i) & 1) for i in range(6)]
+    src = [f"v{n} {n} 0 {vdd if b else 0}" for n, b in bits]
+    vc0 = p["vc_lock"] + VC_OFFSET
+    parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload", "gastrel"))
+    vecs = ["v(xg.d0)", "v(xg.d4)", "v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(xg.vctrl)",
+            "i(vdd)"]
+    ctl = ngspice.control_block(f"tran 1p {tstop:.4g}", "loop.dat", vecs)
+    return f"""* gastrel loop bench, corner {corner}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{parents}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdrv vdrv 0 {vdd}
+* host clock: ideal pulse, 20 ps edges, through a kit INVx4 (own supply) and 1 fF
+vsrc cksrc 0 pulse(0 {vdd} 0.1n 20p 20p {pw_src:.6g} {period:.6g})
+xdrv vss vdrv cksrc ckin INVx4_ASAP7_75t_R
+cin ckin 0 1f
+* the logic's controls, as it drives them at start: drain-and-arm with the line empty, outputs enabled
+varm arm 0 pwl(0 0 {T_ARM:.4g} 0 {T_ARM + 20e-12:.4g} {vdd})
+vrxon rx_on 0 pwl(0 0 {T_ON:.4g} 0 {T_ON + 20e-12:.4g} {vdd})
+vrst rst_n 0 pwl(0 0 0.3n 0 0.32n {vdd})
+vpre vc_preset 0 0
+vcg cg 0 {vdd}
+vchop chop 0 0
+{chr(10).join(src)}
+xg ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
++ trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
++ win_early win_late h1 h3 vc_lo vc_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss gastrel
+xl0 rclk0 vss ckload
+xl90 rclk90 vss ckload
+xl180 rclk180 vss ckload
+xl270 rclk270 vss ckload
+.ic v(xg.vctrl)={vc0:.4f}
+{ctl}
+.end
+"""
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    work = Path(os.environ["SIGNOFF_DIR"])
+    tstop = float(os.environ.get("GASTREL_LOOP_TSTOP", TSTOP))
+    log, wall = ngspice.run(deck(corner, vdd, tstop), work, "loop", timeout_s=3000)
+    points = ngspice.time_points(log)
+    names = ["d0", "d4", "r0", "r90", "r180", "r270", "vctrl", "idd"]
+    w = measure.read_wrdata(work / "loop.dat", names)
+    t = w["time"]
+    if t[-1] < 0.999 * tstop:
+        raise ngspice.SimulationError(f"the transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
+    half = vdd / 2
+    period = 1.0 / F_IN
+    r0 = measure.edges(t, w["d0"], half, "rise")
+    r4 = measure.edges(t, w["d4"], half, "rise")
+    r4 = r4[r4 > T_ON + 2 * period]
+    err = measure.phase_error(r0, r4)
+    verdict = measure.lock_verdict(err, delta=DELTA, n=N_LOCK, drift_max=1e-12)
+    t_from = r4[-N_LOCK - 1] if len(r4) > N_LOCK else t[0]
+    duty_err = max(abs(measure.duty(t, w[n], half, t_from=t_from).mean - 0.5) for n in
+                   ("r0", "r90", "r180", "r270"))
+    pw = measure.power(t, w["idd"], vdd, t_from, t[-1])
+    print(f"locked = {1 if verdict.locked else 0}")
+    print(f"spe_ps = {abs(verdict.static_error) * 1e12:.3f}")
+    print(f"duty_err_max_pct = {duty_err * 100:.3f}")
+    print(f"power_mw = {pw * 1e3:.4f}")
+    print(f"init_err_ps = {err[0] * 1e12:.2f}")
+    print(f"drift_ps = {verdict.drift * 1e12:.3f}")
+    print(f"err_max_last32_ps = {verdict.max_abs * 1e12:.2f}")
+    print(f"wall_s = {wall:.1f}")
+    print(f"ms_per_point = {wall * 1e3 / points:.2f}")
+    if not verdict.locked:
+        print(f"# not locked: {verdict.reason}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,49 @@
+* gastrel: the four-phase clock generator's analog top level (parent: instances and passives only).
+*
+* ckin -> rx (input inverter -> ckf, free-running; trim stage -> glitch-free gate -> ckr) -> dline S0..S4
+* taps d0..d4; d1, d2, d3, d4 -> regenerators 90, 180, 270, 0 -> rclk*; pfd(ref = d0, fb = d4) -> cp ->
+* vctrl on Cloop -> bias -> vbn, vbp (line and trim stage); samp (window and harmonic samplers), vmon (window
+* ends of vctrl) and dd (duty detector on the four outputs) report to the logic; div8 makes lclk from ckf.
+*
+* Logic-facing ports: until the control logic is part of the top level, the codes and controls it drives
+* (arm, rx_on, vc_preset, cg, chop, rst_n, band, trim) are ports, and so are the flags it reads.
+* Every tap d0..d4 carries the same load (one stage input, one regenerator input, two tap-buffer inputs):
+*   d0: S1, dummy regenerator, pfd ref, samp d0      d1: S2, regen90, samp d1, tapload
+*   d2: S3, regen180, tapload, tapload               d3: S4, regen270, samp d3, tapload
+*   d4: S5 (dummy stage), regen0, pfd fb, samp d4
+.subckt gastrel ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
++ trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
++ win_early win_late h1 h3 vc_lo vc_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss
+.param cloop=1p
+xrx ckin rx_on trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2
++ trim_dn1 trim_dn0 vbn vbp band2 band1 band0 ckf ckr vdd vss rx
+xdiv ckf rst_n lclk vdd vss div8
+xdl ckr d0 d1 d2 d3 d4 band2 band1 band0 vbn vbp vdd vss dline
+xr0 d4 cg rclk0 vdd vss regen
+xr90 d1 cg rclk90 vdd vss regen
+xr180 d2 cg rclk180 vdd vss regen
+xr270 d3 cg rclk270 vdd vss regen
+xrdum d0 vss rdum vdd vss regen            ; dummy regenerator input on d0, held off
+xpfd d0 d4 arm up dn vdd vss pfd
+xcp up dn vc_preset vctrl ibias vdd vss cp
+Cloop vctrl vss {cloop*cscale}             ; loop capacitor: g = K_DL*I_CP/C_loop
+xbias vctrl vbn vbp ibias vdd vss bias
+xvmon vctrl lclk vc_lo vc_hi vdd vss vmon
+xsamp d0 d1 d3 d4 win_early win_late h1 h3 vdd vss samp
+xt1 d1 vdd vss tapload
+xt2a d2 vdd vss tapload
+xt2b d2 vdd vss tapload
+xt3 d3 vdd vss tapload
+xdd rclk0 rclk90 rclk180 rclk270 lclk chop dd_out vdd vss dd
+* wire loads on the inter-block nets, 1 fF x wscale
+Cw1 ckf vss {1f*wscale}
+Cw2 ckr vss {1f*wscale}
+Cw3 up vss {1f*wscale}
+Cw4 dn vss {1f*wscale}
+Cw5 vctrl vss {1f*wscale}
+Cw6 vbn vss {1f*wscale}
+Cw7 vbp vss {1f*wscale}
+Cw8 ibias vss {1f*wscale}
+Cw9 lclk vss {1f*wscale}
+Cw10 rdum vss {1f*wscale}
+.ends gastrel
