@@ -14,7 +14,7 @@
 .subckt gastrel ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
 + trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
 + win_early win_late h1 h3 vc_lo vc_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss
-.param cloop=1p
+.param cloop=500f
 xrx ckin rx_on trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2
 + trim_dn1 trim_dn0 vbn vbp band2 band1 band0 ckf ckr vdd vss rx
 xdiv ckf rst_n lclk vdd vss div8

@@ -1,3 +1,73 @@
-* pfd: placeholder until its first cut lands (ports fixed by the plan)
+* pfd: reset-type phase-frequency detector with a masked first ref edge.
+* ref = d0, fb = d4. up is high while fb leads ref (line too short), dn while ref leads fb.
+* Each input presents one inverter (pmos_lvt/nmos_lvt nfin=2) to its tap; its output (rb, fbb) clocks
+* a falling-edge dynamic flop whose output node is up or dn itself (no output inverter):
+*   x (low = armed) is discharged while the clock bar is high (input low) and rstb is high;
+*   up/dn rises through the PMOS pair (clock bar, x) when the input rises with x low;
+*   rstb low lifts x, and x high pulls up/dn low.
+* rstb = !(up.dn + !arm) (AOI21): the reset path is the AOI and the x pull-up only (pulse ~20 ps).
+* arm low holds rstb low: up = dn = 0, pump off.
+* Mask: mk (a flop of the same kind, D = arm, clocked by rb) rises at the first ref rise after arm
+* rises; the dn flop arms only while mk is high, so the first ref edge is ignored and the first fb
+* edge pairs with the second ref edge (right sense for any line delay in (0, 2T)).
+* fbb carries a dummy pair (Mfdp/Mfdn) so that rb and fbb see the same four gates.
+* 33 devices.
 .subckt pfd ref fb arm up dn vdd vss
+* -- input inverters: the tap's only load
+Mpri rb ref vdd vdd pmos_lvt l=20n nfin=2   ; tap load fixed by the plan (same as tapload)
+Mnri rb ref vss vss nmos_lvt l=20n nfin=2
+Mpfi fbb fb vdd vdd pmos_lvt l=20n nfin=2   ; tap load fixed by the plan
+Mnfi fbb fb vss vss nmos_lvt l=20n nfin=2
+Mfdp fdum fbb vdd vdd pmos_lvt l=20n nfin=1 ; dummy: the mask flop's two clock gates on rb
+Mfdn fdum fbb vss vss nmos_lvt l=20n nfin=1
+* -- up flop, clocked by fb
+Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=2  ; reset lifts x: sets the pulse's end
+Mxun1 xu fbb xu1 vss nmos_lvt l=20n nfin=1  ; arming: a half period to do it, slow is fine
+Mxun2 xu1 rstb vss vss nmos_lvt l=20n nfin=1
+Mup1 up1 fbb vdd vdd pmos_lvt l=20n nfin=3  ; timing path: the fb edge lifts up through two PMOS
+Mup2 up xu up1 vdd pmos_lvt l=20n nfin=3
+Mupn up xu vss vss nmos_lvt l=20n nfin=2    ; x high ends the pulse
+* -- dn flop, clocked by ref: same sizes; arming also needs mk
+Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=2
+Mxdn1 xd rb xd1 vss nmos_lvt l=20n nfin=1
+Mxdn2 xd1 rstb xd2 vss nmos_lvt l=20n nfin=1
+Mxdn3 xd2 mk vss vss nmos_lvt l=20n nfin=1  ; mask: not armed before the first ref edge
+Mdn1 dn1 rb vdd vdd pmos_lvt l=20n nfin=3
+Mdn2 dn xd dn1 vdd pmos_lvt l=20n nfin=3
+Mdnn dn xd vss vss nmos_lvt l=20n nfin=2
+* -- mask flop: D = arm, clocked by ref; arm low clears it
+Mxmp xm arm vdd vdd pmos_lvt l=20n nfin=1
+Mxmn1 xm rb xm1 vss nmos_lvt l=20n nfin=1
+Mxmn2 xm1 arm vss vss nmos_lvt l=20n nfin=1
+Mmk1 mk1 rb vdd vdd pmos_lvt l=20n nfin=1
+Mmk2 mk xm mk1 vdd pmos_lvt l=20n nfin=1
+Mmkn mk xm vss vss nmos_lvt l=20n nfin=1
+* -- reset: rstb = !(up.dn + armb)
+Mpa armb arm vdd vdd pmos_lvt l=20n nfin=1
+Mna armb arm vss vss nmos_lvt l=20n nfin=1
+Mr1 rstb up ra vss nmos_lvt l=20n nfin=2    ; up.dn pulls rstb low: the start of the reset
+Mr2 ra dn vss vss nmos_lvt l=20n nfin=2
+Mr3 rstb armb vss vss nmos_lvt l=20n nfin=1
+Mr4 rp up vdd vdd pmos_lvt l=20n nfin=1     ; restores rstb as soon as either output falls
+Mr5 rp dn vdd vdd pmos_lvt l=20n nfin=1
+Mr6 rstb armb rp vdd pmos_lvt l=20n nfin=2
+* -- wire load on every internal net
+Cw1 rb vss {cwire*wscale}
+Cw2 fbb vss {cwire*wscale}
+Cw3 fdum vss {cwire*wscale}
+Cw4 xu vss {cwire*wscale}
+Cw5 xu1 vss {cwire*wscale}
+Cw6 up1 vss {cwire*wscale}
+Cw7 xd vss {cwire*wscale}
+Cw8 xd1 vss {cwire*wscale}
+Cw9 xd2 vss {cwire*wscale}
+Cw10 dn1 vss {cwire*wscale}
+Cw11 xm vss {cwire*wscale}
+Cw12 xm1 vss {cwire*wscale}
+Cw13 mk1 vss {cwire*wscale}
+Cw14 mk vss {cwire*wscale}
+Cw15 armb vss {cwire*wscale}
+Cw16 ra vss {cwire*wscale}
+Cw17 rp vss {cwire*wscale}
+Cw18 rstb vss {cwire*wscale}
 .ends pfd

@@ -1,0 +1,46 @@
+* gastrel bench div: div8 at 3.2 and 1.6 GHz, and 4 GHz for margin; ratio, lclk duty, start from reset.
+* Host clock (ideal pulse, 20 ps edges, 50 % duty) -> kit INVx4 -> 1 fF -> div8 ck: the INVx4 stands
+* where rx's ckf inverter is (an inverter output with the same 1 fF of wire). lclk carries 3 fF
+* (the duty detector's and vmon's clock inputs and the logic's clock pin, with wire).
+* rst_n is low until 1 ns, then high. Figures for each frequency (suffix _32, _16, _40):
+*   div_ratio   lclk period / ck period, between the 2nd and 3rd rising edges of lclk
+*   div_duty_pct  lclk high time / its period
+*   div_start_ck  time from the release of rst_n (1.02 ns) to the first rising edge of lclk, in ck periods
+.param per=312.5p
+vdd vdd 0 {vdd}
+vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})
+vck cksrc 0 pulse({vdd} 0 20p 20p 20p {per/2-20p} {per})
+xdrv 0 vdd cksrc ck INVx4_ASAP7_75t_R
+Cin ck 0 {1f*wscale}
+xdiv ck rst_n lclk vdd 0 div8
+Cl lclk 0 3f
+.control
+set num_threads=1
+foreach f 32 16 40
+  if $f = 32
+    alterparam per=312.5p
+    let tck = 312.5e-12
+  end
+  if $f = 16
+    alterparam per=625p
+    let tck = 625e-12
+  end
+  if $f = 40
+    alterparam per=250p
+    let tck = 250e-12
+  end
+  reset
+  let tstop = 1n + 28*tck
+  tran 1p $&tstop
+  meas tran tr2 when v(lclk)=0.35 rise=2
+  meas tran tr3 when v(lclk)=0.35 rise=3
+  meas tran tf2 when v(lclk)=0.35 fall=2
+  meas tran tr1 when v(lclk)=0.35 rise=1
+  let ratio = (tr3 - tr2)/tck
+  let duty = 100*(tf2 - tr2)/(tr3 - tr2)
+  let start = (tr1 - 1.02n)/tck
+  echo "div_ratio_$f = $&ratio"
+  echo "div_duty_pct_$f = $&duty"
+  echo "div_start_ck_$f = $&start"
+end
+.endc

@@ -8,7 +8,7 @@ changed.
 (the line's delay moves about 24 % of T over the 0.3 V window at 3.2 GHz), 1.5 µA and 2 pF give
 g = 250e-12 × 1.5e-6 / 2e-12 ≈ 2e-4, not 0.2.
 
-**Fix.** Loop capacitor 1 pF (× cscale) and a pump of about 300 µA: g ≈ 0.075 at K_DL = 250 ps/V, inside the
-plan's 0.04…0.3. The behavioural loop then settles from −21 ps to within ±1 ps in about 40 cycles (run of
+**Fix.** Loop capacitor 0.5 pF (× cscale) and a pump of about 110 µA: g ≈ 0.1 at K_DL ≈ 450 ps/V (the line at one
+period of 3.2 GHz), 0.2 at 1.6 GHz, inside the plan's 0.04…0.3. With 300 µA on 1 pF the behavioural loop settled from −21 ps to within ±1 ps in about 40 cycles (run of
 `model/loop_behav.sp`, behavioural model, tt values). The pump's reference current is mirrored up to that level;
-the relock budget's leakage bound scales with C_loop (6 nA per 2 pF is 3 nA on 1 pF).
+the relock budget's leakage bound scales with C_loop (6 nA per 2 pF is 1.5 nA on 0.5 pF).
