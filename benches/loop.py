@@ -31,17 +31,17 @@ DELTA = 15e-12          # lock window, s (the plan's Delta)
 N_LOCK = 32             # reference cycles judged
 T_ARM = 0.6e-9          # arm rises while the line is empty
 T_ON = 0.8e-9           # rx_on rises; the gate opens at the trimmed clock's next low
-TSTOP = 40e-9           # simulated time: the loop has settled well before (g ~ 0.1)
+TSTOP = 25e-9           # simulated time: settled within 1 ps about 12 ns after arming (g ~ 0.18)
 
 # Preset state per corner, as the band search and DCC search would have left it: band, receiver trim code
 # (positive: trim_up) and vctrl. VC_LOCK is the vctrl at which the line is one period long (dline bench at
 # that corner, band shown); the bench starts VC_OFFSET away from it, a phase error of over 10 % of T.
 PRESET = {
-    "tt": {"band": 0, "trim": 0, "vc_lock": 0.35},
-    "ss": {"band": 0, "trim": 0, "vc_lock": 0.35},
-    "ff": {"band": 0, "trim": 0, "vc_lock": 0.35},
+    "tt": {"band": 1, "trim": 0, "vc_lock": 0.398},
+    "ss": {"band": 1, "trim": 0, "vc_lock": 0.35},
+    "ff": {"band": 1, "trim": 0, "vc_lock": 0.35},
 }
-VC_OFFSET = 0.15        # V, raised after the dline bench gives K_DL
+VC_OFFSET = -0.10       # V: about -43 ps (14 % of T) at tt, band 1
 
 
 def deck(corner, vdd, tstop):
@@ -65,6 +65,8 @@ def deck(corner, vdd, tstop):
 .include {os.environ['SIGNOFF_NETLIST']}
 {parents}
 vdd vdd 0 {vdd}
+* nodes between off devices (band capacitors, trim legs) have no DC path: a 1 TOhm shunt a node
+.option rshunt=1e12
 vss vss 0 0
 vdrv vdrv 0 {vdd}
 * host clock: ideal pulse, 20 ps edges, through a kit INVx4 (own supply) and 1 fF

@@ -7,13 +7,16 @@
 * bottom plate by an NMOS to vss (source on vss: fully on at any node voltage, so an enabled
 * capacitor loads rising and falling edges alike and keeps no charge history). A disabled one
 * floats in series with the switch's small drain capacitance; a 20 Mohm leaker across each
-* capacitor (tau >= 30 ns, >> T) holds its DC charge at zero, so its bottom plate tracks the node
+* capacitor (tau >= 26 ns, >> T) holds its DC charge at zero, so its bottom plate tracks the node
 * after any idle time (drained line, standby, band change) and never swings below vss. Without
 * it the first falling edge after a long high idle pushes the plate under vss, the off switch
 * clamps it and that first edge sees the full capacitor: the first pulse shrinks ~60 ps a stage
 * (docs/notes/dl_stage-first-pulse.md).
 * band 0 (all switches off) is the shortest delay. band[2:0] are static logic levels.
 * Devices: 14 (8 in the inverters, 6 band switches); passives 8 C, 6 R.
+* Measured (bench dline, tt, schematic): line S1-S4 202-315 ps in band 0, 708-1097 ps in band 7
+* over vctrl 0.2 ... vdd - 0.2 V; the curve is flat near vctrl = 0.2 V (the switches, not the
+* starving devices, limit there) and steepest near the top of the window.
 .subckt dl_stage in out band2 band1 band0 vbn vbp vdd vss
 * inverter 1: in -> mid
 Mh1 s1p vbp vdd vdd pmos_lvt l=20n nfin=8   ; head, mirror of the bias's 4-fin vbp diode (x2)
@@ -29,7 +32,8 @@ Mf2 s2n vbn vss vss nmos_lvt l=20n nfin=4
 Cm mid vss {1f*cscale}
 Co out vss {1f*cscale}
 * band load on mid: 1, 2, 4 units of 1.3 fF (0.4 of a node's band-0 load: adjacent bands
-* overlap by >= 20 % for a +-22 % control range); switch fins scale with the capacitor (RC ~ 5 ps); leaker across each
+* overlap by >= 20 % for a +-22 % control range); switch fins scale with the capacitor
+* (RC ~ 5 ps); a leaker across each
 Ma0 ca0 band0 vss vss nmos_lvt l=20n nfin=1
 Ma1 ca1 band1 vss vss nmos_lvt l=20n nfin=2
 Ma2 ca2 band2 vss vss nmos_lvt l=20n nfin=4

@@ -23,7 +23,9 @@ xr0 d4 cg rclk0 vdd vss regen
 xr90 d1 cg rclk90 vdd vss regen
 xr180 d2 cg rclk180 vdd vss regen
 xr270 d3 cg rclk270 vdd vss regen
-xrdum d0 vss rdum vdd vss regen            ; dummy regenerator input on d0, held off
+* dummy regenerator input on d0: the two chains' input gates of a regen (ck on a, b held low)
+xrdum1 d0 vss rdp1 rdn1 vdd vss sonand2
+xrdum2 d0 vss rdp2 rdn2 vdd vss sonand2
 xpfd d0 d4 arm up dn vdd vss pfd
 xcp up dn vc_preset vctrl ibias vdd vss cp
 Cloop vctrl vss {cloop*cscale}             ; loop capacitor: g = K_DL*I_CP/C_loop
@@ -45,5 +47,8 @@ Cw6 vbn vss {1f*wscale}
 Cw7 vbp vss {1f*wscale}
 Cw8 ibias vss {1f*wscale}
 Cw9 lclk vss {1f*wscale}
-Cw10 rdum vss {1f*wscale}
+Cw10 rdp1 vss {cwire*wscale}
+Cw11 rdn1 vss {cwire*wscale}
+Cw12 rdp2 vss {cwire*wscale}
+Cw13 rdn2 vss {cwire*wscale}
 .ends gastrel

@@ -8,10 +8,11 @@
 * Icp*(up - dn) into C_loop.
 .param vdd=0.7 T=312.5p vmid=0.35
 .param D0={T} kd=0.8 Ch=1f
-.param Icp=300u Cloop=1p trst=25p
+.param Icp=110u Cloop=0.5p trst=25p
 .param vc0={vmid + 0.10/0.8}
-* K_DL = D0*kd = 250 ps/V at 3.2 GHz; g = 250e-12 * 300e-6 / 1e-12 = 0.075: a pump of hundreds of uA on a
-* 1 pF loop capacitor (a 1.5 uA pump on 2 pF gives g = 2e-4, a loop that never settles in a simulation).
+* K_DL = D0*kd = 250 ps/V here (about 450 ps/V on the transistor line at one period of 3.2 GHz);
+* g = 250e-12 * 110e-6 / 0.5e-12 = 0.055 (0.1 with the line's K_DL): a pump of about a hundred uA on a
+* 0.5 pF loop capacitor (a 1.5 uA pump on 2 pF gives g = 2e-4, a loop that never settles in a simulation).
 
 vdd vdd 0 {vdd}
 vck ckr 0 pulse(0 {vdd} 50p 10p 10p {T/2-10p} {T})
