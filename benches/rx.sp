@@ -9,9 +9,9 @@
 * Band: 0 at 3.2 GHz, 7 at 1.6 GHz (bands 1 and 6 are not run here).
 * Codes: -63 -32 -31 -16 -1 0 1 16 31 32 63: the ends, the major carries (31 -> 32 each way), the steps
 * next to 0 (the largest of the 1/(I0 + c u) law) and a coarse point each side. c > 0 sets trim_up = c,
-* c < 0 sets trim_dn = -c, by alterparam of `code` and a reset; each run reads the bits back from the
+* c < 0 sets trim_dn = -c, by alter of the twelve bit sources; each run reads the bits back from the
 * sources (rx_code_readback_err counts runs whose bits were not the code asked for).
-* Duty = ckr high time / T, third cycle.
+* Duty = ckr high time / T, second cycle (3 T + 0.2 ns a run).
 * Prints, per frequency (_32, _16): rx_range_pos_pct, rx_range_neg_pct (duty at +-63 against code 0,
 * % of T), rx_step_max_pct (largest duty step between neighbouring codes run), rx_monotonic,
 * rx_duty0_pct (code 0), rx_code_40 (code interpolated to 50 % duty; 99 when 50 % is out of range) and
@@ -60,6 +60,33 @@ Cl lclk 0 3f
 .control
 set num_threads=1
 * vector names start with q: none may be a node's name (a vector d0 would read node d0)
+* and each is made here, before the first run, so that it lives in the const plot and outlives the runs
+let qper = 0
+let qvs = 0
+let qvh = 0
+let qk = 0
+let qc = 0
+let qcode = 0
+let qup = 0
+let qdn = 0
+let qa = 0
+let qstop = 0
+let qrb = 0
+let qhi = 0
+let qtbg = 0
+let qt0 = 0
+let qpw = 0
+let qd = 0
+let qrpos = 0
+let qrneg = 0
+let qsmax = 0
+let qmono = 0
+let qs = 0
+let qc50 = 0
+let qlo = 0
+let qhi2 = 0
+let qd50 = 0
+let qd0 = 0
 let qcodes = vector(11)
 let qcodes[0] = -63
 let qcodes[1] = -32
@@ -87,14 +114,43 @@ foreach f 32 16
     alterparam bnd=7
     let qper = 625e-12
   end
+  reset
+  tran 1p 20p
+  let qvs = v(vdd)[0]
+  let qvh = qvs/2
   let qk = 0
   while qk < qn
     let qc = qcodes[qk]
-    alterparam code=$&qc
-    reset
-    let qstop = 4*qper + 0.3n
+    let qcode = qc
+    * trim sources from qcode: trim_up = qcode if > 0, trim_dn = -qcode if < 0; vdd for a 1
+    let qup = qcode*(qcode gt 0)
+    let qdn = -qcode*(qcode lt 0)
+    let qa = qvs*(floor(qup/1) - 2*floor(qup/2))
+    alter vu0 = $&qa
+    let qa = qvs*(floor(qdn/1) - 2*floor(qdn/2))
+    alter vd0 = $&qa
+    let qa = qvs*(floor(qup/2) - 2*floor(qup/4))
+    alter vu1 = $&qa
+    let qa = qvs*(floor(qdn/2) - 2*floor(qdn/4))
+    alter vd1 = $&qa
+    let qa = qvs*(floor(qup/4) - 2*floor(qup/8))
+    alter vu2 = $&qa
+    let qa = qvs*(floor(qdn/4) - 2*floor(qdn/8))
+    alter vd2 = $&qa
+    let qa = qvs*(floor(qup/8) - 2*floor(qup/16))
+    alter vu3 = $&qa
+    let qa = qvs*(floor(qdn/8) - 2*floor(qdn/16))
+    alter vd3 = $&qa
+    let qa = qvs*(floor(qup/16) - 2*floor(qup/32))
+    alter vu4 = $&qa
+    let qa = qvs*(floor(qdn/16) - 2*floor(qdn/32))
+    alter vd4 = $&qa
+    let qa = qvs*(floor(qup/32) - 2*floor(qup/64))
+    alter vu5 = $&qa
+    let qa = qvs*(floor(qdn/32) - 2*floor(qdn/64))
+    alter vd5 = $&qa
+    let qstop = 3*qper + 0.2n
     tran 1p $&qstop
-    let qvs = v(vdd)[0]
     let qvh = qvs/2
     * the code read back from the trim sources
     let qrb = (v(tu0)[0] + 2*v(tu1)[0] + 4*v(tu2)[0] + 8*v(tu3)[0] + 16*v(tu4)[0] + 32*v(tu5)[0])/qvs
@@ -102,8 +158,8 @@ foreach f 32 16
     if abs(qrb - qc) gt 0.01
       let qrberr = qrberr + 1
     end
-    meas tran qtr when v(ckr)=$&qvh rise=3
-    meas tran qtf when v(ckr)=$&qvh fall=3
+    meas tran qtr when v(ckr)=$&qvh rise=2
+    meas tran qtf when v(ckr)=$&qvh fall=2
     let qhi = qtf - qtr
     if qhi lt 0
       let qhi = qhi + qper
@@ -111,7 +167,7 @@ foreach f 32 16
     let qduty[qk] = 100*qhi/qper
     if qc = 0
       if $f = 32
-        meas tran qt1 when v(xrx.t1)=$&qvh rise=3
+        meas tran qt1 when v(xrx.t1)=$&qvh rise=2
         let qtbg = qt1 + 5*qper - 10p
         set tbstr = "$&qtbg"
         let qt0 = qstop - 2*qper
@@ -155,11 +211,37 @@ foreach f 32 16
   let qc50 = floor(qc50 + 0.5)
   let qd50 = 0
   if qc50 lt 64
-    alterparam code=$&qc50
-    reset
+    let qcode = qc50
+    * trim sources from qcode: trim_up = qcode if > 0, trim_dn = -qcode if < 0; vdd for a 1
+    let qup = qcode*(qcode gt 0)
+    let qdn = -qcode*(qcode lt 0)
+    let qa = qvs*(floor(qup/1) - 2*floor(qup/2))
+    alter vu0 = $&qa
+    let qa = qvs*(floor(qdn/1) - 2*floor(qdn/2))
+    alter vd0 = $&qa
+    let qa = qvs*(floor(qup/2) - 2*floor(qup/4))
+    alter vu1 = $&qa
+    let qa = qvs*(floor(qdn/2) - 2*floor(qdn/4))
+    alter vd1 = $&qa
+    let qa = qvs*(floor(qup/4) - 2*floor(qup/8))
+    alter vu2 = $&qa
+    let qa = qvs*(floor(qdn/4) - 2*floor(qdn/8))
+    alter vd2 = $&qa
+    let qa = qvs*(floor(qup/8) - 2*floor(qup/16))
+    alter vu3 = $&qa
+    let qa = qvs*(floor(qdn/8) - 2*floor(qdn/16))
+    alter vd3 = $&qa
+    let qa = qvs*(floor(qup/16) - 2*floor(qup/32))
+    alter vu4 = $&qa
+    let qa = qvs*(floor(qdn/16) - 2*floor(qdn/32))
+    alter vd4 = $&qa
+    let qa = qvs*(floor(qup/32) - 2*floor(qup/64))
+    alter vu5 = $&qa
+    let qa = qvs*(floor(qdn/32) - 2*floor(qdn/64))
+    alter vd5 = $&qa
     tran 1p $&qstop
-    meas tran qtr5 when v(ckr)=$&qvh rise=3
-    meas tran qtf5 when v(ckr)=$&qvh fall=3
+    meas tran qtr5 when v(ckr)=$&qvh rise=2
+    meas tran qtf5 when v(ckr)=$&qvh fall=2
     let qhi = qtf5 - qtr5
     if qhi lt 0
       let qhi = qhi + qper
