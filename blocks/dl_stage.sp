@@ -2,7 +2,8 @@
 * Two current-starved inverters in series: every edge crosses one NMOS pull and one PMOS pull,
 * so the stage is duty-neutral to first order when the replica bias matches the head and foot
 * currents. Starving is light: the band load sets the coarse range, vbn/vbp trim it by about
-* +-20 % around its centre inside the control window.
+* +-20 % around its centre inside the control window at tt (only +-7 % at ss: too light there,
+* docs/notes/dline-ss-range.md).
 * Band load: binary capacitors (ideal C x cscale) on both inverter outputs, each switched at its
 * bottom plate by an NMOS to vss (source on vss: fully on at any node voltage, so an enabled
 * capacitor loads rising and falling edges alike and keeps no charge history). A disabled one

@@ -5,12 +5,16 @@ about ±7.5 % over the window (band 0: 286–332 ps d0 → d4), so adjacent band
 (overlap_min_pct = −111 %, limit ≥ 10 %; plan ≥ ±12 % a band). f_low_ghz = 0.80 and
 f_high_ghz = 3.50 are met. At tt the same line tunes ±22 % a band with 45 % overlap.
 
-**Cause.** The bias's control current is a degenerated pmos_lvt transconductor driven by
-vdd − vctrl, which at ss (0.665 V, 125 °C) is at most 0.465 V less its IR drop: its current is small
-beside the fixed floor I0 = 10 × Iref, which the β multiplier raises at 125 °C. bench bias, ss:
-vbn spans 0.555 → 0.449 V over the window (tt: 0.562 → 0.397 V).
+**Cause.** At ss (0.665 V, 125 °C) the stage is switch-limited: its starving devices are too
+strong for the bias's current to set the delay. The bias does narrow too (bench bias, ss: vbn
+0.555 → 0.449 V over the window; tt 0.562 → 0.397 V), but a hand-run deck (six stages with the real
+bias, band 0, ss models, 125 °C, schematic) gave the same 265 → 308 ps over the window with the
+present bias and with a stronger control (slvt transconductor, I0 cut from 10 to 7 × Iref): more
+control current barely moves the delay there.
 
-**Fix (not yet run through all corners).** Give the transconductor more drive at ss (slvt PMOS,
-less degeneration) and lower the floor I0, so that (I0 + Ic,max)/I0 holds at ss; check the
-band ratio at ss against the overlap condition 1 + Cu/C0 ≤ 0.8·r + 0.2 (r = a band's
-longest/shortest delay), and K_DL at tt against the loop gain window.
+**Fix (not yet made).** Starve harder in the stage: feet and heads with fewer fins against the
+switches (or a larger replica ratio), so the starving devices set the delay at ss as well, with
+the band capacitors rescaled for the same centre delays; then check the band ratio r at every
+corner against the overlap condition 1 + Cu/C0 ≤ 0.8·r + 0.2, the flicker cost of harder
+starving, and K_DL against the loop gain window (K_DL now spans 158–578 ps/V at ss, 420–1400 at tt,
+589–1821 at ff, bench dline, schematic).
