@@ -19,7 +19,9 @@
 * Glitch case, 3.2 GHz, code 0: rx_on falls at 1.5 ns, band goes 0 -> 7 while t1 rises (time taken
 * from the sweep run), rx_on rises at 3.5 ns. rx_ckf_extra_edges = ckf rising edges minus ckin
 * rising edges over the run; rx_gate_runt = ckr high pulses shorter than 40 % of T.
-.option rshunt=1e10
+* 1 Gohm shunts: the sources of legs that are off float between an off switch and the leg; with 10 Gohm the
+* operating point after an alter of the trim sources failed (codes -32, -31); 1 Gohm carries 0.7 nA at most
+.option rshunt=1e9
 .param per=312.5p bnd=0 tb=2.5n glitch=0 code=0
 .param b2={floor(bnd/4)} b1={floor(bnd/2)-2*floor(bnd/4)} b0={bnd-2*floor(bnd/2)}
 .param up={max(code,0)} dn={max(-code,0)}
