@@ -37,10 +37,13 @@ TSTOP = 25e-9           # simulated time: settled within 1 ps about 12 ns after 
 # (positive: trim_up) and vctrl. VC_LOCK is the vctrl at which the line is one period long (dline bench at
 # that corner, band shown); the bench starts VC_OFFSET away from it, a phase error of over 10 % of T.
 PRESET = {
-    "tt": {"band": 1, "trim": 0, "vc_lock": 0.398},
-    "ss": {"band": 1, "trim": 0, "vc_lock": 0.35},
-    "ff": {"band": 1, "trim": 0, "vc_lock": 0.35},
+    "tt": {"band": 1, "trim": -19, "vc_lock": 0.398},
+    "ss": {"band": 0, "trim": -48, "vc_lock": 0.40},
+    "ff": {"band": 1, "trim": -51, "vc_lock": 0.42},
 }
+# tt: vc_lock from the loop's own settled vctrl (band 1), trim from the rx bench's code for 50 % at 3.2 GHz.
+# ss, ff: estimates read off the dline bench's tuning curves and the rx bench at that corner; the loop has not
+# been shown to lock there yet.
 VC_OFFSET = -0.10       # V: about -43 ps (14 % of T) at tt, band 1
 
 
@@ -108,12 +111,20 @@ def main():
         raise ngspice.SimulationError(f"the transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
     half = vdd / 2
     period = 1.0 / F_IN
+    print(f"wall_s = {wall:.1f}")
+    print(f"ms_per_point = {wall * 1e3 / points:.2f}")
     r0 = measure.edges(t, w["d0"], half, "rise")
     r4 = measure.edges(t, w["d4"], half, "rise")
     r4 = r4[r4 > T_ON + 2 * period]
+    if len(r0) < N_LOCK + 2 or len(r4) < N_LOCK + 2:
+        # The simulation ran, but the line did not run: the loop is not locked, and the phase and duty
+        # figures have nothing to measure (their rows then read "not measured").
+        print("locked = 0")
+        print(f"# not locked: {len(r0)} d0 and {len(r4)} d4 rising edges after arming", file=sys.stderr)
+        return
     err = measure.phase_error(r0, r4)
     verdict = measure.lock_verdict(err, delta=DELTA, n=N_LOCK, drift_max=1e-12)
-    t_from = r4[-N_LOCK - 1] if len(r4) > N_LOCK else t[0]
+    t_from = r4[-N_LOCK - 1]
     duty_err = max(abs(measure.duty(t, w[n], half, t_from=t_from).mean - 0.5) for n in
                    ("r0", "r90", "r180", "r270"))
     pw = measure.power(t, w["idd"], vdd, t_from, t[-1])
@@ -124,8 +135,6 @@ def main():
     print(f"init_err_ps = {err[0] * 1e12:.2f}")
     print(f"drift_ps = {verdict.drift * 1e12:.3f}")
     print(f"err_max_last32_ps = {verdict.max_abs * 1e12:.2f}")
-    print(f"wall_s = {wall:.1f}")
-    print(f"ms_per_point = {wall * 1e3 / points:.2f}")
     if not verdict.locked:
         print(f"# not locked: {verdict.reason}", file=sys.stderr)
 

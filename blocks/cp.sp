@@ -1,66 +1,91 @@
-* cp: switched charge pump, I_CP ~ 110 uA at tt, for g = K_DL*I_CP/C_loop ~ 0.1 at 3.2 GHz on 500 fF.
-* Bias: the 2 uA from ibias (diode Mdn) x10 (Mm10) into the PMOS diode (Mdpb/Mdpt, 20 uA, gives vbp);
-* vbp x1 (Mp20b/Mp20t) into the NMOS diode (Mdnb/Mdnt, 20 uA, gives vbn). Always-on: 40 uA (28 uW).
-* Each source is a self-cascode (bottom device with a wider top device on the same gate, as in its
-* diode) with the switch between the two: the top device keeps the switch node's swing away from
-* vctrl, so the charge it shares is small and does not depend on vctrl. No current flows while a
-* switch is open (the bottom device pulls its drain to the rail).
-* Up: upb = !up (one inverter) into the PMOS switch; dn drives the NMOS switch directly.
-* Clamps: a skewed inverter on vctrl per end. High end (trip ~0.515 V at tt): okhb falls and Msh pulls
-* the up source's gate vbpu to vdd (Rup isolates vbp, which also feeds the dn side). Low end (trip
-* ~0.19 V at tt): lol rises and Msl shorts vbn: the dn source and the preset path stop.
-* vc_preset (active high) pulls vctrl down through the dn source (Mpre bypasses the dn switch),
-* stopped by the low clamp.
-* 25 devices. Figures: benches/pdcp.sp.
+* cp: switched charge pump with a replica-biased up source, I_CP ~ 96 uA at tt (g = K_DL*I_CP/C_loop
+* ~ 0.09 at 3.2 GHz on 500 fF). 28 devices. Figures: benches/pdcp.sp (schematic).
+* - dn: Mdnb (48 fins, gate vbnm = vbn through Rdn) under a rail-side switch Mdns. vbn is the 2 uA
+*   reference's diode Mdn with a half-size copy of the switch below it (Mdnr1/2 stacked = 1/2 fin),
+*   so the switch's source degeneration is in the ratio: I_CP = 48 x 2 uA.
+* - up: Mupb (gate vbpu = vbp through Rup) under a rail-side switch Mups. Switches sit at the rails
+*   (source switching): the node that swings is su/sd, not vctrl, so no charge is shared with vctrl.
+* - matching: a 1/8 replica (Mrps, Mrpb, Mrnb, Mrns: both switches on) and a PMOS-input amplifier
+*   (Ma1-Ma4) set vbp so that the replica's midpoint vrep equals vctrl. Up then equals dn at any
+*   vctrl, whatever the 20 nm devices' output resistance and the 0.2 V headroom at the window's ends.
+* - clamps: two mirror-loaded comparators. High: vctrl > vrh (0.783 vdd) pulls kh low and Mhk lifts
+*   vbpu to vdd (up off). Low: vctrl < vrl (0.587 vbn, ~0.175 V on every corner) lifts kl and Mlk
+*   pulls vbnm to vss (dn and preset off). Mh1 is twice Mh2: the pair's offset (-nkT/q ln2) grows
+*   with temperature and cancels most of the vdd-ratio reference's spread over corners.
+* - leakage (ss, 125 C): sram up switch (0.27 nA a fin) against an rvt dn switch (0.25 nA a fin):
+*   equal fins, so their off currents cancel: -0.7 .. +1.34 nA over the window (pdcp, ss, schematic).
+* - vc_preset (active high) bypasses the dn switch (Mpre): vctrl falls until the low clamp stops it.
 .subckt cp up dn vc_preset vctrl ibias vdd vss
-* -- bias chain
-Mdn ibias ibias vss vss nmos_lvt l=20n nfin=1      ; 2 uA reference diode
-Mm10 vbp ibias vss vss nmos_lvt l=20n nfin=10      ; x10: 20 uA (its Vds ~ the diode's: ratio holds)
-Mdpb pc vbp vdd vdd pmos_slvt l=20n nfin=4         ; 5 uA a fin: low Vsg leaves headroom at the top end
-Mdpt vbp vbp pc vdd pmos_slvt l=20n nfin=8         ; self-cascode top, 2x the bottom (as in the up source)
-Mp20b pd vbp vdd vdd pmos_slvt l=20n nfin=4        ; 20 uA copy for the dn side
-Mp20t vbn vbp pd vdd pmos_slvt l=20n nfin=8
-Mdnt vbn vbn nc vss nmos_slvt l=20n nfin=8         ; NMOS diode, same shape as the dn source
-Mdnb nc vbn vss vss nmos_lvt l=20n nfin=4
-Cdn vbn vss {20f*cscale}                           ; holds vbn against switch kicks
-Rup vbp vbpu {200k*rscale}                         ; isolates vbp when the high clamp lifts vbpu
-Cup vbpu vdd {10f*cscale}                          ; filters kicks; 2 ns recovery after a clamp
-* -- up source: 31 fins for 110 uA (x7.75 of the 4-fin diode: its switch drop costs ~25 %)
-Mupb yu vbpu vdd vdd pmos_slvt l=20n nfin=31
-Mups xu upb yu vdd pmos_lvt l=20n nfin=12          ; switch: 12 fins, ~20 mV drop at 110 uA
-Mupt vctrl vbpu xu vdd pmos_slvt l=20n nfin=62     ; top: isolates xu from vctrl
-* -- dn source: 25 fins, sized so that up = dn at mid-window (0.35 V) at tt
-Mdnt2 vctrl vbn xd vss nmos_slvt l=20n nfin=50
-Mdns xd dn yd vss nmos_lvt l=20n nfin=12
-Mdnb2 yd vbn vss vss nmos_lvt l=20n nfin=25
-Mpre xd vc_preset yd vss nmos_lvt l=20n nfin=2     ; preset: the dn source's current, ~1.5 ns for 0.3 V
-* -- up switch drive
-Miu upb up vdd vdd pmos_lvt l=20n nfin=2
-Mid upb up vss vss nmos_lvt l=20n nfin=2
-* -- high clamp: strong slvt PMOS against two sram NMOS in series (trip near vdd - 0.18 V)
-Mhip okhb vctrl vdd vdd pmos_slvt l=20n nfin=4
-Mhin1 okhb vctrl hm vss nmos_sram l=20n nfin=1
-Mhin2 hm vctrl vss vss nmos_sram l=20n nfin=1
-Msh vbpu okhb vdd vdd pmos_lvt l=20n nfin=2        ; lifts vbpu: up source off
-* -- low clamp: strong slvt NMOS against two sram PMOS in series (trip near 0.19 V)
-Mlon lol vctrl vss vss nmos_slvt l=20n nfin=4
-Mlop1 lol vctrl lm vdd pmos_sram l=20n nfin=1
-Mlop2 lm vctrl vdd vdd pmos_sram l=20n nfin=1
-Msl vbn lol vss vss nmos_lvt l=20n nfin=2          ; shorts vbn: dn source and preset off
+* -- bias: vbn from the 2 uA reference, with the dn switch's replica (2 x 1 fin stacked = 1/2 fin)
+Mdn ibias ibias sdr vss nmos_lvt l=20n nfin=1      ; 2 uA a fin: moderate inversion, Vgs ~ 0.3 V
+Mdnr1 sdr vdd sdr2 vss nmos_rvt l=20n nfin=1       ; 1/48 of the dn source with 1/48 of its switch
+Mdnr2 sdr2 vdd vss vss nmos_rvt l=20n nfin=1
+* -- main up: rail-side switch, source to vctrl
+Mups su upb vdd vdd pmos_sram l=20n nfin=24        ; sram: 0.27 nA a fin off at 125 C, ~40 mV drop at tt
+Mupb vctrl vbpu su vdd pmos_lvt l=20n nfin=24      ; lvt: 0.1 uA left at Vsg = 0 (clamped) at 125 C
+* -- main dn
+Mdnb vctrl vbnm sd vss nmos_lvt l=20n nfin=48      ; 48 x the diode: 96 uA
+Mdns sd dn vss vss nmos_rvt l=20n nfin=24          ; rvt: full current from the PFD's short pulses
+Mpre sd vc_preset vss vss nmos_rvt l=20n nfin=2    ; preset: ~8 uA, 0.3 V in about 20 ns
+* -- up switch drive, skewed (strong pull-up) so that up and dn charges match at zero phase error
+Miu upb up vdd vdd pmos_rvt l=20n nfin=8
+Mid upb up vss vss nmos_lvt l=20n nfin=4
+* -- replica, 1/8 of the main pump, both switches on
+Mrps rsu vss vdd vdd pmos_sram l=20n nfin=3
+Mrpb vrep vbp rsu vdd pmos_lvt l=20n nfin=3
+Mrnb vrep ibias rsd vss nmos_lvt l=20n nfin=6
+Mrns rsd vdd vss vss nmos_rvt l=20n nfin=3
+* -- amplifier: vbp in phase with vrep (diode side), PMOS input for vctrl down to the low clamp;
+*    its output reaches 0.05 V, the up source's gate at the window's top at ss
+Ma1 ad vrep at vdd pmos_slvt l=20n nfin=2
+Ma2 vbp vctrl at vdd pmos_slvt l=20n nfin=2
+Ma3 ad ad vss vss nmos_lvt l=20n nfin=1
+Ma4 vbp ad vss vss nmos_lvt l=20n nfin=1
+Rat vdd at {150k*rscale}                           ; tail ~1 uA
+Cbp vbp vdd {100f*cscale}                          ; dominant pole of the replica loop
+Rup vbp vbpu {1meg*rscale}                         ; lets Mhk lift vbpu without loading the amplifier
+Cup vbpu vdd {20f*cscale}                          ; holds vbpu against the switch's kicks
+Rdn ibias vbnm {1meg*rscale}                       ; lets Mlk pull vbnm down (0.3 uA from the diode)
+Cdn vbnm vss {50f*cscale}
+* -- window references: vrh from vdd (7 Mohm, 0.1 uA), vrl from vbn (15 Mohm, 20 nA: 1 % of Iref)
+Rv1 vdd vrh {1.52meg*rscale}
+Rv2 vrh vss {5.48meg*rscale}
+Rv3 ibias vrl {6.2meg*rscale}
+Rv4 vrl vss {8.8meg*rscale}
+* -- high clamp: NMOS pair (common mode ~0.5 V), kh = vdd inside the window
+Mh1 kh vctrl ht vss nmos_lvt l=20n nfin=4          ; 2x Mh2: PTAT offset, see the header
+Mh2 hd vrh ht vss nmos_lvt l=20n nfin=2
+Mh3 hd hd vdd vdd pmos_lvt l=20n nfin=1
+Mh4 kh hd vdd vdd pmos_lvt l=20n nfin=1
+Rht ht vss {300k*rscale}
+Mhk vbpu kh vdd vdd pmos_sram l=20n nfin=2         ; sram: its off leak (0.3 mV on vbpu) does not detune up
+* -- low clamp: PMOS pair (common mode ~0.17 V), kl = 0 inside the window
+Ml1 kl vctrl lt vdd pmos_rvt l=20n nfin=2          ; rvt: lifts lt (kl's high level) to ~0.45 V
+Ml2 ld vrl lt vdd pmos_rvt l=20n nfin=2
+Ml3 ld ld vss vss nmos_lvt l=20n nfin=1
+Ml4 kl ld vss vss nmos_lvt l=20n nfin=1
+Rlt vdd lt {300k*rscale}
+Mlk vbnm kl vss vss nmos_sram l=20n nfin=4         ; sram: 0.1 nA off, no pull on vbnm inside the window
 * -- wire load on every internal net
-Cw1 vbp vss {cwire*wscale}
-Cw2 pc vss {cwire*wscale}
-Cw3 pd vss {cwire*wscale}
-Cw4 vbn vss {cwire*wscale}
-Cw5 nc vss {cwire*wscale}
-Cw6 vbpu vss {cwire*wscale}
-Cw7 yu vss {cwire*wscale}
-Cw8 xu vss {cwire*wscale}
-Cw9 xd vss {cwire*wscale}
-Cw10 yd vss {cwire*wscale}
-Cw11 upb vss {cwire*wscale}
-Cw12 okhb vss {cwire*wscale}
-Cw13 hm vss {cwire*wscale}
-Cw14 lol vss {cwire*wscale}
-Cw15 lm vss {cwire*wscale}
+Cw1 sdr vss {cwire*wscale}
+Cw2 sdr2 vss {cwire*wscale}
+Cw3 su vss {cwire*wscale}
+Cw4 vbpu vss {cwire*wscale}
+Cw5 vbnm vss {cwire*wscale}
+Cw6 sd vss {cwire*wscale}
+Cw7 upb vss {cwire*wscale}
+Cw8 rsu vss {cwire*wscale}
+Cw9 vrep vss {cwire*wscale}
+Cw10 rsd vss {cwire*wscale}
+Cw11 vbp vss {cwire*wscale}
+Cw12 ad vss {cwire*wscale}
+Cw13 at vss {cwire*wscale}
+Cw14 vrh vss {cwire*wscale}
+Cw15 vrl vss {cwire*wscale}
+Cw16 kh vss {cwire*wscale}
+Cw17 ht vss {cwire*wscale}
+Cw18 hd vss {cwire*wscale}
+Cw19 kl vss {cwire*wscale}
+Cw20 lt vss {cwire*wscale}
+Cw21 ld vss {cwire*wscale}
 .ends cp

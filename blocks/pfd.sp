@@ -11,7 +11,9 @@
 * rises; the dn flop arms only while mk is high, so the first ref edge is ignored and the first fb
 * edge pairs with the second ref edge (right sense for any line delay in (0, 2T)).
 * fbb carries a dummy pair (Mfdp/Mfdn) so that rb and fbb see the same four gates.
-* 33 devices.
+* Mask keeper (Mxdk): xd is driven high while mk is low. Left floating, xd lost charge to xd1/xd2 when
+* arm rose and drooped at 125 C, so dn rose to vdd/2 after the first ref edge (docs/notes/pdcp-first-run.md).
+* 34 devices.
 .subckt pfd ref fb arm up dn vdd vss
 * -- input inverters: the tap's only load
 Mpri rb ref vdd vdd pmos_lvt l=20n nfin=2   ; tap load fixed by the plan (same as tapload)
@@ -21,20 +23,21 @@ Mnfi fbb fb vss vss nmos_lvt l=20n nfin=2
 Mfdp fdum fbb vdd vdd pmos_lvt l=20n nfin=1 ; dummy: the mask flop's two clock gates on rb
 Mfdn fdum fbb vss vss nmos_lvt l=20n nfin=1
 * -- up flop, clocked by fb
-Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=2  ; reset lifts x: sets the pulse's end
+Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=3  ; reset lifts x: sets the pulse's end (3 fins: <30 ps at ss)
 Mxun1 xu fbb xu1 vss nmos_lvt l=20n nfin=1  ; arming: a half period to do it, slow is fine
 Mxun2 xu1 rstb vss vss nmos_lvt l=20n nfin=1
 Mup1 up1 fbb vdd vdd pmos_lvt l=20n nfin=3  ; timing path: the fb edge lifts up through two PMOS
 Mup2 up xu up1 vdd pmos_lvt l=20n nfin=3
-Mupn up xu vss vss nmos_lvt l=20n nfin=2    ; x high ends the pulse
+Mupn up xu vss vss nmos_lvt l=20n nfin=3    ; x high ends the pulse (drives the pump's 24-fin switch)
 * -- dn flop, clocked by ref: same sizes; arming also needs mk
-Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=2
+Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=3
 Mxdn1 xd rb xd1 vss nmos_lvt l=20n nfin=1
 Mxdn2 xd1 rstb xd2 vss nmos_lvt l=20n nfin=1
 Mxdn3 xd2 mk vss vss nmos_lvt l=20n nfin=1  ; mask: not armed before the first ref edge
+Mxdk xd mk vdd vdd pmos_lvt l=20n nfin=1    ; keeper: xd held high (static) while masked
 Mdn1 dn1 rb vdd vdd pmos_lvt l=20n nfin=3
 Mdn2 dn xd dn1 vdd pmos_lvt l=20n nfin=3
-Mdnn dn xd vss vss nmos_lvt l=20n nfin=2
+Mdnn dn xd vss vss nmos_lvt l=20n nfin=3
 * -- mask flop: D = arm, clocked by ref; arm low clears it
 Mxmp xm arm vdd vdd pmos_lvt l=20n nfin=1
 Mxmn1 xm rb xm1 vss nmos_lvt l=20n nfin=1
@@ -45,8 +48,8 @@ Mmkn mk xm vss vss nmos_lvt l=20n nfin=1
 * -- reset: rstb = !(up.dn + armb)
 Mpa armb arm vdd vdd pmos_lvt l=20n nfin=1
 Mna armb arm vss vss nmos_lvt l=20n nfin=1
-Mr1 rstb up ra vss nmos_lvt l=20n nfin=2    ; up.dn pulls rstb low: the start of the reset
-Mr2 ra dn vss vss nmos_lvt l=20n nfin=2
+Mr1 rstb up ra vss nmos_lvt l=20n nfin=3    ; up.dn pulls rstb low: the start of the reset
+Mr2 ra dn vss vss nmos_lvt l=20n nfin=3
 Mr3 rstb armb vss vss nmos_lvt l=20n nfin=1
 Mr4 rp up vdd vdd pmos_lvt l=20n nfin=1     ; restores rstb as soon as either output falls
 Mr5 rp dn vdd vdd pmos_lvt l=20n nfin=1

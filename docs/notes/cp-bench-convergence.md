@@ -1,30 +1,28 @@
 # Charge-pump bench: operating point and bias-source slips
 
-What was run: `signoff sim signoff/gastrel.toml pdcp --corner tt` (schematic) and hand-run DC decks
-of the pump alone at tt.
+What was run: `signoff sim signoff/gastrel.toml pdcp --corner tt|ss|ff` (schematic) and hand-run DC
+decks of the pump alone at tt, ss and ff.
 
-1. **Reference current written as a voltage source.** The bench's 2 µA reference into `ibias` was
-   written `vib vdd ibias dc 2u`: a 2 µV source, which tied `ibias` to vdd. Every mirror ran at
-   ~10 µA and the DC sweep failed to converge. Cause: a V element where an I element was meant.
-   Fix: `iib… vdd ib… dc 2u`, one source per pump instance (three pumps had shared one reference).
-2. **Whole-deck DC sweep did not converge.** The bench holds three static pumps and the
-   PFD + pump + loop capacitor. The loop capacitor's node had no DC path, and a tight `abstol`
-   (1e-15) was set before the DC part. Fix: a 100 GΩ hold resistor to a 0.35 V source (under
-   1 pA), the tight tolerances only before the transient part, and the DC sweeps started at
-   mid-window (0.35 V) and run outwards in two halves. The bench still runs this way with the
-   redesigned pump (1.5 min at tt).
-3. **Pump mismatch over the window (open).** First cut (1 µA, 4-high stacks in weak inversion):
-   4.4 % at tt. Redesigned pump (110 µA, self-cascode sources with the switch in the middle):
-   **10.4 % at tt, over the 5 % limit** (bench `pdcp`, schematic; up 101.8 µA, dn 105.1 µA at 0.35 V).
-   Cause: at 20 nm even a self-cascode has a low output resistance, and the up source's top device
-   leaves saturation above about 0.45 V (up falls ~10 % from 0.2 to 0.5 V while dn rises ~5 %).
-   In hand-run DC decks at tt, two-fin-per-µA density and slvt devices gained a few percent;
-   single devices moved 13 %, 2-high stacks 7.5 %, 3-high stacks 5.5 % over 0.2 → 0.5 V.
-   Not yet fixed. Candidates: a replica of the switch in each bias diode, a cascode on its own
-   bias, or a window narrowed at the top end.
-4. **Clamp thresholds.** Single skewed inverters on vctrl trip at 0.42–0.47 V and 0.22–0.27 V
-   (hand-run DC sweep, tt/ss/ff): inside the window. Two sram devices in series on the weak side
-   put the trips at 0.510 V and 0.180 V (bench `pdcp`, tt, schematic), inside the 50 mV allowance.
-   In the standalone DC sweep those stacked inverters did not converge at −40 °C (an operating-point
-   problem of the sweep deck, not seen in the pump bench). At ss the clamps sit at 0.145 V and 0.520 V,
-   55 mV past each end of the 0.2 … 0.465 V window (`pdcp-first-run.md`); ff not run.
+1. **Reference current written as a voltage source.** `vib vdd ibias dc 2u` is a 2 µV source that tied
+   `ibias` to vdd. Fix: `iib… vdd ib… dc 2u`, one source per pump instance.
+2. **Whole-deck DC sweep did not converge.** The loop capacitor's node had no DC path and a tight
+   `abstol` was set before the DC part. Fix: a 100 GΩ hold resistor to a source at the start level,
+   tight tolerances only before the transient, DC sweeps started at 0.35 V and run outwards.
+3. **Pump mismatch over the window.** 10.4 % (tt) and 20.9 % (ss) in the self-cascode pump. Fixed by
+   the replica-biased pump (`cp-charge-sharing.md`): 0.77 / 1.37 / 1.08 % at tt / ss / ff.
+4. **Clamp thresholds.** Skewed inverters on vctrl tripped at corner-dependent levels (0.510 V at tt,
+   0.520 V at ss: 55 mV past the window's top at ss), and the high clamp sat below the window
+   monitor's trip. Fix: two mirror-loaded comparators, the high one against 0.783 vdd (vdd divider,
+   its pair 2:1 so that its kT/q offset cancels most of the ratio's spread over vdd), the low one
+   against 0.587 of the 2 µA diode's voltage (about 0.30 V on every corner). Clamps (current under
+   1 % of I_CP): 27 / 29 / 28 mV under 0.2 V and 32 / 35 / 28 mV over vdd − 0.2 V at tt / ss / ff.
+5. **Leakage at 125 °C.** 29.6 nA in the self-cascode pump (lvt switches, wide slvt devices). An sram
+   up switch leaks 0.27 nA a fin at ss, nearly independent of Vds, but conducts only 30 % less than
+   lvt; an rvt dn switch of as many fins leaks about as much the other way. A gate-to-source-tied
+   sram compensator was tried and dropped: its leak rises with vctrl while the switch's falls.
+   Now −0.7 … +1.34 nA over the window at ss (limit 1.5 nA), 0.19 nA at tt.
+6. **DC sweep at ff (−40 °C) stops at the clamps.** Nodes between two off devices carry femtoamperes,
+   below `abstol`; the sweep's continuation failed near 0.565 V and 0.2 V whenever the idle pump was on
+   the swept node. Fixes: the idle pump has its own source (a separate sweep for the leakage), and at
+   ff only the deck sets `option rshunt=1e10` (10 GΩ on every node), which adds about 0.45 nA to
+   cp_leak_na and about 0.5 % to cp_mismatch_pct at ff. tt and ss run without it.
