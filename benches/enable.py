@@ -59,7 +59,7 @@ def deck(vdd):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 {parents}
-.option rshunt=1e12
+.option rshunt=1e10
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vsrc cksrc 0 pulse(0 {vdd} 0.1n 20p 20p {pw_src:.6g} {period:.6g})

@@ -31,20 +31,18 @@ DELTA = 15e-12          # lock window, s (the plan's Delta)
 N_LOCK = 32             # reference cycles judged
 T_ARM = 0.6e-9          # arm rises while the line is empty
 T_ON = 0.8e-9           # rx_on rises; the gate opens at the trimmed clock's next low
-TSTOP = 25e-9           # simulated time: settled within 1 ps about 12 ns after arming (g ~ 0.18)
 
 # Preset state per corner, as the band search and DCC search would have left it: band, receiver trim code
-# (positive: trim_up) and vctrl. VC_LOCK is the vctrl at which the line is one period long (dline bench at
-# that corner, band shown); the bench starts VC_OFFSET away from it, a phase error of over 10 % of T.
+# (positive: trim_up) and vctrl; the bench starts vc_offset away from the vctrl at lock.
 PRESET = {
-    "tt": {"band": 1, "trim": -19, "vc_lock": 0.398},
-    "ss": {"band": 0, "trim": -48, "vc_lock": 0.40},
-    "ff": {"band": 1, "trim": -51, "vc_lock": 0.42},
+    "tt": {"band": 1, "trim": -17, "vc_lock": 0.380, "vc_offset": -0.10, "tstop": 25e-9},
+    "ss": {"band": 0, "trim": -34, "vc_lock": 0.417, "vc_offset": -0.20, "tstop": 40e-9},
+    "ff": {"band": 1, "trim": -51, "vc_lock": 0.42, "vc_offset": -0.10, "tstop": 25e-9},
 }
-# tt: vc_lock from the loop's own settled vctrl (band 1), trim from the rx bench's code for 50 % at 3.2 GHz.
-# ss, ff: estimates read off the dline bench's tuning curves and the rx bench at that corner; the loop has not
-# been shown to lock there yet.
-VC_OFFSET = -0.10       # V: about -43 ps (14 % of T) at tt, band 1
+# vc_lock: the settled vctrl of an earlier loop run at that corner (ff: read off the dline bench's curves).
+# trim: the code the DCC search would settle on, bracketed by loop runs (docs/notes/line-duty-spread.md) at
+# tt; at ss and ff an estimate from the rx bench. vc_offset: over 10 % of T of initial phase error (the line's
+# gain is lowest near the window's low end, hence the larger offset at ss); tstop: time to settle and hold.
 
 
 def deck(corner, vdd, tstop):
@@ -58,7 +56,7 @@ def deck(corner, vdd, tstop):
     bits += [(f"trim_up{i}", (up >> i) & 1) for i in range(6)]
     bits += [(f"trim_dn{i}", (dn >> i) & 1) for i in range(6)]
     src = [f"v{n} {n} 0 {vdd if b else 0}" for n, b in bits]
-    vc0 = p["vc_lock"] + VC_OFFSET
+    vc0 = p["vc_lock"] + p["vc_offset"]
     parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload", "gastrel"))
     vecs = ["v(xg.d0)", "v(xg.d4)", "v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(xg.vctrl)",
             "i(vdd)"]
@@ -68,8 +66,9 @@ def deck(corner, vdd, tstop):
 .include {os.environ['SIGNOFF_NETLIST']}
 {parents}
 vdd vdd 0 {vdd}
-* nodes between off devices (band capacitors, trim legs) have no DC path: a 1 TOhm shunt a node
-.option rshunt=1e12
+* nodes between off devices (band capacitors, trim legs) have no DC path: a 10 GOhm shunt a node (the
+* operating point at ff, -40 C, needs it; 35 pA at mid-window on vctrl)
+.option rshunt=1e10
 vss vss 0 0
 vdrv vdrv 0 {vdd}
 * host clock: ideal pulse, 20 ps edges, through a kit INVx4 (own supply) and 1 fF
@@ -101,7 +100,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = Path(os.environ["SIGNOFF_DIR"])
-    tstop = float(os.environ.get("GASTREL_LOOP_TSTOP", TSTOP))
+    tstop = float(os.environ.get("GASTREL_LOOP_TSTOP", PRESET[corner]["tstop"]))
     log, wall = ngspice.run(deck(corner, vdd, tstop), work, "loop", timeout_s=3000)
     points = ngspice.time_points(log)
     names = ["d0", "d4", "r0", "r90", "r180", "r270", "vctrl", "idd"]
