@@ -12,7 +12,8 @@ receiver's trim also acts harder at the loop's vctrl (0.398 V, band 1) than in t
 so the bench's code overshot.
 
 **Fix (first release).** The loop bench presets the code the DCC search would settle on: two loop runs bracket
-it, code 0 (outputs about 61 %) and −48 (about 33 %), and linear interpolation gives −19. Near 50 % the
-deviation is small, so the four taps stay close; the residual spread is part of `duty_loop`, which stays
-pending until the DCC search closes it. A line stage with faster edges (less starving at band 1) would shrink
+it, code 0 (outputs about 61 %) and −48 (about 33 %), and linear interpolation gives −19. A run at −19 gave
+outputs of 48.1–49.8 % (mean 49.0 %), and −17 centres them: worst |duty − 50 %| 1.29 % at tt (loop bench, tt,
+schematic). Near 50 % the deviation is small, so the four taps stay close; the residual spread is part of
+`duty_loop`, which stays pending at the other corners until the DCC search closes it. A line stage with faster edges (less starving at band 1) would shrink
 the factor; that is for the line's second cut.
