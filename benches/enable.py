@@ -7,8 +7,10 @@ controls as the logic does on every discontinuity (drain and arm):
   rx_on low (the gate closes at the trimmed clock's low) -> wait 2 lclk (line empty) -> cg changes -> rx_on high.
 It does this once with cg rising (enable) and once with cg falling (disable), and checks every output for a
 pulse shorter than 40 % of T (a runt), and that the outputs are quiet while cg = 0.
+Band, trim code and vctrl are the loop bench's presets at the corner (gastrel/presets.py).
 Prints: enable_runts (count of pulses under 40 % of T at any output), enable_min_pulse_pct (shortest output
-pulse, % of T), enable_pulses_cg0 (pulses while cg = 0), disable_runts.
+pulse, % of T), enable_pulses_cg0 (pulses while cg = 0), enable_missing (periods of the enabled stretch in
+which an output did not pulse), disable_runts.
 """
 import os
 import sys
@@ -17,14 +19,11 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import measure, ngspice  # noqa: E402
+from gastrel import measure, ngspice, presets  # noqa: E402
 
 F_IN = 3.2e9
 DUTY_IN = 0.40
 LCLK = F_IN / 8
-# Preset state at tt (loop bench): band 1, vctrl at lock.
-BAND = 1
-VCTRL = 0.398
 T_ON1 = 0.6e-9               # the line starts (cg = 0)
 T_OFF1 = 3.0e-9              # drain before the enable
 T_CG_UP = T_OFF1 + 2 / LCLK  # 2 lclk later: line empty, cg rises
@@ -46,11 +45,14 @@ def step(name, times_levels, vdd):
     return f"v{name} {name} 0 pwl({' '.join(pts)})"
 
 
-def deck(vdd):
+def deck(corner, vdd):
+    p = presets.LOOP[corner]       # band, trim and vctrl at lock, as the loop bench presets them
     period = 1 / F_IN
     pw_src = (1 - DUTY_IN) * period - 20e-12
-    band = [f"vband{i} band{i} 0 {vdd if (BAND >> i) & 1 else 0}" for i in range(3)]
-    trims = [f"v{n}{i} {n}{i} 0 0" for n in ("trim_up", "trim_dn") for i in range(6)]
+    up, dn = (p["trim"], 0) if p["trim"] >= 0 else (0, -p["trim"])
+    band = [f"vband{i} band{i} 0 {vdd if (p['band'] >> i) & 1 else 0}" for i in range(3)]
+    trims = [f"vtrim_up{i} trim_up{i} 0 {vdd if (up >> i) & 1 else 0}" for i in range(6)]
+    trims += [f"vtrim_dn{i} trim_dn{i} 0 {vdd if (dn >> i) & 1 else 0}" for i in range(6)]
     parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload"))
     taps = "\n".join(f"xtl{d}{k} {d} vdd 0 tapload" for d in ("d0", "d1", "d2", "d3", "d4") for k in "ab")
     vecs = ["v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(cg)"]
@@ -67,7 +69,7 @@ xdrv 0 vdrv cksrc ckin INVx4_ASAP7_75t_R
 cin ckin 0 1f
 {step('rx_on', [(T_ON1, 1), (T_OFF1, 0), (T_ON2, 1), (T_OFF2, 0), (T_ON3, 1)], vdd)}
 {step('cg', [(T_CG_UP, 1), (T_CG_DN, 0)], vdd)}
-vctrl vctrl 0 {VCTRL}
+vctrl vctrl 0 {p['vc_lock']}
 {chr(10).join(band + trims)}
 xrx ckin rx_on trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2
 + trim_dn1 trim_dn0 vbn vbp band2 band1 band0 ckf ckr vdd 0 rx
@@ -92,16 +94,20 @@ xl270 rclk270 0 ckload
 
 
 def main():
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = Path(os.environ["SIGNOFF_DIR"])
-    log, wall = ngspice.run(deck(vdd), work, "enable", timeout_s=1500)
+    log, wall = ngspice.run(deck(corner, vdd), work, "enable", timeout_s=1500)
     w = measure.read_wrdata(work / "enable.dat", ["r0", "r90", "r180", "r270", "cg"])
     t = w["time"]
     if t[-1] < 0.999 * TSTOP:
         raise ngspice.SimulationError(f"the transient stopped at {t[-1]:.4g} s of {TSTOP:.4g} s")
     period = 1 / F_IN
     half = vdd / 2
-    runts_en = runts_dis = quiet = 0
+    # whole periods between the enable (line refilled) and the drain before the disable: every output must
+    # pulse once in each, or the run shows nothing (a line that stopped would pass the runt test)
+    expected = int((T_OFF2 - T_ON2) / period) - 2
+    runts_en = runts_dis = quiet = missing = 0
     shortest = float("inf")
     for n in ("r0", "r90", "r180", "r270"):
         # cg = 0 before the enable: no pulse at all
@@ -111,6 +117,7 @@ def main():
         # every whole pulse between the enable and the end: none under 40 % of T
         p = measure.pulse_widths(t, w[n], half, period=period, min_share=0.4, t_from=T_CG_UP, t_to=TSTOP)
         widths = p.widths
+        missing += max(0, expected - int(((p.starts > T_ON2) & (p.starts < T_OFF2)).sum()))
         runts_en += int((widths[(p.starts < T_CG_DN)] < 0.4 * period).sum())
         runts_dis += int((widths[(p.starts >= T_OFF2)] < 0.4 * period).sum())
         if len(widths):
@@ -118,6 +125,7 @@ def main():
     print(f"enable_runts = {runts_en}")
     print(f"disable_runts = {runts_dis}")
     print(f"enable_pulses_cg0 = {quiet}")
+    print(f"enable_missing = {missing}")
     print(f"enable_min_pulse_pct = {shortest / period * 100:.2f}")
     print(f"wall_s = {wall:.1f}")
 

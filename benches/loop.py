@@ -23,7 +23,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import measure, ngspice  # noqa: E402
+from gastrel import measure, ngspice, presets  # noqa: E402
 
 F_IN = 3.2e9            # host clock, Hz
 DUTY_IN = 0.40          # host clock duty
@@ -32,18 +32,8 @@ N_LOCK = 32             # reference cycles judged
 T_ARM = 0.6e-9          # arm rises while the line is empty
 T_ON = 0.8e-9           # rx_on rises; the gate opens at the trimmed clock's next low
 
-# Preset state per corner, as the band search and DCC search would have left it: band, receiver trim code
-# (positive: trim_up) and vctrl; the bench starts vc_offset away from the vctrl at lock.
-PRESET = {
-    "tt": {"band": 1, "trim": -17, "vc_lock": 0.380, "vc_offset": -0.10, "tstop": 25e-9},
-    "ss": {"band": 0, "trim": -34, "vc_lock": 0.417, "vc_offset": -0.20, "tstop": 40e-9},
-    "ff": {"band": 2, "trim": -51, "vc_lock": 0.38, "vc_offset": -0.10, "tstop": 25e-9},
-}
-# vc_lock: the settled vctrl of an earlier loop run at that corner (ff: an estimate from the dline bench; in band
-# 1 at ff the line starts 113 ps short and the loop had not settled after 25 ns).
-# trim: the code the DCC search would settle on, bracketed by loop runs (docs/notes/line-duty-spread.md) at
-# tt; at ss and ff an estimate from the rx bench. vc_offset: over 10 % of T of initial phase error (the line's
-# gain is lowest near the window's low end, hence the larger offset at ss); tstop: time to settle and hold.
+# Preset state per corner (band, trim code, vctrl at lock, start offset, run length): gastrel/presets.py.
+PRESET = presets.LOOP
 
 
 def deck(corner, vdd, tstop):

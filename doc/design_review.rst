@@ -24,8 +24,11 @@ node rises can give ``ckf`` an extra edge or a runt and make the divider miscoun
 *State: fixed.* ``ckf`` now comes from the input inverter, ahead of the trim stage (``blocks/rx.sp``), and
 ``rx_on`` is retimed to the trimmed clock inside the output gate, so a closed gate blocks trim-stage glitches.
 The ``rx`` bench switches band 0→7 while the trim node is rising and counts ``ckf`` edges and short ``ckr``
-pulses: ``rx_ckf_extra_edges = 0`` and ``rx_gate_runt = 0`` (bench ``rx``, tt, schematic). The case is kept as
-two goals of ``signoff/gastrel.toml`` on those figures.
+pulses: ``rx_ckf_extra_edges = 0`` and ``rx_gate_runt = 0`` at tt; at ff ``ckf`` has no extra edge but the
+gate passes 3 short ``ckr`` pulses, not traced yet; at ss the bench's run is void (the trim stage stops
+toggling for part of the code sweep), so the case is not measured there (bench ``rx``, schematic). The case is
+kept as two rows of ``signoff/gastrel.toml``, ``rx_glitch_ckf`` and ``rx_glitch_gate``; their misses at ss and
+ff are on the pending list.
 
 3. Band search keeps a band with no room for drift
 ---------------------------------------------------
@@ -57,7 +60,7 @@ NAND outputs, so ``op`` and ``opd`` both fall and ``rclk`` = op·opd can drop mi
 local ``cg`` driver (``blocks/cgbuf.sp``, two 16-fin inverters) feeding both chains. The ``regen`` bench strikes
 the local ``cg`` net through that real driver (5 fC, 20 ps / 5 ps, as current sources on the struck node) while
 ``ck`` and ``rclk`` are high: the local ``cg`` dips by 73 mV and the ``rclk`` edges move by at most 0.04 ps (bench
-``regen``, tt, schematic; 120 mV and 0.07 ps at ss, 50 mV and 0.01 ps at ff), with no lost pulse. The case is
-kept as a goal of ``signoff/gastrel.toml`` on that edge shift. The campaign over every node (bench ``strike``) is the third
+``regen``, tt, schematic; 120 mV and 0.07 ps at ss, 50 mV and 0.01 ps at ff). The case is
+kept as the row ``cg_strike_shift`` of ``signoff/gastrel.toml`` on that edge shift. The campaign over every node (bench ``strike``) is the third
 release's; it must strike the ``cg`` net through its real driver, never an ideal source. Listed as
 ``review-case-cg-strike``.
