@@ -78,3 +78,6 @@ ss and ff, run once each (same bench, schematic):
   locked loop would give it; step and range are shares of T only at lock. Bands 1 and 6 were not run.
 - Codes between those listed were not run: steps at 15 -> 16, 7 -> 8 and other carries are not measured.
 - Gate still 16 devices (flop 8, clock inverter 2, NAND and driver 6).
+- In the closed loop at ss (band 0, vctrl at lock 0.42 V), trim code −25 stopped the trim stage too: the
+  whole run of CI's `loop` bench at ss saw no d0 edge after arming and printed locked = 0; code −34 runs and
+  locks (outputs 44–47 %). The ss preset keeps −34 until the trim stage is re-sized.
