@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import measure, ngspice, presets  # noqa: E402
+from gastrel import benchdeck, measure, ngspice, presets  # noqa: E402
 
 F_IN = 3.2e9
 DUTY_IN = 0.40
@@ -47,12 +47,6 @@ def step(name, times_levels, vdd):
 
 def deck(corner, vdd):
     p = presets.LOOP[corner]       # band, trim and vctrl at lock, as the loop bench presets them
-    period = 1 / F_IN
-    pw_src = (1 - DUTY_IN) * period - 20e-12
-    up, dn = (p["trim"], 0) if p["trim"] >= 0 else (0, -p["trim"])
-    band = [f"vband{i} band{i} 0 {vdd if (p['band'] >> i) & 1 else 0}" for i in range(3)]
-    trims = [f"vtrim_up{i} trim_up{i} 0 {vdd if (up >> i) & 1 else 0}" for i in range(6)]
-    trims += [f"vtrim_dn{i} trim_dn{i} 0 {vdd if (dn >> i) & 1 else 0}" for i in range(6)]
     parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload"))
     taps = "\n".join(f"xtl{d}{k} {d} vdd 0 tapload" for d in ("d0", "d1", "d2", "d3", "d4") for k in "ab")
     vecs = ["v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(cg)"]
@@ -63,14 +57,11 @@ def deck(corner, vdd):
 {parents}
 .option rshunt=1e10
 vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vsrc cksrc 0 pulse(0 {vdd} 0.1n 20p 20p {pw_src:.6g} {period:.6g})
-xdrv 0 vdrv cksrc ckin INVx4_ASAP7_75t_R
-cin ckin 0 1f
+{benchdeck.host_clock(vdd, F_IN, DUTY_IN, "0")}
 {step('rx_on', [(T_ON1, 1), (T_OFF1, 0), (T_ON2, 1), (T_OFF2, 0), (T_ON3, 1)], vdd)}
 {step('cg', [(T_CG_UP, 1), (T_CG_DN, 0)], vdd)}
 vctrl vctrl 0 {p['vc_lock']}
-{chr(10).join(band + trims)}
+{benchdeck.code_sources(p, vdd)}
 xrx ckin rx_on trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2
 + trim_dn1 trim_dn0 vbn vbp band2 band1 band0 ckf ckr vdd 0 rx
 xbias vctrl vbn vbp ibias vdd 0 bias
@@ -84,19 +75,14 @@ xr270 d3 cg rclk270 vdd 0 regen
 xrd1 d0 0 rdp1 rdn1 vdd 0 sonand2
 xrd2 d0 0 rdp2 rdn2 vdd 0 sonand2
 {taps}
-xl0 rclk0 0 ckload
-xl90 rclk90 0 ckload
-xl180 rclk180 0 ckload
-xl270 rclk270 0 ckload
+{benchdeck.output_loads("0")}
 {ctl}
 .end
 """
 
 
 def main():
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    work = Path(os.environ["SIGNOFF_DIR"])
+    corner, vdd, work = benchdeck.command_env()
     log, wall = ngspice.run(deck(corner, vdd), work, "enable", timeout_s=1500)
     w = measure.read_wrdata(work / "enable.dat", ["r0", "r90", "r180", "r270", "cg"])
     t = w["time"]

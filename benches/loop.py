@@ -23,7 +23,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import measure, ngspice, presets  # noqa: E402
+from gastrel import benchdeck, measure, ngspice, presets  # noqa: E402
 
 F_IN = 3.2e9            # host clock, Hz
 DUTY_IN = 0.40          # host clock duty
@@ -38,15 +38,6 @@ PRESET = presets.LOOP
 
 def deck(corner, vdd, tstop):
     p = PRESET[corner]
-    period = 1.0 / F_IN
-    # The INVx4 inverts: its input is high for (1 - duty) of the period.
-    pw_src = (1 - DUTY_IN) * period - 20e-12
-    code = p["trim"]
-    up, dn = (code, 0) if code >= 0 else (0, -code)
-    bits = [(f"band{i}", (p["band"] >> i) & 1) for i in range(3)]
-    bits += [(f"trim_up{i}", (up >> i) & 1) for i in range(6)]
-    bits += [(f"trim_dn{i}", (dn >> i) & 1) for i in range(6)]
-    src = [f"v{n} {n} 0 {vdd if b else 0}" for n, b in bits]
     vc0 = p["vc_lock"] + p["vc_offset"]
     parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload", "gastrel"))
     vecs = ["v(xg.d0)", "v(xg.d4)", "v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(xg.vctrl)",
@@ -61,11 +52,7 @@ vdd vdd 0 {vdd}
 * operating point at ff, -40 C, needs it; 35 pA at mid-window on vctrl)
 .option rshunt=1e10
 vss vss 0 0
-vdrv vdrv 0 {vdd}
-* host clock: ideal pulse, 20 ps edges, through a kit INVx4 (own supply) and 1 fF
-vsrc cksrc 0 pulse(0 {vdd} 0.1n 20p 20p {pw_src:.6g} {period:.6g})
-xdrv vss vdrv cksrc ckin INVx4_ASAP7_75t_R
-cin ckin 0 1f
+{benchdeck.host_clock(vdd, F_IN, DUTY_IN, "vss")}
 * the logic's controls, as it drives them at start: drain-and-arm with the line empty, outputs enabled
 varm arm 0 pwl(0 0 {T_ARM:.4g} 0 {T_ARM + 20e-12:.4g} {vdd})
 vrxon rx_on 0 pwl(0 0 {T_ON:.4g} 0 {T_ON + 20e-12:.4g} {vdd})
@@ -73,14 +60,11 @@ vrst rst_n 0 pwl(0 0 0.3n 0 0.32n {vdd})
 vpre vc_preset 0 0
 vcg cg 0 {vdd}
 vchop chop 0 0
-{chr(10).join(src)}
+{benchdeck.code_sources(p, vdd)}
 xg ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
 + trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
 + win_early win_late h1 h3 vc_lo vc_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss gastrel
-xl0 rclk0 vss ckload
-xl90 rclk90 vss ckload
-xl180 rclk180 vss ckload
-xl270 rclk270 vss ckload
+{benchdeck.output_loads("vss")}
 .ic v(xg.vctrl)={vc0:.4f}
 {ctl}
 .end
@@ -88,9 +72,7 @@ xl270 rclk270 vss ckload
 
 
 def main():
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    work = Path(os.environ["SIGNOFF_DIR"])
+    corner, vdd, work = benchdeck.command_env()
     tstop = float(os.environ.get("GASTREL_LOOP_TSTOP", PRESET[corner]["tstop"]))
     log, wall = ngspice.run(deck(corner, vdd, tstop), work, "loop", timeout_s=3000)
     points = ngspice.time_points(log)

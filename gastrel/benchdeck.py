@@ -1,0 +1,38 @@
+"""Pieces shared by the command benches' decks: the host clock, the preset codes and the output loads."""
+import os
+from pathlib import Path
+
+
+def host_clock(vdd, f_in, duty, gnd):
+    """The host clock as every bench feeds it: an ideal pulse with 20 ps edges through a kit INVx4 (on its own
+    supply, vdrv, so that the design's supply power leaves it out) and 1 fF into ckin. The INVx4 inverts, so
+    its input is high for (1 - duty) of the period."""
+    period = 1.0 / f_in
+    pw_src = (1 - duty) * period - 20e-12
+    return "\n".join([
+        f"vdrv vdrv 0 {vdd}",
+        "* host clock: ideal pulse, 20 ps edges, through a kit INVx4 (own supply) and 1 fF",
+        f"vsrc cksrc 0 pulse(0 {vdd} 0.1n 20p 20p {pw_src:.6g} {period:.6g})",
+        f"xdrv {gnd} vdrv cksrc ckin INVx4_ASAP7_75t_R",
+        "cin ckin 0 1f",
+    ])
+
+
+def code_sources(preset, vdd):
+    """Static sources for band[2:0] and the receiver's trim code (positive: trim_up, negative: trim_dn)."""
+    code = preset["trim"]
+    up, dn = (code, 0) if code >= 0 else (0, -code)
+    bits = [(f"band{i}", (preset["band"] >> i) & 1) for i in range(3)]
+    bits += [(f"trim_up{i}", (up >> i) & 1) for i in range(6)]
+    bits += [(f"trim_dn{i}", (dn >> i) & 1) for i in range(6)]
+    return "\n".join(f"v{n} {n} 0 {vdd if b else 0}" for n, b in bits)
+
+
+def output_loads(gnd):
+    """The 64-flip-flop load (blocks/ckload.sp) on each of the four outputs."""
+    return "\n".join(f"xl{ph} rclk{ph} {gnd} ckload" for ph in (0, 90, 180, 270))
+
+
+def command_env():
+    """Corner, supply and run folder that signoff gives a command bench."""
+    return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"])

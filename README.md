@@ -20,17 +20,18 @@ predictive FinFET models (BSIM-CMG) at 0.7 V ±5 %, −40…125 °C, simulated i
 
 ## Results
 
-First release: every analog block as first-cut transistors, the loop closed at tt. All figures are
-**schematic** (pre-layout, ngspice, ASAP7 BSIM-CMG) and come from the named bench at the named corner, run
-through `signoff sim signoff/gastrel.toml BENCH --corner C` or CI's `signoff run`; none is from a model or an
-extracted layout. "—" means not built yet; `signoff/pending` gives the reason for every row not met.
+First release: every analog block as first-cut transistors, the loop closed on transistors. All figures are
+**schematic** (pre-layout, ngspice, ASAP7 BSIM-CMG); none is from a model or an extracted layout. The first
+table's figures come from the whole sign-off run, `signoff run signoff/gastrel.toml` (as CI runs it), of the
+commit that last changed `benches/` or `blocks/`; the block table's from `signoff sim` of each bench at tt.
+"—" means not built yet; `signoff/pending` gives the reason for every row not met.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| lock on transistors, 3.2 GHz, 40 % input (1) | **1** (from −40.7 ps) | 1 (from −26 ps) | LOOP_FF | `loop` |
-| static phase error d0→d4 (≤ 5 ps) | 0.74 ps | 0.92 ps | — | `loop` |
-| worst output duty error, preset trim code (≤ 1.5 %) | 1.29 % | 5.8 % | — | `loop` |
-| power at 3.2 GHz, four loaded outputs (≤ 4 mW; stretch 2.5) | 0.66 mW | 0.57 mW | 0.69 mW | `loop` |
+| lock on transistors, 3.2 GHz, 40 % input (1) | **1** (from −40.7 ps) | 1 (from −26.3 ps¹) | 1 (from −69.5 ps) | `loop` |
+| static phase error d0→d4 (≤ 5 ps) | 0.74 ps | 0.92 ps | 1.30 ps | `loop` |
+| worst output duty error, preset trim code² (≤ 1.5 %) | 1.29 % | 5.82 % | 4.28 % | `loop` |
+| power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 0.66 mW | 0.57 mW | 0.81 mW | `loop` |
 | lowest frequency a band reaches (≤ 1.6 GHz) | 0.91 GHz | 0.80 GHz | 1.06 GHz | `dline` |
 | highest frequency a band reaches (≥ 3.2 GHz) | 4.96 GHz | 3.50 GHz | 6.92 GHz | `dline` |
 | least overlap of adjacent bands (≥ 10 %) | 45 % | −111 % (gaps) | 74 % | `dline` |
@@ -39,8 +40,18 @@ extracted layout. "—" means not built yet; `signoff/pending` gives the reason 
 | added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | — | — | — | `noise` |
 | strike: bad pulses (0) | — | — | — | `strike` |
 | relock after 10 µs standby (≤ 5 ps, model) | — | — | — | `model` |
+| drain-and-arm enable and disable: runts, pulses with cg = 0, missed pulses (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `enable` |
+| rclk edge shift for a strike on the local cg net (≤ 15 ps) | 0.04 ps | 0.07 ps | 0.01 ps | `regen` |
+| band change while the trim node rises: extra ckf edges, gate runts (0) | 0, 0 | void³ | 0, 3 | `rx` |
 
-Loop run time (R8 of the review): LOOP_TIME.
+¹ At ss band 0 spans only 286–332 ps over the whole window, so no vctrl puts the line 10 % of T from one
+period; the run starts at the window's low end. ² No DCC search yet: the bench presets the code that the search
+would settle on (`gastrel/presets.py`). ³ At ss the receiver's trim stage stops toggling for part of the code
+sweep and the run is void.
+
+Loop run time (R8 of the review), from the same run: 646 s for 25 ns at tt (24.9 ms a time point, 578
+transistors plus the host driver), 918 s for 40 ns at ss, 676 s for 25 ns at ff; the whole sign-off run takes
+about 25 minutes on 8 cores.
 
 Blocks at tt (schematic), from their own benches:
 

@@ -45,7 +45,7 @@ supply with its 46 fF load: four regenerators take 0.42 mW at 3.2 GHz, tt (budge
    schematic).** Cause: rclk falls through two weak pulls (NAND outn to its weak 1 through the
    cross NMOS, then op to its weak 0 through the cross PMOS), rclk rises through strong pulls only.
    Fix: slvt on the NAND's ck devices so the falling tap edge starts the fall path early; cross and
-   helper devices upsized (sonand2 Mnx 3 -> 4, Mpha 2 -> 3 fins; soinv Mpx, Mnh 4 -> 5); slvt PMOS
+   weak-level-path devices upsized (sonand2 Mnx 3 -> 4, Mpha 2 -> 3 fins; soinv Mpx, Mnh 4 -> 5); slvt PMOS
    in the rcomb NAND (its gates see only vdd - |Vtp| at the weak 0). Now +0.4 % at tt; the spread
    over corners (-1.6 % ss hot to +2.7 % ss cold, table above) is common to all four outputs and
    is left to the DCC loop.
