@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gastrel.toml
 CORNER ?= tt
 
-.PHONY: test pytest rtl-lint blocks-lint signoff bench plots clean
+.PHONY: test pytest blocks-lint signoff bench model plots clean
 
 # The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
 test: pytest blocks-lint
@@ -23,6 +23,10 @@ signoff:
 # One bench at one corner while designing: make bench B=dline CORNER=tt
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+# The behavioural loop (line, PFD and pump as sources): writes build/model/loop_behav.dat.
+model:
+	mkdir -p build/model && cd build/model && ngspice -b ../../model/loop_behav.sp > loop_behav.log
 
 # Committed plots, each from a run of its bench at tt (schematic); see docs/.
 plots:

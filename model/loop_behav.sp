@@ -38,7 +38,7 @@ xs4 d3 d4 vctrl vdd stage
 
 * reset-type PFD: up is set by fb (d4 early: lengthen), dn by ref (d0 early: shorten)
 aadc [d0 d4] [dref dfb] adc1
-.model adc1 adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1e-13 fall_delay=1e-13)
+.model adc1 adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1e-12 fall_delay=1e-12)
 aone one pu
 .model pu d_pullup(load=1e-15)
 aup one dfb rst_dummy_s rst dup dup_b dff1
