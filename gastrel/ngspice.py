@@ -22,7 +22,7 @@ class SimulationError(RuntimeError):
     """A simulation that failed, stopped early or wrote nothing usable."""
 
 
-def control_block(tran, wrdata_file, vectors, extra=""):
+def control_block(tran, wrdata_file, vectors):
     """The .control block of a command-bench deck: OSDI models, one thread, the transient, the waveforms."""
     return "\n".join([
         ".control",
@@ -31,7 +31,6 @@ def control_block(tran, wrdata_file, vectors, extra=""):
         tran,
         "rusage everything",
         f"wrdata {wrdata_file} " + " ".join(vectors),
-        extra,
         ".endc",
     ])
 
@@ -50,7 +49,7 @@ def run(deck_text, workdir, name, timeout_s):
                               stderr=subprocess.STDOUT, text=True, timeout=timeout_s,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
     except subprocess.TimeoutExpired as exc:
-        log.write_text(exc.stdout or "" if isinstance(exc.stdout, str) else "")
+        log.write_text(exc.stdout if isinstance(exc.stdout, str) else "")
         raise SimulationError(f"{name}: ngspice did not finish within {timeout_s} s") from exc
     wall = time.time() - t0
     log.write_text(proc.stdout)
