@@ -49,9 +49,9 @@ period; the run starts at the window's low end. ² No DCC search yet: the bench 
 would settle on (`gastrel/presets.py`). ³ At ss the receiver's trim stage stops toggling for part of the code
 sweep and the run is void.
 
-Loop run time (R8 of the review), from the same run: 635 s for 25 ns at tt (24.5 ms a time point, 578
-transistors plus the host driver), 916 s for 40 ns at ss, 662 s for 25 ns at ff; the whole sign-off run took
-21 minutes on 8 cores.
+Loop run time (R8 of the review), from the same run: 663 s for 25 ns at tt (25.6 ms a time point, 578
+transistors plus the host driver), 1035 s for 40 ns at ss, 699 s for 25 ns at ff; the whole sign-off run took
+about 20 minutes on 8 cores (run times vary from run to run; these are from the last whole run).
 
 Blocks at tt (schematic), from their own benches:
 
