@@ -28,7 +28,7 @@ bench:
 model:
 	mkdir -p build/model && cd build/model && ngspice -b ../../model/loop_behav.sp > loop_behav.log
 
-# Committed plots, each from a run of its bench at tt (schematic); see docs/.
+# Committed plots, each from a run of its bench at tt (schematic); see doc/.
 plots:
 	$(PYTHON) benches/plot_dline.py
 	$(PYTHON) benches/plot_loop.py

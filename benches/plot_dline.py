@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the delay line's tuning curves from the dline bench's wrdata output.
 
-Usage: python3 benches/plot_dline.py [dline_tuning.txt] [docs/dline_tuning.png]
+Usage: python3 benches/plot_dline.py [dline_tuning.txt] [doc/dline_tuning.png]
 
 The bench writes one row per run: vcs (vctrl, V) and dly (d0 -> d4 rising delay, ps), eight bands
 of six vctrl points each, band 0 first. The default input is the tt run of `signoff sim`.
@@ -29,7 +29,7 @@ def read(path):
 def main():
     src = sys.argv[1] if len(sys.argv) > 1 else \
         "build/signoff/gastrel.sim.dline/spec/dline/tt/dline_tuning.txt"
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/dline_tuning.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/dline_tuning.png"
     vc, dly = read(src)
     assert len(vc) == BANDS * POINTS, f"expected {BANDS * POINTS} rows, got {len(vc)}"
     fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=110)

@@ -1,7 +1,7 @@
 """Plot the loop bench's lock transient: d0-to-d4 phase error per reference cycle and vctrl.
 
 Reads the waveform of a `loop` run (default: the last `signoff sim signoff/gastrel.toml loop --corner tt`,
-build/signoff/gastrel.sim.loop/spec/loop/tt/loop.dat) and writes docs/loop_lock_tt.png. The PNG is committed
+build/signoff/gastrel.sim.loop/spec/loop/tt/loop.dat) and writes doc/loop_lock_tt.png. The PNG is committed
 with this generator; the run it plots is named in README.md.
 """
 import sys
@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from gastrel import measure  # noqa: E402
 
 SRC = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/gastrel.sim.loop/spec/loop/tt/loop.dat"
-OUT = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/loop_lock_tt.png"
+OUT = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/loop_lock_tt.png"
 DELTA_PS = 15.0
 
 w = measure.read_wrdata(SRC, ["d0", "d4", "r0", "r90", "r180", "r270", "vctrl", "idd"])

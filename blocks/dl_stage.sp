@@ -3,7 +3,7 @@
 * so the stage is duty-neutral to first order when the replica bias matches the head and foot
 * currents. Starving is light: the band load sets the coarse range, vbn/vbp trim it by about
 * +-20 % around its centre inside the control window at tt (only +-7 % at ss: too light there,
-* docs/notes/dline-ss-range.md).
+* doc/notes/dline-ss-range.md).
 * Band load: binary capacitors (ideal C x cscale) on both inverter outputs, each switched at its
 * bottom plate by an NMOS to vss (source on vss: fully on at any node voltage, so an enabled
 * capacitor loads rising and falling edges alike and keeps no charge history). A disabled one
@@ -12,7 +12,7 @@
 * after any idle time (drained line, standby, band change) and never swings below vss. Without
 * it the first falling edge after a long high idle pushes the plate under vss, the off switch
 * clamps it and that first edge sees the full capacitor: the first pulse shrinks ~60 ps a stage
-* (docs/notes/dl_stage-first-pulse.md).
+* (doc/notes/dl_stage-first-pulse.md).
 * band 0 (all switches off) is the shortest delay. band[2:0] are static logic levels.
 * Devices: 14 (8 in the inverters, 6 band switches); passives 8 C, 6 R.
 * Measured (bench dline, tt, schematic): line S1-S4 202-315 ps in band 0, 708-1097 ps in band 7

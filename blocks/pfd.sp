@@ -12,7 +12,7 @@
 * edge pairs with the second ref edge (right sense for any line delay in (0, 2T)).
 * fbb carries a dummy pair (Mfdp/Mfdn) so that rb and fbb see the same four gates.
 * Mask keeper (Mxdk): xd is driven high while mk is low. Left floating, xd lost charge to xd1/xd2 when
-* arm rose and drooped at 125 C, so dn rose to vdd/2 after the first ref edge (docs/notes/pdcp-first-run.md).
+* arm rose and drooped at 125 C, so dn rose to vdd/2 after the first ref edge (doc/notes/pdcp-first-run.md).
 * 34 devices.
 .subckt pfd ref fb arm up dn vdd vss
 * -- input inverters: the tap's only load

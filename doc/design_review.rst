@@ -3,7 +3,7 @@ Design review: cases from a second reading of the plan
 
 Five cases were raised by reading the plan and the specification, without simulation. Each held for the
 plan as written. For each: what it is, what was run, and its state. Figures name the bench, the corner and
-say schematic. The first review's findings R1–R10 are in ``docs/review.md``.
+say schematic. The first review's findings R1–R10 are in ``doc/review.md``.
 
 1. Model agreement passes a model with the wrong loop gain
 -----------------------------------------------------------
@@ -12,7 +12,7 @@ whatever the loop does; afterwards only about g·δ·(1−g)^n is left. A model 
 gain is half or double, differs from the transistors by at most about g of the step and passes a 20 % row.
 
 *State: not built yet.* The ``agree`` bench does not exist yet. Its rule is written into its description
-(``docs/benches.md``, planned ``agree``): it must also start model and transistors from the same ``vctrl``
+(``doc/benches.md``, planned ``agree``): it must also start model and transistors from the same ``vctrl``
 offset with a steady input and compare the decays as a share of the initial error, printing the worse as
 ``step_err_pct``. Listed in ``signoff/pending`` as ``review-case-agree-gain``.
 
@@ -37,7 +37,7 @@ near the top of the lower band; a few per cent of temperature or supply drift th
 clamp, loss is declared and all four clocks stop for a full search.
 
 *State: not built yet.* The band search is part of the logic, which is not written yet. The rule is in the
-logic bench's description (``docs/benches.md``, planned ``logic``): judge bands against thresholds inside
+logic bench's description (``doc/benches.md``, planned ``logic``): judge bands against thresholds inside
 ``vc_lo``/``vc_hi`` by the simulated drift, and add a drift case after lock. Listed as
 ``review-case-band-margin``.
 
@@ -48,7 +48,7 @@ so the outputs run near the input's duty with no flag.
 
 *State: not built yet.* Standby and the DCC search are logic not written yet. The rule (a
 calibration-complete flag; wake from held values only when it is set, otherwise a full band search and DCC
-with ``cg`` = 0; ``stby`` raised during each search in the logic bench) is in ``docs/benches.md``. Listed as
+with ``cg`` = 0; ``stby`` raised during each search in the logic bench) is in ``doc/benches.md``. Listed as
 ``review-case-standby-dcc``.
 
 5. A strike on the shared ``cg`` net reaches both chains

@@ -13,9 +13,9 @@ LOOP = {
 }
 # vc_lock: the settled vctrl of an earlier loop run at that corner (at ff band 1 left the line 113 ps short at
 # the window's low end and the loop had not settled after 25 ns; band 2 locks from -73 ps).
-# trim: the code the DCC search would settle on, bracketed by loop runs (docs/notes/line-duty-spread.md): tt
+# trim: the code the DCC search would settle on, bracketed by loop runs (doc/notes/line-duty-spread.md): tt
 # -48 and 0 gave output means of 33 and 61 %, -19 gave 49.0 %; ss -48 and -34 gave 38.8 and 45.7 %, but -25
-# stops the receiver's trim stage at ss (no ckr edges: docs/notes/rx-trim-range-and-carries.md), so ss keeps -34;
+# stops the receiver's trim stage at ss (no ckr edges: doc/notes/rx-trim-range-and-carries.md), so ss keeps -34;
 # ff -51 gave 40.9 % and the code is moved at the tt slope (about 0.55 % a code).
 # vc_offset: over 10 % of T of initial phase error where the band allows it. At ss band 0 spans only 286-332 ps
 # over the whole window (dline bench, ss), so no vctrl in the window puts the line 31 ps from one period: the
