@@ -28,10 +28,11 @@ bench:
 model:
 	mkdir -p build/model && cd build/model && ngspice -b ../../model/loop_behav.sp > loop_behav.log
 
-# Committed plots, each from a run of its bench at tt (schematic); see doc/.
+# Committed plots, each from a run of its bench (schematic): dline and loop at tt, noise at ss; see doc/.
 plots:
 	$(PYTHON) benches/plot_dline.py
 	$(PYTHON) benches/plot_loop.py
+	$(PYTHON) benches/plot_noise.py
 
 clean:
 	rm -rf build
