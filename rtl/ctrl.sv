@@ -87,7 +87,7 @@ module ctrl #(
   seq #(.RELOCK_LCLK(RELOCK_LCLK)) u_seq (
     .clk(lclk), .rst_n(rst_l_n),
     .stby(stby_pin | stby_reg), .start, .load, .load_band,
-    .locked, .lost, .lock_en,
+    .locked, .lost, .vc_lo(s_vc_lo), .vc_hi(s_vc_hi), .lock_en,
     .bs_step_go, .bs_step_band, .bs_lock_en, .bs_done, .bs_fail, .bs_run, .bs_start,
     .dcc_done, .dcc_run, .dcc_start, .dcc_track, .dcc_load,
     .da_done, .band, .da_go, .da_band, .da_cg, .da_preset, .da_rearm,

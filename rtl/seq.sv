@@ -15,6 +15,8 @@ module seq #(
   // lock detector
   input  logic       locked,
   input  logic       lost,
+  input  logic       vc_lo,
+  input  logic       vc_hi,
   output logic       lock_en,
 
   // band search
@@ -125,8 +127,11 @@ module seq #(
             count <= '0;
             if (da_done) state <= RELOCK;
           end
+          // a lock at a window end needs another band
           RELOCK: begin
-            if (locked) begin
+            if (locked && (vc_lo || vc_hi)) begin
+              cold_start();
+            end else if (locked) begin
               if (cal_done) begin
                 dcc_track <= 1'b1;
                 state     <= TRACK;

@@ -1,0 +1,748 @@
+// gastrel control logic bench around a behavioural loop
+
+#include "Vctrl.h"
+#include "Vctrl___024root.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <string>
+#include <vector>
+
+// ---------------------------------------------------------------------------------------------
+// Behavioural analog side, one step a reference cycle
+// ---------------------------------------------------------------------------------------------
+
+// vmon thresholds at 0.7 V (fractions of vdd: 2/7, 2.5/7, 4.5/7, 5/7)
+constexpr double VC_LO = 0.200, VS_LO = 0.250, VS_HI = 0.450, VC_HI = 0.500;
+// pump clamps and the preset level
+constexpr double V_MIN = 0.05, V_MAX = 0.65, V_PRESET = 0.05;
+// line: D = DC0 * BAND_RATIO^band * (1 + KV * (vctrl - V_MID)) + drift, +-12 % of D at the window ends
+constexpr double DC0_PS = 300.0, BAND_RATIO = 1.114, KV = 0.8, V_MID = 0.35;
+// pump into the loop capacitor: 96 uA / 500 fF = 0.192 mV a ps of phase error
+constexpr double PUMP_MV_PER_PS = 0.192;
+// window samplers' half width
+constexpr double DELTA_PS = 15.0;
+// receiver duty step a trim code, and the detector's two RC poles
+constexpr double TRIM_STEP = 0.0022, TAU_RC_PS = 1000.0, TAU_PRESET_PS = 2000.0;
+
+struct Analog {
+  double freq_ghz = 3.2;
+  double duty_in = 0.5;
+  double drift_ps = 0.0;   // line delay drift (temperature, supply)
+  double skew_ps = 0.0;    // static d4-to-d0 offset seen by the window samplers
+  double pump_scale = 1.0; // loop gain multiplier
+  double dd_offset = 0.008;
+  double vctrl = 0.35;
+  int pairing = 1;         // reference periods between the edges the PFD compares
+  int code_last = 0;
+  bool arm_last = false;
+  double rc1 = 0.0, rc2 = 0.0;
+  double delay_ps = 0.0, error_ps = 0.0;
+
+  // samplers since the last lclk edge (the worst cycle is handed on)
+  bool early_acc = false, late_acc = false, h1_acc = false, h3_all = true, edges = false;
+  bool early = false, late = false, h1 = false, h3 = true;
+
+  double period_ps() const { return 1000.0 / freq_ghz; }
+
+  static double line_delay(int band, double v, double drift) {
+    return DC0_PS * std::pow(BAND_RATIO, band) * (1.0 + KV * (v - V_MID)) + drift;
+  }
+
+  static double gain(int band, double scale) {
+    return DC0_PS * std::pow(BAND_RATIO, band) * KV * 1e-3 * PUMP_MV_PER_PS * scale;
+  }
+
+  // frequency step while running: the PFD pairs the nearest edges
+  void set_freq(double ghz) {
+    freq_ghz = ghz;
+    pairing = std::max(1, (int)std::lround(delay_ps / period_ps()));
+  }
+
+  void step(const Vctrl* c) {
+    const double t = period_ps();
+    const int code = (int)c->trim_up - (int)c->trim_dn;
+    delay_ps = line_delay(c->band, vctrl, drift_ps);
+
+    // arm masks the first reference edge: one period is paired for any delay in (0, 2T)
+    if (c->arm && !arm_last) pairing = 1;
+    arm_last = c->arm;
+
+    if (c->vc_preset) vctrl += (V_PRESET - vctrl) * (1.0 - std::exp(-t / TAU_PRESET_PS));
+
+    if (c->rx_on) {
+      // a trim step moves this cycle's rising edge of ckr by the duty change
+      error_ps = delay_ps - pairing * t + (code - code_last) * TRIM_STEP * t;
+      if (c->arm) {
+        vctrl -= PUMP_MV_PER_PS * 1e-3 * pump_scale * std::clamp(error_ps, -t, t);
+        vctrl = std::clamp(vctrl, V_MIN, V_MAX);
+      }
+
+      // window samplers
+      const double seen = error_ps + skew_ps;
+      early_acc |= seen < -DELTA_PS;
+      late_acc |= seen > DELTA_PS;
+
+      // harmonic samplers as the samp bench shows them: one period 0/1, two periods 1/0
+      const long periods = std::lround(delay_ps / t);
+      h1_acc |= periods >= 2;
+      h3_all &= periods == 1;
+      edges = true;
+    }
+    code_last = code;
+
+    // duty detector: outputs off give it a DC level
+    const double duty = (c->rx_on && c->cg) ? std::clamp(duty_in + code * TRIM_STEP, 0.02, 0.98) : 0.0;
+    const double a = 1.0 - std::exp(-t / TAU_RC_PS);
+    rc1 += (duty - rc1) * a;
+    rc2 += (rc1 - rc2) * a;
+  }
+
+  void latch_samplers() {
+    if (edges) {
+      early = early_acc;
+      late = late_acc;
+      h1 = h1_acc;
+      h3 = h3_all;
+    }
+    early_acc = late_acc = h1_acc = false;
+    h3_all = true;
+    edges = false;
+  }
+
+  bool dd_decision(bool chop) const { return rc2 - 0.5 + (chop ? -dd_offset : dd_offset) > 0.0; }
+};
+
+// ---------------------------------------------------------------------------------------------
+// Bench
+// ---------------------------------------------------------------------------------------------
+
+constexpr double PCLK_HALF_PS = 5000.0;  // 100 MHz register bus
+
+enum SeqState { BOOT, BAND, ENABLE, RELOCK, DCC, TRACK, STBY_IN, STBY, WAKE, LOAD, FAIL_IN, FAIL };
+
+struct Bench {
+  VerilatedContext* context;
+  Vctrl* dut;
+  Analog an;
+  double now_ps = 0.0, next_pclk_ps = PCLK_HALF_PS;
+  long ref_cycles = 0;
+  bool vmon_lo = false, vmon_hi = false, vmon_slo = false, vmon_shi = false, dd = false;
+  bool stby_pin = false;
+  int failures = 0, checks = 0;
+
+  // watched between edges
+  int loss_events = 0, presets = 0, band_changes = 0, max_band_seen = 0;
+  std::vector<int> bands_preset;
+  bool last_loss = false, last_preset = false;
+  int last_band = 0;
+  std::function<bool()> hook;
+  bool halted = false;  // a hook stopped the run
+
+  explicit Bench(VerilatedContext* ctx) : context(ctx), dut(new Vctrl{ctx}) {
+    dut->rst_n = 0;
+    dut->lclk = 0;
+    dut->pclk = 0;
+    dut->h3 = 1;
+    dut->eval();
+  }
+  ~Bench() { delete dut; }
+
+  int seq_state() const { return dut->rootp->ctrl__DOT__u_seq__DOT__state; }
+  int band_state() const { return dut->rootp->ctrl__DOT__u_band_search__DOT__state; }
+  int dcc_state() const { return dut->rootp->ctrl__DOT__u_dcc_search__DOT__state; }
+  int drain_state() const { return dut->rootp->ctrl__DOT__u_drain_arm__DOT__state; }
+  int code() const { return (int)dut->trim_up - (int)dut->trim_dn; }
+
+  void check(bool ok, const char* what) {
+    ++checks;
+    if (!ok) {
+      ++failures;
+      std::printf("    FAIL: %s (t %.2f us, band %d, vctrl %.3f V, code %d)\n", what, now_ps * 1e-6, dut->band,
+                  an.vctrl, code());
+    }
+  }
+
+  void drive_inputs() {
+    dut->win_early = an.early;
+    dut->win_late = an.late;
+    dut->h1 = an.h1;
+    dut->h3 = an.h3;
+    dut->vc_lo = vmon_lo;
+    dut->vc_hi = vmon_hi;
+    dut->vs_lo = vmon_slo;
+    dut->vs_hi = vmon_shi;
+    dut->dd_out = dd;
+    dut->stby = stby_pin;
+  }
+
+  void pclk_edge() {
+    dut->pclk = !dut->pclk;
+    dut->eval();
+    now_ps = next_pclk_ps;
+    next_pclk_ps += PCLK_HALF_PS;
+  }
+
+  // One reference cycle; lclk = ckf / 8
+  void ref_cycle() {
+    const double t_next = now_ps + an.period_ps();
+    while (next_pclk_ps <= t_next) pclk_edge();
+    now_ps = t_next;
+    an.step(dut);
+
+    const int phase = ref_cycles % 8;
+    if (phase == 0) {
+      // comparators decided at the last edge, samplers of the last eight cycles
+      an.latch_samplers();
+      drive_inputs();
+      dut->lclk = 1;
+      dut->eval();
+      vmon_lo = an.vctrl < VC_LO;
+      vmon_hi = an.vctrl > VC_HI;
+      vmon_slo = an.vctrl < VS_LO;
+      vmon_shi = an.vctrl > VS_HI;
+      dd = an.dd_decision(dut->chop);
+      watch();
+    } else if (phase == 4) {
+      dut->lclk = 0;
+      dut->eval();
+    }
+    ++ref_cycles;
+  }
+
+  void watch() {
+    if (dut->loss && !last_loss) ++loss_events;
+    if (dut->vc_preset && !last_preset) {
+      ++presets;
+      bands_preset.push_back(dut->band);
+    }
+    if (dut->band != last_band) ++band_changes;
+    max_band_seen = std::max(max_band_seen, (int)dut->band);
+    last_loss = dut->loss;
+    last_preset = dut->vc_preset;
+    last_band = dut->band;
+  }
+
+  void clear_watch() {
+    loss_events = presets = band_changes = 0;
+    max_band_seen = dut->band;
+    bands_preset.clear();
+  }
+
+  void run_lclk(long n) {
+    for (long i = 0; i < 8 * n && !halted; ++i) {
+      ref_cycle();
+      if (hook && ref_cycles % 8 == 2 && hook()) halted = true;
+    }
+  }
+
+  // Runs until cond holds at an lclk edge or max lclk pass; true if it held.
+  bool run_until(const std::function<bool()>& cond, long max_lclk) {
+    for (long i = 0; i < max_lclk && !halted; ++i) {
+      run_lclk(1);
+      if (cond()) return true;
+    }
+    return false;
+  }
+
+  void reset(double hold_lclk = 8) {
+    dut->rst_n = 0;
+    dut->eval();
+    run_lclk((long)hold_lclk);
+    dut->rst_n = 1;
+    dut->eval();
+    clear_watch();
+
+    // the bus side leaves reset two pclk later
+    for (int i = 0; i < 8; ++i) advance_pclk();
+  }
+
+  // APB write and read, two pclk cycles each
+  void pclk_rise() {
+    while (!(dut->pclk == 0)) advance_pclk();
+    advance_pclk();
+  }
+  void advance_pclk() {
+    while (now_ps + an.period_ps() < next_pclk_ps) ref_cycle();
+    pclk_edge();
+  }
+  void apb_write(int addr, uint32_t data) {
+    dut->psel = 1;
+    dut->penable = 0;
+    dut->pwrite = 1;
+    dut->paddr = addr;
+    dut->pwdata = data;
+    pclk_rise();
+    dut->penable = 1;
+    pclk_rise();
+    dut->psel = 0;
+    dut->penable = 0;
+    dut->pwrite = 0;
+    dut->eval();
+  }
+  uint32_t apb_read(int addr) {
+    dut->psel = 1;
+    dut->penable = 0;
+    dut->pwrite = 0;
+    dut->paddr = addr;
+    pclk_rise();
+    dut->penable = 1;
+    dut->eval();
+    const uint32_t data = dut->prdata;
+    pclk_rise();
+    dut->psel = 0;
+    dut->penable = 0;
+    dut->eval();
+    return data;
+  }
+
+  bool outputs_at_reset() const {
+    return !dut->arm && !dut->rx_on && !dut->vc_preset && !dut->cg && !dut->chop && dut->band == 0 &&
+           dut->trim_up == 0 && dut->trim_dn == 0 && !dut->locked && !dut->cal_done && !dut->cal_fail &&
+           !dut->dcc_sat && !dut->low_margin && !dut->loss;
+  }
+};
+
+// Expected results from the model's own equations
+int expected_band(double ghz) {
+  const double t = 1000.0 / ghz;
+  for (int b = 0; b < 8; ++b)
+    if (Analog::line_delay(b, VS_LO, 0) <= t && t <= Analog::line_delay(b, VS_HI, 0)) return b;
+  return -1;
+}
+
+int expected_code(double duty) { return (int)std::lround((0.5 - duty) / TRIM_STEP); }
+
+constexpr long CAL_MAX_LCLK = 20000;  // 8 bands judged in full is about 2200 lclk
+
+// register map
+constexpr int R_CTRL = 0x0, R_STATUS = 0x4, R_CODES = 0x8, R_LOAD = 0xC;
+constexpr uint32_t C_STBY = 1, C_START = 2, C_LOAD = 4, C_CLEAR_LOSS = 8;
+
+uint32_t codes_word(int band, int code) { return ((uint32_t)(code & 0x7F) << 8) | (uint32_t)band; }
+
+// ---------------------------------------------------------------------------------------------
+// Cases
+// ---------------------------------------------------------------------------------------------
+
+struct Case {
+  const char* name;
+  std::function<void(Bench&)> body;
+};
+
+// Cold start to cal_done, judged against the model
+void cold_start_checks(Bench& b, double ghz, double duty, const char* tag) {
+  const bool done = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+  std::printf("    %s: %.1f GHz, %.0f %% in: band %d (expected %d), vctrl %.3f V, D/T %.3f, code %d (expected %d)\n",
+              tag, ghz, duty * 100, b.dut->band, expected_band(ghz), b.an.vctrl, b.an.delay_ps / b.an.period_ps(),
+              b.code(), expected_code(duty));
+  b.check(done && b.dut->cal_done, "cal_done after cold start");
+  b.check(!b.dut->cal_fail, "no cal_fail");
+  b.check(b.dut->band == expected_band(ghz), "band is the lowest one holding T inside the search thresholds");
+  b.check(b.dut->locked && b.dut->cg && b.dut->arm && b.dut->rx_on, "locked with cg, arm and rx_on high");
+  b.check(std::lround(b.an.delay_ps / b.an.period_ps()) == 1, "line at one period");
+  b.check(std::abs(b.an.error_ps) < DELTA_PS, "phase error inside the window");
+  b.check(std::abs(b.code() - expected_code(duty)) <= 1, "DCC code within one step of the right code");
+  b.check(!b.dut->low_margin && !b.dut->loss && !b.dut->dcc_sat, "no low_margin, loss or dcc_sat");
+  b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "band search starts from band 0");
+  b.check(std::is_sorted(b.bands_preset.begin(), b.bands_preset.end()), "bands only grow");
+}
+
+void start_at(Bench& b, double ghz, double duty, double pump = 1.0) {
+  b.an = Analog{};
+  b.an.freq_ghz = ghz;
+  b.an.duty_in = duty;
+  b.an.pump_scale = pump;
+  b.an.vctrl = 0.45;
+  b.reset();
+}
+
+void case_cold(Bench& b, double ghz, double duty, double pump) {
+  start_at(b, ghz, duty, pump);
+  std::printf("    loop gain %.3f..%.3f a reference cycle\n", Analog::gain(0, pump), Analog::gain(7, pump));
+  cold_start_checks(b, ghz, duty, "cold start");
+
+  // hold lock in tracking
+  b.clear_watch();
+  b.run_lclk(2000);
+  b.check(b.dut->locked && b.loss_events == 0 && b.presets == 0, "holds lock in tracking, no search");
+  b.check(std::abs(b.code() - expected_code(duty)) <= 1, "tracking keeps the code");
+}
+
+void case_out_of_range(Bench& b, double ghz) {
+  start_at(b, ghz, 0.5);
+  const bool ended = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+  std::printf("    %.2f GHz: cal_fail %d after bands", ghz, b.dut->cal_fail);
+  for (int band : b.bands_preset) std::printf(" %d", band);
+  std::printf(", vctrl %.3f V\n", b.an.vctrl);
+  b.check(ended && b.dut->cal_fail && !b.dut->cal_done, "CAL_FAIL, no hang");
+  b.run_lclk(50);
+  b.check(!b.dut->cg && !b.dut->arm && !b.dut->rx_on, "outputs and pump off after CAL_FAIL");
+  b.clear_watch();
+  b.run_lclk(4000);
+  b.check(b.dut->cal_fail && b.presets == 0, "stays in CAL_FAIL without new steps");
+
+  // a start command from the registers tries again
+  b.apb_write(R_CTRL, C_START);
+  b.run_lclk(50);
+  b.check(!b.dut->cal_fail && b.presets > 0, "start command restarts the search");
+  b.run_until([&] { return b.dut->cal_fail; }, CAL_MAX_LCLK);
+  b.check(b.dut->cal_fail, "CAL_FAIL again");
+}
+
+void case_low_margin(Bench& b) {
+  const double ghz = 1000.0 / 270.0;
+  start_at(b, ghz, 0.5);
+  b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+  std::printf("    %.2f GHz: band %d, vctrl %.3f V, low_margin %d, cal_done %d, bands", ghz, b.dut->band, b.an.vctrl,
+              b.dut->low_margin, b.dut->cal_done);
+  for (int band : b.bands_preset) std::printf(" %d", band);
+  std::printf("\n");
+  b.check(b.dut->cal_done && !b.dut->cal_fail, "fallback band calibrates");
+  b.check(b.dut->band == 0 && b.dut->low_margin, "vc_lo in band 1 takes band 0 again with low_margin");
+  b.check(b.an.vctrl > VC_LO && b.an.vctrl < VS_LO, "vctrl between vc_lo and vs_lo");
+  b.check(b.dut->locked && b.dut->cg, "locked, outputs on");
+}
+
+void case_unlockable(Bench& b) {
+  // a 30 ps static offset at the window samplers: lock is never declared
+  start_at(b, 2.4, 0.5);
+  b.an.skew_ps = 30.0;
+  bool ever_locked = false;
+  b.hook = [&] {
+    ever_locked |= b.dut->locked;
+    return false;
+  };
+  const bool ended = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+  b.hook = nullptr;
+  std::printf("    30 ps offset: locked seen %d, cal_fail %d, bands tried %zu\n", ever_locked, b.dut->cal_fail,
+              b.bands_preset.size());
+  b.check(!ever_locked, "no lock with a 30 ps offset");
+  b.check(ended && b.dut->cal_fail, "CAL_FAIL, no hang");
+}
+
+void case_drift(Bench& b) {
+  start_at(b, 2.4, 0.5);
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  b.check(b.dut->cal_done && b.dut->locked, "calibrated before the drift");
+
+  // move the line so that vctrl travels 45 mV towards the nearer window end, over 20 us
+  const int band = b.dut->band;
+  const double v0 = b.an.vctrl;
+  const double target = (v0 > V_MID) ? VS_HI + 0.045 - (VS_HI - v0) : v0 - 0.045;
+  const double dv = (v0 > V_MID) ? 0.045 : -0.045;
+  const double k_dl = Analog::line_delay(band, 1.0, 0) - Analog::line_delay(band, 0.0, 0);
+  const double total_ps = -dv * k_dl;
+  const long steps = 4000;
+  b.clear_watch();
+  double v_min = 1, v_max = 0;
+  for (long i = 0; i < steps; ++i) {
+    b.an.drift_ps = total_ps * (double)(i + 1) / steps;
+    b.run_lclk(1);
+    v_min = std::min(v_min, b.an.vctrl);
+    v_max = std::max(v_max, b.an.vctrl);
+  }
+  b.run_lclk(500);
+  (void)target;
+  std::printf("    drift %.1f ps of line delay: vctrl %.3f -> %.3f V (range %.3f..%.3f)\n", total_ps, v0, b.an.vctrl,
+              v_min, v_max);
+  b.check(std::abs(b.an.vctrl - v0 - dv) < 0.01, "vctrl followed the drift");
+  b.check(b.loss_events == 0 && b.dut->locked && !b.dut->loss, "no loss through the drift");
+  b.check(b.presets == 0 && b.dut->band == band && b.dut->cg, "no search, band and outputs kept");
+}
+
+void case_two_periods(Bench& b) {
+  // locked at 1.6 GHz, then the input steps to 3.2 GHz: the held line is two periods long
+  start_at(b, 1.6, 0.5);
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  b.check(b.dut->cal_done && b.dut->band == expected_band(1.6), "calibrated at 1.6 GHz");
+  b.clear_watch();
+  b.an.set_freq(3.2);
+  std::printf("    step to 3.2 GHz: D/T %.3f, PFD error %.1f ps\n", b.an.delay_ps / b.an.period_ps(),
+              b.an.delay_ps - b.an.pairing * b.an.period_ps());
+  b.run_lclk(200);
+  b.check(b.loss_events == 1 && b.dut->loss && !b.dut->cal_done, "harmonic samplers flag loss at two periods");
+  b.check(!b.dut->cg || b.presets > 0, "outputs off for the search");
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  std::printf("    relocked: band %d, D/T %.3f\n", b.dut->band, b.an.delay_ps / b.an.period_ps());
+  b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "full search from band 0");
+  b.check(b.dut->cal_done && b.dut->band == expected_band(3.2), "relocks in the 3.2 GHz band");
+  b.check(std::lround(b.an.delay_ps / b.an.period_ps()) == 1, "at one period");
+
+  // the sticky flag clears through the registers
+  b.apb_write(R_CTRL, C_CLEAR_LOSS);
+  b.run_lclk(20);
+  b.check(!b.dut->loss, "loss cleared by the register");
+}
+
+void case_loss(Bench& b) {
+  start_at(b, 3.2, 0.45);
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  b.check(b.dut->cal_done && b.dut->band == 0, "calibrated at 3.2 GHz");
+  b.clear_watch();
+  b.an.set_freq(2.4);
+  bool cg_dropped = false;
+  b.hook = [&] {
+    cg_dropped |= !b.dut->cg;
+    return false;
+  };
+  b.run_lclk(200);
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  b.hook = nullptr;
+  std::printf("    step to 2.4 GHz: loss events %d, bands", b.loss_events);
+  for (int band : b.bands_preset) std::printf(" %d", band);
+  std::printf(", final band %d, code %d\n", b.dut->band, b.code());
+  b.check(b.loss_events == 1 && b.dut->loss, "loss flagged once, sticky");
+  b.check(cg_dropped, "cg off for the search");
+  b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "search from band 0");
+  b.check(b.dut->cal_done && b.dut->band == expected_band(2.4) && b.dut->locked, "relocked in the 2.4 GHz band");
+  b.check(std::abs(b.code() - expected_code(0.45)) <= 1, "DCC searched again");
+}
+
+void case_dcc(Bench& b, double duty, double offset, bool saturates) {
+  start_at(b, 1.6, duty);
+  b.an.dd_offset = offset;
+  // watch the DCC search only
+  b.run_until([&] { return b.seq_state() == DCC; }, CAL_MAX_LCLK);
+  b.clear_watch();
+  int steps = 0, last = b.code();
+  b.hook = [&] {
+    if (b.code() != last) ++steps;
+    last = b.code();
+    return false;
+  };
+  b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+  b.run_lclk(500);
+  b.hook = nullptr;
+  std::printf("    %.0f %% in, detector offset %+.1f %%: code %d (right %d), dcc_sat %d, %d code steps, loss %d\n",
+              duty * 100, offset * 100, b.code(), expected_code(duty), b.dut->dcc_sat, steps, b.loss_events);
+  b.check(b.dut->cal_done, "cal_done after the DCC search");
+  b.check(steps >= 7, "SAR stepped the code");
+  b.check(b.loss_events == 0 && !b.dut->loss && b.dut->locked, "no loss while codes step");
+  if (saturates) {
+    b.check(b.dut->dcc_sat, "dcc_sat on an out-of-range duty");
+    b.check(std::abs(b.code()) == 63, "code at the end of its range");
+  } else {
+    b.check(!b.dut->dcc_sat, "no dcc_sat");
+    b.check(std::abs(b.code() - expected_code(duty)) <= 1, "chopped mean within one step of the right code");
+  }
+}
+
+void case_load_standby(Bench& b) {
+  // codes from an earlier calibration at 2.4 GHz, 45 %
+  const int band = expected_band(2.4), code = expected_code(0.45);
+  start_at(b, 2.4, 0.45);
+  b.apb_write(R_LOAD, codes_word(band, code));
+  b.check(b.apb_read(R_LOAD) == codes_word(band, code), "LOAD reads back");
+  b.apb_write(R_CTRL, C_LOAD);
+  b.run_until([&] { return b.seq_state() == LOAD; }, 100);
+  b.clear_watch();
+  b.run_until([&] { return b.dut->locked && b.seq_state() == TRACK; }, 2000);
+  std::printf("    loaded band %d code %d: band %d, code %d, cal_done %d, locked %d\n", band, code, b.dut->band,
+              b.code(), b.dut->cal_done, b.dut->locked);
+  b.check(b.dut->cal_done && b.dut->locked && b.dut->cg, "loaded codes lock with outputs on");
+  b.check(b.dut->band == band && std::abs(b.code() - code) <= 1, "loaded codes in use");
+  b.check(b.bands_preset == std::vector<int>{band}, "no search after the load, one preset in the loaded band");
+  b.check(b.apb_read(R_CODES) == codes_word(b.dut->band, b.code()), "CODES reads back band and trim code");
+
+  // standby from the pin, then wake
+  for (int via_reg = 0; via_reg < 2; ++via_reg) {
+    const char* how = via_reg ? "register" : "pin";
+    const int held_code = b.code();
+    b.clear_watch();
+    if (via_reg) b.apb_write(R_CTRL, C_STBY);
+    else b.stby_pin = true;
+    b.run_lclk(40);
+    const double v_held = b.an.vctrl;
+    b.run_lclk(2000);  // 10 us at 200 MHz lclk, 5 us at 400 MHz
+    std::printf("    standby (%s): cg %d arm %d rx_on %d, vctrl %.3f -> %.3f V\n", how, b.dut->cg, b.dut->arm,
+                b.dut->rx_on, v_held, b.an.vctrl);
+    b.check(!b.dut->cg && !b.dut->arm && !b.dut->rx_on, "standby drains with cg off");
+    b.check(b.dut->band == band && b.code() == held_code && b.dut->cal_done, "codes and cal_done held");
+    b.check(std::abs(b.an.vctrl - v_held) < 1e-6, "vctrl held");
+    if (via_reg) b.apb_write(R_CTRL, 0);
+    else b.stby_pin = false;
+    const bool relocked = b.run_until([&] { return b.dut->locked; }, 400);
+    std::printf("    wake: locked %d, cg %d, band %d, code %d, presets %d\n", b.dut->locked, b.dut->cg, b.dut->band,
+                b.code(), b.presets);
+    b.check(relocked && b.dut->cg, "wake relocks from held codes with cg = 1");
+    b.check(b.presets == 0 && b.band_changes == 0 && b.dut->cal_done, "no search on wake");
+    b.run_lclk(10);
+    b.check((b.apb_read(R_STATUS) & 0x85) == 0x85, "STATUS shows locked, cal_done and cg");
+  }
+}
+
+void case_stby_in_search(Bench& b, SeqState during) {
+  start_at(b, 2.4, 0.42);
+  b.run_until([&] { return b.seq_state() == during; }, CAL_MAX_LCLK);
+  if (during == DCC) b.run_lclk(30);  // a trial code in place
+  b.check(b.seq_state() == during, "search reached");
+  const int trial = b.code();
+  b.stby_pin = true;
+  b.run_lclk(100);
+  b.check(!b.dut->cg && !b.dut->rx_on && !b.dut->arm && !b.dut->cal_done, "standby, no valid calibration");
+  b.clear_watch();
+  b.stby_pin = false;
+  b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+  std::printf("    standby during %s (code %d held): wake bands", during == BAND ? "band search" : "DCC search", trial);
+  for (int band : b.bands_preset) std::printf(" %d", band);
+  std::printf(", band %d, code %d (right %d)\n", b.dut->band, b.code(), expected_code(0.42));
+  b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "wake restarts calibration from band 0");
+  b.check(b.dut->cal_done && b.dut->band == expected_band(2.4), "recalibrated band");
+  b.check(std::abs(b.code() - expected_code(0.42)) <= 1, "recalibrated code, not the trial one");
+}
+
+void case_registers(Bench& b) {
+  start_at(b, 3.2, 0.4);
+  b.check(b.apb_read(R_STATUS) == 0, "STATUS zero during the search");
+  b.apb_write(R_LOAD, codes_word(5, -17));
+  b.check(b.apb_read(R_LOAD) == codes_word(5, -17), "LOAD reads back a negative code");
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  b.run_lclk(10);
+  const uint32_t status = b.apb_read(R_STATUS);
+  const uint32_t want = b.dut->locked | (b.dut->loss << 1) | (b.dut->cal_done << 2) | (b.dut->cal_fail << 3) |
+                        (b.dut->dcc_sat << 4) | (b.dut->low_margin << 5) | (b.dut->cg << 7);
+  std::printf("    STATUS 0x%02x (outputs 0x%02x), CODES 0x%04x\n", status, want, b.apb_read(R_CODES));
+  b.check(status == want, "STATUS matches the outputs");
+  b.check(b.apb_read(R_CODES) == codes_word(b.dut->band, b.code()), "CODES matches band and trim code");
+  b.apb_write(R_CTRL, C_STBY);
+  b.check((b.apb_read(R_CTRL) & 1) == 1, "CTRL standby bit reads back");
+  b.run_lclk(20);
+  b.check((b.apb_read(R_STATUS) & 0x40) != 0, "STATUS shows standby");
+  b.apb_write(R_CTRL, 0);
+  b.run_until([&] { return b.dut->locked; }, 400);
+  b.check((b.apb_read(R_CTRL) & 1) == 0 && b.dut->locked, "standby bit cleared, relocked");
+}
+
+// Reset asserted in one state of one machine, then a clean cold start
+struct Target {
+  const char* machine;
+  int state;
+};
+
+void story(Bench& b) {
+  // walks every state: fallback search, DCC, standby and wake, load, fail
+  start_at(b, 1000.0 / 270.0, 0.45);
+  b.run_until([&] { return b.seq_state() == TRACK; }, CAL_MAX_LCLK);
+  b.run_lclk(100);
+  b.stby_pin = true;
+  b.run_lclk(100);
+  b.stby_pin = false;
+  b.run_until([&] { return b.seq_state() == TRACK; }, 2000);
+  b.run_lclk(100);
+  b.apb_write(R_LOAD, codes_word(0, 20));
+  b.apb_write(R_CTRL, C_LOAD);
+  b.run_until([&] { return b.seq_state() == LOAD; }, 100);
+  b.run_until([&] { return b.seq_state() == TRACK; }, 2000);
+  b.run_lclk(100);
+  b.an.set_freq(4.5);
+  b.run_until([&] { return b.seq_state() == FAIL; }, CAL_MAX_LCLK);
+  b.run_lclk(50);
+}
+
+void case_reset_everywhere(Bench& b) {
+  const std::vector<Target> targets = {
+      {"seq", BAND},        {"seq", ENABLE},      {"seq", RELOCK},       {"seq", DCC},
+      {"seq", TRACK},       {"seq", STBY_IN},     {"seq", STBY},         {"seq", WAKE},
+      {"seq", LOAD},        {"seq", FAIL_IN},     {"seq", FAIL},         {"band_search", 1},
+      {"band_search", 2},   {"band_search", 3},   {"band_search", 4},    {"band_search", 5},
+      {"band_search", 6},   {"dcc_search", 1},    {"dcc_search", 2},     {"dcc_search", 3},
+      {"dcc_search", 4},    {"drain_arm", 1},     {"drain_arm", 2},      {"drain_arm", 3},
+      {"drain_arm", 4},     {"drain_arm", 5},     {"drain_arm", 6},
+  };
+  int reached = 0;
+  for (const Target& target : targets) {
+    auto state = [&]() {
+      const std::string m = target.machine;
+      if (m == "seq") return b.seq_state();
+      if (m == "band_search") return b.band_state();
+      if (m == "dcc_search") return b.dcc_state();
+      return b.drain_state();
+    };
+    bool hit = false, cleared = false;
+    b.hook = [&] {
+      if (hit || state() != target.state) return false;
+      // asynchronous assert between lclk edges
+      hit = true;
+      b.dut->rst_n = 0;
+      b.dut->eval();
+      cleared = b.outputs_at_reset() && b.seq_state() == BOOT;
+      return true;
+    };
+    b.stby_pin = false;
+    b.dut->psel = 0;
+    story(b);
+    b.hook = nullptr;
+    b.halted = false;
+    b.stby_pin = false;
+    b.dut->psel = 0;
+    b.check(hit, "state reached");
+    if (!hit) {
+      std::printf("    %s state %d: not reached\n", target.machine, target.state);
+      continue;
+    }
+    ++reached;
+    b.check(cleared, "outputs at their reset values while rst_n is low");
+    b.an.set_freq(2.4);
+    b.an.duty_in = 0.5;
+    b.run_lclk(5);
+    b.check(b.outputs_at_reset(), "held in reset");
+    b.dut->rst_n = 1;
+    b.dut->eval();
+    b.clear_watch();
+    const bool done = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+    b.check(done && b.dut->cal_done && b.dut->band == expected_band(2.4), "cold start after reset");
+    b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "search from band 0 after reset");
+  }
+  std::printf("    reset asserted in %d of %zu states, each followed by a cold start\n", reached, targets.size());
+}
+
+int main(int argc, char** argv) {
+  VerilatedContext context;
+  context.commandArgs(argc, argv);
+  Bench b(&context);
+
+  const std::vector<Case> cases = {
+      {"cold start 1.6 GHz, 40 %", [](Bench& x) { case_cold(x, 1.6, 0.40, 1.0); }},
+      {"cold start 2.4 GHz, 50 %", [](Bench& x) { case_cold(x, 2.4, 0.50, 1.0); }},
+      {"cold start 3.2 GHz, 40 %", [](Bench& x) { case_cold(x, 3.2, 0.40, 1.0); }},
+      {"cold start 1.6 GHz, 60 %, loop gain x3.5", [](Bench& x) { case_cold(x, 1.6, 0.60, 3.5); }},
+      {"cold start 3.2 GHz, 55 %, loop gain x3.5", [](Bench& x) { case_cold(x, 3.2, 0.55, 3.5); }},
+      {"input above the range, 4.0 GHz", [](Bench& x) { case_out_of_range(x, 4.0); }},
+      {"input below the range, 1.2 GHz", [](Bench& x) { case_out_of_range(x, 1.2); }},
+      {"low margin at the top of the range", case_low_margin},
+      {"no lock with a 30 ps sampler offset", case_unlockable},
+      {"drift after lock within the search margin", case_drift},
+      {"two periods after an input step 1.6 to 3.2 GHz", case_two_periods},
+      {"loss of lock and a full search", case_loss},
+      {"DCC at 40 % with +0.8 % detector offset", [](Bench& x) { case_dcc(x, 0.40, 0.008, false); }},
+      {"DCC at 60 % with -0.8 % detector offset", [](Bench& x) { case_dcc(x, 0.60, -0.008, false); }},
+      {"DCC at 30 %: saturation", [](Bench& x) { case_dcc(x, 0.30, 0.008, true); }},
+      {"DCC at 72 %: saturation", [](Bench& x) { case_dcc(x, 0.72, -0.008, true); }},
+      {"code load, standby and wake", case_load_standby},
+      {"standby during the band search", [](Bench& x) { case_stby_in_search(x, BAND); }},
+      {"standby during the DCC search", [](Bench& x) { case_stby_in_search(x, DCC); }},
+      {"register read-back", case_registers},
+      {"reset in every state", case_reset_everywhere},
+  };
+
+  const char* only = std::getenv("LOGIC_CASE");
+  for (const Case& c : cases) {
+    if (only && std::string(c.name).find(only) == std::string::npos) continue;
+    const int before = b.failures, checks = b.checks;
+    std::printf("case %s\n", c.name);
+    std::fflush(stdout);
+    c.body(b);
+    std::printf("  %s: %d of %d checks failed\n", b.failures == before ? "pass" : "FAIL", b.failures - before,
+                b.checks - checks);
+    std::fflush(stdout);
+  }
+
+  std::printf("checks %d, cases %zu\n", b.checks, cases.size());
+  std::printf("failures = %d\n", b.failures);
+  return 0;
+}
