@@ -35,8 +35,8 @@ module band_search #(
   logic          hi_seen, settled, timeout, margin_ok;
   logic          too_short, too_long, keep, keep_low;
 
-  assign step_band = (state inside {FB_STEP, FB_SETTLE, FB_JUDGE}) ? fallback : band;
-  assign lock_en   = (state inside {JUDGE, FB_JUDGE});
+  assign step_band = (state == FB_STEP || state == FB_SETTLE || state == FB_JUDGE) ? fallback : band;
+  assign lock_en   = (state == JUDGE || state == FB_JUDGE);
   assign hi_seen   = vc_hi && count >= CW'(VC_BLANK_LCLK);
   assign settled   = (count == CW'(SETTLE_LCLK));
   assign timeout   = (count == CW'(JUDGE_LCLK));
@@ -99,7 +99,8 @@ module band_search #(
           // drain, set band, preset vctrl, arm
           STEP, FB_STEP: begin
             count <= '0;
-            if (step_done) state <= (state == STEP) ? SETTLE : FB_SETTLE;
+            if (step_done && state == STEP) state <= SETTLE;
+            else if (step_done) state <= FB_SETTLE;
           end
 
           // let vctrl leave the preset; only vc_hi counts
@@ -109,7 +110,8 @@ module band_search #(
               state <= IDLE;
             end else if (settled && !too_short) begin
               count <= '0;
-              state <= (state == SETTLE) ? JUDGE : FB_JUDGE;
+              if (state == SETTLE) state <= JUDGE;
+              else state <= FB_JUDGE;
             end
           end
 

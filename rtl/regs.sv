@@ -34,6 +34,7 @@ module regs (
 
   logic        rst_meta, rst_p_n;
   logic        write;
+  logic [1:0]  addr;
   logic        stby_reg;
   logic [2:0]  toggle;
   logic [9:0]  load_reg;
@@ -51,6 +52,7 @@ module regs (
   assign pready  = 1'b1;
   assign pslverr = 1'b0;
   assign write   = psel && penable && pwrite;
+  assign addr    = paddr[3:2];
 
   // Write control and load registers; each command flips a toggle
   always_ff @(posedge pclk or negedge rst_p_n)
@@ -59,7 +61,7 @@ module regs (
       toggle   <= '0;
       load_reg <= '0;
     end else if (write) begin
-      case (paddr[3:2])
+      case (addr)
         A_CTRL: begin
           stby_reg <= pwdata[0];
           toggle   <= toggle ^ pwdata[3:1];
@@ -76,7 +78,7 @@ module regs (
   // Read back
   always_comb begin
     prdata = '0;
-    case (paddr[3:2])
+    case (addr)
       A_CTRL:   prdata[0]    = stby_reg;
       A_STATUS: prdata[7:0]  = status_p;
       A_CODES:  {prdata[14:8], prdata[2:0]} = codes_p;

@@ -62,8 +62,8 @@ module seq #(
 
   // Band search owns drain and arm while it runs
   assign bs_run    = (state == BAND);
-  assign lock_en   = (state == BAND) ? bs_lock_en : (state inside {RELOCK, DCC, TRACK});
-  assign dcc_run   = (state inside {DCC, TRACK});
+  assign lock_en   = (state == BAND) ? bs_lock_en : (state == RELOCK || state == DCC || state == TRACK);
+  assign dcc_run   = (state == DCC || state == TRACK);
   assign da_go     = (state == BAND) ? bs_step_go : go;
   assign da_band   = (state == BAND) ? bs_step_band : go_band;
   assign da_cg     = (state == BAND) ? 1'b0 : go_cg;
@@ -93,7 +93,7 @@ module seq #(
       dcc_load  <= 1'b0;
       count     <= count + 1'b1;
 
-      if (stby && !(state inside {STBY_IN, STBY, LOAD})) begin
+      if (stby && state != STBY_IN && state != STBY && state != LOAD) begin
         // standby: drain with cg off, hold codes and vctrl
         drain(band, 1'b0, 1'b0, 1'b0);
         state <= STBY_IN;
@@ -174,7 +174,8 @@ module seq #(
 
           LOAD: begin
             count <= '0;
-            if (da_done) state <= stby ? STBY : RELOCK;
+            if (da_done && stby) state <= STBY;
+            else if (da_done) state <= RELOCK;
           end
 
           FAIL_IN: begin

@@ -1,0 +1,71 @@
+// gastrel control logic reset test
+
+`timescale 1ns / 1ps
+
+module ctrl_reset_tb;
+
+  logic        lclk = 1'b0, pclk = 1'b0, rst_n = 1'b1;
+  logic        stby = 1'b0, win_early = 1'b0, win_late = 1'b0, h1 = 1'b0, h3 = 1'b1;
+  logic        vc_lo = 1'b0, vc_hi = 1'b0, vs_lo = 1'b0, vs_hi = 1'b0, dd_out = 1'b0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [3:0]  paddr = 4'd0;
+  logic [31:0] pwdata = 32'd0;
+
+  logic        arm, rx_on, vc_preset, cg, chop;
+  logic [2:0]  band;
+  logic [5:0]  trim_up, trim_dn;
+  logic        locked, cal_done, cal_fail, dcc_sat, low_margin, loss;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+
+  int unknown = 0;
+
+  ctrl dut (.*);
+
+  // 400 MHz lclk, 100 MHz pclk
+  always #1.25 lclk = !lclk;
+  always #5.0 pclk = !pclk;
+
+  // Count output bits that are X or Z
+  task automatic count_unknown(input string when, input bit counted = 1'b1);
+    logic [27:0] outs;
+    int n = 0;
+    outs = {arm, rx_on, vc_preset, cg, chop, band, trim_up, trim_dn, locked, cal_done, cal_fail, dcc_sat,
+            low_margin, loss, pready, pslverr};
+    for (int i = 0; i < 28; i++) if ($isunknown(outs[i])) n++;
+    for (int i = 0; i < 32; i++) if ($isunknown(prdata[i])) n++;
+    $display("  %s: %0d unknown output bits", when, n);
+    if (counted) unknown += n;
+  endtask
+
+  initial begin
+    // flops power up unknown; assert between clock edges
+    $display("reset test: rst_n asserted at 1.1 ns, between clock edges");
+    #1.0 count_unknown("before reset (not counted)", 1'b0);
+    #0.1 rst_n = 1'b0;
+    #0.1 count_unknown("0.1 ns after rst_n falls");
+
+    // each register's read-back while in reset
+    for (int a = 0; a < 16; a += 4) begin
+      paddr = a[3:0];
+      #1 count_unknown($sformatf("in reset, address 0x%0h", a));
+    end
+    paddr = 4'd0;
+    #50 count_unknown("after 20 lclk in reset");
+
+    // release between edges, then run
+    #0.6 rst_n = 1'b1;
+    #100 count_unknown("100 ns after release");
+    for (int a = 0; a < 16; a += 4) begin
+      paddr = a[3:0];
+      #1 count_unknown($sformatf("running, address 0x%0h", a));
+    end
+
+    // assert again mid-cycle
+    #3.3 rst_n = 1'b0;
+    #0.1 count_unknown("reset asserted again");
+    $display("reset_unknown = %0d", unknown);
+    $finish;
+  end
+
+endmodule
