@@ -138,8 +138,10 @@ struct Bench {
   // watched between edges
   int loss_events = 0, presets = 0, band_changes = 0, max_band_seen = 0;
   std::vector<int> bands_preset;
-  bool last_loss = false, last_preset = false;
+  bool last_loss = false, last_preset = false, last_arm = false, last_rx_on = false, last_cg = false;
   int last_band = 0;
+  long drained_lclk = 0;
+  int order_errors = 0;  // drain-and-arm order broken
   std::function<bool()> hook;
   bool halted = false;  // a hook stopped the run
 
@@ -215,6 +217,17 @@ struct Bench {
   }
 
   void watch() {
+    // drain and arm: arm low, rx_on low, 2 lclk, change, arm high, rx_on high
+    const bool changed = dut->band != last_band || dut->cg != last_cg || dut->vc_preset;
+    if (changed && (dut->arm || dut->rx_on || drained_lclk < 2)) ++order_errors;
+    if (dut->rx_on && !last_rx_on && !dut->arm) ++order_errors;
+    if (!dut->rx_on && last_rx_on && dut->arm) ++order_errors;
+    if (dut->arm && !last_arm && dut->rx_on) ++order_errors;
+    drained_lclk = (dut->rx_on || dut->arm) ? 0 : drained_lclk + 1;
+    last_arm = dut->arm;
+    last_rx_on = dut->rx_on;
+    last_cg = dut->cg;
+
     if (dut->loss && !last_loss) ++loss_events;
     if (dut->vc_preset && !last_preset) {
       ++presets;
@@ -225,6 +238,16 @@ struct Bench {
     last_loss = dut->loss;
     last_preset = dut->vc_preset;
     last_band = dut->band;
+  }
+
+  // Reset clears every output at once; the order is judged from its release on.
+  void resync_watch() {
+    last_arm = dut->arm;
+    last_rx_on = dut->rx_on;
+    last_cg = dut->cg;
+    last_band = dut->band;
+    last_preset = dut->vc_preset;
+    drained_lclk = 2;
   }
 
   void clear_watch() {
@@ -252,6 +275,7 @@ struct Bench {
   void reset(double hold_lclk = 8) {
     dut->rst_n = 0;
     dut->eval();
+    resync_watch();
     run_lclk((long)hold_lclk);
     dut->rst_n = 1;
     dut->eval();
@@ -479,6 +503,30 @@ void case_two_periods(Bench& b) {
   b.check(!b.dut->loss, "loss cleared by the register");
 }
 
+void case_stale_load(Bench& b) {
+  // band 7 restored at 3.2 GHz: the line sits near two periods and must not be taken
+  start_at(b, 3.2, 0.5);
+  b.apb_write(R_LOAD, codes_word(7, 0));
+  b.apb_write(R_CTRL, C_LOAD);
+  b.run_until([&] { return b.seq_state() == LOAD; }, 100);
+  bool locked_in_7 = false;
+  b.hook = [&] {
+    locked_in_7 |= b.dut->locked && b.dut->band == 7;
+    return false;
+  };
+  b.run_lclk(50);
+  b.clear_watch();
+  b.run_until([&] { return b.dut->cal_done && b.seq_state() == TRACK && b.dut->band != 7; }, CAL_MAX_LCLK);
+  b.hook = nullptr;
+  std::printf("    restored band 7 at 3.2 GHz: locked there %d, then bands", locked_in_7);
+  for (int band : b.bands_preset) std::printf(" %d", band);
+  std::printf(", final band %d, D/T %.3f\n", b.dut->band, b.an.delay_ps / b.an.period_ps());
+  b.check(!locked_in_7, "no lock in the restored band");
+  b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "search from band 0");
+  b.check(b.dut->cal_done && b.dut->band == expected_band(3.2), "calibrated in the 3.2 GHz band");
+  b.check(std::lround(b.an.delay_ps / b.an.period_ps()) == 1, "at one period");
+}
+
 void case_loss(Bench& b) {
   start_at(b, 3.2, 0.45);
   b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
@@ -671,6 +719,7 @@ void case_reset_everywhere(Bench& b) {
       b.dut->rst_n = 0;
       b.dut->eval();
       cleared = b.outputs_at_reset() && b.seq_state() == BOOT;
+      b.resync_watch();
       return true;
     };
     b.stby_pin = false;
@@ -719,6 +768,7 @@ int main(int argc, char** argv) {
       {"drift after lock within the search margin", case_drift},
       {"two periods after an input step 1.6 to 3.2 GHz", case_two_periods},
       {"loss of lock and a full search", case_loss},
+      {"restored calibration two periods long", case_stale_load},
       {"DCC at 40 % with +0.8 % detector offset", [](Bench& x) { case_dcc(x, 0.40, 0.008, false); }},
       {"DCC at 60 % with -0.8 % detector offset", [](Bench& x) { case_dcc(x, 0.60, -0.008, false); }},
       {"DCC at 30 %: saturation", [](Bench& x) { case_dcc(x, 0.30, 0.008, true); }},
@@ -733,10 +783,11 @@ int main(int argc, char** argv) {
   const char* only = std::getenv("LOGIC_CASE");
   for (const Case& c : cases) {
     if (only && std::string(c.name).find(only) == std::string::npos) continue;
-    const int before = b.failures, checks = b.checks;
+    const int before = b.failures, checks = b.checks, order_before = b.order_errors;
     std::printf("case %s\n", c.name);
     std::fflush(stdout);
     c.body(b);
+    b.check(b.order_errors == order_before, "every band, preset and cg change drained and armed in order");
     std::printf("  %s: %d of %d checks failed\n", b.failures == before ? "pass" : "FAIL", b.failures - before,
                 b.checks - checks);
     std::fflush(stdout);
