@@ -40,7 +40,8 @@ module dcc_search #(
   assign trial_bit = 7'd1 << bit_index;
   assign sar_kept  = dd_out ? (sar & ~trial_bit) : sar;
   assign code_sum  = 8'(code_plain) + 8'(signed'(sar_kept ^ 7'h40));
-  assign code_mean = 7'(code_sum >>> 1);
+  // Each SAR result sits up to one code below its crossing, so the mean rounds half up.
+  assign code_mean = 7'((code_sum + 8'sd1) >>> 1);
   assign sat       = (code == 7'sd63) || (code <= -7'sd63);
 
   always_ff @(posedge clk or negedge rst_n)

@@ -25,6 +25,7 @@ module drain_arm #(
 
   state_t      state;
   logic [CW-1:0] count;
+  logic [CW-1:0] empty;
   logic [2:0]  band_req;
   logic        cg_req, preset_req, rearm_req;
 
@@ -32,6 +33,7 @@ module drain_arm #(
     if (!rst_n) begin
       state      <= IDLE;
       count      <= '0;
+      empty      <= '0;
       band_req   <= '0;
       cg_req     <= 1'b0;
       preset_req <= 1'b0;
@@ -45,7 +47,12 @@ module drain_arm #(
     end else begin
       done <= 1'b0;
 
+      // count lclk with the line stopped
+      if (rx_on || arm) empty <= '0;
+      else if (empty != CW'(DRAIN_LCLK)) empty <= empty + 1'b1;
+
       // A new request restarts the sequence from any step: the first steps only lower arm and rx_on.
+      // A line already empty for DRAIN_LCLK (standby) is changed at once.
       if (go) begin
         band_req   <= band_next;
         cg_req     <= cg_next;
@@ -53,7 +60,8 @@ module drain_arm #(
         rearm_req  <= rearm;
         vc_preset  <= 1'b0;
         arm        <= 1'b0;
-        state      <= ARM_LOW;
+        if (!rx_on && !arm && empty == CW'(DRAIN_LCLK)) state <= DRAIN;
+        else state <= ARM_LOW;
       end else begin
         case (state)
           IDLE: ;
@@ -75,10 +83,19 @@ module drain_arm #(
             cg        <= cg_req;
             vc_preset <= preset_req;
             count     <= CW'(PRESET_LCLK - 1);
-            state     <= APPLY;
+            if (preset_req) begin
+              state <= APPLY;
+            end else if (rearm_req) begin
+              state <= ARM_HIGH;
+            end else begin
+              done  <= 1'b1;
+              state <= IDLE;
+            end
           end
+
+          // hold vctrl at the short end
           APPLY: begin
-            if (!preset_req || count == '0) begin
+            if (count == '0) begin
               vc_preset <= 1'b0;
               if (rearm_req) begin
                 state <= ARM_HIGH;

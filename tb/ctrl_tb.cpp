@@ -614,9 +614,11 @@ void case_load_standby(Bench& b) {
     b.check(std::abs(b.an.vctrl - v_held) < 1e-6, "vctrl held");
     if (via_reg) b.apb_write(R_CTRL, 0);
     else b.stby_pin = false;
-    const bool relocked = b.run_until([&] { return b.dut->locked; }, 400);
-    std::printf("    wake: locked %d, cg %d, band %d, code %d, presets %d\n", b.dut->locked, b.dut->cg, b.dut->band,
-                b.code(), b.presets);
+    long to_rx_on = 0, to_locked = 0;
+    b.run_until([&] { return ++to_rx_on, b.dut->rx_on; }, 100);
+    const bool relocked = b.run_until([&] { return ++to_locked, b.dut->locked; }, 400);
+    std::printf("    wake: rx_on and cg after %ld lclk, locked after %ld more; cg %d, band %d, code %d, presets %d\n",
+                to_rx_on, to_locked, b.dut->cg, b.dut->band, b.code(), b.presets);
     b.check(relocked && b.dut->cg, "wake relocks from held codes with cg = 1");
     b.check(b.presets == 0 && b.band_changes == 0 && b.dut->cal_done, "no search on wake");
     b.run_lclk(10);
@@ -627,7 +629,7 @@ void case_load_standby(Bench& b) {
 void case_stby_in_search(Bench& b, SeqState during) {
   start_at(b, 2.4, 0.42);
   b.run_until([&] { return b.seq_state() == during; }, CAL_MAX_LCLK);
-  if (during == DCC) b.run_lclk(30);  // a trial code in place
+  if (during == DCC) b.run_lclk(8);  // the second trial code in place
   b.check(b.seq_state() == during, "search reached");
   const int trial = b.code();
   b.stby_pin = true;
