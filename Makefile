@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gastrel.toml
 CORNER ?= tt
 
-.PHONY: test pytest blocks-lint signoff bench model plots clean
+.PHONY: test pytest blocks-lint signoff bench model plots clean logic logic-synth
 
 # The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
 test: pytest blocks-lint
@@ -35,3 +35,12 @@ plots:
 
 clean:
 	rm -rf build
+
+# The control logic: its bench (Verilator cases around the behavioural loop, Icarus reset test) and a
+# synthesis check. read_slang elaborates ctrl_cosim as the top unless told otherwise.
+logic:
+	bash benches/logic.sh
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang --top ctrl rtl/*.sv; synth -top ctrl; stat"

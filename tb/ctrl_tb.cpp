@@ -360,10 +360,11 @@ struct Case {
 
 // Cold start to cal_done, judged against the model
 void cold_start_checks(Bench& b, double ghz, double duty, const char* tag) {
+  const double t0 = b.now_ps;
   const bool done = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
-  std::printf("    %s: %.1f GHz, %.0f %% in: band %d (expected %d), vctrl %.3f V, D/T %.3f, code %d (expected %d)\n",
-              tag, ghz, duty * 100, b.dut->band, expected_band(ghz), b.an.vctrl, b.an.delay_ps / b.an.period_ps(),
-              b.code(), expected_code(duty));
+  std::printf("    %s: %.1f GHz, %.0f %% in: band %d (expected %d), vctrl %.3f V, D/T %.3f, code %d (expected %d), "
+              "%.2f us\n", tag, ghz, duty * 100, b.dut->band, expected_band(ghz), b.an.vctrl,
+              b.an.delay_ps / b.an.period_ps(), b.code(), expected_code(duty), (b.now_ps - t0) * 1e-6);
   b.check(done && b.dut->cal_done, "cal_done after cold start");
   b.check(!b.dut->cal_fail, "no cal_fail");
   b.check(b.dut->band == expected_band(ghz), "band is the lowest one holding T inside the search thresholds");

@@ -1,0 +1,183 @@
+# gastrel control logic
+
+The control logic calibrates the delay-locked loop and keeps it calibrated. It runs on `lclk` (the host
+clock divided by 8, 200 to 400 MHz), except for the register bus, which runs on `pclk`. It finds the
+coarse band in which the line locks to one period, turns the outputs on, finds the receiver's duty
+trim code, and then tracks the duty and watches for loss of lock. You can also restore a calibration
+through the registers and put the part into standby with the codes held.
+
+The logic is the SystemVerilog in `rtl/`. Its top is `ctrl`; `ctrl_cosim` wraps it in one input vector
+and one output vector for the behavioural loop in ngspice, with the register bus tied off.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| `lclk` | in | logic clock, `ckf`/8 |
+| `rst_n` | in | reset, active low; asserted asynchronously, released on `lclk` (and `pclk`) |
+| `stby` | in | standby request from the pin; ORed with the register bit |
+| `win_early`, `win_late` | in | window samplers: d4 more than Δ before or after d0 |
+| `h1`, `h3` | in | harmonic samplers: d1 and d3 at d0's rise (0 and 1 at one period) |
+| `vc_lo`, `vc_hi` | in | `vctrl` beyond the control window's ends |
+| `vs_lo`, `vs_hi` | in | `vctrl` beyond the search thresholds |
+| `dd_out` | in | duty detector: 1 when the outputs' duty is above 50 % |
+| `arm` | out | arms the phase detector and pump |
+| `rx_on` | out | opens the receiver's gate into the line |
+| `vc_preset` | out | pulls `vctrl` to the short-delay end |
+| `cg` | out | clock gate of the four regenerators (outputs on) |
+| `chop` | out | swaps the duty detector's comparator inputs |
+| `band[2:0]` | out | coarse band, 0 is the shortest delay |
+| `trim_up[5:0]`, `trim_dn[5:0]` | out | receiver trim: code c > 0 drives `trim_up` = c, c < 0 drives `trim_dn` = −c |
+| `locked`, `cal_done`, `cal_fail`, `dcc_sat`, `low_margin`, `loss` | out | status, as in the STATUS register |
+| `pclk`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[31:0]` | in | register bus |
+| `prdata[31:0]`, `pready`, `pslverr` | out | register bus; `pready` is always 1 and `pslverr` always 0 |
+
+Every input from the analog side passes a two-flop synchroniser on `lclk`, and so does `stby`.
+
+## Registers
+
+The bus is APB-style without wait states: a write takes effect in the access phase (`psel` and
+`penable` high), and `paddr[3:2]` selects the register. Values cross between `pclk` and `lclk`
+through two-flop synchronisers in both directions, so a command reaches the logic two to three `lclk`
+after the write, and status reaches the bus two `pclk` after it changes.
+
+| address | bits | field | access | meaning |
+|---|---|---|---|---|
+| 0x0 CTRL | 0 | `stby` | read/write | standby request (ORed with the `stby` pin) |
+| | 1 | `start` | write 1 | restart calibration from the band search; reads 0 |
+| | 2 | `load` | write 1 | load the codes in LOAD; reads 0 |
+| | 3 | `clear_loss` | write 1 | clear the sticky `loss` flag; reads 0 |
+| 0x4 STATUS | 0 | `locked` | read | lock detector reports lock |
+| | 1 | `loss` | read | lock was lost since the last clear (sticky) |
+| | 2 | `cal_done` | read | valid codes are in place, searched or loaded |
+| | 3 | `cal_fail` | read | the band search found no band |
+| | 4 | `dcc_sat` | read | the trim code is at the end of its range (±63) |
+| | 5 | `low_margin` | read | the kept band locked between a window end and a search threshold |
+| | 6 | `stby` | read | standby requested by the pin or the register |
+| | 7 | `cg` | read | outputs on |
+| 0x8 CODES | 2:0 | `band` | read | band in use |
+| | 14:8 | `trim` | read | trim code in use, two's complement |
+| 0xC LOAD | 2:0 | `band` | read/write | band to load |
+| | 14:8 | `trim` | read/write | trim code to load, two's complement (−63 to 63) |
+
+Every write to CTRL also writes the `stby` bit, so write it again with each command (write 0x3 to
+restart calibration while you keep standby requested). CODES crosses into `pclk` bit by bit; while the
+trim code tracks, read CODES twice and use it when both reads agree. Write LOAD before you write the
+`load` command.
+
+## Drain and arm
+
+Every change of band, `vctrl` preset or `cg` takes the same path, so that the line is empty when it
+changes and the phase detector pairs the right edges when it restarts:
+
+1. `arm` goes low (the pump stops), then `rx_on` goes low (no new edge enters the line).
+2. After 2 `lclk` the band, `cg` and `vc_preset` change. `vc_preset` is held for `PRESET_LCLK`.
+3. `arm` goes high, then `rx_on` goes high. The phase detector masks the first reference edge.
+
+When the line has already been empty for 2 `lclk` (in standby), step 2 follows at once. Reset is the one
+exception: it clears every output together.
+
+## Calibration
+
+Calibration starts by itself when `rst_n` is released, and again on a `start` command, after loss of
+lock and on a wake without a valid calibration. It clears `cal_done`, `cal_fail` and `low_margin`.
+
+**Band search.** The outputs are off (`cg` = 0). The search starts at band 0, the shortest delay, so
+that the line cannot lock at two periods, and moves only to longer bands. At each band the logic
+drains, presets `vctrl` to the short end, arms, and waits `SETTLE_LCLK`, during which only `vc_hi`
+is judged. It then watches the band for up to `JUDGE_LCLK`:
+
+- On `vc_hi` the band is too short, and the next band is tried.
+- On `vc_lo` the band is too long. Every later band is longer, so the search ends here.
+- A lock with `vctrl` between `vs_lo` and `vs_hi` keeps the band.
+- A lock with `vctrl` beyond a search threshold leaves too little room for drift. The band is remembered
+  (the first such band only) and the next band is tried.
+- Without lock within `JUDGE_LCLK` the next band is tried.
+
+When the search ends without a kept band (by `vc_lo`, or past band 7), the remembered band is taken again
+and must lock inside the window ends; it is then kept with `low_margin` set. Without a remembered band, or
+if it fails to lock again, `cal_fail` is set, the line is drained with `cg` = 0, and the logic waits for
+a `start` command, a load, a wake from standby or reset.
+
+**Outputs on.** With the band kept, the logic drains and arms again with `cg` = 1 and no preset, and
+waits for lock (`RELOCK_LCLK` at most). A lock with `vc_lo` or `vc_hi` set is not accepted, and neither
+is a timeout: both start calibration again.
+
+**DCC search.** With the outputs running, a 7-bit successive-approximation search on `dd_out` finds
+the trim code: first with `chop` = 0, then with `chop` = 1, and the code is the mean of the two, which
+cancels the comparator's offset. `dd_out` = 1 lowers the code. Each decision waits 2 + `DD_SETTLE_LCLK`
+`lclk` after the code or `chop` changes, for the comparator, its synchroniser and the detector's two RC
+poles. `cal_done` is set at the end of the search.
+
+**Tracking.** After calibration the logic takes one pair of decisions (`chop` = 0, then 1) at a time
+and steps the code by one when both agree. `dcc_sat` is set while the code sits at −63 or 63.
+
+## Lock and loss of lock
+
+The lock detector judges windows of 16 `lclk`. A window is clean when no synchronised sample shows
+`win_early`, `win_late`, `h1` = 1 or `h3` = 0. Lock is declared after 4 clean windows in a row. Once
+locked, a window that is not clean sets `loss` (sticky until cleared through CTRL or by reset), turns the
+outputs off and starts a full band search from band 0. A trim code step moves a `ckr` edge, and so the
+window in which the code changes, and the next one when the step falls near a window's end, are not
+judged.
+
+## Standby and wake
+
+Standby (the pin or the CTRL bit) drains the line with `cg` = 0 and `arm` = 0 and holds the band, the
+trim code and `vctrl`. `lclk` keeps running. A standby request interrupts a search.
+
+On wake with `cal_done` set, the logic arms with `cg` = 1 from the held codes, without a preset, and
+goes back to tracking once locked. In the logic bench (model), `rx_on` and `cg` rise 7 `lclk` after the
+pin falls and lock is declared 65 `lclk` later. On wake without `cal_done` (standby came during a
+search, or after loss) the logic starts calibration from the band search, so the DCC search always
+runs with the outputs on.
+
+## Restoring a calibration
+
+Write the band and trim code to LOAD and then write `load` to CTRL. The logic drains, sets the band and
+trim code, presets `vctrl`, sets `cal_done` and skips both searches. If it is running it arms with
+`cg` = 1, waits for lock and goes to tracking. In standby it stays drained, and the next wake locks from
+the loaded codes. A loaded band that cannot lock inside the window starts calibration again.
+
+## Parameters
+
+| parameter | default | meaning |
+|---|---|---|
+| `SETTLE_LCLK` | 48 | wait after a preset before `vc_lo` is judged (384 reference cycles; a loop gain of 0.04 settles a full-period error to 5 ps in about 120) |
+| `JUDGE_LCLK` | 192 | longest wait for lock in one band |
+| `RELOCK_LCLK` | 256 | longest wait for lock after the outputs are turned on, a wake or a load |
+| `PRESET_LCLK` | 8 | `vc_preset` pulse while drained |
+| `DD_SETTLE_LCLK` | 4 | detector settling before a DCC decision (10 to 20 ns, 10 to 20 RC time constants) |
+
+The lock detector's window (16 `lclk`), its count (4 windows) and the mask after a trim step (4 `lclk`)
+are parameters of `lock_detect`.
+
+## Verification
+
+The bench `logic` (`benches/logic.sh`, or `make logic`) lints the logic with Verilator `-Wall`,
+builds a Verilator testbench (`tb/ctrl_tb.cpp`) that closes the loops around a behavioural model of
+the analog blocks, and runs an Icarus reset test (`tb/ctrl_reset_tb.sv`). It prints `failures`
+(failed checks) and `reset_unknown` (output bits unknown after reset), and needs `verilator`,
+`iverilog` and `vvp` on the path. The model's line has 8 bands 11.4 % apart, each tuning ±12 % over
+the control window; the pump integrates the phase error into `vctrl` with a loop gain of 0.046 to 0.098
+a reference cycle (0.16 to 0.34 in the high-gain cases); the window samplers hand the logic the worst
+of the eight reference cycles in each `lclk`. Its cases are:
+
+| case | what is checked |
+|---|---|
+| cold start at 1.6, 2.4 and 3.2 GHz, and at 1.6 and 3.2 GHz with the high loop gain | band, lock at one period, `cg`, trim code within one step, `cal_done`, search from band 0, bands only grow |
+| input above (4.0 GHz) and below (1.2 GHz) the range | `cal_fail` without a hang, outputs off, `start` tries again |
+| 3.7 GHz | band 0 taken again with `low_margin` after `vc_lo` in band 1 |
+| 30 ps offset at the window samplers | no lock, `cal_fail` |
+| drift after lock | `vctrl` moves 45 mV without loss or search |
+| input step 1.6 to 3.2 GHz | harmonic samplers flag loss at two periods, search from band 0, lock at one period |
+| input step 3.2 to 2.4 GHz | loss, `cg` off, search from band 0, new band, DCC again |
+| band 7 restored at 3.2 GHz | no lock there, search from band 0 |
+| DCC at 40 % and 60 % with ±0.8 % detector offset, at 1.6 GHz | chopped mean within one step, no loss while codes step |
+| DCC at 30 % and 72 % | `dcc_sat`, code at ±63 |
+| code load, standby and wake (pin and register) | no search, codes and `vctrl` held, wake with `cg` = 1 |
+| standby during the band search and during the DCC search | wake restarts calibration from band 0 |
+| register read-back | LOAD, STATUS, CODES, CTRL |
+| reset in every state of every machine | outputs cleared while `rst_n` is low, then a full cold start |
+
+Every case also checks that each band, preset and `cg` change followed the drain-and-arm order.
