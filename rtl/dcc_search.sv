@@ -60,7 +60,7 @@ module dcc_search #(
       count <= decide ? '0 : count + 1'b1;
 
       if (load) begin
-        code  <= load_code;
+        code  <= (load_code < -7'sd63) ? -7'sd63 : load_code;
         state <= IDLE;
       end else if (!run) begin
         chop  <= 1'b0;
