@@ -19,8 +19,8 @@ verilator --lint-only -Wall --top-module ctrl_cosim rtl/*.sv
 # Build the bench from scratch, no compiler cache
 echo "== build: verilator, $out/obj"
 rm -rf "$out/obj"
-if ! OBJCACHE= verilator --cc --exe --build -j 2 -Wall --public-flat-rw --top-module ctrl -Mdir "$out/obj" \
-     -o ctrl_tb rtl/*.sv tb/ctrl_tb.cpp > "$out/verilator_build.log" 2>&1; then
+if ! OBJCACHE= verilator --cc --exe --build -j 2 -Wall --top-module ctrl_pair -Mdir "$out/obj" \
+     -o ctrl_tb rtl/*.sv tb/ctrl_pair.sv tb/ctrl_tb.cpp > "$out/verilator_build.log" 2>&1; then
   tail -n 30 "$out/verilator_build.log" >&2
   echo "logic: the Verilator bench did not build" >&2
   exit 1

@@ -17,10 +17,17 @@ module ctrl_reset_tb;
   logic        locked, cal_done, cal_fail, dcc_sat, low_margin, loss;
   logic [31:0] prdata;
   logic        pready, pslverr;
+  logic [25:0] dout;
 
   int unknown = 0;
 
   ctrl dut (.*);
+
+  // the d_cosim wrapper on the same inputs
+  ctrl_cosim cosim (
+    .din ({rst_n, lclk, stby, win_early, win_late, h1, h3, vc_lo, vc_hi, vs_lo, vs_hi, dd_out}),
+    .dout(dout)
+  );
 
   // 400 MHz lclk, 100 MHz pclk
   always #1.25 lclk = !lclk;
@@ -34,7 +41,8 @@ module ctrl_reset_tb;
             low_margin, loss, pready, pslverr};
     for (int i = 0; i < 28; i++) if ($isunknown(outs[i])) n++;
     for (int i = 0; i < 32; i++) if ($isunknown(prdata[i])) n++;
-    $display("  %s: %0d unknown output bits", when, n);
+    for (int i = 0; i < 26; i++) if ($isunknown(dout[i])) n++;
+    $display("  %s: %0d unknown output bits of ctrl and ctrl_cosim", when, n);
     if (counted) unknown += n;
   endtask
 

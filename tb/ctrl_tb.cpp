@@ -1,7 +1,6 @@
 // gastrel control logic bench around a behavioural loop
 
-#include "Vctrl.h"
-#include "Vctrl___024root.h"
+#include "Vctrl_pair.h"
 #include "verilated.h"
 
 #include <algorithm>
@@ -63,7 +62,7 @@ struct Analog {
     pairing = std::max(1, (int)std::lround(delay_ps / period_ps()));
   }
 
-  void step(const Vctrl* c) {
+  void step(const Vctrl_pair* c) {
     const double t = period_ps();
     const int code = (int)c->trim_up - (int)c->trim_dn;
     delay_ps = line_delay(c->band, vctrl, drift_ps);
@@ -127,7 +126,7 @@ enum SeqState { BOOT, BAND, ENABLE, RELOCK, DCC, TRACK, STBY_IN, STBY, WAKE, LOA
 
 struct Bench {
   VerilatedContext* context;
-  Vctrl* dut;
+  Vctrl_pair* dut;
   Analog an;
   double now_ps = 0.0, next_pclk_ps = PCLK_HALF_PS;
   long ref_cycles = 0;
@@ -142,10 +141,13 @@ struct Bench {
   int last_band = 0;
   long drained_lclk = 0;
   int order_errors = 0;  // drain-and-arm order broken
+  bool bus_used = false;  // the wrapper's bus is idle, so it matches ctrl until the bus is used
+  int cosim_mismatches = 0;
+  long cosim_compared = 0;
   std::function<bool()> hook;
   bool halted = false;  // a hook stopped the run
 
-  explicit Bench(VerilatedContext* ctx) : context(ctx), dut(new Vctrl{ctx}) {
+  explicit Bench(VerilatedContext* ctx) : context(ctx), dut(new Vctrl_pair{ctx}) {
     dut->rst_n = 0;
     dut->lclk = 0;
     dut->pclk = 0;
@@ -154,10 +156,10 @@ struct Bench {
   }
   ~Bench() { delete dut; }
 
-  int seq_state() const { return dut->rootp->ctrl__DOT__u_seq__DOT__state; }
-  int band_state() const { return dut->rootp->ctrl__DOT__u_band_search__DOT__state; }
-  int dcc_state() const { return dut->rootp->ctrl__DOT__u_dcc_search__DOT__state; }
-  int drain_state() const { return dut->rootp->ctrl__DOT__u_drain_arm__DOT__state; }
+  int seq_state() const { return dut->seq_state; }
+  int band_state() const { return dut->band_state; }
+  int dcc_state() const { return dut->dcc_state; }
+  int drain_state() const { return dut->drain_state; }
   int code() const { return (int)dut->trim_up - (int)dut->trim_dn; }
 
   void check(bool ok, const char* what) {
@@ -216,7 +218,21 @@ struct Bench {
     ++ref_cycles;
   }
 
+  uint32_t cosim_expected() const {
+    return (uint32_t)dut->arm << 25 | (uint32_t)dut->rx_on << 24 | (uint32_t)dut->vc_preset << 23 |
+           (uint32_t)dut->cg << 22 | (uint32_t)dut->chop << 21 | (uint32_t)dut->band << 18 |
+           (uint32_t)dut->trim_up << 12 | (uint32_t)dut->trim_dn << 6 | (uint32_t)dut->locked << 5 |
+           (uint32_t)dut->cal_done << 4 | (uint32_t)dut->cal_fail << 3 | (uint32_t)dut->dcc_sat << 2 |
+           (uint32_t)dut->low_margin << 1 | (uint32_t)dut->loss;
+  }
+
   void watch() {
+    // the d_cosim wrapper's vector, bit for bit
+    if (!bus_used) {
+      ++cosim_compared;
+      if (dut->dout != cosim_expected()) ++cosim_mismatches;
+    }
+
     // drain and arm: arm low, rx_on low, 2 lclk, change, arm high, rx_on high
     const bool changed = dut->band != last_band || dut->cg != last_cg || dut->vc_preset;
     if (changed && (dut->arm || dut->rx_on || drained_lclk < 2)) ++order_errors;
@@ -280,6 +296,7 @@ struct Bench {
     dut->rst_n = 1;
     dut->eval();
     clear_watch();
+    bus_used = false;
 
     // the bus side leaves reset two pclk later
     for (int i = 0; i < 8; ++i) advance_pclk();
@@ -295,6 +312,7 @@ struct Bench {
     pclk_edge();
   }
   void apb_write(int addr, uint32_t data) {
+    bus_used = true;
     dut->psel = 1;
     dut->penable = 0;
     dut->pwrite = 1;
@@ -746,6 +764,7 @@ void case_reset_everywhere(Bench& b) {
     b.dut->rst_n = 1;
     b.dut->eval();
     b.clear_watch();
+    b.bus_used = false;
     const bool done = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
     b.check(done && b.dut->cal_done && b.dut->band == expected_band(2.4), "cold start after reset");
     b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "search from band 0 after reset");
@@ -786,17 +805,20 @@ int main(int argc, char** argv) {
   const char* only = std::getenv("LOGIC_CASE");
   for (const Case& c : cases) {
     if (only && std::string(c.name).find(only) == std::string::npos) continue;
-    const int before = b.failures, checks = b.checks, order_before = b.order_errors;
+    const int before = b.failures, checks = b.checks, order_before = b.order_errors,
+              cosim_before = b.cosim_mismatches;
     std::printf("case %s\n", c.name);
     std::fflush(stdout);
     c.body(b);
     b.check(b.order_errors == order_before, "every band, preset and cg change drained and armed in order");
+    b.check(b.cosim_mismatches == cosim_before, "ctrl_cosim's output vector matches ctrl while its bus is idle");
     std::printf("  %s: %d of %d checks failed\n", b.failures == before ? "pass" : "FAIL", b.failures - before,
                 b.checks - checks);
     std::fflush(stdout);
   }
 
-  std::printf("checks %d, cases %zu\n", b.checks, cases.size());
+  std::printf("checks %d, cases %zu; ctrl_cosim compared with ctrl at %ld lclk edges\n", b.checks, cases.size(),
+              b.cosim_compared);
   std::printf("failures = %d\n", b.failures);
   return 0;
 }

@@ -157,8 +157,10 @@ are parameters of `lock_detect`.
 The bench `logic` (`benches/logic.sh`, or `make logic`) lints the logic with Verilator `-Wall`,
 builds a Verilator testbench (`tb/ctrl_tb.cpp`) that closes the loops around a behavioural model of
 the analog blocks, and runs an Icarus reset test (`tb/ctrl_reset_tb.sv`). It prints `failures`
-(failed checks) and `reset_unknown` (output bits unknown after reset), and needs `verilator`,
-`iverilog` and `vvp` on the path. The model's line has 8 bands 11.4 % apart, each tuning ±12 % over
+(failed checks) and `reset_unknown` (output bits of `ctrl` and `ctrl_cosim` unknown after an
+asynchronous reset), and needs `verilator`, `iverilog` and `vvp` on the path. The testbench runs
+`ctrl_cosim` beside `ctrl` on the same inputs and counts every `lclk` edge at which its output vector
+differs from `ctrl`'s outputs while the register bus has not been used. The model's line has 8 bands 11.4 % apart, each tuning ±12 % over
 the control window; the pump integrates the phase error into `vctrl` with a loop gain of 0.046 to 0.098
 a reference cycle (0.16 to 0.34 in the high-gain cases); the window samplers hand the logic the worst
 of the eight reference cycles in each `lclk`. Its cases are:
@@ -180,4 +182,5 @@ of the eight reference cycles in each `lclk`. Its cases are:
 | register read-back | LOAD, STATUS, CODES, CTRL |
 | reset in every state of every machine | outputs cleared while `rst_n` is low, then a full cold start |
 
-Every case also checks that each band, preset and `cg` change followed the drain-and-arm order.
+Every case also checks that each band, preset and `cg` change followed the drain-and-arm order, and
+that `ctrl_cosim` matched `ctrl`. The whole bench runs in about 20 s, most of it the Verilator build.
