@@ -416,6 +416,27 @@ void case_cold(Bench& b, double ghz, double duty, double pump) {
   b.check(std::abs(b.code() - expected_code(duty)) <= 1, "tracking keeps the code");
 }
 
+void case_sweep(Bench& b, double pump) {
+  // 1.6 to 3.2 GHz in 0.1 GHz steps, duty 40 to 60 %
+  int good = 0, runs = 0;
+  for (int i = 0; i <= 16; ++i) {
+    const double ghz = 1.6 + 0.1 * i, duty = 0.40 + 0.0125 * i;
+    start_at(b, ghz, duty, pump);
+    const bool done = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+    const bool ok = done && b.dut->cal_done && b.dut->locked && b.dut->cg && b.dut->band == expected_band(ghz) &&
+                    std::lround(b.an.delay_ps / b.an.period_ps()) == 1 &&
+                    std::abs(b.code() - expected_code(duty)) <= 1 && !b.bands_preset.empty() &&
+                    b.bands_preset.front() == 0;
+    ++runs;
+    good += ok;
+    if (!ok)
+      std::printf("    %.1f GHz, %.1f %%: band %d (expected %d), code %d (expected %d), cal_done %d\n", ghz,
+                  duty * 100, b.dut->band, expected_band(ghz), b.code(), expected_code(duty), b.dut->cal_done);
+    b.check(ok, "cold start in the expected band with the right code");
+  }
+  std::printf("    %d of %d frequencies calibrated as expected\n", good, runs);
+}
+
 void case_out_of_range(Bench& b, double ghz) {
   start_at(b, ghz, 0.5);
   const bool ended = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
@@ -783,6 +804,9 @@ int main(int argc, char** argv) {
       {"cold start 3.2 GHz, 40 %", [](Bench& x) { case_cold(x, 3.2, 0.40, 1.0); }},
       {"cold start 1.6 GHz, 60 %, loop gain x3.5", [](Bench& x) { case_cold(x, 1.6, 0.60, 3.5); }},
       {"cold start 3.2 GHz, 55 %, loop gain x3.5", [](Bench& x) { case_cold(x, 3.2, 0.55, 3.5); }},
+      {"cold starts 1.6 to 3.2 GHz, loop gain x1", [](Bench& x) { case_sweep(x, 1.0); }},
+      {"cold starts 1.6 to 3.2 GHz, loop gain x3.5", [](Bench& x) { case_sweep(x, 3.5); }},
+      {"cold starts 1.6 to 3.2 GHz, loop gain x0.85", [](Bench& x) { case_sweep(x, 0.85); }},
       {"input above the range, 4.0 GHz", [](Bench& x) { case_out_of_range(x, 4.0); }},
       {"input below the range, 1.2 GHz", [](Bench& x) { case_out_of_range(x, 1.2); }},
       {"low margin at the top of the range", case_low_margin},

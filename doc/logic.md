@@ -162,12 +162,13 @@ asynchronous reset), and needs `verilator`, `iverilog` and `vvp` on the path. Th
 `ctrl_cosim` beside `ctrl` on the same inputs and counts every `lclk` edge at which its output vector
 differs from `ctrl`'s outputs while the register bus has not been used. The model's line has 8 bands 11.4 % apart, each tuning ±12 % over
 the control window; the pump integrates the phase error into `vctrl` with a loop gain of 0.046 to 0.098
-a reference cycle (0.16 to 0.34 in the high-gain cases); the window samplers hand the logic the worst
+a reference cycle (0.16 to 0.34 in the high-gain cases, 0.039 to 0.083 in the low-gain sweep); the window samplers hand the logic the worst
 of the eight reference cycles in each `lclk`. Its cases are:
 
 | case | what is checked |
 |---|---|
 | cold start at 1.6, 2.4 and 3.2 GHz, and at 1.6 and 3.2 GHz with the high loop gain | band, lock at one period, `cg`, trim code within one step, `cal_done`, search from band 0, bands only grow |
+| cold starts from 1.6 to 3.2 GHz in 0.1 GHz steps (duty 40 to 60 %), at three loop gains | band, lock at one period, trim code within one step, search from band 0 |
 | input above (4.0 GHz) and below (1.2 GHz) the range | `cal_fail` without a hang, outputs off, `start` tries again |
 | 3.7 GHz | band 0 taken again with `low_margin` after `vc_lo` in band 1 |
 | 30 ps offset at the window samplers | no lock, `cal_fail` |
