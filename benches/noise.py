@@ -602,7 +602,7 @@ def main():
             shift[net] = np.concatenate([np.full(first, np.nan), jitter.edge_shifts(times, clean, T)])
         for cyc, kicks in run["plan"].items():
             floor += [shift[lane["cp"]][cyc] - shift[lane["prev"]][cyc] for name, lane in lanes.items()
-                      if name not in kicks]
+                      if name not in kicks and name not in run["plan"].get(cyc - 1, {})]
             for name, (net, ph, q) in kicks.items():
                 lane = lanes[name]
                 d = float(shift[lane["cp"]][cyc] - shift[lane["prev"]][cyc])
@@ -611,13 +611,21 @@ def main():
                     continue
                 rep = lanes[lane["rep"]]
                 t_eq = cross[rep["cp"]] + ph
-                samples.setdefault(rename(net, lane["old"], lane["new"]), []).append((t_eq - t0, d / q))
-    lin_err = [abs(v[2] / (2 * v[1]) - 1) for v in lin_pair.values() if abs(v[1]) > 0.05e-12]
+                samples.setdefault(rename(net, lane["old"], lane["new"]), []).append((t_eq - t0, d, q))
+    lin_err = {name: abs(v[2] / (2 * v[1]) - 1) for name, v in lin_pair.items() if abs(v[1]) > 0.05e-12}
     if not lin_err:
         raise ngspice.SimulationError("linearity check: no lane moved its crossing by 0.05 ps or more")
-    print(f"isf_linearity_err_pct = {100 * max(lin_err):.2f}")
-    if floor:
-        print(f"isf_floor_fs = {1e15 * float(np.sqrt(np.mean(np.square(floor)))):.3f}")
+    worst = max(lin_err, key=lin_err.get)
+    print(f"isf_linearity_err_pct = {100 * lin_err[worst]:.2f}")
+    print(f"# linearity: worst lane {worst}, {lin_pair[worst][1] * 1e15:.1f} and {lin_pair[worst][2] * 1e15:.1f} fs "
+          f"for one and two kicks")
+    if len(floor) < 20:
+        raise ngspice.SimulationError(f"only {len(floor)} lane readings without a kick: no scatter estimate")
+    scatter = float(np.sqrt(np.mean(np.square(floor))))
+    print(f"isf_floor_fs = {1e15 * scatter:.3f}")
+
+    # a shift under three times the transient's own scatter is read as no shift
+    samples = {n: [(p, d / q if abs(d) > 3 * scatter else 0.0) for p, d, q in v] for n, v in samples.items()}
 
     # the budget
     isf_net = {n: jitter.periodic([p for p, _ in v], [s for _, s in v], grid, T) for n, v in samples.items()}
@@ -648,7 +656,9 @@ def main():
     print("# loudest devices (rms at the output, ps; a stage device counts for its five stages): "
           + ", ".join(f"{n} {v * 1e12:.3f}" for n, v in top))
     print(f"wall_s = {time.time() - t_start:.0f}")
-    (work / "noise_budget.json").write_text(json.dumps(noise_budget.to_json(result), indent=1))
+    out = noise_budget.to_json(result)
+    out["isf_samples_s_per_c"] = {n: [[p, g] for p, g in sorted(v)] for n, v in samples.items()}
+    (work / "noise_budget.json").write_text(json.dumps(out, indent=1))
 
 
 if __name__ == "__main__":
