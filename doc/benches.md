@@ -17,6 +17,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks at 49 % and 51 % | decision right with chop 0 and 1 |
+| `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
 
 ## Planned, with the rules they must keep
 
@@ -32,4 +33,4 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 - `strike` (third release): every node of one regenerator, eight times a cycle, both polarities its diffusions
   allow, including the `cg` net of the regenerator struck through its real local driver (`cgbuf`), never an
   ideal source.
-- `quad`, `rxdd`, `noise`, `model`, `flow`: as the plan's table of benches.
+- `quad`, `rxdd`, `model`, `flow`: as the plan's table of benches.

@@ -52,7 +52,8 @@ The shares add in power: `rj_ps` squared is the sum of their squares.
 4. **Impulse sensitivity.** Kicks of 4 aF·V, 2 ps long, go into every switching net of those devices at
    times spread over the cycle, at least 20 a net. A net with more than six fins of drain or source on it
    gets a kick larger in proportion (at most 16 times), so that the shift stands well above the
-   transient's own scatter of about 10 fs. The path is cut into lanes at nets whose crossing is
+   transient's own scatter of about 10 fs. That scatter is measured in the run (lanes read in cycles
+   without a kick of their own), and a shift under three times it is read as no shift. The path is cut into lanes at nets whose crossing is
    read (the receiver's inverter outputs, each stage's middle node and output, the regenerator's gate
    outputs). A kick only moves its own lane's checkpoint and what follows, so every lane takes a kick in
    the same cycle and the kick's shift is the difference of its lane's two crossings. The five stages
