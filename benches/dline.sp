@@ -1,22 +1,19 @@
-* gastrel bench dline: tuning curve of every band of the delay line inside the control window
-* Host clock, 50 % duty (ideal pulse, 20 ps edges) -> kit INVx4 -> 1 fF -> dline (S0..S5). Its period
-* follows the delay being measured, near the locked condition (a stage ~T/4, full swings at every
-* tap): T = max(625 ps, 1.3 x the previous point's delay); with a fixed 1.6 GHz the slow bands'
-* taps stop swinging rail to rail and the first pulse of a run dies in the line.
+* gastrel bench dline: tuning curves, loop gain and duty shift of every band of the delay line
+* Host clock (ideal pulse, 20 ps edges) -> kit INVx4 -> 1 fF -> dline (S0..S5). Its period follows
+* the delay being measured, near the locked condition (a stage ~T/4, full swings at every tap):
+* T = max(625 ps, 1.3 x the previous point's delay); with a fixed 1.6 GHz the slow bands' taps stop
+* swinging rail to rail and the first pulse of a run dies in the line.
 * The real bias turns vctrl (the stimulus: an ideal source) into vbn/vbp; its ibias feeds a 2-fin
 * diode NMOS standing for the charge pump's. Every tap d0..d4 carries alike: two tap-buffer inputs
 * (tapload: the PFD/sampler inputs, real or dummy) and one regenerator input (its two chains'
 * sonand2 gates, cg = 1, outputs with their wire load); the next stage's input is in dline.
-* Sweep: 8 bands x 6 vctrl points (window ends 0.2 V and vdd - 0.2 V, quarter points, and
-* vdd/2 +- 25 mV for K_DL). Delay = d0 rise -> d4 rise (the PFD's edges), second edge of the run.
-* Prints f_low_ghz, f_high_ghz, overlap_min_pct, k_dl_b0..b7 (ps/V), dly_bN_lo_ps, dly_bN_hi_ps;
-* writes dline_tuning.txt (vctrl and delay of every band) for benches/plot_dline.py.
 .include ../blocks/dline.sp
 
 * the bias's beta multiplier and the floating band plates make Newton's op stall without a shunt
 .option rshunt=1e10
+.csparam cs = {cscale}
 
-.param vc=0.35 bnd=0 tper=625p
+.param vc=0.35 bnd=0 tper=625p dut=0
 .param b2={floor(bnd/4)} b1={floor(bnd/2)-2*floor(bnd/4)} b0={bnd-2*floor(bnd/2)}
 
 vdd vdd 0 {vdd}
@@ -26,12 +23,13 @@ vbd1 band1 0 {b1*vdd}
 vbd0 band0 0 {b0*vdd}
 
 * host clock: the INVx4 inverts, so the source starts high and the taps start low
-vck cksrc 0 pulse({vdd} 0 20p 20p 20p {tper/2-20p} {tper})
+vck cksrc 0 pulse({vdd} 0 20p 20p 20p {tper/2-20p+dut*tper} {tper})
 xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R
 Cin ckin 0 1f
 
 xbias vctrl vbn vbp ibias vdd 0 bias
-Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2
+vib ibias ibx 0
+Ncp ibx ibx 0 0 nmos_lvt l=20n nfin=2
 
 xline ckin d0 d1 d2 d3 d4 band2 band1 band0 vbn vbp vdd 0 dline
 
@@ -80,46 +78,113 @@ Cr4bn r4bn 0 {1f*wscale}
 set num_threads=1
 let vddv = @vdd[dc]
 let vhalf = vddv/2
-let lo = 0.2
-let hi = vddv - 0.2
-* vctrl points of every band, in the order run
-set vlist = ( )
-let p0 = lo
-let p1 = lo + 0.25*(hi - lo)
+* vctrl points of every band, in the order run: window end vc_lo, search threshold vs_lo,
+* vdd/2 -+ 25 mV (K_DL), search threshold vs_hi, window end vc_hi
+let p0 = 2*vddv/7
+let p1 = 2.5*vddv/7
 let p2 = vhalf - 0.025
 let p3 = vhalf + 0.025
-let p4 = lo + 0.75*(hi - lo)
-let p5 = hi
+let p4 = 4.5*vddv/7
+let p5 = 5*vddv/7
 set vlist = ( $&p0 $&p1 $&p2 $&p3 $&p4 $&p5 )
+set vhs = "$&vhalf"
 set dlist = ( )
-* each point is < 1.6 x the point before: period and stop time from the point before
+set slist = ( )
+set ib = 0
+set csv = "$&cs"
+
+* sweep each band from the short end up: every point is < 1.6 x the point before, so the
+* period and stop time come from the point before
+* After each band's sweep, a duty run at a locked-like point: vdd/2, T = the band's delay there.
+* The stages stretch a duty error that enters them, so the shift is read at d0 = 50 %. Band 0 runs
+* twice, with a 50 % host clock and with its high time corrected by d0's error, which gives d0's
+* duty and the shift against the correction; later bands run once with the correction carried
+* over, and their shift is moved to d0 = 50 % along band 0's slope.
+echo "dline: sweep of 8 bands x 6 vctrl points, then a duty run a band"
 set dprev = 0.6e-9
+set dcor = 0
 foreach bd 0 1 2 3 4 5 6 7
+  set k = 0
   foreach v $vlist
     alterparam vc = $v
     alterparam bnd = $bd
+    alterparam dut = 0
     let tp = 1.3*$dprev
     if tp < 625e-12
       let tp = 625e-12
     end
     alterparam tper = $&tp
     reset
-    let tstop = 0.2e-9 + tp + 2.2*$dprev
-    tran 1p $&tstop
-    meas tran dd trig v(d0) val=$&vhalf rise=2 targ v(d4) val=$&vhalf rise=2
+    let tstop = 0.2e-9 + tp + 1.6*$dprev
+    tran 2p $&tstop
+    meas tran dd trig v(d0) val=$vhs rise=2 targ v(d4) val=$vhs rise=2
+    meas tran ibm avg i(vib) from=0.1n to=0.2n
     let dps = dd*1e12
     set dlist = ( $dlist $&dps )
     set dprev = "$&dd"
+    set ib = "$&ibm"
+    if $k = 2
+      set dm2 = "$&dd"
+    end
+    if $k = 3
+      set dm3 = "$&dd"
+    end
+    let kn = $k + 1
+    set k = "$&kn"
   end
+  echo "dline: band $bd swept"
+
+  let tpd = ($dm2 + $dm3)/2
+  set tps = "$&tpd"
+  alterparam vc = $vhs
+  alterparam tper = $tps
+  alterparam dut = $dcor
+  reset
+  let tstop = 0.2e-9 + 4.0*$tps
+  tran 2p $&tstop
+  meas tran ra trig v(d0) val=$vhs rise=3 targ v(d4) val=$vhs rise=3
+  meas tran fa trig v(d0) val=$vhs fall=3 targ v(d4) val=$vhs fall=3
+  meas tran ha trig v(d0) val=$vhs rise=3 targ v(d0) val=$vhs fall=3
+  let sha = (fa - ra)/4/$tps*100
+  let dua = ha/$tps*100
+  if $bd = 0
+    let dc = (50 - dua)/100
+    set dcor = "$&dc"
+    set sa = "$&sha"
+    set da = "$&dua"
+    alterparam dut = $dcor
+    reset
+    tran 2p $&tstop
+    meas tran rb trig v(d0) val=$vhs rise=3 targ v(d4) val=$vhs rise=3
+    meas tran fb trig v(d0) val=$vhs fall=3 targ v(d4) val=$vhs fall=3
+    meas tran hb trig v(d0) val=$vhs rise=3 targ v(d0) val=$vhs fall=3
+    let sha = (fb - rb)/4/$tps*100
+    let dua = hb/$tps*100
+    let gdu = (dua - $da)/(100*$dcor)
+    let gsh = (sha - $sa)/(dua - $da)
+    set gdus = "$&gdu"
+    set gshs = "$&gsh"
+  end
+  let shz = sha + $gshs*(50 - dua)
+  let dc = $dcor + (50 - dua)/100/$gdus
+  set dcor = "$&dc"
+  set slist = ( $slist $&shz )
+  echo "dline: band $bd duty shift $&shz % of T a stage (d0 at $&dua %)"
 end
 
 setplot new
 let pt = vector(48)
 let dly = vector(48)
 let vcs = vector(48)
+let shf = vector(8)
 let k = 0
 foreach d $dlist
   let dly[k] = $d
+  let k = k + 1
+end
+let k = 0
+foreach d $slist
+  let shf[k] = $d
   let k = k + 1
 end
 let k = 0
@@ -129,23 +194,80 @@ foreach bd 0 1 2 3 4 5 6 7
     let k = k + 1
   end
 end
-* per band: delay at the window's ends and K_DL at mid-window (ps, ps/V)
+
+* per band: delay at the window ends and at the search thresholds, K_DL at vdd/2 (ps, ps/V)
 let blo = vector(8)
 let bhi = vector(8)
+let slo = vector(8)
+let shi = vector(8)
 let kdl = vector(8)
+let ksmin = vector(8)
+let ksmax = vector(8)
 let b = 0
 while b < 8
   let i0 = 6*b
-  let blo[b] = vecmin(dly[i0, i0 + 5])
-  let bhi[b] = vecmax(dly[i0, i0 + 5])
+  let blo[b] = dly[i0]
+  let bhi[b] = dly[i0 + 5]
+  let slo[b] = dly[i0 + 1]
+  let shi[b] = dly[i0 + 4]
   let kdl[b] = (dly[i0 + 3] - dly[i0 + 2])/0.05
+  let ka = (dly[i0 + 2] - dly[i0 + 1])/(vcs[i0 + 2] - vcs[i0 + 1])
+  let kb = (dly[i0 + 4] - dly[i0 + 3])/(vcs[i0 + 4] - vcs[i0 + 3])
+  let ksmin[b] = kdl[b]
+  let ksmax[b] = kdl[b]
+  if ka < ksmin[b]
+    let ksmin[b] = ka
+  end
+  if kb < ksmin[b]
+    let ksmin[b] = kb
+  end
+  if ka > ksmax[b]
+    let ksmax[b] = ka
+  end
+  if kb > ksmax[b]
+    let ksmax[b] = kb
+  end
   let b = b + 1
 end
-let f_low = 1000/vecmax(bhi)
-let f_high = 1000/vecmin(blo)
+
+* loop gain g = K_DL*I_CP/C_loop, I_CP = 48 x ibias (the pump's mirror), C_loop = 500 fF
+let icp = 48*abs($ib)
+let cloop = 500e-15*$csv
+let gsc = 1e-12*icp/cloop
+let gb = kdl*gsc
+let g_min = vecmin(gb)
+let g_max = vecmax(gb)
+let gs_min = vecmin(ksmin)*gsc
+let gs_max = vecmax(ksmax)*gsc
+
+* lock range and overlap of adjacent bands, at the search thresholds and at the window ends
+let f_low = 1000/vecmax(shi)
+let f_high = 1000/vecmin(slo)
+let f_low_win = 1000/vecmax(bhi)
+let f_high_win = 1000/vecmin(blo)
 let ovmin = 1000
+let ovwin = 1000
+let tumin = 1000
+let b = 0
+while b < 8
+  let tu = 100*(shi[b] - slo[b])/(shi[b] + slo[b])
+  if tu < tumin
+    let tumin = tu
+  end
+  let b = b + 1
+end
 let b = 0
 while b < 7
+  let r1 = shi[b] - slo[b]
+  let r2 = shi[b + 1] - slo[b + 1]
+  let rn = r1
+  if r2 < r1
+    let rn = r2
+  end
+  let ov = 100*(shi[b] - slo[b + 1])/rn
+  if ov < ovmin
+    let ovmin = ov
+  end
   let r1 = bhi[b] - blo[b]
   let r2 = bhi[b + 1] - blo[b + 1]
   let rn = r1
@@ -153,23 +275,84 @@ while b < 7
     let rn = r2
   end
   let ov = 100*(bhi[b] - blo[b + 1])/rn
-  if ov < ovmin
-    let ovmin = ov
+  if ov < ovwin
+    let ovwin = ov
   end
   let b = b + 1
 end
+let shw = vecmax(abs(shf))
+
+* loop operating point: the band that the search keeps (the first whose search range holds T)
+* and the vctrl there, at 3.2 and 1.6 GHz
+let opbv = vector(2)
+let opvv = vector(2)
+let j = 0
+foreach tg 312.5 625
+  let opb = -1
+  let opv = -1
+  let b = 0
+  while b < 8
+    if opb < 0
+      if slo[b] <= $tg
+        if shi[b] >= $tg
+          let opb = b
+          let i = 6*b + 1
+          while i < 6*b + 4
+            if dly[i] <= $tg
+              if dly[i + 1] >= $tg
+                let opv = vcs[i] + (vcs[i + 1] - vcs[i])*($tg - dly[i])/(dly[i + 1] - dly[i])
+              end
+            end
+            let i = i + 1
+          end
+        end
+      end
+    end
+    let b = b + 1
+  end
+  let opbv[j] = opb
+  let opvv[j] = opv
+  let j = j + 1
+end
+let x = opbv[0]
+let y = opvv[0]
+echo "op_band_3g2 = $&x"
+echo "op_vctrl_3g2 = $&y"
+let x = opbv[1]
+let y = opvv[1]
+echo "op_band_1g6 = $&x"
+echo "op_vctrl_1g6 = $&y"
+
 echo "f_low_ghz = $&f_low"
 echo "f_high_ghz = $&f_high"
 echo "overlap_min_pct = $&ovmin"
+echo "f_low_win_ghz = $&f_low_win"
+echo "f_high_win_ghz = $&f_high_win"
+echo "overlap_min_win_pct = $&ovwin"
+echo "tune_min_pct = $&tumin"
+echo "duty_shift_stage_pct = $&shw"
+echo "i_cp_ua = $&icp"
+echo "g_min = $&g_min"
+echo "g_max = $&g_max"
+echo "g_search_min = $&gs_min"
+echo "g_search_max = $&gs_max"
 foreach bd 0 1 2 3 4 5 6 7
   let x = kdl[$bd]
+  let y = gb[$bd]
+  let z = shf[$bd]
   echo "k_dl_b{$bd} = $&x"
+  echo "g_b{$bd} = $&y"
+  echo "duty_shift_b{$bd}_pct = $&z"
 end
 foreach bd 0 1 2 3 4 5 6 7
-  let x = blo[$bd]
-  let y = bhi[$bd]
-  echo "dly_b{$bd}_lo_ps = $&x"
-  echo "dly_b{$bd}_hi_ps = $&y"
+  let w = blo[$bd]
+  let x = slo[$bd]
+  let y = shi[$bd]
+  let z = bhi[$bd]
+  echo "dly_b{$bd}_lo_ps = $&w"
+  echo "dly_b{$bd}_slo_ps = $&x"
+  echo "dly_b{$bd}_shi_ps = $&y"
+  echo "dly_b{$bd}_hi_ps = $&z"
 end
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,8 @@
 Usage: python3 benches/plot_dline.py [dline_tuning.txt] [doc/dline_tuning.png]
 
 The bench writes one row per run: vcs (vctrl, V) and dly (d0 -> d4 rising delay, ps), eight bands
-of six vctrl points each, band 0 first. The default input is the tt run of `signoff sim`.
+of six vctrl points each (window ends, search thresholds, vdd/2 -+ 25 mV), band 0 first. The default
+input is the tt run of `signoff sim`.
 """
 import sys
 
@@ -30,6 +31,7 @@ def main():
     src = sys.argv[1] if len(sys.argv) > 1 else \
         "build/signoff/gastrel.sim.dline/spec/dline/tt/dline_tuning.txt"
     out = sys.argv[2] if len(sys.argv) > 2 else "doc/dline_tuning.png"
+    print(f"plot_dline: reading {src}")
     vc, dly = read(src)
     assert len(vc) == BANDS * POINTS, f"expected {BANDS * POINTS} rows, got {len(vc)}"
     fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=110)
@@ -37,6 +39,11 @@ def main():
         s = slice(b * POINTS, (b + 1) * POINTS)
         order = np.argsort(vc[s])
         ax.plot(vc[s][order], dly[s][order], marker="o", ms=3, label=f"band {b}")
+    vdd = vc.max()*7/5
+    for frac, style in ((2.0, ":"), (2.5, "-"), (4.5, "-"), (5.0, ":")):
+        ax.axvline(frac/7*vdd, color="0.6", lw=0.8, ls=style)
+    ax.text(2.5/7*vdd, dly.max(), " search thresholds (solid), window ends (dotted)", fontsize=7,
+            va="top", color="0.3")
     for t_ps, f in ((312.5, "3.2 GHz"), (625.0, "1.6 GHz")):
         ax.axhline(t_ps, color="0.5", lw=0.8, ls="--")
         ax.text(vc.min(), t_ps, f" T at {f}", va="bottom", fontsize=8, color="0.3")
@@ -44,10 +51,10 @@ def main():
     ax.set_ylabel("delay d0 -> d4, S1-S4 (ps)")
     ax.set_title("gastrel delay line tuning, tt, schematic (bench dline)", fontsize=10)
     ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7, ncol=2, loc="upper left")
+    ax.legend(fontsize=7, ncol=2, loc="lower right")
     fig.tight_layout()
     fig.savefig(out)
-    print(f"wrote {out}")
+    print(f"plot_dline: wrote {out}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | bench | file | what it runs | prints |
 |---|---|---|---|
 | `loop` | `benches/loop.py` (command) | the whole transistor deck (`blocks/gastrel.sp`), 3.2 GHz, 40 % input, preset band, trim code and vctrl, drain-and-arm start, four 46 fF loads | `locked spe_ps duty_err_max_pct power_mw`, initial error, drift, wall time, ms per time point |
-| `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, vctrl swept over the window, 8 bands | `f_low_ghz f_high_ghz overlap_min_pct`, K_DL and window-end delays per band |
+| `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the window ends, the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds and their `_win` twins at the window ends, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
 | `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
 | `rx` | `benches/rx.sp` | receiver with real bias: trim code sweep at 1.6 and 3.2 GHz; band change while the trim node rises | range, worst step, monotonic, code for 40 % input, `rx_ckf_extra_edges`, `rx_gate_runt` |
 | `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm | pump currents and mismatch, clamps, reset pulse, zero-charge offset, mask |
