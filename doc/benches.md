@@ -10,7 +10,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `loop` | `benches/loop.py` (command) | the whole transistor deck (`blocks/gastrel.sp`), 3.2 GHz, 40 % input, preset band, trim code and vctrl, drain-and-arm start, four 46 fF loads | `locked spe_ps duty_err_max_pct power_mw`, initial error, drift, wall time, ms per time point |
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, vctrl swept over the window, 8 bands | `f_low_ghz f_high_ghz overlap_min_pct`, K_DL and window-end delays per band |
 | `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
-| `rx` | `benches/rx.sp` | receiver with real bias: trim code sweep at 1.6 and 3.2 GHz; band change while the trim node rises | range, worst step, monotonic, code for 40 % input, `rx_ckf_extra_edges`, `rx_gate_runt` |
+| `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
 | `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm | pump currents and mismatch, clamps, reset pulse, zero-charge offset, mask |
 | `samp` | `benches/samp.sp` | window and harmonic samplers | Δ each side, flags |
 | `vmon` | `benches/vmon.sp` | window comparators on a vctrl ramp | trip points |

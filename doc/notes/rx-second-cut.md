@@ -1,0 +1,67 @@
+# Receiver second cut: a trim stage that keeps the clock
+
+## First cut: the clock stopped at ss and at the top of the window
+In the first cut each ckr edge crossed one starved fall (t1 for the rise, t2 for the fall) and one plain
+rise, and the trim only added current to those falls. A code can then only shorten an edge, so code 0 had to
+sit on the slowest edge: about 0.27 T at tt for +-13 % of range with a step of 0.4 %. At ss (slower devices,
+less bias current at 125 C) and toward the window's top (less vbn current) that edge outlasted the input's
+phase and t1 or t2 stopped switching: `rx` at ss lost ckr from code -16 up, and a closed-loop run at tt lost
+it as vctrl rose.
+
+**Fix.** Both inverters are starved both ways from the line's bias (head on vbp, foot on vbn), and every code
+moves all four edges of the stage. A code c puts c units of NMOS legs on t1 and c units of PMOS legs on t2
+when c > 0 (trim_up), and the reverse for c < 0 (trim_dn). The legs always pull, so a leg that helps one edge
+of its node slows the other: each node's fall runs on I0 + c u and its rise on I0 - c u, and each ckr edge
+carries half of the range on each of its two node edges. For the same range the slowest edge is about half
+as long as the first cut's (0.12 T at tt at code +-63 against 0.27 T at code 0).
+
+## Attempts on the way
+- **Two leg sets on the falling edges only** (t1's fall on 63 + c units, t2's on 63 - c, through 12 trim-word
+  complements). `rx`-style runs at tt, 3.2 GHz, vctrl = vdd/2: range +37 / -21 % of T and t2 did not finish
+  its fall at code +63: the node with no legs left was as slow as the first cut's. Dropped for the split over
+  four edges.
+- **Legs switched at the gate** (a pass device from the leg bias and a pull-down per leg, the leg's source
+  on the rail). The step 31 -> 32 at tt was 6.6 % of T: each leg's gate node, isolated by a 1-fin pass device,
+  was kicked by its own gate-drain capacitance on every edge, much more for the 32-fin leg than for the small
+  ones, whose wire load diluted the kick. Dropped: legs are switched at the source again.
+- **Legs switched at the source**: the step 31 -> 32 was 0.44 % against 0.22 % for its neighbours (tt,
+  3.2 GHz). An off leg's source floats; on every cycle the leg charges it from its node and gives the charge
+  back at the bottom of the swing, so an off leg loads its node by the capacitance of its source. That is
+  the wire load (0.15 fF a net, the same for 1 and 32 fins) plus junctions in proportion to fins, so the
+  five small off legs at code 32 loaded t1 more than the one 32-fin leg at code 31. **Fix:** each source
+  carries wire load in proportion to its fins (`Cs...` = cwire x (2^k - 1) on bit k). The step 31 -> 32
+  became 0.27 % against 0.25 and 0.24 % beside it.
+- **Snap keepers** (a two-device stack on each trim node that completes its swing once the next stage has
+  switched): at ss, codes +-63, the legs still held t2 at 0.14 V in a ratio fight, and with 6-fin keepers the
+  stage latched at window top, 60 % input, code -63 (t2 stuck). Dropped.
+- **Line-stage switches** (switches 3/4 of the foot, 1/2 of the head, as dl_stage): the step -1 -> 0 was
+  1.04 % at tt (N and P unit legs no longer matched against a partly switch-limited edge), and the stage did
+  not finish its swing at codes +-62, 63. Dropped: the switches stay wider than head and foot.
+
+## Operating point at ss and ff
+With the new stage, ngspice's direct operating point failed at ss and ff. Gmin stepping then passed through
+singular matrices at ss (`gastrel/ngspice.py` rightly voids such a run), and with gmin stepping off, source
+stepping did not converge at ff (the bias's reference node). **Fix:** the bench sets `.nodeset` on the bias's
+reference nodes (0.28, 0.44 and 0.077 V); gmin stepping then completes without a singular matrix at every
+corner.
+
+## Range and step at a fixed vctrl are not shares of T
+At vctrl = vdd/2 (3.2 GHz, band 0, 40 % input) the same circuit gave a range of about 15 % at tt, 21-25 % at
+ss and 11.5 % at ff, with the largest step 0.35, 0.57 and 0.22 % (short runs of the ends, the carries and the
+codes next to 0). The trim follows the line's current, and the line at mid-window is about 0.9 T at tt (band
+0, 280 ps at 0.45 V), about T at ss and shorter at ff: only at the line's lock point is the trim a fixed share
+of T. A version of the bench that first found the lock point (the lowest band whose loaded S1-S4 delay
+reaches T with vctrl at the upper search threshold, then vctrl along a slow ramp in that band) gave band 1 at
+0.384 V (3.2 GHz) and band 4 at 0.403 V (1.6 GHz) at tt, and at ss band 3 at 0.376 V (1.6 GHz); at 3.2 GHz
+at ss band 0 stays short of T (306 ps at 0.428 V) and band 1 passes no edge through the line at all. At that
+ss lock point codes 52 to 63 kept t2 from falling below 20 % of vdd (least swing 73 %). The search took 235 s
+of the bench at this machine's load and the bench passed its time-out, so the bench sweeps at mid-window,
+as the row's run is stated, and the lock-point figures stay a known limit of it.
+
+## The bench
+The first cut ran one transient a code from a `.control` loop and kept a failed `.meas`'s old value, so
+ss printed stale duties. A sweep of 127 codes that way took 491 s at 1 ps for 3.2 GHz alone. `benches/rx.py`
+now steps the code inside one transient (one period a code, applied a tenth of a period before the input
+falls, when both trim nodes are still; holding 2 and 6 periods gave the same duties to 0.01 %), measures with
+`gastrel/trim.py`, counts a window without a ckr pulse as a dead case and exits 1 when a sweep duty is
+missing.
