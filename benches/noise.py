@@ -34,7 +34,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import benchdeck, flatten, jitter, measure, ngspice, presets  # noqa: E402
+from gastrel import benchdeck, flatten, jitter, measure, ngspice  # noqa: E402
 from model import noise_budget  # noqa: E402
 
 F_IN = 1.6e9
@@ -43,9 +43,10 @@ STEP = "1p"
 I_CP = 96e-6              # pump current (the plan's value)
 C_LOOP = 500e-15          # loop capacitor before cscale
 Q_KICK = 4e-18            # 4 aF.V a kick on a net of up to six fins, more on a stronger net (kick_charge)
-KICK_W = 2e-12            # triangle, 1 ps up and 1 ps down
+KICK_W = 4e-12            # triangle, 2 ps up and 2 ps down
 KICKS_PER_NET = 20        # at least, more where a lane has fewer nets
 KICKS_MAX = 50
+KICKED_CYCLES_MAX = 30    # the kicked runs' length, set by the 12-minute run time
 CLEAN_EVERY = 16          # every sixteenth cycle of a kicked run carries no kick (drift reference)
 SETTLE = 4                # cycles before the first kick
 PHASE_STEP = 2.5e-12      # frozen operating points along the cycle
@@ -54,6 +55,7 @@ F_LO, F_HI = 1e4, 1e8
 SWING_MIN = 0.1           # a net is kicked if it swings by more than this share of vdd
 NOISY_SHARE = 0.01        # and a device on it has a thermal noise of at least this share of its block's loudest
 WORKERS = 2
+TRIM = 0                  # receiver trim code (positive: trim_up)
 REGENS = {0: 4}           # output phase: its tap (the regenerator of the chain)
 
 
@@ -75,8 +77,12 @@ def common(vdd, vctrl, band):
     """Supplies, host clock, vctrl, the bias with ibias into a diode standing for the pump's, band code."""
     return f"""vdd vdd 0 {vdd}
 vss vss 0 0
-* nodes between off devices (band plates, trim legs) have no DC path: 10 GOhm a node
-.option rshunt=1e10
+* nodes between off devices (band plates, trim legs) have no DC path: 1 GOhm a node
+.option rshunt=1e9
+* operating point by source stepping from the bias's reference near its running point: gmin stepping
+* passes through a singular matrix, which voids the run
+.option gminsteps=0
+.nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077
 {benchdeck.host_clock(vdd, F_IN, 0.5, "vss")}
 vctl vctrl 0 {vctrl:.5f}
 xbias vctrl vbn vbp ibias vdd vss bias
@@ -161,7 +167,9 @@ def sources_deck(env, vdd, vctrl):
 .include {env['netlist']}
 vdd vdd 0 {vdd}
 vss vss 0 0
-.option rshunt=1e10
+.option rshunt=1e9
+.option gminsteps=0
+.nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077
 vhold vh 0 dc {vctrl:.5f} ac 1
 vsense vctrl vh 0
 * current-sense output: 1 V/A, noiseless
@@ -325,9 +333,9 @@ def lane_plan(subckts):
     for n in rx_nets:
         if leaf(n) in ("x", "ckf"):
             groups["rx_x"].append(n)
-        elif leaf(n) in ("t1", "n1") or leaf(n).startswith(("su", "ca")):
+        elif leaf(n) in ("t1", "n1", "h1") or leaf(n).startswith(("su", "ca", "sna", "spf")):
             groups["rx_t1"].append(n)
-        elif leaf(n) in ("t2", "n2", "vbnt") or leaf(n).startswith(("sd", "cb")):
+        elif leaf(n) in ("t2", "n2", "h2", "vbnt", "vbpt") or leaf(n).startswith(("sd", "cb", "snc", "spg")):
             groups["rx_t2"].append(n)
         else:
             groups["rx_ckr"].append(n)
@@ -337,7 +345,7 @@ def lane_plan(subckts):
     add("rx_ckr", "ckr", "xrx.t2", groups["rx_ckr"])
 
     st_nets = flatten.nets_of(stage, supplies | {"d1"})
-    st_a = [n for n in st_nets if leaf(n) in ("mid", "s1n", "s1p") or leaf(n).startswith("ca")]
+    st_a = [n for n in st_nets if leaf(n) in ("mid", "s1n", "s1p") or leaf(n).startswith(("ca", "dm"))]
     st_b = [n for n in st_nets if n not in st_a]
     for j in range(5):
         old, new = ("xdl.xs2", "d2"), (f"xdl.xs{j}", f"d{j}")
@@ -417,14 +425,14 @@ def kick_schedule(lanes, per_net, rng):
 
 def kick_charge(devs, net):
     """Kick charge for a net: Q_KICK for up to six fins of drain or source on it, in proportion above that
-    (at most 16 times). A kick on a strong net (the output driver's, 82 fins into 46 fF) must still move the
-    edge well above the transient's own scatter of about 10 fs, and stays within a few mV."""
+    (at most 8 times). A kick on a strong net (the output driver's, 82 fins into 46 fF) must still move the
+    edge above the transient's own scatter of about 10 fs, and stays within a few mV."""
     fins = sum(int(re.search(r"nfin=(\d+)", d.params).group(1)) for d in devs if net in (d.nodes[0], d.nodes[2]))
-    return Q_KICK * min(16.0, max(1.0, fins / 6.0))
+    return Q_KICK * min(8.0, max(1.0, fins / 6.0))
 
 
 def kick_sources(plan, base, lanes):
-    """PWL current sources, one a kicked net: a 2 ps triangle of the kick's charge at each kick time."""
+    """PWL current sources, one a kicked net: a triangle of KICK_W and the kick's charge at each kick time."""
     by_net = {}
     for cyc, kicks in plan.items():
         for name, (net, ph, q) in kicks.items():
@@ -453,7 +461,9 @@ def main():
     print("rj_estimated = 1")
     t_start = time.time()
     cscale = float(os.environ["SIGNOFF_CSCALE"])
-    trim = presets.LOOP[corner]["trim"]
+    # Trim code 0: the DCC search's code at 1.6 GHz is not known here, and the loop's ss code (-34, set for
+    # the first-cut receiver at 3.2 GHz) stops the trim stage of the receiver's second cut in band 4 at ss.
+    trim = TRIM
 
     # lock point of the line at 1.6 GHz
     band, vlock = lock_point(env, vdd, work)
@@ -474,7 +484,10 @@ def main():
              "kup", 900)]
     run_all(jobs, work)
     ref = read(work, "ref", save, tstop)
-    t_out = float(measure.edges(ref["time"], ref["rclk0"], vdd / 2, "rise")[-1])
+    out_edges = measure.edges(ref["time"], ref["rclk0"], vdd / 2, "rise")
+    if out_edges.size == 0:
+        raise ngspice.SimulationError("ref: rclk0 does not toggle (the chain passes no clock)")
+    t_out = float(out_edges[-1])
     cross = path_crossings(ref, lanes, vdd, t_out)
     print(f"line_delay_ps = {(cross['d4'] - cross['d0']) * 1e12:.2f}")
 
@@ -545,9 +558,14 @@ def main():
         lane["window"] = (cross[lane["prev"]] - cross[lane["cp"]] - 20e-12, 5e-12)
     reps = {lane["rep"] for lane in lanes.values()}
     copies = {rep: sum(1 for lane in lanes.values() if lane["rep"] == rep) for rep in reps}
-    cycles = max(-(-KICKS_PER_NET * len(lanes[rep]["kick"]) // copies[rep]) for rep in reps)
-    per_net = {rep: min(KICKS_MAX, max(KICKS_PER_NET, cycles * copies[rep] // max(1, len(lanes[rep]["kick"]))))
-               for rep in reps}
+    cycles = min(KICKED_CYCLES_MAX,
+                 max(-(-KICKS_PER_NET * len(lanes[rep]["kick"]) // copies[rep]) for rep in reps))
+    per_net = {rep: min(KICKS_MAX, cycles * copies[rep] // max(1, len(lanes[rep]["kick"]))) for rep in reps}
+    crowded = {rep: per_net[rep] for rep in reps if lanes[rep]["kick"] and per_net[rep] < KICKS_PER_NET}
+    if crowded:
+        print(f"# kicks: the run-time cap of {KICKED_CYCLES_MAX} kicked cycles leaves fewer than {KICKS_PER_NET} "
+              f"kicks a net in " + ", ".join(f"{rep} ({n} a net)" for rep, n in crowded.items()))
+    print(f"isf_kicks_per_net_min = {min(per_net[rep] for rep in reps if lanes[rep]['kick'])}")
     sched = kick_schedule(lanes, per_net, np.random.default_rng(1))
     n_kicked = max(len(v) for v in sched.values())
     print(f"# kicks: {sum(len(v) for v in sched.values())} into {sum(len(l['kick']) for l in lanes.values())} "
@@ -589,7 +607,7 @@ def main():
 
     # each kick's shift: its lane's checkpoint shift less that of the lane's input
     samples, lin_pair, floor = {}, {}, []
-    first = SETTLE - 2
+    first = SETTLE - 1
     for r, run in enumerate(runs):
         w = read(work, f"kick{r + 1}", sorted(base), run["tstop"])
         shift = {"ckin": np.zeros(run["cycles"])}

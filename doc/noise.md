@@ -12,7 +12,7 @@ estimate built from simulated sensitivities and device noise. It is never the ji
 
     signoff sim signoff/gastrel.toml noise --corner ss
 
-The bench takes about 10 minutes on one core at ss, with two ngspice processes side by side. At tt and ff
+The bench takes 10 to 15 minutes at ss with two ngspice processes side by side, depending on the machine's load. At tt and ff
 it reads the netlist, states that it has nothing to estimate and exits, because the row is the slow
 corner's. The plot of jitter by source is made from the ss run:
 
@@ -49,9 +49,9 @@ The shares add in power: `rj_ps` squared is the sum of their squares.
    apart. One `.noise` a phase gives each device's drain current noise, thermal and flicker apart. The
    bias's noise at `vbn` and `vbp` is referred to `vctrl`, and the pump's output noise is taken with both
    switches on.
-4. **Impulse sensitivity.** Kicks of 4 aF·V, 2 ps long, go into every switching net of those devices at
+4. **Impulse sensitivity.** Kicks of 4 aF·V, 4 ps long, go into every switching net of those devices at
    times spread over the cycle, at least 20 a net. A net with more than six fins of drain or source on it
-   gets a kick larger in proportion (at most 16 times), so that the shift stands well above the
+   gets a kick larger in proportion (at most 8 times), so that the shift stands well above the
    transient's own scatter of about 10 fs. That scatter is measured in the run (lanes read in cycles
    without a kick of their own), and a shift under three times it is read as no shift. The path is cut into lanes at nets whose crossing is
    read (the receiver's inverter outputs, each stage's middle node and output, the regenerator's gate
@@ -77,3 +77,9 @@ The shares add in power: `rj_ps` squared is the sum of their squares.
 - The PFD's own noise and the pump's noise while its switches are off are left out.
 - The bias's noise is referred to `vctrl` through `vbn` and through `vbp`, and the larger is used.
 - The ASAP7 model cards carry no noise parameters, so the flicker noise is BSIM-CMG's default.
+- The kicked runs are capped at 30 kicked cycles to keep the bench near 12 minutes. A lane with more
+  switching nets than that allows gets fewer than 20 kicks a net, and the bench prints which lanes
+  (`isf_kicks_per_net_min`).
+- The receiver runs at trim code 0. The DCC search's code at 1.6 GHz is not known to the bench, and the
+  loop's slow-corner code (−34, set for the first-cut receiver at 3.2 GHz) stops the second cut's trim
+  stage in band 4.
