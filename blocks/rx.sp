@@ -8,11 +8,21 @@ Mni x ckin vss vss nmos_lvt l=20n nfin=8
 Mpf ckf x vdd vdd pmos_lvt l=20n nfin=4      ; keeps div8's kickback off x
 Mnf ckf x vss vss nmos_lvt l=20n nfin=3
 
+* local rails: the line's current, scaled up for the trim stage
+* The trim stage's feet and heads are not hung on vbn and vbp themselves: 130 fins of gates there would
+* slow the line's bias and kick it on every edge.
+Mrl1 vbnl vbp vdd vdd pmos_lvt l=20n nfin=9   ; 6 vbn fins of current into a 2-fin diode: vbnl fin = 3 vbn fins
+Mrl2 vbnl vbnl vss vss nmos_lvt l=20n nfin=2
+Mrl3 vbpl vbn vss vss nmos_lvt l=20n nfin=9   ; 9 vbn fins into a 4-fin diode: vbpl fin = 3/4 vbnl fin
+Mrl4 vbpl vbpl vdd vdd pmos_lvt l=20n nfin=4
+Crn vbnl vss {10f*cscale}
+Crp vbpl vdd {10f*cscale}
+
 * local leg biases, mirrors of the line's current
-Mtb1 vbnt vbp vdd vdd pmos_lvt l=20n nfin=1   ; half a vbn fin of current
-Mtb2 vbnt vbnt vss vss nmos_lvt l=20n nfin=8  ; N leg fin = 1/16 vbn fin: the foot is 176 of them
-Mtb3 vbpt vbn vss vss nmos_lvt l=20n nfin=1   ; one vbn fin of current
-Mtb4 vbpt vbpt vdd vdd pmos_lvt l=20n nfin=16 ; P leg fin = 1/16 vbn fin, as the N legs
+Mtb1 vbnt vbpl vdd vdd pmos_lvt l=20n nfin=1   ; 3/4 of a vbnl fin of current
+Mtb2 vbnt vbnt vss vss nmos_lvt l=20n nfin=8  ; N leg fin = 3/32 vbnl fin: the foot is 117 of them
+Mtb3 vbpt vbnl vss vss nmos_lvt l=20n nfin=1   ; one vbnl fin of current
+Mtb4 vbpt vbpt vdd vdd pmos_lvt l=20n nfin=16 ; P leg fin = 1/16 vbnl fin: the head is 264 of them
 Cdn vbnt vss {20f*cscale}                    ; holds the leg bias when a code switches 32 fins
 Cdp vbpt vdd {20f*cscale}
 
@@ -43,10 +53,10 @@ Mitdb5 tdb5 trim_dn5 vdd vdd pmos_lvt l=20n nfin=1
 Mjtdb5 tdb5 trim_dn5 vss vss nmos_lvt l=20n nfin=1
 
 * inv1 (x -> t1), starved both ways
-Mh1 h1 vbp vdd vdd pmos_lvt l=20n nfin=22     ; head: 11 vbn fins of current, as the foot
+Mh1 h1 vbpl vdd vdd pmos_lvt l=20n nfin=22    ; head: 16.5 vbnl fins of current, 1.5 x the foot
 Mp1 t1 x h1 vdd pmos_lvt l=20n nfin=28      ; switches wider than head and foot: the current sets the edge
 Mn1 t1 x n1 vss nmos_lvt l=20n nfin=14
-Mf1 n1 vbn vss vss nmos_lvt l=20n nfin=11     ; foot: edge of about 0.07 T at code 0 (bench rx, tt)
+Mf1 n1 vbnl vss vss nmos_lvt l=20n nfin=11    ; foot: sets the code-0 edge, and with it the range
 
 * t1 legs: trim_up pulls down, trim_dn pulls up
 * Each leg is a current source with its switch on the rail side, in the leg's own fin count.
@@ -75,24 +85,24 @@ Mspf4 spf4 tdb4 vdd vdd pmos_lvt l=20n nfin=16
 Mlpf5 t1 vbpt spf5 vdd pmos_lvt l=20n nfin=32
 Mspf5 spf5 tdb5 vdd vdd pmos_lvt l=20n nfin=32
 
-* t1 fixed and band load
-Cf1 t1 vss {5f*cscale}                       ; band 0 load about equal to band 7's capacitors: the edge
+* t1 fixed and band load (band capacitors as the line stage's)
+Cf1 t1 vss {1.5f*cscale}                     ; band 0 load about equal to band 7's capacitors: the edge
 *                                              doubles from band 0 to band 7 as T does from 3.2 to 1.6 GHz
 Ma0 ca0 band0 vss vss nmos_lvt l=20n nfin=1
 Ma1 ca1 band1 vss vss nmos_lvt l=20n nfin=2
 Ma2 ca2 band2 vss vss nmos_lvt l=20n nfin=4
-Cba0 t1 ca0 {1.3f*cscale}
+Cba0 t1 ca0 {0.8f*cscale}
 Rla0 t1 ca0 {20meg*rscale}
-Cba1 t1 ca1 {2.6f*cscale}
+Cba1 t1 ca1 {1.6f*cscale}
 Rla1 t1 ca1 {20meg*rscale}
-Cba2 t1 ca2 {5.2f*cscale}
+Cba2 t1 ca2 {3.2f*cscale}
 Rla2 t1 ca2 {20meg*rscale}
 
 * inv2 (t1 -> t2), as inv1
-Mh2 h2 vbp vdd vdd pmos_lvt l=20n nfin=22
+Mh2 h2 vbpl vdd vdd pmos_lvt l=20n nfin=22
 Mp2 t2 t1 h2 vdd pmos_lvt l=20n nfin=28
 Mn2 t2 t1 n2 vss nmos_lvt l=20n nfin=14
-Mf2 n2 vbn vss vss nmos_lvt l=20n nfin=11
+Mf2 n2 vbnl vss vss nmos_lvt l=20n nfin=11
 
 * t2 legs: trim_dn pulls down, trim_up pulls up
 Mlnc0 t2 vbnt snc0 vss nmos_lvt l=20n nfin=1
@@ -121,15 +131,15 @@ Mlpg5 t2 vbpt spg5 vdd pmos_lvt l=20n nfin=32
 Mspg5 spg5 tub5 vdd vdd pmos_lvt l=20n nfin=32
 
 * t2 fixed and band load
-Cf2 t2 vss {5f*cscale}
+Cf2 t2 vss {1.5f*cscale}
 Mb0 cb0 band0 vss vss nmos_lvt l=20n nfin=1
 Mb1 cb1 band1 vss vss nmos_lvt l=20n nfin=2
 Mb2 cb2 band2 vss vss nmos_lvt l=20n nfin=4
-Cbb0 t2 cb0 {1.3f*cscale}
+Cbb0 t2 cb0 {0.8f*cscale}
 Rlb0 t2 cb0 {20meg*rscale}
-Cbb1 t2 cb1 {2.6f*cscale}
+Cbb1 t2 cb1 {1.6f*cscale}
 Rlb1 t2 cb1 {20meg*rscale}
-Cbb2 t2 cb2 {5.2f*cscale}
+Cbb2 t2 cb2 {3.2f*cscale}
 Rlb2 t2 cb2 {20meg*rscale}
 
 * square up t2 for the gate and its flop
@@ -181,6 +191,8 @@ Cspg2 spg2 vss {cwire*wscale*3}
 Cspg3 spg3 vss {cwire*wscale*7}
 Cspg4 spg4 vss {cwire*wscale*15}
 Cspg5 spg5 vss {cwire*wscale*31}
+Cw94 vbnl vss {cwire*wscale}
+Cw95 vbpl vss {cwire*wscale}
 Cw1 x vss {cwire*wscale}
 Cw2 vbnt vss {cwire*wscale}
 Cw3 vbpt vss {cwire*wscale}

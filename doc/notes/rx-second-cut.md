@@ -3,7 +3,7 @@
 ## First cut: the clock stopped at ss and at the top of the window
 In the first cut each ckr edge crossed one starved fall (t1 for the rise, t2 for the fall) and one plain
 rise, and the trim only added current to those falls. A code can then only shorten an edge, so code 0 had to
-sit on the slowest edge: about 0.27 T at tt for +-13 % of range with a step of 0.4 %. At ss (slower devices,
+sit on the slowest edge: by the law 1/(I0 + c u), at least 0.27 T for +-13 % of range with a step of 0.4 %. At ss (slower devices,
 less bias current at 125 C) and toward the window's top (less vbn current) that edge outlasted the input's
 phase and t1 or t2 stopped switching: `rx` at ss lost ckr from code -16 up, and a closed-loop run at tt lost
 it as vctrl rose.
@@ -12,8 +12,8 @@ it as vctrl rose.
 moves all four edges of the stage. A code c puts c units of NMOS legs on t1 and c units of PMOS legs on t2
 when c > 0 (trim_up), and the reverse for c < 0 (trim_dn). The legs always pull, so a leg that helps one edge
 of its node slows the other: each node's fall runs on I0 + c u and its rise on I0 - c u, and each ckr edge
-carries half of the range on each of its two node edges. For the same range the slowest edge is about half
-as long as the first cut's (0.12 T at tt at code +-63 against 0.27 T at code 0).
+carries half of the range on each of its two node edges. By that law the slowest edge for a given range
+and step is about half as long as the first cut's.
 
 ## Attempts on the way
 - **Two leg sets on the falling edges only** (t1's fall on 63 + c units, t2's on 63 - c, through 12 trim-word
@@ -46,7 +46,7 @@ reference nodes (0.28, 0.44 and 0.077 V); gmin stepping then completes without a
 corner.
 
 ## Range and step at a fixed vctrl are not shares of T
-At vctrl = vdd/2 (3.2 GHz, band 0, 40 % input) the same circuit gave a range of about 15 % at tt, 21-25 % at
+With the first cut's line and bias, at vctrl = vdd/2 (3.2 GHz, band 0, 40 % input) the same circuit gave a range of about 15 % at tt, 21-25 % at
 ss and 11.5 % at ff, with the largest step 0.35, 0.57 and 0.22 % (short runs of the ends, the carries and the
 codes next to 0). The trim follows the line's current, and the line at mid-window is about 0.9 T at tt (band
 0, 280 ps at 0.45 V), about T at ss and shorter at ff: only at the line's lock point is the trim a fixed share
@@ -57,6 +57,25 @@ at ss band 0 stays short of T (306 ps at 0.428 V) and band 1 passes no edge thro
 ss lock point codes 52 to 63 kept t2 from falling below 20 % of vdd (least swing 73 %). The search took 235 s
 of the bench at this machine's load and the bench passed its time-out, so the bench sweeps at mid-window,
 as the row's run is stated, and the lock-point figures stay a known limit of it.
+
+## The line's second cut moved the bias
+The line's second cut (low-density feet at about 3 uA a fin, a 3-fin vbp diode, band capacitors of 0.8,
+1.6 and 3.2 fF) arrived while this cut was being sized. On the new bias the trim stage's feet, still hung on vbn,
+would carry about an eighth of the current they were sized for (from the bias's currents; not simulated). **Fix:** the trim stage takes its
+current from two local rails (vbnl, vbpl), each a mirror of the line's current scaled up (a vbnl fin carries
+3 vbn fins), so that 130 fins of feet and heads do not load and kick the line's bias; the band capacitors
+follow the line's, and the fixed load on t1 and t2 drops to 1.5 fF so that band 0 to band 7 still doubles
+the edge. The rail's size was set from short runs (tt, 3.2 GHz, vctrl = vdd/2, 40 % input, codes at the
+ends, the carries and next to 0):
+
+| vbn fins of current into the vbnl diode | range +63 / -63 | largest step run | ss, window top |
+|---|---|---|---|
+| 9.3 | +9.5 / -10.4 % | 0.22 % | not run |
+| 6 | +10.2 / -12.5 % | 0.30 % (-1 -> 0) | least swing 90 % |
+| 4 | +11.9 / -16.2 % | 0.55 % (-1 -> 0) | least swing 86 % |
+
+The 6-fin rail is committed: it keeps the clock with the widest margin at ss, and its range at tt is short of
+the row's 13 % (see the bench's figures below).
 
 ## The bench
 The first cut ran one transient a code from a `.control` loop and kept a failed `.meas`'s old value, so
