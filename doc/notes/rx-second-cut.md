@@ -84,3 +84,25 @@ now steps the code inside one transient (one period a code, applied a tenth of a
 falls, when both trim nodes are still; holding 2 and 6 periods gave the same duties to 0.01 %), measures with
 `gastrel/trim.py`, counts a window without a ckr pulse as a dead case and exits 1 when a sweep duty is
 missing.
+
+## Figures of this cut
+Bench `rx`, schematic, vctrl = vdd/2 for the sweeps (3.2 GHz in band 0, 1.6 GHz in band 7, 40 % input):
+
+| figure | tt | ss |
+|---|---|---|
+| range +63 / -63, 3.2 GHz | +10.2 / -12.4 % of T | +12.9 / -16.5 % |
+| range +63 / -63, 1.6 GHz | +10.3 / -11.3 % | +14.4 / -15.9 % |
+| largest step, 3.2 / 1.6 GHz | 0.29 / 0.21 % | 0.39 / 0.30 % |
+| monotonic, both | yes | yes |
+| dead code windows | 0 | 0 |
+| least swing of t1, t2 | 90.8 % of vdd | 86.8 % |
+| band-change case: extra ckf edges, ckr runts | 0, 0 | 0, 0 |
+| code nearest 50 %, 40 % input, 3.2 / 1.6 GHz | -39 / -46 | -29 / -32 |
+| code nearest 50 %, 60 % input, 3.2 GHz | 63 (47.9 %) | 60 |
+| wall time | 1317 s | 1265 s |
+
+The range misses 13 % at tt, and no code brings a 60 % input to 50 % at tt: code 0 sits 1.6 % below the input's
+own duty at 40 % input and 4.6 % below it at 60 %. The bench takes about 21 minutes a corner at this machine's
+load (two periods a code over 127 codes at each frequency), against 12 minutes planned. Two-picosecond steps
+were checked against 1 ps at tt and ss (seven codes, 3.2 GHz, vctrl = vdd/2): the duties agree within 0.04 and
+0.03 % of T.
