@@ -57,6 +57,15 @@ def band_sources(band_at, vdd):
     return "\n".join(lines)
 
 
+def complements(code, vdd):
+    """Nodeset of the receiver's trim-word complements at the first code: without it source stepping at ff
+    passed through a singular matrix at one of them."""
+    up, dn = max(code, 0), max(-code, 0)
+    nodes = [f"v(xrx.tub{i})={vdd * (1 - ((up >> i) & 1)):.4g}" for i in range(6)]
+    nodes += [f"v(xrx.tdb{i})={vdd * (1 - ((dn >> i) & 1)):.4g}" for i in range(6)]
+    return ".nodeset " + " ".join(nodes)
+
+
 def code_time(k, hold, period):
     """Time at which code k is applied: a tenth of a period before the input clock falls, when t1 is high
     and t2 low and neither moves."""
@@ -79,6 +88,7 @@ def deck(name, vdd, f_in, duty_in, vctrl, codes, hold, band_at, rx_on, tstop):
 * not converge at ff
 .option gminsteps=0
 .nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077
+{complements(codes[0], vdd)}
 vdd vdd 0 {vdd}
 {benchdeck.host_clock(vdd, f_in, duty_in, "0")}
 vctl vctrl 0 {vctrl}

@@ -42,8 +42,10 @@ and step is about half as long as the first cut's.
 With the new stage, ngspice's direct operating point failed at ss and ff. Gmin stepping then passed through
 singular matrices at ss (`gastrel/ngspice.py` rightly voids such a run), and with gmin stepping off, source
 stepping did not converge at ff (the bias's reference node). **Fix:** the bench sets `.nodeset` on the bias's
-reference nodes (0.28, 0.44 and 0.077 V); gmin stepping then completes without a singular matrix at every
-corner.
+reference nodes (0.28, 0.44 and 0.077 V) and turns gmin stepping off, so that source stepping starts near
+the running point. On the line's second-cut bias, source stepping at ff then passed through a singular matrix
+at a trim-word complement (`tub4`); the bench also sets each complement's nodeset from the run's first code.
+The operating point then converges without a singular matrix at every corner for first codes -63, 0 and +63.
 
 ## Range and step at a fixed vctrl are not shares of T
 With the first cut's line and bias, at vctrl = vdd/2 (3.2 GHz, band 0, 40 % input) the same circuit gave a range of about 15 % at tt, 21-25 % at
@@ -105,4 +107,4 @@ The range misses 13 % at tt, and no code brings a 60 % input to 50 % at tt: code
 own duty at 40 % input and 4.6 % below it at 60 %. The bench takes about 21 minutes a corner at this machine's
 load (two periods a code over 127 codes at each frequency), against 12 minutes planned. Two-picosecond steps
 were checked against 1 ps at tt and ss (seven codes, 3.2 GHz, vctrl = vdd/2): the duties agree within 0.04 and
-0.03 % of T.
+0.03 % of T, and at ff within 0.07 %.
