@@ -18,3 +18,7 @@ the band capacitors rescaled for the same centre delays; then check the band rat
 corner against the overlap condition 1 + Cu/C0 ≤ 0.8·r + 0.2, the flicker cost of harder
 starving, and K_DL against the loop gain window (K_DL now spans 158–578 ps/V at ss, 420–1400 at tt,
 589–1821 at ff, bench dline, schematic).
+
+**Fixed in the line's second cut** (see the note on the second cut of the stage and the bias): at ss
+each band now tunes at least ±14.6 % between the search thresholds and adjacent bands overlap by
+52 % there (bench dline, ss, schematic).
