@@ -59,3 +59,34 @@ corner.
 carries a twin of the tap's load (two inverter gates of the same kinds and the same wire), and
 the heads carry the same current as the feet. The shift then stays within ±0.1 % of T a stage at
 the corners without a current trim.
+
+## The bias pole fell to 0.45–0.82 GHz
+
+**Seen.** `signoff sim ... bias` after the second cut (schematic): vctrl → vbp pole 0.61 GHz at tt,
+0.45 GHz at ss and 0.82 GHz at ff, against 1.77 GHz for the first cut and the plan's 1 GHz. The
+start-up, ibias (2.06 µA at tt) and the bias power (16.5 µW at tt) are fine.
+
+**Cause.** The vbn diode now carries 5–10 µA instead of 20–60 µA, while the stages' gates on vbn
+and vbp grew (12-fin feet and 18-fin heads on seven stages), so the diodes' gm works into more
+capacitance.
+
+**Fix (not yet made).** Drop the 5 fF decoupling on vbn and vbp, which the stages' gates now
+provide, and raise the diodes' current density (fewer fins at the same current); the line's
+benches must then be run again, because the decoupling also filters the stages' kickback.
+
+# Drift margin of the search thresholds
+
+The search thresholds sit 50 mV (vdd/14) inside the window ends. The vctrl at which a band delays
+one period moves with temperature and supply after lock; the figures below are from the dline
+bench (schematic), read at the operating points of the loop (3.2 GHz in band 0, 1.6 GHz in the
+band that the search keeps).
+
+| drift | runs | vctrl moves |
+|---|---|---|
+| temperature 25 → 125 °C at tt, 0.7 V | tt and tt at 125 °C | +55 … +76 mV (0.55–0.76 mV/°C, toward the high end) |
+| temperature −40 → 125 °C at ss, 0.665 V | ss at −40 °C and ss | +103 … +114 mV (0.62–0.69 mV/°C) |
+| supply 0.700 → 0.665 V at tt, 25 °C | tt and tt at 0.665 V | −38 … −42 mV, of which the window end follows 10 mV: 28–32 mV toward the low end |
+
+So the 50 mV margin holds lock for a temperature change of 65 °C after lock at a steady supply, or
+for a 5 % supply step together with a temperature change of 25 °C. A host that lets the part drift
+further must allow a relock (a new band search) within that range.
