@@ -90,20 +90,22 @@ missing.
 ## Figures of this cut
 Bench `rx`, schematic, vctrl = vdd/2 for the sweeps (3.2 GHz in band 0, 1.6 GHz in band 7, 40 % input):
 
-| figure | tt | ss |
-|---|---|---|
-| range +63 / -63, 3.2 GHz | +10.2 / -12.4 % of T | +12.9 / -16.5 % |
-| range +63 / -63, 1.6 GHz | +10.3 / -11.3 % | +14.4 / -15.9 % |
-| largest step, 3.2 / 1.6 GHz | 0.29 / 0.21 % | 0.39 / 0.30 % |
-| monotonic, both | yes | yes |
-| dead code windows | 0 | 0 |
-| least swing of t1, t2 | 90.8 % of vdd | 86.8 % |
-| band-change case: extra ckf edges, ckr runts | 0, 0 | 0, 0 |
-| code nearest 50 %, 40 % input, 3.2 / 1.6 GHz | -39 / -46 | -29 / -32 |
-| code nearest 50 %, 60 % input, 3.2 GHz | 63 (47.9 %) | 60 |
-| wall time | 1317 s | 1265 s |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| range +63 / -63, 3.2 GHz | +10.2 / -12.4 % of T | +12.9 / -16.5 % | +8.5 / -9.6 % |
+| range +63 / -63, 1.6 GHz | +10.3 / -11.3 % | +14.4 / -15.9 % | +7.7 / -8.1 % |
+| largest step, 3.2 / 1.6 GHz | 0.29 / 0.21 % | 0.39 / 0.30 % | 0.22 / 0.16 % |
+| monotonic, both | yes | yes | yes |
+| dead code windows | 0 | 0 | 0 in the sweeps and at 3.2 GHz; the run stopped before 1.6 GHz |
+| least swing of t1, t2 | 90.8 % of vdd | 86.8 % | not printed |
+| band-change case: extra ckf edges, ckr runts | 0, 0 | 0, 0 | not run |
+| code nearest 50 %, 40 % input, 3.2 / 1.6 GHz | -39 / -46 | -29 / -32 | -52 / -63 |
+| code nearest 50 %, 60 % input, 3.2 GHz | 63 (47.9 %) | 60 | 63 (46.6 %) |
+| wall time | 1317 s | 1265 s | stopped after 935 s |
 
-The range misses 13 % at tt, and no code brings a 60 % input to 50 % at tt: code 0 sits 1.6 % below the input's
+At ff the bench stopped at the window run of 1.6 GHz, band 7, vctrl = 2/7 vdd, 40 % input: the operating
+point failed (source stepping, at the bias's reference node); its sweeps had run. The range misses 13 % at tt
+and ff, and no code brings a 60 % input to 50 % at tt: code 0 sits 1.6 % below the input's
 own duty at 40 % input and 4.6 % below it at 60 %. The bench takes about 21 minutes a corner at this machine's
 load (two periods a code over 127 codes at each frequency), against 12 minutes planned. Two-picosecond steps
 were checked against 1 ps at tt and ss (seven codes, 3.2 GHz, vctrl = vdd/2): the duties agree within 0.04 and
