@@ -7,6 +7,8 @@
 * diode NMOS standing for the charge pump's. Every tap d0..d4 carries alike: two tap-buffer inputs
 * (tapload: the PFD/sampler inputs, real or dummy) and one regenerator input (its two chains'
 * sonand2 gates, cg = 1, outputs with their wire load); the next stage's input is in dline.
+* A 2 ps step: band 0 at the search thresholds gave the same delays within 0.1 ps and the same
+* duty shift within 0.001 % of T as a 1 ps step, at tt, ss and ff.
 .include ../blocks/dline.sp
 
 * the bias's beta multiplier and the floating band plates make Newton's op stall without a shunt
