@@ -24,9 +24,9 @@ signoff:
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-# The behavioural loop (line, PFD and pump as sources): writes build/model/loop_behav.dat.
+# The fitted behavioural model at one corner: block decks, fits, cold starts (bench model).
 model:
-	mkdir -p build/model && cd build/model && ngspice -b ../../model/loop_behav.sp > loop_behav.log
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Committed plots, each from a run of its bench at tt (schematic); see doc/.
 plots:

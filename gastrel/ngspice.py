@@ -35,10 +35,12 @@ def control_block(tran, wrdata_file, vectors):
     ])
 
 
-def run(deck_text, workdir, name, timeout_s):
+def run(deck_text, workdir, name, timeout_s, expected=None):
     """Write `name`.sp in workdir, run ngspice in batch mode, return (log text, wall seconds).
 
-    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log."""
+    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log. `expected` is a
+    regular expression for log lines that the deck causes on purpose (a `stop when` prints "simulation
+    interrupted"); the caller must then check that the run went on to its end."""
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
@@ -55,7 +57,8 @@ def run(deck_text, workdir, name, timeout_s):
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-    bad = [ln for ln in proc.stdout.splitlines() if _FATAL.search(ln)]
+    bad = [ln for ln in proc.stdout.splitlines()
+           if _FATAL.search(ln) and not (expected and re.search(expected, ln, re.IGNORECASE))]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
     return proc.stdout, wall

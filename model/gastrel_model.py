@@ -1,0 +1,817 @@
+"""gastrel fitted behavioural model"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from gastrel import measure, ngspice  # noqa: E402
+
+# Control window and search thresholds, fractions of vdd
+VC_LO, VC_HI = 2 / 7, 5 / 7
+VS_LO, VS_HI = 2.5 / 7, 4.5 / 7
+DRIFT_MARGIN = 1 / 14
+
+# Window samplers' half-width, s
+DELTA = 15e-12
+
+# Drift case: wait after cal_done, ramp time
+DRIFT_WAIT = 50e-9
+DRIFT_RAMP = 300e-9
+
+# Block-deck sweeps
+LINE_POINTS = 3
+LINE_DEGREE = 2
+RX_CODES = (-63, -48, -32, -16, -8, 0, 8, 16, 32, 48, 63)
+RX_F = 3.2e9
+RX_DUTY_IN = 0.40
+RX_BAND = 0
+PUMP_TOFF = (-10e-12, 0.0, 10e-12)
+PUMP_STEP = 0.01
+DD_SPAN = 0.01
+DD_STEPS = 4
+
+VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
+
+
+class FitError(RuntimeError):
+    """A block deck whose output is missing, garbled or out of reach of a fit."""
+
+
+# ---------------------------------------------------------------------------------------------
+# fitting code
+
+
+def parse_points(text, tag, ncols, expected):
+    """Rows `tag v1 v2 ...` of a deck's log as a float array (expected rows x ncols)."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != tag:
+            continue
+        if len(parts) != ncols + 1:
+            raise FitError(f"{tag}: {len(parts) - 1} values in {line.strip()!r}, expected {ncols}")
+        try:
+            row = [float(x) for x in parts[1:]]
+        except ValueError:
+            raise FitError(f"{tag}: not a number in {line.strip()!r}") from None
+        if not all(np.isfinite(row)):
+            raise FitError(f"{tag}: NaN or infinity in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) != expected:
+        raise FitError(f"{tag}: {len(rows)} rows in the log, expected {expected}")
+    return np.array(rows, dtype=float)
+
+
+def fit_poly(x, y, degree):
+    """Least-squares polynomial coefficients, highest power first."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < degree + 1 or x.size != y.size:
+        raise FitError(f"{x.size} points can't fit degree {degree}")
+    return np.polyfit(x, y, degree)
+
+
+def pump_fit(toff, charge):
+    """Pump current and zero-charge offset from the charge per cycle against the fb offset.
+
+    Charge per cycle q = -I_CP * (toff - t0): fb late (toff > 0) makes dn, charge out of vctrl.
+    Returns (I_CP, t0) from a straight line through the points.
+    """
+    toff = np.asarray(toff, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if toff.size < 2 or toff.size != charge.size or not np.isfinite(charge).all():
+        raise FitError("pump fit needs two or more finite charges")
+    slope, q0 = np.polyfit(toff, charge, 1)
+    if slope >= 0:
+        raise FitError(f"charge rises with fb delay ({slope:.3g} C/s): pump sense reversed")
+    return -slope, -q0 / slope
+
+
+def rx_shift(duty_ckr, period, duty_in):
+    """ckr high time against the inverted input's, s, for each code's measured ckr duty."""
+    return (np.asarray(duty_ckr, dtype=float) - (1.0 - duty_in)) * period
+
+
+@dataclass
+class Fits:
+    corner: str
+    vdd: float
+    vc_points: np.ndarray            # line sweep, V
+    delay: np.ndarray                # S1-S4 rise to rise, s, [band, point]
+    pw_shift: np.ndarray             # pulse-width change a stage, s, [band, point]
+    delay_coef: np.ndarray           # polynomial in vctrl per band, s
+    shift_coef: np.ndarray           # straight line in vctrl per band, s
+    pump_v: np.ndarray               # DC sweep of vctrl, V
+    i_up: np.ndarray                 # A, static up
+    i_dn: np.ndarray                 # A, static dn
+    i_pre: np.ndarray                # A, vc_preset sink
+    i_leak: np.ndarray               # A into vctrl, pump idle
+    i_cp: float                      # from the charge per cycle, A
+    pump_offset: float               # zero-charge offset, s (fb late)
+    t_reset: float                   # PFD reset pulse, s
+    c_loop: float                    # F
+    rx_codes: np.ndarray
+    rx_shift: np.ndarray             # ckr high time change at RX_BAND, vdd/2, RX_F, s
+    rx_delay_ref: float              # line delay at the receiver deck's bias, s
+    dd_threshold: tuple              # duty at which dd_out turns, chop 0 and 1
+    wall: dict = field(default_factory=dict)
+    summary: str = ""
+
+    def line_delay(self, band, vctrl):
+        return np.polyval(self.delay_coef[band], vctrl)
+
+    def k_dl(self, band, vctrl):
+        return np.polyval(np.polyder(self.delay_coef[band]), vctrl)
+
+    def stage_shift(self, band, vctrl):
+        return np.polyval(self.shift_coef[band], vctrl)
+
+    def pump_at(self, vctrl):
+        return float(np.interp(vctrl, self.pump_v, 0.5 * (self.i_up + self.i_dn)))
+
+    def loop_gain(self, band, vctrl):
+        return self.k_dl(band, vctrl) * self.i_cp / self.c_loop
+
+    def rx_high_shift(self, code, band, vctrl):
+        """ckr high-time change at a code: the deck's figure scaled with the line's delay."""
+        scale = self.line_delay(band, vctrl) / self.rx_delay_ref
+        return float(np.interp(code, self.rx_codes, self.rx_shift)) * scale
+
+    def output_duty(self, code, band, vctrl, f_in, duty_in):
+        """Predicted duty of the four taps d1..d4 (the outputs 90, 180, 270, 0)."""
+        period = 1.0 / f_in
+        high = (1.0 - duty_in) * period + self.rx_high_shift(code, band, vctrl)
+        eps = self.stage_shift(band, vctrl)
+        return [(high + (k + 1) * eps) / period for k in range(1, 5)]
+
+
+# ---------------------------------------------------------------------------------------------
+# block decks
+
+
+def _header():
+    return (f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n")
+
+
+def _tap_loads(taps=("d0", "d1", "d2", "d3", "d4")):
+    """Every tap as in the loop: two tap-buffer inputs and one regenerator input."""
+    out = []
+    for k, d in enumerate(taps):
+        out += [f"xl{k}a {d} vdd 0 tapload", f"xl{k}b {d} vdd 0 tapload"]
+        for s in "ab":
+            out += [f"xr{k}{s} {d} vdd r{k}{s}p r{k}{s}n vdd 0 sonand2",
+                    f"Cr{k}{s}p r{k}{s}p 0 {{cwire*wscale}}", f"Cr{k}{s}n r{k}{s}n 0 {{1f*wscale}}"]
+    return "\n".join(out)
+
+
+def line_points(vdd):
+    return np.linspace(VC_LO * vdd, VC_HI * vdd, LINE_POINTS)
+
+
+def line_deck(vdd):
+    """Line with its real bias: S1-S4 delay and pulse widths at d0 and d4, every band and point."""
+    lines = [f"* gastrel model: line delay and duty shift", _header(),
+             f".include {ROOT}/blocks/dline.sp",
+             "* floating band plates and the bias loop need a DC path for the operating point",
+             ".option rshunt=1e10",
+             ".param vc=0.35 bnd=0 tper=625p",
+             ".param b2={floor(bnd/4)} b1={floor(bnd/2)-2*floor(bnd/4)} b0={bnd-2*floor(bnd/2)}",
+             f"vdd vdd 0 {vdd}", "vctl vctrl 0 {vc}",
+             "vbd2 band2 0 {b2*vdd}", "vbd1 band1 0 {b1*vdd}", "vbd0 band0 0 {b0*vdd}",
+             "* host clock, 50 %: the INVx4 inverts, so the taps start low",
+             f"vck cksrc 0 pulse({vdd} 0 20p 20p 20p {{tper/2-20p}} {{tper}})",
+             "xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R", "Cin ckin 0 1f",
+             "xbias vctrl vbn vbp ibias vdd 0 bias", "Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2",
+             "xline ckin d0 d1 d2 d3 d4 band2 band1 band0 vbn vbp vdd 0 dline",
+             _tap_loads(), ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1", "set dprev = 0.6e-9"]
+    # Each point's period follows the delay before it (T = max(625 ps, 1.3 x delay)), so the taps swing
+    # rail to rail near the locked condition.
+    for b in range(8):
+        for i, v in enumerate(line_points(vdd)):
+            n = f"{b}_{i}"
+            lines += [f"alterparam vc = {v:.5f}", f"alterparam bnd = {b}",
+                      "let tp = 1.3*$dprev", "if tp < 625e-12", "let tp = 625e-12", "end",
+                      "alterparam tper = $&tp", "reset",
+                      "let tstop = 0.2e-9 + 1.5*tp + 2.2*$dprev", "tran 2p $&tstop",
+                      f"meas tran dl{n} trig v(d0) val={vdd / 2} rise=2 targ v(d4) val={vdd / 2} rise=2",
+                      f"meas tran pa{n} trig v(d0) val={vdd / 2} rise=2 targ v(d0) val={vdd / 2} fall=2",
+                      f"meas tran pb{n} trig v(d4) val={vdd / 2} rise=2 targ v(d4) val={vdd / 2} fall=2",
+                      f"echo line_point {b} {v:.5f} $&dl{n} $&pa{n} $&pb{n}",
+                      f'set dprev = "$&dl{n}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_deck(vdd):
+    """PFD and pump: static currents over vctrl, preset and leakage; charge per cycle against fb offset."""
+    per = 312.5e-12
+    lines = [f"* gastrel model: phase detector and pump", _header(),
+             "* the operating point stalls on floating switch nodes without a shunt: 1 Tohm a node (0.7 pA",
+             "* at most); at -40 C it needs 10 Gohm",
+             f".option rshunt={'1e10' if vdd > 0.72 else '1e12'}",
+             ".param toff=0 vc0=0.35",
+             f"vdd vdd 0 {vdd}",
+             "* bias reference stand-ins, 2 uA each", "iib1 vdd ib1 dc 2u", "iib2 vdd ib2 dc 2u",
+             "iib3 vdd ib3 dc 2u", "iib4 vdd ib4 dc 2u", "iib5 vdd ib5 dc 2u",
+             "vvc vcs 0 dc 0.35", "vmu vcs vcu 0", "vmd vcs vcd 0", "vmp vcs vcp 0", "vml vcs vcl 0",
+             f"vhi hi 0 {vdd}",
+             "xcpu hi 0 0 vcu ib1 vdd 0 cp", "xcpd 0 hi 0 vcd ib2 vdd 0 cp",
+             "xcpp 0 0 hi vcp ib3 vdd 0 cp", "xcpl 0 0 0 vcl ib4 vdd 0 cp",
+             "* ref and fb: host clocks shaped to line-like edges by a second INVx4 into 12 fF",
+             f"vrs rsrc 0 pulse(0 {vdd} {per} 20p 20p {per / 2 - 20e-12} {per})",
+             f"vfs fsrc 0 pulse(0 {vdd} {{{2 * per}+toff}} 20p 20p {per / 2 - 20e-12} {per})",
+             "xdr 0 vdd rsrc rh INVx4_ASAP7_75t_R", "Crh rh 0 1f", "xdr2 0 vdd rh ref INVx4_ASAP7_75t_R",
+             "Cref ref 0 12f", "xdf 0 vdd fsrc fh INVx4_ASAP7_75t_R", "Cfh fh 0 1f",
+             "xdf2 0 vdd fh fb INVx4_ASAP7_75t_R", "Cfb fb 0 12f",
+             f"varm arm 0 pulse(0 {vdd} 150p 20p 20p 1 2)",
+             "xpfd ref fb arm up dn vdd 0 pfd", "Cup up 0 {1f*wscale}", "Cdn dn 0 {1f*wscale}",
+             "vpre pre 0 0", "xcp up dn pre vc ib5 vdd 0 cp",
+             "vmc vc vcc 0", "Cloop vcc 0 {500f*cscale}",
+             "vmid vmid 0 {vc0}", "* DC path for the operating point only: under 1 pA",
+             "Rhold vcc vmid 100G", ".ic v(vc)={vc0} v(vcc)={vc0}",
+             ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1",
+
+             f"dc vvc 0.05 {vdd - 0.05:.4f} {PUMP_STEP}",
+             "let iup = -i(vmu)", "let idn = i(vmd)", "let ipre = i(vmp)", "let ileak = -i(vml)",
+             "set wr_singlescale", "wrdata pump_dc.txt iup idn ipre ileak",
+             "option reltol=1e-4 chgtol=1e-18"]
+    for k, t in enumerate(PUMP_TOFF):
+        lines += [f"alterparam toff = {t:.4g}", "reset", "tran 1p 3.61n",
+                  f"meas tran q{k} integ i(vmc) from=1.0875n to=3.5875n",
+                  f"echo pump_charge {t:.4g} $&q{k}"]
+        if t == 0.0:
+            lines += [f"meas tran trst trig v(up) val={vdd / 2} rise=4 targ v(up) val={vdd / 2} fall=4",
+                      "echo pump_reset $&trst"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rx_deck(vdd):
+    """Receiver on the line's bias: ckr duty for each trim code."""
+    per = 1.0 / RX_F
+    b2, b1, b0 = (RX_BAND >> 2) & 1, (RX_BAND >> 1) & 1, RX_BAND & 1
+    lines = [f"* gastrel model: receiver duty per trim code", _header(),
+             "* sources of legs that are off float: 1 Gohm shunts", ".option rshunt=1e9",
+             ".param code=0", ".param up={max(code,0)} dn={max(-code,0)}",
+             f"vdd vdd 0 {vdd}", f"vctl vctrl 0 {vdd / 2}",
+             "* the INVx4 inverts: the source is low for the input's high time",
+             f"vck cksrc 0 pulse({vdd} 0 20p 20p 20p {RX_DUTY_IN * per - 20e-12:.5g} {per:.6g})",
+             "xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R", "Cin ckin 0 {1f*wscale}",
+             f"vbd2 band2 0 {b2 * vdd}", f"vbd1 band1 0 {b1 * vdd}", f"vbd0 band0 0 {b0 * vdd}",
+             "* rx_on rises after the start, as the logic drives it",
+             f"vrxon rx_on 0 pwl(0 0 0.3n 0 0.32n {vdd})"]
+    for k in range(6):
+        lines += [f"vu{k} tu{k} 0 {{{vdd}*(floor(up/{2 ** k})-2*floor(up/{2 ** (k + 1)}))}}",
+                  f"vd{k} td{k} 0 {{{vdd}*(floor(dn/{2 ** k})-2*floor(dn/{2 ** (k + 1)}))}}"]
+    lines += ["xbias vctrl vbn vbp ibias vdd 0 bias", "Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2",
+              "xrx ckin rx_on tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vbn vbp band2 band1 band0 "
+              "ckf ckr vdd 0 rx",
+              "Cckr ckr 0 {1f*wscale}", "Cckf ckf 0 {1f*wscale}",
+              "xs0 ckr d0 band2 band1 band0 vbn vbp vdd 0 dl_stage", "Cd0 d0 0 {1f*wscale}",
+              f"vrst rst_n 0 {vdd}", "xdiv ckf rst_n lclk vdd 0 div8",
+              ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
+    for k, c in enumerate(RX_CODES):
+        lines += [f"alterparam code = {c}", "reset", f"tran 1p {3.3 * per + 0.6e-9:.5g}",
+                  f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td=0.6n",
+                  f"meas tran rb{k} when v(ckr)={vdd / 2} rise=2 td=0.6n",
+                  f"meas tran fa{k} when v(ckr)={vdd / 2} fall=1 td=$&ra{k}",
+                  f"let du{k} = (fa{k} - ra{k})/(rb{k} - ra{k})",
+                  f"echo rx_point {c} $&du{k}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dd_deck(vdd):
+    """Duty detector: the duty at which dd_out turns, by bisection, chop 0 and 1."""
+    per = 312.5e-12
+    lines = [f"* gastrel model: duty detector threshold", _header(), ".option rshunt=1e10",
+             ".param duty=0.5 chp=0", f"vdd vdd 0 {vdd}", "vch chop 0 {chp*vdd}",
+             "* four-phase clocks through a kit INVx4 (it inverts: the sources carry 1 - duty) into 46 fF"]
+    for k, n in enumerate(("a0", "a90", "a180", "a270")):
+        lines += [f"v{k} s{k} 0 pulse(0 {vdd} {(k + 1) * per / 4:.5g} 20p 20p {{(1-duty)*{per}-20p}} {per})",
+                  f"x{k} 0 vdd s{k} {n} INVx4_ASAP7_75t_R", f"Cl{k} {n} 0 46f"]
+    lines += [f"vk sk 0 pulse({vdd} 0 0.3n 20p 20p 1.23n 2.5n)", "xk 0 vdd sk clk INVx4_ASAP7_75t_R",
+              "Ck clk 0 {1f*wscale}", "xdd a0 a90 a180 a270 clk chop dd_out vdd 0 dd", "Cdo dd_out 0 1f",
+              ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
+    for c in (0, 1):
+        lines += [f"let lo = {0.5 - DD_SPAN}", f"let hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
+        for s in range(DD_STEPS):
+            lines += ["let mid = (lo + hi)/2", "alterparam duty = $&mid", "reset", "tran 2p 10n",
+                      f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}",
+                      "if o = 1", "let hi = mid", "else", "let lo = mid", "end"]
+        lines += [f"let th = (lo + hi)/2", f"echo dd_point {c} $&th"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _run(text, workdir, name, timeout_s=1200):
+    log, wall = ngspice.run(text, workdir, name, timeout_s)
+    print(f"# {name}: {wall:.1f} s", flush=True)
+    return log, wall
+
+
+def fit(workdir, corner, vdd):
+    """Run the block decks at this corner (in workdir) and fit the model's parameters."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    wall = {}
+
+    # pump
+    log, wall["pump"] = _run(pump_deck(vdd), workdir, "fit_pump")
+    dc = measure.read_wrdata(workdir / "pump_dc.txt", ["iup", "idn", "ipre", "ileak"], single_scale=True)
+    q = parse_points(log, "pump_charge", 2, len(PUMP_TOFF))
+    trst = parse_points(log, "pump_reset", 1, 1)[0, 0]
+    # Charge over 8 cycles into the capacitor's top: fb late gives dn and a negative charge.
+    i_cp, offset = pump_fit(q[:, 0], q[:, 1] / 8)
+    c_loop = 500e-15 * float(os.environ.get("SIGNOFF_CSCALE", "1"))
+
+    # receiver
+    log, wall["rx"] = _run(rx_deck(vdd), workdir, "fit_rx")
+    rx = parse_points(log, "rx_point", 2, len(RX_CODES))
+    if np.any(np.diff(rx[:, 1]) <= 0):
+        print("# rx: ckr duty is not monotonic in the code", flush=True)
+    rshift = rx_shift(rx[:, 1], 1.0 / RX_F, RX_DUTY_IN)
+
+    # duty detector
+    log, wall["dd"] = _run(dd_deck(vdd), workdir, "fit_dd")
+    ddp = parse_points(log, "dd_point", 2, 2)
+    th = (float(ddp[0, 1]), float(ddp[1, 1]))
+    for c, t in enumerate(th):
+        if abs(t - 0.5) > 0.97 * DD_SPAN:
+            raise FitError(f"dd: threshold at chop {c} outside +-{DD_SPAN * 100:.1f} % of 50 %")
+
+    # line
+    log, wall["line"] = _run(line_deck(vdd), workdir, "fit_line")
+    pts = parse_points(log, "line_point", 5, 8 * LINE_POINTS)
+    vc = line_points(vdd)
+    delay = pts[:, 2].reshape(8, LINE_POINTS)
+    shift = ((pts[:, 4] - pts[:, 3]) / 4).reshape(8, LINE_POINTS)
+    if (delay <= 0).any():
+        raise FitError("line: a delay that is not positive")
+    dcoef = np.array([fit_poly(vc, delay[b], LINE_DEGREE) for b in range(8)])
+    scoef = np.array([fit_poly(vc, shift[b], 1) for b in range(8)])
+
+    fits = Fits(corner=corner, vdd=vdd, vc_points=vc, delay=delay, pw_shift=shift, delay_coef=dcoef,
+                shift_coef=scoef, pump_v=dc["time"], i_up=dc["iup"], i_dn=dc["idn"], i_pre=dc["ipre"],
+                i_leak=dc["ileak"], i_cp=i_cp, pump_offset=offset, t_reset=trst, c_loop=c_loop,
+                rx_codes=rx[:, 0], rx_shift=rshift, rx_delay_ref=None, dd_threshold=th, wall=wall)
+    fits.rx_delay_ref = float(fits.line_delay(RX_BAND, vdd / 2))
+    fits.summary = summary(fits)
+    return fits
+
+
+def summary(f):
+    """The fits as `name = value` lines."""
+    out = []
+    vm = f.vdd / 2
+    for b in range(8):
+        res = f.delay[b] - np.polyval(f.delay_coef[b], f.vc_points)
+        out += [f"fit_dly_b{b}_lo_ps = {f.delay[b, 0] * 1e12:.2f}",
+                f"fit_dly_b{b}_hi_ps = {f.delay[b, -1] * 1e12:.2f}",
+                f"fit_kdl_b{b}_ps_per_v = {f.k_dl(b, vm) * 1e12:.1f}",
+                f"fit_g_b{b} = {f.loop_gain(b, vm):.3f}",
+                f"fit_shift_b{b}_pct_of_delay = {100 * f.stage_shift(b, vm) / (f.line_delay(b, vm) / 4):.3f}",
+                f"fit_dly_b{b}_resid_ps = {np.abs(res).max() * 1e12:.3f}"]
+    i_mid = f.pump_at(vm)
+    win = (f.pump_v >= VC_LO * f.vdd) & (f.pump_v <= VC_HI * f.vdd)
+    out += [f"fit_icp_ua = {f.i_cp * 1e6:.2f}",
+            f"fit_iup_mid_ua = {np.interp(vm, f.pump_v, f.i_up) * 1e6:.2f}",
+            f"fit_idn_mid_ua = {np.interp(vm, f.pump_v, f.i_dn) * 1e6:.2f}",
+            f"fit_ipre_mid_ua = {np.interp(vm, f.pump_v, f.i_pre) * 1e6:.2f}",
+            f"fit_ileak_max_na = {np.abs(f.i_leak[win]).max() * 1e9:.3f}",
+            f"fit_pump_offset_ps = {f.pump_offset * 1e12:.3f}",
+            f"fit_pfd_reset_ps = {f.t_reset * 1e12:.2f}",
+            f"fit_pump_dc_over_charge = {i_mid / f.i_cp:.3f}",
+            f"fit_rx_range_pos_pct = {100 * (f.rx_shift[-1] - f.rx_shift[list(f.rx_codes).index(0)]) * RX_F:.2f}",
+            f"fit_rx_range_neg_pct = {100 * (f.rx_shift[0] - f.rx_shift[list(f.rx_codes).index(0)]) * RX_F:.2f}",
+            f"fit_rx_duty0_pct = {100 * (1 - RX_DUTY_IN + f.rx_shift[list(f.rx_codes).index(0)] * RX_F):.2f}",
+            f"fit_dd_threshold_c0_pct = {100 * f.dd_threshold[0]:.3f}",
+            f"fit_dd_threshold_c1_pct = {100 * f.dd_threshold[1]:.3f}"]
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------------------------------------
+# behavioural loop
+
+CONTROLS = ("arm", "rx_on", "vc_preset", "cg", "chop", "band2", "band1", "band0",
+            "tu5", "tu4", "tu3", "tu2", "tu1", "tu0", "td5", "td4", "td3", "td2", "td1", "td0",
+            "locked", "cal_done", "cal_fail", "dcc_sat", "low_margin", "loss")
+FLAGS = ("locked", "cal_done", "cal_fail", "dcc_sat", "low_margin", "loss")
+ANALOG_CONTROLS = ("arm", "vc_preset", "cg", "chop", "band2", "band1", "band0",
+                   "tu5", "tu4", "tu3", "tu2", "tu1", "tu0", "td5", "td4", "td3", "td2", "td1", "td0") + FLAGS
+
+
+def _num(x):
+    return f"{x:.6g}"
+
+
+def _poly(coef, x):
+    """Horner form of a polynomial for a B source."""
+    expr = _num(coef[0])
+    for c in coef[1:]:
+        expr = f"({expr})*{x}+({_num(c)})"
+    return expr
+
+
+def _select(exprs, index):
+    """Nested choice of one expression a band, by the band's index node."""
+    out = exprs[-1]
+    for b in range(len(exprs) - 2, -1, -1):
+        out = f"({index} < {b + 0.5} ? {exprs[b]} : {out})"
+    return out
+
+
+def _pwl(x, xs, ys, scale=1.0):
+    pairs = ", ".join(f"{_num(a)}, {_num(b * scale)}" for a, b in zip(xs, ys))
+    return f"pwl({x}, {pairs})"
+
+
+def _clock_source(name, node, vdd, f_in, duty_in, t_delay):
+    period = 1.0 / f_in
+    return (f"{name} {node} 0 pulse(0 {vdd} {_num(t_delay)} 20p 20p "
+            f"{_num(duty_in * period - 20e-12)} {_num(period)})")
+
+
+def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_step=None, drift=False,
+              cosim_lib=None):
+    """The behavioural loop. static: control values (dict of CONTROLS) in place of the logic."""
+    vdd = fits.vdd
+    h = vdd / 2
+    period = 1.0 / f_in
+    w_in = 0.02 * vdd
+    w_out = 0.05
+    vlo_fit = fits.vc_points[0] - 0.05
+    vhi_fit = fits.vc_points[-1] + 0.05
+    i_ref = 0.5 * float(np.interp(0.35, fits.pump_v, fits.i_up + fits.i_dn))
+    k_pump = fits.i_cp / i_ref
+    # The PFD's own up/dn mismatch during the reset pulse already moves the lock point.
+    i_up_l = float(np.interp(0.35, fits.pump_v, fits.i_up))
+    i_dn_l = float(np.interp(0.35, fits.pump_v, fits.i_dn))
+    own = fits.t_reset * k_pump * (i_up_l - i_dn_l) / fits.i_cp
+    t_off = fits.pump_offset - own
+    l = [f"* gastrel behavioural loop, {fits.corner}, {f_in / 1e9:.3g} GHz, {duty_in * 100:.0f} % input",
+         f"vdd vdd 0 {vdd}"]
+
+    # input clock, inverted by the receiver's input stage (x)
+    def x_source(name, node, delay):
+        return (f"{name} {node} 0 pulse(0 {vdd} {_num(delay + duty_in * period)} 20p 20p "
+                f"{_num((1 - duty_in) * period - 20e-12)} {_num(period)})")
+    if phase_step and t_step is not None:
+        l += [x_source("vxa", "xa", 0.1e-9), x_source("vxb", "xb", 0.1e-9 + phase_step),
+              "* the step is taken while both clocks are low",
+              f"Bx x 0 V = time < {_num(t_step)} ? v(xa) : v(xb)"]
+    else:
+        l += [x_source("vx", "x", 0.1e-9)]
+
+    # timer delay cell
+    s_in = f"0.5*(1 + tanh((v(in) - {h})/{_num(w_in)}))"
+    l += [".subckt dcell in out dr df",
+          "* timers reach 1 V at the rise and fall delays (ns on dr, df) and are cleared while idle.",
+          "* The input's state is a smooth step, so that a timer starts at the input's crossing and not at",
+          "* the next time point.",
+          f"Cr r 0 1f", f"Br 0 r I = {s_in}*1e-6/max(v(dr), 1e-3) - (1 - {s_in})*1e-4*v(r)",
+          f"Cf f 0 1f", f"Bf 0 f I = (1 - {s_in})*1e-6/max(v(df), 1e-3) - {s_in}*1e-4*v(f)",
+          f"Bo out 0 V = {vdd}*({s_in}*0.5*(1 + tanh((v(r) - 1)/{w_out}))"
+          f" + (1 - {s_in})*0.5*(1 - tanh((v(f) - 1)/{w_out})))",
+          ".ends dcell"]
+
+    # controls
+    if static is not None:
+        l += ["* controls held static"]
+        for n in CONTROLS:
+            l += [f"vs_{n} {n}_s 0 {vdd if static.get(n, 0) else 0}"]
+        l += ["actl [" + " ".join(f"{n}_s" for n in CONTROLS) + "] [" + " ".join(CONTROLS) + "] adcb"]
+    else:
+        l += ["* logic: rtl/ctrl_cosim.sv through d_cosim (first node of a bracket: the vector's top bit)",
+              f"vrst rst_s 0 pwl(0 0 {_num(4 * period)} 0 {_num(4 * period + 20e-12)} {vdd})",
+              "arst [rst_s] [rst_n] adcb",
+              "acos [rst_n lclk zero win_early win_late h1 h3 vc_lo vc_hi vs_lo vs_hi dd_out] ["
+              + " ".join(CONTROLS) + "] ctrl",
+              f".model ctrl d_cosim(simulation=\"{cosim_lib}\" delay=10p)"]
+    l += ["actla [" + " ".join(ANALOG_CONTROLS) + "] [" + " ".join(f"{n}_a" for n in ANALOG_CONTROLS) + "] dacb",
+          f"Bbidx bidx 0 V = 4*(v(band2_a) > {h}) + 2*(v(band1_a) > {h}) + (v(band0_a) > {h})",
+          "Bcode code 0 V = " + " + ".join(f"{2 ** k}*(v(tu{k}_a) > {h})" for k in range(6)) + " - ("
+          + " + ".join(f"{2 ** k}*(v(td{k}_a) > {h})" for k in range(6)) + ")"]
+
+    # drift of the line after calibration
+    if drift:
+        margin = DRIFT_MARGIN * vdd
+        rate = margin / DRIFT_RAMP
+        l += ["* drift: the line's delay moves by the drift margin's worth of vctrl, starting DRIFT_WAIT after",
+              "* cal_done, towards the nearer end of the window; ndir holds the sign, tdr counts seconds",
+              "Cdir ndir 0 1p",
+              f"Bdir 0 ndir I = v(cal_done_a) > {h} && abs(v(ndir)) < 1 ? (v(vctrl) > {h} ? -1e-3 : 1e-3) : 0",
+              "Ctdr tdr 0 1p", f"Btdr 0 tdr I = v(cal_done_a) > {h} ? 1e-12 : 0",
+              "Cdr ndrift 0 1p",
+              f"Bdr 0 ndrift I = v(tdr) > {_num(DRIFT_WAIT)} && abs(v(ndrift)) < {_num(margin)} ? "
+              f"{_num(rate * 1e-12)}*v(ndir) : 0"]
+    else:
+        l += ["vdrift ndrift 0 0"]
+
+    # line
+    vv = f"min(max(v(vctrl) + v(ndrift), {_num(vlo_fit)}), {_num(vhi_fit)})"
+    dl = [_poly(c * 1e9 / 4, "vv") for c in fits.delay_coef]
+    sh = [_poly(c * 1e9, "vv") for c in fits.shift_coef]
+    trim = f"{_pwl('v(code)', fits.rx_codes, fits.rx_shift, 1e9)}*v(q)*4/{_num(fits.rx_delay_ref * 1e9)}"
+    l += ["* line: a quarter of the fitted S1-S4 delay a stage (ns), the fall later by the stage's duty shift",
+          f".func vv() {{{vv}}}",
+          f"Bq q 0 V = {_select(dl, 'v(bidx)').replace('vv', 'vv()')}",
+          f"Bdf df 0 V = max(v(q) + {_select(sh, 'v(bidx)').replace('vv', 'vv()')}, 1e-3)",
+          "* receiver trim: ckr's high time moves by the code's share at the deck's bias, scaled with the",
+          "* line's delay (the trim stage is biased and loaded like a line stage); it is carried on S0's fall",
+          f"Bdf0 df0 0 V = min(max(v(df) + {trim}, 1e-3), {_num(0.95e9 * duty_in * period)})",
+          "* gate: rx_on retimed while x is low; ckf is the input's sense (not x)",
+          "aen rx_on xn zero zero en enb dlat", f"Bckr ckr 0 V = v(x)*v(en_a)/{vdd}",
+          "xs0 ckr d0 q df0 dcell"]
+    taps = ["d0", "d1", "d2", "d3", "d4"]
+    for k in range(4):
+        l += [f"xs{k + 1} {taps[k]} {taps[k + 1]} q df dcell"]
+    l += ["* divider: lclk = ckf/8",
+          "at1 one xn zero zero q1 q1b tff", "at2 one q1 zero zero q2 q2b tff",
+          "at3 one q2 zero zero lclk lclkb tff"]
+
+    # digital side
+    l += ["aadc [x d0 d1 d3 d4] [xd d0d d1d d3d d4d] adcb", "axn xd xn dinv", "aena [en] [en_a] dacb",
+          "aone one pu", "azero zero pd",
+          "* PFD: reset type, first ref edge after arm masked (dn arms only once mk is set)",
+          "anarm arm narm dinv",
+          "amk arm d0d zero narm mk mkb dff",
+          "aup one d4d zero rst up upb dff",
+          "adn mk d0d zero rst dn dnb dff",
+          "aand [up dn] upd rstand", "aor [upd narm] rst or2",
+          "apd [up dn] [up_a dn_a] dacf",
+          "* pump: fitted static currents scaled to the measured charge per cycle, preset, leakage, and the",
+          "* rest of the zero-charge offset as a steady current while armed",
+          f"Bcp 0 vctrl I = {_num(k_pump)}*({_pwl('v(vctrl)', fits.pump_v, fits.i_up)}*v(up_a)"
+          f" - {_pwl('v(vctrl)', fits.pump_v, fits.i_dn)}*v(dn_a))/{vdd}"
+          f" - {_pwl('v(vctrl)', fits.pump_v, fits.i_pre)}*v(vc_preset_a)/{vdd}"
+          f" + {_pwl('v(vctrl)', fits.pump_v, fits.i_leak)} + {_num(fits.i_cp * t_off / period)}*v(arm_a)/{vdd}",
+          "Nlf vctrl lfm", f".model lfm loop_filter c_loop={_num(fits.c_loop)} v_hold={_num(h)}",
+          "* window samplers (d4 against d0 +-DELTA) and harmonic samplers (d1, d3 at d0)",
+          "ad4w d4d d4w dly_win", "ad0w d0d d0w dly_win",
+          "aearly d4w d0d zero zero win_early web dff",
+          "alate d0w d4d zero zero win_late wlb dff",
+          "ah1 d1d d0d zero zero h1 h1b dff", "ah3 d3d d0d zero zero h3 h3b dff",
+          "* window monitor: comparators on vctrl, sampled by lclk"]
+    for n, frac in (("vc_lo", VC_LO), ("vc_hi", VC_HI), ("vs_lo", VS_LO), ("vs_hi", VS_HI)):
+        v = frac * vdd
+        l += [f"a{n}c [vctrl] [{n}_above] adc_{n}",
+              f".model adc_{n} adc_bridge(in_low={_num(v - 1e-4)} in_high={_num(v + 1e-4)} "
+              "rise_delay=1e-12 fall_delay=1e-12)"]
+        if n.endswith("lo"):
+            l += [f"a{n}i {n}_above {n}_cmp dinv", f"a{n}f {n}_cmp lclk zero zero {n} {n}_b dff"]
+        else:
+            l += [f"a{n}f {n}_above lclk zero zero {n} {n}_b dff"]
+    l += ["* outputs (taps d1..d4 gated by cg) and duty detector: two 1 ns poles, threshold per chop",
+          f"Bsum sp 0 V = v(cg_a)*(v(d1) + v(d2) + v(d3) + v(d4))/{4 * vdd}",
+          "Rp1 sp sp1 50k", "Cp1 sp1 0 20f", "Rp2 sp1 sp2 50k", "Cp2 sp2 0 20f",
+          f"Bcmp cmp 0 V = v(sp2) > {vdd}*(v(chop_a) > {h} ? {_num(fits.dd_threshold[1])} : "
+          f"{_num(fits.dd_threshold[0])}) ? {vdd} : 0",
+          "acmp [cmp] [cmpd] adcb", "add cmpd lclk zero zero dd_out ddb dff"]
+
+    # models
+    l += [f".model adcb adc_bridge(in_low={_num(h - 0.01)} in_high={_num(h + 0.01)} rise_delay=1e-12 fall_delay=1e-12)",
+          f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=5p t_fall=5p)",
+          f".model dacf dac_bridge(out_low=0 out_high={vdd} t_rise=2p t_fall=2p)",
+          ".model pu d_pullup(load=1e-15)", ".model pd d_pulldown(load=1e-15)",
+          ".model dinv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+          f".model rstand d_and(rise_delay={_num(max(1e-12, fits.t_reset - 3e-12))} fall_delay=1e-12)",
+          ".model or2 d_or(rise_delay=1e-12 fall_delay=1e-12)",
+          ".model dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+          ".model tff d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+          ".model dlat d_dlatch(data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
+          "rise_delay=1e-12 fall_delay=1e-12)",
+          f".model dly_win d_buffer(rise_delay={_num(DELTA)} fall_delay={_num(DELTA)})"]
+    vc0 = VC_LO * vdd if vctrl0 is None else vctrl0
+    cells = [f"xs{k}" for k in range(5)]
+    l += [f".ic v(vctrl)={_num(vc0)} " + " ".join(f"v({c}.f)=2" for c in cells)]
+    return "\n".join(l)
+
+
+def _control(tstop, tmax, vectors, events, stop_after=None, vdd=0.7):
+    """Transient, waveforms and digital events; with stop_after, the run ends that long after cal_done."""
+    run = [f"tran {_num(tmax)} {_num(tstop)} uic"]
+    if stop_after is not None:
+        run = [f"stop when v(cal_done_a) > {vdd / 2}", *run,
+               "let t_end = time[length(time) - 1]",
+               f"if t_end < {_num(0.999 * tstop)}",
+               f"let t_end = t_end + {_num(stop_after)}", "delete all", "stop when time > $&t_end", "resume",
+               "end"]
+    return "\n".join([
+        ".control", "pre_osdi loop_filter.osdi", "set num_threads=1", *run, "rusage everything",
+        "set wr_singlescale", f"wrdata loop.dat {' '.join(vectors)}",
+        *(f"eprint {e} > ev_{e}.txt" for e in events),
+        ".endc", ".end"])
+
+
+def compile_filter(workdir):
+    """Compile the loop filter with OpenVAF into the run's folder."""
+    out = Path(workdir) / "loop_filter.osdi"
+    proc = subprocess.run(["openvaf", str(ROOT / "model" / "loop_filter.va"), "-o", str(out)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if proc.returncode != 0 or not out.exists():
+        raise ngspice.SimulationError(f"openvaf failed: {proc.stdout[-500:]}")
+    return out
+
+
+def build_logic(workdir):
+    """Build rtl/ctrl_cosim.sv and its modules for d_cosim with Verilator (vlnggen) in the run's folder."""
+    work = Path(workdir) / "cosim"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    t0 = time.time()
+    proc = subprocess.run(["ngspice", "-b", VLNGGEN, *sources], cwd=work, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (work / "vlnggen.log").write_text(proc.stdout)
+    # vlnggen names the library after the first .v source; with .sv sources only it writes ".so"
+    lib = work / ".so"
+    if proc.returncode != 0 or not lib.exists() or "%Error" in proc.stdout:
+        raise ngspice.SimulationError(f"vlnggen failed; see {work / 'vlnggen.log'}")
+    out = work / "ctrl_cosim.so"
+    lib.rename(out)
+    print(f"# logic built for d_cosim: {time.time() - t0:.1f} s", flush=True)
+    return out
+
+
+def read_events(path):
+    """(time, value) pairs of a digital node from ngspice's eprint output."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 2:
+            try:
+                t = float(parts[0])
+            except ValueError:
+                continue
+            rows.append((t, parts[1]))
+    if not rows:
+        raise ngspice.SimulationError(f"{path}: no events")
+    return rows
+
+
+def level_at(events, t):
+    """The digital value (1, 0, or None for unknown) of an event list at time t."""
+    v = None
+    for te, ve in events:
+        if te > t:
+            break
+        v = {"1s": 1, "0s": 0, "1": 1, "0": 0}.get(ve[:2], {"1": 1, "0": 0}.get(ve[:1]))
+    return v
+
+
+def first_rise(events, after=0.0):
+    prev = None
+    for te, ve in events:
+        val = ve[:1]
+        if te >= after and val == "1" and prev != "1":
+            return te
+        prev = val
+    return None
+
+
+@dataclass
+class Calibration:
+    f_in: float
+    duty_in: float
+    band: int
+    code: int
+    vctrl: float
+    locked: int
+    cal_done: int
+    cal_fail: int
+    low_margin: int
+    loss: int
+    t_lock: float                      # first lock after reset, s (nan if none)
+    t_cal: float                       # cal_done, s (nan if none)
+    duty_pred: float                   # worst |duty - 50 %| of the four outputs at the code, model
+    duty_taps: list                    # duty of d1..d4 over the last cycles, model
+    spe: float                         # mean phase error over the last 32 cycles, s
+    phase_error: np.ndarray            # d4 rise minus nearest d0 rise, s, each cycle
+    t_phase: np.ndarray                # time of each d4 rise
+    drift_held: int = -1               # drift case: lock held through it (1), lost (0), not run (-1)
+    wall: float = 0.0
+    points: int = 0
+
+
+TMAX_CAL = 5e-12
+N_SPE = 32
+
+
+def _cal_times(f_in, drift):
+    """Longest run and the time kept after cal_done, s."""
+    lclk = 8.0 / f_in
+    after = 100 * lclk + (DRIFT_WAIT + DRIFT_RAMP if drift else 0.0)
+    return 1000 * lclk + after, after
+
+
+def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=None):
+    """Cold start through the logic (d_cosim): band search, lock, enable, DCC search; the drift case after it."""
+    work = Path(workdir)
+    work.mkdir(parents=True, exist_ok=True)
+    compile_filter(work)
+    lib = cosim_lib or build_logic(work)
+    t_max, after = _cal_times(f_in, drift)
+    tstop = tstop or t_max
+    deck = loop_deck(fits, f_in, duty_in, drift=drift, cosim_lib=str(lib))
+    vectors = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(vctrl)"]
+    events = ["locked", "cal_done", "cal_fail", "low_margin", "loss", "band2", "band1", "band0", "arm", "cg"]
+    events += [f"tu{k}" for k in range(6)] + [f"td{k}" for k in range(6)]
+    deck += "\n" + _control(tstop, TMAX_CAL, vectors, events, stop_after=after, vdd=fits.vdd)
+    name = f"cal_{f_in / 1e9:.1f}g".replace(".", "p")
+    # The stop at cal_done prints "simulation interrupted"; the run's end is checked below.
+    log, wall = ngspice.run(deck, work, name, timeout_s=3000, expected=r"^\s*(tran )?simulation interrupted\s*$")
+    points = ngspice.time_points(log)
+    print(f"# {name}: {wall:.1f} s, {points} time points", flush=True)
+    w = measure.read_wrdata(work / "loop.dat", ["d0", "d1", "d2", "d3", "d4", "vctrl"], single_scale=True)
+    t = w["time"]
+    ev = {e: read_events(work / f"ev_{e}.txt") for e in events}
+    t_cal = first_rise(ev["cal_done"])
+    t_need = tstop if t_cal is None else min(tstop, t_cal + after)
+    if t[-1] < 0.999 * t_need:
+        raise ngspice.SimulationError(f"{name}: the transient stopped at {t[-1]:.4g} s of {t_need:.4g} s")
+    end = t[-1]
+    h = fits.vdd / 2
+    t_lock = first_rise(ev["locked"])
+    t_judge = end if not drift or t_cal is None else min(end, t_cal + DRIFT_WAIT)
+    band = sum(level_at(ev[f"band{k}"], t_judge) << k for k in range(3))
+    code = (sum(level_at(ev[f"tu{k}"], t_judge) << k for k in range(6))
+            - sum(level_at(ev[f"td{k}"], t_judge) << k for k in range(6)))
+    vctrl = float(np.interp(t_judge, t, w["vctrl"]))
+    r0 = measure.edges(t, w["d0"], h, "rise")
+    r4 = measure.edges(t, w["d4"], h, "rise")
+    pairs = measure.pair_edges(r0, r4)
+    err, t_err = pairs.err, pairs.t_fb
+    before = err[t_err <= t_judge]
+    spe = float(before[-N_SPE:].mean()) if before.size >= N_SPE else float("nan")
+    duty_taps = []
+    for n in ("d1", "d2", "d3", "d4"):
+        try:
+            duty_taps.append(measure.duty(t, w[n], h, t_from=t_judge - N_SPE / f_in, t_to=t_judge).mean)
+        except ValueError:
+            duty_taps.append(float("nan"))
+    pred = fits.output_duty(code, band, vctrl, f_in, duty_in)
+    duty_pred = max(abs(d - 0.5) for d in pred)
+    held = -1
+    if drift:
+        after = ev["locked"]
+        held = int(t_cal is not None and all(level_at(after, x) == 1 for x in np.linspace(t_cal, end, 200))
+                   and level_at(ev["loss"], end) == 0)
+    return Calibration(f_in=f_in, duty_in=duty_in, band=band, code=code, vctrl=vctrl,
+                       locked=level_at(ev["locked"], t_judge) or 0, cal_done=level_at(ev["cal_done"], t_judge) or 0,
+                       cal_fail=level_at(ev["cal_fail"], end) or 0, low_margin=level_at(ev["low_margin"], end) or 0,
+                       loss=level_at(ev["loss"], end) or 0,
+                       t_lock=t_lock if t_lock is not None else float("nan"),
+                       t_cal=t_cal if t_cal is not None else float("nan"),
+                       duty_pred=duty_pred, duty_taps=duty_taps, spe=spe, phase_error=err, t_phase=t_err,
+                       drift_held=held, wall=wall, points=points)
+
+
+T_RESP_MAX = 1e-12
+
+
+def response(fits, band, code, vctrl0, f_in, duty_in, workdir, phase_step_s=0.0, t_step=None, n_cycles=40):
+    """Phase error of each reference cycle (d4 rise minus nearest d0 rise, s) with the controls static
+    (arm = rx_on = cg = 1): from vctrl0, and with an input phase step at t_step when phase_step_s != 0."""
+    work = Path(workdir)
+    work.mkdir(parents=True, exist_ok=True)
+    compile_filter(work)
+    period = 1.0 / f_in
+    t_step = 4 * period if t_step is None else t_step
+    if phase_step_s:
+        # move the switch into the low phase of both clocks (x high is the input low)
+        k = np.floor((t_step - 0.1e-9) / period)
+        t_step = 0.1e-9 + k * period + 0.5 * duty_in * period + 0.5 * phase_step_s
+    static = dict(arm=1, rx_on=1, cg=1)
+    for k in range(3):
+        static[f"band{k}"] = (band >> k) & 1
+    up, dn = (code, 0) if code >= 0 else (0, -code)
+    for k in range(6):
+        static[f"tu{k}"] = (up >> k) & 1
+        static[f"td{k}"] = (dn >> k) & 1
+    tstop = t_step + (n_cycles + 3) * period
+    deck = loop_deck(fits, f_in, duty_in, static=static, vctrl0=vctrl0, phase_step=phase_step_s,
+                     t_step=t_step if phase_step_s else None)
+    deck += "\n" + _control(tstop, T_RESP_MAX, ["v(d0)", "v(d4)", "v(vctrl)"], [])
+    log, wall = ngspice.run(deck, work, "response", timeout_s=1200)
+    w = measure.read_wrdata(work / "loop.dat", ["d0", "d4", "vctrl"], single_scale=True)
+    t = w["time"]
+    if t[-1] < 0.999 * tstop:
+        raise ngspice.SimulationError(f"response: the transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
+    h = fits.vdd / 2
+    pairs = measure.pair_edges(measure.edges(t, w["d0"], h, "rise"), measure.edges(t, w["d4"], h, "rise"))
+    start = t_step if phase_step_s else 0.0
+    err = pairs.err[pairs.t_fb >= start][:n_cycles]
+    if err.size < n_cycles:
+        raise ngspice.SimulationError(f"response: {err.size} phase errors, expected {n_cycles}")
+    return list(err)

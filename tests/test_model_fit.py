@@ -1,0 +1,143 @@
+"""Known-answer tests of the model's fitting code."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import gastrel_model as gm  # noqa: E402
+
+
+# delay curve fitted back
+def test_delay_curve_fitted_back():
+    vc = gm.line_points(0.7)
+    coef = (1.2e-9, -0.3e-9, 250e-12)          # s/V^2, s/V, s
+    delay = np.polyval(coef, vc)
+    fit = gm.fit_poly(vc, delay, gm.LINE_DEGREE)
+    assert np.allclose(fit, coef, rtol=1e-9, atol=1e-18)
+    k_dl = np.polyval(np.polyder(fit), 0.35)
+    assert k_dl == pytest.approx(2 * 1.2e-9 * 0.35 - 0.3e-9, rel=1e-9)
+
+
+def test_delay_fit_needs_enough_points():
+    with pytest.raises(gm.FitError):
+        gm.fit_poly([0.2, 0.5], [200e-12, 300e-12], 2)
+
+
+def test_line_points_span_the_window():
+    vc = gm.line_points(0.665)
+    assert vc[0] == pytest.approx(0.19, abs=1e-12)
+    assert vc[-1] == pytest.approx(0.475, abs=1e-12)
+
+
+# pump current from a known charge
+def test_pump_current_and_offset_from_charge():
+    i_cp, t0 = 96e-6, 0.5e-12
+    toff = np.array(gm.PUMP_TOFF)
+    q = -i_cp * (toff - t0)
+    i_fit, t_fit = gm.pump_fit(toff, q)
+    assert i_fit == pytest.approx(i_cp, rel=1e-9)
+    assert t_fit == pytest.approx(t0, abs=1e-18)
+
+
+def test_pump_offset_sign_both_ways():
+    toff = np.array([-10e-12, 0.0, 10e-12])
+    _, early = gm.pump_fit(toff, -96e-6 * (toff + 2e-12))
+    _, late = gm.pump_fit(toff, -96e-6 * (toff - 2e-12))
+    assert early == pytest.approx(-2e-12, abs=1e-18)
+    assert late == pytest.approx(2e-12, abs=1e-18)
+
+
+def test_pump_reversed_sense_fails():
+    toff = np.array([-10e-12, 0.0, 10e-12])
+    with pytest.raises(gm.FitError):
+        gm.pump_fit(toff, 96e-6 * toff)
+
+
+def test_pump_nan_charge_fails():
+    with pytest.raises(gm.FitError):
+        gm.pump_fit([-10e-12, 10e-12], [1e-15, float("nan")])
+
+
+# deck output
+LOG = """
+Circuit: * gastrel model
+line_point 0 0.20000 2.1e-10 1.5e-10 1.48e-10
+line_point 0 0.35000 2.5e-10 1.5e-10 1.47e-10
+other text 1 2 3
+"""
+
+
+def test_parse_points_reads_rows():
+    rows = gm.parse_points(LOG, "line_point", 5, 2)
+    assert rows.shape == (2, 5)
+    assert rows[1, 2] == pytest.approx(2.5e-10)
+
+
+def test_parse_points_missing_row_fails():
+    with pytest.raises(gm.FitError):
+        gm.parse_points(LOG, "line_point", 5, 3)
+
+
+def test_parse_points_empty_log_fails():
+    with pytest.raises(gm.FitError):
+        gm.parse_points("", "rx_point", 2, 11)
+
+
+@pytest.mark.parametrize("bad", [
+    "line_point 0 0.2 2.1e-10 1.5e-10",             # a value missing
+    "line_point 0 0.2 $&dl0_0 1.5e-10 1.48e-10",     # a failed measure left its name
+    "line_point 0 0.2 nan 1.5e-10 1.48e-10",         # not a number
+])
+def test_parse_points_garbled_fails(bad):
+    with pytest.raises(gm.FitError):
+        gm.parse_points(bad, "line_point", 5, 1)
+
+
+# receiver and outputs
+def test_rx_shift_from_duty():
+    period = 312.5e-12
+    shift = gm.rx_shift([0.60, 0.65, 0.55], period, 0.40)
+    assert shift == pytest.approx([0.0, 0.05 * period, -0.05 * period], abs=1e-18)
+
+
+def _fits(shift_a_stage=-1e-12):
+    vc = gm.line_points(0.7)
+    delay = np.array([(230e-12 + 110e-12 * b) * (1 + 1.3 * (vc - 0.35)) for b in range(8)])
+    shift = np.full((8, vc.size), shift_a_stage)
+    pv = np.linspace(0.05, 0.65, 61)
+    codes = np.array([-63.0, 0.0, 63.0])
+    f = gm.Fits("tt", 0.7, vc, delay, shift,
+                np.array([gm.fit_poly(vc, d, gm.LINE_DEGREE) for d in delay]),
+                np.array([gm.fit_poly(vc, s, 1) for s in shift]),
+                pv, np.full(pv.size, 96e-6), np.full(pv.size, 96e-6), np.full(pv.size, 8e-6),
+                np.zeros(pv.size), 96e-6, 0.0, 20e-12, 500e-15,
+                codes, np.array([-50e-12, 0.0, 50e-12]), 0.0, (0.5, 0.5))
+    f.rx_delay_ref = float(f.line_delay(0, 0.35))
+    return f
+
+
+def test_output_duty_follows_stage_shift():
+    f = _fits(-1e-12)
+    duty = f.output_duty(0, 0, 0.35, 3.2e9, 0.40)
+    # d1 carries two stages' shift (S0, S1), d4 five
+    assert duty[0] == pytest.approx(0.60 - 2e-12 * 3.2e9, abs=1e-12)
+    assert duty[3] == pytest.approx(0.60 - 5e-12 * 3.2e9, abs=1e-12)
+
+
+def test_rx_trim_scales_with_line_delay():
+    f = _fits(0.0)
+    short = f.rx_high_shift(63, 0, 0.35)
+    long = f.rx_high_shift(63, 4, 0.35)
+    assert short == pytest.approx(50e-12, rel=1e-9)
+    assert long == pytest.approx(50e-12 * (230 + 440) / 230, rel=1e-9)
+    assert f.rx_high_shift(-63, 0, 0.35) == pytest.approx(-50e-12, rel=1e-9)
+
+
+def test_loop_gain():
+    f = _fits()
+    k = f.k_dl(1, 0.35)
+    assert k == pytest.approx(340e-12 * 1.3, rel=1e-6)
+    assert f.loop_gain(1, 0.35) == pytest.approx(k * 96e-6 / 500e-15, rel=1e-9)
