@@ -36,8 +36,8 @@ RX_DUTY_IN = 0.40
 RX_BAND = 0
 PUMP_TOFF = (-10e-12, 0.0, 10e-12)
 PUMP_STEP = 0.01
-DD_SPAN = 0.01
-DD_STEPS = 4
+DD_SPAN = 0.02
+DD_STEPS = 5
 
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
 
@@ -122,7 +122,7 @@ class Fits:
     rx_codes: np.ndarray
     rx_shift: np.ndarray             # ckr high time change at RX_BAND, vdd/2, RX_F, s
     rx_delay_ref: float              # line delay at the receiver deck's bias, s
-    dd_threshold: tuple              # duty at which dd_out turns, chop 0 and 1
+    dd_threshold: tuple              # duty at dd's inputs at which dd_out turns, chop 0 and 1
     wall: dict = field(default_factory=dict)
     summary: str = ""
 
@@ -303,13 +303,19 @@ def dd_deck(vdd):
     lines += [f"vk sk 0 pulse({vdd} 0 0.3n 20p 20p 1.23n 2.5n)", "xk 0 vdd sk clk INVx4_ASAP7_75t_R",
               "Ck clk 0 {1f*wscale}", "xdd a0 a90 a180 a270 clk chop dd_out vdd 0 dd", "Cdo dd_out 0 1f",
               ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
+    # Each run's decision is read at 12 ns (the clock's edge at 10.3 ns, five time constants of the two
+    # poles); the input's duty is that of a0 itself, after the INVx4 into 46 fF.
     for c in (0, 1):
-        lines += [f"let lo = {0.5 - DD_SPAN}", f"let hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
-        for s in range(DD_STEPS):
-            lines += ["let mid = (lo + hi)/2", "alterparam duty = $&mid", "reset", "tran 2p 10n",
+        lines += [f"set lo = {0.5 - DD_SPAN}", f"set hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
+        for k in range(DD_STEPS):
+            lines += ["let mid = ($lo + $hi)/2", 'set mids = "$&mid"', "alterparam duty = $mids", "reset",
+                      "tran 2p 12n",
                       f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}",
-                      "if o = 1", "let hi = mid", "else", "let lo = mid", "end"]
-        lines += [f"let th = (lo + hi)/2", f"echo dd_point {c} $&th"]
+                      f"meas tran ar{c}{k} when v(a0)={vdd / 2} rise=3",
+                      f"meas tran af{c}{k} when v(a0)={vdd / 2} fall=1 td=$&ar{c}{k}",
+                      f"let da = (af{c}{k} - ar{c}{k})/{per}",
+                      "if o = 1", 'set hi = "$mids"', "else", 'set lo = "$mids"', "end"]
+        lines += ["let th = ($lo + $hi)/2", "let tha = th + da - $mids", f"echo dd_point {c} $&th $&tha"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -344,11 +350,13 @@ def fit(workdir, corner, vdd):
 
     # duty detector
     log, wall["dd"] = _run(dd_deck(vdd), workdir, "fit_dd")
-    ddp = parse_points(log, "dd_point", 2, 2)
-    th = (float(ddp[0, 1]), float(ddp[1, 1]))
-    for c, t in enumerate(th):
-        if abs(t - 0.5) > 0.97 * DD_SPAN:
-            raise FitError(f"dd: threshold at chop {c} outside +-{DD_SPAN * 100:.1f} % of 50 %")
+    ddp = parse_points(log, "dd_point", 3, 2)
+    # A bisection that never turned ends half a step inside its span: the threshold lies outside.
+    edge = DD_SPAN * (1 - 2.0 ** -DD_STEPS) - 1e-9
+    for c in (0, 1):
+        if abs(ddp[c, 1] - 0.5) >= edge:
+            raise FitError(f"dd: threshold at chop {c} outside 50 +-{DD_SPAN * 100:.1f} % of the source duty")
+    th = (float(ddp[0, 2]), float(ddp[1, 2]))
 
     # line
     log, wall["line"] = _run(line_deck(vdd), workdir, "fit_line")
