@@ -23,6 +23,10 @@ DRIFT_MARGIN = 1 / 14
 # Window samplers' half-width, s
 DELTA = 15e-12
 
+# Delay cells: width of the input's smooth step (share of vdd) and of the output edge (timer volts)
+W_IN = 0.15
+W_OUT = 0.1
+
 # Drift case: wait after cal_done, ramp time
 DRIFT_WAIT = 50e-9
 DRIFT_RAMP = 300e-9
@@ -456,8 +460,8 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
     vdd = fits.vdd
     h = vdd / 2
     period = 1.0 / f_in
-    w_in = 0.02 * vdd
-    w_out = 0.05
+    w_in = W_IN * vdd
+    w_out = W_OUT
     vlo_fit = fits.vc_points[0] - 0.05
     vhi_fit = fits.vc_points[-1] + 0.05
     i_ref = 0.5 * float(np.interp(0.35, fits.pump_v, fits.i_up + fits.i_dn))
