@@ -29,3 +29,30 @@ stage's starved node did not recover between edges.
 **Fix.** The source is low for the input's high time, as in the receiver's own bench, and rx_on
 rises after the start as the logic drives it; ckr then runs at 62.4 % at code 0 (rx deck of the
 model, tt, schematic).
+
+# model: tap duty drifted with the time step
+
+**Seen.** With the controls held (synthetic fits, 3.2 GHz, code 0) the taps' duty matched the fitted
+stage shift to 0.01 % with a 1 ps step, but with the cold start's 5 ps step d4 read 2 % low.
+
+**Cause.** The delay cell's smooth input step was 2 % of vdd wide, far narrower than the previous
+cell's output edge, so the timers still switched within one time point and their start was rounded.
+
+**Fix.** The input step is 15 % of vdd and the output edge 0.1 V of timer: with a 5 ps step every tap
+is within 0.2 % of the fitted duty (same case), with 1 ps within 0.01 %.
+
+# model: the duty detector turns below 50 % at its input
+
+**Seen.** The detector deck of the model (`dd` on four-phase clocks through kit INVx4 into 46 fF,
+bisection of the source duty, tt, schematic) turns at a source duty of 50.81 % with chop 0 and with
+chop 1, which is 47.85 % of the duty measured on a0 itself. The first detector deck read the
+decision at 7.8 ns and reported the span's end (49.06 %) as a threshold.
+
+**Cause.** The decision read at 7.8 ns came before the two 1 ns poles had settled from the operating
+point. The offset is the same with either chop, so it comes before the chopper (the local
+complements on 46 fF edges), and chopping can't cancel it.
+
+**Fix.** Decisions are read at 12 ns as in the detector's own bench, the threshold is expressed in
+the duty of the detector's input, and a bisection that never turns fails the fit. The detector's
+offset is not fixed here: with it the model's DCC search centres the outputs near 47.9 %
+(bench `model`, tt).
