@@ -324,8 +324,17 @@ def dd_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-def _run(text, workdir, name, timeout_s=1200):
-    log, wall = ngspice.run(text, workdir, name, timeout_s)
+def _run(text, workdir, name, timeout_s=1200, gmin_recovers=False):
+    """Run a block deck. With gmin_recovers, a singular matrix met inside the operating point's gmin
+    stepping is accepted when the stepping then completes (the pump deck at -40 C)."""
+    expected = r"^\s*Warning: singular matrix" if gmin_recovers else None
+    log, wall = ngspice.run(text, workdir, name, timeout_s, expected=expected)
+    lines = log.splitlines()
+    for i, ln in enumerate(lines):
+        if "singular matrix" in ln.lower():
+            after = " ".join(lines[i + 1:i + 4]).lower()
+            if "gmin stepping completed" not in after:
+                raise ngspice.SimulationError(f"{name}: {ln.strip()} without a completed gmin stepping")
     print(f"# {name}: {wall:.1f} s", flush=True)
     return log, wall
 
@@ -337,7 +346,7 @@ def fit(workdir, corner, vdd):
     wall = {}
 
     # pump
-    log, wall["pump"] = _run(pump_deck(vdd), workdir, "fit_pump")
+    log, wall["pump"] = _run(pump_deck(vdd), workdir, "fit_pump", gmin_recovers=True)
     dc = measure.read_wrdata(workdir / "pump_dc.txt", ["iup", "idn", "ipre", "ileak"], single_scale=True)
     q = parse_points(log, "pump_charge", 2, len(PUMP_TOFF))
     trst = parse_points(log, "pump_reset", 1, 1)[0, 0]
