@@ -1,9 +1,4 @@
-"""Plot the loop bench's lock transient: d0-to-d4 phase error per reference cycle and vctrl.
-
-Reads the waveform of a `loop` run (default: the last `signoff sim signoff/gastrel.toml loop --corner tt`,
-build/signoff/gastrel.sim.loop/spec/loop/tt/loop.dat) and writes doc/loop_lock_tt.png. The PNG is committed
-with this generator; the run it plots is named in README.md.
-"""
+"""Lock transient plot of the loop bench."""
 import sys
 from pathlib import Path
 
@@ -14,28 +9,30 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from gastrel import measure  # noqa: E402
+from gastrel import loopdeck, measure  # noqa: E402
 
+# Read the 3.2 GHz run of `signoff sim signoff/gastrel.toml loop --corner tt` (or the wrdata file given)
 SRC = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/gastrel.sim.loop/spec/loop/tt/loop.dat"
 OUT = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/loop_lock_tt.png"
+VDD = 0.7
+F_IN = 3.2e9
 DELTA_PS = 15.0
 
-w = measure.read_wrdata(SRC, ["d0", "d4", "r0", "r90", "r180", "r270", "vctrl", "idd"])
-t = w["time"]
-vdd = 0.7
-r0 = measure.edges(t, w["d0"], vdd / 2, "rise")
-r4 = measure.edges(t, w["d4"], vdd / 2, "rise")
-r4 = r4[r4 > r0[0] + 1e-9]
-err = measure.phase_error(r0, r4)
+print(f"reading {SRC}")
+w = measure.read_wrdata(SRC, loopdeck.NAMES)
+t_fb, err = loopdeck.phase_errors(w, VDD, F_IN)
+if err.size == 0:
+    raise SystemExit(f"{SRC}: no phase error to plot")
 
+# Draw the phase error per cycle and vctrl
 fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
-a1.plot(r4[: len(err)] * 1e9, err * 1e12, ".-", ms=3)
+a1.plot(t_fb * 1e9, err * 1e12, ".-", ms=3)
 a1.axhspan(-DELTA_PS, DELTA_PS, color="tab:green", alpha=0.12, label="lock window ±15 ps")
 a1.axhline(0, color="k", lw=0.5)
 a1.set_ylabel("phase error d4 − d0 (ps)")
-a1.legend(loc="upper right", fontsize=8)
-a1.set_title("gastrel loop bench, tt, 3.2 GHz, 40 % input (schematic)", fontsize=9)
-a2.plot(t * 1e9, w["vctrl"], lw=0.8)
+a1.legend(loc="lower right", fontsize=8)
+a1.set_title("gastrel loop bench, tt, 3.2 GHz, 40 % input, from the model's codes (schematic)", fontsize=9)
+a2.plot(w["time"] * 1e9, w["vctrl"], lw=0.8)
 a2.set_ylabel("vctrl (V)")
 a2.set_xlabel("time (ns)")
 fig.tight_layout()

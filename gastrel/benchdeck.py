@@ -3,19 +3,44 @@ import os
 from pathlib import Path
 
 
-def host_clock(vdd, f_in, duty, gnd):
+def host_clock(vdd, f_in, duty, gnd, phase_step=0.0, t_step=None, tstop=None):
     """The host clock as every bench feeds it: an ideal pulse with 20 ps edges through a kit INVx4 (on its own
     supply, vdrv, so that the design's supply power leaves it out) and 1 fF into ckin. The INVx4 inverts, so
-    its input is high for (1 - duty) of the period."""
+    its input is high for (1 - duty) of the period. With a phase_step (s, positive: later) every source edge
+    from t_step on moves by that much, written as a PWL up to tstop."""
     period = 1.0 / f_in
     pw_src = (1 - duty) * period - 20e-12
+    if phase_step:
+        src = f"vsrc cksrc 0 pwl({_stepped_pulse(vdd, period, pw_src, phase_step, t_step, tstop)})"
+    else:
+        src = f"vsrc cksrc 0 pulse(0 {vdd} 0.1n 20p 20p {pw_src:.6g} {period:.6g})"
     return "\n".join([
         f"vdrv vdrv 0 {vdd}",
         "* host clock: ideal pulse, 20 ps edges, through a kit INVx4 (own supply) and 1 fF",
-        f"vsrc cksrc 0 pulse(0 {vdd} 0.1n 20p 20p {pw_src:.6g} {period:.6g})",
+        src,
         f"xdrv {gnd} vdrv cksrc ckin INVx4_ASAP7_75t_R",
         "cin ckin 0 1f",
     ])
+
+
+def _stepped_pulse(vdd, period, pw_src, phase_step, t_step, tstop):
+    """PWL points of the host pulse (first rise at 0.1 ns) whose cycles starting at or after t_step are
+    delayed by phase_step."""
+    if t_step is None or tstop is None:
+        raise ValueError("a phase step needs t_step and tstop")
+    points = ["0 0"]
+    k = 0
+    while True:
+        start = 0.1e-9 + k * period
+        if start > tstop:
+            break
+        if start >= t_step:
+            start += phase_step
+        for t, v in ((start, 0), (start + 20e-12, vdd), (start + 20e-12 + pw_src, vdd),
+                     (start + 40e-12 + pw_src, 0)):
+            points.append(f"{t:.9g} {v}")
+        k += 1
+    return " ".join(points)
 
 
 def code_sources(preset, vdd):
