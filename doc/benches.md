@@ -7,7 +7,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 
 | bench | file | what it runs | prints |
 |---|---|---|---|
-| `loop` | `benches/loop.py` (command) | the whole transistor deck (`blocks/gastrel.sp`), 3.2 GHz, 40 % input, preset band, trim code and vctrl, drain-and-arm start, four 46 fF loads | `locked spe_ps duty_err_max_pct power_mw`, initial error, drift, wall time, ms per time point |
+| `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, wall time, ms per time point |
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, vctrl swept over the window, 8 bands | `f_low_ghz f_high_ghz overlap_min_pct`, K_DL and window-end delays per band |
 | `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
 | `rx` | `benches/rx.sp` | receiver with real bias: trim code sweep at 1.6 and 3.2 GHz; band change while the trim node rises | range, worst step, monotonic, code for 40 % input, `rx_ckf_extra_edges`, `rx_gate_runt` |
@@ -17,13 +17,10 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks at 49 % and 51 % | decision right with chop 0 and 1 |
+| `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 
 ## Planned, with the rules they must keep
 
-- `agree` (second release): the fitted model and the transistors on one input phase step **and** on a decay
-  from the same `vctrl` offset with a steady input; both compared as a share of the initial error, the worse
-  printed as `step_err_pct`. (A phase step alone reaches d0 and d4 alike and leaves an error of δ for one
-  cycle whatever the loop gain, so a model with no pump or half the gain would pass the 20 % row.)
 - `logic` (second release): the band search judges bands against thresholds tighter than `vc_lo`/`vc_hi` by
   the simulated temperature and supply drift, so the band it keeps has room before the clamp; a drift case
   after lock (temperature or supply moving the line by the plan's range) must hold lock. The logic keeps a
@@ -33,3 +30,28 @@ Every figure a bench prints comes from the run that printed it (schematic unless
   allow, including the `cg` net of the regenerator struck through its real local driver (`cgbuf`), never an
   ideal source.
 - `quad`, `rxdd`, `noise`, `model`, `flow`: as the plan's table of benches.
+
+## The whole-loop benches
+
+Both `loop` and `agree` build their transistor deck with `gastrel/loopdeck.py`. The deck starts as the logic
+wakes the part: the codes are held, `cg` is high while the line is empty, `arm` rises at 1.6 ns and `rx_on` at
+1.8 ns. The logic waits 2 `lclk` before it arms; the bench waits only until the one pulse that the gate can pass
+from the operating point has left the longest line, to save simulated time.
+
+The phase error of a reference cycle is the time of a rising edge of d4 minus that of the nearest rising edge of
+d0 (positive: the line is longer than one period). The loop is locked when each of the last 32 reference cycles
+lies within ±15 ps (the window samplers' Δ) and the mean of the last 16 errors differs from the mean of the 16
+before by at most 1 ps. The static phase error is the mean of the last 32 errors, and the duty and power are
+measured over the same cycles. The start value of vctrl is taken from the model's fitted line delay, so that
+the first error is 11 % of T, below the calibration's vctrl where the window allows it. The run length follows
+from the model's loop gain: the cycles to settle to 2 ps (with a margin of 30 %), then the 32 judged cycles.
+
+`agree` compares the per-cycle phase errors of the transistors and the model over 40 reference cycles:
+
+| part | stimulus | compared | share of |
+|---|---|---|---|
+| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the first cycle that the PFD compares | the transistors' first error |
+| phase step | input 10 % of T later, from lock | each cycle's error from the step on, less the settled error of the 4 cycles before it | the step |
+
+A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
+gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
