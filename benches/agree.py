@@ -15,7 +15,6 @@ import loop as loopbench  # noqa: E402
 
 F_IN = 3.2e9
 DUTY_IN = 0.40
-STEP = 2e-12            # time step, confirmed against 1 ps at each corner (doc/notes/loop-time-step.md)
 N_CYCLES = 40           # reference cycles compared
 N_PRE = 24              # cycles in lock before the phase step
 START_SHARE = 0.11      # vctrl offset: initial phase error, share of T
@@ -51,9 +50,9 @@ def main():
     print(f"phase_step_ps = {phase_step * 1e12:.2f}")
 
     decks = {
-        "decay": (loopdeck.deck(corner, vdd, F_IN, DUTY_IN, cal.band, cal.code, vctrl_off, tstop_decay, STEP,
+        "decay": (loopdeck.deck(corner, vdd, F_IN, DUTY_IN, cal.band, cal.code, vctrl_off, tstop_decay, loopdeck.STEP[corner],
                                 "decay.dat"), tstop_decay),
-        "step": (loopdeck.deck(corner, vdd, F_IN, DUTY_IN, cal.band, cal.code, cal.vctrl, tstop_step, STEP,
+        "step": (loopdeck.deck(corner, vdd, F_IN, DUTY_IN, cal.band, cal.code, cal.vctrl, tstop_step, loopdeck.STEP[corner],
                                "step.dat", phase_step=phase_step, t_step=t_step), tstop_step),
     }
     print("# running the transistor loop twice in parallel: vctrl offset, input phase step", flush=True)

@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from gastrel import benchdeck, loopdeck, measure, ngspice  # noqa: E402
 
 RUNS = (("", 3.2e9, 0.40), ("_1g6", 1.6e9, 0.60))   # (figure suffix, input frequency, input duty)
-STEP = 2e-12            # time step, confirmed against 1 ps at each corner (doc/notes/loop-time-step.md)
 DELTA = 15e-12          # lock window, s (the window samplers' Delta)
 N_LOCK = 32             # reference cycles judged
 START_SHARE = 0.11      # initial phase error, share of T (at least 10 %)
@@ -88,7 +87,7 @@ def main():
         print(f"vctrl_start{tag}_v = {vctrl0:.4f}")
         print(f"# {f_in / 1e9:.1f} GHz: model start error {(delay(vctrl0) - period) * 1e12:.1f} ps, "
               f"gain {gain:.3f} a cycle, run {tstop * 1e9:.1f} ns", flush=True)
-        text = loopdeck.deck(corner, vdd, f_in, duty_in, cal.band, cal.code, vctrl0, tstop, STEP,
+        text = loopdeck.deck(corner, vdd, f_in, duty_in, cal.band, cal.code, vctrl0, tstop, loopdeck.STEP[corner],
                              f"loop{tag}.dat")
         plans.append((tag, f_in, cal, tstop, text))
 

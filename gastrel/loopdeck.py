@@ -12,6 +12,9 @@ T_RST = 0.3e-9          # rst_n rises: the divider starts
 T_ARM = 1.6e-9          # arm rises while the line is empty
 T_ON = 1.8e-9           # rx_on rises; the gate opens at the trimmed clock's next low
 EDGE = 20e-12           # edge of the control sources
+# Time step a corner, each checked against 1 ps (doc/notes/loop-time-step.md). At ff a 2 ps step stops on the
+# host driver's parasitic nodes (time step too small), so ff runs at 1.5 ps.
+STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
 VECTORS = ["v(xg.d0)", "v(xg.d4)", "v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(xg.vctrl)",
            "i(vdd)"]
 # top instance (port order of blocks/gastrel.sp)
