@@ -43,15 +43,20 @@ d0 (positive: the line is longer than one period). The loop is locked when each 
 lies within ±15 ps (the window samplers' Δ) and the mean of the last 16 errors differs from the mean of the 16
 before by at most 1 ps. The static phase error is the mean of the last 32 errors, and the duty and power are
 measured over the same cycles. The start value of vctrl is taken from the model's fitted line delay, so that
-the first error is 11 % of T, below the calibration's vctrl where the window allows it. The run length follows
-from the model's loop gain: the cycles to settle to 2 ps (with a margin of 30 %), then the 32 judged cycles.
+the line is 13 % of T from one period, below the calibration's vctrl where the window allows it (the first
+pulse through the emptied line runs about 2 % of T closer). The run length follows from the fitted loop: the
+cycles that it takes to settle to 2 ps (with a margin of 30 %), then the 32 judged cycles. The time step is
+2 ps at tt and ss and 1.5 ps at ff, each checked against 1 ps.
 
 `agree` compares the per-cycle phase errors of the transistors and the model over 40 reference cycles:
 
 | part | stimulus | compared | share of |
 |---|---|---|---|
-| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the first cycle that the PFD compares | the transistors' first error |
+| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the second cycle that the PFD compares (the first pulse through the emptied line is left out) | the transistors' error at that cycle |
 | phase step | input 10 % of T later, from lock | each cycle's error from the step on, less the settled error of the 4 cycles before it | the step |
+
+The model's `response()` holds its controls static from the start (`arm`, `rx_on` and `cg` high); the transistors
+are woken as in `loop`, and the step run settles 24 cycles from the calibration's vctrl before the step.
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
 gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
