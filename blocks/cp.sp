@@ -1,20 +1,4 @@
-* cp: switched charge pump with a replica-biased up source, I_CP ~ 96 uA at tt (g = K_DL*I_CP/C_loop
-* ~ 0.09 at 3.2 GHz on 500 fF). 28 devices. Figures: benches/pdcp.sp (schematic).
-* - dn: Mdnb (48 fins, gate vbnm = vbn through Rdn) under a rail-side switch Mdns. vbn is the 2 uA
-*   reference's diode Mdn with a half-size copy of the switch below it (Mdnr1/2 stacked = 1/2 fin),
-*   so the switch's source degeneration is in the ratio: I_CP = 48 x 2 uA.
-* - up: Mupb (gate vbpu = vbp through Rup) under a rail-side switch Mups. Switches sit at the rails
-*   (source switching): the node that swings is su/sd, not vctrl, so no charge is shared with vctrl.
-* - matching: a 1/8 replica (Mrps, Mrpb, Mrnb, Mrns: both switches on) and a PMOS-input amplifier
-*   (Ma1-Ma4) set vbp so that the replica's midpoint vrep equals vctrl. Up then equals dn at any
-*   vctrl, whatever the 20 nm devices' output resistance and the 0.2 V headroom at the window's ends.
-* - clamps: two mirror-loaded comparators. High: vctrl > vrh (0.783 vdd) pulls kh low and Mhk lifts
-*   vbpu to vdd (up off). Low: vctrl < vrl (0.587 vbn, ~0.175 V on every corner) lifts kl and Mlk
-*   pulls vbnm to vss (dn and preset off). Mh1 is twice Mh2: the pair's offset (-nkT/q ln2) grows
-*   with temperature and cancels most of the vdd-ratio reference's spread over corners.
-* - leakage (ss, 125 C): sram up switch (0.27 nA a fin) against an rvt dn switch (0.25 nA a fin):
-*   equal fins, so their off currents cancel: -0.7 .. +1.34 nA over the window (pdcp, ss, schematic).
-* - vc_preset (active high) bypasses the dn switch (Mpre): vctrl falls until the low clamp stops it.
+* cp: replica-matched charge pump with clamps
 .subckt cp up dn vc_preset vctrl ibias vdd vss
 * -- bias: vbn from the 2 uA reference, with the dn switch's replica (2 x 1 fin stacked = 1/2 fin)
 Mdn ibias ibias sdr vss nmos_lvt l=20n nfin=1      ; 2 uA a fin: moderate inversion, Vgs ~ 0.3 V
@@ -47,25 +31,38 @@ Rup vbp vbpu {1meg*rscale}                         ; lets Mhk lift vbpu without 
 Cup vbpu vdd {20f*cscale}                          ; holds vbpu against the switch's kicks
 Rdn ibias vbnm {1meg*rscale}                       ; lets Mlk pull vbnm down (0.3 uA from the diode)
 Cdn vbnm vss {50f*cscale}
-* -- window references: vrh from vdd (7 Mohm, 0.1 uA), vrl from vbn (15 Mohm, 20 nA: 1 % of Iref)
-Rv1 vdd vrh {1.52meg*rscale}
-Rv2 vrh vss {5.48meg*rscale}
-Rv3 ibias vrl {6.2meg*rscale}
-Rv4 vrl vss {8.8meg*rscale}
+* -- window references from one vdd divider (7 Mohm, 0.1 uA): vrh = 0.76 vdd, vrl = 0.254 vdd
+Rv1 vdd vrh {1.68meg*rscale}
+Rv2 vrh vrl {3.54meg*rscale}
+Rv3 vrl vss {1.78meg*rscale}
 * -- high clamp: NMOS pair (common mode ~0.5 V), kh = vdd inside the window
 Mh1 kh vctrl ht vss nmos_lvt l=20n nfin=4          ; 2x Mh2: PTAT offset, see the header
 Mh2 hd vrh ht vss nmos_lvt l=20n nfin=2
 Mh3 hd hd vdd vdd pmos_lvt l=20n nfin=1
 Mh4 kh hd vdd vdd pmos_lvt l=20n nfin=1
 Rht ht vss {300k*rscale}
-Mhk vbpu kh vdd vdd pmos_sram l=20n nfin=2         ; sram: its off leak (0.3 mV on vbpu) does not detune up
+Mhk vbpu kh2 vdd vdd pmos_sram l=20n nfin=2        ; sram: its off leak (0.3 mV on vbpu) does not detune up
 * -- low clamp: PMOS pair (common mode ~0.17 V), kl = 0 inside the window
 Ml1 kl vctrl lt vdd pmos_rvt l=20n nfin=2          ; rvt: lifts lt (kl's high level) to ~0.45 V
 Ml2 ld vrl lt vdd pmos_rvt l=20n nfin=2
 Ml3 ld ld vss vss nmos_lvt l=20n nfin=1
 Ml4 kl ld vss vss nmos_lvt l=20n nfin=1
 Rlt vdd lt {300k*rscale}
-Mlk vbnm kl vss vss nmos_sram l=20n nfin=4         ; sram: 0.1 nA off, no pull on vbnm inside the window
+Mlk vbnm kl2 vss vss nmos_sram l=20n nfin=4        ; sram: 0.1 nA off, no pull on vbnm inside the window
+* -- clamp drive: full-swing copies of kh and kl for the source cut-off and the bleeds
+Mhi1 khb kh vdd vdd pmos_lvt l=20n nfin=1
+Mhi2 khb kh vss vss nmos_rvt l=20n nfin=1          ; rvt: off at kh's low level (ht, ~0.3 V)
+Mhi3 kh2 khb vdd vdd pmos_lvt l=20n nfin=1
+Mhi4 kh2 khb vss vss nmos_lvt l=20n nfin=1
+Mhb1 vctrl khb hb vss nmos_sram l=20n nfin=1       ; sram: 25 pA off at 125 C
+Mhb2 hb vdd vss vss nmos_sram l=20n nfin=1         ; always on: halves the bleed, no floating node
+Mli1 klb kl vdd vdd pmos_rvt l=20n nfin=1          ; rvt: off at kl's high level (lt, ~0.45 V)
+Mli2 klb kl vss vss nmos_lvt l=20n nfin=1
+Mli3 kl2 klb vdd vdd pmos_lvt l=20n nfin=1
+Mli4 kl2 klb vss vss nmos_lvt l=20n nfin=1
+* -- clamp bleeds: hold vctrl at the clamp against the cut-off source's leak
+Mlb1 vctrl klb lb vdd pmos_sram l=20n nfin=1
+Mlb2 lb vss vdd vdd pmos_sram l=20n nfin=1         ; always on: halves the bleed
 * -- wire load on every internal net
 Cw1 sdr vss {cwire*wscale}
 Cw2 sdr2 vss {cwire*wscale}
@@ -88,4 +85,10 @@ Cw18 hd vss {cwire*wscale}
 Cw19 kl vss {cwire*wscale}
 Cw20 lt vss {cwire*wscale}
 Cw21 ld vss {cwire*wscale}
+Cw22 khb vss {cwire*wscale}
+Cw23 hb vss {cwire*wscale}
+Cw24 klb vss {cwire*wscale}
+Cw25 lb vss {cwire*wscale}
+Cw26 kh2 vss {cwire*wscale}
+Cw27 kl2 vss {cwire*wscale}
 .ends cp

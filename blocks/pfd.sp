@@ -21,7 +21,7 @@ Mnri rb ref vss vss nmos_lvt l=20n nfin=2
 Mpfi fbb fb vdd vdd pmos_lvt l=20n nfin=2   ; tap load fixed by the plan
 Mnfi fbb fb vss vss nmos_lvt l=20n nfin=2
 Mfdp fdum fbb vdd vdd pmos_lvt l=20n nfin=1 ; dummy: the mask flop's two clock gates on rb
-Mfdn fdum fbb vss vss nmos_lvt l=20n nfin=1
+Mfdn fdum fbb vss vss nmos_lvt l=20n nfin=2
 * -- up flop, clocked by fb
 Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=3  ; reset lifts x: sets the pulse's end (3 fins: <30 ps at ss)
 Mxun1 xu fbb xu1 vss nmos_lvt l=20n nfin=1  ; arming: a half period to do it, slow is fine
@@ -45,6 +45,13 @@ Mxmn2 xm1 arm vss vss nmos_lvt l=20n nfin=1
 Mmk1 mk1 rb vdd vdd pmos_lvt l=20n nfin=1
 Mmk2 mk xm mk1 vdd pmos_lvt l=20n nfin=1
 Mmkn mk xm vss vss nmos_lvt l=20n nfin=1
+* mask keeper: mk is static while ref is stopped, so a stopped ref can't arm the dn flop by leakage
+Mmki1 mkb mk vdd vdd pmos_lvt l=20n nfin=1
+Mmki2 mkb mk vss vss nmos_lvt l=20n nfin=1
+Mmkl1 mk mkb mkl vss nmos_lvt l=20n nfin=1  ; holds mk low while ref is low (off while ref is high)
+Mmkl2 mkl rb vss vss nmos_lvt l=20n nfin=1
+Mmkh1 mk mkb mkh vdd pmos_lvt l=20n nfin=1  ; holds mk high while arm is high (off once xm rises)
+Mmkh2 mkh xm vdd vdd pmos_lvt l=20n nfin=1
 * -- reset: rstb = !(up.dn + armb)
 Mpa armb arm vdd vdd pmos_lvt l=20n nfin=1
 Mna armb arm vss vss nmos_lvt l=20n nfin=1
@@ -73,4 +80,7 @@ Cw15 armb vss {cwire*wscale}
 Cw16 ra vss {cwire*wscale}
 Cw17 rp vss {cwire*wscale}
 Cw18 rstb vss {cwire*wscale}
+Cw19 mkb vss {cwire*wscale}
+Cw20 mkl vss {cwire*wscale}
+Cw21 mkh vss {cwire*wscale}
 .ends pfd
