@@ -61,9 +61,7 @@ vpre vc_preset 0 0
 vcg cg 0 {vdd}
 vchop chop 0 0
 {benchdeck.code_sources(p, vdd)}
-xg ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
-+ trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
-+ win_early win_late h1 h3 vc_lo vc_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss gastrel
+{benchdeck.top_instance()}
 {benchdeck.output_loads("vss")}
 .ic v(xg.vctrl)={vc0:.4f}
 {ctl}

@@ -13,7 +13,7 @@
 *   d4: S5 (dummy stage), regen0, pfd fb, samp d4
 .subckt gastrel ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
 + trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
-+ win_early win_late h1 h3 vc_lo vc_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss
++ win_early win_late h1 h3 vc_lo vc_hi vs_lo vs_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss
 .param cloop=500f
 xrx ckin rx_on trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2
 + trim_dn1 trim_dn0 vbn vbp band2 band1 band0 ckf ckr vdd vss rx
@@ -30,7 +30,7 @@ xpfd d0 d4 arm up dn vdd vss pfd
 xcp up dn vc_preset vctrl ibias vdd vss cp
 Cloop vctrl vss {cloop*cscale}             ; loop capacitor: g = K_DL*I_CP/C_loop
 xbias vctrl vbn vbp ibias vdd vss bias
-xvmon vctrl lclk vc_lo vc_hi vdd vss vmon
+xvmon vctrl lclk vc_lo vc_hi vs_lo vs_hi vdd vss vmon
 xsamp d0 d1 d3 d4 win_early win_late h1 h3 vdd vss samp
 xt1 d1 vdd vss tapload
 xt2a d2 vdd vss tapload

@@ -33,6 +33,20 @@ def output_loads(gnd):
     return "\n".join(f"xl{ph} rclk{ph} {gnd} ckload" for ph in (0, 90, 180, 270))
 
 
+def top_instance(name="xg", vdd="vdd", vss="vss"):
+    """The instance line of the analog top (blocks/gastrel.sp), ports in its order: the one place that
+    writes them. Each port is connected to the net of the same name, supplies to vdd and vss."""
+    ports = ["ckin", "arm", "rx_on", "vc_preset", "cg", "chop", "rst_n", "band2", "band1", "band0"]
+    ports += [f"trim_up{i}" for i in range(5, -1, -1)] + [f"trim_dn{i}" for i in range(5, -1, -1)]
+    ports += ["win_early", "win_late", "h1", "h3", "vc_lo", "vc_hi", "vs_lo", "vs_hi", "dd_out", "lclk",
+              "rclk0", "rclk90", "rclk180", "rclk270", vdd, vss]
+    lines = [f"{name} " + " ".join(ports[:10])]
+    for i in range(10, len(ports), 12):
+        lines.append("+ " + " ".join(ports[i:i + 12]))
+    lines[-1] += " gastrel"
+    return "\n".join(lines)
+
+
 def command_env():
     """Corner, supply and run folder that signoff gives a command bench."""
     return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"])
