@@ -17,10 +17,6 @@ EDGE = 20e-12           # edge of the control sources
 STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
 VECTORS = ["v(xg.d0)", "v(xg.d4)", "v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(xg.vctrl)",
            "i(vdd)"]
-# top instance (port order of blocks/gastrel.sp)
-TOP = """xg ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
-+ trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
-+ win_early win_late h1 h3 vc_lo vc_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss gastrel"""
 NAMES = ["d0", "d4", "r0", "r90", "r180", "r270", "vctrl", "idd"]
 
 
@@ -74,7 +70,7 @@ vcg cg 0 {vdd}
 vpre vc_preset 0 0
 vchop chop 0 0
 {benchdeck.code_sources(codes, vdd)}
-{TOP}
+{benchdeck.top_instance()}
 {benchdeck.output_loads("vss")}
 .ic v(xg.vctrl)={vctrl0:.4f}
 {ctl}
