@@ -1,4 +1,5 @@
 """Bench `agree`: the model against the transistor loop."""
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +20,7 @@ N_CYCLES = 40           # reference cycles compared
 FIRST = 1               # first compared cycle of the decay: the first pulse through the emptied line is left out
 N_PRE = 24              # transistor cycles in lock before the phase step
 N_PRE_MODEL = 12        # model cycles before the phase step (it starts at its own lock)
+JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once (1 beside another bench)
 START_SHARE = 0.11      # vctrl offset: line delay at the start, share of T from one period
 STEP_SHARE = 0.10       # input phase step, share of T
 
@@ -61,7 +63,7 @@ def main():
                                "step.dat", phase_step=phase_step, t_step=t_step), tstop_step),
     }
     print("# transistors: the same two runs, in parallel", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = {name: pool.submit(ngspice.run, text, work, name, 1500) for name, (text, _) in decks.items()}
         walls = {name: job.result()[1] for name, job in jobs.items()}
     errors = {}

@@ -1,5 +1,6 @@
 """Bench `loop`: the whole transistor loop from the model's calibration."""
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +18,7 @@ DELTA = 15e-12          # lock window, s (the window samplers' Delta)
 N_LOCK = 32             # reference cycles judged
 START_SHARE = 0.13      # line delay at the start, share of T from one period (the first pulse runs closer)
 SETTLE_TO = 2e-12       # residual error at the start of the judged cycles
+JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once (1 beside another bench)
 OUTPUTS = ("r90", "r180", "r270", "r0")   # the outputs of taps d1..d4
 
 
@@ -93,7 +95,7 @@ def main():
     print(fits.summary)
     lib = model.build_logic(work)
     print(f"# calibrating the model and running the transistor loop at {len(RUNS)} inputs in parallel", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [(tag, pool.submit(calibrated_run, fits, lib, corner, vdd, work, tag, f_in, duty_in))
                 for tag, f_in, duty_in in RUNS]
         for tag, job in jobs:
