@@ -46,7 +46,8 @@ measured over the same cycles. The start value of vctrl is taken from the model'
 the line is 13 % of T from one period, below the calibration's vctrl where the window allows it (the first
 pulse through the emptied line runs about 2 % of T closer). The run length follows from the fitted loop: the
 cycles that it takes to settle to 2 ps (with a margin of 30 %), then the 32 judged cycles. The time step is
-2 ps at tt and ss and 1.5 ps at ff, each checked against 1 ps.
+2 ps at tt and ss and 1.5 ps at ff, each checked against 1 ps. The two transistor runs go as two ngspice
+processes at once; set `GASTREL_JOBS=1` to run them one after the other beside another bench.
 
 `agree` compares the per-cycle phase errors of the transistors and the model over 40 reference cycles:
 
