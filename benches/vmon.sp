@@ -26,7 +26,7 @@ Clo lo 0 {1f*wscale}
 Chi hi 0 {1f*wscale}
 Cslo slo 0 {1f*wscale}
 Cshi shi 0 {1f*wscale}
-.tran 1p {tend} 0 20p
+.tran 1p {tend} 0 5p
 
 .control
 set num_threads=1
@@ -59,43 +59,37 @@ let offs[3] = abs(vmon_hi_off_mv)
 let vmon_off_max_mv = vecmax(offs)
 
 * flags at both ends of each ramp: (lo slo shi hi) expected 1100 0100 0000 0010 0011
-let ends = vector(5)
-let ends[0] = ta
-let ends[1] = ta + 100n - 0.2n
-let ends[2] = tb + 100n - 0.2n
-let ends[3] = tc + 100n - 0.2n
-let ends[4] = td + 100n - 0.2n
-let starts = vector(4)
-let starts[0] = ta
-let starts[1] = tb
-let starts[2] = tc
-let starts[3] = td
-meas tran lo_a find v(lo) at=$&ends[0]
-meas tran slo_a find v(slo) at=$&ends[0]
-meas tran shi_a find v(shi) at=$&ends[0]
-meas tran hi_a find v(hi) at=$&ends[0]
-meas tran lo_b find v(lo) at=$&ends[1]
-meas tran slo_b find v(slo) at=$&ends[1]
-meas tran shi_b find v(shi) at=$&ends[1]
-meas tran hi_b find v(hi) at=$&ends[1]
-meas tran lo_c find v(lo) at=$&starts[1]
-meas tran slo_c find v(slo) at=$&starts[1]
-meas tran lo_d find v(lo) at=$&ends[2]
-meas tran slo_d find v(slo) at=$&ends[2]
-meas tran shi_d find v(shi) at=$&ends[2]
-meas tran hi_d find v(hi) at=$&ends[2]
-meas tran shi_e find v(shi) at=$&starts[2]
-meas tran hi_e find v(hi) at=$&starts[2]
-meas tran lo_f find v(lo) at=$&ends[3]
-meas tran slo_f find v(slo) at=$&ends[3]
-meas tran shi_f find v(shi) at=$&ends[3]
-meas tran hi_f find v(hi) at=$&ends[3]
-meas tran shi_g find v(shi) at=$&starts[3]
-meas tran hi_g find v(hi) at=$&starts[3]
-meas tran lo_h find v(lo) at=$&ends[4]
-meas tran slo_h find v(slo) at=$&ends[4]
-meas tran shi_h find v(shi) at=$&ends[4]
-meas tran hi_h find v(hi) at=$&ends[4]
+let e0 = ta
+let e1 = ta + 100n - 0.2n
+let e2 = tb + 100n - 0.2n
+let e3 = tc + 100n - 0.2n
+let e4 = td + 100n - 0.2n
+meas tran lo_a find v(lo) at=$&e0
+meas tran slo_a find v(slo) at=$&e0
+meas tran shi_a find v(shi) at=$&e0
+meas tran hi_a find v(hi) at=$&e0
+meas tran lo_b find v(lo) at=$&e1
+meas tran slo_b find v(slo) at=$&e1
+meas tran shi_b find v(shi) at=$&e1
+meas tran hi_b find v(hi) at=$&e1
+meas tran lo_c find v(lo) at=$&tb
+meas tran slo_c find v(slo) at=$&tb
+meas tran lo_d find v(lo) at=$&e2
+meas tran slo_d find v(slo) at=$&e2
+meas tran shi_d find v(shi) at=$&e2
+meas tran hi_d find v(hi) at=$&e2
+meas tran shi_e find v(shi) at=$&tc
+meas tran hi_e find v(hi) at=$&tc
+meas tran lo_f find v(lo) at=$&e3
+meas tran slo_f find v(slo) at=$&e3
+meas tran shi_f find v(shi) at=$&e3
+meas tran hi_f find v(hi) at=$&e3
+meas tran shi_g find v(shi) at=$&td
+meas tran hi_g find v(hi) at=$&td
+meas tran lo_h find v(lo) at=$&e4
+meas tran slo_h find v(slo) at=$&e4
+meas tran shi_h find v(shi) at=$&e4
+meas tran hi_h find v(hi) at=$&e4
 let ok_a = (lo_a gt half) * (slo_a gt half) * (shi_a lt half) * (hi_a lt half)
 let ok_b = (lo_b lt half) * (slo_b gt half) * (shi_b lt half) * (hi_b lt half)
 let ok_c = (lo_c lt half) * (slo_c gt half)

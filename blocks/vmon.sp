@@ -6,10 +6,10 @@ Rv2 vrh vsh {0.5meg*rscale}
 Rv3 vsh vsl {2meg*rscale}
 Rv4 vsl vrl {0.5meg*rscale}
 Rv5 vrl vss {2meg*rscale}
-Cvh vrh vss {50f*cscale}                   ; holds each tap against the comparators' kickback
-Cuh vsh vss {50f*cscale}
-Cdl vsl vss {50f*cscale}
-Cvl vrl vss {50f*cscale}
+Cvh vrh vss {200f*cscale}                  ; holds each tap against the comparators' kickback
+Cuh vsh vss {200f*cscale}
+Cdl vsl vss {200f*cscale}
+Cvl vrl vss {200f*cscale}
 * -- window high end: hon falls when vctrl > vrh, evaluated while clk is high
 Mht hs clk vss vss nmos_lvt l=20n nfin=2    ; tail switch
 Mh1 hp vctrl hs vss nmos_lvt l=20n nfin=2 ; input pair
@@ -25,12 +25,12 @@ Mh10 hq clk vdd vdd pmos_lvt l=20n nfin=1
 * SR latch (NAND): vc_hi set by hon low, cleared by hop low, held while both are high
 Mhs1 vc_hi hon vdd vdd pmos_lvt l=20n nfin=1
 Mhs2 vc_hi hqb vdd vdd pmos_lvt l=20n nfin=1
-Mhs3 vc_hi hon hs1 vss nmos_lvt l=20n nfin=1
-Mhs4 hs1 hqb vss vss nmos_lvt l=20n nfin=1
+Mhs3 vc_hi hqb hs1 vss nmos_lvt l=20n nfin=1
+Mhs4 hs1 hon vss vss nmos_lvt l=20n nfin=1   ; input at the rail: its load on hon does not follow the state
 Mhs5 hqb hop vdd vdd pmos_lvt l=20n nfin=1
 Mhs6 hqb vc_hi vdd vdd pmos_lvt l=20n nfin=1
-Mhs7 hqb hop hs2 vss nmos_lvt l=20n nfin=1
-Mhs8 hs2 vc_hi vss vss nmos_lvt l=20n nfin=1
+Mhs7 hqb vc_hi hs2 vss nmos_lvt l=20n nfin=1
+Mhs8 hs2 hop vss vss nmos_lvt l=20n nfin=1
 * -- search high threshold: uon falls when vctrl > vsh, evaluated while clk is high
 Mut us clk vss vss nmos_lvt l=20n nfin=2    ; tail switch
 Mu1 up vctrl us vss nmos_lvt l=20n nfin=2 ; input pair
@@ -46,12 +46,12 @@ Mu10 uq clk vdd vdd pmos_lvt l=20n nfin=1
 * SR latch (NAND): vs_hi set by uon low, cleared by uop low, held while both are high
 Mus1 vs_hi uon vdd vdd pmos_lvt l=20n nfin=1
 Mus2 vs_hi uqb vdd vdd pmos_lvt l=20n nfin=1
-Mus3 vs_hi uon us1 vss nmos_lvt l=20n nfin=1
-Mus4 us1 uqb vss vss nmos_lvt l=20n nfin=1
+Mus3 vs_hi uqb us1 vss nmos_lvt l=20n nfin=1
+Mus4 us1 uon vss vss nmos_lvt l=20n nfin=1   ; input at the rail: its load on uon does not follow the state
 Mus5 uqb uop vdd vdd pmos_lvt l=20n nfin=1
 Mus6 uqb vs_hi vdd vdd pmos_lvt l=20n nfin=1
-Mus7 uqb uop us2 vss nmos_lvt l=20n nfin=1
-Mus8 us2 vs_hi vss vss nmos_lvt l=20n nfin=1
+Mus7 uqb vs_hi us2 vss nmos_lvt l=20n nfin=1
+Mus8 us2 uop vss vss nmos_lvt l=20n nfin=1
 * -- window low end: loa rises when vctrl < vrl, evaluated while clk is low
 Mlt ls clk vdd vdd pmos_lvt l=20n nfin=2    ; tail switch
 Ml1 lp vctrl ls vdd pmos_lvt l=20n nfin=2 ; input pair
