@@ -4,17 +4,17 @@
 Mdn ibias ibias sdr vss nmos_lvt l=20n nfin=1      ; 2 uA a fin: moderate inversion, Vgs ~ 0.3 V
 Mdnr1 sdr vdd sdr2 vss nmos_rvt l=20n nfin=1       ; 1/48 of the dn source with 1/48 of its switch
 Mdnr2 sdr2 vdd vss vss nmos_rvt l=20n nfin=1
-* -- main up: rail-side switch, source to vctrl
+* -- main up: rail-side switch, so the node that swings is su, not vctrl
 Mups su upb vdd vdd pmos_sram l=20n nfin=24        ; sram: 0.27 nA a fin off at 125 C, ~40 mV drop at tt
 Mupb vctrl vbpu su vdd pmos_lvt l=20n nfin=24      ; lvt: 0.1 uA left at Vsg = 0 (clamped) at 125 C
 * -- main dn
 Mdnb vctrl vbnm sd vss nmos_lvt l=20n nfin=48      ; 48 x the diode: 96 uA
-Mdns sd dn vss vss nmos_rvt l=20n nfin=24          ; rvt: full current from the PFD's short pulses
+Mdns sd dn vss vss nmos_rvt l=20n nfin=24          ; rvt: full current from short pulses; off leak balances Mups
 Mpre sd vc_preset vss vss nmos_rvt l=20n nfin=2    ; preset: ~8 uA, 0.3 V in about 20 ns
 * -- up switch drive, skewed (strong pull-up) so that up and dn charges match at zero phase error
 Miu upb up vdd vdd pmos_rvt l=20n nfin=8
 Mid upb up vss vss nmos_lvt l=20n nfin=4
-* -- replica, 1/8 of the main pump, both switches on
+* -- replica, 1/8 of the main pump, both switches on: the amplifier sets vbp so that vrep = vctrl
 Mrps rsu vss vdd vdd pmos_sram l=20n nfin=3
 Mrpb vrep vbp rsu vdd pmos_lvt l=20n nfin=3
 Mrnb vrep ibias rsd vss nmos_lvt l=20n nfin=6
@@ -36,7 +36,7 @@ Rv1 vdd vrh {1.68meg*rscale}
 Rv2 vrh vrl {3.54meg*rscale}
 Rv3 vrl vss {1.78meg*rscale}
 * -- high clamp: NMOS pair (common mode ~0.5 V), kh = vdd inside the window
-Mh1 kh vctrl ht vss nmos_lvt l=20n nfin=4          ; 2x Mh2: PTAT offset, see the header
+Mh1 kh vctrl ht vss nmos_lvt l=20n nfin=4          ; 2x Mh2: its PTAT offset offsets the ratio's spread
 Mh2 hd vrh ht vss nmos_lvt l=20n nfin=2
 Mh3 hd hd vdd vdd pmos_lvt l=20n nfin=1
 Mh4 kh hd vdd vdd pmos_lvt l=20n nfin=1
@@ -54,13 +54,13 @@ Mhi1 khb kh vdd vdd pmos_lvt l=20n nfin=1
 Mhi2 khb kh vss vss nmos_rvt l=20n nfin=1          ; rvt: off at kh's low level (ht, ~0.3 V)
 Mhi3 kh2 khb vdd vdd pmos_lvt l=20n nfin=1
 Mhi4 kh2 khb vss vss nmos_lvt l=20n nfin=1
-Mhb1 vctrl khb hb vss nmos_sram l=20n nfin=1       ; sram: 25 pA off at 125 C
-Mhb2 hb vdd vss vss nmos_sram l=20n nfin=1         ; always on: halves the bleed, no floating node
 Mli1 klb kl vdd vdd pmos_rvt l=20n nfin=1          ; rvt: off at kl's high level (lt, ~0.45 V)
 Mli2 klb kl vss vss nmos_lvt l=20n nfin=1
 Mli3 kl2 klb vdd vdd pmos_lvt l=20n nfin=1
 Mli4 kl2 klb vss vss nmos_lvt l=20n nfin=1
-* -- clamp bleeds: hold vctrl at the clamp against the cut-off source's leak
+* -- clamp bleeds: hold vctrl at the trip against the cut-off source's leak
+Mhb1 vctrl khb hb vss nmos_sram l=20n nfin=1       ; sram: 25 pA off at 125 C
+Mhb2 hb vdd vss vss nmos_sram l=20n nfin=1         ; always on: halves the bleed, no floating node
 Mlb1 vctrl klb lb vdd pmos_sram l=20n nfin=1
 Mlb2 lb vss vdd vdd pmos_sram l=20n nfin=1         ; always on: halves the bleed
 * -- wire load on every internal net

@@ -1,28 +1,13 @@
-* pfd: reset-type phase-frequency detector with a masked first ref edge.
-* ref = d0, fb = d4. up is high while fb leads ref (line too short), dn while ref leads fb.
-* Each input presents one inverter (pmos_lvt/nmos_lvt nfin=2) to its tap; its output (rb, fbb) clocks
-* a falling-edge dynamic flop whose output node is up or dn itself (no output inverter):
-*   x (low = armed) is discharged while the clock bar is high (input low) and rstb is high;
-*   up/dn rises through the PMOS pair (clock bar, x) when the input rises with x low;
-*   rstb low lifts x, and x high pulls up/dn low.
-* rstb = !(up.dn + !arm) (AOI21): the reset path is the AOI and the x pull-up only (pulse ~20 ps).
-* arm low holds rstb low: up = dn = 0, pump off.
-* Mask: mk (a flop of the same kind, D = arm, clocked by rb) rises at the first ref rise after arm
-* rises; the dn flop arms only while mk is high, so the first ref edge is ignored and the first fb
-* edge pairs with the second ref edge (right sense for any line delay in (0, 2T)).
-* fbb carries a dummy pair (Mfdp/Mfdn) so that rb and fbb see the same four gates.
-* Mask keeper (Mxdk): xd is driven high while mk is low. Left floating, xd lost charge to xd1/xd2 when
-* arm rose and drooped at 125 C, so dn rose to vdd/2 after the first ref edge (doc/notes/pdcp-first-run.md).
-* 34 devices.
+* pfd: reset phase detector with a masked first ref edge
 .subckt pfd ref fb arm up dn vdd vss
 * -- input inverters: the tap's only load
 Mpri rb ref vdd vdd pmos_lvt l=20n nfin=2   ; tap load fixed by the plan (same as tapload)
 Mnri rb ref vss vss nmos_lvt l=20n nfin=2
 Mpfi fbb fb vdd vdd pmos_lvt l=20n nfin=2   ; tap load fixed by the plan
 Mnfi fbb fb vss vss nmos_lvt l=20n nfin=2
-Mfdp fdum fbb vdd vdd pmos_lvt l=20n nfin=1 ; dummy: the mask flop's two clock gates on rb
+Mfdp fdum fbb vdd vdd pmos_lvt l=20n nfin=1 ; dummy: the mask flop's and keeper's clock gates on rb
 Mfdn fdum fbb vss vss nmos_lvt l=20n nfin=2
-* -- up flop, clocked by fb
+* -- up flop, clocked by fb: its output node is up itself; x low = armed, x high pulls up low
 Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=3  ; reset lifts x: sets the pulse's end (3 fins: <30 ps at ss)
 Mxun1 xu fbb xu1 vss nmos_lvt l=20n nfin=1  ; arming: a half period to do it, slow is fine
 Mxun2 xu1 rstb vss vss nmos_lvt l=20n nfin=1
@@ -38,7 +23,7 @@ Mxdk xd mk vdd vdd pmos_lvt l=20n nfin=1    ; keeper: xd held high (static) whil
 Mdn1 dn1 rb vdd vdd pmos_lvt l=20n nfin=3
 Mdn2 dn xd dn1 vdd pmos_lvt l=20n nfin=3
 Mdnn dn xd vss vss nmos_lvt l=20n nfin=3
-* -- mask flop: D = arm, clocked by ref; arm low clears it
+* -- mask flop: D = arm, clocked by ref; the first ref edge after arm only sets mk
 Mxmp xm arm vdd vdd pmos_lvt l=20n nfin=1
 Mxmn1 xm rb xm1 vss nmos_lvt l=20n nfin=1
 Mxmn2 xm1 arm vss vss nmos_lvt l=20n nfin=1
@@ -52,7 +37,7 @@ Mmkl1 mk mkb mkl vss nmos_lvt l=20n nfin=1  ; holds mk low while ref is low (off
 Mmkl2 mkl rb vss vss nmos_lvt l=20n nfin=1
 Mmkh1 mk mkb mkh vdd pmos_lvt l=20n nfin=1  ; holds mk high while arm is high (off once xm rises)
 Mmkh2 mkh xm vdd vdd pmos_lvt l=20n nfin=1
-* -- reset: rstb = !(up.dn + armb)
+* -- reset: rstb = !(up.dn + armb), one AOI21; arm low holds up and dn low
 Mpa armb arm vdd vdd pmos_lvt l=20n nfin=1
 Mna armb arm vss vss nmos_lvt l=20n nfin=1
 Mr1 rstb up ra vss nmos_lvt l=20n nfin=3    ; up.dn pulls rstb low: the start of the reset

@@ -11,9 +11,9 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, vctrl swept over the window, 8 bands | `f_low_ghz f_high_ghz overlap_min_pct`, K_DL and window-end delays per band |
 | `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
 | `rx` | `benches/rx.sp` | receiver with real bias: trim code sweep at 1.6 and 3.2 GHz; band change while the trim node rises | range, worst step, monotonic, code for 40 % input, `rx_ckf_extra_edges`, `rx_gate_runt` |
-| `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm | pump currents and mismatch, clamps, reset pulse, zero-charge offset, mask |
+| `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm; up held on (ref stopped) and dn held on (fb stopped) for 60 ns at 1.6 GHz; static pumps swept over the window | pump currents and mismatch, static clamps, reset pulse, zero-charge offset, mask, held clamps and their distance outside the window's ends (`pdcp_clamp_hi_out_v`, `pdcp_clamp_lo_out_v`), leakage on vctrl at mid-window (`pdcp_leak_na`) |
 | `samp` | `benches/samp.sp` | window and harmonic samplers | Δ each side, flags |
-| `vmon` | `benches/vmon.sp` | window comparators on a vctrl ramp | trip points |
+| `vmon` | `benches/vmon.sp` | window monitor on four rising vctrl ramps through 2, 2.5, 4.5 and 5 sevenths of vdd, vctrl on a 500 fF node, 400 MHz clock | trip points `vmon_lo_v vmon_slo_v vmon_shi_v vmon_hi_v`, their offsets, `vmon_ok` (every flag at both ends of each ramp) |
 | `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks at 49 % and 51 % | decision right with chop 0 and 1 |
