@@ -2,7 +2,7 @@
 * Four-phase clocks at 3.2 GHz (ideal pulses, 20 ps edges, a quarter period apart) each through a
 * kit INVx4 into 46 fF (the output load stand-in: 64 clock pins and wire at tt), into dd. clk: an
 * ideal 400 MHz pulse through a kit INVx4 with 1 fF (lclk at 3.2 GHz). chop is a static level.
-* Each run: 12 ns (about 6 time constants of the two 1 ns poles, then decisions at each clk edge);
+* Each run: 6 ns (20 slow time constants of the detector's filter, then decisions at each clk edge);
 * dd_out is read at the end. Prints dd_out_49_c0, dd_out_51_c0, dd_out_49_c1, dd_out_51_c1 (1/0),
 * dd_ok (1 when all four are right). The offset search by bisection is not in this bench yet.
 .option rshunt=1e10
@@ -35,7 +35,7 @@ foreach c 0 1
     alterparam chp=$c
     alterparam duty=$d
     reset
-    tran 2p 12n
+    tran 2p 6n
     let vh = v(vdd)[0]/2
     let o = v(dd_out)[length(time)-1] gt vh
     if $d = 0.49

@@ -1,9 +1,12 @@
 * dd: duty detector (gastrel). dd_out = 1 when the four outputs' duty is above 50 % (either chop).
-* - sum: a0, a90, a180, a270 through equal R (200 k x rscale: the detector's tap takes ~1.8 uA from
+* - sum: a0, a90, a180, a270 through equal R (100 k x rscale: the detector's tap takes ~3.5 uA from
 *   a 46 fF output) into sp; local complements (1-fin inverters at each input) through equal R into
 *   sn. The four-phase sum cancels harmonics 1-3: the ripple left is at 4f.
-* - two poles on each side: 50 k (four 200 k in parallel) x 20 fF = 1 ns, then 50 k x 20 fF = 1 ns.
-*   Averages: v(sp2) = duty x vdd, v(sn2) = (1 - duty) x vdd.
+* - two poles on each side: 25 k (four 100 k in parallel) into 5 fF, then 50 k into 3 fF; the ladder's
+*   time constants are 0.28 and 0.07 ns. Averages: v(sp2) = duty x vdd, v(sn2) = (1 - duty) x vdd.
+*   The DCC search decides on every lclk edge (2.5 ns at 3.2 GHz): a code step settles to 0.5 % of
+*   its duty change in the 1.6 ns left after the line's latency; the ripple at 4f is cut 30-fold at
+*   1.6 GHz, and it is small near 50 %, where the four outputs' pulses tile the period.
 * - chop: pass gates swap the comparator's inputs (chop = 1: ip = sn2, in = sp2) and a pass-gate
 *   mux swaps the latch's outputs back, so dd_out keeps its sense; chopping moves the comparator's
 *   own offset to the other side, the logic takes the mean of the two codes.
@@ -13,7 +16,7 @@
 * Device count: 43.
 .subckt dd a0 a90 a180 a270 clk chop dd_out vdd vss
 * ---- complements and sums ------------------------------------------------------------------
-Mc0p b0 a0 vdd vdd pmos_lvt l=20n nfin=1      ; smallest inverters: each drives only 200 k and wire
+Mc0p b0 a0 vdd vdd pmos_lvt l=20n nfin=1      ; smallest inverters: each drives only 100 k and wire
 Mc0n b0 a0 vss vss nmos_lvt l=20n nfin=1
 Mc1p b90 a90 vdd vdd pmos_lvt l=20n nfin=1
 Mc1n b90 a90 vss vss nmos_lvt l=20n nfin=1
@@ -21,20 +24,20 @@ Mc2p b180 a180 vdd vdd pmos_lvt l=20n nfin=1
 Mc2n b180 a180 vss vss nmos_lvt l=20n nfin=1
 Mc3p b270 a270 vdd vdd pmos_lvt l=20n nfin=1
 Mc3n b270 a270 vss vss nmos_lvt l=20n nfin=1
-Rp0 a0 sp {200k*rscale}
-Rp1 a90 sp {200k*rscale}
-Rp2 a180 sp {200k*rscale}
-Rp3 a270 sp {200k*rscale}
-Rn0 b0 sn {200k*rscale}
-Rn1 b90 sn {200k*rscale}
-Rn2 b180 sn {200k*rscale}
-Rn3 b270 sn {200k*rscale}
-Cp1 sp vss {20f*cscale}                        ; first pole: 50 k x 20 fF = 1 ns
-Cn1 sn vss {20f*cscale}
-Rp5 sp sp2 {50k*rscale}                        ; second pole: 50 k x 20 fF = 1 ns
-Rn5 sn sn2 {50k*rscale}
-Cp2 sp2 vss {20f*cscale}
-Cn2 sn2 vss {20f*cscale}
+Rp0 a0 sp {100k*rscale}
+Rp1 a90 sp {100k*rscale}
+Rp2 a180 sp {100k*rscale}
+Rp3 a270 sp {100k*rscale}
+Rn0 b0 sn {100k*rscale}
+Rn1 b90 sn {100k*rscale}
+Rn2 b180 sn {100k*rscale}
+Rn3 b270 sn {100k*rscale}
+Cp1 sp vss {5f*cscale}                         ; first pole
+Cn1 sn vss {5f*cscale}
+Rp5 sp sp2 {50k*rscale}                        ; second pole: R and C chosen so that it loads the first
+Rn5 sn sn2 {50k*rscale}                        ; little (slow time constant 0.28 ns, not 0.65 ns)
+Cp2 sp2 vss {3f*cscale}
+Cn2 sn2 vss {3f*cscale}
 * ---- chopper: swap the inputs ----------------------------------------------------------------
 Mk1 chopb chop vdd vdd pmos_lvt l=20n nfin=1
 Mk2 chopb chop vss vss nmos_lvt l=20n nfin=1

@@ -35,10 +35,35 @@ def control_block(tran, wrdata_file, vectors):
     ])
 
 
-def run(deck_text, workdir, name, timeout_s):
+# What ngspice prints when a transient pauses at a `stop when` breakpoint of the deck's own control script.
+_STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
+_PAUSE = re.compile(r"^\s*(doAnalyses: pause requested|(tran )?simulation interrupted)\s*$")
+
+
+def fatal_lines(log_text, stops=0):
+    """Lines of an ngspice log that void the run.
+
+    A deck whose control script pauses the transient at `stop` breakpoints and resumes it expects exactly
+    `stops` pauses: the pause messages that follow each met stop condition are then not fatal, and a count
+    of met conditions other than `stops` is (the run paused where it should not, or missed a pause)."""
+    lines = log_text.splitlines()
+    met = sum(1 for ln in lines if _STOP.search(ln))
+    bad = []
+    for ln in lines:
+        if stops and _PAUSE.search(ln):
+            continue
+        if _FATAL.search(ln):
+            bad.append(ln.strip())
+    if met != stops:
+        bad.append(f"{met} stop conditions met, {stops} expected")
+    return bad
+
+
+def run(deck_text, workdir, name, timeout_s, stops=0):
     """Write `name`.sp in workdir, run ngspice in batch mode, return (log text, wall seconds).
 
-    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log."""
+    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log; `stops` is the
+    number of `stop` breakpoints that the deck's control script expects (fatal_lines)."""
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
@@ -55,9 +80,9 @@ def run(deck_text, workdir, name, timeout_s):
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-    bad = [ln for ln in proc.stdout.splitlines() if _FATAL.search(ln)]
+    bad = fatal_lines(proc.stdout, stops)
     if bad:
-        raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
+        raise SimulationError(f"{name}: {bad[0]} (see {log})")
     return proc.stdout, wall
 
 

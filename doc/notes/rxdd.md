@@ -1,0 +1,43 @@
+# Receiver and duty-detector bench: what failed on the way
+
+## The first-cut receiver passes no clock at 60 % input
+**Seen.** Bench `rxdd`, tt, schematic, code 0, with vctrl at the line's lock point (band 1, 0.407 V at
+3.2 GHz; band 4, 0.427 V at 1.6 GHz). The trim stage's first node t1 swung only between 0.39 and 0.70 V
+at 3.2 GHz and between 0.31 and 0.70 V at 1.6 GHz, so t2 and ckr never switched and no output pulsed.
+
+**Cause.** With a 60 % input, the input inverter's output x is high for only 40 % of the period, and t1's
+fall is pulled by the 2-fin starved foot on the line's vbn. At the lock point the foot current is too small
+for t1 to cross before x turns back. The `rx` bench holds vctrl at vdd/2 with a 40 % input, where x is high
+for 60 % of the period, so it did not show this.
+
+**Fix.** The receiver's second cut (trim stage that passes the clock at every code, 40–60 % input, over the
+whole window). The bench checks that every output has pulsed twice before the first decision and stops with
+an error if one has not, so a receiver that stops the clock fails the row instead of running a search on
+nothing.
+
+## The detector's two poles were one slow pole
+**Seen.** The first-cut detector was described as two 1 ns poles (200 k ×4 into 20 fF, then 50 k into 20 fF).
+
+**Cause.** The second RC loads the first. An R-C-R-C ladder of equal sections has time constants of 2.6 RC
+and 0.38 RC, so the slow one was 2.6 ns, not 1 ns. Fourteen decisions at that settling would not fit a
+transistor run.
+
+**Fix.** 100 k ×4 into 5 fF, then 50 k into 3 fF: time constants 0.28 and 0.07 ns. A code step settles to
+0.5 % of its duty change in the 1.6 ns between the line's latency and the next lclk edge at 3.2 GHz, so the
+search decides on every lclk edge.
+
+## ngspice pauses look like failures
+**Seen.** A transient that pauses at a `stop when time = t` breakpoint prints "simulation interrupted",
+which the runner's log check treats as fatal. `stop when time > t` stays true after the first pause and
+stops the run again at every step.
+
+**Fix.** Breakpoints are set with `=`, after the probe pause, from the measured first lclk edge. The runner
+takes the number of pauses that the control script expects and accepts exactly that many (a missing or an
+extra pause still fails the run).
+
+## The line swallows pulses far above one period
+**Seen.** At 3.2 GHz in band 3 with vctrl at the upper search threshold, d0 swings only partly and d1 never
+switches: the line's delay there is far above T.
+
+**Fix.** The band bisection reads a line that passes no pulse as longer than T, and the vctrl search bisects
+until both ends of its bracket pass pulses before it uses the secant method.
