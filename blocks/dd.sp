@@ -1,6 +1,6 @@
 * dd: duty detector (gastrel). dd_out = 1 when the four outputs' duty is above 50 % (either chop).
 * - sum: a0, a90, a180, a270 through equal R (100 k x rscale: the detector's tap takes ~3.5 uA from
-*   a 46 fF output) into sp; local complements (1-fin inverters at each input) through equal R into
+*   a 46 fF output) into sp; local complements (3-fin inverters at each input) through equal R into
 *   sn. The four-phase sum cancels harmonics 1-3: the ripple left is at 4f.
 * - two poles on each side: 25 k (four 100 k in parallel) into 5 fF, then 50 k into 3 fF; the ladder's
 *   time constants are 0.28 and 0.07 ns. Averages: v(sp2) = duty x vdd, v(sn2) = (1 - duty) x vdd.
@@ -16,14 +16,14 @@
 * Device count: 43.
 .subckt dd a0 a90 a180 a270 clk chop dd_out vdd vss
 * ---- complements and sums ------------------------------------------------------------------
-Mc0p b0 a0 vdd vdd pmos_lvt l=20n nfin=1      ; smallest inverters: each drives only 100 k and wire
-Mc0n b0 a0 vss vss nmos_lvt l=20n nfin=1
-Mc1p b90 a90 vdd vdd pmos_lvt l=20n nfin=1
-Mc1n b90 a90 vss vss nmos_lvt l=20n nfin=1
-Mc2p b180 a180 vdd vdd pmos_lvt l=20n nfin=1
-Mc2n b180 a180 vss vss nmos_lvt l=20n nfin=1
-Mc3p b270 a270 vdd vdd pmos_lvt l=20n nfin=1
-Mc3n b270 a270 vss vss nmos_lvt l=20n nfin=1
+Mc0p b0 a0 vdd vdd pmos_lvt l=20n nfin=3      ; 3 fins: their on-resistance against 100 k sets the complement's level error
+Mc0n b0 a0 vss vss nmos_lvt l=20n nfin=3
+Mc1p b90 a90 vdd vdd pmos_lvt l=20n nfin=3
+Mc1n b90 a90 vss vss nmos_lvt l=20n nfin=3
+Mc2p b180 a180 vdd vdd pmos_lvt l=20n nfin=3
+Mc2n b180 a180 vss vss nmos_lvt l=20n nfin=3
+Mc3p b270 a270 vdd vdd pmos_lvt l=20n nfin=3
+Mc3n b270 a270 vss vss nmos_lvt l=20n nfin=3
 Rp0 a0 sp {100k*rscale}
 Rp1 a90 sp {100k*rscale}
 Rp2 a180 sp {100k*rscale}

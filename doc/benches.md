@@ -16,7 +16,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `vmon` | `benches/vmon.sp` | window comparators on a vctrl ramp | trip points |
 | `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
-| `dd` | `benches/dd.sp` | duty detector on four-phase clocks at 49 % and 51 % | decision right with chop 0 and 1 |
+| `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the source | decision right with chop 0 and 1 |
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
 
 ## Planned, with the rules they must keep

@@ -41,3 +41,18 @@ switches: the line's delay there is far above T.
 
 **Fix.** The band bisection reads a line that passes no pulse as longer than T, and the vctrl search bisects
 until both ends of its bracket pass pulses before it uses the secant method.
+
+## The detector bench passed on a transient
+**Seen.** After the filter was resized, bench `dd` (tt, schematic) read 51 % as below 50 % with either chop.
+With the first-cut filter the same bench had passed: its 2.6 ns pole was still settling from the operating
+point when the last decision was taken, so the decision followed the start-up transient, not the duty.
+
+**Cause.** The bench drove the detector from kit INVx4 cells into 46 fF, whose edges are slow against a
+312.5 ps period. The sum path averages those edges, the complement path squares them at its inverters'
+threshold, and the two disagreed by about 3 % of T. The 1-fin complement inverters also dropped their
+levels against the 100 k sum resistors.
+
+**Fix.** The bench drives each input through a split-output regenerator into its 64-flip-flop load, as in
+the top, and the complement inverters have 3 fins. The detector's threshold then lies near 49.8 % output
+duty at tt; the regenerators add about 0.8 % to the source's duty, so the bench checks 48 % and 52 % at the
+source (about 48.8 and 52.8 % at the outputs).
