@@ -58,7 +58,7 @@ def sources(vdd, band, vc):
     return "\n".join(lines)
 
 
-def netlist(vdd, f_in, full, band=0, vc=0.35):
+def netlist(vdd, f_in, full, band=0, vc=0.35, duty=DUTY_IN):
     """Receiver, bias, line and tap loads; with full, the regenerators, their loads, divider and detector."""
     parents = ("dline", "regen", "ckload") if full else ("dline",)
     inc = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in parents)
@@ -93,7 +93,7 @@ def netlist(vdd, f_in, full, band=0, vc=0.35):
 * nodes between off devices (band capacitors, trim legs) have no DC path; 1 GOhm shunts, as the rx bench
 .option rshunt=1e9
 vdd vdd 0 {vdd}
-{benchdeck.host_clock(vdd, f_in, DUTY_IN, "0")}
+{benchdeck.host_clock(vdd, f_in, duty, "0")}
 {sources(vdd, band, vc)}
 {receiver}
 xbias vctrl vbn vbp ibias vdd 0 bias
@@ -111,7 +111,10 @@ Cvp vbp 0 {{1f*wscale}}
 # ---- line: band and vctrl at one period ----------------------------------------------------------------
 
 def line_deck(vdd, f_in, points, tag):
-    """One ngspice run of short transients, one per (band, vctrl) point, each writing d0 and d4."""
+    """One ngspice run of short transients, one per (band, vctrl) point, each writing d0 and d4.
+
+    The host clock runs at 50 % duty here, as ckr does after the DCC search: at 60 % the line narrows the
+    low pulse stage by stage, and at ss it no longer passes it at the longer bands."""
     tstop = 0.1e-9 + 3.5 / f_in
     runs = []
     for k, (band, vc) in enumerate(points):
@@ -119,7 +122,7 @@ def line_deck(vdd, f_in, points, tag):
         runs += [f"alter vb{i} = {vdd if (band >> i) & 1 else 0}" for i in range(3)]
         runs += [f"tran {STEP:.3g} {tstop:.4g}", f"wrdata {tag}_{k}.dat v(d0) v(d4)", "destroy all"]
     return f"""* gastrel rxdd line run {tag}
-{netlist(vdd, f_in, False, points[0][0], points[0][1])}
+{netlist(vdd, f_in, False, points[0][0], points[0][1], duty=0.5)}
 .control
 pre_osdi {ngspice.OSDI}
 set num_threads=1
@@ -138,9 +141,11 @@ def line_delays(work, vdd, f_in, points, tag):
         r0 = measure.edges(w["time"], w["d0"], vdd / 2, "rise")
         r4 = measure.edges(w["time"], w["d4"], vdd / 2, "rise")
         # the line starts empty, so the k-th d4 rise is the k-th d0 rise one line delay later; the second is
-        # taken (the first follows the operating point). A line that has not passed it by the end of the run
-        # is longer than 1.6 T (or swallows the pulses): too long for this frequency.
-        if len(r0) >= 2 and len(r4) < 2:
+        # taken (the first follows the operating point). A line that has not passed it by the end of the run,
+        # or whose pulses at d4 no longer swing rail to rail, is far too long for this frequency.
+        late = w["d4"][w["time"] > r0[1]] if len(r0) >= 2 else w["d4"]
+        swing = late.size and late.min() < 0.1 * vdd and late.max() > 0.9 * vdd
+        if len(r0) >= 2 and (len(r4) < 2 or not swing):
             out.append(float("inf"))
             continue
         if len(r0) < 2 or len(r4) > len(r0) or r4[0] <= r0[0]:
@@ -332,7 +337,15 @@ def worker(work, vdd, f_in):
     band, vc, d = find_lock(work, vdd, f_in, f"{tag}_line")
     t_line = time.time() - t0
     deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search")
-    log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=1500, stops=stops)
+    try:
+        log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=1500, stops=stops)
+    except ngspice.SimulationError as exc:
+        dead = re.findall(r"rxdd (\S+) does not toggle", (work / f"{tag}_search.log").read_text())
+        if dead:
+            raise ngspice.SimulationError(
+                f"{tag}: {', '.join(dead)} not toggling by {T_PROBE * 1e9:.1f} ns at code 0 (band {band}, "
+                f"vctrl {vc:.4f} V): the receiver or the line passes no clock") from exc
+        raise
     points = ngspice.time_points(log)
     outs, trials, times, codes = parse_search(log, tag)
     w = measure.read_wrdata(work / f"{tag}_search.dat", list(OUTS) + ["lclk", "dd_out", "sp2", "sn2"])
@@ -353,7 +366,13 @@ def main():
     print(f"rxdd at {corner}: {DUTY_IN * 100:.0f} % input, {' and '.join(f'{f / 1e9:.1f}' for f in FREQS)} GHz",
           flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda f: worker(work, vdd, f), FREQS))
+        futures = [pool.submit(worker, work, vdd, f) for f in FREQS]
+    results, failed = [], []
+    for f, fut in zip(FREQS, futures):
+        try:
+            results.append(fut.result())
+        except (ngspice.SimulationError, ValueError) as exc:
+            failed.append(f"{f / 1e9:.1f} GHz: {exc}")
     worst = None
     for r in results:
         tag = r["tag"]
@@ -370,9 +389,14 @@ def main():
               f"run {r['t_search']:.0f} s ({r['ms_per_point']:.2f} ms a time point)")
         if worst is None or err > worst[0]:
             worst = (err, tag, name)
+    print(f"wall_s = {time.time() - t0:.1f}")
+    if failed:
+        # duty_err_pct is the worse of both frequencies: with one missing it is not measured
+        for msg in failed:
+            print(f"# rxdd failed at {msg}", file=sys.stderr)
+        sys.exit(1)
     print(f"duty_err_pct = {worst[0] * 100:.3f}")
     print(f"# worst: {worst[2]} at {worst[1]}")
-    print(f"wall_s = {time.time() - t0:.1f}")
 
 
 if __name__ == "__main__":
