@@ -38,7 +38,9 @@ xl0 a0 0 ckload
 xl1 a90 0 ckload
 xl2 a180 0 ckload
 xl3 a270 0 ckload
-vk sk 0 pulse({vdd} 0 0.3n 20p 20p 1.23n 2.5n)
+* clk's first edge at 1.9 ns, once the filter has settled: a first decision on the start-up transient
+* (at 0.32 or 0.42 ns) stopped the ff run at 52 % on a too-small time step (ngspice 45)
+vk sk 0 pulse({vdd} 0 1.9n 20p 20p 1.23n 2.5n)
 xk 0 vdd sk clk INVx4_ASAP7_75t_R
 Ck clk 0 {1f*wscale}
 xdd a0 a90 a180 a270 clk chop dd_out vdd 0 dd
