@@ -56,3 +56,12 @@ levels against the 100 k sum resistors.
 the top, and the complement inverters have 3 fins. The detector's threshold then lies near 49.8 % output
 duty at tt; the regenerators add about 0.8 % to the source's duty, so the bench checks 48 % and 52 % at the
 source (about 48.8 and 52.8 % at the outputs).
+
+## Step and run time
+A 2 ps step was checked against 1 ps on the outputs' duty at a fixed code (bench `rxdd`'s deck, tt,
+schematic, run outside the bench because the first-cut receiver passes no clock at 60 % input: its trim
+feet were widened from 2 to 5 fins for this check only). At 3.2 GHz (band 1, code 60) the four outputs
+differed by at most 0.027 % of T, at 1.6 GHz (band 4, code 63) by at most 0.004 %. The same modified deck
+ran the whole search at tt: 653 s at 3.2 GHz and 880 s at 1.6 GHz (19 ms a time point) for the two
+transients in parallel, plus 30 to 50 s of line runs, on a machine loaded with about ten simulations on
+eight cores. The 1.6 GHz transient sets the bench's time: its 14 decisions need 14 lclk periods of 5 ns.
