@@ -353,10 +353,12 @@ def worker(work, vdd, f_in):
     if t[-1] < 0.999 * tstop:
         raise ngspice.SimulationError(f"{tag}: the transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
     t_from = times[-1] + SETTLE_FINAL
-    duties = {o: measure.duty(t, w[o], vdd / 2, t_from=t_from).mean for o in OUTS}
-    ncyc = min(len(measure.duty(t, w[o], vdd / 2, t_from=t_from).per_cycle) for o in OUTS)
+    per = {o: measure.duty(t, w[o], vdd / 2, t_from=t_from) for o in OUTS}
+    duties = {o: d.mean for o, d in per.items()}
+    ncyc = min(len(d.per_cycle) for d in per.values())
+    spread = max(float(d.per_cycle.max() - d.per_cycle.min()) for d in per.values())
     return {"tag": tag, "f": f_in, "band": band, "vctrl": vc, "line_delay": d, "outs": outs, "trials": trials,
-            "codes": codes, "duties": duties, "cycles": ncyc, "t_line": t_line, "t_search": wall,
+            "codes": codes, "duties": duties, "cycles": ncyc, "spread": spread, "t_line": t_line, "t_search": wall,
             "ms_per_point": wall * 1e3 / points}
 
 
@@ -385,7 +387,8 @@ def main():
             print(f"rxdd_duty_{o}_{tag}_pct = {d * 100:.3f}")
         name, err = dcc.worst_duty_error(r["duties"])
         print(f"rxdd_duty_err_{tag}_pct = {err * 100:.3f}")
-        print(f"{tag}: worst output {name}, over {r['cycles']} cycles; line runs {r['t_line']:.0f} s, search "
+        print(f"{tag}: worst output {name}, over {r['cycles']} cycles (per-cycle duty within "
+              f"{r['spread'] * 100:.3f} %); line runs {r['t_line']:.0f} s, search "
               f"run {r['t_search']:.0f} s ({r['ms_per_point']:.2f} ms a time point)")
         if worst is None or err > worst[0]:
             worst = (err, tag, name)
