@@ -177,11 +177,35 @@ def find_lock(work, vdd, f_in, tag):
     d_hi = seen[band]
     d_lo = line_delays(work, vdd, f_in, [(band, vs_lo)], f"{tag}_l{band}")[0]
     print(f"{tag}: band {band}: {d_lo * 1e12:.1f} ps at vs_lo, {d_hi * 1e12:.1f} ps at vs_hi", flush=True)
-    if not d_lo <= period <= d_hi:  # an infinite d_hi (no pulse passes) still brackets T
-        raise ngspice.SimulationError(f"{tag}: no band holds T = {period * 1e12:.1f} ps between the search "
-                                      f"thresholds (band {band}: {d_lo * 1e12:.1f} .. {d_hi * 1e12:.1f} ps)")
-    # vctrl: bisection while an end of the bracket passes no pulse, then the secant method
+    low_margin = 0
     a, da, b, db = vs_lo, d_lo, vs_hi, d_hi
+    if not d_lo <= period <= d_hi:  # an infinite d_hi (no pulse passes) still brackets T
+        # no band holds T between the search thresholds: as the band search does on vc_lo, take the first
+        # band that holds it inside the window ends, with low_margin
+        vc_lo, vc_hi = 2 / 7 * vdd, 5 / 7 * vdd
+        low_margin = 1
+        below = band - 1 if d_hi >= period else band
+        d_top = float("nan")
+        if below >= 0:
+            if below not in seen:
+                seen[below] = line_delays(work, vdd, f_in, [(below, vs_hi)], f"{tag}_b{below}")[0]
+            d_top = line_delays(work, vdd, f_in, [(below, vc_hi)], f"{tag}_w{below}")[0]
+            print(f"{tag}: band {below} at vc_hi {vc_hi:.3f} V: {d_top * 1e12:.1f} ps", flush=True)
+        if below >= 0 and seen[below] <= period <= d_top:
+            band, a, da, b, db = below, vs_hi, seen[below], vc_hi, d_top
+        elif below != band:
+            d_bot = line_delays(work, vdd, f_in, [(band, vc_lo)], f"{tag}_w{band}")[0]
+            print(f"{tag}: band {band} at vc_lo {vc_lo:.3f} V: {d_bot * 1e12:.1f} ps", flush=True)
+            if not d_bot <= period <= d_lo:
+                raise ngspice.SimulationError(
+                    f"{tag}: no band holds T = {period * 1e12:.1f} ps inside the control window (band {below} "
+                    f"reaches {d_top * 1e12:.1f} ps at vc_hi, band {band} {d_bot * 1e12:.1f} ps at vc_lo)")
+            a, da, b, db = vc_lo, d_bot, vs_lo, d_lo
+        else:
+            raise ngspice.SimulationError(f"{tag}: no band holds T = {period * 1e12:.1f} ps inside the control "
+                                          f"window (band {band} reaches {d_top * 1e12:.1f} ps at vc_hi)")
+        print(f"{tag}: low_margin: band {band}, vctrl between {a:.3f} and {b:.3f} V", flush=True)
+    # vctrl: bisection while an end of the bracket passes no pulse, then the secant method
     for k in range(8):
         vc = (a + b) / 2 if db == float("inf") else dcc.crossing(a, da, b, db, period)
         d = line_delays(work, vdd, f_in, [(band, vc)], f"{tag}_v{k}")[0]
@@ -194,7 +218,7 @@ def find_lock(work, vdd, f_in, tag):
             b, db = vc, d
     else:
         raise ngspice.SimulationError(f"{tag}: vctrl for one period not found within 1 ps in 8 line runs")
-    return band, vc, d
+    return band, vc, d, low_margin
 
 
 # ---- the DCC search on transistors ---------------------------------------------------------------------
@@ -334,7 +358,7 @@ def worker(work, vdd, f_in):
     """Line lock point, then the search and the duty at the code found, at one input frequency."""
     tag = f"f{f_in / 1e9:.1f}".replace(".", "p")
     t0 = time.time()
-    band, vc, d = find_lock(work, vdd, f_in, f"{tag}_line")
+    band, vc, d, low_margin = find_lock(work, vdd, f_in, f"{tag}_line")
     t_line = time.time() - t0
     deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search")
     try:
@@ -357,7 +381,7 @@ def worker(work, vdd, f_in):
     duties = {o: d.mean for o, d in per.items()}
     ncyc = min(len(d.per_cycle) for d in per.values())
     spread = max(float(d.per_cycle.max() - d.per_cycle.min()) for d in per.values())
-    return {"tag": tag, "f": f_in, "band": band, "vctrl": vc, "line_delay": d, "outs": outs, "trials": trials,
+    return {"tag": tag, "f": f_in, "band": band, "low_margin": low_margin, "vctrl": vc, "line_delay": d, "outs": outs, "trials": trials,
             "codes": codes, "duties": duties, "cycles": ncyc, "spread": spread, "t_line": t_line, "t_search": wall,
             "ms_per_point": wall * 1e3 / points}
 
@@ -378,7 +402,9 @@ def main():
     worst = None
     for r in results:
         tag = r["tag"]
-        print(f"{tag}: band {r['band']}, vctrl {r['vctrl']:.4f} V (line {r['line_delay'] * 1e12:.2f} ps)")
+        print(f"{tag}: band {r['band']}, vctrl {r['vctrl']:.4f} V (line {r['line_delay'] * 1e12:.2f} ps)"
+              f"{', low_margin: outside the search thresholds' if r['low_margin'] else ''}")
+        print(f"rxdd_low_margin_{tag} = {r['low_margin']}")
         print(f"{tag}: dd_out {''.join(map(str, r['outs']))}, trials {r['trials']}")
         print(f"rxdd_code_plain_{tag} = {r['codes']['plain']}")
         print(f"rxdd_code_chopped_{tag} = {r['codes']['chopped']}")
