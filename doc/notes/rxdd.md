@@ -42,6 +42,19 @@ switches: the line's delay there is far above T.
 **Fix.** The band bisection reads a line that passes no pulse as longer than T, and the vctrl search bisects
 until both ends of its bracket pass pulses before it uses the secant method.
 
+## The line's lock point moves with the input duty
+**Seen.** With the host clock at 60 % driving the line runs, at ss band 4 at the lower search threshold
+passed d4 pulses that swung only 0.29 to 0.67 V, and the rising-edge delay of band 3 at the upper threshold
+read 618 ps; at 50 % it read 652 ps.
+
+**Cause.** The starved stages narrow a short low pulse stage by stage (the duty spreads along the line), so
+at 60 % the line's delay differs from the one it has once the search has brought ckr to 50 %.
+
+**Fix.** The line runs use a 50 % clock, and a d4 that does not swing rail to rail counts as no pulse. At ss
+the first-cut line has a gap at 3.2 GHz (band 0 reaches 304 ps at the upper threshold, band 1 starts at
+363 ps at the lower), so the bench takes band 0 inside the window ends with low_margin, as the band search
+does when it meets vc_lo.
+
 ## The detector bench passed on a transient
 **Seen.** After the filter was resized, bench `dd` (tt, schematic) read 51 % as below 50 % with either chop.
 With the first-cut filter the same bench had passed: its 2.6 ns pole was still settling from the operating
