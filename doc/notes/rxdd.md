@@ -15,6 +15,13 @@ whole window). The bench checks that every output has pulsed twice before the fi
 an error if one has not, so a receiver that stops the clock fails the row instead of running a search on
 nothing.
 
+**Still open.** With the receiver's second cut and the line's second cut (its bias with a vdd-referenced
+floor) together, the trim stage still passes no clock at code 0 at the line's lock point: at tt, 3.2 GHz,
+band 0, vctrl 0.361 V, vbn is 0.31 V, t1 falls only 0.45 V in the 125 ps that x is high, and t2 peaks at
+0.23 V. The receiver's own bench on the same merged state (tt, 40 % input, vctrl = vdd/2) found 103 of 127
+codes dead at 3.2 GHz. The receiver was sized on the first-cut bias; it needs resizing on the second-cut
+bias before this bench can run its search.
+
 ## The detector's two poles were one slow pole
 **Seen.** The first-cut detector was described as two 1 ns poles (200 k ×4 into 20 fF, then 50 k into 20 fF).
 
