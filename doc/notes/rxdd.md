@@ -85,3 +85,17 @@ differed by at most 0.027 % of T, at 1.6 GHz (band 4, code 63) by at most 0.004 
 ran the whole search at tt: 653 s at 3.2 GHz and 880 s at 1.6 GHz (19 ms a time point) for the two
 transients in parallel, plus 30 to 50 s of line runs, on a machine loaded with about ten simulations on
 eight cores. The 1.6 GHz transient sets the bench's time: its 14 decisions need 14 lclk periods of 5 ns.
+
+## The trim range does not reach 50 % from a 60 % input
+**Seen.** Bench `rxdd`, tt, schematic, with the receiver's and the line's second cuts: the search ran on
+transistors and every decision read dd_out = 0 (duty below 50 %), so both searches ended at code +63. At
++63 the outputs ran at 45.1 to 46.4 % (1.6 GHz, band 4, vctrl 0.443 V) and 45.9 to 47.0 % (3.2 GHz, band 0,
+vctrl 0.361 V); duty_err_pct = 4.89 %. At code 0 the outputs ran near 31 % at 3.2 GHz.
+
+**Cause.** The receiver inverts, so a 60 % input gives ckr about 40 %, and the starved line stages widen a
+deviation from 50 % stage by stage; the trim's +63 end does not make up both at the lock point.
+
+**Open.** The receiver's range toward trim_up at the line's lock point (or a code-0 balance nearer 50 % for
+a 60 % input), and the line's duty spread, are for those blocks. Wall time of that run: 936 s (line runs
+62 and 77 s, search transients 570 s at 3.2 GHz and 858 s at 1.6 GHz, 19 to 21 ms a time point, machine
+load about 9 on 8 cores), over the 12 minutes a corner.
