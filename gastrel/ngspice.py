@@ -35,12 +35,39 @@ def control_block(tran, wrdata_file, vectors):
     ])
 
 
-def run(deck_text, workdir, name, timeout_s, expected=None):
+# What ngspice prints when a transient pauses at a `stop when` breakpoint of the deck's own control script.
+_STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
+_PAUSE = re.compile(r"^\s*(doAnalyses: pause requested|(tran )?simulation interrupted)\s*$")
+
+
+def fatal_lines(log_text, stops=0, expected=None):
+    """Lines of an ngspice log that void the run.
+
+    A deck whose control script pauses the transient at `stop` breakpoints and resumes it expects exactly
+    `stops` pauses: the pause messages that follow each met stop condition are then not fatal, and a count
+    of met conditions other than `stops` is (the run paused where it should not, or missed a pause).
+    `expected` is a regular expression for other log lines that the deck causes on purpose; the caller
+    must then check that the run went on to its end."""
+    lines = log_text.splitlines()
+    met = sum(1 for ln in lines if _STOP.search(ln))
+    bad = []
+    for ln in lines:
+        if stops and _PAUSE.search(ln):
+            continue
+        if expected and re.search(expected, ln, re.IGNORECASE):
+            continue
+        if _FATAL.search(ln):
+            bad.append(ln.strip())
+    if met != stops:
+        bad.append(f"{met} stop conditions met, {stops} expected")
+    return bad
+
+
+def run(deck_text, workdir, name, timeout_s, expected=None, stops=0):
     """Write `name`.sp in workdir, run ngspice in batch mode, return (log text, wall seconds).
 
-    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log. `expected` is a
-    regular expression for log lines that the deck causes on purpose (a `stop when` prints "simulation
-    interrupted"); the caller must then check that the run went on to its end."""
+    Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log (fatal_lines, with
+    its `stops` and `expected`)."""
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
@@ -57,10 +84,9 @@ def run(deck_text, workdir, name, timeout_s, expected=None):
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-    bad = [ln for ln in proc.stdout.splitlines()
-           if _FATAL.search(ln) and not (expected and re.search(expected, ln, re.IGNORECASE))]
+    bad = fatal_lines(proc.stdout, stops, expected)
     if bad:
-        raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
+        raise SimulationError(f"{name}: {bad[0]} (see {log})")
     return proc.stdout, wall
 
 
