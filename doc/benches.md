@@ -7,23 +7,21 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 
 | bench | file | what it runs | prints |
 |---|---|---|---|
-| `loop` | `benches/loop.py` (command) | the whole transistor deck (`blocks/gastrel.sp`), 3.2 GHz, 40 % input, preset band, trim code and vctrl, drain-and-arm start, four 46 fF loads | `locked spe_ps duty_err_max_pct power_mw`, initial error, drift, wall time, ms per time point |
+| `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, wall time, ms per time point |
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the window ends, the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds and their `_win` twins at the window ends, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
 | `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
 | `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
-| `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm | pump currents and mismatch, clamps, reset pulse, zero-charge offset, mask |
+| `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm; up held on (ref stopped) and dn held on (fb stopped) for 60 ns at 1.6 GHz; static pumps swept over the window | pump currents and mismatch, static clamps, reset pulse, zero-charge offset, mask, held clamps and their distance outside the window's ends (`pdcp_clamp_hi_out_v`, `pdcp_clamp_lo_out_v`), leakage on vctrl at mid-window (`pdcp_leak_na`) |
 | `samp` | `benches/samp.sp` | window and harmonic samplers | Δ each side, flags |
-| `vmon` | `benches/vmon.sp` | window comparators on a vctrl ramp | trip points |
+| `vmon` | `benches/vmon.sp` | window monitor on four rising vctrl ramps through 2, 2.5, 4.5 and 5 sevenths of vdd, vctrl on a 500 fF node, 400 MHz clock | trip points `vmon_lo_v vmon_slo_v vmon_shi_v vmon_hi_v`, their offsets, `vmon_ok` (every flag at both ends of each ramp) |
 | `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
-| `dd` | `benches/dd.sp` | duty detector on four-phase clocks at 49 % and 51 % | decision right with chop 0 and 1 |
+| `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the source | decision right with chop 0 and 1 |
+| `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
+| `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 
 ## Planned, with the rules they must keep
 
-- `agree` (second release): the fitted model and the transistors on one input phase step **and** on a decay
-  from the same `vctrl` offset with a steady input; both compared as a share of the initial error, the worse
-  printed as `step_err_pct`. (A phase step alone reaches d0 and d4 alike and leaves an error of δ for one
-  cycle whatever the loop gain, so a model with no pump or half the gain would pass the 20 % row.)
 - `logic` (second release): the band search judges bands against thresholds tighter than `vc_lo`/`vc_hi` by
   the simulated temperature and supply drift, so the band it keeps has room before the clamp; a drift case
   after lock (temperature or supply moving the line by the plan's range) must hold lock. The logic keeps a
@@ -32,4 +30,35 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 - `strike` (third release): every node of one regenerator, eight times a cycle, both polarities its diffusions
   allow, including the `cg` net of the regenerator struck through its real local driver (`cgbuf`), never an
   ideal source.
-- `quad`, `rxdd`, `noise`, `model`, `flow`: as the plan's table of benches.
+- `quad`, `noise`, `flow`: as the plan's table of benches.
+
+## The whole-loop benches
+
+Both `loop` and `agree` build their transistor deck with `gastrel/loopdeck.py`. The deck starts as the logic
+wakes the part: the codes are held, `cg` is high while the line is empty, `arm` rises at 1.6 ns and `rx_on` at
+1.8 ns. The logic waits 2 `lclk` before it arms; the bench waits only until the one pulse that the gate can pass
+from the operating point has left the longest line, to save simulated time.
+
+The phase error of a reference cycle is the time of a rising edge of d4 minus that of the nearest rising edge of
+d0 (positive: the line is longer than one period). The loop is locked when each of the last 32 reference cycles
+lies within ±15 ps (the window samplers' Δ) and the mean of the last 16 errors differs from the mean of the 16
+before by at most 1 ps. The static phase error is the mean of the last 32 errors, and the duty and power are
+measured over the same cycles. The start value of vctrl is taken from the model's fitted line delay, so that
+the line is 13 % of T from one period, below the calibration's vctrl where the window allows it (the first
+pulse through the emptied line runs about 2 % of T closer). The run length follows from the fitted loop: the
+cycles that it takes to settle to 2 ps (with a margin of 30 %), then the 32 judged cycles. The time step is
+2 ps at tt and ss and 1.5 ps at ff, each checked against 1 ps. The two transistor runs go as two ngspice
+processes at once; set `GASTREL_JOBS=1` to run them one after the other beside another bench.
+
+`agree` compares the per-cycle phase errors of the transistors and the model over 40 reference cycles:
+
+| part | stimulus | compared | share of |
+|---|---|---|---|
+| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the second cycle that the PFD compares (the first pulse through the emptied line is left out) | the transistors' error at that cycle |
+| phase step | input 10 % of T later, from lock | each cycle's error from the step on, less the settled error of the 4 cycles before it | the step |
+
+The model's `response()` holds its controls static from the start (`arm`, `rx_on` and `cg` high); the transistors
+are woken as in `loop`, and the step run settles 24 cycles from the calibration's vctrl before the step.
+
+A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
+gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
