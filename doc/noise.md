@@ -77,7 +77,7 @@ The shares add in power: `rj_ps` squared is the sum of their squares.
 - The PFD's own noise and the pump's noise while its switches are off are left out.
 - The bias's noise is referred to `vctrl` through `vbn` and through `vbp`, and the larger is used.
 - The ASAP7 model cards carry no noise parameters, so the flicker noise is BSIM-CMG's default.
-- The kicked runs are capped at 30 kicked cycles to keep the bench near 12 minutes. A lane with more
+- The kicked runs are capped at 60 kicked cycles to keep the bench near 12 minutes. A lane with more
   switching nets than that allows gets fewer than 20 kicks a net, and the bench prints which lanes
   (`isf_kicks_per_net_min`).
 - The receiver runs at trim code 0. The DCC search's code at 1.6 GHz is not known to the bench, and the

@@ -7,7 +7,7 @@ stage's list between them, only rclk0's regenerator is real (the other taps carr
 the `dline` bench loads them), and only nets that swing by a tenth of `vdd` and carry a noisy device are
 kicked. The receiver's lanes then set the length (80 kicked cycles, two runs of about 55 cycles side by
 side, 607 s at ss on the first cuts). On the second cuts (152 devices) under a loaded machine that run
-passed the 15-minute limit, so the kicked cycles are capped (30) and crowded lanes get fewer than 20 kicks
+passed the 15-minute limit, so the kicked cycles are capped (60) and crowded lanes get fewer than 20 kicks
 a net, which the bench prints.
 
 **Kick size.** With 4 aF·V on every net, the crossings of kicked and clean cycles scatter by about 10 fs
@@ -40,3 +40,8 @@ nodeset of the bias's reference near its running point (`gminsteps=0`), as the r
 **Time step too small at a kick.** The second-cut run with 60 kicked cycles stopped in the second kicked
 transient at 11.75 ns (time step too small) where a 23 aF·V, 2 ps kick started on the recombiner's node
 n5. Changed: kicks 4 ps long and at most 8 times the base charge.
+
+**No free lane readings at 30 kicked cycles.** With the cap at 30, every lane carried a kick in every kicked
+cycle, so the transient's scatter could not be read and the ss run stopped ("only 0 lane readings without
+a kick"). The cap is back at 60, where the stage lanes leave free cycles; that configuration has not yet
+completed an ss run on the second cuts.
