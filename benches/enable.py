@@ -7,7 +7,7 @@ controls as the logic does on every discontinuity (drain and arm):
   rx_on low (the gate closes at the trimmed clock's low) -> wait 2 lclk (line empty) -> cg changes -> rx_on high.
 It does this once with cg rising (enable) and once with cg falling (disable), and checks every output for a
 pulse shorter than 40 % of T (a runt), and that the outputs are quiet while cg = 0.
-Band, trim code and vctrl are the loop bench's presets at the corner (gastrel/presets.py).
+Band and vctrl put the line at one period of 3.2 GHz (OPERATING below); the trim code centres the receiver.
 Prints: enable_runts (count of pulses under 40 % of T at any output), enable_min_pulse_pct (shortest output
 pulse, % of T), enable_pulses_cg0 (pulses while cg = 0), enable_missing (periods of the enabled stretch in
 which an output did not pulse), disable_runts.
@@ -19,11 +19,19 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import benchdeck, measure, ngspice, presets  # noqa: E402
+from gastrel import benchdeck, measure, ngspice  # noqa: E402
 
 F_IN = 3.2e9
 DUTY_IN = 0.40
 LCLK = F_IN / 8
+# Operating point at 3.2 GHz, 40 % input: the band and vctrl at which the line delays one period (dline
+# bench, op_band_3g2 and op_vctrl_3g2, schematic) and the code nearest 50 % at the receiver's output (rx bench,
+# mid-window, band 0, schematic). The enable case does not depend on them beyond keeping every tap swinging.
+OPERATING = {
+    "tt": {"band": 0, "vctrl": 0.346, "trim": -39},
+    "ss": {"band": 0, "vctrl": 0.249, "trim": -29},
+    "ff": {"band": 0, "vctrl": 0.416, "trim": -52},
+}
 T_ON1 = 0.6e-9               # the line starts (cg = 0)
 T_OFF1 = 3.0e-9              # drain before the enable
 T_CG_UP = T_OFF1 + 2 / LCLK  # 2 lclk later: line empty, cg rises
@@ -46,7 +54,7 @@ def step(name, times_levels, vdd):
 
 
 def deck(corner, vdd):
-    p = presets.LOOP[corner]       # band, trim and vctrl at lock, as the loop bench presets them
+    p = OPERATING[corner]
     parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload"))
     taps = "\n".join(f"xtl{d}{k} {d} vdd 0 tapload" for d in ("d0", "d1", "d2", "d3", "d4") for k in "ab")
     vecs = ["v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(cg)"]
@@ -60,7 +68,7 @@ vdd vdd 0 {vdd}
 {benchdeck.host_clock(vdd, F_IN, DUTY_IN, "0")}
 {step('rx_on', [(T_ON1, 1), (T_OFF1, 0), (T_ON2, 1), (T_OFF2, 0), (T_ON3, 1)], vdd)}
 {step('cg', [(T_CG_UP, 1), (T_CG_DN, 0)], vdd)}
-vctrl vctrl 0 {p['vc_lock']}
+vctrl vctrl 0 {p['vctrl']}
 {benchdeck.code_sources(p, vdd)}
 xrx ckin rx_on trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2
 + trim_dn1 trim_dn0 vbn vbp band2 band1 band0 ckf ckr vdd 0 rx

@@ -1,66 +1,210 @@
-Design review: cases from a second reading of the plan
-=======================================================
+Design review record
+====================
 
-Five cases were raised by reading the plan and the specification, without simulation. Each held for the
-plan as written. For each: what it is, what was run, and its state. Figures name the bench, the corner and
-say schematic. The first review's findings R1–R10 are in ``doc/review.md``.
+The plan was reviewed twice before design work: once as first written (R1–R10) and once after the first
+release (R11–R24), with five more cases from a second reading of the plan (S1–S5). Every finding below
+was shown by a concrete failing case. This table keeps, for each, its severity, the fix or the reason for
+none, the test or run that shows it, and its state. A state names the run that gives its figure and says
+whether the figure comes from the schematic (transistors in ngspice) or from the model.
 
-1. Model agreement passes a model with the wrong loop gain
------------------------------------------------------------
-The PFD compares d0 with d4, and an input phase step reaches both, so for one cycle the error is the step
-whatever the loop does; afterwards only about g·δ·(1−g)^n is left. A model whose pump does nothing, or whose
-gain is half or double, differs from the transistors by at most about g of the step and passes a 20 % row.
+Severity: *high* stops the loop from locking or calibrating, or breaks a row; *medium* costs margin on a
+row or makes a check unsound; *low* is a slip in a figure or a document.
 
-*State: not built yet.* The ``agree`` bench does not exist yet. Its rule is written into its description
-(``doc/benches.md``, planned ``agree``): it must also start model and transistors from the same ``vctrl``
-offset with a steady input and compare the decays as a share of the initial error, printing the worse as
-``step_err_pct``. Listed in ``signoff/pending`` as ``review-case-agree-gain``.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
 
-2. Band changes switch capacitors in the live path of the logic's clock
-------------------------------------------------------------------------
-The plan took ``ckf`` after the trim stage, which carries the band capacitors; a band change while a trim
-node rises can give ``ckf`` an extra edge or a runt and make the divider miscount.
-
-*State: fixed.* ``ckf`` now comes from the input inverter, ahead of the trim stage (``blocks/rx.sp``), and
-``rx_on`` is retimed to the trimmed clock inside the output gate, so a closed gate blocks trim-stage glitches.
-The ``rx`` bench switches band 0→7 while the trim node is rising and counts ``ckf`` edges and short ``ckr``
-pulses: ``rx_ckf_extra_edges = 0`` and ``rx_gate_runt = 0`` at tt; at ff ``ckf`` has no extra edge but the
-gate passes 3 short ``ckr`` pulses, not traced yet; at ss the bench's run is void (the trim stage stops
-toggling for part of the code sweep), so the case is not measured there (bench ``rx``, schematic). The case is
-kept as two rows of ``signoff/gastrel.toml``, ``rx_glitch_ckf`` and ``rx_glitch_gate``; their misses at ss and
-ff are on the pending list.
-
-3. Band search keeps a band with no room for drift
----------------------------------------------------
-Climbing from band 0 and keeping the first band that locks without ``vc_hi`` lands a period in an overlap
-near the top of the lower band; a few per cent of temperature or supply drift then runs ``vctrl`` into the
-clamp, loss is declared and all four clocks stop for a full search.
-
-*State: not built yet.* The band search is part of the logic, which is not written yet. The rule is in the
-logic bench's description (``doc/benches.md``, planned ``logic``): judge bands against thresholds inside
-``vc_lo``/``vc_hi`` by the simulated drift, and add a drift case after lock. Listed as
-``review-case-band-margin``.
-
-4. Standby during the duty search keeps a trial code
------------------------------------------------------
-If ``stby`` rises while the DCC search tries a code, the held code is a trial one; wake relocks phase only,
-so the outputs run near the input's duty with no flag.
-
-*State: not built yet.* Standby and the DCC search are logic not written yet. The rule (a
-calibration-complete flag; wake from held values only when it is set, otherwise a full band search and DCC
-with ``cg`` = 0; ``stby`` raised during each search in the logic bench) is in ``doc/benches.md``. Listed as
-``review-case-standby-dcc``.
-
-5. A strike on the shared ``cg`` net reaches both chains
----------------------------------------------------------
-``cg`` fed both chains of a regenerator from one weakly specified driver; a strike pulling it low raises both
-NAND outputs, so ``op`` and ``opd`` both fall and ``rclk`` = op·opd can drop mid-pulse.
-
-*State: fixed in the regenerator; the strike campaign is not built yet.* Each regenerator now has its own
-local ``cg`` driver (``blocks/cgbuf.sp``, two 16-fin inverters) feeding both chains. The ``regen`` bench strikes
-the local ``cg`` net through that real driver (5 fC, 20 ps / 5 ps, as current sources on the struck node) while
-``ck`` and ``rclk`` are high: the local ``cg`` dips by 73 mV and the ``rclk`` edges move by at most 0.04 ps (bench
-``regen``, tt, schematic; 120 mV and 0.07 ps at ss, 50 mV and 0.01 ps at ff). The case is
-kept as the row ``cg_strike_shift`` of ``signoff/gastrel.toml`` on that edge shift. The campaign over every node (bench ``strike``) is the third
-release's; it must strike the ``cg`` net through its real driver, never an ideal source. Listed as
-``review-case-cg-strike``.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - A noiseless loop settles to a constant offset, so a "both values in every window" lock test never
+       passes and the search walks all bands to CAL_FAIL.
+     - high
+     - Window samplers d4 against d0 ± Δ; lock after 4 clean windows of 16 ``lclk``, loss on a window
+       outside.
+     - ``samp``; ``logic`` cases; ``model`` cold start
+     - @R1@
+   * - R2
+     - At 1.6 GHz in band 0 the pump drives ``vctrl`` past the window and the line locks in subthreshold
+       with a large static error.
+     - high
+     - ``vmon`` flags the window's ends; the band search moves on at ``vc_hi``; the pump is clamped.
+     - ``pdcp`` clamp cases; ``logic`` and ``model`` cold start at 1.6 GHz
+     - @R2@
+   * - R3
+     - Switching ``cg`` while two taps are high cuts two output pulses at every enable, standby and wake.
+     - high
+     - ``cg`` changes only while the line is drained (drain and arm).
+     - ``enable`` (rows ``enable_*``)
+     - Met at tt, ss and ff: no runt, no pulse with ``cg`` = 0, none missing (``enable``, schematic, whole
+       sign-off run).
+   * - R4
+     - ``lclk`` comes from the gated clock, so standby stops the logic that must end it.
+     - high
+     - ``div8`` runs from the free-running ``ckf``; standby drains with the pump off first.
+     - ``div``; ``logic`` standby cases; 10 µs standby on the model (``relock``)
+     - @R4@
+   * - R5
+     - Re-arming with the held delay past one period pairs a stale ``fb`` edge; the loop can sit at two
+       periods.
+     - high
+     - Arm only with the line drained and mask the first ``ref`` edge; harmonic samplers; loss starts a
+       full band search from band 0.
+     - ``pdcp`` mask; ``samp`` harmonics; ``logic`` two-period start and loss cases
+     - @R5@
+   * - R6
+     - Receiver trim cannot meet ±12 % of T range and a 0.4 % step over the corner spread.
+     - high
+     - Trim stage built like a line stage on the line's bias and band capacitors.
+     - ``rx``; ``rxdd``
+     - @R6@
+   * - R7
+     - ``ref`` and ``fb`` edges differ in slew and load, so the line locks 10–19 ps off one period.
+     - medium
+     - Replica stage S0, dummy stage S5, every tap loaded alike.
+     - ``loop`` (``static_phase_error``)
+     - @R7@
+   * - R8
+     - Lock qualification and the DCC search on transistors far exceed CI's time.
+     - medium
+     - The transistor loop is a settling run from preset codes; run time printed.
+     - ``loop`` prints ``wall_s`` and ``ms_per_point``
+     - @R8@
+   * - R9
+     - The relock budget counted the settling residual twice and ignored leakage at 125 °C.
+     - medium
+     - Split static 2 + residual 2 + margin 1 ps; g ≥ 0.04; leakage fitted from ``pdcp``.
+     - ``model`` (``relock``)
+     - Open: standby and relock are built with the fourth release; the pump's leakage is printed by
+       ``pdcp``.
+   * - R10
+     - Load 46.0 fF, not 45.7; SAR mean rounding; samplers entering ``lclk`` logic unsynchronised.
+     - low
+     - Corrected in the plan; two-flop synchronisers on every sampler.
+     - ``ckload``; ``logic``
+     - @R10@
+   * - R11
+     - Bands leave gaps outside tt: overlap −111 % at ss, −61 % at ff 125 °C 0.665 V.
+     - high
+     - Starve harder; range budgeted at the search thresholds.
+     - ``dline`` (``band_overlap``) at the corners and crossings
+     - @R11@
+   * - R12
+     - The receiver's trim stage stops the clock at some codes and ``vctrl`` levels; the high clamp let
+       ``vctrl`` reach vdd − 50 mV with ``up`` held on.
+     - high
+     - The trim stage passes the clock at every code over the window, every band, 40–60 % input; the
+       clamps hold within 50 mV.
+     - ``rx``; ``pdcp`` clamp cases
+     - @R12@
+   * - R13
+     - Duty met only by a hand-picked code; the line loses about 0.4 % of T a stage, so the outputs
+       spread 1.5 % (tt) and 3.0 % (ss).
+     - high
+     - Duty-neutral stage (≤ 0.1 % of T a stage); the DCC code comes from a search in the same run.
+     - ``dline`` duty shift; ``loop`` (``duty_loop``)
+     - @R13@
+   * - R14
+     - At ss band 0 spans 286–332 ps, so the loop starts 8 % of T from lock, not 10 %.
+     - medium
+     - With R11.
+     - ``loop`` prints ``init_err_ps``
+     - @R14@
+   * - R15
+     - 25 ms a time point at 1 ps on 578 devices.
+     - medium
+     - A 2 ps step for settling, agreement and duty runs once confirmed at each corner.
+     - bench wall times in CI's log
+     - @R15@
+   * - R16
+     - The kit's cards have no junction current, so a strike drove a node to 3.6 V.
+     - medium
+     - The strike bench clamps each struck diffusion through a stated junction.
+     - ``strike``
+     - Open: the strike campaign is built with the third release.
+   * - R17
+     - Review findings split over two documents; block files open with long summaries.
+     - low
+     - One table (this one); one ``doc/`` folder; files open with a title only.
+     - reading
+     - @R17@
+   * - R18
+     - Lock qualification twice on transistors is about 330 ns, 138 min a corner.
+     - high
+     - The transistor loop settles from the model's codes with the controls of a wake; qualification and
+       searches run on the model.
+     - ``loop`` ≤ 12 min a corner
+     - @R18@
+   * - R19
+     - A line that reaches one period only at the window's end locks outside the search thresholds and no
+       band is kept.
+     - high
+     - Range budgeted at the search thresholds; overlap ≥ 10 % + 2 × margin.
+     - ``dline``; ``model`` cold start at the range ends
+     - @R19@
+   * - R20
+     - An input above the range drives ``vctrl`` to ``vc_lo`` in band 0 and the search hangs.
+     - high
+     - ``vc_lo`` ends the search: fallback band with ``low_margin``, or CAL_FAIL.
+     - ``logic``: input above and below the range
+     - @R20@
+   * - R21
+     - Loaded codes leave ``cal_done`` low; wake recalibrates with ``cg`` = 0 and the DCC code saturates.
+     - high
+     - ``cal_done`` means valid codes, searched or loaded; wake without them follows the cold-start order.
+     - ``logic``: load, standby, wake; standby during each search
+     - @R21@
+   * - R22
+     - The quadrature budget had no share for the static error.
+     - medium
+     - Static error 0.5 % of the split; ``quad`` sets the line to T ± 2 ps.
+     - ``quad``
+     - Open: the mismatch bench is built with the third release.
+   * - R23
+     - A SAR trial moves a ``ckr`` edge by 20–40 ps at 1.6 GHz and the window samplers declare loss.
+     - high
+     - The window after a code change is not judged.
+     - ``logic`` and ``model``: DCC search at 1.6 GHz with no loss flagged
+     - @R23@
+   * - R24
+     - K_DL spans 106–5263 ps/V over the crossings, so g runs 0.02–1.0 against 0.04…0.35.
+     - high
+     - The control's gain tracks the stage, so g stays in budget at every corner and crossing.
+     - ``dline`` prints g per band; crossings
+     - @R24@
+   * - S1
+     - An input phase step reaches d0 and d4 alike, so a model with no pump passes a 20 % agreement row.
+     - high
+     - ``agree`` also compares a decay from a ``vctrl`` offset; ``step_err_pct`` is the worse.
+     - ``agree`` (``model_agreement``)
+     - @S1@
+   * - S2
+     - A band change while a trim node rises gives ``ckf`` an extra edge and the divider miscounts.
+     - high
+     - ``ckf`` from the input inverter ahead of the trim stage; ``rx_on`` retimed in the gate.
+     - ``rx`` (rows ``rx_glitch_ckf``, ``rx_glitch_gate``)
+     - @S2@
+   * - S3
+     - The band search keeps a band with no room for drift, and drift then declares loss.
+     - medium
+     - Bands judged against search thresholds inside the window ends; ``low_margin``; a drift case.
+     - ``logic``; ``model`` drift case
+     - @S3@
+   * - S4
+     - Standby during the DCC search holds a trial code and wake only relocks phase.
+     - medium
+     - ``cal_done`` is cleared by a search that starts; wake without it recalibrates with the outputs on.
+     - ``logic``: ``stby`` during each search
+     - @S4@
+   * - S5
+     - A strike on a shared ``cg`` net reaches both chains of a regenerator.
+     - high
+     - A local 16-fin ``cg`` driver in each regenerator.
+     - ``regen`` (row ``cg_strike_shift``); ``strike``
+     - Met by ``regen``: the ``rclk`` edges move by 0.04 / 0.07 / 0.01 ps at tt / ss / ff for 5 fC on the
+       local ``cg`` net (schematic, whole sign-off run of the first release). The campaign over every node
+       is built with the third release.
