@@ -27,14 +27,14 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - Window samplers d4 against d0 ± Δ; lock after 4 clean windows of 16 ``lclk``, loss on a window
        outside.
      - ``samp``; ``logic`` cases; ``model`` cold start
-     - @R1@
+     - Met on the logic: lock declared in every cold start and never with a 30 ps sampler offset (``logic``, model). Window samplers: Δ 15.5 / 19.5 ps (``samp``, tt, schematic, first release). The fitted model declares lock in noiseless cold starts at tt and ff on the first-cut receiver (``model``); ss waits for the model's fit on the second cuts.
    * - R2
      - At 1.6 GHz in band 0 the pump drives ``vctrl`` past the window and the line locks in subthreshold
        with a large static error.
      - high
      - ``vmon`` flags the window's ends; the band search moves on at ``vc_hi``; the pump is clamped.
      - ``pdcp`` clamp cases; ``logic`` and ``model`` cold start at 1.6 GHz
-     - @R2@
+     - Clamp met at tt and ss with up or dn held on: 18.9 / 26.3 mV and 24.8 / 32.0 mV outside the window ends (``pdcp``, schematic); @R2FF@ The band search at 1.6 GHz ends in a band holding T inside the search thresholds (``logic``, model; ``model`` at tt and ff on the first-cut receiver).
    * - R3
      - Switching ``cg`` while two taps are high cuts two output pulses at every enable, standby and wake.
      - high
@@ -47,7 +47,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - ``div8`` runs from the free-running ``ckf``; standby drains with the pump off first.
      - ``div``; ``logic`` standby cases; 10 µs standby on the model (``relock``)
-     - @R4@
+     - ``div8`` on ``ckf`` (``div``, schematic). Standby entry, ``stby`` during each search and wake are covered by ``logic`` (model). The 10 µs standby on the model is open (fourth release).
    * - R5
      - Re-arming with the held delay past one period pairs a stale ``fb`` edge; the loop can sit at two
        periods.
@@ -55,13 +55,13 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - Arm only with the line drained and mask the first ``ref`` edge; harmonic samplers; loss starts a
        full band search from band 0.
      - ``pdcp`` mask; ``samp`` harmonics; ``logic`` two-period start and loss cases
-     - @R5@
+     - Met on the logic: 1.6 → 3.2 GHz and 3.2 → 2.4 GHz input steps relock at one period, and a two-period start is caught by the harmonic samplers (``logic``, model). Mask: ``pdcp`` at tt and ss (schematic).
    * - R6
      - Receiver trim cannot meet ±12 % of T range and a 0.4 % step over the corner spread.
      - high
      - Trim stage built like a line stage on the line's bias and band capacitors.
      - ``rx``; ``rxdd``
-     - @R6@
+     - Step and monotonic met at tt, ss and ff; range open: +10.2/−12.4 % (tt), +12.9/−16.5 % (ss), +8.5/−9.6 % (ff) of T at mid-window (``rx``, schematic). ``rxdd`` at 60 % input saturates at +63 (4.89 % at tt).
    * - R7
      - ``ref`` and ``fb`` edges differ in slew and load, so the line locks 10–19 ps off one period.
      - medium
@@ -86,13 +86,13 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - low
      - Corrected in the plan; two-flop synchronisers on every sampler.
      - ``ckload``; ``logic``
-     - @R10@
+     - Load ``ckload`` 64 × cpin + wire; two-flop synchronisers on every sampler input (``rtl/``, ``logic``).
    * - R11
      - Bands leave gaps outside tt: overlap −111 % at ss, −61 % at ff 125 °C 0.665 V.
      - high
      - Starve harder; range budgeted at the search thresholds.
      - ``dline`` (``band_overlap``) at the corners and crossings
-     - @R11@
+     - Met at tt, ss and ff: each band tunes ≥ 14.6 % and adjacent bands overlap ≥ 52 % between the search thresholds (``dline``, schematic). At the crossings the overlap holds (73 %, 64 %) but the lock range misses: 2.94 GHz at ss −40 °C, 1.79 GHz at ff 125 °C 0.665 V (``dline``, schematic); listed.
    * - R12
      - The receiver's trim stage stops the clock at some codes and ``vctrl`` levels; the high clamp let
        ``vctrl`` reach vdd − 50 mV with ``up`` held on.
@@ -100,14 +100,14 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - The trim stage passes the clock at every code over the window, every band, 40–60 % input; the
        clamps hold within 50 mV.
      - ``rx``; ``pdcp`` clamp cases
-     - @R12@
+     - Receiver: no case without a clock at tt and ss over every code at mid-window and codes −63/0/+63 at both window ends, bands 0 and 7, 40 and 60 % input (``rx``, schematic); @R12FF@ Clamps: as R2.
    * - R13
      - Duty met only by a hand-picked code; the line loses about 0.4 % of T a stage, so the outputs
        spread 1.5 % (tt) and 3.0 % (ss).
      - high
      - Duty-neutral stage (≤ 0.1 % of T a stage); the DCC code comes from a search in the same run.
      - ``dline`` duty shift; ``loop`` (``duty_loop``)
-     - @R13@
+     - Duty-neutral stage met: 0.016 / 0.097 / 0.050 % of T a stage at tt / ss / ff (``dline``, schematic). The DCC code now comes from the model's search; @R13LOOP@
    * - R14
      - At ss band 0 spans 286–332 ps, so the loop starts 8 % of T from lock, not 10 %.
      - medium
@@ -119,7 +119,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - medium
      - A 2 ps step for settling, agreement and duty runs once confirmed at each corner.
      - bench wall times in CI's log
-     - @R15@
+     - 2 ps confirmed against 1 ps in ``loop`` at tt and ss (static error within 0.04 ps, duty within 0.07 %); at ff a 2 ps step stops on the host driver's nodes, so ff runs at 1.5 ps. ``dline`` and ``rx`` confirmed likewise.
    * - R16
      - The kit's cards have no junction current, so a strike drove a node to 3.6 V.
      - medium
@@ -131,7 +131,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - low
      - One table (this one); one ``doc/`` folder; files open with a title only.
      - reading
-     - @R17@
+     - One table (this one); documents in ``doc/``; the files written or rewritten in this release open with a title only. The style pass over the older files is the fourth release's.
    * - R18
      - Lock qualification twice on transistors is about 330 ns, 138 min a corner.
      - high
@@ -145,19 +145,19 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - Range budgeted at the search thresholds; overlap ≥ 10 % + 2 × margin.
      - ``dline``; ``model`` cold start at the range ends
-     - @R19@
+     - Met at the corners: the line's range is read at the search thresholds (``dline``); the model's drift case holds lock at tt and ff (``model``, first-cut receiver). The 50 mV margin covers 65 °C of drift alone, or a 5 % supply step with 25 °C (``dline`` at tt, ss and their temperature and supply moves).
    * - R20
      - An input above the range drives ``vctrl`` to ``vc_lo`` in band 0 and the search hangs.
      - high
      - ``vc_lo`` ends the search: fallback band with ``low_margin``, or CAL_FAIL.
      - ``logic``: input above and below the range
-     - @R20@
+     - Met on the logic: inputs at 3.7, 4.0 and 1.2 GHz end in a fallback band with ``low_margin`` or CAL_FAIL, never a hang (``logic``, model).
    * - R21
      - Loaded codes leave ``cal_done`` low; wake recalibrates with ``cg`` = 0 and the DCC code saturates.
      - high
      - ``cal_done`` means valid codes, searched or loaded; wake without them follows the cold-start order.
      - ``logic``: load, standby, wake; standby during each search
-     - @R21@
+     - Met on the logic: code load, standby and wake relock with no search; ``stby`` during each search restarts calibration on wake (``logic``, model).
    * - R22
      - The quadrature budget had no share for the static error.
      - medium
@@ -169,13 +169,13 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - The window after a code change is not judged.
      - ``logic`` and ``model``: DCC search at 1.6 GHz with no loss flagged
-     - @R23@
+     - Met on the logic (DCC at 1.6 GHz, no loss flagged, ``logic``) and on the model at tt and ff (``model``, ``c16_loss`` = 0, first-cut receiver).
    * - R24
      - K_DL spans 106–5263 ps/V over the crossings, so g runs 0.02–1.0 against 0.04…0.35.
      - high
      - The control's gain tracks the stage, so g stays in budget at every corner and crossing.
      - ``dline`` prints g per band; crossings
-     - @R24@
+     - Per band at vdd/2 g is 0.12–0.26 / 0.11–0.24 / 0.15–0.30 at tt / ss / ff and 0.11–0.28 at the crossings (``dline``, schematic); the steepest slope between the search thresholds reaches 0.395 at ff in bands 6–7, and the model's ff cold start ran at g = 0.41 in band 5. Open.
    * - S1
      - An input phase step reaches d0 and d4 alike, so a model with no pump passes a 20 % agreement row.
      - high
@@ -187,19 +187,19 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - ``ckf`` from the input inverter ahead of the trim stage; ``rx_on`` retimed in the gate.
      - ``rx`` (rows ``rx_glitch_ckf``, ``rx_glitch_gate``)
-     - @S2@
+     - Traced and fixed: the first cut's ff runts came from the trim stage in band 7 leaving t2 high 38 ps, not from the gate; both trim nodes are now starved alike. 0 edges and 0 runts at tt and ss (``rx``, schematic); @S2FF@
    * - S3
      - The band search keeps a band with no room for drift, and drift then declares loss.
      - medium
      - Bands judged against search thresholds inside the window ends; ``low_margin``; a drift case.
      - ``logic``; ``model`` drift case
-     - @S3@
+     - Met on the logic: cold starts keep bands locked between ``vs_lo`` and ``vs_hi``, and a 45 mV drift after lock holds (``logic``, model); the fitted model holds a drift of vdd/14 at tt and ff (``model``).
    * - S4
      - Standby during the DCC search holds a trial code and wake only relocks phase.
      - medium
      - ``cal_done`` is cleared by a search that starts; wake without it recalibrates with the outputs on.
      - ``logic``: ``stby`` during each search
-     - @S4@
+     - Met on the logic: ``stby`` raised during the band search and during the DCC search; wake restarts calibration (``logic``, model).
    * - S5
      - A strike on a shared ``cg`` net reaches both chains of a regenerator.
      - high

@@ -3,74 +3,84 @@
 A four-phase clock generator for the DRAM interface of a radiation-tolerant many-core processor. A
 delay-locked loop takes the host's 1.6–3.2 GHz clock and delivers duty-corrected 0/90/180/270° clocks, each
 through a split-output SEU-tolerant regenerator into 64 flip-flop clock pins. Pre-layout, on the ASAP7
-predictive FinFET models (BSIM-CMG) at 0.7 V ±5 %, −40…125 °C, simulated in ngspice.
+predictive FinFET models (BSIM-CMG) at 0.7 V ±5 %, −40…125 °C, simulated in ngspice. The control logic is
+synthesisable SystemVerilog.
 
 ```
- ck_in ─▶ rx: input inv ─┬─ ckf (free-running) ─▶ div8 (TSPC) ─▶ lclk 200–400 MHz ─▶ logic
- (host)                  └─▶ trim stage (trim_up/dn) ─▶ gate (opens/closes on the trimmed clock low, rx_on) ─▶ ckr
-                                                                                                    │
-     ckr ─▶ S0 ─d0─▶ S1 ─d1─▶ S2 ─d2─▶ S3 ─d3─▶ S4 ─d4─▶ (dummy stage)      band[2:0], vbn, vbp on every stage
-             │        ▼        ▼        ▼        ▼
-             │     regen90  regen180 regen270  regen0 ─▶ rclk{0,90,180,270} ─▶ 64 × CLK pin    (cg)
-             ▼
-   pfd: ref=d0, fb=d4, arm ─▶ up/dn ─▶ cp ─▶ vctrl ═ Cloop ─▶ bias ─▶ vbn, vbp
-   samp: d4 against d0 ±Δ (window), d1 and d3 at d0 (harmonic)      vmon: vctrl against the window's ends
-   dd: Σ rclk and Σ complements ─▶ RC (2 poles) ─▶ StrongARM @ lclk ─▶ dd_out
+ ck_in ─▶ rx: input inv ─┬─ ckf (free-running) ─▶ div8 (TSPC) ─▶ lclk 200–400 MHz ─▶ ctrl (SystemVerilog)
+ (host)                  └─▶ trim stage (trim_up/dn) ─▶ gate (rx_on, retimed) ─▶ ckr          │ seq, band_search,
+                                                                                               │ dcc_search,
+     ckr ─▶ S0 ─d0─▶ S1 ─d1─▶ S2 ─d2─▶ S3 ─d3─▶ S4 ─d4─▶ S5 (dummy)   band[2:0], vbn, vbp      │ lock_detect, regs
+             │        ▼        ▼        ▼        ▼                                             │ (APB on pclk)
+             │     regen90  regen180 regen270  regen0 ─▶ rclk{0,90,180,270} ─▶ 64 × CLK pin (cg)│
+             ▼                                                                                 │
+   pfd: ref=d0, fb=d4, arm ─▶ up/dn ─▶ cp ─▶ vctrl ═ Cloop ─▶ bias ─▶ vbn, vbp                  │
+   samp: d4 against d0 ±Δ, d1 and d3 at d0 ──────────────── win_early, win_late, h1, h3 ───────▶│
+   vmon: vctrl against the window ends and the search thresholds ── vc_lo, vc_hi, vs_lo, vs_hi ▶│
+   dd: Σ rclk and Σ complements ─▶ RC ─▶ StrongARM @ lclk ─────────── dd_out ──────────────────▶│
+   ctrl ─▶ arm, rx_on, vc_preset, cg, chop, band[2:0], trim_up/dn[5:0]; status and codes on the register bus
 ```
+
+The logic calibrates the loop by itself from reset: it searches the coarse band from the shortest delay up,
+locks, turns the outputs on by drain and arm, searches the receiver's duty code on the detector and then
+tracks it. Its user guide is `doc/logic.md`; the behavioural model and the noise estimate have their own
+(`doc/model.md`, `doc/noise.md`), and `doc/benches.md` says what each bench runs and prints.
 
 ## Results
 
-First release: every analog block as first-cut transistors, the loop closed on transistors. All figures are
-**schematic** (pre-layout, ngspice, ASAP7 BSIM-CMG); none is from a model or an extracted layout. The first
-table's figures come from the whole sign-off run, `signoff run signoff/gastrel.toml` (as CI runs it), of the
-commit that last changed `benches/` or `blocks/`; the block table's from `signoff sim` of each bench at tt.
-"—" means not built yet; `signoff/pending` gives the reason for every row not met.
+Second release: the control logic, the fitted behavioural model, the second cuts of the line, the receiver,
+the pump clamps and the window monitor, and the benches `logic`, `model`, `agree`, `rxdd` and `noise`.
+"Schematic" means transistors in ngspice, pre-layout; "model" means the behavioural loop fitted to block
+decks of the same run. No figure here comes from an extracted layout. Each figure names its bench; unless a
+line says otherwise it comes from `signoff sim signoff/gastrel.toml BENCH --corner C` of that bench on the
+circuits as committed here. `signoff/pending` gives the reason for every row not met.
 
-| row (limit) | tt | ss | ff | bench |
+| row (limit) | tt | ss | ff | bench, kind |
 |---|---|---|---|---|
-| lock on transistors, 3.2 GHz, 40 % input (1) | **1** (from −40.7 ps) | 1 (from −26.3 ps¹) | 1 (from −69.5 ps) | `loop` |
-| static phase error d0→d4 (≤ 5 ps) | 0.74 ps | 0.92 ps | 1.30 ps | `loop` |
-| worst output duty error, preset trim code² (≤ 1.5 %) | 1.29 % | 5.82 % | 4.28 % | `loop` |
-| power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 0.66 mW | 0.57 mW | 0.81 mW | `loop` |
-| lowest frequency a band reaches (≤ 1.6 GHz) | 0.91 GHz | 0.80 GHz | 1.06 GHz | `dline` |
-| highest frequency a band reaches (≥ 3.2 GHz) | 4.96 GHz | 3.50 GHz | 6.92 GHz | `dline` |
-| least overlap of adjacent bands (≥ 10 %) | 45 % | −111 % (gaps) | 74 % | `dline` |
-| quadrature, mismatch seeds (≤ 1.5 %) | — | — | — | `quad` |
-| duty after DCC, receiver + detector at 60 % (≤ 1.5 %) | — | — | — | `rxdd` |
-| added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | — | — | — | `noise` |
-| strike: bad pulses (0) | — | — | — | `strike` |
-| relock after 10 µs standby (≤ 5 ps, model) | — | — | — | `model` |
-| drain-and-arm enable and disable: runts, pulses with cg = 0, missed pulses (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `enable` |
-| rclk edge shift for a strike on the local cg net (≤ 15 ps) | 0.04 ps | 0.07 ps | 0.01 ps | `regen` |
-| band change while the trim node rises: extra ckf edges, gate runts (0) | 0, 0 | void³ | 0, 3 | `rx` |
+@LOOPROWS@
+| lowest frequency a band reaches, vctrl at the search thresholds (≤ 1.6 GHz) | 1.21 GHz | 1.08 GHz | 1.45 GHz | `dline`, schematic |
+| highest frequency a band reaches, same (≥ 3.2 GHz) | 3.79 GHz | 3.24 GHz | 4.46 GHz | `dline`, schematic |
+| least overlap of adjacent bands, same (≥ 10 %) | 72 % | 52 % | 80 % | `dline`, schematic |
+| least tuning of a band, same (≥ ±12 %, own row) | 20.0 % | 14.6 % | 23.0 % | `dline`, schematic |
+| duty shift a line stage (≤ 0.1 % of T, own row) | 0.016 % | 0.097 % | 0.050 % | `dline`, schematic |
+| loop gain per cycle over the bands at vdd/2 (0.04…0.35, own rows) | 0.12–0.26 | 0.11–0.24 | 0.15–0.30 | `dline`, schematic |
+| duty after DCC, receiver + detector at 60 % (≤ 1.5 %) | 4.89 % | — | — | `rxdd`, schematic |
+| added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | 1.43 ps¹ | | `noise`, schematic estimate |
+| logic bench failures (0) | 0 of 387 checks | | | `logic`, model |
+| unknown outputs after reset, Icarus (0) | 0 | | | `logic` |
+| model cold starts reaching cal_done with lock (2, own row) | 2² | — | 2² | `model`, model |
+| quadrature, mismatch seeds (≤ 1.5 %) | — | — | — | `quad` (third release) |
+| strike: bad pulses (0) | — | — | — | `strike` (third release) |
+| relock after 10 µs standby (≤ 5 ps) | — | — | — | `model` (fourth release) |
+| drain-and-arm enable and disable: runts, pulses with cg = 0, missed pulses (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `enable`, schematic |
+| rclk edge shift for a strike on the local cg net (≤ 15 ps) | 0.007 ps | 0.015 ps | 0.005 ps | `regen`, schematic |
+| receiver trim range at mid-window, 3.2 GHz (≥ ±13 %, own row) | +10.2/−12.4 % | +12.9/−16.5 % | +8.5/−9.6 %³ | `rx`, schematic |
+| receiver worst trim step, 3.2 / 1.6 GHz (≤ 0.4 %, own row) | 0.29 / 0.21 % | 0.39 / 0.30 % | 0.22 / 0.16 %³ | `rx`, schematic |
+| receiver cases with no clock, every code (0, own row) | 0 | 0 | @RXFF@ | `rx`, schematic |
+| band change while the trim node rises: extra ckf edges, gate runts (0) | 0, 0 | 0, 0 | @RXFFG@ | `rx`, schematic |
+| pump clamps with up or dn held on, mV outside the window ends (10…50, own rows) | 18.9 / 26.3 | 24.8 / 32.0 | @CPFF@ | `pdcp`, schematic |
+| window monitor, worst trip offset of four thresholds (≤ 10 mV, own row) | 0.06 mV | 0.89 mV | 0.02 mV | `vmon`, schematic |
 
-¹ At ss band 0 spans only 286–332 ps over the whole window, so no vctrl puts the line 10 % of T from one
-period; the run starts at the window's low end. ² No DCC search yet: the bench presets the code that the search
-would settle on (`gastrel/presets.py`). ³ At ss the receiver's trim stage stops toggling for part of the code
-sweep and the run is void.
+¹ On the first cuts of the line and the receiver (noise bench, ss); the bench has not completed a run on the
+second cuts. ² On the first-cut receiver and line, before the second cuts were merged. ³ From the sweeps of
+an ff run that stopped at a later case.
 
-Loop run time (R8 of the review), from the same run: 663 s for 25 ns at tt (25.6 ms a time point, 578
-transistors plus the host driver), 1035 s for 40 ns at ss, 699 s for 25 ns at ff; the whole sign-off run took
-about 20 minutes on 8 cores (run times vary from run to run; these are from the last whole run).
+Blocks, from their own benches:
 
-Blocks at tt (schematic), from their own benches:
-
-| block | devices | figures (bench, tt) |
+| block | devices | figures (bench, tt, schematic) |
 |---|---|---|
-| `dl_stage` ×6 (`dline`) | 14 each | line S1–S4 202–315 ps in band 0, 708–1097 ps in band 7 over the window; K_DL 420–1400 ps/V (`dline`) |
-| `bias` | 14 | ibias 2.06 µA, vctrl→vbn pole 1.77 GHz, starts in 4.3 ns (`bias`) |
-| `rx` | 58 | trim range +19.8/−15.7 % of T, worst step 0.36 % at 3.2 GHz; +17.7/−14.5 %, 0.33 % at 1.6 GHz; 42 µW (`rx`) |
-| `pfd` + `cp` | 34 + 28 | I_CP 96 µA, up/dn mismatch 0.77 % over the window, zero-charge offset +0.47 ps, reset pulse 20 ps, clamps 27/32 mV outside the window (`pdcp`) |
-| `samp` | 48 | window Δ 15.5 ps early / 19.5 ps late; h1 = 0, h3 = 1 at one period (`samp`) |
-| `vmon` | 34 | trips at 0.200 V and 0.512 V (`vmon`) |
-| `regen` (`sonand2` ×2, `soinv` ×2, `rcomb`, `cgbuf`) | 42 | ck→rclk 47/49 ps, slew 15.5 ps into 46 fF, duty distortion +0.43 %, 105 µW at 3.2 GHz (`regen`) |
-| `div8` | 39 | ÷8 at 1.6, 3.2 and 4 GHz, lclk duty 49.5 % (`div`) |
-| `dd` | 43 | right decision at 49 % and 51 % with chop 0 and 1 (`dd`) |
-| whole loop | 578 + host driver | see the rows above (`loop`) |
+| `dl_stage` ×6 (`dline`) | 18 each | line S1–S4 264–396 ps in band 0 and 547–827 ps in band 7 between the search thresholds; K_DL 613–1330 ps/V at vdd/2 (`dline`) |
+| `bias` | 14 | ibias 2.06 µA, vctrl→vbp pole 0.61 GHz, starts in 4.3 ns (`bias`) |
+| `rx` | 116 | trim range +10.2/−12.4 % of T, worst step 0.29 % at 3.2 GHz; code −39 centres a 40 % input; 97.5 µW (`rx`) |
+| `pfd` + `cp` | 40 + 40 | I_CP 97.4/97.1 µA, up/dn mismatch 0.74 % over the window, zero-charge offset +0.44 ps, reset pulse 20.4 ps, leakage on vctrl 0.15 nA at mid-window (`pdcp`) |
+| `samp` | 48 | window Δ 15.5 ps early / 19.5 ps late; h1 = 0, h3 = 1 at one period (`samp`, first release) |
+| `vmon` | 76 | trips at 0.200, 0.250, 0.450 and 0.500 V (`vmon`) |
+| `regen` (`sonand2` ×2, `soinv` ×2, `rcomb`, `cgbuf`) | 42 | ck→rclk 47–50 ps, slew 15.5 ps into 46 fF, duty distortion +0.23…0.57 %, 54–105 µW at 1.6–3.2 GHz (`regen`) |
+| `div8` | 39 | ÷8 at 1.6, 3.2 and 4 GHz, lclk duty 49.5 % (`div`, first release) |
+| `dd` | 43 | right decision at 48 % and 52 % at the source, through regenerators, with chop 0 and 1, at tt, ss and ff (`dd`) |
+| `ctrl` | 1091 cells, 268 flip-flops after `yosys synth` | cold start to cal_done in 0.72 µs at 3.2 GHz and 2.77 µs at 1.6 GHz (`logic`, model) |
 
-The lock transient at tt (`loop` bench, tt, schematic; generated by `benches/plot_loop.py`):
-
-![lock transient](doc/loop_lock_tt.png)
+@LOOPTEXT@
 
 Tuning curves of the eight bands at tt (`dline` bench, tt, schematic; `benches/plot_dline.py`):
 
@@ -86,11 +96,14 @@ benches at the tt, ss and ff corners of the specification and holds each figure 
 `signoff/gastrel.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every failing item is on the pending list.
 
-- Test command: `make test` (pytest cases of the measurement code and the netlist rules of `blocks/`).
-- CI: `bash .ci/run` installs the Python packages into `build/venv`, runs `make test`, then
-  `signoff run signoff/gastrel.toml` whole, and prints `signoff/pending`.
+- Test command: `make test` (pytest cases of the measurement and model code, and the netlist rules of
+  `blocks/`).
+- CI: `bash .ci/run` installs the Python packages into `build/venv`, checks that ngspice, Verilator, Icarus,
+  Yosys and OpenVAF are on the machine, runs `make test`, then `signoff run signoff/gastrel.toml` whole,
+  prints each bench run's wall time and `signoff/pending`.
 - One bench at one corner while designing: `make bench B=dline CORNER=tt`
-  (`signoff sim signoff/gastrel.toml dline --corner tt`).
+  (`signoff sim signoff/gastrel.toml dline --corner tt`). `make logic` runs the logic bench and
+  `make logic-synth` synthesises the logic with Yosys.
 
 ## Lock, as the loop bench judges it
 
@@ -103,6 +116,8 @@ last 32 errors.
 ## Layout of the repository
 
 `blocks/` one subcircuit a file (leaf blocks hold the transistors; `dline`, `regen`, `gastrel` are parents) ·
-`benches/` ngspice decks and command benches · `model/` behavioural loop · `gastrel/` Python measurement and
-run helpers · `tests/` (`cases/` project-written inputs, `fixtures/`, `faults/`) · `signoff/` configuration,
-locked limits, `pending` · `doc/` conventions, review, plots, `notes/` (design failures with cause and fix).
+`rtl/` the control logic · `tb/` its Verilator bench and Icarus reset test · `benches/` ngspice decks and
+command benches · `model/` the fitted behavioural loop and the noise budget · `gastrel/` Python measurement
+and run helpers · `tests/` (`cases/` project-written inputs, `fixtures/`, `faults/`) · `signoff/`
+configuration, locked limits, `pending` · `doc/` user guides, conventions, the design review record, plots,
+`notes/` (design failures with cause and fix).
