@@ -50,8 +50,10 @@ set num_threads=1
 
 * The operating point at ff (-40 C) does not converge on femtoampere nodes between off devices:
 * there, and only there, every node gets 10 Gohm to ground (about 0.45 nA more leakage on vctrl).
+* reset reloads the circuit without it, so each reset below sets it again.
+* itl2: the down sweep needs more than 50 iterations at the low clamps' trip at ff.
 if @vdd[dc] gt 0.72
-  option rshunt=1e10
+  option rshunt=1e10 itl2=500
   set leakshunt = 10
 else
   set leakshunt = 0
@@ -114,6 +116,7 @@ if abs(lkmin) gt abs(lkmax)
   let cp_leak_na = lkmin
 end
 echo "cp_leak_na = $&cp_leak_na"
+* reset drops this as well: the transients below run at the default reltol and chgtol.
 option reltol=1e-4 chgtol=1e-18
 
 * charge per cycle at five phase offsets, 8 cycles from 1.0875 ns (mid-cycle)
@@ -122,6 +125,9 @@ let half = 0.5 * $vddv
 set half = "$&half"
 alterparam toff = -20p
 reset
+if $leakshunt gt 0
+  option rshunt=1e10
+end
 tran 1p 3.61n
 meas tran qq0 integ i(vmc) from=1.0875n to=3.5875n
 meas tran upm0 max v(up) from=250p to=550p
@@ -131,6 +137,9 @@ set q0 = "$&qq0"
 set bad0 = "$&bad"
 alterparam toff = -5p
 reset
+if $leakshunt gt 0
+  option rshunt=1e10
+end
 tran 1p 3.61n
 meas tran qq1 integ i(vmc) from=1.0875n to=3.5875n
 meas tran upm1 max v(up) from=250p to=550p
@@ -140,6 +149,9 @@ set q1 = "$&qq1"
 set bad1 = "$&bad"
 alterparam toff = 0p
 reset
+if $leakshunt gt 0
+  option rshunt=1e10
+end
 tran 1p 3.61n
 meas tran qq2 integ i(vmc) from=1.0875n to=3.5875n
 meas tran upm2 max v(up) from=250p to=550p
@@ -158,6 +170,9 @@ echo "cp_power_uw = $&cp_power_uw"
 echo "pfd_power_uw = $&pfd_power_uw"
 alterparam toff = 5p
 reset
+if $leakshunt gt 0
+  option rshunt=1e10
+end
 tran 1p 3.61n
 meas tran qq3 integ i(vmc) from=1.0875n to=3.5875n
 meas tran upm3 max v(up) from=250p to=550p
@@ -167,6 +182,9 @@ set q3 = "$&qq3"
 set bad3 = "$&bad"
 alterparam toff = 20p
 reset
+if $leakshunt gt 0
+  option rshunt=1e10
+end
 tran 1p 3.61n
 meas tran qq4 integ i(vmc) from=1.0875n to=3.5875n
 meas tran upm4 max v(up) from=250p to=550p
@@ -203,6 +221,10 @@ alterparam tper = 625p
 alterparam ron = 0
 alterparam vc0 = $half
 reset
+* At ff with the shunt, trap collapses the step at the first fb edge; gear integrates it.
+if $leakshunt gt 0
+  option rshunt=1e10 method=gear
+end
 tran 2p 60n 0 5p
 meas tran vchi avg v(vc) from=50n to=60n
 meas tran vchi0 avg v(vc) from=40n to=50n
@@ -224,6 +246,9 @@ alterparam ron = 1
 alterparam fon = 0
 alterparam fhold = 1
 reset
+if $leakshunt gt 0
+  option rshunt=1e10
+end
 tran 2p 60n 0 5p
 meas tran vclo avg v(vc) from=50n to=60n
 meas tran vclo0 avg v(vc) from=40n to=50n
