@@ -40,8 +40,15 @@ without the shunt, so its loss went unseen.
 **Fix (`benches/pdcp.sp`, ff only; tt and ss run as before).**
 - The shunt is set again after every `reset`, so every ff analysis runs with it, as the deck's comment says.
 - `itl2=500` for the DC sweeps at ff.
-- Gear for the high-clamp transient at ff: its figure is vctrl's mean over 10 ns after 50 ns, which the
-  integration method does not move.
+- Gear for the high-clamp transient at ff: its figure is vctrl's mean over 10 ns after 50 ns, a settled
+  level, not a charge integral (trap was not compared: it does not run there).
+
+**Result (bench `pdcp`, schematic).** At ff the whole bench runs: high clamp 21.8 mV over 5/7 vdd (drift
+0.03 mV in the last 10 ns), low clamp 25.2 mV under 2/7 vdd, both cases held, offset −0.90 ps, reset pulse
+15.2 ps, mask right, static clamps 22.8 / 27.0 mV, I_CP 98.0 / 97.4 µA, mismatch 0.91 %. The ff lines don't
+run at tt and ss, so those corners run the same analyses as before; their figures, run after the change:
+I_CP 97.4 / 96.8 µA, mismatch 0.74 / 1.18 %, held clamps 18.9 / 24.8 mV (high) and 26.3 / 32.0 mV (low),
+offset +0.44 / +0.90 ps, reset pulse 20.4 / 27.4 ps (tt / ss).
 
 The tight reltol and chgtol still apply to nothing: restoring them after each reset would change the charge
 figures at every corner, so that is left to the next change of the bench, with a rerun at tt, ss and ff.
