@@ -1,6 +1,7 @@
 """Bench rx: the receiver's duty trim at mid-window and at the window ends, and a band change."""
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -76,7 +77,9 @@ def deck(name, vdd, f_in, duty_in, vctrl, codes, hold, band_at, rx_on, tstop):
     """One transient: host clock, vctrl, band, rx_on and a code schedule into the fixture."""
     period = 1 / f_in
     changes = [(code_time(k, hold, period), c) for k, c in enumerate(codes)]
-    ctl = ngspice.control_block(f"tran {STEP} {tstop:.6g}", f"{name}.dat", VECTORS)
+    # when source stepping fails, the operating point is a 5 ns transient at 10 ps from the same nodeset
+    # (ngspice's default, 100 ns steps for 10 us, stopped on a too small step at ff)
+    ctl = ngspice.control_block(f"optran 1 0 1 10p 5n 0\ntran {STEP} {tstop:.6g}", f"{name}.dat", VECTORS)
     return f"""* gastrel rx bench, run {name}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -85,7 +88,8 @@ def deck(name, vdd, f_in, duty_in, vctrl, codes, hold, band_at, rx_on, tstop):
 .option rshunt=1e9
 * operating point by source stepping from the bias's reference near its running point: gmin stepping
 * passed through singular matrices at every corner (the run is void), and source stepping from zero did
-* not converge at ff
+* not converge at ff; at ff source stepping for the transient still fails in some cases (a plain .op of
+* the same deck converges), and the control block's transient operating point takes over
 .option gminsteps=0
 .nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077
 {complements(codes[0], vdd)}
@@ -137,10 +141,44 @@ def starts(w, vdd):
 #           and 1.6 GHz in band 7: ckr, t1 and t2 each make one full edge (past 20 % and 80 % of vdd) for
 #           each input edge that drives them
 #   glitch  3.2 GHz, code 0, rx_on low while the band goes 0 -> 7 as t1 rises
+# The runs go in two lanes, one ngspice process each; the 1.6 GHz sweep runs as codes -63..-1 and 0..63.
 # Figures: range (duty at +-63 against 0, % of T), steps between neighbouring codes, monotonic (every step
 # up), the code nearest 50 %, dead cases (code windows with a missing edge, sweeps and window runs), the
 # least swing of t1 or t2, power at 3.2 GHz code 0, extra or missing ckf edges and ckr pulses under 40 % of
 # T in the glitch run. A failed run or a sweep duty that can't be measured exits 1.
+def run_lanes(lanes):
+    """Run lists of (name, thunk) in parallel lanes, one ngspice process a lane; returns name -> result.
+    A lane stops at its first failure and every failure is raised after both lanes end."""
+    results, errors = {}, []
+
+    def lane(jobs):
+        for name, job in jobs:
+            try:
+                results[name] = job(results)
+            except Exception as exc:  # re-raised below, after the other lane ends
+                errors.append(exc)
+                return
+
+    threads = [threading.Thread(target=lane, args=(jobs,)) for jobs in lanes]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    if errors:
+        raise errors[0]
+    return results
+
+
+def t1_phase_of(w, windows, period, vdd):
+    """Phase of t1's last rise in the code-0 window of the 3.2 GHz sweep (the glitch run's band change)."""
+    win = windows[CODES.index(0)]
+    rises = measure.edges(w["time"], w["t1"], vdd / 2, "rise")
+    r = rises[(rises >= win[0]) & (rises < win[1])]
+    if not r.size:
+        raise ngspice.SimulationError("glitch: no t1 rise at code 0 in the 3.2 GHz sweep")
+    return (r[-1] - T_START) % period
+
+
 def main():
     corner, vdd, work = benchdeck.command_env()
     t_wall = time.time()
@@ -148,18 +186,64 @@ def main():
     figures, unmeasured, dead, swing_min = {}, [], 0, 100.0
     tables = {}
 
+    # two lanes of about equal simulated time: the 1.6 GHz sweep is split at code 0 into two runs
+    def sweep(tag, din, codes):
+        f_in, band = FREQS[tag]
+        return lambda r, n=f"sweep_{tag}_in{int(din * 100)}": simulate(work, n, vdd, f_in, din, vmid, codes,
+                                                                        HOLD_SWEEP, [(0, band)])
+
+    def window(tag, vc, din):
+        f_in, band = FREQS[tag]
+        return lambda r: simulate(work, f"window_{tag}_{vname_of[vc]}_in{int(din * 100)}", vdd, f_in, din, vc,
+                                  ENDS, HOLD_WINDOW, [(0, band)])
+
+    def glitch(r):
+        # rx_on low, band 0 -> 7 while t1 rises, rx_on high again
+        period = 1 / 3.2e9
+        w, windows, _ = r["sweep_32_in40"]
+        phase = t1_phase_of(w, windows, period, vdd)
+        t_off, t_on = T_START + 4 * period, T_START + 10 * period
+        t_band = T_START + 6 * period + phase - 10e-12
+        rx_on = (f"pwl(0 {vdd} {t_off:.6g} {vdd} {t_off + 20e-12:.6g} 0 {t_on:.6g} 0 "
+                 f"{t_on + 20e-12:.6g} {vdd})")
+        out = simulate(work, "glitch", vdd, 3.2e9, 0.40, vmid, [0] * 6, 2, [(0, 0), (t_band, 7)], rx_on)
+        return out + (t_band,)
+
+    vname_of = {vlo: "lo", vhi: "hi"}
+    neg, pos = [c for c in CODES if c < 0], [c for c in CODES if c >= 0]
+    f16, band16 = FREQS["16"]
+    lane_a = [("sweep_32_in40", sweep("32", 0.40, CODES)), ("glitch", glitch),
+              ("sweep_16_in40_pos", lambda r: simulate(work, "sweep_16_in40_pos", vdd, f16, 0.40, vmid, pos,
+                                                       HOLD_SWEEP, [(0, band16)]))]
+    lane_b = [("sweep_16_in40_neg", lambda r: simulate(work, "sweep_16_in40_neg", vdd, f16, 0.40, vmid, neg,
+                                                       HOLD_SWEEP, [(0, band16)])),
+              ("sweep_32_in60", sweep("32", 0.60, CODES_60))]
+    for tag in ("16", "32"):
+        for vc in (vlo, vhi):
+            for din in (0.40, 0.60):
+                lane_b.append((f"window_{tag}_{vname_of[vc]}_in{int(din * 100)}", window(tag, vc, din)))
+    runs = run_lanes([lane_a, lane_b])
+
+    # the 1.6 GHz sweep's two halves as one table
+    wn, winn, _ = runs["sweep_16_in40_neg"]
+    wp, winp, _ = runs["sweep_16_in40_pos"]
+    halves = [(wn, winn), (wp, winp)]
+
     # code sweeps at mid-window: every code at 40 % input, every third code and those next to 0 at 60 %
-    sweeps = [("32", 0.40, CODES), ("32", 0.60, CODES_60), ("16", 0.40, CODES)]
-    t1_phase = None
-    for tag, din, codes in sweeps:
+    sweeps = [("32", 0.40, CODES, [(runs["sweep_32_in40"][0], runs["sweep_32_in40"][1])]),
+              ("32", 0.60, CODES_60, [(runs["sweep_32_in60"][0], runs["sweep_32_in60"][1])]),
+              ("16", 0.40, CODES, halves)]
+    for tag, din, codes, parts in sweeps:
         f_in, band = FREQS[tag]
         period = 1 / f_in
         name = f"sweep_{tag}_in{int(din * 100)}"
-        w, windows, _ = simulate(work, name, vdd, f_in, din, vmid, codes, HOLD_SWEEP, [(0, band)])
-        duty = [trim.window_duty(w["time"], w["ckr"], win, period, vdd) for win in windows]
-        nodes = starts(w, vdd)
-        for c, d, win in zip(codes, duty, windows):
-            ok, sw = trim.window_alive(w["time"], nodes, win, period, vdd, skip=0)
+        duty, alive = [], []
+        for w, windows in parts:
+            nodes = starts(w, vdd)
+            for win in windows:
+                duty.append(trim.window_duty(w["time"], w["ckr"], win, period, vdd))
+                alive.append(trim.window_alive(w["time"], nodes, win, period, vdd, skip=0))
+        for c, d, (ok, sw) in zip(codes, duty, alive):
             swing_min = min(swing_min, sw)
             if d is None:
                 unmeasured.append(f"{name} code {c}")
@@ -175,13 +259,10 @@ def main():
         figures[f"rx_duty0_in{int(din * 100)}_pct_{tag}"] = duty[codes.index(0)]
         figures[f"rx_code50_in{int(din * 100)}_{tag}"] = trim.code_nearest(codes, duty)
         if name == "sweep_32_in40":
-            # receiver power over the code-0 window; the t1 rise used by the glitch run
+            # receiver power over the code-0 window
+            w, windows = parts[0]
             win = windows[CODES.index(0)]
             figures["rx_power_uw"] = measure.power(w["time"], -w["irx"], vdd, win[0], win[1]) * 1e6
-            rises = measure.edges(w["time"], w["t1"], vdd / 2, "rise")
-            r = rises[(rises >= win[0]) & (rises < win[1])]
-            if r.size:
-                t1_phase = (r[-1] - T_START) % period
 
     # per-code duty tables
     for name, (codes, duty) in tables.items():
@@ -192,10 +273,10 @@ def main():
     for tag in ("32", "16"):
         f_in, band = FREQS[tag]
         period = 1 / f_in
-        for vname, vc in (("lo", vlo), ("hi", vhi)):
+        for vname in ("lo", "hi"):
             for din in (0.40, 0.60):
                 name = f"window_{tag}_{vname}_in{int(din * 100)}"
-                w, windows, _ = simulate(work, name, vdd, f_in, din, vc, ENDS, HOLD_WINDOW, [(0, band)])
+                w, windows, _ = runs[name]
                 for c, win in zip(ENDS, windows):
                     ok, sw = trim.window_alive(w["time"], starts(w, vdd), win, period, vdd)
                     swing_min = min(swing_min, sw)
@@ -206,16 +287,9 @@ def main():
                     else:
                         print(f"rx {name} code {c}: duty {d:.2f} %, least swing {sw:.1f} % of vdd")
 
-    # glitch: rx_on low, band 0 -> 7 while t1 rises, rx_on high again
+    # glitch: extra or missing ckf edges and short ckr pulses
     f_in, period = 3.2e9, 1 / 3.2e9
-    if t1_phase is None:
-        raise ngspice.SimulationError("glitch: no t1 rise at code 0 in the 3.2 GHz sweep")
-    t_off, t_on = T_START + 4 * period, T_START + 10 * period
-    t_band = T_START + 6 * period + t1_phase - 10e-12
-    rx_on = (f"pwl(0 {vdd} {t_off:.6g} {vdd} {t_off + 20e-12:.6g} 0 {t_on:.6g} 0 "
-             f"{t_on + 20e-12:.6g} {vdd})")
-    codes = [0] * 6
-    w, _, _ = simulate(work, "glitch", vdd, f_in, 0.40, vmid, codes, 2, [(0, 0), (t_band, 7)], rx_on)
+    w, _, _, t_band = runs["glitch"]
     figures["wall_s"] = time.time() - t_wall
     t, tend = w["time"], w["time"][-1]
     lo, hi = T_START + period, tend - period

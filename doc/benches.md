@@ -10,7 +10,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, wall time, ms per time point |
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the window ends, the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds and their `_win` twins at the window ends, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
 | `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
-| `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
+| `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`; two ngspice processes at once) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
 | `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm; up held on (ref stopped) and dn held on (fb stopped) for 60 ns at 1.6 GHz; static pumps swept over the window | pump currents and mismatch, static clamps, reset pulse, zero-charge offset, mask, held clamps and their distance outside the window's ends (`pdcp_clamp_hi_out_v`, `pdcp_clamp_lo_out_v`), leakage on vctrl at mid-window (`pdcp_leak_na`) |
 | `samp` | `benches/samp.sp` | window and harmonic samplers | Δ each side, flags |
 | `vmon` | `benches/vmon.sp` | window monitor on four rising vctrl ramps through 2, 2.5, 4.5 and 5 sevenths of vdd, vctrl on a 500 fF node, 400 MHz clock | trip points `vmon_lo_v vmon_slo_v vmon_shi_v vmon_hi_v`, their offsets, `vmon_ok` (every flag at both ends of each ramp) |

@@ -110,3 +110,20 @@ own duty at 40 % input and 4.6 % below it at 60 %. The bench takes about 21 minu
 load (two periods a code over 127 codes at each frequency), against 12 minutes planned. Two-picosecond steps
 were checked against 1 ps at tt and ss (seven codes, 3.2 GHz, vctrl = vdd/2): the duties agree within 0.04 and
 0.03 % of T, and at ff within 0.07 %.
+
+## Operating point at ff, and the bench's run time
+Seen: at ff the window run of 1.6 GHz, band 7, vctrl = 2/7 vdd, 40 % input stopped before its transient:
+source stepping for the transient's operating point failed, and ngspice's fallback, a transient
+operating point of 100 ns steps over 10 us, stopped on a too small step, with every node of the bias
+undefined. A plain `.op` of the same deck converges by source stepping at every case and corner, to one
+point of the bias (n1 = 0.292 V, n2 = 0.448 V, start-up node 0.016 V at ff; 0.287 / 0.438 V at tt,
+0.282 / 0.437 V at ss), so the bias has its running point there; only the transient's source stepping is
+erratic at ff (cases that converged with one nodeset failed with another, in both bands).
+Fix (bench only): the control block sets that fallback to 10 ps steps over 5 ns (`optran 1 0 1 10p 5n 0`),
+from the same nodeset of the bias's reference. With it the operating point is found in all ten window and
+sweep cases at ff and ss that were tried.
+
+The bench now runs as two parallel ngspice processes of about equal simulated time: one runs the 3.2 GHz
+sweep at 40 % input, the band-change case and the 1.6 GHz sweep's codes 0..63; the other the 1.6 GHz
+sweep's codes -63..-1, the 60 % input sweep and the eight window runs. Each code is still held two
+periods and measured in its own window, at 2 ps.
