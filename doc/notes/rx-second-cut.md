@@ -96,12 +96,13 @@ Bench `rx`, schematic, vctrl = vdd/2 for the sweeps (3.2 GHz in band 0, 1.6 GHz 
 | range +63 / -63, 1.6 GHz | +10.3 / -11.3 % | +14.4 / -15.9 % | +7.7 / -8.1 % |
 | largest step, 3.2 / 1.6 GHz | 0.29 / 0.21 % | 0.39 / 0.30 % | 0.22 / 0.16 % |
 | monotonic, both | yes | yes | yes |
-| dead code windows | 0 | 0 | 0 in the sweeps and at 3.2 GHz; the run stopped before 1.6 GHz |
-| least swing of t1, t2 | 90.8 % of vdd | 86.8 % | not printed |
-| band-change case: extra ckf edges, ckr runts | 0, 0 | 0, 0 | not run |
+| dead code windows | 0 | 0 | 0 |
+| least swing of t1, t2 | 90.8 % of vdd | 86.8 % | 92.5 % |
+| band-change case: extra ckf edges, ckr runts | 0, 0 | 0, 0 | 0, 0 |
 | code nearest 50 %, 40 % input, 3.2 / 1.6 GHz | -39 / -46 | -29 / -32 | -52 / -63 |
 | code nearest 50 %, 60 % input, 3.2 GHz | 63 (47.9 %) | 60 | 63 (46.6 %) |
-| wall time | 1317 s | 1265 s | stopped after 935 s |
+| wall time, one process | 1317 s | 1265 s | stopped after 935 s |
+| wall time, two processes | 382 s | not run | 576 s |
 
 At ff the bench stopped at the window run of 1.6 GHz, band 7, vctrl = 2/7 vdd, 40 % input: the operating
 point failed (source stepping, at the bias's reference node); its sweeps had run. The range misses 13 % at tt
@@ -126,4 +127,6 @@ sweep cases at ff and ss that were tried.
 The bench now runs as two parallel ngspice processes of about equal simulated time: one runs the 3.2 GHz
 sweep at 40 % input, the band-change case and the 1.6 GHz sweep's codes 0..63; the other the 1.6 GHz
 sweep's codes -63..-1, the 60 % input sweep and the eight window runs. Each code is still held two
-periods and measured in its own window, at 2 ps.
+periods and measured in its own window, at 2 ps. The figures at tt came out as in the one-process run, and
+the ff sweeps' figures as in the ff run that stopped; the ff column above (dead windows, swing, band-change
+case) is from the two-process run.
