@@ -40,6 +40,25 @@ _STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
 _PAUSE = re.compile(r"^\s*(doAnalyses: pause requested|(tran )?simulation interrupted)\s*$")
 
 
+# An operating point that ngspice found by stepping after a singular matrix.
+_SINGULAR = re.compile(r"^\s*Warning: singular matrix", re.IGNORECASE)
+_STEPPED = re.compile(r"^\s*Note: .*(gmin|source) stepping completed", re.IGNORECASE)
+_OP_NOTE = re.compile(r"^\s*(Note: |Warning: (singular matrix|dynamic gmin stepping failed|true gmin stepping "
+                      r"failed|source stepping failed))", re.IGNORECASE)
+
+
+def _recovered(lines, i):
+    """True when the stepping notes after line i end in a completed gmin or source stepping."""
+    for ln in lines[i + 1:i + 12]:
+        if not ln.strip():
+            continue
+        if _STEPPED.search(ln):
+            return True
+        if not _OP_NOTE.search(ln):
+            return False
+    return False
+
+
 def fatal_lines(log_text, stops=0, expected=None):
     """Lines of an ngspice log that void the run.
 
@@ -47,12 +66,16 @@ def fatal_lines(log_text, stops=0, expected=None):
     `stops` pauses: the pause messages that follow each met stop condition are then not fatal, and a count
     of met conditions other than `stops` is (the run paused where it should not, or missed a pause).
     `expected` is a regular expression for other log lines that the deck causes on purpose; the caller
-    must then check that the run went on to its end."""
+    must then check that the run went on to its end. A singular matrix met while ngspice looks for an
+    operating point is not fatal when a gmin or source stepping completes right after it (the operating
+    point was found); any other singular matrix is."""
     lines = log_text.splitlines()
     met = sum(1 for ln in lines if _STOP.search(ln))
     bad = []
-    for ln in lines:
+    for i, ln in enumerate(lines):
         if stops and _PAUSE.search(ln):
+            continue
+        if _SINGULAR.search(ln) and _recovered(lines, i):
             continue
         if expected and re.search(expected, ln, re.IGNORECASE):
             continue

@@ -1,0 +1,47 @@
+"""ngspice log screening: operating points found by stepping after a singular matrix"""
+from gastrel import ngspice
+
+SOURCE_STEPPED = """Warning: singular matrix:  check nodes xbias.su and xbias.n2
+
+Note: Starting source stepping
+Note: Source stepping completed
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+"""
+
+GMIN_STEPPED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xcpl.nma1#t
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+STEPPING_FAILED = """Warning: singular matrix:  check nodes xcpu.upb and vdd#branch
+
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+"""
+
+
+def test_singular_matrix_then_source_stepping_completed_is_not_fatal():
+    assert ngspice.fatal_lines(SOURCE_STEPPED) == []
+
+
+def test_singular_matrix_then_gmin_stepping_completed_is_not_fatal():
+    assert ngspice.fatal_lines(GMIN_STEPPED) == []
+
+
+def test_singular_matrix_with_failed_stepping_is_fatal():
+    bad = ngspice.fatal_lines(STEPPING_FAILED)
+    assert any("singular matrix" in ln for ln in bad)
+    assert any("timestep too small" in ln for ln in bad)
+
+
+def test_singular_matrix_inside_a_transient_is_fatal():
+    assert ngspice.fatal_lines("Initial Transient Solution\nWarning: singular matrix:  check node q\n")
+
+
+def test_a_completed_stepping_far_below_does_not_forgive():
+    text = "Warning: singular matrix:  check node q\n" + "time = 1e-9\n" * 3 + "Note: Source stepping completed\n"
+    assert ngspice.fatal_lines(text)
