@@ -100,6 +100,19 @@ def pump_fit(toff, charge):
     return -slope, -q0 / slope
 
 
+def pump_dc(workdir):
+    """The pump's static sweeps (mid-window up, mid-window down) joined in rising vctrl; 'time' is vctrl."""
+    names = ["vcs", "iup", "idn", "ipre", "ileak"]
+    hi = measure.read_wrdata(Path(workdir) / "pump_dc_hi.txt", names, single_scale=True)
+    lo = measure.read_wrdata(Path(workdir) / "pump_dc_lo.txt", names, single_scale=True)
+    out = {"time": np.concatenate([lo["vcs"][::-1], hi["vcs"][1:]])}
+    for n in names[1:]:
+        out[n] = np.concatenate([lo[n][::-1], hi[n][1:]])
+    if np.any(np.diff(out["time"]) <= 0):
+        raise FitError("pump: the static sweeps do not join in rising vctrl")
+    return out
+
+
 def rx_shift(duty_ckr, period, duty_in):
     """ckr high time against the inverted input's, s, for each code's measured ckr duty."""
     return (np.asarray(duty_ckr, dtype=float) - (1.0 - duty_in)) * period
@@ -220,14 +233,15 @@ def pump_deck(vdd):
     """PFD and pump: static currents over vctrl, preset and leakage; charge per cycle against fb offset."""
     per = 312.5e-12
     lines = [f"* gastrel model: phase detector and pump", _header(),
-             "* the operating point stalls on floating switch nodes without a shunt: 1 Tohm a node (0.7 pA",
-             "* at most); at -40 C it needs 10 Gohm",
-             f".option rshunt={'1e10' if vdd > 0.72 else '1e12'}",
+             "* -40 C: femtoampere nodes between off devices need 10 Gohm a node, as in the pump's bench",
+             *([".option rshunt=1e10"] if vdd > 0.72 else []),
              ".param toff=0 vc0=0.35",
              f"vdd vdd 0 {vdd}",
              "* bias reference stand-ins, 2 uA each", "iib1 vdd ib1 dc 2u", "iib2 vdd ib2 dc 2u",
              "iib3 vdd ib3 dc 2u", "iib4 vdd ib4 dc 2u", "iib5 vdd ib5 dc 2u",
-             "vvc vcs 0 dc 0.35", "vmu vcs vcu 0", "vmd vcs vcd 0", "vmp vcs vcp 0", "vml vcs vcl 0",
+             "* static pumps at vcs = 0.35 + vsu - vsd: both sweeps start from mid-window, as in the",
+             "* pump's bench, and each has a rising scale",
+             "vvc vcs vsx dc 0.35", "vsu vsx vsy dc 0", "vsd 0 vsy dc 0", "vmu vcs vcu 0", "vmd vcs vcd 0", "vmp vcs vcp 0", "vml vcs vcl 0",
              f"vhi hi 0 {vdd}",
              "xcpu hi 0 0 vcu ib1 vdd 0 cp", "xcpd 0 hi 0 vcd ib2 vdd 0 cp",
              "xcpp 0 0 hi vcp ib3 vdd 0 cp", "xcpl 0 0 0 vcl ib4 vdd 0 cp",
@@ -245,9 +259,13 @@ def pump_deck(vdd):
              "Rhold vcc vmid 100G", ".ic v(vc)={vc0} v(vcc)={vc0}",
              ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1",
 
-             f"dc vvc 0.05 {vdd - 0.05:.4f} {PUMP_STEP}",
+             "set wr_singlescale",
+             f"dc vsu 0 {vdd - 0.4:.4f} {PUMP_STEP}",
              "let iup = -i(vmu)", "let idn = i(vmd)", "let ipre = i(vmp)", "let ileak = -i(vml)",
-             "set wr_singlescale", "wrdata pump_dc.txt iup idn ipre ileak",
+             "wrdata pump_dc_hi.txt v(vcs) iup idn ipre ileak",
+             f"dc vsd 0 0.30 {PUMP_STEP}",
+             "let iup = -i(vmu)", "let idn = i(vmd)", "let ipre = i(vmp)", "let ileak = -i(vml)",
+             "wrdata pump_dc_lo.txt v(vcs) iup idn ipre ileak",
              "option reltol=1e-4 chgtol=1e-18"]
     for k, t in enumerate(PUMP_TOFF):
         lines += [f"alterparam toff = {t:.4g}", "reset", "tran 1p 3.61n",
@@ -267,6 +285,13 @@ def rx_deck(vdd):
     lines = [f"* gastrel model: receiver duty per trim code", _header(),
              "* sources of legs that are off float: 1 Gohm shunts", ".option rshunt=1e9",
              ".param code=0", ".param up={max(code,0)} dn={max(-code,0)}",
+             "* operating point as in the receiver's bench: source stepping from the bias's reference near",
+             "* its running point, and the trim word's complements at each code; no direct Newton attempt",
+             "* before it (at 125 C it met a singular matrix in the bias at codes 48 and 63)",
+             ".option gminsteps=0 noopiter", ".nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077",
+             ".nodeset " + " ".join(
+                 f"v(xrx.{n}{k})={{{vdd}*(1-floor({w}/{2 ** k})+2*floor({w}/{2 ** (k + 1)}))}}"
+                 for n, w in (("tub", "up"), ("tdb", "dn")) for k in range(6)),
              f"vdd vdd 0 {vdd}", f"vctl vctrl 0 {vdd / 2}",
              "* the INVx4 inverts: the source is low for the input's high time",
              f"vck cksrc 0 pulse({vdd} 0 20p 20p 20p {RX_DUTY_IN * per - 20e-12:.5g} {per:.6g})",
@@ -298,22 +323,28 @@ def rx_deck(vdd):
 def dd_deck(vdd):
     """Duty detector: the duty at which dd_out turns, by bisection, chop 0 and 1."""
     per = 312.5e-12
-    lines = [f"* gastrel model: duty detector threshold", _header(), ".option rshunt=1e10",
-             ".param duty=0.5 chp=0", f"vdd vdd 0 {vdd}", "vch chop 0 {chp*vdd}",
-             "* four-phase clocks through a kit INVx4 (it inverts: the sources carry 1 - duty) into 46 fF"]
+    lines = [f"* gastrel model: duty detector threshold", _header(),
+             f".include {ROOT}/blocks/regen.sp", f".include {ROOT}/blocks/ckload.sp", ".option rshunt=1e10",
+             ".param duty=0.5 chp=0", f"vdd vdd 0 {vdd}", "vch chop 0 {chp*vdd}", f"vcg cg 0 {vdd}",
+             "* four-phase clocks as in the top: kit INVx4 (it inverts: the sources carry 1 - duty), then a",
+             "* regenerator into its flip-flop load"]
     for k, n in enumerate(("a0", "a90", "a180", "a270")):
         lines += [f"v{k} s{k} 0 pulse(0 {vdd} {(k + 1) * per / 4:.5g} 20p 20p {{(1-duty)*{per}-20p}} {per})",
-                  f"x{k} 0 vdd s{k} {n} INVx4_ASAP7_75t_R", f"Cl{k} {n} 0 46f"]
-    lines += [f"vk sk 0 pulse({vdd} 0 0.3n 20p 20p 1.23n 2.5n)", "xk 0 vdd sk clk INVx4_ASAP7_75t_R",
+                  f"x{k} 0 vdd s{k} k{k} INVx4_ASAP7_75t_R", f"Ck{k} k{k} 0 {{1f*wscale}}",
+                  f"xr{k} k{k} cg {n} vdd 0 regen", f"xl{k} {n} 0 ckload"]
+    lines += ["* clk's first edge at 1.9 ns, once the filter has settled (a decision on the start-up",
+              "* transient stops the run at -40 C on a too-small time step)",
+              f"vk sk 0 pulse({vdd} 0 1.9n 20p 20p 1.23n 2.5n)", "xk 0 vdd sk clk INVx4_ASAP7_75t_R",
               "Ck clk 0 {1f*wscale}", "xdd a0 a90 a180 a270 clk chop dd_out vdd 0 dd", "Cdo dd_out 0 1f",
               ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
-    # Each run's decision is read at 12 ns (the clock's edge at 10.3 ns, five time constants of the two
-    # poles); the input's duty is that of a0 itself, after the INVx4 into 46 fF.
+    # Each run's decision is read at 6 ns, after clk's second edge (4.4 ns; the filter has settled by the
+    # first, 1.9 ns, seven of its slow time constants); the input's duty is that of a0 itself, at the
+    # regenerator's output.
     for c in (0, 1):
         lines += [f"set lo = {0.5 - DD_SPAN}", f"set hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
         for k in range(DD_STEPS):
             lines += ["let mid = ($lo + $hi)/2", 'set mids = "$&mid"', "alterparam duty = $mids", "reset",
-                      "tran 2p 12n",
+                      "tran 2p 6n",
                       f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}",
                       f"meas tran ar{c}{k} when v(a0)={vdd / 2} rise=3",
                       f"meas tran af{c}{k} when v(a0)={vdd / 2} fall=1 td=$&ar{c}{k}",
@@ -347,7 +378,7 @@ def fit(workdir, corner, vdd):
 
     # pump
     log, wall["pump"] = _run(pump_deck(vdd), workdir, "fit_pump", gmin_recovers=True)
-    dc = measure.read_wrdata(workdir / "pump_dc.txt", ["iup", "idn", "ipre", "ileak"], single_scale=True)
+    dc = pump_dc(workdir)
     q = parse_points(log, "pump_charge", 2, len(PUMP_TOFF))
     trst = parse_points(log, "pump_reset", 1, 1)[0, 0]
     # Charge over 8 cycles into the capacitor's top: fb late gives dn and a negative charge.

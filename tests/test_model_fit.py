@@ -61,6 +61,34 @@ def test_pump_nan_charge_fails():
         gm.pump_fit([-10e-12, 10e-12], [1e-15, float("nan")])
 
 
+# pump's static sweeps: v(vcs) then iup idn ipre ileak, scale first
+def _write_dc(path, rows):
+    path.write_text("".join(" ".join(f"{x:.6e}" for x in r) + "\n" for r in rows))
+
+
+def test_pump_dc_joins_both_sweeps(tmp_path):
+    _write_dc(tmp_path / "pump_dc_hi.txt", [(0.0, 0.35, 1, 2, 3, 4), (0.01, 0.36, 5, 6, 7, 8)])
+    _write_dc(tmp_path / "pump_dc_lo.txt", [(0.0, 0.35, 1, 2, 3, 4), (0.01, 0.34, 9, 10, 11, 12),
+                                            (0.02, 0.33, 13, 14, 15, 16)])
+    d = gm.pump_dc(tmp_path)
+    assert np.allclose(d["time"], [0.33, 0.34, 0.35, 0.36])
+    assert np.allclose(d["iup"], [13, 9, 1, 5])
+    assert np.allclose(d["ileak"], [16, 12, 4, 8])
+
+
+def test_pump_dc_out_of_order_fails(tmp_path):
+    _write_dc(tmp_path / "pump_dc_hi.txt", [(0.0, 0.35, 1, 2, 3, 4), (0.01, 0.34, 5, 6, 7, 8)])
+    _write_dc(tmp_path / "pump_dc_lo.txt", [(0.0, 0.35, 1, 2, 3, 4), (0.01, 0.34, 9, 10, 11, 12)])
+    with pytest.raises(gm.FitError):
+        gm.pump_dc(tmp_path)
+
+
+def test_pump_dc_missing_sweep_fails(tmp_path):
+    _write_dc(tmp_path / "pump_dc_hi.txt", [(0.0, 0.35, 1, 2, 3, 4), (0.01, 0.36, 5, 6, 7, 8)])
+    with pytest.raises(Exception):
+        gm.pump_dc(tmp_path)
+
+
 # deck output
 LOG = """
 Circuit: * gastrel model

@@ -56,3 +56,28 @@ complements on 46 fF edges), and chopping can't cancel it.
 the duty of the detector's input, and a bisection that never turns fails the fit. The detector's
 offset is not fixed here: with it the model's DCC search centres the outputs near 47.9 %
 (bench `model`, tt).
+
+# model: the block decks did not reach an operating point on the second cuts
+
+**Seen.** On the second cuts every fit stopped before the loop ran (bench `loop`, schematic). At tt the
+pump deck's first point (static pumps at vctrl = 0.05 V) failed gmin and source stepping (singular
+matrix in the idle pump's clamp amplifier and in the up switch's drive); at ss it passed a singular
+matrix in the replica's source without a completed gmin stepping. At ff the detector deck's measures
+failed. The receiver deck, run at ss with the bench's own operating-point help, met a singular matrix
+in the bias at codes 48 and 63 on its direct Newton attempt, before source stepping completed.
+
+**Cause.** The pump's clamps now have full-swing inverters and bleeds: at the sweep's end, outside the
+window, both clamps and their drives switch, and the deck started there, from no solution, with a
+1 Tohm shunt that the pump's own bench doesn't use. The detector deck drove the resized detector with
+kit INVx4 into 46 fF and decided on the start-up transient, where the detector's bench drives it
+through the regenerators into their flip-flop loads with clk's first edge at 1.9 ns.
+
+**Fix.** The pump deck uses the shunt of the pump's bench (none at tt and ss, 10 Gohm at −40 °C) and
+sweeps the static pumps from mid-window up and from mid-window down, as that bench does; the two
+sweeps are joined in rising vctrl. The detector deck drives the detector as its bench does (INVx4,
+regenerator with cg high, flip-flop load), clk's first edge at 1.9 ns, the decision read at 6 ns.
+The receiver deck takes the operating-point help of the receiver's bench (source stepping from a
+nodeset of the bias and of the trim word's complements at each code, no gmin stepping) and skips the
+direct Newton attempt. Each deck then ran at tt, ss and ff (fit decks alone, schematic): pump 128 s,
+97 s, 141 s; receiver 141 s (tt), 95 s (ss); detector 432 s (ff), with its threshold at a source
+duty of 48.44 % with either chop, 49.43 % on a0 (ff).
