@@ -201,6 +201,9 @@ def line_deck(vdd):
              f".include {ROOT}/blocks/dline.sp",
              "* floating band plates and the bias loop need a DC path for the operating point",
              ".option rshunt=1e10",
+             "* operating point as in the receiver's bench: source stepping from the bias's reference near",
+             "* its running point, no gmin stepping (at 125 C it met a singular matrix in the bias)",
+             ".option gminsteps=0 noopiter", ".nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077",
              ".param vc=0.35 bnd=0 tper=625p",
              ".param b2={floor(bnd/4)} b1={floor(bnd/2)-2*floor(bnd/4)} b0={bnd-2*floor(bnd/2)}",
              f"vdd vdd 0 {vdd}", "vctl vctrl 0 {vc}",
@@ -781,8 +784,9 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     events += [f"tu{k}" for k in range(6)] + [f"td{k}" for k in range(6)]
     deck += "\n" + _control(tstop, TMAX_CAL, vectors, events, stop_after=after, vdd=fits.vdd)
     name = f"cal_{f_in / 1e9:.1f}g".replace(".", "p")
-    # The stop at cal_done prints "simulation interrupted"; the run's end is checked below.
-    log, wall = ngspice.run(deck, work, name, timeout_s=3000, expected=r"^\s*(tran )?simulation interrupted\s*$")
+    # The run pauses twice, at cal_done and at the time kept after it; a calibration that never ends
+    # (no cal_done) pauses no time and fails here. The run's end is checked below.
+    log, wall = ngspice.run(deck, work, name, timeout_s=3000, stops=2)
     points = ngspice.time_points(log)
     print(f"# {name}: {wall:.1f} s, {points} time points", flush=True)
     w = measure.read_wrdata(work / "loop.dat", ["d0", "d1", "d2", "d3", "d4", "vctrl"], single_scale=True)

@@ -76,8 +76,10 @@ through the regenerators into their flip-flop loads with clk's first edge at 1.9
 sweeps the static pumps from mid-window up and from mid-window down, as that bench does; the two
 sweeps are joined in rising vctrl. The detector deck drives the detector as its bench does (INVx4,
 regenerator with cg high, flip-flop load), clk's first edge at 1.9 ns, the decision read at 6 ns.
-The receiver deck takes the operating-point help of the receiver's bench (source stepping from a
+The receiver and line decks take the operating-point help of the receiver's bench (source stepping from a
 nodeset of the bias and of the trim word's complements at each code, no gmin stepping) and skips the
 direct Newton attempt. Each deck then ran at tt, ss and ff (fit decks alone, schematic): pump 128 s,
 97 s, 141 s; receiver 141 s (tt), 95 s (ss); detector 432 s (ff), with its threshold at a source
-duty of 48.44 % with either chop, 49.43 % on a0 (ff).
+duty of 48.44 % with either chop, 49.43 % on a0 (ff). The line deck with that help ran at tt (249 s,
+delays as before to 1 fs), ss (284 s) and ff (249 s), where it had met a singular matrix in the bias
+at ss.
