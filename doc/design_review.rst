@@ -34,7 +34,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - ``vmon`` flags the window's ends; the band search moves on at ``vc_hi``; the pump is clamped.
      - ``pdcp`` clamp cases; ``logic`` and ``model`` cold start at 1.6 GHz
-     - Clamp met at tt and ss with up or dn held on: 18.9 / 26.3 mV and 24.8 / 32.0 mV outside the window ends (``pdcp``, schematic); @R2FF@ The band search at 1.6 GHz ends in a band holding T inside the search thresholds (``logic``, model; ``model`` at tt and ff on the first-cut receiver).
+     - Clamp met at tt and ss with up or dn held on: 18.9 / 26.3 mV and 24.8 / 32.0 mV outside the window ends (``pdcp``, schematic); at ff 21.8 / 25.2 mV (``pdcp``, schematic, with the node shunt kept across the deck's resets). The band search at 1.6 GHz ends in a band holding T inside the search thresholds (``logic``, model; ``model`` at tt and ff on the first-cut receiver).
    * - R3
      - Switching ``cg`` while two taps are high cuts two output pulses at every enable, standby and wake.
      - high
@@ -67,13 +67,13 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - medium
      - Replica stage S0, dummy stage S5, every tap loaded alike.
      - ``loop`` (``static_phase_error``)
-     - @R7@
+     - Met: static error d0→d4 0.89 / 1.32 / 1.40 ps at tt / ss / ff from the model's codes (``loop``, whole sign-off run, schematic). ``quad`` is the third release's.
    * - R8
      - Lock qualification and the DCC search on transistors far exceed CI's time.
      - medium
      - The transistor loop is a settling run from preset codes; run time printed.
      - ``loop`` prints ``wall_s`` and ``ms_per_point``
-     - @R8@
+     - Shown: ``loop`` prints ``wall_s`` and ``ms_per_point``; the 3.2 GHz transistor run took 657 / 746 / 758 s at about 50 ms a time point on a loaded machine (whole sign-off run).
    * - R9
      - The relock budget counted the settling residual twice and ignored leakage at 125 °C.
      - medium
@@ -100,20 +100,20 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - The trim stage passes the clock at every code over the window, every band, 40–60 % input; the
        clamps hold within 50 mV.
      - ``rx``; ``pdcp`` clamp cases
-     - Receiver: no case without a clock at tt and ss over every code at mid-window and codes −63/0/+63 at both window ends, bands 0 and 7, 40 and 60 % input (``rx``, schematic); @R12FF@ Clamps: as R2.
+     - Receiver: no case without a clock at tt and ss over every code at mid-window and codes −63/0/+63 at both window ends, bands 0 and 7, 40 and 60 % input (``rx``, schematic); the same at ff (``rx``, schematic). Range is still short (R6). Clamps: as R2.
    * - R13
      - Duty met only by a hand-picked code; the line loses about 0.4 % of T a stage, so the outputs
        spread 1.5 % (tt) and 3.0 % (ss).
      - high
      - Duty-neutral stage (≤ 0.1 % of T a stage); the DCC code comes from a search in the same run.
      - ``dline`` duty shift; ``loop`` (``duty_loop``)
-     - Duty-neutral stage met: 0.016 / 0.097 / 0.050 % of T a stage at tt / ss / ff (``dline``, schematic). The DCC code now comes from the model's search; @R13LOOP@
+     - Duty-neutral stage met: 0.016 / 0.097 / 0.050 % of T a stage at tt / ss / ff (``dline``, schematic). The DCC code now comes from the model's search; on transistors the outputs sit within 0.85 % of 50 % at tt and 0.31 % at ff, but 3.15 % at ss, where the model predicts 0.57 % (``loop``, whole sign-off run, schematic). Open at ss.
    * - R14
      - At ss band 0 spans 286–332 ps, so the loop starts 8 % of T from lock, not 10 %.
      - medium
      - With R11.
      - ``loop`` prints ``init_err_ps``
-     - @R14@
+     - Met: the loop starts 13.9 / 10.7 / 14.5 % of T from lock at tt / ss / ff (``loop`` ``init_err_pct_of_t``, whole sign-off run).
    * - R15
      - 25 ms a time point at 1 ps on 578 devices.
      - medium
@@ -138,7 +138,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - The transistor loop settles from the model's codes with the controls of a wake; qualification and
        searches run on the model.
      - ``loop`` ≤ 12 min a corner
-     - @R18@
+     - Met in form: the transistor loop settles from the model's band, code and vctrl with the wake's drain-and-arm controls; qualification and searches run on the model. The bench's fits take about 23 minutes a corner on a loaded machine, so the 12-minute budget is open.
    * - R19
      - A line that reaches one period only at the window's end locks outside the search thresholds and no
        band is kept.
@@ -187,7 +187,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - ``ckf`` from the input inverter ahead of the trim stage; ``rx_on`` retimed in the gate.
      - ``rx`` (rows ``rx_glitch_ckf``, ``rx_glitch_gate``)
-     - Traced and fixed: the first cut's ff runts came from the trim stage in band 7 leaving t2 high 38 ps, not from the gate; both trim nodes are now starved alike. 0 edges and 0 runts at tt and ss (``rx``, schematic); @S2FF@
+     - Traced and fixed: the first cut's ff runts came from the trim stage in band 7 leaving t2 high 38 ps, not from the gate; both trim nodes are now starved alike. 0 edges and 0 runts at tt and ss (``rx``, schematic); the same at ff. Met at tt, ss and ff.
    * - S3
      - The band search keeps a band with no room for drift, and drift then declares loss.
      - medium

@@ -37,7 +37,14 @@ circuits as committed here. `signoff/pending` gives the reason for every row not
 
 | row (limit) | tt | ss | ff | bench, kind |
 |---|---|---|---|---|
-@LOOPROWS@
+| lock on transistors, 3.2 GHz, 40 % input, from the model's codes (1) | **1** (from −43.3 ps, 13.9 % of T) | 1 (from +33.4 ps, 10.7 %) | 1 (from −45.3 ps, 14.5 %) | `loop`, schematic¹ |
+| band, trim code and vctrl that the model's calibration found | 0, −40, 0.346 V | 0, −38, 0.255 V | 0, −41, 0.406 V | `loop`, model¹ |
+| static phase error d0→d4 (≤ 5 ps) | 0.89 ps | 1.32 ps | 1.40 ps | `loop`, schematic¹ |
+| worst output duty error at the model's code (≤ 1.5 %) | 0.85 % | 3.15 % | 0.31 % | `loop`, schematic¹ |
+| the model's duty error at that code | 0.27 % | 0.57 % | 0.66 % | `loop`, model¹ |
+| power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 0.80 mW | 0.71 mW | 0.96 mW | `loop`, schematic¹ |
+| lock on transistors at 1.6 GHz, 60 % input (1, own row) | @L16TT@ | @L16SS@ | @L16FF@ | `loop`, schematic¹ |
+| model against transistors, vctrl decay and input phase step (≤ 20 %) | @AGTT@ | @AGSS@ | @AGFF@ | `agree`¹ |
 | lowest frequency a band reaches, vctrl at the search thresholds (≤ 1.6 GHz) | 1.21 GHz | 1.08 GHz | 1.45 GHz | `dline`, schematic |
 | highest frequency a band reaches, same (≥ 3.2 GHz) | 3.79 GHz | 3.24 GHz | 4.46 GHz | `dline`, schematic |
 | least overlap of adjacent bands, same (≥ 10 %) | 72 % | 52 % | 80 % | `dline`, schematic |
@@ -45,25 +52,24 @@ circuits as committed here. `signoff/pending` gives the reason for every row not
 | duty shift a line stage (≤ 0.1 % of T, own row) | 0.016 % | 0.097 % | 0.050 % | `dline`, schematic |
 | loop gain per cycle over the bands at vdd/2 (0.04…0.35, own rows) | 0.12–0.26 | 0.11–0.24 | 0.15–0.30 | `dline`, schematic |
 | duty after DCC, receiver + detector at 60 % (≤ 1.5 %) | 4.89 % | — | — | `rxdd`, schematic |
-| added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | 1.43 ps¹ | | `noise`, schematic estimate |
+| added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | 1.78 ps | | `noise`, schematic estimate¹ |
 | logic bench failures (0) | 0 of 387 checks | | | `logic`, model |
 | unknown outputs after reset, Icarus (0) | 0 | | | `logic` |
-| model cold starts reaching cal_done with lock (2, own row) | 2² | — | 2² | `model`, model |
+| model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | @MFF@ | `model`, model¹ |
 | quadrature, mismatch seeds (≤ 1.5 %) | — | — | — | `quad` (third release) |
 | strike: bad pulses (0) | — | — | — | `strike` (third release) |
 | relock after 10 µs standby (≤ 5 ps) | — | — | — | `model` (fourth release) |
 | drain-and-arm enable and disable: runts, pulses with cg = 0, missed pulses (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `enable`, schematic |
 | rclk edge shift for a strike on the local cg net (≤ 15 ps) | 0.007 ps | 0.015 ps | 0.005 ps | `regen`, schematic |
-| receiver trim range at mid-window, 3.2 GHz (≥ ±13 %, own row) | +10.2/−12.4 % | +12.9/−16.5 % | +8.5/−9.6 %³ | `rx`, schematic |
-| receiver worst trim step, 3.2 / 1.6 GHz (≤ 0.4 %, own row) | 0.29 / 0.21 % | 0.39 / 0.30 % | 0.22 / 0.16 %³ | `rx`, schematic |
-| receiver cases with no clock, every code (0, own row) | 0 | 0 | @RXFF@ | `rx`, schematic |
-| band change while the trim node rises: extra ckf edges, gate runts (0) | 0, 0 | 0, 0 | @RXFFG@ | `rx`, schematic |
-| pump clamps with up or dn held on, mV outside the window ends (10…50, own rows) | 18.9 / 26.3 | 24.8 / 32.0 | @CPFF@ | `pdcp`, schematic |
+| receiver trim range at mid-window, 3.2 GHz (≥ ±13 %, own row) | +10.2/−12.4 % | +12.9/−16.5 % | +8.5/−9.6 % | `rx`, schematic |
+| receiver worst trim step, 3.2 / 1.6 GHz (≤ 0.4 %, own row) | 0.29 / 0.21 % | 0.39 / 0.30 % | 0.22 / 0.16 % | `rx`, schematic |
+| receiver cases with no clock, every code (0, own row) | 0 | 0 | 0 | `rx`, schematic |
+| band change while the trim node rises: extra ckf edges, gate runts (0) | 0, 0 | 0, 0 | 0, 0 | `rx`, schematic |
+| pump clamps with up or dn held on, mV outside the window ends (10…50, own rows) | 18.9 / 26.3 | 24.8 / 32.0 | 21.8 / 25.2 | `pdcp`, schematic |
 | window monitor, worst trip offset of four thresholds (≤ 10 mV, own row) | 0.06 mV | 0.89 mV | 0.02 mV | `vmon`, schematic |
 
-¹ On the first cuts of the line and the receiver (noise bench, ss); the bench has not completed a run on the
-second cuts. ² On the first-cut receiver and line, before the second cuts were merged. ³ From the sweeps of
-an ff run that stopped at a later case.
+¹ From the whole sign-off run, `signoff run signoff/gastrel.toml`, of the commit that last
+changed `blocks/`, `benches/` or `model/` (run in a fresh clone, as CI runs it).
 
 Blocks, from their own benches:
 
@@ -80,7 +86,18 @@ Blocks, from their own benches:
 | `dd` | 43 | right decision at 48 % and 52 % at the source, through regenerators, with chop 0 and 1, at tt, ss and ff (`dd`) |
 | `ctrl` | 1091 cells, 268 flip-flops after `yosys synth` | cold start to cal_done in 0.72 µs at 3.2 GHz and 2.77 µs at 1.6 GHz (`logic`, model) |
 
-@LOOPTEXT@
+The loop bench first fits the model to block decks at the corner, lets the model's logic calibrate at 3.2 GHz
+with 40 % input (band search, lock, outputs on, DCC search), and then runs the whole transistor deck from the
+band, trim code and vctrl that the calibration found, with vctrl offset for at least 10 % of T of phase error
+and the controls driven as on a wake. At tt the model's cold start reached cal_done in 0.76 µs at 3.2 GHz and
+2.49 µs at 1.6 GHz (`model`, tt, model). Run times of that sign-off run, on 8 cores shared by every bench:
+the loop's fits took about 23 minutes a corner and its 3.2 GHz transistor run 657 s (tt), 746 s (ss) and
+758 s (ff), about 50 ms a time point; the `model` bench took 29 minutes at tt.
+
+The lock transient at tt (`loop` bench, tt, schematic, first-cut line and receiver with the model's codes;
+generated by `benches/plot_loop.py`):
+
+![lock transient](doc/loop_lock_tt.png)
 
 Tuning curves of the eight bands at tt (`dline` bench, tt, schematic; `benches/plot_dline.py`):
 
