@@ -64,7 +64,7 @@ def main():
     }
     print("# transistors: the same two runs, in parallel", flush=True)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = {name: pool.submit(ngspice.run, text, work, name, 1500) for name, (text, _) in decks.items()}
+        jobs = {name: pool.submit(ngspice.run, text, work, name, 3000) for name, (text, _) in decks.items()}
         walls = {name: job.result()[1] for name, job in jobs.items()}
     errors = {}
     for name, (_, tstop) in decks.items():

@@ -81,7 +81,7 @@ def calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in):
             f"# {f_in / 1e9:.1f} GHz: run {tstop * 1e9:.1f} ns"]
     text = loopdeck.deck(corner, vdd, f_in, duty_in, cal.band, cal.code, vctrl0, tstop, loopdeck.STEP[corner],
                          f"loop{tag}.dat")
-    log, wall = ngspice.run(text, work, f"loop{tag}", 1500)
+    log, wall = ngspice.run(text, work, f"loop{tag}", 3000)
     out += [f"wall{tag}_s = {wall:.1f}", f"ms_per_point{tag} = {wall * 1e3 / ngspice.time_points(log):.2f}"]
     duty_model = fits.output_duty(cal.code, cal.band, cal.vctrl, f_in, duty_in)
     return out, (loopdeck.read(work, f"loop{tag}.dat", tstop), f_in, duty_model)

@@ -362,7 +362,7 @@ def worker(work, vdd, f_in):
     t_line = time.time() - t0
     deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search")
     try:
-        log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=1500, stops=stops)
+        log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=2400, stops=stops)
     except ngspice.SimulationError as exc:
         dead = re.findall(r"rxdd (\S+) does not toggle", (work / f"{tag}_search.log").read_text())
         if dead:
