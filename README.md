@@ -44,7 +44,7 @@ circuits as committed here. `signoff/pending` gives the reason for every row not
 | the model's duty error at that code | 0.27 % | 0.57 % | 0.66 % | `loop`, model¹ |
 | power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 0.80 mW | 0.71 mW | 0.96 mW | `loop`, schematic¹ |
 | lock on transistors at 1.6 GHz, 60 % input (1, own row) | @L16TT@ | @L16SS@ | @L16FF@ | `loop`, schematic¹ |
-| model against transistors, vctrl decay and input phase step (≤ 20 %) | @AGTT@ | @AGSS@ | @AGFF@ | `agree`¹ |
+| model against transistors, vctrl decay and input phase step (≤ 20 %) | 10.6 % | 49.0 % | not finished | `agree`¹ |
 | lowest frequency a band reaches, vctrl at the search thresholds (≤ 1.6 GHz) | 1.21 GHz | 1.08 GHz | 1.45 GHz | `dline`, schematic |
 | highest frequency a band reaches, same (≥ 3.2 GHz) | 3.79 GHz | 3.24 GHz | 4.46 GHz | `dline`, schematic |
 | least overlap of adjacent bands, same (≥ 10 %) | 72 % | 52 % | 80 % | `dline`, schematic |
@@ -55,7 +55,7 @@ circuits as committed here. `signoff/pending` gives the reason for every row not
 | added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | 1.78 ps | | `noise`, schematic estimate¹ |
 | logic bench failures (0) | 0 of 387 checks | | | `logic`, model |
 | unknown outputs after reset, Icarus (0) | 0 | | | `logic` |
-| model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | @MFF@ | `model`, model¹ |
+| model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | 2 | `model`, model¹ |
 | quadrature, mismatch seeds (≤ 1.5 %) | — | — | — | `quad` (third release) |
 | strike: bad pulses (0) | — | — | — | `strike` (third release) |
 | relock after 10 µs standby (≤ 5 ps) | — | — | — | `model` (fourth release) |
