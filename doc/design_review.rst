@@ -181,7 +181,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - ``agree`` also compares a decay from a ``vctrl`` offset; ``step_err_pct`` is the worse.
      - ``agree`` (``model_agreement``)
-     - Built: ``agree`` prints the decay and the phase-step parts and judges the worse. Met at tt (10.6 %: decay 5.2 %, step 10.6 %), 49.0 % at ss on the decay (``agree``, whole sign-off run, schematic against model). Open at ss and ff.
+     - Built: ``agree`` prints the decay and the phase-step parts and judges the worse. Met at tt (10.6 %: decay 5.2 %, step 10.6 %) and ff (12.7 %), 49.0 % at ss on the decay (``agree``, whole sign-off run, schematic against model). Open at ss.
    * - S2
      - A band change while a trim node rises gives ``ckf`` an extra edge and the divider miscounts.
      - high

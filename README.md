@@ -43,8 +43,8 @@ circuits as committed here. `signoff/pending` gives the reason for every row not
 | worst output duty error at the model's code (≤ 1.5 %) | 0.85 % | 3.15 % | 0.31 % | `loop`, schematic¹ |
 | the model's duty error at that code | 0.27 % | 0.57 % | 0.66 % | `loop`, model¹ |
 | power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 0.80 mW | 0.71 mW | 0.96 mW | `loop`, schematic¹ |
-| lock on transistors at 1.6 GHz, 60 % input (1, own row) | @L16TT@ | @L16SS@ | @L16FF@ | `loop`, schematic¹ |
-| model against transistors, vctrl decay and input phase step (≤ 20 %) | 10.6 % | 49.0 % | not finished | `agree`¹ |
+| lock on transistors at 1.6 GHz, 60 % input (1, own row) | 1 (from −91.0 ps, 14.6 %) | 1 (from −88.9 ps) | 1 (from −90.4 ps) | `loop`, schematic² |
+| model against transistors, vctrl decay and input phase step (≤ 20 %) | 10.6 % | 49.0 % | 12.7 % | `agree`¹ |
 | lowest frequency a band reaches, vctrl at the search thresholds (≤ 1.6 GHz) | 1.21 GHz | 1.08 GHz | 1.45 GHz | `dline`, schematic |
 | highest frequency a band reaches, same (≥ 3.2 GHz) | 3.79 GHz | 3.24 GHz | 4.46 GHz | `dline`, schematic |
 | least overlap of adjacent bands, same (≥ 10 %) | 72 % | 52 % | 80 % | `dline`, schematic |
@@ -68,8 +68,11 @@ circuits as committed here. `signoff/pending` gives the reason for every row not
 | pump clamps with up or dn held on, mV outside the window ends (10…50, own rows) | 18.9 / 26.3 | 24.8 / 32.0 | 21.8 / 25.2 | `pdcp`, schematic |
 | window monitor, worst trip offset of four thresholds (≤ 10 mV, own row) | 0.06 mV | 0.89 mV | 0.02 mV | `vmon`, schematic |
 
-¹ From the whole sign-off run, `signoff run signoff/gastrel.toml`, of the commit that last
-changed `blocks/`, `benches/` or `model/` (run in a fresh clone, as CI runs it).
+¹ From the whole sign-off run, `signoff run signoff/gastrel.toml`, of commit 168bb25, in a
+fresh clone as CI runs it; after it only time-outs, the pending list and documents changed. That run took 71 minutes, with the loop
+and `rxdd` cut by their time-outs, which were raised after it. ² The 1.6 GHz transistor decks that the loop bench wrote
+in that run, from the model's codes, run to their end separately after the bench's 40-minute time-out had cut them; judged with the
+bench's own lock rule. Output duty there is 4.6 % (tt), 4.6 % (ss) and 5.8 % (ff) from 50 %.
 
 Blocks, from their own benches:
 
