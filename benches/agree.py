@@ -17,7 +17,8 @@ import gastrel_model as model  # noqa: E402
 F_IN = 3.2e9
 DUTY_IN = 0.40
 N_CYCLES = 40           # reference cycles compared
-FIRST = 1               # first compared cycle of the decay: the first pulse through the emptied line is left out
+FIRST = 2               # first compared cycle of the decay: the first two pulses through the emptied line run
+                        # short (5.0 and 3.7 ps at ss with vctrl held) and are left out
 N_PRE = 24              # transistor cycles in lock before the phase step
 N_PRE_MODEL = 12        # model cycles before the phase step (it starts at its own lock)
 JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once (1 beside another bench)

@@ -26,6 +26,9 @@ DELTA = 15e-12
 # Delay cells: width of the input's smooth step (share of vdd) and of the output edge (timer volts)
 W_IN = 0.15
 W_OUT = 0.1
+# Delay cells: a timer is cleared while its input is within CLEAR_AT of the opposite rail (share of vdd)
+CLEAR_AT = 0.1
+CLEAR_W = 0.02
 
 # Drift case: wait after cal_done, ramp time
 DRIFT_WAIT = 50e-9
@@ -34,11 +37,12 @@ DRIFT_RAMP = 300e-9
 # Block-deck sweeps
 LINE_POINTS = 3
 LINE_DEGREE = 2
-RX_CODES = (-63, -48, -32, -16, -8, 0, 8, 16, 32, 48, 63)
+RX_CODES = (-63, -48, -32, -16, 0, 16, 32, 48, 63)
+RX_VC = (VS_LO, VS_HI)
 RX_F = 3.2e9
 RX_DUTY_IN = 0.40
 RX_BAND = 0
-PUMP_TOFF = (-10e-12, 0.0, 10e-12)
+PUMP_TOFF = (-10e-12, 10e-12)
 PUMP_STEP = 0.01
 DD_SPAN = 0.02
 DD_STEPS = 5
@@ -137,9 +141,11 @@ class Fits:
     t_reset: float                   # PFD reset pulse, s
     c_loop: float                    # F
     rx_codes: np.ndarray
-    rx_shift: np.ndarray             # ckr high time change at RX_BAND, vdd/2, RX_F, s
-    rx_delay_ref: float              # line delay at the receiver deck's bias, s
+    rx_vc: np.ndarray                # the receiver deck's two vctrl values, V
+    rx_shift: np.ndarray             # ckr high time change at RX_BAND and RX_F, s, [rx_vc, code]
     dd_threshold: tuple              # duty at dd's inputs at which dd_out turns, chop 0 and 1
+    regen_shift: np.ndarray = None   # pulse-width change d4 -> rclk0, s, [band, point]
+    regen_coef: np.ndarray = None    # straight line in vctrl per band, s
     wall: dict = field(default_factory=dict)
     summary: str = ""
 
@@ -158,17 +164,23 @@ class Fits:
     def loop_gain(self, band, vctrl):
         return self.k_dl(band, vctrl) * self.i_cp / self.c_loop
 
+    def regen_at(self, band, vctrl):
+        return np.polyval(self.regen_coef[band], vctrl)
+
     def rx_high_shift(self, code, band, vctrl):
-        """ckr high-time change at a code: the deck's figure scaled with the line's delay."""
-        scale = self.line_delay(band, vctrl) / self.rx_delay_ref
-        return float(np.interp(code, self.rx_codes, self.rx_shift)) * scale
+        """ckr high-time change at a code: the deck's two sweeps at RX_BAND, straight in vctrl between
+        them, scaled to the band by the line's delay at the same vctrl."""
+        lo, hi = (float(np.interp(code, self.rx_codes, s)) for s in self.rx_shift)
+        at = lo + (hi - lo) * (vctrl - self.rx_vc[0]) / (self.rx_vc[1] - self.rx_vc[0])
+        return at * self.line_delay(band, vctrl) / self.line_delay(RX_BAND, vctrl)
 
     def output_duty(self, code, band, vctrl, f_in, duty_in):
-        """Predicted duty of the four taps d1..d4 (the outputs 90, 180, 270, 0)."""
+        """Predicted duty of the four outputs rclk90, 180, 270, 0 (taps d1..d4 through a regenerator)."""
         period = 1.0 / f_in
         high = (1.0 - duty_in) * period + self.rx_high_shift(code, band, vctrl)
         eps = self.stage_shift(band, vctrl)
-        return [(high + (k + 1) * eps) / period for k in range(1, 5)]
+        rho = self.regen_at(band, vctrl)
+        return [(high + (k + 1) * eps + rho) / period for k in range(1, 5)]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -180,11 +192,15 @@ def _header():
             f".include {os.environ['SIGNOFF_NETLIST']}\n")
 
 
-def _tap_loads(taps=("d0", "d1", "d2", "d3", "d4")):
-    """Every tap as in the loop: two tap-buffer inputs and one regenerator input."""
+def _tap_loads(taps=("d0", "d1", "d2", "d3", "d4"), regen=()):
+    """Every tap as in the loop: two tap-buffer inputs and one regenerator input (its two chains'
+    sonand2 gates, or for the taps in `regen` a whole regenerator, cg high, into its flip-flop load)."""
     out = []
     for k, d in enumerate(taps):
         out += [f"xl{k}a {d} vdd 0 tapload", f"xl{k}b {d} vdd 0 tapload"]
+        if d in regen:
+            out += [f"xrg{k} {d} vdd rclk{k} vdd 0 regen", f"xck{k} rclk{k} 0 ckload"]
+            continue
         for s in "ab":
             out += [f"xr{k}{s} {d} vdd r{k}{s}p r{k}{s}n vdd 0 sonand2",
                     f"Cr{k}{s}p r{k}{s}p 0 {{cwire*wscale}}", f"Cr{k}{s}n r{k}{s}n 0 {{1f*wscale}}"]
@@ -195,10 +211,25 @@ def line_points(vdd):
     return np.linspace(VC_LO * vdd, VC_HI * vdd, LINE_POINTS)
 
 
+def _line_delay_guess(b, i):
+    """ngspice expression of a line point's delay as the earlier points predict it (for its run's length and
+    its band's period)."""
+    if b == 0 and i == 0:
+        return "$dprobe"
+    if b == 0:
+        return f"$d0_{i - 1}*1.2"
+    if i == 0:
+        return f"$d{b - 1}_0*1.12"
+    return f"$d{b - 1}_{i}*$d{b}_{i - 1}/$d{b - 1}_{i - 1}"
+
+
 def line_deck(vdd):
-    """Line with its real bias: S1-S4 delay and pulse widths at d0 and d4, every band and point."""
+    """Line with its real bias: S1-S4 delay, pulse widths at d0 and d4, and rclk0's pulse width (d4 into a
+    real regenerator), every band and point, clocked at the input period that the band locks to."""
+    h = vdd / 2
     lines = [f"* gastrel model: line delay and duty shift", _header(),
-             f".include {ROOT}/blocks/dline.sp",
+             f".include {ROOT}/blocks/dline.sp", f".include {ROOT}/blocks/regen.sp",
+             f".include {ROOT}/blocks/ckload.sp",
              "* floating band plates and the bias loop need a DC path for the operating point",
              ".option rshunt=1e10",
              "* operating point as in the receiver's bench: source stepping from the bias's reference near",
@@ -213,21 +244,36 @@ def line_deck(vdd):
              "xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R", "Cin ckin 0 1f",
              "xbias vctrl vbn vbp ibias vdd 0 bias", "Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2",
              "xline ckin d0 d1 d2 d3 d4 band2 band1 band0 vbn vbp vdd 0 dline",
-             _tap_loads(), ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1", "set dprev = 0.6e-9"]
-    # Each point's period follows the delay before it (T = max(625 ps, 1.3 x delay)), so the taps swing
-    # rail to rail near the locked condition.
+             _tap_loads(regen=("d4",)), ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
+    # The line's delay depends on its clock's period: at band 0, ss, 0.19 V it is 294.3 ps at 312.5 ps,
+    # 296.3 ps at 625 ps and 293.1 ps at 296 ps. Each band is clocked at the period of the input that
+    # locks in it: 312.5 ps (3.2 GHz) where the delay at vc_lo is under 1.2 x 312.5 ps, else 625 ps (1.6 GHz).
+    # The first point's delay, for that choice, from a run at 625 ps (its second pulse is settled there).
+    v0 = line_points(vdd)[0]
+    lines += [f"alterparam vc = {v0:.5f}", "alterparam bnd = 0", "alterparam tper = 625p", "reset",
+              "tran 2p 1.6n",
+              f"meas tran dlp trig v(d0) val={h} rise=2 targ v(d4) val={h} rise=2", 'set dprobe = "$&dlp"']
+    # A point whose delay the earlier points put beyond 1.15 periods runs at its delay / 1.15 (at 1.45
+    # periods the line drops pulses). Each point is read on its third pulse (at 312.5 ps the first two through the emptied line run up to
+    # 2 ps short, the third is within 0.2 ps of the steady one).
     for b in range(8):
         for i, v in enumerate(line_points(vdd)):
             n = f"{b}_{i}"
-            lines += [f"alterparam vc = {v:.5f}", f"alterparam bnd = {b}",
-                      "let tp = 1.3*$dprev", "if tp < 625e-12", "let tp = 625e-12", "end",
-                      "alterparam tper = $&tp", "reset",
-                      "let tstop = 0.2e-9 + 1.5*tp + 2.2*$dprev", "tran 2p $&tstop",
-                      f"meas tran dl{n} trig v(d0) val={vdd / 2} rise=2 targ v(d4) val={vdd / 2} rise=2",
-                      f"meas tran pa{n} trig v(d0) val={vdd / 2} rise=2 targ v(d0) val={vdd / 2} fall=2",
-                      f"meas tran pb{n} trig v(d4) val={vdd / 2} rise=2 targ v(d4) val={vdd / 2} fall=2",
-                      f"echo line_point {b} {v:.5f} $&dl{n} $&pa{n} $&pb{n}",
-                      f'set dprev = "$&dl{n}"']
+            lines += [f"alterparam vc = {v:.5f}", f"alterparam bnd = {b}", f"let dg = {_line_delay_guess(b, i)}"]
+            if i == 0:
+                lines += ["let tp = 625e-12", "if dg < 375e-12", "let tp = 312.5e-12", "end", 'set tpb = "$&tp"']
+            lines += ["let tp = $tpb", "if dg > 1.15*tp", "let tp = dg/1.15", "end", 'set tpp = "$&tp"',
+                      "alterparam tper = $tpp", "reset",
+                      "let tstop = 0.3e-9 + 2.5*$tpp + 1.6*dg", "tran 2p $&tstop",
+                      f"meas tran dl{n} trig v(d0) val={h} rise=3 targ v(d4) val={h} rise=3",
+                      f"meas tran pa{n} trig v(d0) val={h} rise=3 targ v(d0) val={h} fall=3",
+                      f"meas tran pb{n} trig v(d4) val={h} rise=3 targ v(d4) val={h} fall=3",
+                      f"meas tran t4r{n} when v(d4)={h} rise=3",
+                      f"meas tran rr{n} when v(rclk4)={h} rise=1 td=$&t4r{n}",
+                      f"meas tran rf{n} when v(rclk4)={h} fall=1 td=$&rr{n}",
+                      f"let pr{n} = rf{n} - rr{n}",
+                      f"echo line_point {b} {v:.5f} $&dl{n} $&pa{n} $&pb{n} $&pr{n} $tpp",
+                      f'set d{n} = "$&dl{n}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -274,7 +320,8 @@ def pump_deck(vdd):
         lines += [f"alterparam toff = {t:.4g}", "reset", "tran 1p 3.61n",
                   f"meas tran q{k} integ i(vmc) from=1.0875n to=3.5875n",
                   f"echo pump_charge {t:.4g} $&q{k}"]
-        if t == 0.0:
+        if t > 0:
+            # fb late: up is the later input, so its pulse is the reset's width
             lines += [f"meas tran trst trig v(up) val={vdd / 2} rise=4 targ v(up) val={vdd / 2} fall=4",
                       "echo pump_reset $&trst"]
     lines += [".endc", ".end"]
@@ -282,12 +329,12 @@ def pump_deck(vdd):
 
 
 def rx_deck(vdd):
-    """Receiver on the line's bias: ckr duty for each trim code."""
+    """Receiver on the line's bias: ckr duty for each trim code, at the two vctrl values RX_VC."""
     per = 1.0 / RX_F
     b2, b1, b0 = (RX_BAND >> 2) & 1, (RX_BAND >> 1) & 1, RX_BAND & 1
     lines = [f"* gastrel model: receiver duty per trim code", _header(),
              "* sources of legs that are off float: 1 Gohm shunts", ".option rshunt=1e9",
-             ".param code=0", ".param up={max(code,0)} dn={max(-code,0)}",
+             ".param code=0 vcx=0.35", ".param up={max(code,0)} dn={max(-code,0)}",
              "* operating point as in the receiver's bench: source stepping from the bias's reference near",
              "* its running point, and the trim word's complements at each code; no direct Newton attempt",
              "* before it (at 125 C it met a singular matrix in the bias at codes 48 and 63)",
@@ -295,7 +342,7 @@ def rx_deck(vdd):
              ".nodeset " + " ".join(
                  f"v(xrx.{n}{k})={{{vdd}*(1-floor({w}/{2 ** k})+2*floor({w}/{2 ** (k + 1)}))}}"
                  for n, w in (("tub", "up"), ("tdb", "dn")) for k in range(6)),
-             f"vdd vdd 0 {vdd}", f"vctl vctrl 0 {vdd / 2}",
+             f"vdd vdd 0 {vdd}", "vctl vctrl 0 {vcx}",
              "* the INVx4 inverts: the source is low for the input's high time",
              f"vck cksrc 0 pulse({vdd} 0 20p 20p 20p {RX_DUTY_IN * per - 20e-12:.5g} {per:.6g})",
              "xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R", "Cin ckin 0 {1f*wscale}",
@@ -312,13 +359,16 @@ def rx_deck(vdd):
               "xs0 ckr d0 band2 band1 band0 vbn vbp vdd 0 dl_stage", "Cd0 d0 0 {1f*wscale}",
               f"vrst rst_n 0 {vdd}", "xdiv ckf rst_n lclk vdd 0 div8",
               ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
-    for k, c in enumerate(RX_CODES):
-        lines += [f"alterparam code = {c}", "reset", f"tran 1p {3.3 * per + 0.6e-9:.5g}",
-                  f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td=0.6n",
-                  f"meas tran rb{k} when v(ckr)={vdd / 2} rise=2 td=0.6n",
-                  f"meas tran fa{k} when v(ckr)={vdd / 2} fall=1 td=$&ra{k}",
-                  f"let du{k} = (fa{k} - ra{k})/(rb{k} - ra{k})",
-                  f"echo rx_point {c} $&du{k}"]
+    for j, frac in enumerate(RX_VC):
+        lines += [f"alterparam vcx = {frac * vdd:.5f}"]
+        for i, c in enumerate(RX_CODES):
+            k = f"{j}_{i}"
+            lines += [f"alterparam code = {c}", "reset", f"tran 1p {3.3 * per + 0.6e-9:.5g}",
+                      f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td=0.6n",
+                      f"meas tran rb{k} when v(ckr)={vdd / 2} rise=2 td=0.6n",
+                      f"meas tran fa{k} when v(ckr)={vdd / 2} fall=1 td=$&ra{k}",
+                      f"let du{k} = (fa{k} - ra{k})/(rb{k} - ra{k})",
+                      f"echo rx_point {j} {c} $&du{k}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -340,14 +390,15 @@ def dd_deck(vdd):
               f"vk sk 0 pulse({vdd} 0 1.9n 20p 20p 1.23n 2.5n)", "xk 0 vdd sk clk INVx4_ASAP7_75t_R",
               "Ck clk 0 {1f*wscale}", "xdd a0 a90 a180 a270 clk chop dd_out vdd 0 dd", "Cdo dd_out 0 1f",
               ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
-    # Each run's decision is read at 6 ns, after clk's second edge (4.4 ns; the filter has settled by the
-    # first, 1.9 ns, seven of its slow time constants); the input's duty is that of a0 itself, at the
-    # regenerator's output.
+    # Each run's decision is read at 4.7 ns, after clk's second edge (4.4 ns; the filter has settled by the
+    # first, 1.9 ns, seven of its slow time constants). The first decision is not the comparator's steady
+    # one: it turns at a0 = 48.45 % where the second turns at 49.49 % (ss). The input's duty is that of a0
+    # itself, at the regenerator's output.
     for c in (0, 1):
         lines += [f"set lo = {0.5 - DD_SPAN}", f"set hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
         for k in range(DD_STEPS):
             lines += ["let mid = ($lo + $hi)/2", 'set mids = "$&mid"', "alterparam duty = $mids", "reset",
-                      "tran 2p 6n",
+                      "tran 2p 4.7n",
                       f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}",
                       f"meas tran ar{c}{k} when v(a0)={vdd / 2} rise=3",
                       f"meas tran af{c}{k} when v(a0)={vdd / 2} fall=1 td=$&ar{c}{k}",
@@ -358,17 +409,10 @@ def dd_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-def _run(text, workdir, name, timeout_s=1200, gmin_recovers=False):
-    """Run a block deck. With gmin_recovers, a singular matrix met inside the operating point's gmin
-    stepping is accepted when the stepping then completes (the pump deck at -40 C)."""
-    expected = r"^\s*Warning: singular matrix" if gmin_recovers else None
-    log, wall = ngspice.run(text, workdir, name, timeout_s, expected=expected)
-    lines = log.splitlines()
-    for i, ln in enumerate(lines):
-        if "singular matrix" in ln.lower():
-            after = " ".join(lines[i + 1:i + 4]).lower()
-            if "gmin stepping completed" not in after:
-                raise ngspice.SimulationError(f"{name}: {ln.strip()} without a completed gmin stepping")
+def _run(text, workdir, name, timeout_s=1200):
+    """Run a block deck (gastrel/ngspice.py judges its log: a singular matrix passes only when a gmin or
+    source stepping completes right after it)."""
+    log, wall = ngspice.run(text, workdir, name, timeout_s)
     print(f"# {name}: {wall:.1f} s", flush=True)
     return log, wall
 
@@ -380,7 +424,7 @@ def fit(workdir, corner, vdd):
     wall = {}
 
     # pump
-    log, wall["pump"] = _run(pump_deck(vdd), workdir, "fit_pump", gmin_recovers=True)
+    log, wall["pump"] = _run(pump_deck(vdd), workdir, "fit_pump")
     dc = pump_dc(workdir)
     q = parse_points(log, "pump_charge", 2, len(PUMP_TOFF))
     trst = parse_points(log, "pump_reset", 1, 1)[0, 0]
@@ -390,10 +434,10 @@ def fit(workdir, corner, vdd):
 
     # receiver
     log, wall["rx"] = _run(rx_deck(vdd), workdir, "fit_rx")
-    rx = parse_points(log, "rx_point", 2, len(RX_CODES))
-    if np.any(np.diff(rx[:, 1]) <= 0):
+    rx = parse_points(log, "rx_point", 3, len(RX_VC) * len(RX_CODES)).reshape(len(RX_VC), len(RX_CODES), 3)
+    if np.any(np.diff(rx[:, :, 2], axis=1) <= 0):
         print("# rx: ckr duty is not monotonic in the code", flush=True)
-    rshift = rx_shift(rx[:, 1], 1.0 / RX_F, RX_DUTY_IN)
+    rshift = rx_shift(rx[:, :, 2], 1.0 / RX_F, RX_DUTY_IN)
 
     # duty detector
     log, wall["dd"] = _run(dd_deck(vdd), workdir, "fit_dd")
@@ -407,20 +451,24 @@ def fit(workdir, corner, vdd):
 
     # line
     log, wall["line"] = _run(line_deck(vdd), workdir, "fit_line")
-    pts = parse_points(log, "line_point", 5, 8 * LINE_POINTS)
+    pts = parse_points(log, "line_point", 7, 8 * LINE_POINTS)
+    if np.any(pts[:, 2] > 1.5 * pts[:, 6]):
+        raise FitError("line: a delay over 1.5 periods (a pulse lost in the line)")
     vc = line_points(vdd)
     delay = pts[:, 2].reshape(8, LINE_POINTS)
     shift = ((pts[:, 4] - pts[:, 3]) / 4).reshape(8, LINE_POINTS)
+    regen = (pts[:, 5] - pts[:, 4]).reshape(8, LINE_POINTS)
     if (delay <= 0).any():
         raise FitError("line: a delay that is not positive")
     dcoef = np.array([fit_poly(vc, delay[b], LINE_DEGREE) for b in range(8)])
     scoef = np.array([fit_poly(vc, shift[b], 1) for b in range(8)])
+    rcoef = np.array([fit_poly(vc, regen[b], 1) for b in range(8)])
 
     fits = Fits(corner=corner, vdd=vdd, vc_points=vc, delay=delay, pw_shift=shift, delay_coef=dcoef,
                 shift_coef=scoef, pump_v=dc["time"], i_up=dc["iup"], i_dn=dc["idn"], i_pre=dc["ipre"],
                 i_leak=dc["ileak"], i_cp=i_cp, pump_offset=offset, t_reset=trst, c_loop=c_loop,
-                rx_codes=rx[:, 0], rx_shift=rshift, rx_delay_ref=None, dd_threshold=th, wall=wall)
-    fits.rx_delay_ref = float(fits.line_delay(RX_BAND, vdd / 2))
+                rx_codes=rx[0, :, 1], rx_vc=np.array(RX_VC) * vdd, rx_shift=rshift, dd_threshold=th,
+                regen_shift=regen, regen_coef=rcoef, wall=wall)
     fits.summary = summary(fits)
     return fits
 
@@ -436,7 +484,8 @@ def summary(f):
                 f"fit_kdl_b{b}_ps_per_v = {f.k_dl(b, vm) * 1e12:.1f}",
                 f"fit_g_b{b} = {f.loop_gain(b, vm):.3f}",
                 f"fit_shift_b{b}_pct_of_delay = {100 * f.stage_shift(b, vm) / (f.line_delay(b, vm) / 4):.3f}",
-                f"fit_dly_b{b}_resid_ps = {np.abs(res).max() * 1e12:.3f}"]
+                f"fit_dly_b{b}_resid_ps = {np.abs(res).max() * 1e12:.3f}",
+                f"fit_regen_b{b}_ps = {f.regen_at(b, vm) * 1e12:.2f}"]
     i_mid = f.pump_at(vm)
     win = (f.pump_v >= VC_LO * f.vdd) & (f.pump_v <= VC_HI * f.vdd)
     out += [f"fit_icp_ua = {f.i_cp * 1e6:.2f}",
@@ -447,9 +496,10 @@ def summary(f):
             f"fit_pump_offset_ps = {f.pump_offset * 1e12:.3f}",
             f"fit_pfd_reset_ps = {f.t_reset * 1e12:.2f}",
             f"fit_pump_dc_over_charge = {i_mid / f.i_cp:.3f}",
-            f"fit_rx_range_pos_pct = {100 * (f.rx_shift[-1] - f.rx_shift[list(f.rx_codes).index(0)]) * RX_F:.2f}",
-            f"fit_rx_range_neg_pct = {100 * (f.rx_shift[0] - f.rx_shift[list(f.rx_codes).index(0)]) * RX_F:.2f}",
-            f"fit_rx_duty0_pct = {100 * (1 - RX_DUTY_IN + f.rx_shift[list(f.rx_codes).index(0)] * RX_F):.2f}",
+            *(f"fit_rx_{lh}_range_pos_pct = {100 * (s[-1] - s[list(f.rx_codes).index(0)]) * RX_F:.2f}\n"
+              f"fit_rx_{lh}_range_neg_pct = {100 * (s[0] - s[list(f.rx_codes).index(0)]) * RX_F:.2f}\n"
+              f"fit_rx_{lh}_duty0_pct = {100 * (1 - RX_DUTY_IN + s[list(f.rx_codes).index(0)] * RX_F):.2f}"
+              for lh, s in zip(("vslo", "vshi"), f.rx_shift)),
             f"fit_dd_threshold_c0_pct = {100 * f.dd_threshold[0]:.3f}",
             f"fit_dd_threshold_c1_pct = {100 * f.dd_threshold[1]:.3f}"]
     return "\n".join(out)
@@ -530,12 +580,15 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
 
     # timer delay cell
     s_in = f"0.5*(1 + tanh((v(in) - {h})/{_num(w_in)}))"
+    clr_r = f"0.5*(1 - tanh((v(in) - {_num(CLEAR_AT * vdd)})/{_num(CLEAR_W * vdd)}))"
+    clr_f = f"0.5*(1 + tanh((v(in) - {_num((1 - CLEAR_AT) * vdd)})/{_num(CLEAR_W * vdd)}))"
     l += [".subckt dcell in out dr df",
           "* timers reach 1 V at the rise and fall delays (ns on dr, df) and are cleared while idle.",
           "* The input's state is a smooth step, so that a timer starts at the input's crossing and not at",
-          "* the next time point.",
-          f"Cr r 0 1f", f"Br 0 r I = {s_in}*1e-6/max(v(dr), 1e-3) - (1 - {s_in})*1e-4*v(r)",
-          f"Cf f 0 1f", f"Bf 0 f I = (1 - {s_in})*1e-6/max(v(df), 1e-3) - {s_in}*1e-4*v(f)",
+          "* the next time point. A timer is cleared only while the input sits near the opposite rail:",
+          "* clearing it through the input's edge cost 0.7 ps a cell at 78 ps and 8 ps at 250 ps.",
+          f"Cr r 0 1f", f"Br 0 r I = {s_in}*1e-6/max(v(dr), 1e-3) - {clr_r}*1e-4*v(r)",
+          f"Cf f 0 1f", f"Bf 0 f I = (1 - {s_in})*1e-6/max(v(df), 1e-3) - {clr_f}*1e-4*v(f)",
           f"Bo out 0 V = {vdd}*({s_in}*0.5*(1 + tanh((v(r) - 1)/{w_out}))"
           f" + (1 - {s_in})*0.5*(1 - tanh((v(f) - 1)/{w_out})))",
           ".ends dcell"]
@@ -577,13 +630,18 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
     vv = f"min(max(v(vctrl) + v(ndrift), {_num(vlo_fit)}), {_num(vhi_fit)})"
     dl = [_poly(c * 1e9 / 4, "vv") for c in fits.delay_coef]
     sh = [_poly(c * 1e9, "vv") for c in fits.shift_coef]
-    trim = f"{_pwl('v(code)', fits.rx_codes, fits.rx_shift, 1e9)}*v(q)*4/{_num(fits.rx_delay_ref * 1e9)}"
+    rx_lo, rx_hi = (_pwl('v(code)', fits.rx_codes, s_, 1e9) for s_ in fits.rx_shift)
+    v0, v1 = fits.rx_vc
+    trim = (f"({rx_lo} + ({rx_hi} - {rx_lo})*(vv() - {_num(v0)})/{_num(v1 - v0)})"
+            f"*v(q)*4/({_poly(fits.delay_coef[RX_BAND] * 1e9, 'vv()')})")
+    rg = [_poly(c * 1e9, "vv()") for c in fits.regen_coef]
     l += ["* line: a quarter of the fitted S1-S4 delay a stage (ns), the fall later by the stage's duty shift",
           f".func vv() {{{vv}}}",
           f"Bq q 0 V = {_select(dl, 'v(bidx)').replace('vv', 'vv()')}",
           f"Bdf df 0 V = max(v(q) + {_select(sh, 'v(bidx)').replace('vv', 'vv()')}, 1e-3)",
-          "* receiver trim: ckr's high time moves by the code's share at the deck's bias, scaled with the",
-          "* line's delay (the trim stage is biased and loaded like a line stage); it is carried on S0's fall",
+          "* receiver trim: ckr's high time moves by the code's share at the deck's two biases (straight in",
+          "* vctrl between them), scaled to the band by the line's delay (the trim stage is biased and loaded",
+          "* like a line stage); it is carried on S0's fall",
           f"Bdf0 df0 0 V = min(max(v(df) + {trim}, 1e-3), {_num(0.95e9 * duty_in * period)})",
           "* gate: rx_on retimed while x is low; ckf is the input's sense (not x)",
           "aen rx_on xn zero zero en enb dlat", f"Bckr ckr 0 V = v(x)*v(en_a)/{vdd}",
@@ -627,8 +685,10 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
             l += [f"a{n}i {n}_above {n}_cmp dinv", f"a{n}f {n}_cmp lclk zero zero {n} {n}_b dff"]
         else:
             l += [f"a{n}f {n}_above lclk zero zero {n} {n}_b dff"]
-    l += ["* outputs (taps d1..d4 gated by cg) and duty detector: two 1 ns poles, threshold per chop",
-          f"Bsum sp 0 V = v(cg_a)*(v(d1) + v(d2) + v(d3) + v(d4))/{4 * vdd}",
+    l += ["* outputs (taps d1..d4 gated by cg, each widened by the regenerator's pulse-width change) and",
+          "* duty detector: two 1 ns poles, threshold per chop",
+          f"Bsum sp 0 V = v(cg_a)*((v(d1) + v(d2) + v(d3) + v(d4))/{4 * vdd}"
+          f" + {_select(rg, 'v(bidx)')}*{_num(f_in * 1e-9)})",
           "Rp1 sp sp1 50k", "Cp1 sp1 0 20f", "Rp2 sp1 sp2 50k", "Cp2 sp2 0 20f",
           f"Bcmp cmp 0 V = v(sp2) > {vdd}*(v(chop_a) > {h} ? {_num(fits.dd_threshold[1])} : "
           f"{_num(fits.dd_threshold[0])}) ? {vdd} : 0",

@@ -131,20 +131,23 @@ def test_rx_shift_from_duty():
     assert shift == pytest.approx([0.0, 0.05 * period, -0.05 * period], abs=1e-18)
 
 
-def _fits(shift_a_stage=-1e-12):
+def _fits(shift_a_stage=-1e-12, regen=0.0):
     vc = gm.line_points(0.7)
     delay = np.array([(230e-12 + 110e-12 * b) * (1 + 1.3 * (vc - 0.35)) for b in range(8)])
     shift = np.full((8, vc.size), shift_a_stage)
+    rg = np.full((8, vc.size), regen)
     pv = np.linspace(0.05, 0.65, 61)
     codes = np.array([-63.0, 0.0, 63.0])
-    f = gm.Fits("tt", 0.7, vc, delay, shift,
-                np.array([gm.fit_poly(vc, d, gm.LINE_DEGREE) for d in delay]),
-                np.array([gm.fit_poly(vc, s, 1) for s in shift]),
-                pv, np.full(pv.size, 96e-6), np.full(pv.size, 96e-6), np.full(pv.size, 8e-6),
-                np.zeros(pv.size), 96e-6, 0.0, 20e-12, 500e-15,
-                codes, np.array([-50e-12, 0.0, 50e-12]), 0.0, (0.5, 0.5))
-    f.rx_delay_ref = float(f.line_delay(0, 0.35))
-    return f
+    # the trim at vs_lo (0.25 V) is 0.8 of that at vs_hi (0.45 V)
+    rx = np.array([[-40e-12, 0.0, 40e-12], [-50e-12, 0.0, 50e-12]])
+    return gm.Fits(corner="tt", vdd=0.7, vc_points=vc, delay=delay, pw_shift=shift,
+                   delay_coef=np.array([gm.fit_poly(vc, d, gm.LINE_DEGREE) for d in delay]),
+                   shift_coef=np.array([gm.fit_poly(vc, s, 1) for s in shift]),
+                   pump_v=pv, i_up=np.full(pv.size, 96e-6), i_dn=np.full(pv.size, 96e-6),
+                   i_pre=np.full(pv.size, 8e-6), i_leak=np.zeros(pv.size), i_cp=96e-6, pump_offset=0.0,
+                   t_reset=20e-12, c_loop=500e-15, rx_codes=codes, rx_vc=np.array(gm.RX_VC) * 0.7,
+                   rx_shift=rx, dd_threshold=(0.5, 0.5), regen_shift=rg,
+                   regen_coef=np.array([gm.fit_poly(vc, r, 1) for r in rg]))
 
 
 def test_output_duty_follows_stage_shift():
@@ -155,13 +158,35 @@ def test_output_duty_follows_stage_shift():
     assert duty[3] == pytest.approx(0.60 - 5e-12 * 3.2e9, abs=1e-12)
 
 
+def test_output_duty_carries_the_regenerator():
+    narrow = _fits(0.0, regen=-3e-12).output_duty(0, 0, 0.35, 3.2e9, 0.40)
+    wide = _fits(0.0, regen=2e-12).output_duty(0, 0, 0.35, 3.2e9, 0.40)
+    assert narrow[2] == pytest.approx(0.60 - 3e-12 * 3.2e9, abs=1e-12)
+    assert wide[2] == pytest.approx(0.60 + 2e-12 * 3.2e9, abs=1e-12)
+
+
 def test_rx_trim_scales_with_line_delay():
     f = _fits(0.0)
     short = f.rx_high_shift(63, 0, 0.35)
     long = f.rx_high_shift(63, 4, 0.35)
-    assert short == pytest.approx(50e-12, rel=1e-9)
-    assert long == pytest.approx(50e-12 * (230 + 440) / 230, rel=1e-9)
-    assert f.rx_high_shift(-63, 0, 0.35) == pytest.approx(-50e-12, rel=1e-9)
+    assert short == pytest.approx(45e-12, rel=1e-9)
+    assert long == pytest.approx(45e-12 * (230 + 440) / 230, rel=1e-9)
+    assert f.rx_high_shift(-63, 0, 0.35) == pytest.approx(-45e-12, rel=1e-9)
+
+
+def test_rx_trim_straight_in_vctrl():
+    f = _fits(0.0)
+    assert f.rx_high_shift(63, 0, 0.25) == pytest.approx(40e-12, rel=1e-9)
+    assert f.rx_high_shift(63, 0, 0.45) == pytest.approx(50e-12, rel=1e-9)
+    # beyond the deck's two biases the line goes on
+    assert f.rx_high_shift(-63, 0, 0.20) == pytest.approx(-37.5e-12, rel=1e-9)
+
+
+def test_line_delay_guess_follows_earlier_points():
+    assert gm._line_delay_guess(0, 0) == "$dprobe"
+    assert gm._line_delay_guess(0, 2) == "$d0_1*1.2"
+    assert gm._line_delay_guess(3, 0) == "$d2_0*1.12"
+    assert gm._line_delay_guess(3, 2) == "$d2_2*$d3_1/$d2_1"
 
 
 def test_loop_gain():

@@ -13,13 +13,20 @@ Every figure it gives is a model figure and is printed as such by bench `model`.
 
 | deck | what it runs | fit |
 |---|---|---|
-| line | `dline` with its real bias and every tap loaded as in the loop, 8 bands at vctrl = 2/7, 1/2 and 5/7 of vdd, 2 ps step | S1–S4 delay D(band, vctrl) as a quadratic per band; pulse-width change a stage ε(band, vctrl) as a straight line |
-| pump | `pfd` + `cp` into 500 fF·cscale: static up, dn and preset currents and the idle leakage over vctrl (DC), charge per cycle at fb offsets of −10, 0 and +10 ps (3.2 GHz) | tables over vctrl; I_CP = −dQ/dt_off and the zero-charge offset t₀ from a straight line; the reset pulse |
-| rx | `rx` on the line's bias (band 0, vctrl = vdd/2), 3.2 GHz, 40 % input, 11 trim codes | ckr high-time change Δt(code) |
-| dd | `dd` on four-phase clocks into 46 fF, bisection of the input duty, chop 0 and 1 | the duty at which `dd_out` turns, per chop |
+| line | `dline` with its real bias and every tap loaded as in the loop (d4 into a whole regenerator and its flip-flop load), 8 bands at vctrl = 2/7, 1/2 and 5/7 of vdd, clocked at the period of the input that locks in the band (312.5 ps where the delay at 2/7 of vdd is under 375 ps, else 625 ps), read on the third pulse, 2 ps step | S1–S4 delay D(band, vctrl) as a quadratic per band; pulse-width change a stage ε(band, vctrl) and the regenerator's ρ(band, vctrl) as straight lines |
+| pump | `pfd` + `cp` into 500 fF·cscale: static up, dn and preset currents and the idle leakage over vctrl (DC), charge per cycle at fb offsets of −10 and +10 ps (3.2 GHz) | tables over vctrl; I_CP = −dQ/dt_off and the zero-charge offset t₀ from a straight line; the reset pulse |
+| rx | `rx` on the line's bias (band 0, vctrl at the search thresholds 2.5/7 and 4.5/7 of vdd), 3.2 GHz, 40 % input, 9 trim codes | ckr high-time change Δt(code, vctrl) |
+| dd | `dd` on four-phase clocks through regenerators into their flip-flop loads, bisection of the input duty, chop 0 and 1, decided on clk's second edge | the duty at which `dd_out` turns, per chop |
 
 The fits are printed as `fit_...` lines: delay at the window ends, K_DL and the loop gain g per band,
-pump currents, offset, leakage, receiver range and the detector's thresholds.
+pump currents, offset, leakage, the regenerator's pulse-width change, the receiver's range at both
+biases and the detector's thresholds.
+
+The line's delay depends on its clock's period, not only on vctrl and the band: at band 0, ss and
+vctrl = 0.19 V it is 294.3 ps at 312.5 ps, 296.3 ps at 625 ps and 293.1 ps at 296 ps. The loop runs the
+line at its input's period, so each band is fitted at the period that locks in it. Against the
+transistor top with vctrl held (band 0, code −38, ss, 3.2 GHz), the fit is 0.5–0.6 ps long at 0.2545,
+0.2664 and 0.3313 V.
 
 ## The behavioural loop
 
@@ -28,8 +35,9 @@ The loop reads like its equations:
 - each line stage S0…S4 is a delay cell with rise delay D/4 and fall delay D/4 + ε, both evaluated
   at `vctrl` (plus the drift term) and the band from the logic;
 - the receiver inverts the input; the trim code moves ckr's high time by
-  Δt(code)·D(band, vctrl)/D(0, vdd/2), since the trim stage is biased and loaded like a line stage;
-  the shift is carried on S0's fall, so code changes move falling edges only;
+  Δt(code, vctrl)·D(band, vctrl)/D(0, vctrl), with Δt straight in vctrl between the deck's two biases
+  and scaled to the band since the trim stage is biased and loaded like a line stage; the shift is
+  carried on S0's fall, so code changes move falling edges only;
 - the phase detector is a reset PFD (XSPICE flip-flops) with the first ref edge after `arm` masked;
 - the pump sources k·(I_up(vctrl)·up − I_dn(vctrl)·dn) − I_pre(vctrl)·vc_preset + I_leak(vctrl), with k
   scaling the static currents to the measured charge per cycle, plus a steady I_CP·t₀/T while armed
@@ -37,12 +45,16 @@ The loop reads like its equations:
 - the loop capacitor is `model/loop_filter.va`, compiled by OpenVAF into the run's own folder and
   loaded with `pre_osdi`;
 - window samplers (d4 against d0 ± 15 ps), harmonic samplers (d1, d3 at d0), the window monitor
-  (2/7, 2.5/7, 4.5/7 and 5/7 of vdd, sampled by lclk) and the duty detector (the mean of d1…d4 gated
-  by cg through two 1 ns poles, compared with the fitted threshold of the chop state) are behavioural.
+  (2/7, 2.5/7, 4.5/7 and 5/7 of vdd, sampled by lclk) and the duty detector (the mean of the outputs,
+  d1…d4 each widened by ρ, gated by cg through two 1 ns poles, compared with the fitted threshold of
+  the chop state) are behavioural.
 
 The delay cell is a pair of timers: one charges while the input is high and reaches 1 V at the rise
 delay, the other while it is low and reaches 1 V at the fall delay. A delay must stay shorter than the
-input's pulse, which holds for a quarter of the line.
+input's pulse, which holds for a quarter of the line. A timer is cleared only while its input sits
+within 10 % of vdd of the opposite rail; cleared through the input's edge, it lost part of its start
+and each cell ran 0.7 ps long at 78 ps (8 ps at 250 ps). Four cells now run within 0.3 ps of 4 × 78 ps
+and 0.9 ps of 4 × 250 ps.
 
 The phase detector's flip-flops see the taps through `adc_bridge`s, which report a crossing at the
 next time point, so the pump's charge is rounded to the time step. The cold start therefore runs
