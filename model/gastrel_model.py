@@ -810,7 +810,7 @@ class Calibration:
     t_lock: float                      # first lock after reset, s (nan if none)
     t_cal: float                       # cal_done, s (nan if none)
     duty_pred: float                   # worst |duty - 50 %| of the four outputs at the code, model
-    duty_taps: list                    # duty of d1..d4 over the last cycles, model
+    duty_taps: list                    # duty of the outputs over the last cycles (d1..d4 + regenerator), model
     spe: float                         # mean phase error over the last 32 cycles, s
     phase_error: np.ndarray            # d4 rise minus nearest d0 rise, s, each cycle
     t_phase: np.ndarray                # time of each d4 rise
@@ -871,9 +871,10 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     before = err[t_err <= t_judge]
     spe = float(before[-N_SPE:].mean()) if before.size >= N_SPE else float("nan")
     duty_taps = []
+    rho = fits.regen_at(band, vctrl) * f_in
     for n in ("d1", "d2", "d3", "d4"):
         try:
-            duty_taps.append(measure.duty(t, w[n], h, t_from=t_judge - N_SPE / f_in, t_to=t_judge).mean)
+            duty_taps.append(measure.duty(t, w[n], h, t_from=t_judge - N_SPE / f_in, t_to=t_judge).mean + rho)
         except ValueError:
             duty_taps.append(float("nan"))
     pred = fits.output_duty(code, band, vctrl, f_in, duty_in)

@@ -44,3 +44,15 @@ second edge of a 0.6 ns clock at 49.23 %; after the second edge of the 2.5 ns cl
 (ss, schematic). The first decision is not the steady one, so the deck keeps the second edge of the
 loop's lclk and only ends its runs sooner (4.7 ns for 6 ns). Its threshold is the same at either chop
 (offset before the chopper), so chopping can't move it.
+
+**Result (ss, this change).** `loop` (schematic, codes from the model's calibration: band 0, code −29,
+vctrl 0.2642 V): locked, static error 1.41 ps, outputs 49.04, 49.33, 49.66 and 50.03 % against the
+model's 49.27, 49.41, 49.56 and 49.70 %, duty error 0.96 %. `agree`: decay 4.7 %, phase step 5.8 %,
+step_err_pct 5.8 %.
+
+**Deck times (ss, one process each, a machine shared with other runs).** pump 57–59 s (two fb offsets
+for three; 120–188 s in the whole run), receiver 196–209 s (two biases of 9 codes for one of 11;
+156–209 s), detector 304–327 s (runs end at 4.7 ns for 6 ns; 392–610 s), line 316–328 s (270–404 s).
+The four decks take about 15 minutes, so `model` stays over 12 minutes a corner; the receiver deck at a
+2 ps step and a detector that checks chop 1 at chop 0's threshold instead of bisecting it again are the
+next cuts, each to be checked against the present deck at every corner.
