@@ -55,7 +55,7 @@ processes at once; set `GASTREL_JOBS=1` to run them one after the other beside a
 
 | part | stimulus | compared | share of |
 |---|---|---|---|
-| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the second cycle that the PFD compares (the first pulse through the emptied line is left out) | the transistors' error at that cycle |
+| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the third cycle that the PFD compares (the first two pulses through the emptied line run short, 5.0 and 3.7 ps at ss with vctrl held, and are left out) | the transistors' error at that cycle |
 | phase step | input 10 % of T later, from lock | each cycle's error from the step on, less the settled error of the 4 cycles before it | the step |
 
 The model's `response()` holds its controls static from the start (`arm`, `rx_on` and `cg` high); the transistors
