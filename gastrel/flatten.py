@@ -10,7 +10,8 @@ class Device(NamedTuple):
     params: str      # instance parameters as written (l=20n nfin=3)
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined, comments (*, ; and $) dropped."""
     out = []
     for raw in text.splitlines():
         line = raw.split(";")[0].split("$")[0].rstrip()
@@ -28,7 +29,7 @@ def read_subckts(*texts):
     subckts = {}
     for text in texts:
         name = None
-        for line in _logical_lines(text):
+        for line in logical_lines(text):
             word = line.split()
             head = word[0].lower()
             if head == ".subckt":

@@ -10,22 +10,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from gastrel.flatten import logical_lines  # noqa: E402
+
 KIT_MODELS = {f"{k}mos_{v}" for k in "np" for v in ("lvt", "rvt", "slvt", "sram")}
 ALLOWED = set("MRCX")
-
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined, comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] += " " + line.lstrip()[1:]
-        else:
-            out.append(line.strip())
-    return out
 
 
 def check_file(path):
