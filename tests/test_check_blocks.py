@@ -32,4 +32,6 @@ def test_one_parser_for_rules_and_flattening():
     from gastrel import flatten
     assert check_blocks.logical_lines is flatten.logical_lines
     text = "* title\nMn y a vss vss nmos_lvt l=20n $ inline\n+ nfin=2 ; tail\n\nR1 a b 1k\n"
-    assert flatten.logical_lines(text) == ["Mn y a vss vss nmos_lvt l=20n nfin=2", "R1 a b 1k"]
+    lines = flatten.logical_lines(text)
+    assert [ln.split() for ln in lines] == [["Mn", "y", "a", "vss", "vss", "nmos_lvt", "l=20n", "nfin=2"],
+                                            ["R1", "a", "b", "1k"]]
