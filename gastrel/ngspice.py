@@ -48,8 +48,9 @@ _OP_NOTE = re.compile(r"^\s*(Note: |Warning: (singular matrix|dynamic gmin stepp
 
 
 def _recovered(lines, i):
-    """True when the stepping notes after line i end in a completed gmin or source stepping."""
-    for ln in lines[i + 1:i + 12]:
+    """True when the stepping notes after line i end in a completed gmin or source stepping (KLU warns of a
+    singular matrix at each of several steps, so the notes may run long)."""
+    for ln in lines[i + 1:]:
         if not ln.strip():
             continue
         if _STEPPED.search(ln):

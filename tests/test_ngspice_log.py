@@ -45,3 +45,10 @@ def test_singular_matrix_inside_a_transient_is_fatal():
 def test_a_completed_stepping_far_below_does_not_forgive():
     text = "Warning: singular matrix:  check node q\n" + "time = 1e-9\n" * 3 + "Note: Source stepping completed\n"
     assert ngspice.fatal_lines(text)
+
+
+def test_many_singular_steps_then_gmin_stepping_completed_is_not_fatal():
+    steps = "".join(f"Warning: singular matrix:  check node n.x{k}#t\n\n" for k in range(8))
+    text = "Warning: singular matrix:  check node q\n\nNote: Starting dynamic gmin stepping\n" + steps
+    assert ngspice.fatal_lines(text + "Note: Dynamic gmin stepping completed\n") == []
+    assert ngspice.fatal_lines(text + "Warning: Dynamic gmin stepping failed\n")
