@@ -1,5 +1,6 @@
 * gastrel bench vmon: window ends and search thresholds on a vctrl ramp
-.param ramp=100n span=20m hold=5n
+* each ramp spans +-12 mV, beyond the offset row's 10 mV, so any trip that can pass is measured
+.param ramp=60n span=12m hold=5n
 .param t0={2*hold} t1={t0+ramp+hold} t2={t1+ramp+hold} t3={t2+ramp+hold} tend={t3+ramp}
 .param f0={2*vdd/7} f1={2.5*vdd/7} f2={4.5*vdd/7} f3={5*vdd/7}
 vdd vdd 0 {vdd}
@@ -27,16 +28,17 @@ Chi hi 0 {1f*wscale}
 Cslo slo 0 {1f*wscale}
 Cshi shi 0 {1f*wscale}
 .tran 1p {tend} 0 5p
+.csparam ramp_s={ramp} hold_s={hold}
 
 .control
 set num_threads=1
 run
 let vddv = v(vdd)[0]
 let half = 0.5 * vddv
-let ta = 10n
-let tb = ta + 105n
-let tc = tb + 105n
-let td = tc + 105n
+let ta = 2 * $&hold_s
+let tb = ta + $&ramp_s + $&hold_s
+let tc = tb + $&ramp_s + $&hold_s
+let td = tc + $&ramp_s + $&hold_s
 
 * trip points: vctrl where each flag changes during its own ramp
 meas tran tlo when v(lo)=$&half fall=1 td=$&ta
@@ -60,10 +62,10 @@ let vmon_off_max_mv = vecmax(offs)
 
 * flags at both ends of each ramp: (lo slo shi hi) expected 1100 0100 0000 0010 0011
 let e0 = ta
-let e1 = ta + 100n - 0.2n
-let e2 = tb + 100n - 0.2n
-let e3 = tc + 100n - 0.2n
-let e4 = td + 100n - 0.2n
+let e1 = ta + $&ramp_s - 0.2n
+let e2 = tb + $&ramp_s - 0.2n
+let e3 = tc + $&ramp_s - 0.2n
+let e4 = td + $&ramp_s - 0.2n
 meas tran lo_a find v(lo) at=$&e0
 meas tran slo_a find v(slo) at=$&e0
 meas tran shi_a find v(shi) at=$&e0
