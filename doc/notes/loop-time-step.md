@@ -23,3 +23,7 @@ machine.
 
 **Fix.** `gastrel/loopdeck.py` sets the step a corner; ff stays at 1.5 ps until the host driver's inner
 nodes let a 2 ps step through.
+
+**Tried again with KLU.** The whole-loop deck at ff (3.2 GHz, band 0, code −41, schematic) with the KLU solver
+stopped with the time step too small on the same node (`xdrv.n_m0_d`) at 2 ps (0.28 ns), 1.9 ps (0.28 ns) and
+1.8 ps (2.47 ns); ff stays at 1.5 ps.
