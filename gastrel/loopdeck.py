@@ -60,7 +60,7 @@ vdd vdd 0 {vdd}
 * nodes between off devices (band capacitors, trim legs) have no DC path: a 10 GOhm shunt a node (the
 * operating point at ff, -40 C, needs it; 35 pA at mid-window on vctrl)
 .option rshunt=1e10
-* KLU: the same time points and waveforms as the default Sparse solver (within 15 uV), in about 60 % of the time
+* KLU: the same time points and waveforms as the default Sparse solver (within 15 uV), 10-20 % faster
 .option klu
 vss vss 0 0
 {benchdeck.host_clock(vdd, f_in, duty_in, "vss", phase_step=phase_step, t_step=t_step, tstop=tstop)}
