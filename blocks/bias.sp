@@ -23,17 +23,20 @@ Mo1 ibias n2 vdd vdd pmos_lvt l=20n nfin=2
 * window is a fixed share of vdd, so the current's ratio over the search range stays within
 * 1.43 ... 1.70 at the corners and crossings. A floor mirrored from the PTAT reference gave
 * 1.21 hot and 1.47 cold (doc/notes/dline-second-cut.md).
-R0 vdd sg0 {100k*rscale}
-Mi0 vbn vss sg0 vdd pmos_slvt l=20n nfin=4    ; floor, about 3 uA
-Rdg vdd sg {38k*rscale}
-Mc1 vbn vctrl sg vdd pmos_slvt l=20n nfin=4   ; about 2.5 ... 6 uA over the search range
+* The replica runs at 4 x a stage's current: the diodes' shot noise reaches every stage and the
+* receiver unfiltered, and its share of the jitter falls as the square root of the current
+* (doc/notes/bias-noise.md).
+R0 vdd sg0 {4.17k*rscale}
+Mi0 vbn vss sg0 vdd pmos_slvt l=20n nfin=96   ; floor, about 70 uA
+Rdg vdd sg {1.58k*rscale}
+Mc1 vbn vctrl sg vdd pmos_slvt l=20n nfin=96  ; about 60 ... 140 uA over the search range
 
-* vbn diode: 1/6 of a stage foot (its gm sets the bias pole against 7 stages' gates)
-Md1 vbn vbn vss vss nmos_lvt l=20n nfin=2
+* vbn diode: 4 x a stage foot, the same density (its gm sets the bias pole against 7 stages' gates)
+Md1 vbn vbn vss vss nmos_lvt l=20n nfin=48
 Cdn vbn vss {5f*cscale}
-* vbp: matched copy of the diode current into a PMOS diode, 1/6 of a stage head
-Md2 vbp vbn vss vss nmos_lvt l=20n nfin=2
-Md3 vbp vbp vdd vdd pmos_lvt l=20n nfin=3
+* vbp: matched copy of the diode current into a PMOS diode, 4 x a stage head
+Md2 vbp vbn vss vss nmos_lvt l=20n nfin=48
+Md3 vbp vbp vdd vdd pmos_lvt l=20n nfin=72
 Cdp vbp vdd {5f*cscale}
 
 * wire loads of the internal nets
