@@ -55,6 +55,7 @@ KICKS_MAX = 50
 KICKED_CYCLES_MAX = 60    # the kicked runs' length, set by the 12-minute run time
 CLEAN_EVERY = 16          # every sixteenth cycle of a kicked run carries no kick (drift reference)
 SETTLE = 4                # cycles before the first kick
+LIN_CYCLES = 4            # the linearity pair: a clean and a kicked cycle for one kick and for two
 PHASE_STEP = 2.5e-12      # frozen operating points along the cycle
 NOISE_F = (1e4, 1e10, 5)  # .noise from, to, points a decade
 F_LO, F_HI = 1e4, 1e8
@@ -276,19 +277,23 @@ def lock_point(env, vdd, work):
     """The band search's choice at 1.6 GHz: the lowest band whose line reaches one period with vctrl at the
     upper search threshold (two bands tried a round); vctrl interpolated between the thresholds."""
     vs_lo, vs_hi = 2.5 / 7 * vdd, 4.5 / 7 * vdd
-    lo, hi, at_hi = 0, 7, {}
+    lo, hi, at_hi, at_lo = 0, 7, {}, {}
     while lo < hi:
         tries = sorted({lo + (hi - lo) // 3, lo + 2 * (hi - lo) // 3} - set(at_hi))
-        for b, d in zip(tries, line_delays(env, vdd, work, [(b, vs_hi) for b in tries])):
-            at_hi[b] = d
+        runs = [(b, vs_hi) for b in tries]
+        if len(runs) == 1 and at_hi.get(hi, 0.0) >= T and hi not in at_lo:
+            runs.append((hi, vs_lo))          # the free process: the lowest reaching band's other end
+        for (b, v), d in zip(runs, line_delays(env, vdd, work, runs)):
+            (at_hi if v == vs_hi else at_lo)[b] = d
         reach = [b for b in at_hi if lo <= b <= hi and at_hi[b] >= T]
         short = [b for b in at_hi if lo <= b <= hi and at_hi[b] < T]
         hi = min(reach + [hi])
         lo = max([b + 1 for b in short] + [lo])
     band = lo
-    runs = [(band, vs_lo)] + ([] if band in at_hi else [(band, vs_hi)])
-    got = line_delays(env, vdd, work, runs)
-    d_lo, d_hi = got[0], at_hi.get(band, got[-1])
+    runs = ([] if band in at_lo else [(band, vs_lo)]) + ([] if band in at_hi else [(band, vs_hi)])
+    got = dict(zip(runs, line_delays(env, vdd, work, runs))) if runs else {}
+    d_lo = at_lo[band] if band in at_lo else got[(band, vs_lo)]
+    d_hi = at_hi[band] if band in at_hi else got[(band, vs_hi)]
     if not d_lo <= T <= d_hi:
         raise ngspice.SimulationError(f"no band holds one period of 1.6 GHz between the search thresholds "
                                       f"(band {band}: {d_lo * 1e12:.1f} .. {d_hi * 1e12:.1f} ps)")
@@ -579,13 +584,15 @@ def main():
     print(f"isf_kicks = {sum(len(v) for v in sched.values())}")
 
     # two kicked runs side by side, each lane's list split between them; run 1 ends with the linearity pair
+    # (LIN_CYCLES more cycles), so it takes that many fewer of each lane's kicks and the two end together
     rep_net = lambda name, net: rename(net, lanes[name]["old"], lanes[name]["new"])
     charge = lambda name, net: kick_charge(devs, rep_net(name, net))
     c_ref = int(np.floor(t_out / T))
     base = {net: cross[net] - c_ref * T for net in cross}
+    split = {name: max(0, (len(v) - LIN_CYCLES + 1) // 2) for name, v in sched.items()}
     runs = []
     for r in range(2):
-        half = {name: v[r::2] for name, v in sched.items()}
+        half = {name: (v[:split[name]] if r == 0 else v[split[name]:]) for name, v in sched.items()}
         count = max(len(v) for v in half.values())
         clean, slots, c = list(range(SETTLE)), [], SETTLE
         while len(slots) < count:
@@ -675,6 +682,8 @@ def main():
     print(f"rj_ps = {result['rj'] * 1e12:.4f}")
     for blk in noise_budget.BLOCKS:
         print(f"rj_{blk}_ps = {result['share'][blk] * 1e12:.4f}")
+    print(f"rj_bias_ps = {result['parts']['bias'] * 1e12:.4f}")
+    print(f"rj_cp_ps = {result['parts']['cp'] * 1e12:.4f}")
     print(f"rj_tap = {result['tap']}")
     top = sorted(result["devices"].items(), key=lambda kv: -kv[1])[:8]
     print("# loudest devices (rms at the output, ps; a stage device counts for its five stages): "

@@ -4,7 +4,8 @@
 Usage: python3 benches/plot_noise.py [noise_budget.json] [doc/noise_by_source.png]
 
 Left: the output edge's jitter density of each block (after the loop's transfer) over 10 kHz - 100 MHz.
-Right: each block's rms share and the total. The default input is the ss run of `signoff sim`.
+Right: each block's rms share and the total, with the bias's and the pump's parts of their share. The
+default input is the ss run of `signoff sim`.
 """
 import json
 import sys
@@ -37,6 +38,11 @@ def main():
     bx.scatter(range(len(LABELS)), [BUDGET_PS[b] for b in LABELS], marker="_", s=300, color="r",
                label="budget")
     bx.axhline(0.8, color="r", ls="--", lw=1, label="limit 0.8 ps")
+    if "parts_s" in res:
+        # the bias's and the pump's parts of their common share, apart
+        k = list(LABELS).index("bias_cp")
+        bx.annotate(f"bias {res['parts_s']['bias'] * 1e12:.2f}\npump {res['parts_s']['cp'] * 1e12:.2f}",
+                    (k, values[k]), textcoords="offset points", xytext=(0, 3), ha="center", fontsize=6)
     bx.set_xticks(range(len(names)), ["line", "regen", "rx", "bias/CP", "total"], fontsize=8)
     bx.set_ylabel("rms jitter, 10 kHz-100 MHz (ps)")
     bx.legend(fontsize=7)

@@ -25,7 +25,7 @@ Mo1 ibias n2 vdd vdd pmos_lvt l=20n nfin=2
 * 1.21 hot and 1.47 cold (doc/notes/dline-second-cut.md).
 * The replica runs at 4 x a stage's current: the diodes' shot noise reaches every stage and the
 * receiver unfiltered, and its share of the jitter falls as the square root of the current
-* (doc/notes/bias-noise.md).
+* (note "bias: its noise on vbn and vbp dominated the random jitter").
 R0 vdd sg0 {4.17k*rscale}
 Mi0 vbn vss sg0 vdd pmos_slvt l=20n nfin=96   ; floor, about 70 uA
 Rdg vdd sg {1.58k*rscale}

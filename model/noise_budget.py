@@ -8,7 +8,8 @@ Sources and how they enter the loop (gastrel/jitter.py has the transfer and its 
                     crosses the line in about one period, so the line averages the bias over a cycle and
                     the sampled noise keeps its baseband density (nothing folds down from above f_ref/2)
   pump              its noise while the PFD's reset pulse holds both switches on: charge on C_loop (w)
-The worst of the four outputs is reported; each block's share is its own rms at that output.
+The worst of the four outputs is reported; each block's share is its own rms at that output. The bias's
+and the pump's parts of the bias_cp share are given apart as well (parts, at the same output).
 """
 from __future__ import annotations
 
@@ -90,8 +91,11 @@ def budget(x: Inputs, f_lo, f_hi, points=400):
                "bias_cp": (s_w * tf(w=1.0, tap_share=share)
                            + s_v * tf(a=k_c, line=x.k_dl, line_tap=x.tap_k[m], tap_share=share))}
         share_rms = {b: jitter.rms(f, psd[b], f_lo, f_hi) for b in BLOCKS}
+        parts = {"bias": jitter.rms(f, s_v * tf(a=k_c, line=x.k_dl, line_tap=x.tap_k[m], tap_share=share),
+                                    f_lo, f_hi),
+                 "cp": jitter.rms(f, s_w * tf(w=1.0, tap_share=share), f_lo, f_hi)}
         total = float(np.sqrt(sum(v ** 2 for v in share_rms.values())))
-        results.append({"tap": m, "rj": total, "share": share_rms, "psd": psd, "gain": gain})
+        results.append({"tap": m, "rj": total, "share": share_rms, "parts": parts, "psd": psd, "gain": gain})
     worst = max(results, key=lambda r: r["rj"])
     worst["freq"] = f
     worst["all_taps"] = {r["tap"]: r["rj"] for r in results}
@@ -103,7 +107,7 @@ def budget(x: Inputs, f_lo, f_hi, points=400):
 def to_json(result):
     """The budget as plain numbers (seconds, s^2/Hz, Hz) for the plot."""
     return {
-        "tap": result["tap"], "rj_s": result["rj"], "share_s": result["share"],
+        "tap": result["tap"], "rj_s": result["rj"], "share_s": result["share"], "parts_s": result["parts"],
         "all_taps_s": {str(k): v for k, v in result["all_taps"].items()},
         "freq_hz": list(map(float, result["freq"])),
         "psd_s2_per_hz": {b: list(map(float, v)) for b, v in result["psd"].items()},

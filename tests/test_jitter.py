@@ -137,6 +137,25 @@ def test_budget_picks_the_worst_tap():
     assert out["all_taps"][4] > out["all_taps"][1]
 
 
+def test_budget_parts_split_bias_from_pump():
+    # bias noise alone, white 1e-14 V^2/Hz on vctrl at the top tap: bias part = bias_cp share, pump part 0;
+    # above the loop's bandwidth the common path alone gives (K_rx + K_S0 + K_DL) * 1e-7 V/rtHz, so the
+    # figure lies between the common path's (150 ps/V * 1e-7 * 1e4 = 0.15 ps) and the whole line's (1.15 ps)
+    devs = [device("regen", 0.0), device("rx", 0.0), device("stage", 0.0)]
+    x = budget_inputs(devs)
+    x.bias_psd = np.full(x.bias_freq.size, 1e-14)
+    out = noise_budget.budget(x, 1e4, 1e8)
+    assert out["parts"]["bias"] == pytest.approx(out["share"]["bias_cp"], rel=1e-9)
+    assert out["parts"]["cp"] == 0
+    assert 0.15 * PS < out["parts"]["bias"] < 1.15 * PS
+    # pump noise alone: the other way round
+    x.bias_psd = np.zeros(x.bias_freq.size)
+    x.cp_psd = np.full(x.cp_freq.size, 1e-22)
+    out = noise_budget.budget(x, 1e4, 1e8)
+    assert out["parts"]["bias"] == 0
+    assert out["parts"]["cp"] == pytest.approx(out["share"]["bias_cp"], rel=1e-9) and out["parts"]["cp"] > 0
+
+
 def test_budget_fails_on_missing_input():
     with pytest.raises(ValueError):
         noise_budget.budget(budget_inputs([]), 1e4, 1e8)

@@ -12,11 +12,23 @@ estimate built from simulated sensitivities and device noise. It is never the ji
 
     signoff sim signoff/gastrel.toml noise --corner ss
 
-The bench takes 10 to 15 minutes at ss with two ngspice processes side by side, depending on the machine's load. At tt and ff
-it reads the netlist, states that it has nothing to estimate and exits, because the row is the slow
-corner's. The plot of jitter by source is made from the ss run:
+The bench runs two ngspice processes side by side. At ss it took 576 s on a machine with a load of about
+7 on its 8 cores: 41 s for the lock point, 42 s for the noiseless chain, 62 s for the frozen operating
+points and 427 s for the two kicked runs. It took 1018 s inside a whole sign-off run, which loads the
+machine more. At tt and ff it reads the netlist, states that it has nothing to estimate and exits,
+because the row is the slow corner's. The plot of jitter by source is made from the ss run:
 
     python3 benches/plot_noise.py build/signoff/gastrel.sim.noise/spec/noise/ss/noise_budget.json
+
+The last ss run (noise bench, schematic estimate) gave 0.879 ps: line 0.516, regenerator 0.402,
+receiver 0.477, bias and pump 0.343 ps (bias 0.308, pump 0.151), at rclk0 (tap d4), band 4,
+vctrl 0.343 V, K_DL 1033 ps/V, g = 0.180. The row (0.8 ps) is missed: the line's, the regenerator's and
+the receiver's shares alone make 0.81 ps.
+
+![random jitter by source](noise_by_source.png)
+
+The plot (`doc/noise_by_source.png`) is made from that run's `noise_budget.json` by
+`benches/plot_noise.py`.
 
 ## What it prints
 
@@ -27,13 +39,15 @@ corner's. The plot of jitter by source is made from the ss run:
 | `rj_regen_ps` | share of the output's regenerator (both chains) |
 | `rj_rx_ps` | share of the receiver's path to `ckr` |
 | `rj_bias_cp_ps` | share of the bias generator (through `vbn`, `vbp`) and the charge pump (through `vctrl`) |
+| `rj_bias_ps`, `rj_cp_ps` | the bias's and the pump's parts of that share, apart |
 | `rj_tap` | the line tap whose output is worst (4 is `rclk0`, on d4) |
 | `band`, `vctrl_lock_v`, `line_delay_ps` | the lock point at 1.6 GHz |
 | `k_dl_ps_per_v`, `k_s0_ps_per_v`, `k_rx_ps_per_v`, `loop_gain` | gains measured at the lock point |
 | `pump_on_ps` | how long the PFD's reset pulse holds both pump switches on at lock |
 | `isf_kicks`, `isf_linearity_err_pct` | charge kicks made, and how far a doubled kick is from twice the shift |
 
-The shares add in power: `rj_ps` squared is the sum of their squares.
+The shares add in power: `rj_ps` squared is the sum of their squares (`rj_bias_ps` and `rj_cp_ps` are
+the two parts of `rj_bias_cp_ps` and add in power to it).
 
 ## How the estimate is made
 
@@ -58,8 +72,9 @@ The shares add in power: `rj_ps` squared is the sum of their squares.
    outputs). A kick only moves its own lane's checkpoint and what follows, so every lane takes a kick in
    the same cycle and the kick's shift is the difference of its lane's two crossings. The five stages
    share the stage's list of kicks. The shift per unit charge is the net's ISF, and a device's ISF is that
-   of its drain less that of its source. Every tenth cycle carries no kick and tracks any slow drift. One
-   cycle repeats a kick at twice the charge to check that the kicks stay linear.
+   of its drain less that of its source. Every sixteenth cycle carries no kick and tracks any slow drift.
+   One cycle repeats a kick at twice the charge to check that the kicks stay linear. The two kicked runs
+   share each lane's kicks so that they end together (the run with the linearity pair takes fewer).
 5. **Loop and integration.** Each device's noise is weighted by its ISF over the cycle (thermal noise in
    power, flicker noise coherently) into a per-cycle edge perturbation, which passes through the loop's
    transfer to the output. The line's noise is high-passed by the loop. The receiver's and S0's reach
@@ -70,8 +85,10 @@ The shares add in power: `rj_ps` squared is the sum of their squares.
 
 ## What the estimate leaves out
 
-- Nets that do not swing by a tenth of `vdd` (the trim legs' sources, the gate's flop, `vbnt`) are not
-  kicked, and their ISF is taken as zero. Their devices' noise enters only through the other terminal.
+- Nets that do not swing by a tenth of `vdd` or carry no device with 1 % of its block's loudest thermal
+  noise (the band plates, the gate's flop, the receiver's own bias nodes, the smallest trim legs'
+  sources) are not kicked, and their ISF is taken as zero. Their devices' noise enters only through the
+  other terminal.
 - The regenerator's duplicate chain is the mirror of chain 1, so its devices count twice with chain 1's ISF.
   The local `cg` buffer holds a static level and is left out.
 - The PFD's own noise and the pump's noise while its switches are off are left out.
@@ -79,7 +96,11 @@ The shares add in power: `rj_ps` squared is the sum of their squares.
 - The ASAP7 model cards carry no noise parameters, so the flicker noise is BSIM-CMG's default.
 - The kicked runs are capped at 60 kicked cycles to keep the bench near 12 minutes. A lane with more
   switching nets than that allows gets fewer than 20 kicks a net, and the bench prints which lanes
-  (`isf_kicks_per_net_min`).
+  (`isf_kicks_per_net_min`): the receiver's trim inverters get 4 a net. The ISFs are therefore coarse.
+  Re-running the budget of the ss run with a random tenth of its kicks left out moves `rj_ps` by
+  −6 … +7 % and the line's, regenerator's and receiver's shares by up to ±16 % (eight draws); with a
+  quarter left out, the shares move by up to ±26 %. Read the shares of those three blocks to about
+  ±15 %. The bias's and the pump's parts come from `.noise` alone and carry no such spread.
 - The receiver runs at trim code 0. The DCC search's code at 1.6 GHz is not known to the bench, and the
   loop's slow-corner code (−34, set for the first-cut receiver at 3.2 GHz) stops the second cut's trim
   stage in band 4.

@@ -70,9 +70,9 @@ start-up, ibias (2.06 µA at tt) and the bias power (16.5 µW at tt) are fine.
 and vbp grew (12-fin feet and 18-fin heads on seven stages), so the diodes' gm works into more
 capacitance.
 
-**Fix (not yet made).** Drop the 5 fF decoupling on vbn and vbp, which the stages' gates now
-provide, and raise the diodes' current density (fewer fins at the same current); the line's
-benches must then be run again, because the decoupling also filters the stages' kickback.
+**Fix.** The 5 fF decoupling stays; the replica runs at 4 × a stage's current instead of 1/6 (made
+for the bias's noise, note "bias: its noise on vbn and vbp dominated the random jitter"): 8.8, 6.7
+and 11.3 GHz at tt, ss and ff (`bias` bench, schematic), and the `dline` rows at tt unchanged.
 
 # Drift margin of the search thresholds
 

@@ -45,3 +45,15 @@ n5. Changed: kicks 4 ps long and at most 8 times the base charge.
 cycle, so the transient's scatter could not be read and the ss run stopped ("only 0 lane readings without
 a kick"). The cap is back at 60, where the stage lanes leave free cycles; that configuration has not yet
 completed an ss run on the second cuts.
+
+**Frozen phases packed into fewer decks ran slower.** To save the ngspice start of each of the 251 frozen
+operating points, eight phases went into one deck (1,248 devices, one `.noise`, one `wrdata` a phase). The
+`.noise` itself took about 4 s, but each `wrdata` of a phase's 312 vectors out of the plot's ten thousand
+took 2–3 s, so the frozen part took about 5 minutes at ss instead of 47 s. Reverted: one deck a phase.
+
+**Run time at ss after the bias's change.** The kicked runs take about three quarters of the bench (two runs
+of about 40 cycles, 390–460 s each on a machine with a load of about 7). Re-running the budget of an ss run
+with a random tenth of its kicks left out moves `rj_ps` by about ±6 % and the block shares by up to ±16 %,
+so the kicks are not thinned. What was cut without touching the kicks: the run with the linearity pair takes
+fewer kicks, so the two kicked runs end together (they differed by four cycles), and the lock point's search
+uses the free process of its one-band round for the lowest reaching band's run at the low threshold.
