@@ -18,13 +18,27 @@ Mrl4 vbpl vbpl vdd vdd pmos_lvt l=20n nfin=4
 Crn vbnl vss {10f*cscale}
 Crp vbpl vdd {10f*cscale}
 
-* local leg biases, mirrors of the line's current
-Mtb1 vbnt vbpl vdd vdd pmos_lvt l=20n nfin=1   ; 3/4 of a vbnl fin of current
-Mtb2 vbnt vbnt vss vss nmos_lvt l=20n nfin=8  ; N leg fin = 3/32 vbnl fin: the foot is 117 of them
-Mtb3 vbpt vbnl vss vss nmos_lvt l=20n nfin=1   ; one vbnl fin of current
-Mtb4 vbpt vbpt vdd vdd pmos_lvt l=20n nfin=16 ; P leg fin = 1/16 vbnl fin: the head is 264 of them
-Cdn vbnt vss {20f*cscale}                    ; holds the leg bias when a code switches 32 fins
-Cdp vbpt vdd {20f*cscale}
+* leg biases, one for each set of legs, mirrors of the local rails
+* The legs are slvt and their diodes mostly lvt. The slvt-to-lvt current ratio rises as the temperature
+* falls, and it makes up for the line's current at a fixed vctrl, which is highest at ff (cold) and lowest
+* at ss (hot): all-lvt legs gave a trim range 1.8 times wider at ss than at ff. The slvt fins in each diode
+* set how much of that ratio reaches the legs.
+Mtb1 vbnu vbpl vdd vdd pmos_lvt l=20n nfin=1   ; 3/4 of a vbnl fin of current
+Mtb2 vbnu vbnu vss vss nmos_lvt l=20n nfin=17  ; trim_up N legs: a leg fin about 1/9 of a vbnl fin at tt
+Mtb2s vbnu vbnu vss vss nmos_slvt l=20n nfin=5 ; 5 slvt fins: the trim range equal at ss and ff at 3.2 GHz
+Mtd1 vbnd vbpl vdd vdd pmos_lvt l=20n nfin=1
+Mtd2 vbnd vbnd vss vss nmos_lvt l=20n nfin=24  ; trim_dn N legs, weaker than trim_up's: the +63 side
+Mtd2s vbnd vbnd vss vss nmos_slvt l=20n nfin=5 ; fell short of the -63 side by 15 % at 3.2 GHz
+Mtb3 vbpu vbnl vss vss nmos_lvt l=20n nfin=1   ; one vbnl fin of current
+Mtb4 vbpu vbpu vdd vdd pmos_lvt l=20n nfin=34  ; trim_up P legs, twice the N diode: the P legs move
+Mtb4s vbpu vbpu vdd vdd pmos_slvt l=20n nfin=10 ; their node as far as the N legs
+Mtd3 vbpd vbnl vss vss nmos_lvt l=20n nfin=1
+Mtd4 vbpd vbpd vdd vdd pmos_lvt l=20n nfin=48  ; trim_dn P legs
+Mtd4s vbpd vbpd vdd vdd pmos_slvt l=20n nfin=10
+Cdn vbnu vss {10f*cscale}                     ; holds the leg bias when a code switches 32 fins
+Cdp vbpu vdd {10f*cscale}
+Cdn2 vbnd vss {10f*cscale}
+Cdp2 vbpd vdd {10f*cscale}
 
 * complements of the trim words
 Mitub0 tub0 trim_up0 vdd vdd pmos_lvt l=20n nfin=1
@@ -60,42 +74,43 @@ Mf1 n1 vbnl vss vss nmos_lvt l=20n nfin=11    ; foot: sets the code-0 edge, and 
 
 * t1 legs: trim_up pulls down, trim_dn pulls up
 * Each leg is a current source with its switch on the rail side, in the leg's own fin count.
-Mlna0 t1 vbnt sna0 vss nmos_lvt l=20n nfin=1
+Mlna0 t1 vbnu sna0 vss nmos_slvt l=20n nfin=1
 Msna0 sna0 trim_up0 vss vss nmos_lvt l=20n nfin=1
-Mlna1 t1 vbnt sna1 vss nmos_lvt l=20n nfin=2
+Mlna1 t1 vbnu sna1 vss nmos_slvt l=20n nfin=2
 Msna1 sna1 trim_up1 vss vss nmos_lvt l=20n nfin=2
-Mlna2 t1 vbnt sna2 vss nmos_lvt l=20n nfin=4
+Mlna2 t1 vbnu sna2 vss nmos_slvt l=20n nfin=4
 Msna2 sna2 trim_up2 vss vss nmos_lvt l=20n nfin=4
-Mlna3 t1 vbnt sna3 vss nmos_lvt l=20n nfin=8
+Mlna3 t1 vbnu sna3 vss nmos_slvt l=20n nfin=8
 Msna3 sna3 trim_up3 vss vss nmos_lvt l=20n nfin=8
-Mlna4 t1 vbnt sna4 vss nmos_lvt l=20n nfin=16
+Mlna4 t1 vbnu sna4 vss nmos_slvt l=20n nfin=16
 Msna4 sna4 trim_up4 vss vss nmos_lvt l=20n nfin=16
-Mlna5 t1 vbnt sna5 vss nmos_lvt l=20n nfin=32
+Mlna5 t1 vbnu sna5 vss nmos_slvt l=20n nfin=32
 Msna5 sna5 trim_up5 vss vss nmos_lvt l=20n nfin=32
-Mlpf0 t1 vbpt spf0 vdd pmos_lvt l=20n nfin=1
+Mlpf0 t1 vbpd spf0 vdd pmos_slvt l=20n nfin=1
 Mspf0 spf0 tdb0 vdd vdd pmos_lvt l=20n nfin=1
-Mlpf1 t1 vbpt spf1 vdd pmos_lvt l=20n nfin=2
+Mlpf1 t1 vbpd spf1 vdd pmos_slvt l=20n nfin=2
 Mspf1 spf1 tdb1 vdd vdd pmos_lvt l=20n nfin=2
-Mlpf2 t1 vbpt spf2 vdd pmos_lvt l=20n nfin=4
+Mlpf2 t1 vbpd spf2 vdd pmos_slvt l=20n nfin=4
 Mspf2 spf2 tdb2 vdd vdd pmos_lvt l=20n nfin=4
-Mlpf3 t1 vbpt spf3 vdd pmos_lvt l=20n nfin=8
+Mlpf3 t1 vbpd spf3 vdd pmos_slvt l=20n nfin=8
 Mspf3 spf3 tdb3 vdd vdd pmos_lvt l=20n nfin=8
-Mlpf4 t1 vbpt spf4 vdd pmos_lvt l=20n nfin=16
+Mlpf4 t1 vbpd spf4 vdd pmos_slvt l=20n nfin=16
 Mspf4 spf4 tdb4 vdd vdd pmos_lvt l=20n nfin=16
-Mlpf5 t1 vbpt spf5 vdd pmos_lvt l=20n nfin=32
+Mlpf5 t1 vbpd spf5 vdd pmos_slvt l=20n nfin=32
 Mspf5 spf5 tdb5 vdd vdd pmos_lvt l=20n nfin=32
 
-* t1 fixed and band load (band capacitors as the line stage's)
-Cf1 t1 vss {1.5f*cscale}                     ; band 0 load about equal to band 7's capacitors: the edge
-*                                              doubles from band 0 to band 7 as T does from 3.2 to 1.6 GHz
+* t1 fixed and band load
+Cf1 t1 vss {1.5f*cscale}                     ; with the leg drains, band 0 sets the 3.2 GHz range
 Ma0 ca0 band0 vss vss nmos_lvt l=20n nfin=1
 Ma1 ca1 band1 vss vss nmos_lvt l=20n nfin=2
 Ma2 ca2 band2 vss vss nmos_lvt l=20n nfin=4
-Cba0 t1 ca0 {0.8f*cscale}
+Cba0 t1 ca0 {1.1f*cscale}                    ; 1.4 x the line's band units: the leg
+*                                              drains load t1 more than a line node, and band 7 must still
+*                                              nearly double the edge (1.6 GHz range as 3.2 GHz's)
 Rla0 t1 ca0 {20meg*rscale}
-Cba1 t1 ca1 {1.6f*cscale}
+Cba1 t1 ca1 {2.2f*cscale}
 Rla1 t1 ca1 {20meg*rscale}
-Cba2 t1 ca2 {3.2f*cscale}
+Cba2 t1 ca2 {4.4f*cscale}
 Rla2 t1 ca2 {20meg*rscale}
 
 * inv2 (t1 -> t2), as inv1
@@ -105,29 +120,29 @@ Mn2 t2 t1 n2 vss nmos_lvt l=20n nfin=14
 Mf2 n2 vbnl vss vss nmos_lvt l=20n nfin=11
 
 * t2 legs: trim_dn pulls down, trim_up pulls up
-Mlnc0 t2 vbnt snc0 vss nmos_lvt l=20n nfin=1
+Mlnc0 t2 vbnd snc0 vss nmos_slvt l=20n nfin=1
 Msnc0 snc0 trim_dn0 vss vss nmos_lvt l=20n nfin=1
-Mlnc1 t2 vbnt snc1 vss nmos_lvt l=20n nfin=2
+Mlnc1 t2 vbnd snc1 vss nmos_slvt l=20n nfin=2
 Msnc1 snc1 trim_dn1 vss vss nmos_lvt l=20n nfin=2
-Mlnc2 t2 vbnt snc2 vss nmos_lvt l=20n nfin=4
+Mlnc2 t2 vbnd snc2 vss nmos_slvt l=20n nfin=4
 Msnc2 snc2 trim_dn2 vss vss nmos_lvt l=20n nfin=4
-Mlnc3 t2 vbnt snc3 vss nmos_lvt l=20n nfin=8
+Mlnc3 t2 vbnd snc3 vss nmos_slvt l=20n nfin=8
 Msnc3 snc3 trim_dn3 vss vss nmos_lvt l=20n nfin=8
-Mlnc4 t2 vbnt snc4 vss nmos_lvt l=20n nfin=16
+Mlnc4 t2 vbnd snc4 vss nmos_slvt l=20n nfin=16
 Msnc4 snc4 trim_dn4 vss vss nmos_lvt l=20n nfin=16
-Mlnc5 t2 vbnt snc5 vss nmos_lvt l=20n nfin=32
+Mlnc5 t2 vbnd snc5 vss nmos_slvt l=20n nfin=32
 Msnc5 snc5 trim_dn5 vss vss nmos_lvt l=20n nfin=32
-Mlpg0 t2 vbpt spg0 vdd pmos_lvt l=20n nfin=1
+Mlpg0 t2 vbpu spg0 vdd pmos_slvt l=20n nfin=1
 Mspg0 spg0 tub0 vdd vdd pmos_lvt l=20n nfin=1
-Mlpg1 t2 vbpt spg1 vdd pmos_lvt l=20n nfin=2
+Mlpg1 t2 vbpu spg1 vdd pmos_slvt l=20n nfin=2
 Mspg1 spg1 tub1 vdd vdd pmos_lvt l=20n nfin=2
-Mlpg2 t2 vbpt spg2 vdd pmos_lvt l=20n nfin=4
+Mlpg2 t2 vbpu spg2 vdd pmos_slvt l=20n nfin=4
 Mspg2 spg2 tub2 vdd vdd pmos_lvt l=20n nfin=4
-Mlpg3 t2 vbpt spg3 vdd pmos_lvt l=20n nfin=8
+Mlpg3 t2 vbpu spg3 vdd pmos_slvt l=20n nfin=8
 Mspg3 spg3 tub3 vdd vdd pmos_lvt l=20n nfin=8
-Mlpg4 t2 vbpt spg4 vdd pmos_lvt l=20n nfin=16
+Mlpg4 t2 vbpu spg4 vdd pmos_slvt l=20n nfin=16
 Mspg4 spg4 tub4 vdd vdd pmos_lvt l=20n nfin=16
-Mlpg5 t2 vbpt spg5 vdd pmos_lvt l=20n nfin=32
+Mlpg5 t2 vbpu spg5 vdd pmos_slvt l=20n nfin=32
 Mspg5 spg5 tub5 vdd vdd pmos_lvt l=20n nfin=32
 
 * t2 fixed and band load
@@ -135,11 +150,11 @@ Cf2 t2 vss {1.5f*cscale}
 Mb0 cb0 band0 vss vss nmos_lvt l=20n nfin=1
 Mb1 cb1 band1 vss vss nmos_lvt l=20n nfin=2
 Mb2 cb2 band2 vss vss nmos_lvt l=20n nfin=4
-Cbb0 t2 cb0 {0.8f*cscale}
+Cbb0 t2 cb0 {1.1f*cscale}
 Rlb0 t2 cb0 {20meg*rscale}
-Cbb1 t2 cb1 {1.6f*cscale}
+Cbb1 t2 cb1 {2.2f*cscale}
 Rlb1 t2 cb1 {20meg*rscale}
-Cbb2 t2 cb2 {3.2f*cscale}
+Cbb2 t2 cb2 {4.4f*cscale}
 Rlb2 t2 cb2 {20meg*rscale}
 
 * square up t2 for the gate and its flop
@@ -194,8 +209,10 @@ Cspg5 spg5 vss {cwire*wscale*31}
 Cw94 vbnl vss {cwire*wscale}
 Cw95 vbpl vss {cwire*wscale}
 Cw1 x vss {cwire*wscale}
-Cw2 vbnt vss {cwire*wscale}
-Cw3 vbpt vss {cwire*wscale}
+Cw2 vbnu vss {cwire*wscale}
+Cw3 vbpu vss {cwire*wscale}
+Cw96 vbnd vss {cwire*wscale}
+Cw97 vbpd vss {cwire*wscale}
 Cw4 t1 vss {cwire*wscale}
 Cw5 n1 vss {cwire*wscale}
 Cw6 h1 vss {cwire*wscale}

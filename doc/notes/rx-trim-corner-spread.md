@@ -1,0 +1,61 @@
+# Receiver trim: range short at ff, and wider at ss than at ff
+
+## What was seen
+The whole sign-off run on the receiver's second cut gave a trim range (code ±63 against 0, vctrl at
+mid-window, 40 % input) of 10.2 % of T at tt, 12.9 % at ss and 7.7 % at ff against the row's 13 %, with
+the worst step 0.29, 0.39 and 0.22 % (bench `rx`, schematic). At 60 % input the `rxdd` bench ran its
+search to +63 and stopped there (tt, 4.89 % duty error).
+
+## Cause
+The trim moves ckr's edges by a time that scales with the line's current, while the row holds T fixed and
+vctrl at vdd/2. At vdd/2 the line's current is highest at ff (cold, fast) and lowest at ss (hot, slow): the
+line's delay there was 269, 305 and 335 ps in band 0 and 517, 647 and 753 ps in band 7 (ff, tt, ss; short
+line runs of the `rxdd` bench's deck). The all-lvt legs and diodes of the second cut kept a fixed share of
+the line's current at every corner (1.06 against 11.4 uA a fin at tt, 0.91 against 9.8 uA at ss, both
+9.3 %), and the receiver's own edges spread more than the line's: its range at ss came out 1.6 to 1.9 times
+its range at ff. Stronger legs alone could not meet both rows: 13 % at ff would have put ss near 25 %, with
+steps of 0.5 % and more.
+
+## Fix
+The legs are slvt and each leg set's diode is mostly lvt with a few slvt fins. The slvt-to-lvt current
+ratio rises as the temperature falls, so a leg carries a larger share of the line's current at ff than at
+ss; the slvt fins in the diode set how large (at vdd/2, from operating points: an N leg fin carries 10.6,
+9.4 and 12.2 % of a foot fin at tt, ss and ff with 5 slvt and 17 lvt diode fins). Each of the four leg sets
+(trim_up and trim_dn, N and P) has its own diode, so that the +63 side, which fell 15 % short of the -63
+side at 3.2 GHz, gets a stronger bias than the -63 side. The receiver's band capacitors are 1.4 times the
+line's units: the leg drains load t1 and t2 more than a line node, and with the line's units band 7 gave the
+1.6 GHz sweep a narrower range than band 0 gave the 3.2 GHz sweep.
+
+## Attempts on the way
+Short runs (the `rx` bench's deck with a few codes each: the ends, the carries and the codes next to 0),
+vctrl = vdd/2, 40 % input, schematic:
+
+| change | range, least of ±63 (3.2 / 1.6 GHz) | worst step run |
+|---|---|---|
+| second cut | tt 10.2 / 10.3, ss 12.9 / 14.4, ff 8.5 / 7.7 % | 0.29 / 0.39 / 0.20 % |
+| slvt switches in both inverters | tt 9.9 / 9.8, ss 12.5 / 13.6, ff run failed / 7.4 % | no change to the spread; dropped |
+| slvt legs, 8-fin lvt diodes | legs five times stronger, steps near 0 of 0.55 to 1.1 % | ss/ff spread of steps 1.4 (was 2) |
+| slvt legs, 28-fin lvt diodes | tt 21.7 / 20.6, ss 17.4 / 18.8, ff 29.6 / 24.6 % | ff ends 1.7 %, dead windows at ff: spread reversed |
+| 2 slvt + 28 lvt diode fins | tt 14.2 / 14.0, ss 12.8 / 14.2, ff 15.8 / 14.0 % | 0.47 % (ff, -63) |
+| as above, separate up and down diodes, no fixed 1.5 fF | ss 11.9 % at 3.2 GHz, ff 18.4 % | 0.63 % (ff, 3.2 GHz ends); the fixed load kept |
+| 4 slvt + 14/17 lvt, 1.5 x band units | tt 13.7, ss 13.9, ff 14.2 % at 3.2 GHz | 0.42 % (ss, 1.6 GHz, +61 to +63) |
+| 5 slvt + 17/24 lvt, 1.4 x band units (committed) | tt 13.9 / 15.6, ss 14.4 / 18.1, ff 14.4 / 13.5 % | 0.37 % |
+
+A code held one period instead of two at 1.6 GHz (to shorten the bench) moved the duty after the carries
+15 -> 16 and 31 -> 32 by up to 0.12 %: the sources of the legs that have just turned off need about two
+periods to reach their cycle. The bench keeps two periods a code.
+
+## Figures
+Bench `rx`, schematic, vctrl = vdd/2, 3.2 GHz in band 0 and 1.6 GHz in band 7, 40 % input:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| range +63 / -63, 3.2 GHz | +13.94 / -16.19 % | | |
+| range +63 / -63, 1.6 GHz | +15.88 / -15.63 % | | |
+| worst step, 3.2 / 1.6 GHz | 0.358 / 0.337 % | | |
+| monotonic, dead cases | yes, 0 | | |
+| least swing of t1, t2 | 81.8 % of vdd | | |
+| code nearest 50 %, 60 % input, 3.2 GHz | 57 | | |
+| band-change case: extra ckf edges, ckr runts | 0, 0 | | |
+| receiver power, 3.2 GHz, code 0 | 112 uW | | |
+| wall time, two processes | 528 s | | |
