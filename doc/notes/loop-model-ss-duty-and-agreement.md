@@ -56,3 +56,11 @@ for three; 120–188 s in the whole run), receiver 196–209 s (two biases of 9 
 The four decks take about 15 minutes, so `model` stays over 12 minutes a corner; the receiver deck at a
 2 ps step and a detector that checks chop 1 at chop 0's threshold instead of bisecting it again are the
 next cuts, each to be checked against the present deck at every corner.
+
+**tt (this change, same circuits as the ss runs above).** `agree`: band 0, code −36, vctrl 0.3499 V;
+decay 3.8 %, phase step 8.4 %, step_err_pct 8.4 % (10.6 % in the whole run).
+
+**Circuit fault.** With the loop capacitor at half its value (tests/faults/cloop_half.patch, applied to a
+copy; same circuits as the tt run above), `agree` at tt reads decay 57.4 %, phase step 7.4 %,
+step_err_pct 57.4 %: the transistors' decay runs twice as fast as the model's (−21.2, −15.8, −11.5 ps
+against −28.3, −25.2, −22.4 ps). The phase step alone would not catch it.
