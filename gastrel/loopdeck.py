@@ -60,8 +60,10 @@ vdd vdd 0 {vdd}
 * nodes between off devices (band capacitors, trim legs) have no DC path: a 10 GOhm shunt a node (the
 * operating point at ff, -40 C, needs it; 35 pA at mid-window on vctrl)
 .option rshunt=1e10
-* KLU: the same time points and waveforms as the default Sparse solver (within 15 uV), 10-20 % faster
-.option klu
+* KLU: the same time points and waveforms as the default Sparse solver (within 15 uV), 10-20 % faster.
+* Not at ff: there agree's step deck (vctrl 0.411 V) found no operating point with KLU (gmin and source
+* stepping failed, singular matrix at the receiver's vbnl) and found it without.
+{"" if corner == "ff" else ".option klu"}
 vss vss 0 0
 {benchdeck.host_clock(vdd, f_in, duty_in, "vss", phase_step=phase_step, t_step=t_step, tstop=tstop)}
 * wake, as the logic drives it: codes held, cg set while the line is empty, then arm, then rx_on
