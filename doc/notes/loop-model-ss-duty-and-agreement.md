@@ -64,3 +64,13 @@ decay 3.8 %, phase step 8.4 %, step_err_pct 8.4 % (10.6 % in the whole run).
 copy; same circuits as the tt run above), `agree` at tt reads decay 57.4 %, phase step 7.4 %,
 step_err_pct 57.4 %: the transistors' decay runs twice as fast as the model's (−21.2, −15.8, −11.5 ps
 against −28.3, −25.2, −22.4 ps). The phase step alone would not catch it.
+
+**ff (this change, after the bias's and the receiver's new cuts were merged).** `agree`: band 0, code −32,
+vctrl 0.4112 V. The bench's step run stopped at its operating point with KLU (gmin and source stepping
+failed, singular matrix at the receiver's vbnl); the same deck without KLU found it by dynamic gmin
+stepping and ran to its end, so the whole-loop deck drops KLU at ff. With that step run (by hand) and
+the bench's decay run: decay 6.5 %, phase step 7.2 %, step_err_pct 7.2 % (12.7 % in the whole run).
+
+**model at tt (after the merge, model).** Both cold starts reach cal_done with lock (1.6 GHz: band 4,
+code −41; 3.2 GHz: band 0, code −33, vctrl 0.3502 V), the drift case holds lock; 1214 s for the bench,
+of which the four decks take 831 s.
