@@ -254,8 +254,8 @@ def line_deck(vdd):
               "tran 2p 1.6n",
               f"meas tran dlp trig v(d0) val={h} rise=2 targ v(d4) val={h} rise=2", 'set dprobe = "$&dlp"']
     # A point whose delay the earlier points put beyond 1.15 periods runs at its delay / 1.15 (at 1.45
-    # periods the line drops pulses). Each point is read on its third pulse (at 312.5 ps the first two through the emptied line run up to
-    # 2 ps short, the third is within 0.2 ps of the steady one).
+    # periods the line drops pulses). Each point is read on its third pulse (at 312.5 ps the first two
+    # through the emptied line run up to 2 ps short, the third is within 0.2 ps of the steady one).
     for b in range(8):
         for i, v in enumerate(line_points(vdd)):
             n = f"{b}_{i}"
