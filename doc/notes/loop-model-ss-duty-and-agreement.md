@@ -74,3 +74,7 @@ the bench's decay run: decay 6.5 %, phase step 7.2 %, step_err_pct 7.2 % (12.7 %
 **model at tt (after the merge, model).** Both cold starts reach cal_done with lock (1.6 GHz: band 4,
 code −41; 3.2 GHz: band 0, code −33, vctrl 0.3502 V), the drift case holds lock; 1214 s for the bench,
 of which the four decks take 831 s.
+
+**loop at ss (after the merge, schematic).** Codes from the model's calibration: band 0, code −35,
+vctrl 0.2658 V; locked, static error 1.49 ps, outputs 48.98, 49.27, 49.56 and 49.90 % against the
+model's 49.25, 49.45, 49.65 and 49.85 %, duty error 1.02 %; transistor run 497 s.
