@@ -4,7 +4,9 @@ Command bench. The receiver, the line with its bias and the four regenerators wi
 3.2 GHz with vctrl held at the loop's lock value (the bench's stimulus: the pump and loop capacitor are not
 part of this run); each tap carries its PFD and sampler inputs as tap-buffer inputs. The bench drives the
 controls as the logic does on every discontinuity (drain and arm):
-  rx_on low (the gate closes at the trimmed clock's low) -> wait 2 lclk (line empty) -> cg changes -> rx_on high.
+  rx_on low (the gate closes at the trimmed clock's low) -> wait (line empty) -> cg changes -> rx_on high.
+The logic waits 2 lclk (5 ns); the bench waits 2 ns, by when the last pulse has left the line and its
+regenerator (about 1.2 ns), so that cg changes on the same empty line in less simulated time.
 It does this once with cg rising (enable) and once with cg falling (disable), and checks every output for a
 pulse shorter than 40 % of T (a runt), and that the outputs are quiet while cg = 0.
 Band and vctrl put the line at one period of 3.2 GHz (OPERATING below); the trim code centres the receiver.
@@ -23,7 +25,6 @@ from gastrel import benchdeck, measure, ngspice  # noqa: E402
 
 F_IN = 3.2e9
 DUTY_IN = 0.40
-LCLK = F_IN / 8
 # Operating point at 3.2 GHz, 40 % input: the band and vctrl at which the line delays one period (dline
 # bench, op_band_3g2 and op_vctrl_3g2, schematic) and the code nearest 50 % at the receiver's output (rx bench,
 # mid-window, band 0, schematic). The enable case does not depend on them beyond keeping every tap swinging.
@@ -32,14 +33,15 @@ OPERATING = {
     "ss": {"band": 0, "vctrl": 0.249, "trim": -29},
     "ff": {"band": 0, "vctrl": 0.416, "trim": -52},
 }
+T_DRAIN = 2.0e-9             # rx_on low to cg: the line and the regenerators are empty
 T_ON1 = 0.6e-9               # the line starts (cg = 0)
-T_OFF1 = 3.0e-9              # drain before the enable
-T_CG_UP = T_OFF1 + 2 / LCLK  # 2 lclk later: line empty, cg rises
+T_OFF1 = 2.0e-9              # drain before the enable
+T_CG_UP = T_OFF1 + T_DRAIN   # line empty, cg rises
 T_ON2 = T_CG_UP + 0.3e-9     # rx_on again
-T_OFF2 = T_ON2 + 5.0e-9      # drain before the disable
-T_CG_DN = T_OFF2 + 2 / LCLK
+T_OFF2 = T_ON2 + 3.5e-9      # drain before the disable (11 periods enabled)
+T_CG_DN = T_OFF2 + T_DRAIN
 T_ON3 = T_CG_DN + 0.3e-9
-TSTOP = T_ON3 + 3.0e-9
+TSTOP = T_ON3 + 1.5e-9
 
 
 def step(name, times_levels, vdd):
@@ -64,6 +66,8 @@ def deck(corner, vdd):
 .include {os.environ['SIGNOFF_NETLIST']}
 {parents}
 .option rshunt=1e10
+* KLU: the same waveforms as the default Sparse solver, in less time (whole-loop deck)
+.option klu
 vdd vdd 0 {vdd}
 {benchdeck.host_clock(vdd, F_IN, DUTY_IN, "0")}
 {step('rx_on', [(T_ON1, 1), (T_OFF1, 0), (T_ON2, 1), (T_OFF2, 0), (T_ON3, 1)], vdd)}
