@@ -80,15 +80,13 @@ Cr4bn r4bn 0 {1f*wscale}
 set num_threads=1
 let vddv = @vdd[dc]
 let vhalf = vddv/2
-* vctrl points of every band, in the order run: window end vc_lo, search threshold vs_lo,
-* vdd/2 -+ 25 mV (K_DL), search threshold vs_hi, window end vc_hi
-let p0 = 2*vddv/7
+* vctrl points of every band, in the order run: search threshold vs_lo, vdd/2 -+ 25 mV (K_DL),
+* search threshold vs_hi (the rows read no point at the window ends)
 let p1 = 2.5*vddv/7
 let p2 = vhalf - 0.025
 let p3 = vhalf + 0.025
 let p4 = 4.5*vddv/7
-let p5 = 5*vddv/7
-set vlist = ( $&p0 $&p1 $&p2 $&p3 $&p4 $&p5 )
+set vlist = ( $&p1 $&p2 $&p3 $&p4 )
 set vhs = "$&vhalf"
 set dlist = ( )
 set slist = ( )
@@ -102,10 +100,11 @@ set csv = "$&cs"
 * twice, with a 50 % host clock and with its high time corrected by d0's error, which gives d0's
 * duty and the shift against the correction; later bands run once with the correction carried
 * over, and their shift is moved to d0 = 50 % along band 0's slope.
-echo "dline: sweep of 8 bands x 6 vctrl points, then a duty run a band"
-set dprev = 0.6e-9
+echo "dline: sweep of 8 bands x 4 vctrl points, then a duty run a band"
 set dcor = 0
 foreach bd 0 1 2 3 4 5 6 7
+* each band starts at the shortest period, T = 625 ps (1.3 x 0.48 ns)
+  set dprev = 0.48e-9
   set k = 0
   foreach v $vlist
     alterparam vc = $v
@@ -125,10 +124,10 @@ foreach bd 0 1 2 3 4 5 6 7
     set dlist = ( $dlist $&dps )
     set dprev = "$&dd"
     set ib = "$&ibm"
-    if $k = 2
+    if $k = 1
       set dm2 = "$&dd"
     end
-    if $k = 3
+    if $k = 2
       set dm3 = "$&dd"
     end
     let kn = $k + 1
@@ -175,9 +174,8 @@ foreach bd 0 1 2 3 4 5 6 7
 end
 
 setplot new
-let pt = vector(48)
-let dly = vector(48)
-let vcs = vector(48)
+let dly = vector(32)
+let vcs = vector(32)
 let shf = vector(8)
 let k = 0
 foreach d $dlist
@@ -197,9 +195,7 @@ foreach bd 0 1 2 3 4 5 6 7
   end
 end
 
-* per band: delay at the window ends and at the search thresholds, K_DL at vdd/2 (ps, ps/V)
-let blo = vector(8)
-let bhi = vector(8)
+* per band: delay at the search thresholds, K_DL at vdd/2 (ps, ps/V)
 let slo = vector(8)
 let shi = vector(8)
 let kdl = vector(8)
@@ -207,14 +203,12 @@ let ksmin = vector(8)
 let ksmax = vector(8)
 let b = 0
 while b < 8
-  let i0 = 6*b
-  let blo[b] = dly[i0]
-  let bhi[b] = dly[i0 + 5]
-  let slo[b] = dly[i0 + 1]
-  let shi[b] = dly[i0 + 4]
-  let kdl[b] = (dly[i0 + 3] - dly[i0 + 2])/0.05
-  let ka = (dly[i0 + 2] - dly[i0 + 1])/(vcs[i0 + 2] - vcs[i0 + 1])
-  let kb = (dly[i0 + 4] - dly[i0 + 3])/(vcs[i0 + 4] - vcs[i0 + 3])
+  let i0 = 4*b
+  let slo[b] = dly[i0]
+  let shi[b] = dly[i0 + 3]
+  let kdl[b] = (dly[i0 + 2] - dly[i0 + 1])/0.05
+  let ka = (dly[i0 + 1] - dly[i0])/(vcs[i0 + 1] - vcs[i0])
+  let kb = (dly[i0 + 3] - dly[i0 + 2])/(vcs[i0 + 3] - vcs[i0 + 2])
   let ksmin[b] = kdl[b]
   let ksmax[b] = kdl[b]
   if ka < ksmin[b]
@@ -242,13 +236,10 @@ let g_max = vecmax(gb)
 let gs_min = vecmin(ksmin)*gsc
 let gs_max = vecmax(ksmax)*gsc
 
-* lock range and overlap of adjacent bands, at the search thresholds and at the window ends
+* lock range and overlap of adjacent bands, at the search thresholds
 let f_low = 1000/vecmax(shi)
 let f_high = 1000/vecmin(slo)
-let f_low_win = 1000/vecmax(bhi)
-let f_high_win = 1000/vecmin(blo)
 let ovmin = 1000
-let ovwin = 1000
 let tumin = 1000
 let b = 0
 while b < 8
@@ -270,16 +261,6 @@ while b < 7
   if ov < ovmin
     let ovmin = ov
   end
-  let r1 = bhi[b] - blo[b]
-  let r2 = bhi[b + 1] - blo[b + 1]
-  let rn = r1
-  if r2 < r1
-    let rn = r2
-  end
-  let ov = 100*(bhi[b] - blo[b + 1])/rn
-  if ov < ovwin
-    let ovwin = ov
-  end
   let b = b + 1
 end
 let shw = vecmax(abs(shf))
@@ -298,8 +279,8 @@ foreach tg 312.5 625
       if slo[b] <= $tg
         if shi[b] >= $tg
           let opb = b
-          let i = 6*b + 1
-          while i < 6*b + 4
+          let i = 4*b
+          while i < 4*b + 3
             if dly[i] <= $tg
               if dly[i + 1] >= $tg
                 let opv = vcs[i] + (vcs[i + 1] - vcs[i])*($tg - dly[i])/(dly[i + 1] - dly[i])
@@ -328,9 +309,6 @@ echo "op_vctrl_1g6 = $&y"
 echo "f_low_ghz = $&f_low"
 echo "f_high_ghz = $&f_high"
 echo "overlap_min_pct = $&ovmin"
-echo "f_low_win_ghz = $&f_low_win"
-echo "f_high_win_ghz = $&f_high_win"
-echo "overlap_min_win_pct = $&ovwin"
 echo "tune_min_pct = $&tumin"
 echo "duty_shift_stage_pct = $&shw"
 echo "i_cp_ua = $&icp"
@@ -347,14 +325,10 @@ foreach bd 0 1 2 3 4 5 6 7
   echo "duty_shift_b{$bd}_pct = $&z"
 end
 foreach bd 0 1 2 3 4 5 6 7
-  let w = blo[$bd]
   let x = slo[$bd]
   let y = shi[$bd]
-  let z = bhi[$bd]
-  echo "dly_b{$bd}_lo_ps = $&w"
   echo "dly_b{$bd}_slo_ps = $&x"
   echo "dly_b{$bd}_shi_ps = $&y"
-  echo "dly_b{$bd}_hi_ps = $&z"
 end
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,7 @@
 Usage: python3 benches/plot_dline.py [dline_tuning.txt] [doc/dline_tuning.png]
 
 The bench writes one row per run: vcs (vctrl, V) and dly (d0 -> d4 rising delay, ps), eight bands
-of six vctrl points each (window ends, search thresholds, vdd/2 -+ 25 mV), band 0 first. The default
+of four vctrl points each (search thresholds, vdd/2 -+ 25 mV), band 0 first. The default
 input is the tt run of `signoff sim`.
 """
 import sys
@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 BANDS = 8
-POINTS = 6
+POINTS = 4
 
 
 def read(path):
