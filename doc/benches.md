@@ -8,17 +8,18 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | bench | file | what it runs | prints |
 |---|---|---|---|
 | `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, wall time, ms per time point |
-| `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the window ends, the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds and their `_win` twins at the window ends, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
+| `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
 | `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
 | `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`; two ngspice processes at once) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
 | `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm; up held on (ref stopped) and dn held on (fb stopped) for 60 ns at 1.6 GHz; static pumps swept over the window | pump currents and mismatch, static clamps, reset pulse, zero-charge offset, mask, held clamps and their distance outside the window's ends (`pdcp_clamp_hi_out_v`, `pdcp_clamp_lo_out_v`), leakage on vctrl at mid-window (`pdcp_leak_na`) |
 | `samp` | `benches/samp.sp` | window and harmonic samplers | Δ each side, flags |
-| `vmon` | `benches/vmon.sp` | window monitor on four rising vctrl ramps through 2, 2.5, 4.5 and 5 sevenths of vdd, vctrl on a 500 fF node, 400 MHz clock | trip points `vmon_lo_v vmon_slo_v vmon_shi_v vmon_hi_v`, their offsets, `vmon_ok` (every flag at both ends of each ramp) |
+| `vmon` | `benches/vmon.sp` | window monitor on four rising vctrl ramps (±12 mV in 60 ns) through 2, 2.5, 4.5 and 5 sevenths of vdd, vctrl on a 500 fF node, 400 MHz clock | trip points `vmon_lo_v vmon_slo_v vmon_shi_v vmon_hi_v`, their offsets, `vmon_ok` (every flag at both ends of each ramp) |
 | `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift |
+| `enable` | `benches/enable.py` (command) | receiver, line with real bias and four regenerators with their 46 fF loads at 3.2 GHz, vctrl held at the line's lock point; rx_on, cg and rx_on again as the logic drives a drain and arm, once enabling (cg rises) and once disabling (cg falls), cg changing 2 ns after rx_on falls (the line is empty by then; the logic waits 2 lclk) | `enable_runts disable_runts enable_pulses_cg0 enable_missing enable_min_pulse_pct`, wall time |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the source | decision right with chop 0 and 1 |
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
-| `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
+| `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes in one run (a vctrl offset decaying with a steady input, then an input phase step of 10 % of T from the lock it reached); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
 
 ## Planned, with the rules they must keep
@@ -48,18 +49,42 @@ measured over the same cycles. The start value of vctrl is taken from the model'
 the line is 13 % of T from one period, below the calibration's vctrl where the window allows it (the first
 pulse through the emptied line runs about 2 % of T closer). The run length follows from the fitted loop: the
 cycles that it takes to settle to 2 ps (with a margin of 30 %), then the 32 judged cycles. The time step is
-2 ps at tt and ss and 1.5 ps at ff, each checked against 1 ps. The two transistor runs go as two ngspice
-processes at once; set `GASTREL_JOBS=1` to run them one after the other beside another bench.
+2 ps at tt and ss and 1.5 ps at ff, each checked against 1 ps (at ff a 2, 1.9 or 1.8 ps step stops on an inner
+node of the host driver). The deck solves with KLU, which gives the same time points and waveforms as the default
+Sparse solver (within 15 µV at tt, ss and ff over the first nanoseconds) with less time spent factoring. The two
+transistor runs go as two ngspice processes at once; set `GASTREL_JOBS=1` to run them one after the other beside
+another bench.
 
 `agree` compares the per-cycle phase errors of the transistors and the model over 40 reference cycles:
 
 | part | stimulus | compared | share of |
 |---|---|---|---|
-| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the second cycle that the PFD compares (the first pulse through the emptied line is left out) | the transistors' error at that cycle |
+| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the third cycle that the PFD compares (the first two pulses through the emptied line run short and are left out) | the transistors' error at that cycle |
 | phase step | input 10 % of T later, from lock | each cycle's error from the step on, less the settled error of the 4 cycles before it | the step |
 
 The model's `response()` holds its controls static from the start (`arm`, `rx_on` and `cg` high); the transistors
-are woken as in `loop`, and the step run settles 24 cycles from the calibration's vctrl before the step.
+are woken as in `loop`. Both parts are one transistor run: the phase step comes 4 cycles after the decay's last
+compared cycle, when the decay has settled to well under 1 ps.
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
 gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
+
+## Run times
+
+Wall times of one bench at one corner, on the 8-core machine shared with other runs (at most two of these
+benches' ngspice processes at a time), before and after the cuts of this release's last stretch. "Fit" is the
+model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree` each run at the corner.
+
+| bench, corner | before (s) | after (s) | what the time goes to, after | cut |
+|---|---|---|---|---|
+| `loop`, tt | 1531 | 1589 | fit 881, logic build 22, calibrations 87 (3.2 GHz) and 211 (1.6 GHz), transistor runs 319 (22.4 ns) and 471 (33.7 ns), the two inputs in parallel | KLU: transistor runs 319 and 471 s against 398 and 523 s, the same figures; the fit ran slower beside other runs |
+| `agree`, tt | not run (1841–1901 in the last whole run, at every corner) | 1529 | fit 870, logic build 20, calibration 81, model responses 13, one transistor run 543 (29.6 ns) | decay and phase step in one run of 29.6 ns instead of two of 16.5 and 23.0 ns in parallel; KLU |
+| `dline`, tt | 491 | 373 | 32 sweep runs and 9 duty runs | no points at the window ends (no row reads them) |
+| `pdcp`, tt | 286 | 286 | two 60 ns clamp holds (the clamp rows read them), five charge runs, three sweeps | none |
+| `vmon`, tt | 160 | 85 | one 265 ns transient | ramps of ±12 mV in 60 ns for ±20 mV in 100 ns, at the same 0.4 mV a ns |
+| `enable`, tt | 371 | 202 | one 11.6 ns transient at 1 ps | cg changes 2 ns after rx_on falls (the logic waits 5 ns), 11 enabled periods for 16; KLU |
+
+The transistor runs of `loop` need what they run: the lock row judges the last 32 reference cycles, and the
+fitted loop sets the settling before them (30 cycles at 3.2 GHz, 15 at 1.6 GHz at tt); the run from the
+calibration took the predicted cycles to settle within 2 ps at tt (schematic). Of `loop`'s and `agree`'s time,
+the fit is more than half, and the model's cold starts most of the rest after the transistor runs.
