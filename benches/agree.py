@@ -1,6 +1,8 @@
 """Bench `agree`: the model against the transistor loop."""
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +19,9 @@ DUTY_IN = 0.40
 N_CYCLES = 40           # reference cycles compared
 FIRST = 2               # first compared cycle of the decay: the first two pulses through the emptied line run
                         # short (5.0 and 3.7 ps at ss with vctrl held) and are left out
-N_SETTLE = 4            # transistor cycles after the decay's compared ones, before the phase step
+N_PRE = 24              # transistor cycles in lock before the phase step
 N_PRE_MODEL = 12        # model cycles before the phase step (it starts at its own lock)
+JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once (1 beside another bench)
 START_SHARE = 0.11      # vctrl offset: line delay at the start, share of T from one period
 STEP_SHARE = 0.10       # input phase step, share of T
 
@@ -50,27 +53,31 @@ def main():
                                          phase_step_s=phase_step, t_step=N_PRE_MODEL * period,
                                          n_cycles=N_CYCLES + 2))
 
-    # One transistor run: the decay from the vctrl offset over its compared cycles, then, from the lock that it
-    # has reached, the input phase step and its compared cycles.
-    t_step = loopdeck.T_ON + (FIRST + N_CYCLES + N_SETTLE) * period
-    tstop = t_step + (N_CYCLES + 4) * period
-    text = loopdeck.deck(corner, vdd, F_IN, DUTY_IN, cal.band, cal.code, vctrl_off, tstop, loopdeck.STEP[corner],
-                         "loop.dat", phase_step=phase_step, t_step=t_step)
-    print(f"# transistors: decay from the offset, then the phase step at {t_step * 1e9:.2f} ns, "
-          f"run {tstop * 1e9:.1f} ns", flush=True)
-    log, wall = ngspice.run(text, work, "loop", 3000)
-    print(f"wall_tran_s = {wall:.1f}")
-    print(f"ms_per_point = {wall * 1e3 / ngspice.time_points(log):.2f}")
-    t_fb, err = loopdeck.phase_errors(loopdeck.read(work, "loop.dat", tstop), vdd, F_IN)
-    errors = {"decay": err[t_fb < t_step], "step": err}
+    step = loopdeck.STEP[corner]
+    t_step = loopdeck.T_ON + N_PRE * period
+    tstop_decay = loopdeck.T_ON + (FIRST + N_CYCLES + 6) * period
+    tstop_step = t_step + (N_CYCLES + 4) * period
+    decks = {
+        "decay": (loopdeck.deck(corner, vdd, F_IN, DUTY_IN, cal.band, cal.code, vctrl_off, tstop_decay, step,
+                                "decay.dat"), tstop_decay),
+        "step": (loopdeck.deck(corner, vdd, F_IN, DUTY_IN, cal.band, cal.code, cal.vctrl, tstop_step, step,
+                               "step.dat", phase_step=phase_step, t_step=t_step), tstop_step),
+    }
+    print("# transistors: the same two runs, in parallel", flush=True)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {name: pool.submit(ngspice.run, text, work, name, 3000) for name, (text, _) in decks.items()}
+        walls = {name: job.result()[1] for name, job in jobs.items()}
+    errors = {}
+    for name, (_, tstop) in decks.items():
+        errors[name] = loopdeck.phase_errors(loopdeck.read(work, f"{name}.dat", tstop), vdd, F_IN)[1]
+        print(f"wall_{name}_s = {walls[name]:.1f}")
 
     # Compare the decay from the same cycle, the step from the step on
     tr_decay = errors["decay"][FIRST:FIRST + N_CYCLES]
     mo_decay = model_decay[FIRST:FIRST + N_CYCLES]
     decay_err = agreement.response_difference(tr_decay, mo_decay, tr_decay[0], N_CYCLES)
-    first_step = FIRST + N_CYCLES
-    k = agreement.step_index(errors["step"], phase_step, first=first_step)
-    tr_step = agreement.after_step(errors["step"], phase_step, first=first_step, n=N_CYCLES)
+    k = agreement.step_index(errors["step"], phase_step, first=N_PRE // 2)
+    tr_step = agreement.after_step(errors["step"], phase_step, first=N_PRE // 2, n=N_CYCLES)
     km = int(np.flatnonzero(np.abs(model_step) >= phase_step / 2)[0])
     mo_step = model_step[km:km + N_CYCLES]
     step_part_err = agreement.response_difference(tr_step, mo_step, phase_step, N_CYCLES)

@@ -19,7 +19,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the source | decision right with chop 0 and 1 |
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
-| `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes in one run (a vctrl offset decaying with a steady input, then an input phase step of 10 % of T from the lock it reached); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
+| `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
 
 ## Planned, with the rules they must keep
@@ -63,8 +63,9 @@ another bench.
 | phase step | input 10 % of T later, from lock | each cycle's error from the step on, less the settled error of the 4 cycles before it | the step |
 
 The model's `response()` holds its controls static from the start (`arm`, `rx_on` and `cg` high); the transistors
-are woken as in `loop`. Both parts are one transistor run: the phase step comes 4 cycles after the decay's last
-compared cycle, when the decay has settled to well under 1 ps.
+are woken as in `loop`, and the step run settles 24 cycles from the calibration's vctrl before the step. One run
+with the step after the decay's 40 cycles does not serve: at ss the decay is still 3 ps from lock then
+(see the note "Agreement in one transistor run").
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
 gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
@@ -78,7 +79,7 @@ model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree
 | bench, corner | before (s) | after (s) | what the time goes to, after | cut |
 |---|---|---|---|---|
 | `loop`, tt | 1531 | 1589 | fit 881, logic build 22, calibrations 87 (3.2 GHz) and 211 (1.6 GHz), transistor runs 319 (22.4 ns) and 471 (33.7 ns), the two inputs in parallel | KLU: transistor runs 319 and 471 s against 398 and 523 s, the same figures; the fit ran slower beside other runs |
-| `agree`, tt | not run (1841–1901 in the last whole run, at every corner) | 1529 | fit 870, logic build 20, calibration 81, model responses 13, one transistor run 543 (29.6 ns) | decay and phase step in one run of 29.6 ns instead of two of 16.5 and 23.0 ns in parallel; KLU |
+| `agree`, tt | not run (1841–1901 in the last whole run, at every corner) | not run | fit 870, logic build 20, calibration 81, model responses 13 (one-run form, tt); transistor runs of 16.5 and 23.0 ns in parallel | KLU only (the one-run form was tried and dropped) |
 | `dline`, tt | 491 | 373 | 32 sweep runs and 9 duty runs | no points at the window ends (no row reads them) |
 | `pdcp`, tt | 286 | 286 | two 60 ns clamp holds (the clamp rows read them), five charge runs, three sweeps | none |
 | `vmon`, tt | 160 | 85 | one 265 ns transient | ramps of ±12 mV in 60 ns for ±20 mV in 100 ns, at the same 0.4 mV a ns |
