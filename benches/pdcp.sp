@@ -225,7 +225,7 @@ reset
 if $leakshunt gt 0
   option rshunt=1e10 method=gear
 end
-tran 2p 60n 0 10p
+tran 2p 60n 0 5p
 meas tran vchi avg v(vc) from=50n to=60n
 meas tran vchi0 avg v(vc) from=40n to=50n
 meas tran vchipk max v(vc) from=0.5n to=60n
@@ -249,7 +249,7 @@ reset
 if $leakshunt gt 0
   option rshunt=1e10
 end
-tran 2p 60n 0 10p
+tran 2p 60n 0 5p
 meas tran vclo avg v(vc) from=50n to=60n
 meas tran vclo0 avg v(vc) from=40n to=50n
 meas tran vclopk min v(vc) from=0.5n to=60n
