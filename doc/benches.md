@@ -79,13 +79,17 @@ model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree
 | bench, corner | before (s) | after (s) | what the time goes to, after | cut |
 |---|---|---|---|---|
 | `loop`, tt | 1531 | 1589 | fit 881, logic build 22, calibrations 87 (3.2 GHz) and 211 (1.6 GHz), transistor runs 319 (22.4 ns) and 471 (33.7 ns), the two inputs in parallel | KLU: transistor runs 319 and 471 s against 398 and 523 s, the same figures; the fit ran slower beside other runs |
-| `agree`, tt | not run (1841–1901 in the last whole run, at every corner) | not run | fit 870, logic build 20, calibration 81, model responses 13 (one-run form, tt); transistor runs of 16.5 and 23.0 ns in parallel | KLU only (the one-run form was tried and dropped) |
+| `agree`, tt | not run (1841–1901 in the last whole run) | not run in the kept two-run form; the one-run form took 1529: fit 870, logic build 20, calibration 81, model responses 13, transistor run 543 (29.6 ns) | KLU only; the one-run form was dropped |
+| `loop`, tt, after the second cuts of receiver and bias | — | 2028 | two inputs one after the other (`GASTREL_JOBS=1`): fit 803, logic build 18, calibrations 98 and 246, transistor runs 404 (23.4 ns) and 454 (33.7 ns) | KLU |
+| `enable`, ss | — | 181 | as at tt | as at tt |
+| `vmon`, ss | — | 86 | as at tt (worst offset 0.888 mV; 0.89 mV in the last whole run) | as at tt |
 | `dline`, tt | 491 | 373 | 32 sweep runs and 9 duty runs | no points at the window ends (no row reads them) |
-| `pdcp`, tt | 286 | 286 | two 60 ns clamp holds (the clamp rows read them), five charge runs, three sweeps | none |
+| `pdcp`, tt | 286 | unchanged | two 60 ns clamp holds (the clamp rows read them), five charge runs, three sweeps | none |
 | `vmon`, tt | 160 | 85 | one 265 ns transient | ramps of ±12 mV in 60 ns for ±20 mV in 100 ns, at the same 0.4 mV a ns |
 | `enable`, tt | 371 | 202 | one 11.6 ns transient at 1 ps | cg changes 2 ns after rx_on falls (the logic waits 5 ns), 11 enabled periods for 16; KLU |
 
 The transistor runs of `loop` need what they run: the lock row judges the last 32 reference cycles, and the
-fitted loop sets the settling before them (30 cycles at 3.2 GHz, 15 at 1.6 GHz at tt); the run from the
-calibration took the predicted cycles to settle within 2 ps at tt (schematic). Of `loop`'s and `agree`'s time,
-the fit is more than half, and the model's cold starts most of the rest after the transistor runs.
+fitted loop sets the settling before them (30 cycles at 3.2 GHz, 15 at 1.6 GHz at tt); at tt the
+transistors settled within 2 ps in 26 cycles where the fitted loop predicted 23 (schematic, before the second
+cuts). Of `loop`'s and `agree`'s time,
+the fit is about 40 to 55 %, the model's two cold starts about 15 %, and the transistor runs the rest.
