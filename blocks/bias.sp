@@ -34,9 +34,11 @@ Mc1 vbn vctrl sg vdd pmos_slvt l=20n nfin=96  ; about 60 ... 140 uA over the sea
 * vbn diode: 4 x a stage foot, the same density (its gm sets the bias pole against 7 stages' gates)
 Md1 vbn vbn vss vss nmos_lvt l=20n nfin=48
 Cdn vbn vss {5f*cscale}
-* vbp: matched copy of the diode current into a PMOS diode, 4 x a stage head
+* vbp: matched copy of the diode current into a PMOS diode, about 4 x a stage head
+* 71 fins, not 72: the heads run 1.4 % above the feet, which centres the stages' duty shift over
+* the corners (dline bench: +0.04 % of T at ss, -0.06 % at tt; 72 gave +0.11 % at ss).
 Md2 vbp vbn vss vss nmos_lvt l=20n nfin=48
-Md3 vbp vbp vdd vdd pmos_lvt l=20n nfin=72
+Md3 vbp vbp vdd vdd pmos_lvt l=20n nfin=71
 Cdp vbp vdd {5f*cscale}
 
 * wire loads of the internal nets

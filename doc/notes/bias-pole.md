@@ -21,6 +21,6 @@ the 18-fin head): 0.61, 0.45 and 0.82 GHz at tt, ss and ff.
 current a fin, so the diodes' gm fell against a larger load.
 
 **Fix.** The replica at 4 × a stage's current, made for the bias's noise (note "bias: its noise on vbn and vbp dominated the random jitter"):
-the diodes' gm rose 24 times against about twice the capacitance. Same bench: 8.8, 6.7 and 11.3 GHz
+the diodes' gm rose 24 times against about twice the capacitance. Same bench: 8.8, 6.6 and 11.3 GHz
 at tt, ss and ff, settled to 5 % in 37, 49 and 29 ps. The step's own 10 ps edges set part of these
 figures, so they are lower bounds.

@@ -71,7 +71,7 @@ and vbp grew (12-fin feet and 18-fin heads on seven stages), so the diodes' gm w
 capacitance.
 
 **Fix.** The 5 fF decoupling stays; the replica runs at 4 × a stage's current instead of 1/6 (made
-for the bias's noise, note "bias: its noise on vbn and vbp dominated the random jitter"): 8.8, 6.7
+for the bias's noise, note "bias: its noise on vbn and vbp dominated the random jitter"): 8.8, 6.6
 and 11.3 GHz at tt, ss and ff (`bias` bench, schematic), and the `dline` rows at tt unchanged.
 
 # Drift margin of the search thresholds
