@@ -2,7 +2,7 @@
 * xbias runs on the supply vdd; its vbn/vbp carry the loads they have in the loop: six line
 * stages and the receiver's trim stage (7 dl_stage, inputs held low, band 0). Its ibias feeds a
 * 2-fin diode NMOS standing for the charge pump's.
-* xbup is a second copy on a supply ramped from 0 V in 5 ns, every node starting at 0 V (uic):
+* xbup is a second copy on a supply ramped from 0 V in 5 ns, every node starting at 0 V:
 * the start-up check.
 * Prints: bias_ibias_ua (op), bias_power_uw (op, xbias alone), bias_vbn_lo/hi, bias_vbp_lo/hi
 * (vctrl at the window's ends, V), bias_pole_ghz (1/(2 pi t63) of vbn and of vbp after a 50 mV
@@ -120,10 +120,12 @@ echo "bias_pole_ghz = $&pole"
 echo "bias_settle_ps = $&st"
 
 * start-up from a 0 V supply ramp, every node at 0 V
+* The operating point at t = 0 holds xbup at its 0 V supply. With uic, xbias too started from 0 V on
+* its full supply, and the wide replica's first steps stalled at ff (time step too small).
 alterparam vc = $&vmid
 alterparam vst = 0
 reset
-tran 10p 35n uic
+tran 10p 35n
 meas tran ibr avg i(vibr) from=30n to=35n
 let ib0 = $ib0
 let ib90 = 0.9*ib0

@@ -35,10 +35,13 @@ Mc1 vbn vctrl sg vdd pmos_slvt l=20n nfin=96  ; about 60 ... 140 uA over the sea
 Md1 vbn vbn vss vss nmos_lvt l=20n nfin=48
 Cdn vbn vss {5f*cscale}
 * vbp: matched copy of the diode current into a PMOS diode, about 4 x a stage head
-* 71 fins, not 72: the heads run 1.4 % above the feet, which centres the stages' duty shift over
-* the corners (dline bench: +0.04 % of T at ss, -0.06 % at tt; 72 gave +0.11 % at ss).
+* The diode is 71 fins and a stacked 2+1-fin pair (about 0.6 fin), 72 less about a third of a fin:
+* the stages' duty shift moves by about 0.06 % of T a fin at the corners, and 72 fins gave +0.11 %
+* at ss, 71 gave -0.12 % at ff (dline bench).
 Md2 vbp vbn vss vss nmos_lvt l=20n nfin=48
 Md3 vbp vbp vdd vdd pmos_lvt l=20n nfin=71
+Md3b d3s vbp vdd vdd pmos_lvt l=20n nfin=2   ; stacked pair: the fraction of a fin
+Md3a vbp vbp d3s vdd pmos_lvt l=20n nfin=1
 Cdp vbp vdd {5f*cscale}
 
 * wire loads of the internal nets
@@ -49,4 +52,5 @@ Cw4 su vss {cwire*wscale}
 Cw5 sp vss {cwire*wscale}
 Cw6 sg vss {cwire*wscale}
 Cw7 sg0 vss {cwire*wscale}
+Cw8 d3s vss {cwire*wscale}
 .ends bias

@@ -12,18 +12,18 @@ estimate built from simulated sensitivities and device noise. It is never the ji
 
     signoff sim signoff/gastrel.toml noise --corner ss
 
-The bench runs two ngspice processes side by side. At ss it took 587 s on a machine with a load of about
-7 on its 8 cores: 34 s for the lock point, 41 s for the noiseless chain, 62 s for the frozen operating
-points and about 450 s for the two kicked runs. It took 1018 s inside a whole sign-off run, which loads
+The bench runs two ngspice processes side by side. At ss it took 530 s on a machine with a load of about
+7 on its 8 cores: 37 s for the lock point, 43 s for the noiseless chain, 54 s for the frozen operating
+points and about 390 s for the two kicked runs. It took 1018 s inside a whole sign-off run, which loads
 the machine more. At tt and ff it reads the netlist, states that it has nothing to estimate and exits,
 because the row is the slow corner's. The plot of jitter by source is made from the ss run:
 
     python3 benches/plot_noise.py build/signoff/gastrel.sim.noise/spec/noise/ss/noise_budget.json
 
-The last ss run (noise bench, schematic estimate) gave 0.877 ps: line 0.514, regenerator 0.400,
-receiver 0.477, bias and pump 0.343 ps (bias 0.308, pump 0.151), at rclk0 (tap d4), band 4,
-vctrl 0.345 V, K_DL 1038 ps/V, g = 0.181. The row (0.8 ps) is missed: the line's, the regenerator's and
-the receiver's shares alone make 0.81 ps.
+The last ss run (noise bench, schematic estimate) gave 0.941 ps: line 0.591, regenerator 0.341,
+receiver 0.548, bias and pump 0.345 ps (bias 0.310, pump 0.152), at rclk0 (tap d4), band 4,
+vctrl 0.344 V, K_DL 1035 ps/V, g = 0.181. The row (0.8 ps) is missed: the line's, the regenerator's and
+the receiver's shares alone make 0.87 ps.
 
 ![random jitter by source](noise_by_source.png)
 
@@ -98,9 +98,10 @@ the two parts of `rj_bias_cp_ps` and add in power to it).
   switching nets than that allows gets fewer than 20 kicks a net, and the bench prints which lanes
   (`isf_kicks_per_net_min`): the receiver's trim inverters get 4 a net. The ISFs are therefore coarse.
   Re-running the budget of the last ss run with a random tenth of its kicks left out moves `rj_ps` by
-  −6 … +7 % and the line's, regenerator's and receiver's shares by up to ±16 % (eight draws); with a
-  quarter left out, the shares move by up to ±27 %. Read the shares of those three blocks to about
-  ±15 %. The bias's and the pump's parts come from `.noise` alone and carry no such spread.
+  −3 … +5 % and the line's, regenerator's and receiver's shares by up to ±21 % (eight draws); with a
+  quarter left out, `rj_ps` moves by −14 … +12 % and the shares by up to ±43 %. Read the shares of
+  those three blocks to about ±20 %: two ss runs whose circuits differed by a fraction of a fin in the
+  bias and by the receiver's trim legs gave the line 0.514 and 0.591 ps. The bias's and the pump's parts come from `.noise` alone and carry no such spread.
 - The receiver runs at trim code 0. The DCC search's code at 1.6 GHz is not known to the bench, and the
   loop's slow-corner code (−34, set for the first-cut receiver at 3.2 GHz) stops the second cut's trim
   stage in band 4.

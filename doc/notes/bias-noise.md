@@ -36,29 +36,33 @@ move. The bias draws 0.22, 0.26 and 0.34 mW at ss, tt and ff (`bias` bench, sche
 |---|---|---|---|
 | replica at 1/6 of a stage | 1.57 ps | 1.58 ps | `noise` bench, ss, schematic estimate |
 | replica at 4 × a stage, offline | 0.32 ps | 0.35 ps | `.noise` of the new bias in the same run's budget |
-| replica at 4 × a stage (vbp diode 71 fins) | 0.31 ps | 0.34 ps | `noise` bench, ss, schematic estimate |
+| replica at 4 × a stage (final vbp diode, receiver's later cut) | 0.31 ps | 0.35 ps | `noise` bench, ss, schematic estimate |
 
 ## The stiffer bias moved the line's duty shift
 
 **Seen.** `dline` bench (schematic) with the replica at 4 × a stage and the same 1.5 ratio of the vbp
-diode to the mirror (72 fins to 48): the duty shift a stage rose to +0.108 % of T at ss (band 0) and
-+0.067 % at ff, from 0.097 % and 0.050 %; the row is 0.1 %. The other rows held (ss: 1.08–3.24 GHz,
+diode to the mirror (72 fins to 48): the worst duty shift a stage rose to +0.108 % of T at ss (band 0)
+and −0.067 % at ff, from 0.097 % and 0.050 % in size; the row is 0.1 %. The other rows held (ss: 1.08–3.24 GHz,
 overlap 53 %, tuning 14.7 %).
 
-**Cause.** The first-cut bias let `vbn` and `vbp` move with the stages' switching (pole 0.45 GHz at ss),
-and that movement had been part of the heads' and feet's balance; the stiff bias keeps them still. The
+**Cause.** The bias at 1/6 of a stage let `vbn` and `vbp` move with the stages' switching (pole 0.45 GHz
+at ss), and that movement had been part of the heads' and feet's balance; the stiff bias keeps them
+still, and the shift now spans 0.175 % of T over the corners (ss positive, ff negative). The
 shift is steep in the heads' current: one fin of the vbp diode (1.4 % of the heads' current) moves it by
-about 0.065 % of T at ss and at tt (band 0 of the bench's deck at ss: +0.108 % at 72 fins, −0.025 % at 70).
+about 0.067 % of T at ss, 0.065 % at tt and 0.052 % at ff (`dline` bench, schematic: 72 fins gave +0.108,
++0.013 and −0.067 % at ss, tt and ff; 71 fins +0.041, −0.060 and −0.119 %).
 
-**Fix.** The vbp diode at 71 fins: +0.041 % at ss and −0.060 % at tt (worst band, `dline` bench,
-schematic), with ss at 1.08–3.25 GHz, overlap 53 %, tuning 14.6 %, g 0.107–0.240, and tt at
-1.21–3.81 GHz, overlap 72 %, tuning 20.1 %, g 0.125–0.267.
+**Fix.** The vbp diode is 71 fins and a stacked pair (2 fins on `vdd`, 1 fin below), about 71.64 fins
+in all, which puts ss and ff about equally inside the row: band 0 of the bench's deck at ss gave
++0.084 % (schematic). Full `dline` runs with it (schematic): ff −0.087 % (band 0), 1.45–4.46 GHz, overlap 79.8 %, tuning 23.4 %, g 0.153–0.290; tt −0.019 %, 1.21–3.80 GHz, overlap 71.6 %, tuning 20.2 %, g 0.126–0.268; SS_ROWS. The row's margin at the corners is
+now small (about 0.015 % of T); a line stage whose shift moves less with the corner would widen it.
 
 **Attempts on the row.** `random_jitter` (≤ 0.8 ps, ss) stays missed after these:
 
-1. Replica at 4 × a stage's current (above, vbp diode at 71 fins): 0.877 ps (`noise` bench, ss,
-   schematic estimate), from 1.78 ps; line 0.51, regenerator 0.40, receiver 0.48, bias 0.31, pump
-   0.15 ps. With the vbp diode at 72 fins the same bench gave 0.879 ps.
+1. Replica at 4 × a stage's current (above): 0.877 ps with the vbp diode at 71 fins (`noise` bench,
+   ss, schematic estimate), from 1.78 ps; line 0.51, regenerator 0.40, receiver 0.48, bias 0.31,
+   pump 0.15 ps. With the final vbp diode and the receiver's later cut (its trim legs on slvt), the
+   same bench gives 0.941 ps: line 0.59, regenerator 0.34, receiver 0.55, bias 0.31, pump 0.15 ps.
 2. A filter on the reference: the β-multiplier feeds only `ibias`, and the bias's devices give at most
    1.3 % of the pump's noise power below 1 MHz (`.noise` of the pump with the bias at the lock point,
    ss, schematic), so it would not move the figure. Not built.
@@ -67,9 +71,8 @@ schematic), with ss at 1.08–3.25 GHz, overlap 53 %, tuning 14.6 %, g 0.107–0
    Not taken: the other shares keep the row above 0.8 ps in any case.
 
 **What remains.** The row stays missed without the bias: the other blocks' shares alone make
-√(0.51² + 0.40² + 0.48²) = 0.81 ps in the same run. The receiver is 0.18 ps over its 0.3 ps budget,
-the regenerator 0.10 ps over its own and the line 0.01 ps over its 0.5 ps. These three shares move by
-up to ±16 % when a tenth of the kicks is left out of the budget (see the noise bench's user guide), so
-the receiver and the regenerator are over their budgets beyond that spread. The row needs the three
-shares down to 0.72 ps together (with the bias and pump at 0.34 ps). The pump's 0.15 ps comes from
-its 1 MΩ gate resistors.
+√(0.59² + 0.34² + 0.55²) = 0.87 ps in the last run. The receiver is 0.25 ps over its 0.3 ps budget,
+the line 0.09 ps over its 0.5 ps and the regenerator 0.04 ps over its own. These shares move by up to
+±21 % when a tenth of the kicks is left out of the budget (see the noise bench's user guide); the
+receiver is over its budget beyond that spread. The row needs the three shares down to 0.72 ps
+together (with the bias and pump at 0.35 ps). The pump's 0.15 ps comes from its 1 MΩ gate resistors.

@@ -53,7 +53,7 @@ took 2–3 s, so the frozen part took about 5 minutes at ss instead of 47 s. Rev
 
 **Run time at ss after the bias's change.** The kicked runs take about three quarters of the bench (two runs
 of about 40 cycles, 390–460 s each on a machine with a load of about 7). Re-running the budget of an ss run
-with a random tenth of its kicks left out moves `rj_ps` by about ±6 % and the block shares by up to ±16 %,
-so the kicks are not thinned. What was cut without touching the kicks: the run with the linearity pair takes
+with a random tenth of its kicks left out moves `rj_ps` by up to 6 % and the block shares by up to 21 % (two
+ss runs, eight draws each), so the kicks are not thinned. What was cut without touching the kicks: the run with the linearity pair takes
 fewer kicks, so the two kicked runs end together (they differed by four cycles), and the lock point's search
 uses the free process of its one-band round for the lowest reaching band's run at the low threshold.
