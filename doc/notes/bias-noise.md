@@ -52,10 +52,13 @@ shift is steep in the heads' current: one fin of the vbp diode (1.4 % of the hea
 about 0.067 % of T at ss, 0.065 % at tt and 0.052 % at ff (`dline` bench, schematic: 72 fins gave +0.108,
 +0.013 and −0.067 % at ss, tt and ff; 71 fins +0.041, −0.060 and −0.119 %).
 
-**Fix.** The vbp diode is 71 fins and a stacked pair (2 fins on `vdd`, 1 fin below), about 71.64 fins
-in all, which puts ss and ff about equally inside the row: band 0 of the bench's deck at ss gave
-+0.084 % (schematic). Full `dline` runs with it (schematic): ff −0.087 % (band 0), 1.45–4.46 GHz, overlap 79.8 %, tuning 23.4 %, g 0.153–0.290; tt −0.019 %, 1.21–3.80 GHz, overlap 71.6 %, tuning 20.2 %, g 0.126–0.268; SS_ROWS. The row's margin at the corners is
-now small (about 0.015 % of T); a line stage whose shift moves less with the corner would widen it.
+**Fix.** The vbp diode is 71 fins and a stacked pair (2 fins on `vdd`, 1 fin below), about 71.64 fins in
+all, which puts ss and ff about equally inside the row: band 0 of the bench's deck at ss gave +0.084 %
+(schematic). Full `dline` runs with it (schematic): ff −0.087 % (band 0), 1.45–4.46 GHz, overlap 79.8 %,
+tuning 23.4 %, g 0.153–0.290; tt −0.019 %, 1.21–3.80 GHz, overlap 71.6 %, tuning 20.2 %, g 0.126–0.268;
+ss +0.084 %, 1.08–3.25 GHz, overlap 53.3 %, tuning 14.7 %, g 0.107–0.241. The row's margin at the
+corners is now small (about 0.015 % of T); a line stage whose shift moves less with the corner would
+widen it.
 
 **Attempts on the row.** `random_jitter` (≤ 0.8 ps, ss) stays missed after these:
 
