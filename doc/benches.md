@@ -84,7 +84,7 @@ model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree
 | `enable`, ss | — | 181 | as at tt | as at tt |
 | `vmon`, ss | — | 86 | as at tt (worst offset 0.888 mV; 0.89 mV in the last whole run) | as at tt |
 | `dline`, tt | 491 | 373 | 32 sweep runs and 9 duty runs | no points at the window ends (no row reads them) |
-| `dline`, ss | — | 320 | as at tt; band 0's duty shift 0.1077 % of T, the same with the deck before the cut on the same blocks | as at tt |
+| `dline`, ss | 458 | 320 | as at tt; every row's figure the same as the deck before the cut on the same blocks (before the bias's final vbp diode) but g_max, 0.24247 against 0.24208 | as at tt |
 | `dline`, ff | — | 291 | as at tt | as at tt |
 | `pdcp`, tt | 286 | unchanged | two 60 ns clamp holds (the clamp rows read them), five charge runs, three sweeps | none |
 | `vmon`, tt | 160 | 85 | one 265 ns transient | ramps of ±12 mV in 60 ns for ±20 mV in 100 ns, at the same 0.4 mV a ns |
