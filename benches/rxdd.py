@@ -32,7 +32,7 @@ T_ON = 0.3e-9               # rx_on and rst_n rise
 T_FIRST = 3.5e-9            # the first decision comes on the first lclk edge after this
 T_PROBE = 3e-9              # by then every output has pulsed twice
 STOP_AFTER_EDGE = 0.4e-9    # dd_out is read this long after the deciding lclk edge
-T_MEASURE = 6e-9            # the outputs' duty at the code found is measured over this time
+CYCLES_MEASURE = 8          # the outputs' duty at the code found is measured over this many periods
 SETTLE_FINAL = 1.5e-9       # the mean code settles in the line before the duty is measured
 OUTS = ("rclk0", "rclk90", "rclk180", "rclk270")
 
@@ -244,7 +244,7 @@ def search_deck(vdd, f_in, band, vc, tag):
     plclk = 8 / f_in
     m = lclk_per_decision(f_in)
     n_dec = 2 * dcc.BITS
-    tstop = T_FIRST + (n_dec * m + 1) * plclk + STOP_AFTER_EDGE + SETTLE_FINAL + T_MEASURE + 1 / f_in
+    tstop = T_FIRST + (n_dec * m + 1) * plclk + STOP_AFTER_EDGE + SETTLE_FINAL + (CYCLES_MEASURE + 1) / f_in
     weights = " ".join(str(1 << (dcc.BITS - 1 - k)) for k in range(dcc.BITS))
     ctl = [
         f"let qvs = {vdd}", "let qvh = qvs/2", "let qk = 0", "let qu = 0", "let qo = 0", "let qrb = 0",
