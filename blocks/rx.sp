@@ -24,17 +24,17 @@ Crp vbpl vdd {10f*cscale}
 * at ss (hot): all-lvt legs gave a trim range 1.8 times wider at ss than at ff. The slvt fins in each diode
 * set how much of that ratio reaches the legs.
 Mtb1 vbnu vbpl vdd vdd pmos_lvt l=20n nfin=1   ; 3/4 of a vbnl fin of current
-Mtb2 vbnu vbnu vss vss nmos_lvt l=20n nfin=17  ; trim_up N legs: a leg fin about 1/9 of a vbnl fin at tt
-Mtb2s vbnu vbnu vss vss nmos_slvt l=20n nfin=5 ; 5 slvt fins: the trim range equal at ss and ff at 3.2 GHz
+Mtb2 vbnu vbnu vss vss nmos_lvt l=20n nfin=19  ; trim_up N legs, 4 slvt and 19 lvt fins: the trim range
+Mtb2s vbnu vbnu vss vss nmos_slvt l=20n nfin=4 ; within 13.7 ... 17.8 % at the three corners
 Mtd1 vbnd vbpl vdd vdd pmos_lvt l=20n nfin=1
-Mtd2 vbnd vbnd vss vss nmos_lvt l=20n nfin=24  ; trim_dn N legs, weaker than trim_up's: the +63 side
-Mtd2s vbnd vbnd vss vss nmos_slvt l=20n nfin=5 ; fell short of the -63 side by 15 % at 3.2 GHz
+Mtd2 vbnd vbnd vss vss nmos_lvt l=20n nfin=30  ; trim_dn N legs, weaker than trim_up's: the -63 side
+Mtd2s vbnd vbnd vss vss nmos_slvt l=20n nfin=4 ; reached 15 % further than the +63 side at 3.2 GHz
 Mtb3 vbpu vbnl vss vss nmos_lvt l=20n nfin=1   ; one vbnl fin of current
-Mtb4 vbpu vbpu vdd vdd pmos_lvt l=20n nfin=34  ; trim_up P legs, twice the N diode: the P legs move
-Mtb4s vbpu vbpu vdd vdd pmos_slvt l=20n nfin=10 ; their node as far as the N legs
+Mtb4 vbpu vbpu vdd vdd pmos_lvt l=20n nfin=38  ; trim_up P legs, twice the N diode: the P legs move
+Mtb4s vbpu vbpu vdd vdd pmos_slvt l=20n nfin=8 ; their node as far as the N legs
 Mtd3 vbpd vbnl vss vss nmos_lvt l=20n nfin=1
-Mtd4 vbpd vbpd vdd vdd pmos_lvt l=20n nfin=48  ; trim_dn P legs
-Mtd4s vbpd vbpd vdd vdd pmos_slvt l=20n nfin=10
+Mtd4 vbpd vbpd vdd vdd pmos_lvt l=20n nfin=60  ; trim_dn P legs
+Mtd4s vbpd vbpd vdd vdd pmos_slvt l=20n nfin=8
 Cdn vbnu vss {10f*cscale}                     ; holds the leg bias when a code switches 32 fins
 Cdp vbpu vdd {10f*cscale}
 Cdn2 vbnd vss {10f*cscale}
@@ -113,11 +113,13 @@ Rla1 t1 ca1 {20meg*rscale}
 Cba2 t1 ca2 {4.4f*cscale}
 Rla2 t1 ca2 {20meg*rscale}
 
-* inv2 (t1 -> t2), as inv1
+* inv2 (t1 -> t2), as inv1 with a wider foot
 Mh2 h2 vbpl vdd vdd pmos_lvt l=20n nfin=22
 Mp2 t2 t1 h2 vdd pmos_lvt l=20n nfin=28
 Mn2 t2 t1 n2 vss nmos_lvt l=20n nfin=14
-Mf2 n2 vbnl vss vss nmos_lvt l=20n nfin=11
+Mf2 n2 vbnl vss vss nmos_lvt l=20n nfin=14    ; 14 fins, not 11: at ss, window top, code +63,
+*                                              40 % input, t2's short low phase must still reach 20 % of
+*                                              vdd against the trim_up P legs
 
 * t2 legs: trim_dn pulls down, trim_up pulls up
 Mlnc0 t2 vbnd snc0 vss nmos_slvt l=20n nfin=1

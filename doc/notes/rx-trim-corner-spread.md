@@ -22,7 +22,8 @@ ratio rises as the temperature falls, so a leg carries a larger share of the lin
 ss; the slvt fins in the diode set how large (at vdd/2, from operating points: an N leg fin carries 10.6,
 9.4 and 12.2 % of a foot fin at tt, ss and ff with 5 slvt and 17 lvt diode fins). Each of the four leg sets
 (trim_up and trim_dn, N and P) has its own diode, so that the +63 side, which fell 15 % short of the -63
-side at 3.2 GHz, gets a stronger bias than the -63 side. The receiver's band capacitors are 1.4 times the
+side at 3.2 GHz, gets a stronger bias than the -63 side. The second inverter's foot is 14 fins instead of 11
+(see below). The receiver's band capacitors are 1.4 times the
 line's units: the leg drains load t1 and t2 more than a line node, and with the line's units band 7 gave the
 1.6 GHz sweep a narrower range than band 0 gave the 3.2 GHz sweep.
 
@@ -39,7 +40,17 @@ vctrl = vdd/2, 40 % input, schematic:
 | 2 slvt + 28 lvt diode fins | tt 14.2 / 14.0, ss 12.8 / 14.2, ff 15.8 / 14.0 % | 0.47 % (ff, -63) |
 | as above, separate up and down diodes, no fixed 1.5 fF | ss 11.9 % at 3.2 GHz, ff 18.4 % | 0.63 % (ff, 3.2 GHz ends); the fixed load kept |
 | 4 slvt + 14/17 lvt, 1.5 x band units | tt 13.7, ss 13.9, ff 14.2 % at 3.2 GHz | 0.42 % (ss, 1.6 GHz, +61 to +63) |
-| 5 slvt + 17/24 lvt, 1.4 x band units (committed) | tt 13.9 / 15.6, ss 14.4 / 18.1, ff 14.4 / 13.5 % | 0.37 % |
+| 5 slvt + 17/24 lvt, 1.4 x band units | tt 13.9 / 15.6, ss 14.4 / 18.1, ff 14.4 / 13.5 % | 0.37 %; one dead case at ss (below) |
+| t2's foot 13 fins, trim_up N diode 15 lvt | tt 13.6 / 14.3, ss 14.1 / 16.5, ff 13.6 / 12.8 % | 0.35 %; t2 reaches 18 % of vdd |
+| t2's foot 14 fins, 4 slvt + 19/30 lvt fins (committed) | tt 14.3 / 14.2, ss 14.0 / 15.6, ff 14.4 / 13.3 % | 0.37 %; t2 reaches 17 % of vdd |
+
+## A dead case at the window's top
+The first whole `rx` run of this cut at ss met range and step (14.36 and 0.363 %) but counted one dead case:
+1.6 GHz, band 7, vctrl at 5/7 vdd, 40 % input, code +63, where t2 fell only to 26 % of vdd. There the line's
+current is lowest, the slvt legs carry their largest share of it, and ckr runs near 80 % duty, so t2 has a
+short low phase and falls on its foot less the trim_up P legs. A wider foot on the second inverter (14 fins
+against the first's 11) brings t2 to 17 % there; it costs about 8 % of the range, which the diodes' lvt fins
+give back.
 
 A code held one period instead of two at 1.6 GHz (to shorten the bench) moved the duty after the carries
 15 -> 16 and 31 -> 32 by up to 0.12 %: the sources of the legs that have just turned off need about two
