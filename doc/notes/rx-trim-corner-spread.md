@@ -19,8 +19,8 @@ steps of 0.5 % and more.
 ## Fix
 The legs are slvt and each leg set's diode is mostly lvt with a few slvt fins. The slvt-to-lvt current
 ratio rises as the temperature falls, so a leg carries a larger share of the line's current at ff than at
-ss; the slvt fins in the diode set how large (at vdd/2, from operating points: an N leg fin carries 10.6,
-9.4 and 12.2 % of a foot fin at tt, ss and ff with 5 slvt and 17 lvt diode fins). Each of the four leg sets
+ss; the slvt fins in the diode set how large (at vdd/2, from operating points: a trim_up N leg fin carries
+12.0, 10.1 and 13.9 % of a foot fin at tt, ss and ff with 4 slvt and 19 lvt diode fins). Each of the four leg sets
 (trim_up and trim_dn, N and P) has its own diode, so that the +63 side, which fell 15 % short of the -63
 side at 3.2 GHz, gets a stronger bias than the -63 side. The second inverter's foot is 14 fins instead of 11
 (see below). The receiver's band capacitors are 1.4 times the
@@ -57,16 +57,23 @@ A code held one period instead of two at 1.6 GHz (to shorten the bench) moved th
 periods to reach their cycle. The bench keeps two periods a code.
 
 ## Figures
-Bench `rx`, schematic, vctrl = vdd/2, 3.2 GHz in band 0 and 1.6 GHz in band 7, 40 % input:
+Bench `rx`, schematic, vctrl = vdd/2, 3.2 GHz in band 0 and 1.6 GHz in band 7, 40 % input, after the line's
+and the bias's merged changes:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| range +63 / -63, 3.2 GHz | +13.94 / -16.19 % | | |
-| range +63 / -63, 1.6 GHz | +15.88 / -15.63 % | | |
-| worst step, 3.2 / 1.6 GHz | 0.358 / 0.337 % | | |
-| monotonic, dead cases | yes, 0 | | |
-| least swing of t1, t2 | 81.8 % of vdd | | |
-| code nearest 50 %, 60 % input, 3.2 GHz | 57 | | |
-| band-change case: extra ckf edges, ckr runts | 0, 0 | | |
-| receiver power, 3.2 GHz, code 0 | 112 uW | | |
-| wall time, two processes | 528 s | | |
+| range +63 / -63, 3.2 GHz | +14.33 / -14.42 % | +14.04 / -14.47 % | +14.96 / -14.48 % |
+| range +63 / -63, 1.6 GHz | +15.74 / -14.19 % | +17.78 / -15.60 % | +13.73 / -13.31 % |
+| worst step, 3.2 / 1.6 GHz | 0.348 / 0.309 % | 0.301 / 0.348 % | 0.373 / 0.309 % |
+| monotonic, dead cases | yes, 0 | yes, 0 | yes, 0 |
+| least swing of t1, t2 | 88.2 % of vdd | 83.9 % of vdd | 89.0 % |
+| code nearest 50 %, 40 % input, 3.2 / 1.6 GHz | -32 / -33 | -32 / -28 | -35 / -40 |
+| code nearest 50 %, 60 % input, 3.2 GHz | 60 | 62 | 57 |
+| band-change case: extra ckf edges, ckr runts | 0, 0 | 0, 0 | 0, 0 |
+| receiver power, 3.2 GHz, code 0 | 113 uW | 95 uW | 143 uW |
+| wall time, two processes | 513 s | 595 s | 569 s |
+
+The code that brings a 60 % input to 50 % lies near the top of the trim (62 at ss): code 0 sits about 6 % of
+T below the input's inverted duty at 60 % input and 2 % below it at 40 %. Raising code 0's duty by about 4 %
+(the square-up inverter's threshold on t2) would centre the two input duties in the trim; it was not tried,
+because it moves every code's edges and the three corners would need running again.

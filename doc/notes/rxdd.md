@@ -99,3 +99,20 @@ deviation from 50 % stage by stage; the trim's +63 end does not make up both at 
 a 60 % input), and the line's duty spread, are for those blocks. Wall time of that run: 936 s (line runs
 62 and 77 s, search transients 570 s at 3.2 GHz and 858 s at 1.6 GHz, 19 to 21 ms a time point, machine
 load about 9 on 8 cores), over the 12 minutes a corner.
+
+## The receiver's third cut reaches 50 % from a 60 % input
+**Seen.** With the receiver's trim range widened to 14 % of T or more at every corner (note "Receiver trim:
+range short at ff, and wider at ss than at ff"), bench `rxdd` at tt (schematic) found code 57 at 3.2 GHz
+(band 0, vctrl 0.361 V) and 56 at 1.6 GHz (band 4, vctrl 0.443 V), plain and chopped alike, and the outputs
+ran at 49.48 to 49.69 % and 49.89 to 50.17 %: duty_err_pct = 0.517 %, against 4.89 % before. That run was on
+the first sizing of the third cut (trim_up N diode of 5 slvt and 17 lvt fins, second foot 11 fins).
+
+**Open.** The code found lies near the trim's top, because code 0 sits about 6 % of T below the input's
+inverted duty at 60 % input. At ss the `rx` bench's code for 50 % at 60 % input is 62 (mid-window, 3.2 GHz),
+so the search may saturate there.
+
+**Run time.** The outputs' duty is now measured over eight periods after the code found settles, instead of
+6 ns. At tt the search transients took 983 s (1.6 GHz) and 528 s (3.2 GHz) in parallel, 22 ms a time point
+at a machine load of 6 to 8 on 8 cores, and the line runs 61 and 40 s: 1044 s of wall time, over the 12
+minutes. The 1.6 GHz search sets it: fourteen decisions at one a 5 ns lclk period are 70 ns of the 2 ps
+transient, and no rate above one decision an lclk period is possible with the detector on lclk.
