@@ -116,3 +116,17 @@ so the search may saturate there.
 at a machine load of 6 to 8 on 8 cores, and the line runs 61 and 40 s: 1044 s of wall time, over the 12
 minutes. The 1.6 GHz search sets it: fourteen decisions at one a 5 ns lclk period are 70 ns of the 2 ps
 transient, and no rate above one decision an lclk period is possible with the detector on lclk.
+
+## The committed sizing passes no clock at code 0 at 3.2 GHz
+**Seen.** Bench `rxdd` at tt (schematic) on the committed third cut (second foot 14 fins, leg diodes of 4
+slvt and 19/30 lvt fins, after the bias's change to 4 x a stage's current): at 3.2 GHz (band 0, vctrl
+0.3601 V) rclk0 had not pulsed twice by 3 ns at code 0, so the bench stopped before the search (exit 1). At
+1.6 GHz the search ran and found 62 (plain and chopped); its outputs' duty was not printed because the bench
+stops on the other frequency's failure. Wall time 935 s.
+
+**Cause (not confirmed by a run).** The wider second foot lowered code 0's duty: the `rx` bench at tt puts
+ckr at 34.5 % for a 60 % input at 3.2 GHz (mid-window), and the line narrows a short pulse stage by stage, so
+at code 0 the pulse does not reach d4. The bench starts every search at code 0.
+
+**To try.** Raise code 0's duty by about 4 % (the square-up inverter's threshold on t2), which also centres
+the 40 % and 60 % inputs in the trim, then run `rx` and `rxdd` at the three corners again.
