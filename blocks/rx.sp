@@ -24,16 +24,16 @@ Crp vbpl vdd {10f*cscale}
 * at ss (hot): all-lvt legs gave a trim range 1.8 times wider at ss than at ff. The slvt fins in each diode
 * set how much of that ratio reaches the legs.
 Mtb1 vbnu vbpl vdd vdd pmos_lvt l=20n nfin=1   ; 3/4 of a vbnl fin of current
-Mtb2 vbnu vbnu vss vss nmos_lvt l=20n nfin=19  ; trim_up N legs, 4 slvt and 19 lvt fins: the trim range
-Mtb2s vbnu vbnu vss vss nmos_slvt l=20n nfin=4 ; within 13.7 ... 17.8 % at the three corners
+Mtb2 vbnu vbnu vss vss nmos_lvt l=20n nfin=21  ; trim_up N legs, 4 slvt and 21 lvt fins: the trim range
+Mtb2s vbnu vbnu vss vss nmos_slvt l=20n nfin=4 ; within 13 ... 19 % at the three corners
 Mtd1 vbnd vbpl vdd vdd pmos_lvt l=20n nfin=1
-Mtd2 vbnd vbnd vss vss nmos_lvt l=20n nfin=30  ; trim_dn N legs, weaker than trim_up's: the -63 side
-Mtd2s vbnd vbnd vss vss nmos_slvt l=20n nfin=4 ; reached 15 % further than the +63 side at 3.2 GHz
+Mtd2 vbnd vbnd vss vss nmos_lvt l=20n nfin=27  ; trim_dn N legs, weaker than trim_up's; 25 lvt fins
+Mtd2s vbnd vbnd vss vss nmos_slvt l=20n nfin=4 ; killed ckr at ff, window top, 60 % input, -63
 Mtb3 vbpu vbnl vss vss nmos_lvt l=20n nfin=1   ; one vbnl fin of current
-Mtb4 vbpu vbpu vdd vdd pmos_lvt l=20n nfin=38  ; trim_up P legs, twice the N diode: the P legs move
+Mtb4 vbpu vbpu vdd vdd pmos_lvt l=20n nfin=42  ; trim_up P legs, twice the N diode: the P legs move
 Mtb4s vbpu vbpu vdd vdd pmos_slvt l=20n nfin=8 ; their node as far as the N legs
 Mtd3 vbpd vbnl vss vss nmos_lvt l=20n nfin=1
-Mtd4 vbpd vbpd vdd vdd pmos_lvt l=20n nfin=60  ; trim_dn P legs
+Mtd4 vbpd vbpd vdd vdd pmos_lvt l=20n nfin=54  ; trim_dn P legs
 Mtd4s vbpd vbpd vdd vdd pmos_slvt l=20n nfin=8
 Cdn vbnu vss {10f*cscale}                     ; holds the leg bias when a code switches 32 fins
 Cdp vbpu vdd {10f*cscale}
@@ -160,8 +160,8 @@ Cbb2 t2 cb2 {4.4f*cscale}
 Rlb2 t2 cb2 {20meg*rscale}
 
 * square up t2 for the gate and its flop
-Mq1 k1 t2 vdd vdd pmos_lvt l=20n nfin=4      ; high threshold: code 0 keeps the input's duty within 1 %
-Mq2 k1 t2 vss vss nmos_lvt l=20n nfin=1
+Mq1 k1 t2 vdd vdd pmos_lvt l=20n nfin=2      ; low threshold: raises code 0's duty about 4 % of T,
+Mq2 k1 t2 vss vss nmos_lvt l=20n nfin=3      ; centring 40 and 60 % inputs in the trim; same load as 4/1
 Mq3 k2 k1 vdd vdd pmos_lvt l=20n nfin=4
 Mq4 k2 k1 vss vss nmos_lvt l=20n nfin=3
 

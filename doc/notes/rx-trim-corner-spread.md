@@ -77,3 +77,34 @@ The code that brings a 60 % input to 50 % lies near the top of the trim (62 at s
 T below the input's inverted duty at 60 % input and 2 % below it at 40 %. Raising code 0's duty by about 4 %
 (the square-up inverter's threshold on t2) would centre the two input duties in the trim; it was not tried,
 because it moves every code's edges and the three corners would need running again.
+
+## Code 0's duty raised by the square-up's threshold
+**Seen.** Bench `rxdd` at tt (schematic) on the sizing above stopped before its search: at 3.2 GHz rclk0 did
+not pulse at code 0. Code 0 put ckr at 34.5 % for a 60 % input (bench `rx`, tt, 3.2 GHz, mid-window), and the
+line narrows a short pulse stage by stage.
+
+**Fix.** The square-up inverter on t2 is 2 P and 3 N fins instead of 4 and 1: a lower threshold, the same
+load on t2. Short runs of the `rx` bench's deck (codes 0 and +63, tt, 3.2 GHz, mid-window, 60 % input,
+schematic) gave code 0's duty as follows:
+
+| square-up P / N fins | 4 / 1 | 2 / 1 | 1 / 1 | 2 / 3 | 1 / 2 |
+|---|---|---|---|---|---|
+| ckr duty at code 0 | 34.5 % | 36.0 % | 37.8 % | 38.4 % | 39.5 % |
+
+The lower threshold widens the +63 side and narrows the -63 side: with the leg diodes unchanged the -63 range
+at ff, 1.6 GHz fell from 13.3 to 12.4 % (short run). Each attempt below therefore also moves the leg diodes'
+lvt fins. Whole `rx` runs at three corners and `rxdd` at tt, schematic:
+
+| attempt | rx ss | rx ff | rx tt | rxdd tt |
+|---|---|---|---|---|
+| 1: 2/3 square-up, trim_dn diodes 25/50 lvt fins (N/P) | range 14.58 %, step 0.381 %, 0 dead, 577 s | range 13.55 %, step 0.401 % (3.2 GHz, 62 -> 63), 1 dead, 585 s | stopped after ff failed | search ran: codes 47 / 48 (3.2 / 1.6 GHz), duty error 0.491 %, 952 s |
+| 2 (kept): 2/3 square-up, trim_dn diodes 27/54, trim_up diodes 21/42 lvt fins | range 13.79 %, step 0.342 %, 0 dead, 772 s | range 13.06 %, step 0.358 %, 0 dead, 805 s | range 13.96 %, step 0.315 %, 0 dead, 578 s | search ran: codes 48 / 51 (3.2 / 1.6 GHz), duty error 0.179 %, 1122 s |
+
+All rows monotonic. Attempt 1's dead case was ff, 3.2 GHz, vctrl at 5/7 vdd, 60 % input, code -63: the
+stronger trim_dn legs left ckr a pulse of about 14.6 % of T (short run); with 27/54 fins it is 15.8 % (bench
+`rx`, ff). Attempt 2's weaker trim_up legs bring the +63 step at ff, 3.2 GHz back under 0.4 %. Attempt 2's
+ranges, +63 / -63, 3.2 and 1.6 GHz: tt 14.04 / 14.02 and 15.53 / 13.96 %, ss 13.79 / 13.91 and 17.59 / 15.13 %,
+ff 14.67 / 14.05 and 13.62 / 13.06 %; the ff, 1.6 GHz, -63 side is 0.06 % above the row. The code for 50 % at
+60 % input (3.2 GHz, mid-window) is now 45, 39 and 48 at tt, ss and ff, against 60, 62 and 57 before.
+The `rx` runs at ss and ff took longer than before (772 and 805 s against 595 and 569 s) on a machine
+carrying about ten simulations on eight cores; at tt 578 s.
