@@ -130,3 +130,10 @@ at code 0 the pulse does not reach d4. The bench starts every search at code 0.
 
 **To try.** Raise code 0's duty by about 4 % (the square-up inverter's threshold on t2), which also centres
 the 40 % and 60 % inputs in the trim, then run `rx` and `rxdd` at the three corners again.
+
+## Code 0 raised: the search runs again
+**Seen.** With the receiver's square-up inverter on t2 at 2 P and 3 N fins (code 0's ckr duty about 38 %
+instead of 34.5 % for a 60 % input; note "Receiver trim: range short at ff, and wider at ss than at ff",
+section "Code 0's duty raised by the square-up's threshold"), bench `rxdd` at tt (schematic) ran both
+searches: code 48 at 3.2 GHz and 51 at 1.6 GHz, plain and chopped alike, duty_err_pct = 0.179 % (0.065 % at
+3.2 GHz). Wall time 1122 s on a machine carrying about ten simulations on eight cores, over the 12 minutes.
