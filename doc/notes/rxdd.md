@@ -99,3 +99,41 @@ deviation from 50 % stage by stage; the trim's +63 end does not make up both at 
 a 60 % input), and the line's duty spread, are for those blocks. Wall time of that run: 936 s (line runs
 62 and 77 s, search transients 570 s at 3.2 GHz and 858 s at 1.6 GHz, 19 to 21 ms a time point, machine
 load about 9 on 8 cores), over the 12 minutes a corner.
+
+## The receiver's third cut reaches 50 % from a 60 % input
+**Seen.** With the receiver's trim range widened to 14 % of T or more at every corner (note "Receiver trim:
+range short at ff, and wider at ss than at ff"), bench `rxdd` at tt (schematic) found code 57 at 3.2 GHz
+(band 0, vctrl 0.361 V) and 56 at 1.6 GHz (band 4, vctrl 0.443 V), plain and chopped alike, and the outputs
+ran at 49.48 to 49.69 % and 49.89 to 50.17 %: duty_err_pct = 0.517 %, against 4.89 % before. That run was on
+the first sizing of the third cut (trim_up N diode of 5 slvt and 17 lvt fins, second foot 11 fins).
+
+**Open.** The code found lies near the trim's top, because code 0 sits about 6 % of T below the input's
+inverted duty at 60 % input. At ss the `rx` bench's code for 50 % at 60 % input is 62 (mid-window, 3.2 GHz),
+so the search may saturate there.
+
+**Run time.** The outputs' duty is now measured over eight periods after the code found settles, instead of
+6 ns. At tt the search transients took 983 s (1.6 GHz) and 528 s (3.2 GHz) in parallel, 22 ms a time point
+at a machine load of 6 to 8 on 8 cores, and the line runs 61 and 40 s: 1044 s of wall time, over the 12
+minutes. The 1.6 GHz search sets it: fourteen decisions at one a 5 ns lclk period are 70 ns of the 2 ps
+transient, and no rate above one decision an lclk period is possible with the detector on lclk.
+
+## The committed sizing passes no clock at code 0 at 3.2 GHz
+**Seen.** Bench `rxdd` at tt (schematic) on the committed third cut (second foot 14 fins, leg diodes of 4
+slvt and 19/30 lvt fins, after the bias's change to 4 x a stage's current): at 3.2 GHz (band 0, vctrl
+0.3601 V) rclk0 had not pulsed twice by 3 ns at code 0, so the bench stopped before the search (exit 1). At
+1.6 GHz the search ran and found 62 (plain and chopped); its outputs' duty was not printed because the bench
+stops on the other frequency's failure. Wall time 935 s.
+
+**Cause (not confirmed by a run).** The wider second foot lowered code 0's duty: the `rx` bench at tt puts
+ckr at 34.5 % for a 60 % input at 3.2 GHz (mid-window), and the line narrows a short pulse stage by stage, so
+at code 0 the pulse does not reach d4. The bench starts every search at code 0.
+
+**To try.** Raise code 0's duty by about 4 % (the square-up inverter's threshold on t2), which also centres
+the 40 % and 60 % inputs in the trim, then run `rx` and `rxdd` at the three corners again.
+
+## Code 0 raised: the search runs again
+**Seen.** With the receiver's square-up inverter on t2 at 2 P and 3 N fins (code 0's ckr duty about 38 %
+instead of 34.5 % for a 60 % input; note "Receiver trim: range short at ff, and wider at ss than at ff",
+section "Code 0's duty raised by the square-up's threshold"), bench `rxdd` at tt (schematic) ran both
+searches: code 48 at 3.2 GHz and 51 at 1.6 GHz, plain and chopped alike, duty_err_pct = 0.179 % (0.065 % at
+3.2 GHz). Wall time 1122 s on a machine carrying about ten simulations on eight cores, over the 12 minutes.
