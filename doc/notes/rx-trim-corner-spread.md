@@ -23,7 +23,8 @@ ss; the slvt fins in the diode set how large (at vdd/2, from operating points: a
 12.0, 10.1 and 13.9 % of a foot fin at tt, ss and ff with 4 slvt and 19 lvt diode fins). Each of the four leg sets
 (trim_up and trim_dn, N and P) has its own diode, so that the +63 side, which fell 15 % short of the -63
 side at 3.2 GHz, gets a stronger bias than the -63 side. The second inverter's foot is 14 fins instead of 11
-(see below). The receiver's band capacitors are 1.4 times the
+(see below). The square-up inverter on t2 and the diodes' lvt fins were changed once more after this; the
+last section gives the sizing that stands. The receiver's band capacitors are 1.4 times the
 line's units: the leg drains load t1 and t2 more than a line node, and with the line's units band 7 gave the
 1.6 GHz sweep a narrower range than band 0 gave the 3.2 GHz sweep.
 
@@ -42,7 +43,7 @@ vctrl = vdd/2, 40 % input, schematic:
 | 4 slvt + 14/17 lvt, 1.5 x band units | tt 13.7, ss 13.9, ff 14.2 % at 3.2 GHz | 0.42 % (ss, 1.6 GHz, +61 to +63) |
 | 5 slvt + 17/24 lvt, 1.4 x band units | tt 13.9 / 15.6, ss 14.4 / 18.1, ff 14.4 / 13.5 % | 0.37 %; one dead case at ss (below) |
 | t2's foot 13 fins, trim_up N diode 15 lvt | tt 13.6 / 14.3, ss 14.1 / 16.5, ff 13.6 / 12.8 % | 0.35 %; t2 reaches 18 % of vdd |
-| t2's foot 14 fins, 4 slvt + 19/30 lvt fins (committed) | tt 14.3 / 14.2, ss 14.0 / 15.6, ff 14.4 / 13.3 % | 0.37 %; t2 reaches 17 % of vdd |
+| t2's foot 14 fins, 4 slvt + 19/30 lvt fins | tt 14.3 / 14.2, ss 14.0 / 15.6, ff 14.4 / 13.3 % | 0.37 %; t2 reaches 17 % of vdd |
 
 ## A dead case at the window's top
 The first whole `rx` run of this cut at ss met range and step (14.36 and 0.363 %) but counted one dead case:
@@ -57,7 +58,7 @@ A code held one period instead of two at 1.6 GHz (to shorten the bench) moved th
 periods to reach their cycle. The bench keeps two periods a code.
 
 ## Figures
-Bench `rx`, schematic, vctrl = vdd/2, 3.2 GHz in band 0 and 1.6 GHz in band 7, 40 % input, after the line's
+Of the sizing before the last section's change (square-up 4 P / 1 N, diodes 19/30 lvt fins). Bench `rx`, schematic, vctrl = vdd/2, 3.2 GHz in band 0 and 1.6 GHz in band 7, 40 % input, after the line's
 and the bias's merged changes:
 
 | figure | tt | ss | ff |
