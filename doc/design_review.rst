@@ -27,7 +27,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - Window samplers d4 against d0 ± Δ; lock after 4 clean windows of 16 ``lclk``, loss on a window
        outside.
      - ``samp``; ``logic`` cases; ``model`` cold start
-     - Met on the logic: lock declared in every cold start and never with a 30 ps sampler offset (``logic``, model). Window samplers: Δ 15.5 / 19.5 ps (``samp``, tt, schematic, first release). The fitted model declares lock in noiseless cold starts at tt and ff on the first-cut receiver (``model``); ss waits for the model's fit on the second cuts.
+     - Met on the logic: lock declared in every cold start and never with a 30 ps sampler offset (``logic``, model). Window samplers: Δ 15.5 / 19.5 ps (``samp``, tt, schematic, first release). The fitted model declares lock in noiseless cold starts at tt, ss and ff (``model``, whole sign-off run of 3d6993c, model).
    * - R2
      - At 1.6 GHz in band 0 the pump drives ``vctrl`` past the window and the line locks in subthreshold
        with a large static error.
@@ -61,19 +61,19 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - Trim stage built like a line stage on the line's bias and band capacitors.
      - ``rx``; ``rxdd``
-     - Step and monotonic met at tt, ss and ff; range open: +10.2/−12.4 % (tt), +12.9/−16.5 % (ss), +8.5/−9.6 % (ff) of T at mid-window (``rx``, schematic). ``rxdd`` at 60 % input saturates at +63 (4.89 % at tt).
+     - Met at tt, ss and ff in the receiver's third cut (slvt legs, a bias diode for each leg set, band capacitors 1.4 × the line's units, square-up 2 P / 3 N): least range 14.0 / 13.8 / 13.1 % of T, worst step 0.32 / 0.34 / 0.36 % (``rx``, whole sign-off run, schematic). The DCC search on transistors at 60 % input ends 0.18 / 0.52 / 0.54 % from 50 % (``rxdd``, same run, schematic).
    * - R7
      - ``ref`` and ``fb`` edges differ in slew and load, so the line locks 10–19 ps off one period.
      - medium
      - Replica stage S0, dummy stage S5, every tap loaded alike.
      - ``loop`` (``static_phase_error``)
-     - Met: static error d0→d4 0.89 / 1.32 / 1.40 ps at tt / ss / ff from the model's codes (``loop``, whole sign-off run, schematic). ``quad`` is the third release's.
+     - Met: static error d0→d4 0.94 / 1.49 / 1.43 ps at tt / ss / ff from the model's codes (``loop``, whole sign-off run, schematic). ``quad`` is the third release's.
    * - R8
      - Lock qualification and the DCC search on transistors far exceed CI's time.
      - medium
      - The transistor loop is a settling run from preset codes; run time printed.
      - ``loop`` prints ``wall_s`` and ``ms_per_point``
-     - Shown: ``loop`` prints ``wall_s`` and ``ms_per_point``; the 3.2 GHz transistor run took 657 / 746 / 758 s at about 50 ms a time point on a loaded machine (whole sign-off run).
+     - Shown: ``loop`` prints ``wall_s`` and ``ms_per_point``, and CI prints every bench run's wall time; the whole transistor deck solves with KLU (at tt and ss). Times of the whole sign-off run are in the bench guide.
    * - R9
      - The relock budget counted the settling residual twice and ignored leakage at 125 °C.
      - medium
@@ -100,20 +100,20 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - The trim stage passes the clock at every code over the window, every band, 40–60 % input; the
        clamps hold within 50 mV.
      - ``rx``; ``pdcp`` clamp cases
-     - Receiver: no case without a clock at tt and ss over every code at mid-window and codes −63/0/+63 at both window ends, bands 0 and 7, 40 and 60 % input (``rx``, schematic); the same at ff (``rx``, schematic). Range is still short (R6). Clamps: as R2.
+     - Receiver: no case without a clock at tt, ss and ff over every code at mid-window and codes −63/0/+63 at both window ends, bands 0 and 7, 40 and 60 % input (``rx``, whole sign-off run, schematic); at 60 % input code 0 passes the clock through the line (``rxdd``, same run). Clamps: as R2.
    * - R13
      - Duty met only by a hand-picked code; the line loses about 0.4 % of T a stage, so the outputs
        spread 1.5 % (tt) and 3.0 % (ss).
      - high
      - Duty-neutral stage (≤ 0.1 % of T a stage); the DCC code comes from a search in the same run.
      - ``dline`` duty shift; ``loop`` (``duty_loop``)
-     - Duty-neutral stage met: 0.016 / 0.097 / 0.050 % of T a stage at tt / ss / ff (``dline``, schematic). The DCC code now comes from the model's search; on transistors the outputs sit within 0.85 % of 50 % at tt and 0.31 % at ff, but 3.15 % at ss, where the model predicts 0.57 % (``loop``, whole sign-off run, schematic). Open at ss.
+     - Met. Duty-neutral stage: 0.019 / 0.084 / 0.087 % of T a stage at tt / ss / ff (``dline``, schematic). The DCC code comes from the model's search, whose fits now carry the regenerator's pulse-width change, the receiver's trim at both search thresholds and the line at the period that locks; on transistors the outputs sit within 0.10 / 0.85 / 0.47 % of 50 % at tt / ss / ff (``loop``, whole sign-off run of 3d6993c, schematic).
    * - R14
      - At ss band 0 spans 286–332 ps, so the loop starts 8 % of T from lock, not 10 %.
      - medium
      - With R11.
      - ``loop`` prints ``init_err_ps``
-     - Met: the loop starts 13.9 / 10.7 / 14.5 % of T from lock at tt / ss / ff (``loop`` ``init_err_pct_of_t``, whole sign-off run).
+     - Met: the loop starts 12.8 / 14.1 / 12.7 % of T from lock at tt / ss / ff (``loop`` ``init_err_pct_of_t``, whole sign-off run).
    * - R15
      - 25 ms a time point at 1 ps on 578 devices.
      - medium
@@ -138,7 +138,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - The transistor loop settles from the model's codes with the controls of a wake; qualification and
        searches run on the model.
      - ``loop`` ≤ 12 min a corner
-     - Met in form: the transistor loop settles from the model's band, code and vctrl with the wake's drain-and-arm controls; qualification and searches run on the model. The bench's fits take about 23 minutes a corner on a loaded machine, so the 12-minute budget is open.
+     - Met in form: the transistor loop settles from the model's band, code and vctrl with the wake's drain-and-arm controls; qualification and searches run on the model. The bench takes about 33 to 36 minutes a corner in the whole sign-off run, most of it the model's fits, so the 12-minute budget is open.
    * - R19
      - A line that reaches one period only at the window's end locks outside the search thresholds and no
        band is kept.
@@ -175,13 +175,13 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - The control's gain tracks the stage, so g stays in budget at every corner and crossing.
      - ``dline`` prints g per band; crossings
-     - Per band at vdd/2 g is 0.12–0.26 / 0.11–0.24 / 0.15–0.30 at tt / ss / ff and 0.11–0.28 at the crossings (``dline``, schematic); the steepest slope between the search thresholds reaches 0.395 at ff in bands 6–7, and the model's ff cold start ran at g = 0.41 in band 5. Open.
+     - Per band at vdd/2 g is 0.12–0.26 / 0.11–0.24 / 0.15–0.30 at tt / ss / ff and 0.11–0.28 at the crossings (``dline``, schematic); the steepest slope between the search thresholds reaches 0.389 at ff (whole sign-off run of 3d6993c), and the model's ff cold start ran at g = 0.41 in band 5. Open.
    * - S1
      - An input phase step reaches d0 and d4 alike, so a model with no pump passes a 20 % agreement row.
      - high
      - ``agree`` also compares a decay from a ``vctrl`` offset; ``step_err_pct`` is the worse.
      - ``agree`` (``model_agreement``)
-     - Built: ``agree`` prints the decay and the phase-step parts and judges the worse. Met at tt (10.6 %: decay 5.2 %, step 10.6 %) and ff (12.7 %), 49.0 % at ss on the decay (``agree``, whole sign-off run, schematic against model). Open at ss.
+     - Built: ``agree`` prints the decay and the phase-step parts and judges the worse. Met at tt, ss and ff: 5.7 / 7.7 / 6.6 % (decay 5.2 / 6.9 / 6.6 %, phase step 5.7 / 7.7 / 6.2 %) after the model's fits were refitted to the transistors (``agree``, whole sign-off run of 3d6993c, schematic against model); the half loop capacitor fault (``cloop_half``) is caught by ``model_agreement`` at every corner, 52.6 / 43.4 / 96.6 % (signoff's faults check, same run).
    * - S2
      - A band change while a trim node rises gives ``ckf`` an extra edge and the divider miscounts.
      - high

@@ -28,59 +28,65 @@ tracks it. Its user guide is `doc/logic.md`; the behavioural model and the noise
 
 ## Results
 
-Second release: the control logic, the fitted behavioural model, the second cuts of the line, the receiver,
-the pump clamps and the window monitor, and the benches `logic`, `model`, `agree`, `rxdd` and `noise`.
-"Schematic" means transistors in ngspice, pre-layout; "model" means the behavioural loop fitted to block
-decks of the same run. No figure here comes from an extracted layout. Each figure names its bench; unless a
-line says otherwise it comes from `signoff sim signoff/gastrel.toml BENCH --corner C` of that bench on the
-circuits as committed here. `signoff/pending` gives the reason for every row not met.
+Second release: the control logic, the fitted behavioural model, the second cuts of the line, the bias, the
+pump clamps and the window monitor, the receiver's third cut, and the benches `logic`, `model`, `agree`,
+`rxdd` and `noise`. "Schematic" means transistors in ngspice, pre-layout; "model" means the behavioural loop
+fitted to block decks of the same run. No figure here comes from an extracted layout. Every figure in the
+first table comes from the whole sign-off run, `signoff run signoff/gastrel.toml` in `bash .ci/run` on a fresh
+clone of commit 3d6993c (the run that this release's figures name); after it only the pending list, the
+documents and the plots changed. `signoff/pending` gives the reason for every row not met.
 
 | row (limit) | tt | ss | ff | bench, kind |
 |---|---|---|---|---|
-| lock on transistors, 3.2 GHz, 40 % input, from the model's codes (1) | **1** (from −43.3 ps, 13.9 % of T) | 1 (from +33.4 ps, 10.7 %) | 1 (from −45.3 ps, 14.5 %) | `loop`, schematic¹ |
-| band, trim code and vctrl that the model's calibration found | 0, −40, 0.346 V | 0, −38, 0.255 V | 0, −41, 0.406 V | `loop`, model¹ |
-| static phase error d0→d4 (≤ 5 ps) | 0.89 ps | 1.32 ps | 1.40 ps | `loop`, schematic¹ |
-| worst output duty error at the model's code (≤ 1.5 %) | 0.85 % | 3.15 % | 0.31 % | `loop`, schematic¹ |
-| the model's duty error at that code | 0.27 % | 0.57 % | 0.66 % | `loop`, model¹ |
-| power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 0.80 mW | 0.71 mW | 0.96 mW | `loop`, schematic¹ |
-| lock on transistors at 1.6 GHz, 60 % input (1, own row) | 1 (from −91.0 ps, 14.6 %) | 1 (from −88.9 ps) | 1 (from −90.4 ps) | `loop`, schematic² |
-| model against transistors, vctrl decay and input phase step (≤ 20 %) | 10.6 % | 49.0 % | 12.7 % | `agree`¹ |
+| lock on transistors, 3.2 GHz, 40 % input, from the model's codes (1) | **1** (from −39.9 ps, 12.8 % of T) | 1 (from +44.2 ps, 14.1 %) | 1 (from −39.8 ps, 12.7 %) | `loop`, schematic |
+| band, trim code and vctrl that the model's calibration found | 0, −48, 0.351 V | 0, −61, 0.266 V | 0, −39, 0.417 V | `loop`, model |
+| static phase error d0→d4 (≤ 5 ps) | 0.94 ps | 1.49 ps | 1.43 ps | `loop`, schematic |
+| worst output duty error at the model's code (≤ 1.5 %) | **0.10 %** | **0.85 %** | **0.47 %** | `loop`, schematic |
+| the model's duty error at that code | 1.02 % | 0.70 % | 1.33 % | `loop`, model |
+| power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 1.07 mW | 0.96 mW | 1.27 mW | `loop`, schematic |
+| lock on transistors at 1.6 GHz, 60 % input (1, own row) | 1 (from −84.5 ps, 13.5 %) | 1 (from −80.8 ps, 12.9 %) | 1 (from −85.5 ps, 13.7 %) | `loop`, schematic |
+| model against transistors, vctrl decay and input phase step (≤ 20 %) | **5.7 %** | **7.7 %** | **6.6 %** | `agree`, schematic against model |
 | lowest frequency a band reaches, vctrl at the search thresholds (≤ 1.6 GHz) | 1.21 GHz | 1.08 GHz | 1.45 GHz | `dline`, schematic |
-| highest frequency a band reaches, same (≥ 3.2 GHz) | 3.79 GHz | 3.24 GHz | 4.46 GHz | `dline`, schematic |
-| least overlap of adjacent bands, same (≥ 10 %) | 72 % | 52 % | 80 % | `dline`, schematic |
-| least tuning of a band, same (≥ ±12 %, own row) | 20.0 % | 14.6 % | 23.0 % | `dline`, schematic |
-| duty shift a line stage (≤ 0.1 % of T, own row) | 0.016 % | 0.097 % | 0.050 % | `dline`, schematic |
-| loop gain per cycle over the bands at vdd/2 (0.04…0.35, own rows) | 0.12–0.26 | 0.11–0.24 | 0.15–0.30 | `dline`, schematic |
-| duty after DCC, receiver + detector at 60 % (≤ 1.5 %) | 4.89 % | — | — | `rxdd`, schematic |
-| added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | 1.78 ps | | `noise`, schematic estimate¹ |
+| highest frequency a band reaches, same (≥ 3.2 GHz) | 3.80 GHz | 3.25 GHz | 4.46 GHz | `dline`, schematic |
+| least overlap of adjacent bands, same (≥ 10 %) | 72 % | 53 % | 80 % | `dline`, schematic |
+| least tuning of a band, same (≥ ±12 %, own row) | 20.2 % | 14.7 % | 23.4 % | `dline`, schematic |
+| duty shift a line stage (≤ 0.1 % of T, own row) | 0.019 % | 0.084 % | 0.087 % | `dline`, schematic |
+| loop gain per cycle over the bands at vdd/2 (0.04…0.35, own rows) | 0.13–0.27 | 0.11–0.24 | 0.15–0.29 | `dline`, schematic |
+| duty after the DCC search on transistors, 60 % input, worst of 1.6 and 3.2 GHz (≤ 1.5 %) | **0.18 %** | **0.52 %** | **0.54 %** | `rxdd`, schematic |
+| added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | **0.797 ps** | | `noise`, schematic estimate |
 | logic bench failures (0) | 0 of 387 checks | | | `logic`, model |
 | unknown outputs after reset, Icarus (0) | 0 | | | `logic` |
-| model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | 2 | `model`, model¹ |
+| model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | 2 | `model`, model |
 | quadrature, mismatch seeds (≤ 1.5 %) | — | — | — | `quad` (third release) |
 | strike: bad pulses (0) | — | — | — | `strike` (third release) |
 | relock after 10 µs standby (≤ 5 ps) | — | — | — | `model` (fourth release) |
 | drain-and-arm enable and disable: runts, pulses with cg = 0, missed pulses (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `enable`, schematic |
 | rclk edge shift for a strike on the local cg net (≤ 15 ps) | 0.007 ps | 0.015 ps | 0.005 ps | `regen`, schematic |
-| receiver trim range at mid-window, 3.2 GHz (≥ ±13 %, own row) | +10.2/−12.4 % | +12.9/−16.5 % | +8.5/−9.6 % | `rx`, schematic |
-| receiver worst trim step, 3.2 / 1.6 GHz (≤ 0.4 %, own row) | 0.29 / 0.21 % | 0.39 / 0.30 % | 0.22 / 0.16 % | `rx`, schematic |
+| receiver trim range, least of ±63 at 3.2 and 1.6 GHz, mid-window (≥ 13 %, own row) | **14.0 %** | **13.8 %** | **13.1 %** | `rx`, schematic |
+| receiver worst trim step (≤ 0.4 %, own row) | 0.32 % | 0.34 % | 0.36 % | `rx`, schematic |
 | receiver cases with no clock, every code (0, own row) | 0 | 0 | 0 | `rx`, schematic |
 | band change while the trim node rises: extra ckf edges, gate runts (0) | 0, 0 | 0, 0 | 0, 0 | `rx`, schematic |
 | pump clamps with up or dn held on, mV outside the window ends (10…50, own rows) | 18.9 / 26.3 | 24.8 / 32.0 | 21.8 / 25.2 | `pdcp`, schematic |
-| window monitor, worst trip offset of four thresholds (≤ 10 mV, own row) | 0.06 mV | 0.89 mV | 0.02 mV | `vmon`, schematic |
+| window monitor, worst trip offset of four thresholds (≤ 10 mV, own row) | 0.06 mV | 0.89 mV | 0.03 mV | `vmon`, schematic |
 
-¹ From the whole sign-off run, `signoff run signoff/gastrel.toml`, of commit 168bb25, in a
-fresh clone as CI runs it; after it only time-outs, the pending list and documents changed. That run took 71 minutes, with the loop
-and `rxdd` cut by their time-outs, which were raised after it. ² The 1.6 GHz transistor decks that the loop bench wrote
-in that run, from the model's codes, run to their end separately after the bench's 40-minute time-out had cut them; judged with the
-bench's own lock rule. Output duty there is 4.6 % (tt), 4.6 % (ss) and 5.8 % (ff) from 50 %.
+That run ended SIGNOFF FAIL on one item only: `random_jitter` stood on the pending list but was met (0.797
+ps), so its row was removed; every other failing item was on the list. Its faults check (1540 s) caught both
+planted faults: the logic's search starting from band 7 (`logic_bench`, 154 failures) and the loop capacitor
+at half its value (`model_agreement`, 52.6 / 43.4 / 96.6 % at tt / ss / ff). The whole sign-off took 5210 s.
+
+At 1.6 GHz with 60 % input the outputs' duty sits 3.6 % (tt), 3.0 % (ss) and 4.0 % (ff) from 50 % in the
+same run: the model's receiver fit is made at 40 % input only, and no row judges duty at that point yet.
+The noise estimate's shares at ss are line 0.59, regenerator 0.35, receiver 0.22, bias 0.31 and pump
+0.15 ps (`noise`, schematic estimate); the total sits 0.003 ps under its limit, and `doc/noise.md` says
+how far the shares move with the kicks chosen.
 
 Blocks, from their own benches:
 
 | block | devices | figures (bench, tt, schematic) |
 |---|---|---|
-| `dl_stage` ×6 (`dline`) | 18 each | line S1–S4 264–396 ps in band 0 and 547–827 ps in band 7 between the search thresholds; K_DL 613–1330 ps/V at vdd/2 (`dline`) |
-| `bias` | 14 | ibias 2.06 µA, vctrl→vbp pole 0.61 GHz, starts in 4.3 ns (`bias`) |
-| `rx` | 116 | trim range +10.2/−12.4 % of T, worst step 0.29 % at 3.2 GHz; code −39 centres a 40 % input; 97.5 µW (`rx`) |
+| `dl_stage` ×6 (`dline`) | 18 each | band 0 reaches 3.80 GHz and band 7 1.21 GHz between the search thresholds; g 0.13–0.27 over the bands at vdd/2 (`dline`) |
+| `bias` | 16 | replica at 4 × a stage's current; vctrl→vbp pole 8.8 GHz (was 0.61), 0.26 mW, starts in 4.3 ns (`bias`, single-corner run) |
+| `rx` | 124 | trim legs on slvt with their own bias diodes; code +45 brings a 60 % input to 50 % at 3.2 GHz (`rx`, single-corner run) |
 | `pfd` + `cp` | 40 + 40 | I_CP 97.4/97.1 µA, up/dn mismatch 0.74 % over the window, zero-charge offset +0.44 ps, reset pulse 20.4 ps, leakage on vctrl 0.15 nA at mid-window (`pdcp`) |
 | `samp` | 48 | window Δ 15.5 ps early / 19.5 ps late; h1 = 0, h3 = 1 at one period (`samp`, first release) |
 | `vmon` | 76 | trips at 0.200, 0.250, 0.450 and 0.500 V (`vmon`) |
@@ -90,19 +96,18 @@ Blocks, from their own benches:
 | `ctrl` | 1091 cells, 268 flip-flops after `yosys synth` | cold start to cal_done in 0.72 µs at 3.2 GHz and 2.77 µs at 1.6 GHz (`logic`, model) |
 
 The loop bench first fits the model to block decks at the corner, lets the model's logic calibrate at 3.2 GHz
-with 40 % input (band search, lock, outputs on, DCC search), and then runs the whole transistor deck from the
-band, trim code and vctrl that the calibration found, with vctrl offset for at least 10 % of T of phase error
-and the controls driven as on a wake. At tt the model's cold start reached cal_done in 0.76 µs at 3.2 GHz and
-2.49 µs at 1.6 GHz (`model`, tt, model). Run times of that sign-off run, on 8 cores shared by every bench:
-the loop's fits took about 23 minutes a corner and its 3.2 GHz transistor run 657 s (tt), 746 s (ss) and
-758 s (ff), about 50 ms a time point; the `model` bench took 29 minutes at tt.
+with 40 % input and at 1.6 GHz with 60 % input (band search, lock, outputs on, DCC search), and then runs the
+whole transistor deck from the band, trim code and vctrl that each calibration found, with vctrl offset for
+at least 10 % of T of phase error and the controls driven as on a wake. Run times of the whole sign-off run,
+on 8 cores shared by every bench, are in `doc/benches.md`; the loop took 33 to 36 minutes a corner, most of
+it the model's fits, over the plan's 12 (listed in `signoff/pending`).
 
-The lock transient at tt (`loop` bench, tt, schematic, first-cut line and receiver with the model's codes;
-generated by `benches/plot_loop.py`):
+The lock transient at tt (`loop` bench, tt, schematic, from the model's codes, in the whole sign-off run
+above; generated by `benches/plot_loop.py`):
 
 ![lock transient](doc/loop_lock_tt.png)
 
-Tuning curves of the eight bands at tt (`dline` bench, tt, schematic; `benches/plot_dline.py`):
+Tuning curves of the eight bands at tt (`dline` bench, tt, schematic, same run; `benches/plot_dline.py`):
 
 ![tuning curves](doc/dline_tuning.png)
 

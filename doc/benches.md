@@ -95,3 +95,9 @@ fitted loop sets the settling before them (30 cycles at 3.2 GHz, 15 at 1.6 GHz a
 transistors settled within 2 ps in 26 cycles where the fitted loop predicted 23 (schematic, before the second
 cuts). Of `loop`'s and `agree`'s time,
 the fit is about 40 to 55 %, the model's two cold starts about 15 %, and the transistor runs the rest.
+
+In the whole sign-off run of commit 3d6993c (every bench at tt, ss and ff at once on 8 cores), the runs took
+(s, tt / ss / ff): `loop` 2001 / 2064 / 2167, `agree` 1657 / 1582 / 1667, `model` 1600 / 1573 / 1637, `rxdd`
+1218 / 1190 / 1385, `rx` 790 / 833 / 808 (two processes), `dline` 393 / 411 / 350, `pdcp` 434 / 397 / 411,
+`enable` 189 / 173 / 222, `vmon` 114 / 91 / 90, `regen` 45 / 41 / 49, `noise` 750 at ss and `logic` 14. The
+spec group took 3669 s and the faults check 1540 s (5210 s in all). The bench-times note says what was tried to bring them under 12 minutes a corner.

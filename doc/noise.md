@@ -20,10 +20,12 @@ because the row is the slow corner's. The plot of jitter by source is made from 
 
     python3 benches/plot_noise.py build/signoff/gastrel.sim.noise/spec/noise/ss/noise_budget.json
 
-The last ss run (noise bench, schematic estimate) gave 0.941 ps: line 0.591, regenerator 0.341,
-receiver 0.548, bias and pump 0.345 ps (bias 0.310, pump 0.152), at rclk0 (tap d4), band 4,
-vctrl 0.344 V, K_DL 1035 ps/V, g = 0.181. The row (0.8 ps) is missed: the line's, the regenerator's and
-the receiver's shares alone make 0.87 ps.
+The ss run of the whole sign-off run of commit 3d6993c (noise bench, schematic estimate) gave 0.797 ps:
+line 0.594, regenerator 0.345, receiver 0.218, bias and pump 0.342 ps (bias 0.307, pump 0.151), at rclk0
+(tap d4), band 4, vctrl 0.344 V, K_DL 1021 ps/V, g = 0.178. The row (0.8 ps) is met by 0.003 ps, which is
+well inside how far the estimate moves with the kicks chosen (below), so read it as at the limit. The line
+is over its 0.5 ps share and the regenerator just over its 0.3 ps. The run before the receiver's third cut
+gave 0.941 ps with the receiver at 0.548 ps.
 
 ![random jitter by source](noise_by_source.png)
 

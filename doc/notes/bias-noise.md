@@ -79,3 +79,8 @@ the line 0.09 ps over its 0.5 ps and the regenerator 0.04 ps over its own. These
 ±21 % when a tenth of the kicks is left out of the budget (see the noise bench's user guide); the
 receiver is over its budget beyond that spread. The row needs the three shares down to 0.72 ps
 together (with the bias and pump at 0.35 ps). The pump's 0.15 ps comes from its 1 MΩ gate resistors.
+
+**Whole run.** With the receiver's third cut (its square-up inverter at 2 P / 3 N fins and the leg diodes
+retuned), the whole sign-off run of commit 3d6993c gives 0.797 ps at ss (noise bench, schematic estimate):
+line 0.59, regenerator 0.35, receiver 0.22, bias 0.31, pump 0.15 ps. The row is met by 0.003 ps, inside
+the estimate's spread with the kicks chosen, so it stands at its limit; the line is the share to cut next.

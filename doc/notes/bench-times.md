@@ -1,0 +1,35 @@
+# Bench times over the plan's 12 minutes a corner
+
+**Seen.** In the whole sign-off run of commit 3d6993c (`bash .ci/run` on a fresh clone, every bench at tt,
+ss and ff on 8 shared cores), `loop` took 2001, 2064 and 2167 s, `model` 1600, 1367 and 1017 s, `rxdd` 1218,
+1190 and 1385 s and `noise` 750 s at ss, `agree` 1582–1667 s and `rx` 790–833 s (two processes), against 12 minutes a
+corner. The spec group of the sign-off took 3669 s and its faults check 1540 s (it reruns `agree` at every corner on
+a patched copy), 5210 s in all against 30 minutes.
+
+**Cause.** The run is bound by the machine's total CPU, not by one bench: the benches' single-process wall
+times add up to about seven core-hours. Of `loop`'s and `agree`'s time the model's fit to the block decks is
+40 to 55 % (1000–1160 s a corner in that run, on a loaded machine), and each of `model`, `loop` and `agree`
+runs it again, since benches share no results. The transistor runs themselves are near what their rows need:
+the 3.2 GHz loop run is 30 settling cycles and the 32 judged ones, and it settles within 2 ps in 26 cycles
+where the fitted loop predicts 23.
+
+**Attempts.**
+
+1. The whole-loop deck solves with KLU: the same time points and waveforms within 15 µV, the loop's
+   transistor runs at tt in 319 and 471 s against 398 and 523 s (`loop`, tt, schematic). Not at ff, where
+   the agreement's step deck found no operating point with KLU; ff also stays at a 1.5 ps step, since 2, 1.9
+   and 1.8 ps stop on the host driver's inner node with KLU as without it (`loop-time-step` note).
+2. `agree` as one transistor run (the decay, then the phase step; 29.6 ns for 16.5 and 23.0 ns): 1529 s at
+   tt against about 1900, but at ss the decay had not reached lock before the step and the step part read
+   the rest of the decay as error (11.3 % against 5.8 %). Dropped (`agree-one-run` note).
+3. Cheaper decks where no row reads the part cut: the model's pump fit at two offsets and its detector deck
+   at 4.7 ns; `dline` without the sweep points at the window ends (373 s against 491 s at tt, every row's
+   figure the same but g_max by 0.1 %); `vmon` ramps of ±12 mV (85 s against 160 s); `enable` with `cg`
+   changing 2 ns after `rx_on` falls and 11 enabled periods (202 s against 371 s). In the whole run `dline`
+   fell from 673–726 s to 393–411 s and `enable` from 308–329 s to 173–222 s; `model`'s fit itself did not
+   get shorter, since its line deck now runs each band at the period that locks in it.
+
+**Not yet tried.** The fit's four block decks as parallel processes (about 500 s less wall time for each of
+`model`, `loop` and `agree` on an idle machine, no less CPU); the receiver's fit deck at a 2 ps step. Three
+fits a corner stay as long as `loop`, `agree` and `model` each re-measure what they need. Listed in
+`signoff/pending` as `bench-times`.
