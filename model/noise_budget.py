@@ -85,15 +85,14 @@ def budget(x: Inputs, f_lo, f_hi, points=400):
                       + (x.line_stages - m) * tf(line=1.0, tap_share=share) + h_common),
             "regen": tf(out=1.0, tap_share=share),
         }
+        psd_part = {"bias": s_v * tf(a=k_c, line=x.k_dl, line_tap=x.tap_k[m], tap_share=share),
+                    "cp": s_w * tf(w=1.0, tap_share=share)}
         psd = {"rx": sum(p for _, p in src["rx"]) * gain["rx"],
                "line": sum(p for _, p in src["stage"]) * gain["stage"],
                "regen": sum(p for _, p in src["regen"]) * gain["regen"],
-               "bias_cp": (s_w * tf(w=1.0, tap_share=share)
-                           + s_v * tf(a=k_c, line=x.k_dl, line_tap=x.tap_k[m], tap_share=share))}
+               "bias_cp": psd_part["cp"] + psd_part["bias"]}
         share_rms = {b: jitter.rms(f, psd[b], f_lo, f_hi) for b in BLOCKS}
-        parts = {"bias": jitter.rms(f, s_v * tf(a=k_c, line=x.k_dl, line_tap=x.tap_k[m], tap_share=share),
-                                    f_lo, f_hi),
-                 "cp": jitter.rms(f, s_w * tf(w=1.0, tap_share=share), f_lo, f_hi)}
+        parts = {b: jitter.rms(f, p, f_lo, f_hi) for b, p in psd_part.items()}
         total = float(np.sqrt(sum(v ** 2 for v in share_rms.values())))
         results.append({"tap": m, "rj": total, "share": share_rms, "parts": parts, "psd": psd, "gain": gain})
     worst = max(results, key=lambda r: r["rj"])
