@@ -1,0 +1,297 @@
+"""Bench `quad`: quadrature spacing of the four outputs under fixed-seed threshold mismatch.
+
+Command bench. The host clock (50 % duty) drives the receiver (code 0), the line with its bias and every tap
+loaded as in the analog top, and the four regenerators into their 46 fF loads, all transistors. vctrl is held
+by the bench (the pump and loop capacitor are not part of the run). At 1.6 and 3.2 GHz:
+  1. Short line runs find the band and vctrl at which the line delays one period, as the band search keeps
+     them (benches/rxdd.py, find_lock).
+  2. The nominal run (seed 0, no mismatch) at that vctrl and 15 mV above it gives the line's slope.
+  3. Each seed 1..nseeds gives every transistor of the receiver, bias, line, regenerators and tap loads a
+     threshold offset (gastrel/mismatch.py). The loop sets d0 -> d4 to one period for that seed's own
+     mismatch, so each seed runs twice: at the nominal vctrl, and at the vctrl that the slope says brings
+     d0 -> d4 to T. Each pair's spacing error is a straight line in the line's delay between the two runs
+     and is read at T + 2 ps and T - 2 ps, the static phase error that the plan allows. Two runs a seed
+     suffice because the spacing errors are linear in vctrl over the few millivolts that a seed moves it,
+     and the second run lands within a picosecond or two of the targets.
+Prints spacing_err_max_pct (worst |spacing - T/4| of adjacent outputs, rclk0 -> rclk90 -> rclk180 ->
+rclk270 -> rclk0, % of T, over the seeds, both offsets and both frequencies) with its seed, pair and
+offset, the seeds' mean and standard deviation of their worst error, the nominal figure, and each block's
+share (standard deviation over the seeds of each line stage's delay error and each regenerator's delay).
+"""
+import concurrent.futures
+import importlib.util
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from gastrel import benchdeck, flatten, measure, mismatch, ngspice  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("rxdd", ROOT / "benches" / "rxdd.py")
+rxdd = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(rxdd)
+
+FREQS = (3.2e9, 1.6e9)
+STEP = float(os.environ.get("QUAD_STEP", "2e-12"))   # R15: 2 ps, checked against 1 ps at tt
+OFFSET = 2e-12              # static phase error d0 -> d4 either side of T
+DV_SLOPE = 0.015            # second nominal run, V from the lock vctrl towards one period
+DV_MIN = 0.004              # least vctrl step between a seed's two runs
+SETTLE = 2                  # periods after the first d4 edge before the spacing is read
+MEASURE = 3                 # periods averaged
+TAPS = ("d0", "d1", "d2", "d3", "d4")
+OUTS = mismatch.PHASES
+REGENS = {"rclk0": "d4", "rclk90": "d1", "rclk180": "d2", "rclk270": "d3"}
+
+# Instances that carry offsets: (path, cell). The host's driver and the pump's input device stand in
+# for blocks outside the part and stay nominal.
+INSTANCES = ([("xrx", "rx"), ("xbias", "bias"), ("xdl", "dline")]
+             + [(f"x{o}", "regen") for o in OUTS] + [("xrd1", "sonand2"), ("xrd2", "sonand2")]
+             + [(f"xtl{d}{k}", "tapload") for d in TAPS for k in "ab"])
+
+
+def instance_lines(names):
+    """The bench's block instances, each on its own copy (mismatch.netlist's names)."""
+    rx_ports = (["ckin", "rx_on"] + [f"trim_up{i}" for i in range(5, -1, -1)]
+                + [f"trim_dn{i}" for i in range(5, -1, -1)]
+                + ["vbn", "vbp", "band2", "band1", "band0", "ckf", "ckr", "vdd", "0"])
+    lines = [f"xrx {' '.join(rx_ports)} {names['xrx']}",
+             f"xbias vctrl vbn vbp ibias vdd 0 {names['xbias']}",
+             f"xdl ckr d0 d1 d2 d3 d4 band2 band1 band0 vbn vbp vdd 0 {names['xdl']}"]
+    lines += [f"x{o} {tap} vdd {o} vdd 0 {names['x' + o]}" for o, tap in REGENS.items()]
+    lines += [f"xrd{k} d0 0 rdp{k} rdn{k} vdd 0 {names[f'xrd{k}']}" for k in (1, 2)]
+    lines += [f"xtl{d}{k} {d} vdd 0 {names[f'xtl{d}{k}']}" for d in TAPS for k in "ab"]
+    return "\n".join(lines)
+
+
+def deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop):
+    vecs = [f"v({n})" for n in TAPS + OUTS]
+    ctl = ngspice.control_block(f"tran {STEP:.3g} {tstop:.5g}", f"{tag}.dat", vecs)
+    return f"""* gastrel quad {tag}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/blocks/ckload.sp
+{copies}
+* nodes between off devices (band capacitors, trim legs) have no DC path: 10 GOhm shunts
+.option rshunt=1e10
+* KLU: the same waveforms as the default Sparse solver in less time (see the bench guide); not at ff, where
+* the whole-loop deck found no operating point with it
+{"" if corner == "ff" else ".option klu"}
+vdd vdd 0 {vdd}
+{benchdeck.host_clock(vdd, f_in, 0.5, "0")}
+vrxon rx_on 0 {vdd}
+vctrl vctrl 0 {vc:.5f}
+{benchdeck.code_sources({"band": band, "trim": 0}, vdd)}
+{instance_lines(names)}
+* the pump's diode-connected input device, which takes the bias's ibias (OSDI instances are N...)
+Nibias ibias ibias 0 0 nmos_lvt l=20n nfin=2
+* wire loads on the nets between blocks, as in the analog top
+Cckf ckf 0 {{1f*wscale}}
+Cckr ckr 0 {{1f*wscale}}
+Cvbn vbn 0 {{1f*wscale}}
+Cvbp vbp 0 {{1f*wscale}}
+Crd1 rdp1 0 {{cwire*wscale}}
+Crd2 rdn1 0 {{cwire*wscale}}
+Crd3 rdp2 0 {{cwire*wscale}}
+Crd4 rdn2 0 {{cwire*wscale}}
+{benchdeck.output_loads("0")}
+{ctl}
+.end
+"""
+
+
+def measure_run(path, vdd, f_in):
+    """Line delay d0 -> d4, pair errors at the outputs, stage delays and regenerator delays of one run."""
+    T = 1 / f_in
+    half = vdd / 2
+    w = measure.read_wrdata(path, list(TAPS + OUTS))
+    t = w["time"]
+    r = {n: measure.edges(t, w[n], half, "rise") for n in TAPS + OUTS}
+    if len(r["d4"]) < SETTLE + MEASURE + 1:
+        raise ngspice.SimulationError(f"{path}: {len(r['d4'])} rising edges at d4, "
+                                      f"{SETTLE + MEASURE + 1} needed")
+    t_from = r["d4"][0] + SETTLE * T
+    t_to = t_from + MEASURE * T
+    pairs = mismatch.spacing_errors(path, list(TAPS + OUTS), T, half, t_from, t_to, periods_min=MEASURE)
+    d0 = r["d0"][(r["d0"] >= t_from - T) & (r["d0"] <= t_to)]
+
+    def after(name, k):
+        """Mean delay from d0's rises to the k-th following rise of `name`."""
+        e = r[name]
+        j = np.searchsorted(e, d0, side="right") + k - 1
+        ok = j < e.size
+        return float(np.mean(e[j[ok]] - d0[ok]))
+
+    d4 = r["d4"][(r["d4"] >= t_from) & (r["d4"] <= t_to + T)]
+    line = T + float(np.mean(measure.phase_error(d0, d4)))
+    # taps within one period after d0: stage k's delay is tap k less tap k-1
+    tap = {n: after(n, 1) for n in TAPS[1:4]}
+    tap["d4"] = line
+    stages = {f"s{k}": tap[f"d{k}"] - (tap[f"d{k - 1}"] if k > 1 else 0.0) for k in range(1, 5)}
+    regen = {}
+    for o, tp in REGENS.items():
+        e, src = r[o], r[tp]
+        src = src[(src >= t_from - T) & (src <= t_to)]
+        j = np.searchsorted(e, src, side="right")
+        ok = j < e.size
+        regen[o] = float(np.mean(e[j[ok]] - src[ok]))
+    return {"line": line, "pairs": pairs, "stages": stages, "regen": regen, "t_end": float(t[-1])}
+
+
+def run_point(corner, vdd, f_in, band, vc, subckts, devs, sigvt, seed, tag, work):
+    T = 1 / f_in
+    tstop = 0.3e-9 + (SETTLE + MEASURE + 2) * T
+    offsets = mismatch.draw(devs, sigvt if seed else 0.0, seed)
+    copies, names = mismatch.netlist(subckts, INSTANCES, offsets)
+    log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop), work, tag,
+                            timeout_s=900)
+    m = measure_run(work / f"{tag}.dat", vdd, f_in)
+    if m["t_end"] < 0.999 * tstop:
+        raise ngspice.SimulationError(f"{tag}: the transient stopped at {m['t_end']:.4g} s of {tstop:.4g} s")
+    m.update(vc=vc, wall=wall, points=ngspice.time_points(log))
+    return m
+
+
+def combine(a, b, d_target):
+    """Figures at line delay d_target from runs a and b."""
+    out = {"pairs": mismatch.at_delay(a["line"], a["pairs"], b["line"], b["pairs"], d_target)}
+    for key in ("stages", "regen"):
+        out[key] = mismatch.at_delay(a["line"], a[key], b["line"], b[key], d_target)
+    return out
+
+
+def seed_job(corner, vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work):
+    """Both runs of one seed at one frequency and its figures at T - 2 ps and T + 2 ps."""
+    T = 1 / f_in
+    tag = f"f{f_in / 1e9:.1f}".replace(".", "p") + f"_s{seed}"
+    a = run_point(corner, vdd, f_in, band, vc0, subckts, devs, sigvt, seed, f"{tag}a", work)
+    dv = (T - a["line"]) / slope
+    if abs(dv) < DV_MIN:
+        dv = DV_MIN if dv >= 0 else -DV_MIN
+    b = run_point(corner, vdd, f_in, band, vc0 + dv, subckts, devs, sigvt, seed, f"{tag}b", work)
+    at = {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}
+    print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc0:.4f} V, {b['line'] * 1e12:.2f} ps at "
+          f"{vc0 + dv:.4f} V (T {T * 1e12:.2f} ps); runs {a['wall']:.0f} + {b['wall']:.0f} s", flush=True)
+    return {"seed": seed, "f": f_in, "a": a, "b": b, "at": at}
+
+
+def main():
+    corner, vdd, work = benchdeck.command_env()
+    sigvt = float(os.environ["SIGNOFF_SIGVT"])
+    nseeds = int(float(os.environ["SIGNOFF_NSEEDS"]))
+    seeds = [int(s) for s in os.environ["QUAD_SEEDS"].split(",")] if "QUAD_SEEDS" in os.environ \
+        else list(range(1, nseeds + 1))
+    t0 = time.time()
+    print(f"quad at {corner}: sigvt {sigvt * 1e3:.1f} mV a fin, seeds {seeds[0]}..{seeds[-1]}, "
+          f"step {STEP * 1e12:.1f} ps", flush=True)
+    subckts = flatten.read_files(os.environ["SIGNOFF_NETLIST"], ROOT / "blocks/dline.sp",
+                                 ROOT / "blocks/regen.sp")
+    devs = mismatch.devices(subckts, INSTANCES)
+    print(f"quad: {len(devs)} transistors with offsets", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        locks = dict(zip(FREQS, pool.map(lambda f: rxdd.find_lock(work, vdd, f, f"lock{f / 1e9:.1f}"
+                                                                  .replace(".", "p")), FREQS)))
+    t_lock = time.time() - t0
+    for f, (band, vc, d, low) in locks.items():
+        print(f"quad_band_{f / 1e9:.1f}ghz = {band}".replace(".", "g", 1))
+        print(f"quad_vctrl_{f / 1e9:.1f}ghz = {vc:.4f}".replace(".", "g", 1))
+        print(f"quad: {f / 1e9:.1f} GHz: band {band}, vctrl {vc:.4f} V (line alone {d * 1e12:.2f} ps)"
+              f"{', low_margin' if low else ''}", flush=True)
+
+    # nominal: the slope of the line's delay in vctrl
+    def nominal(f):
+        band, vc, _, _ = locks[f]
+        tag = f"f{f / 1e9:.1f}".replace(".", "p") + "_s0"
+        a = run_point(corner, vdd, f, band, vc, subckts, devs, sigvt, 0, f"{tag}a", work)
+        T = 1 / f
+        dv = -DV_SLOPE if a["line"] > T else DV_SLOPE
+        b = run_point(corner, vdd, f, band, vc + dv, subckts, devs, sigvt, 0, f"{tag}b", work)
+        slope = (b["line"] - a["line"]) / dv
+        if not slope > 0:
+            raise ngspice.SimulationError(f"{tag}: the line's delay does not rise with vctrl "
+                                          f"({a['line'] * 1e12:.2f} ps, {b['line'] * 1e12:.2f} ps)")
+        print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc:.4f} V, {b['line'] * 1e12:.2f} ps at "
+              f"{vc + dv:.4f} V, slope {slope * 1e12:.0f} ps/V; {a['points']} points in "
+              f"{a['wall']:.0f} s", flush=True)
+        return {"seed": 0, "f": f, "a": a, "b": b, "slope": slope, "vc_t": vc + (T - a["line"]) / slope,
+                "at": {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}}
+
+    # the nominal runs first (the pool takes jobs in order), then the seeds, the longer runs first
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        nom_jobs = {f: pool.submit(nominal, f) for f in FREQS}
+
+        def seeded(f, s):
+            band, vc = locks[f][0], nom_jobs[f].result()["vc_t"]
+            return seed_job(corner, vdd, f, band, vc, nom_jobs[f].result()["slope"], subckts, devs, sigvt, s, work)
+
+        futures = [pool.submit(seeded, f, s) for f in sorted(FREQS) for s in seeds]
+        nom = {f: j.result() for f, j in nom_jobs.items()}
+        results = [fu.result() for fu in futures]
+    report(nom, results, seeds)
+    print(f"quad: line runs {t_lock:.0f} s")
+    print(f"wall_s = {time.time() - t0:.1f}")
+
+
+def worst_of(res):
+    """(|error| % of T, pair, offset) of the worst pair of one seed at one frequency."""
+    T = 1 / res["f"]
+    best = None
+    for off, at in res["at"].items():
+        pair, err = mismatch.worst(at["pairs"])
+        if best is None or abs(err) > best[0]:
+            best = (abs(err), pair, off, err)
+    return best[0] / T * 100, best[1], best[2], best[3]
+
+
+def report(nom, results, seeds):
+    for f, n in nom.items():
+        pct, pair, off, err = worst_of(n)
+        tag = f"{f / 1e9:.1f}".replace(".", "g")
+        print(f"quad_nominal_{tag}_pct = {pct:.3f}")
+        print(f"quad: nominal {f / 1e9:.1f} GHz: worst {pair} {err * 1e12:+.2f} ps at T {off * 1e12:+.0f} ps")
+    worst = None
+    per_seed = {}
+    for r in results:
+        pct, pair, off, err = worst_of(r)
+        T = 1 / r["f"]
+        at = r["at"][off]
+        errs = " ".join(f"{k} {v / T * 100:+.3f}" for k, v in at["pairs"].items())
+        print(f"quad: seed {r['seed']} {r['f'] / 1e9:.1f} GHz: worst {pct:.3f} % ({pair} at T {off * 1e12:+.0f} ps); "
+              f"pairs % of T: {errs}")
+        per_seed[r["seed"]] = max(per_seed.get(r["seed"], 0.0), pct)
+        if worst is None or pct > worst[0]:
+            worst = (pct, r["seed"], r["f"], pair, off, err)
+    pcts = np.array([per_seed[s] for s in seeds])
+    print(f"quad_seed_mean_pct = {pcts.mean():.3f}")
+    print(f"quad_seed_std_pct = {pcts.std(ddof=1) if pcts.size > 1 else 0.0:.3f}")
+    # shares: spread over the seeds of each stage's delay error (against a quarter of the line's delay) and
+    # of each regenerator's delay, at T, % of T
+    for f in FREQS:
+        T = 1 / f
+        tag = f"{f / 1e9:.1f}".replace(".", "g")
+        rs = [r for r in results if r["f"] == f]
+        if len(rs) < 2:
+            continue
+        mid = [combine(r["a"], r["b"], T) for r in rs]
+        for k in range(1, 5):
+            x = np.array([m["stages"][f"s{k}"] - sum(m["stages"].values()) / 4 for m in mid])
+            print(f"quad_share_{tag}_s{k}_pct = {x.std(ddof=1) / T * 100:.3f}")
+        for o in OUTS:
+            x = np.array([m["regen"][o] for m in mid])
+            print(f"quad_share_{tag}_{o}_pct = {x.std(ddof=1) / T * 100:.3f}")
+    pct, seed, f, pair, off, err = worst
+    print(f"quad_worst_seed = {seed}")
+    print(f"quad_worst_ghz = {f / 1e9:.1f}")
+    print(f"quad_worst_offset_ps = {off * 1e12:+.0f}")
+    print(f"quad: worst spacing {pair} {err * 1e12:+.2f} ps off T/4 (seed {seed}, {f / 1e9:.1f} GHz, "
+          f"line at T {off * 1e12:+.0f} ps)")
+    print(f"spacing_err_max_pct = {pct:.3f}")
+
+
+if __name__ == "__main__":
+    main()
