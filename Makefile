@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gastrel.toml
 CORNER ?= tt
 
-.PHONY: test pytest blocks-lint signoff bench model plots clean logic logic-synth
+.PHONY: test pytest blocks-lint signoff bench model plots clean logic logic-synth quad-sens
 
 # The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
 test: pytest blocks-lint
@@ -45,3 +45,8 @@ logic:
 logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang --top ctrl rtl/*.sv; synth -top ctrl; stat"
+
+# Each device of one line stage and one regenerator moved by +1 sigma alone, at 3.2 GHz: which devices set
+# the quadrature spread (bench quad's deck; prints no row).
+quad-sens:
+	QUAD_SENS=1 signoff sim $(CONFIG) quad --corner $(CORNER) --out build/quad-sens

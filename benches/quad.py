@@ -1,25 +1,7 @@
-"""Bench `quad`: quadrature spacing of the four outputs under fixed-seed threshold mismatch.
-
-Command bench. The host clock (50 % duty) drives the receiver (code 0), the line with its bias and every tap
-loaded as in the analog top, and the four regenerators into their 46 fF loads, all transistors. vctrl is held
-by the bench (the pump and loop capacitor are not part of the run). At 1.6 and 3.2 GHz:
-  1. Short line runs find the band and vctrl at which the line delays one period, as the band search keeps
-     them (benches/rxdd.py, find_lock).
-  2. The nominal run (seed 0, no mismatch) at that vctrl and 15 mV above it gives the line's slope.
-  3. Each seed 1..nseeds gives every transistor of the receiver, bias, line, regenerators and tap loads a
-     threshold offset (gastrel/mismatch.py). The loop sets d0 -> d4 to one period for that seed's own
-     mismatch, so each seed runs twice: at the nominal vctrl, and at the vctrl that the slope says brings
-     d0 -> d4 to T. Each pair's spacing error is a straight line in the line's delay between the two runs
-     and is read at T + 2 ps and T - 2 ps, the static phase error that the plan allows. Two runs a seed
-     suffice because the spacing errors are linear in vctrl over the few millivolts that a seed moves it,
-     and the second run lands within a picosecond or two of the targets.
-Prints spacing_err_max_pct (worst |spacing - T/4| of adjacent outputs, rclk0 -> rclk90 -> rclk180 ->
-rclk270 -> rclk0, % of T, over the seeds, both offsets and both frequencies) with its seed, pair and
-offset, the seeds' mean and standard deviation of their worst error, the nominal figure, and each block's
-share (standard deviation over the seeds of each line stage's delay error and each regenerator's delay).
-"""
+"""Bench quad: quadrature spacing of the four outputs under fixed-seed threshold mismatch."""
 import concurrent.futures
 import importlib.util
+import math
 import os
 import sys
 import time
@@ -32,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from gastrel import benchdeck, flatten, measure, mismatch, ngspice  # noqa: E402
 
+# the line's lock point as the band search keeps it: the short line runs of bench rxdd
 _spec = importlib.util.spec_from_file_location("rxdd", ROOT / "benches" / "rxdd.py")
 rxdd = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(rxdd)
@@ -68,7 +51,7 @@ def instance_lines(names):
     return "\n".join(lines)
 
 
-def deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop):
+def deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop, klu=True):
     vecs = [f"v({n})" for n in TAPS + OUTS]
     ctl = ngspice.control_block(f"tran {STEP:.3g} {tstop:.5g}", f"{tag}.dat", vecs)
     return f"""* gastrel quad {tag}
@@ -76,13 +59,15 @@ def deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop):
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/blocks/ckload.sp
 {copies}
-* nodes between off devices (band capacitors, trim legs) have no DC path: 10 GOhm shunts
-.option rshunt=1e10
-* KLU: the same waveforms as the default Sparse solver in less time (see the bench guide); not at ff, where
-* the whole-loop deck found no operating point with it
-{"" if corner == "ff" else ".option klu"}
+* nodes between off devices (band capacitors, trim legs) have no DC path: 1 GOhm shunts, as the rx bench
+* (with 10 GOhm, KLU found no operating point for some offsets; the figures moved by 0.02 ps)
+.option rshunt=1e9
+* KLU: the same figures as the default Sparse solver in about half the time (the bench guide, The mismatch
+* bench); a deck whose operating point KLU does not find runs again on Sparse
+{".option klu" if klu else "* Sparse: KLU found no operating point"}
 vdd vdd 0 {vdd}
 {benchdeck.host_clock(vdd, f_in, 0.5, "0")}
+* receiver at code 0 with a 50 % input: d0 runs at 48.4-48.6 % (tt, nominal)
 vrxon rx_on 0 {vdd}
 vctrl vctrl 0 {vc:.5f}
 {benchdeck.code_sources({"band": band, "trim": 0}, vdd)}
@@ -142,13 +127,21 @@ def measure_run(path, vdd, f_in):
     return {"line": line, "pairs": pairs, "stages": stages, "regen": regen, "t_end": float(t[-1])}
 
 
-def run_point(corner, vdd, f_in, band, vc, subckts, devs, sigvt, seed, tag, work):
+def run_point(corner, vdd, f_in, band, vc, subckts, offsets, tag, work):
+    """One transient with the given threshold offsets ({device: V}) and its figures."""
     T = 1 / f_in
     tstop = 0.3e-9 + (SETTLE + MEASURE + 2) * T
-    offsets = mismatch.draw(devs, sigvt if seed else 0.0, seed)
     copies, names = mismatch.netlist(subckts, INSTANCES, offsets)
-    log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop), work, tag,
-                            timeout_s=900)
+    try:
+        log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop), work, tag,
+                                timeout_s=900)
+    except ngspice.SimulationError:
+        text = (work / f"{tag}.log").read_text() if (work / f"{tag}.log").exists() else ""
+        if "source stepping failed" not in text:
+            raise
+        print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
+        log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop, klu=False), work,
+                                tag, timeout_s=1200)
     m = measure_run(work / f"{tag}.dat", vdd, f_in)
     if m["t_end"] < 0.999 * tstop:
         raise ngspice.SimulationError(f"{tag}: the transient stopped at {m['t_end']:.4g} s of {tstop:.4g} s")
@@ -164,15 +157,22 @@ def combine(a, b, d_target):
     return out
 
 
+# The loop sets d0 -> d4 to one period for each seed's own mismatch, so each seed runs at two vctrl values:
+# the nominal line's vctrl for T, then the vctrl that the nominal slope says brings this seed's line to T.
+# Each pair's spacing error is read on the straight line between the two runs at T - 2 ps and T + 2 ps (the
+# static phase error allowed). Two runs serve because the errors are linear in the line's delay over the
+# few picoseconds between them, and the second run lands within about 2 ps of T; a search would cost a run
+# more a seed for no change in the figure.
 def seed_job(corner, vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work):
     """Both runs of one seed at one frequency and its figures at T - 2 ps and T + 2 ps."""
     T = 1 / f_in
     tag = f"f{f_in / 1e9:.1f}".replace(".", "p") + f"_s{seed}"
-    a = run_point(corner, vdd, f_in, band, vc0, subckts, devs, sigvt, seed, f"{tag}a", work)
+    offsets = mismatch.draw(devs, sigvt, seed)
+    a = run_point(corner, vdd, f_in, band, vc0, subckts, offsets, f"{tag}a", work)
     dv = (T - a["line"]) / slope
     if abs(dv) < DV_MIN:
         dv = DV_MIN if dv >= 0 else -DV_MIN
-    b = run_point(corner, vdd, f_in, band, vc0 + dv, subckts, devs, sigvt, seed, f"{tag}b", work)
+    b = run_point(corner, vdd, f_in, band, vc0 + dv, subckts, offsets, f"{tag}b", work)
     at = {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}
     print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc0:.4f} V, {b['line'] * 1e12:.2f} ps at "
           f"{vc0 + dv:.4f} V (T {T * 1e12:.2f} ps); runs {a['wall']:.0f} + {b['wall']:.0f} s", flush=True)
@@ -207,10 +207,11 @@ def main():
     def nominal(f):
         band, vc, _, _ = locks[f]
         tag = f"f{f / 1e9:.1f}".replace(".", "p") + "_s0"
-        a = run_point(corner, vdd, f, band, vc, subckts, devs, sigvt, 0, f"{tag}a", work)
+        zero = mismatch.draw(devs, 0.0, 0)
+        a = run_point(corner, vdd, f, band, vc, subckts, zero, f"{tag}a", work)
         T = 1 / f
         dv = -DV_SLOPE if a["line"] > T else DV_SLOPE
-        b = run_point(corner, vdd, f, band, vc + dv, subckts, devs, sigvt, 0, f"{tag}b", work)
+        b = run_point(corner, vdd, f, band, vc + dv, subckts, zero, f"{tag}b", work)
         slope = (b["line"] - a["line"]) / dv
         if not slope > 0:
             raise ngspice.SimulationError(f"{tag}: the line's delay does not rise with vctrl "
@@ -220,6 +221,11 @@ def main():
               f"{a['wall']:.0f} s", flush=True)
         return {"seed": 0, "f": f, "a": a, "b": b, "slope": slope, "vc_t": vc + (T - a["line"]) / slope,
                 "at": {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}}
+
+    if os.environ.get("QUAD_SENS"):
+        sensitivity(corner, vdd, work, locks[3.2e9], subckts, devs, sigvt)
+        print(f"wall_s = {time.time() - t0:.1f}")
+        return
 
     # the nominal runs first (the pool takes jobs in order), then the seeds, the longer runs first
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -235,6 +241,37 @@ def main():
     report(nom, results, seeds)
     print(f"quad: line runs {t_lock:.0f} s")
     print(f"wall_s = {time.time() - t0:.1f}")
+
+
+def sensitivity(corner, vdd, work, lock, subckts, devs, sigvt):
+    """Each device of line stage S2 and of rclk90's regenerator moved by its own +1 sigma, one at a time, at
+    3.2 GHz and the lock vctrl: the change of the stage's delay (d1 -> d2) and of the regenerator's (d1 ->
+    rclk90), and each device's share of their variance. A design sweep (make quad-sens), not a row."""
+    f = 3.2e9
+    T = 1 / f
+    band, vc = lock[0], lock[1]
+    zero = mismatch.draw(devs, 0.0, 0)
+    base = run_point(corner, vdd, f, band, vc, subckts, zero, "sens_base", work)
+    chosen = [d for d in devs if d.name.startswith(("xdl.xs2.", "xrclk90."))]
+
+    def one(k):
+        d = chosen[k]
+        offsets = dict(zero)
+        offsets[d.name] = mismatch.sigma(d.params, sigvt)
+        m = run_point(corner, vdd, f, band, vc, subckts, offsets, f"sens_{k}", work)
+        return (m["stages"]["s2"] - base["stages"]["s2"], m["regen"]["rclk90"] - base["regen"]["rclk90"])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        moves = list(pool.map(one, range(len(chosen))))
+    for block, col, prefix in (("stage S2", 0, "xdl.xs2."), ("regenerator rclk90", 1, "xrclk90.")):
+        rows = [(d, mv[col]) for d, mv in zip(chosen, moves) if d.name.startswith(prefix)]
+        total = sum(x * x for _, x in rows)
+        print(f"quad: {block}: {math.sqrt(total) * 1e12:.3f} ps rms from its own devices "
+              f"({math.sqrt(total) / T * 100:.3f} % of T)")
+        for d, x in sorted(rows, key=lambda r: -abs(r[1])):
+            print(f"quad:   {d.name:28s} {d.model:10s} {mismatch.fins(d.params):4.0f} fins "
+                  f"{mismatch.sigma(d.params, sigvt) * 1e3:5.2f} mV  {x * 1e12:+7.3f} ps  "
+                  f"{100 * x * x / total:5.1f} % of the variance")
 
 
 def worst_of(res):
@@ -288,6 +325,7 @@ def report(nom, results, seeds):
     print(f"quad_worst_seed = {seed}")
     print(f"quad_worst_ghz = {f / 1e9:.1f}")
     print(f"quad_worst_offset_ps = {off * 1e12:+.0f}")
+    print(f"quad_worst_spacing_ps = {(0.25 / f + err) * 1e12:.2f}")
     print(f"quad: worst spacing {pair} {err * 1e12:+.2f} ps off T/4 (seed {seed}, {f / 1e9:.1f} GHz, "
           f"line at T {off * 1e12:+.0f} ps)")
     print(f"spacing_err_max_pct = {pct:.3f}")

@@ -1,11 +1,4 @@
-"""Threshold mismatch for the fixed-seed runs, and the four-phase spacing that they measure.
-
-ASAP7 has no mismatch model, so each transistor gets BSIM-CMG's instance parameter `delvtrand`, a threshold
-offset drawn from a normal distribution of sigma sigvt/sqrt(nfin*m). The draw uses numpy's
-`default_rng(seed)`, one standard normal a device in the order that `devices()` lists them, so a seed gives
-the same offsets on every machine. Every instance that carries offsets gets its own copy of its cell (and of
-every cell under it), named after its path, in which each device line ends in its `delvtrand`.
-"""
+"""Threshold mismatch for the fixed-seed runs, and the four-phase spacing that they measure."""
 import math
 import re
 
@@ -63,8 +56,9 @@ def devices(subckts, instances):
 
 
 def draw(devs, sigvt, seed):
-    """{device name: delvtrand, V} for the devices, from default_rng(seed). sigvt = 0 gives every device 0
-    (the nominal run)."""
+    """{device name: delvtrand, V} for the devices: numpy's default_rng(seed), one standard normal a device in
+    the order given, times the device's sigma, so a seed gives the same offsets on every machine. sigvt = 0
+    gives every device 0 (the nominal run)."""
     if seed < 0 or int(seed) != seed:
         raise ValueError(f"a seed is a whole number >= 0, got {seed}")
     z = np.random.default_rng(int(seed)).standard_normal(len(devs))
@@ -76,7 +70,8 @@ def _unique(cell, path):
 
 
 def netlist(subckts, instances, offsets):
-    """Subcircuit text giving each (path, cell) instance its own copy, named cell__path (dots as _), with
+    """ASAP7 has no mismatch model: each device gets BSIM-CMG's instance parameter delvtrand instead.
+    Subcircuit text giving each (path, cell) instance its own copy, named cell__path (dots as _), with
     each device line ending in delvtrand from `offsets` ({device name: V}, names as `devices()` gives them).
     Returns (text, {path: copy name}). Every device must have an offset, and every offset a device."""
     used = set()

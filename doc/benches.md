@@ -21,6 +21,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
 | `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
+| `quad` | `benches/quad.py` (command; `gastrel/mismatch.py`; two ngspice processes at once) | receiver (code 0, 50 % input), line with real bias and every tap loaded as in the top, four regenerators with their 46 fF loads, vctrl held; at 3.2 and 1.6 GHz, the band and vctrl from short line runs; the nominal line and seeds 1..`nseeds` of threshold mismatch, each seed run at two vctrl values and read at d0 → d4 = T ± 2 ps | `spacing_err_max_pct` with its seed, frequency and offset, the seeds' mean and standard deviation, the nominal figure at each frequency, each line stage's and regenerator's share, wall time |
 
 ## Planned, with the rules they must keep
 
@@ -32,7 +33,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 - `strike` (third release): every node of one regenerator, eight times a cycle, both polarities its diffusions
   allow, including the `cg` net of the regenerator struck through its real local driver (`cgbuf`), never an
   ideal source.
-- `quad`, `flow`: as the plan's table of benches.
+- `flow`: as the plan's table of benches.
 
 ## The whole-loop benches
 
@@ -69,6 +70,31 @@ with the step after the decay's 40 cycles does not serve: at ss the decay is sti
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
 gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
+
+## The mismatch bench
+
+ASAP7 has no mismatch model, so `quad` gives each transistor of the receiver, the bias, the line, the four
+regenerators and the tap loads its own threshold offset, BSIM-CMG's `delvtrand`, drawn from a normal
+distribution of sigma `sigvt`/sqrt(nfin·m). The draw for seed n is numpy's `default_rng(n)`, one standard
+normal a device in netlist order, so a seed gives the same offsets on every machine. Each block instance then
+gets its own copy of its subcircuit with the offsets on its device lines (`gastrel/mismatch.py`). The host's
+driver and the pump's input device stand in for blocks outside the part and stay nominal.
+
+The loop sets the line's delay d0 → d4 to one period for each seed's own mismatch, so the bench does the
+same. Each seed runs twice at each frequency: once at the nominal line's vctrl for T, and once at the
+vctrl that the nominal slope says brings that seed's line to T. Every pair's spacing error is then read on
+the straight line between the two runs at d0 → d4 = T + 2 ps and T − 2 ps, the static phase error that the
+plan allows. The second run lands within about 2 ps of T, so the reading is an interpolation or a short
+extrapolation. Spacings are read at the outputs (rising edges at vdd/2), over three periods from the third
+rising edge at d4 on. In a noiseless run the spacing has settled to 0.04 ps by then.
+
+The step is 2 ps. At tt, seed 10 at 2 ps and 1 ps gave the same spacing errors within 0.01 ps at both
+frequencies. The deck solves with KLU, which gave the same figures as the default Sparse solver to 0.001 ps
+(tt, seed 10) in about half the time.
+
+Run it with `make bench B=quad CORNER=tt`. `QUAD_SEEDS=1,2` limits a run to those seeds while you work.
+`make quad-sens` moves each device of line stage S2 and of rclk90's regenerator by its own +1 sigma, one at
+a time, at 3.2 GHz, and prints each device's share of the stage's and the regenerator's delay variance.
 
 ## Run times
 
