@@ -24,6 +24,7 @@ STEP = float(os.environ.get("QUAD_STEP", "2e-12"))   # R15: 2 ps, checked agains
 OFFSET = 2e-12              # static phase error d0 -> d4 either side of T
 DV_SLOPE = 0.015            # second nominal run, V from the lock vctrl towards one period
 DV_MIN = 0.004              # least vctrl step between a seed's two runs
+FAR = 6e-12                 # a seed's second run this far from T takes a third
 SETTLE = 2                  # periods after the first d4 edge before the spacing is read
 MEASURE = 3                 # periods averaged
 TAPS = ("d0", "d1", "d2", "d3", "d4")
@@ -89,6 +90,10 @@ Crd4 rdn2 0 {{cwire*wscale}}
 """
 
 
+class ShortRecord(ngspice.SimulationError):
+    """A run that ended before the output spacing could be read."""
+
+
 def measure_run(path, vdd, f_in):
     """Line delay d0 -> d4, pair errors at the outputs, stage delays and regenerator delays of one run."""
     T = 1 / f_in
@@ -96,11 +101,14 @@ def measure_run(path, vdd, f_in):
     w = measure.read_wrdata(path, list(TAPS + OUTS))
     t = w["time"]
     r = {n: measure.edges(t, w[n], half, "rise") for n in TAPS + OUTS}
-    if len(r["d4"]) < SETTLE + MEASURE + 1:
-        raise ngspice.SimulationError(f"{path}: {len(r['d4'])} rising edges at d4, "
-                                      f"{SETTLE + MEASURE + 1} needed")
+    if len(r["d4"]) < 1:
+        raise ShortRecord(f"{path}: no rising edge at d4")
     t_from = r["d4"][0] + SETTLE * T
     t_to = t_from + MEASURE * T
+    # the last 270 -> 0 spacing read ends about T/4 after t_to
+    if t[-1] < t_to + T / 2:
+        raise ShortRecord(f"{path}: the record ends {(t_to + T / 2 - t[-1]) * 1e12:.0f} ps before the last "
+                          f"spacing is read")
     pairs = mismatch.spacing_errors(path, list(TAPS + OUTS), T, half, t_from, t_to, periods_min=MEASURE)
     d0 = r["d0"][(r["d0"] >= t_from - T) & (r["d0"] <= t_to)]
 
@@ -124,28 +132,36 @@ def measure_run(path, vdd, f_in):
         j = np.searchsorted(e, src, side="right")
         ok = j < e.size
         regen[o] = float(np.mean(e[j[ok]] - src[ok]))
-    return {"line": line, "pairs": pairs, "stages": stages, "regen": regen, "t_end": float(t[-1])}
+    return {"line": line, "pairs": pairs, "stages": stages, "regen": regen, "t_end": float(t[-1]),
+            "d4_first": float(r["d4"][0])}
 
 
-def run_point(corner, vdd, f_in, band, vc, subckts, offsets, tag, work):
-    """One transient with the given threshold offsets ({device: V}) and its figures."""
-    T = 1 / f_in
-    tstop = 0.3e-9 + (SETTLE + MEASURE + 2) * T
+def run_point(corner, vdd, f_in, band, vc, subckts, offsets, tag, work, tstop):
+    """One transient with the given threshold offsets ({device: V}) and its figures. A record too short for
+    the spacing (a seed whose first pulses come later than the nominal's) runs again 1.5 periods longer."""
     copies, names = mismatch.netlist(subckts, INSTANCES, offsets)
-    try:
-        log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop), work, tag,
-                                timeout_s=900)
-    except ngspice.SimulationError:
-        text = (work / f"{tag}.log").read_text() if (work / f"{tag}.log").exists() else ""
-        if "source stepping failed" not in text:
-            raise
-        print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
-        log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop, klu=False), work,
-                                tag, timeout_s=1200)
-    m = measure_run(work / f"{tag}.dat", vdd, f_in)
+    for attempt in (0, 1):
+        try:
+            log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop), work, tag,
+                                    timeout_s=900)
+        except ngspice.SimulationError:
+            text = (work / f"{tag}.log").read_text() if (work / f"{tag}.log").exists() else ""
+            if "source stepping failed" not in text:
+                raise
+            print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
+            log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop, klu=False),
+                                    work, tag, timeout_s=1200)
+        try:
+            m = measure_run(work / f"{tag}.dat", vdd, f_in)
+            break
+        except ShortRecord as exc:
+            if attempt:
+                raise
+            print(f"{tag}: {exc}; again 1.5 periods longer", flush=True)
+            tstop += 1.5 / f_in
     if m["t_end"] < 0.999 * tstop:
         raise ngspice.SimulationError(f"{tag}: the transient stopped at {m['t_end']:.4g} s of {tstop:.4g} s")
-    m.update(vc=vc, wall=wall, points=ngspice.time_points(log))
+    m.update(vc=vc, wall=wall, points=ngspice.time_points(log), tstop=tstop)
     return m
 
 
@@ -161,21 +177,29 @@ def combine(a, b, d_target):
 # the nominal line's vctrl for T, then the vctrl that the nominal slope says brings this seed's line to T.
 # Each pair's spacing error is read on the straight line between the two runs at T - 2 ps and T + 2 ps (the
 # static phase error allowed). Two runs serve because the errors are linear in the line's delay over the
-# few picoseconds between them, and the second run lands within about 2 ps of T; a search would cost a run
-# more a seed for no change in the figure.
-def seed_job(corner, vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work):
+# few picoseconds between them, and the second run mostly lands within 2 ps of T; a full search would cost
+# runs for no change in the figure. Where the line bends and the second run lands more than 6 ps from T,
+# a third run one secant step on takes the place of the farther one.
+def seed_job(corner, vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work, tstop):
     """Both runs of one seed at one frequency and its figures at T - 2 ps and T + 2 ps."""
     T = 1 / f_in
     tag = f"f{f_in / 1e9:.1f}".replace(".", "p") + f"_s{seed}"
     offsets = mismatch.draw(devs, sigvt, seed)
-    a = run_point(corner, vdd, f_in, band, vc0, subckts, offsets, f"{tag}a", work)
+    a = run_point(corner, vdd, f_in, band, vc0, subckts, offsets, f"{tag}a", work, tstop)
     dv = (T - a["line"]) / slope
     if abs(dv) < DV_MIN:
         dv = DV_MIN if dv >= 0 else -DV_MIN
-    b = run_point(corner, vdd, f_in, band, vc0 + dv, subckts, offsets, f"{tag}b", work)
-    at = {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}
+    tstop = a["tstop"]
+    b = run_point(corner, vdd, f_in, band, vc0 + dv, subckts, offsets, f"{tag}b", work, tstop)
     print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc0:.4f} V, {b['line'] * 1e12:.2f} ps at "
           f"{vc0 + dv:.4f} V (T {T * 1e12:.2f} ps); runs {a['wall']:.0f} + {b['wall']:.0f} s", flush=True)
+    if abs(b["line"] - T) > FAR:
+        # the line bends over a wide step: one secant step more, and the two runs nearest T
+        vc = vc0 + dv + (T - b["line"]) * dv / (b["line"] - a["line"])
+        c = run_point(corner, vdd, f_in, band, vc, subckts, offsets, f"{tag}c", work, tstop)
+        print(f"{tag}: line {c['line'] * 1e12:.2f} ps at {vc:.4f} V; run {c['wall']:.0f} s", flush=True)
+        a, b = sorted((a, b, c), key=lambda m: abs(m["line"] - T))[:2]
+    at = {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}
     return {"seed": seed, "f": f_in, "a": a, "b": b, "at": at}
 
 
@@ -208,10 +232,12 @@ def main():
         band, vc, _, _ = locks[f]
         tag = f"f{f / 1e9:.1f}".replace(".", "p") + "_s0"
         zero = mismatch.draw(devs, 0.0, 0)
-        a = run_point(corner, vdd, f, band, vc, subckts, zero, f"{tag}a", work)
         T = 1 / f
+        # the receiver's first pulse takes up to about 0.5 ns at ss (band 4 at 1.6 GHz)
+        tstop = 0.7e-9 + (SETTLE + MEASURE + 2) * T
+        a = run_point(corner, vdd, f, band, vc, subckts, zero, f"{tag}a", work, tstop)
         dv = -DV_SLOPE if a["line"] > T else DV_SLOPE
-        b = run_point(corner, vdd, f, band, vc + dv, subckts, zero, f"{tag}b", work)
+        b = run_point(corner, vdd, f, band, vc + dv, subckts, zero, f"{tag}b", work, a["tstop"])
         slope = (b["line"] - a["line"]) / dv
         if not slope > 0:
             raise ngspice.SimulationError(f"{tag}: the line's delay does not rise with vctrl "
@@ -219,7 +245,10 @@ def main():
         print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc:.4f} V, {b['line'] * 1e12:.2f} ps at "
               f"{vc + dv:.4f} V, slope {slope * 1e12:.0f} ps/V; {a['points']} points in "
               f"{a['wall']:.0f} s", flush=True)
+        # the seeds' runs stop half a period after the nominal's last read edge, with 0.15 ns to spare
+        t_seed = a["d4_first"] + (SETTLE + MEASURE + 0.5) * T + 0.15e-9
         return {"seed": 0, "f": f, "a": a, "b": b, "slope": slope, "vc_t": vc + (T - a["line"]) / slope,
+                "tstop": t_seed,
                 "at": {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}}
 
     if os.environ.get("QUAD_SENS"):
@@ -233,7 +262,8 @@ def main():
 
         def seeded(f, s):
             band, vc = locks[f][0], nom_jobs[f].result()["vc_t"]
-            return seed_job(corner, vdd, f, band, vc, nom_jobs[f].result()["slope"], subckts, devs, sigvt, s, work)
+            nom = nom_jobs[f].result()
+            return seed_job(corner, vdd, f, band, vc, nom["slope"], subckts, devs, sigvt, s, work, nom["tstop"])
 
         futures = [pool.submit(seeded, f, s) for f in sorted(FREQS) for s in seeds]
         nom = {f: j.result() for f, j in nom_jobs.items()}
@@ -251,14 +281,15 @@ def sensitivity(corner, vdd, work, lock, subckts, devs, sigvt):
     T = 1 / f
     band, vc = lock[0], lock[1]
     zero = mismatch.draw(devs, 0.0, 0)
-    base = run_point(corner, vdd, f, band, vc, subckts, zero, "sens_base", work)
+    tstop = 0.7e-9 + (SETTLE + MEASURE + 2) * T
+    base = run_point(corner, vdd, f, band, vc, subckts, zero, "sens_base", work, tstop)
     chosen = [d for d in devs if d.name.startswith(("xdl.xs2.", "xrclk90."))]
 
     def one(k):
         d = chosen[k]
         offsets = dict(zero)
         offsets[d.name] = mismatch.sigma(d.params, sigvt)
-        m = run_point(corner, vdd, f, band, vc, subckts, offsets, f"sens_{k}", work)
+        m = run_point(corner, vdd, f, band, vc, subckts, offsets, f"sens_{k}", work, tstop)
         return (m["stages"]["s2"] - base["stages"]["s2"], m["regen"]["rclk90"] - base["regen"]["rclk90"])
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

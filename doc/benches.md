@@ -84,8 +84,9 @@ The loop sets the line's delay d0 → d4 to one period for each seed's own misma
 same. Each seed runs twice at each frequency: once at the nominal line's vctrl for T, and once at the
 vctrl that the nominal slope says brings that seed's line to T. Every pair's spacing error is then read on
 the straight line between the two runs at d0 → d4 = T + 2 ps and T − 2 ps, the static phase error that the
-plan allows. The second run lands within about 2 ps of T, so the reading is an interpolation or a short
-extrapolation. Spacings are read at the outputs (rising edges at vdd/2), over three periods from the third
+plan allows. The second run mostly lands within 2 ps of T, so the reading is an interpolation or a short
+extrapolation. Where it lands more than 6 ps from T (the line bends over a wide vctrl step), a third run one
+secant step on takes the place of the farther of the first two. Spacings are read at the outputs (rising edges at vdd/2), over three periods from the third
 rising edge at d4 on. In a noiseless run the spacing has settled to 0.04 ps by then.
 
 The step is 2 ps. At tt, seed 10 at 2 ps and 1 ps gave the same spacing errors within 0.01 ps at both
