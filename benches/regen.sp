@@ -11,7 +11,11 @@
 *   3. steady cycles: delays ck -> rclk, slew, duty distortion, supply power of the regenerator
 *      (its own supply vddr, load charging included);
 *   4. a strike that pulls the local cg net down while ck and rclk are high: rclk must hold
-*      (edges of the struck cycle against the cycle before, one period apart).
+*      (edges of the struck cycle against the cycle before, one period apart);
+*   5. strikes on chain 1's nets between its leaves, each in the direction its diffusions allow and
+*      while the net sits at the level that the strike flips: p1 up and on down while rclk is high,
+*      n1 down and op up while it is low. The recombiner must ignore each (no rclk edge of cycles
+*      10..14 more than T/10 from its place, which would leave a high or low time under 40 % of T).
 * Figures are printed once for each frequency, after regen_freq_ghz.
 .include ../blocks/regen.sp
 .option rshunt=1e10
@@ -58,6 +62,26 @@ ius2 xreg.cgl 0 exp(0 {ipk} {tsu} {tauA} 1 1)
 ids1 xreg.cgl 0 exp(0 {ipk} {tsd} {tauB} 1 1)
 ids2 0 xreg.cgl exp(0 {ipk} {tsd} {tauA} 1 1)
 
+* strikes on chain 1's nets between leaves, one an enabled cycle from the eleventh; up: into the
+* net from the regenerator's supply, down: out of the net to vss (the pair sums to the pulse)
+.param th={t1+T/4+120p} tl={t1+3*T/4+120p}
+ip1a vddr xreg.p1 exp(0 {ipk} {th+10*T} {tauB} 1 1)
+ip1b xreg.p1 vddr exp(0 {ipk} {th+10*T} {tauA} 1 1)
+in1a xreg.n1 0 exp(0 {ipk} {tl+11*T} {tauB} 1 1)
+in1b 0 xreg.n1 exp(0 {ipk} {tl+11*T} {tauA} 1 1)
+iona xreg.on 0 exp(0 {ipk} {th+12*T} {tauB} 1 1)
+ionb 0 xreg.on exp(0 {ipk} {th+12*T} {tauA} 1 1)
+iopa vddr xreg.op exp(0 {ipk} {tl+13*T} {tauB} 1 1)
+iopb xreg.op vddr exp(0 {ipk} {tl+13*T} {tauA} 1 1)
+* junctions of the struck diffusions (the cards carry no junction current): saturation current
+* 1e-4 A/m2 (BSIM-CMG's JSS default, unset in the cards) on 27 nm x 34 nm a fin (fin pitch, gate
+* pitch less gate length), as the strike bench; area in fins of PMOS (p1, op) or NMOS (n1, on)
+.model djunc d(is=9.18e-20 n=1 cjo=0)
+dp1 xreg.p1 vddr djunc area=4
+dn1 0 xreg.n1 djunc area=7
+dop xreg.op vddr djunc area=10
+don 0 xreg.on djunc area=3
+
 .control
 set num_threads=1
 let nrun = 0
@@ -71,7 +95,7 @@ foreach per 312.5e-12 625e-12
   reset
   let tper = $per
   let tt1 = 1e-9 + 4*tper + 0.8e-9
-  let tstop = tt1 + 10*tper
+  let tstop = tt1 + 16*tper
   tran 1p $&tstop
   let vd = v(vdd)[0]
   let half = vd/2
@@ -138,6 +162,34 @@ foreach per 312.5e-12 625e-12
   let cgdip_mv = (vd - cg_min)*1000
   echo "regen_cgstrike_cg_dip_mv = $&cgdip_mv"
   echo "regen_cgstrike_rclk_shift_ps = $&sh_ps"
+  * 5. chain strikes: each cycle's first rise and fall after the previous fall's place + T/10,
+  *    against the eighth cycle's edges moved on by whole periods
+  let nbad = 0
+  let shmax = 0
+  let c = 10
+  while c < 15
+    let tdc = f8 + (c - 8)*tper + tper/10
+    meas tran rc when v(rclk)=$&half rise=1 td=$&tdc
+    meas tran fc when v(rclk)=$&half fall=1 td=$&tdc
+    let er = abs(rc - r8 - (c - 7)*tper)
+    let ef = abs(fc - f8 - (c - 7)*tper)
+    if er > tper/10
+      let nbad = nbad + 1
+    end
+    if ef > tper/10
+      let nbad = nbad + 1
+    end
+    if er > shmax
+      let shmax = er
+    end
+    if ef > shmax
+      let shmax = ef
+    end
+    let c = c + 1
+  end
+  let shmax_ps = floor(shmax*1e15 + 0.5)/1000
+  echo "regen_strike_bad = $&nbad"
+  echo "regen_strike_shift_ps = $&shmax_ps"
 end
 .endc
 .end
