@@ -19,8 +19,9 @@ TAU_B = 5e-12
 PHASES = 8
 FREQS = (3.2e9, 1.6e9)
 # Eighths of T from one strike to the next (coprime with 8, so each node's eight strikes take every
-# phase): 352 ps at 3.2 GHz, 391 ps at 1.6 GHz, by when the struck node is back on its reference.
-GAP = {3.2e9: 9, 1.6e9: 5}
+# phase): 352 ps at 3.2 GHz, 547 ps at 1.6 GHz. A NAND's internal node xp floats while ck is low, and a
+# strike there comes back only once ck rises again: 5/8 of T at 1.6 GHz left it 115 mV off at ff.
+GAP = {3.2e9: 9, 1.6e9: 7}
 # The line's band and vctrl at one period of each frequency, where the band search keeps them (dline
 # bench, op_band_3g2, op_vctrl_3g2, op_band_1g6, op_vctrl_1g6, schematic, this release's line).
 OPERATING = {
@@ -29,7 +30,7 @@ OPERATING = {
     "ff": {3.2e9: (0, 0.415), 1.6e9: (6, 0.457)},
 }
 T_SETTLE = 3e-9          # first strike no earlier: bias and tap settled
-STEP = "1p"
+STEP = "2p"
 CHUNKS = 3               # struck runs a frequency
 SETTLE_TOL = 0.03        # V: a struck node back on its reference waveform before the next strike
 PRE_TOL = 0.5e-12        # struck and reference runs agree before the first strike
@@ -174,7 +175,7 @@ def main():
                   f"{(r['ref'].fall - r['ref'].rise) * f * 100:.2f} % of T, edges repeat within "
                   f"{r['ref'].spread * 1e12:.3f} ps, {r['wall']:.0f} s", flush=True)
         jobs = []
-        for f in FREQS:
+        for f in sorted(FREQS):
             per = -(-len(all_cases) // CHUNKS)
             for k in range(CHUNKS):
                 chunk = all_cases[k * per:(k + 1) * per]
@@ -250,6 +251,10 @@ def main():
     unsettled = [x for x in table if x["settle"] > SETTLE_TOL]
     worst_settle = max(x["settle"] for x in table)
     print(f"strike_unsettled = {len(unsettled)}")
+    for x in unsettled:
+        v = x["verdict"].strike
+        print(f"# not settled: {v.net} {v.polarity} at {v.phase}/{PHASES} T, {x['freq'] / 1e9:.1f} GHz, "
+              f"{x['settle'] * 1000:.0f} mV off before the next strike")
     print(f"# largest distance of a struck node from its reference before the next strike: "
           f"{worst_settle * 1000:.1f} mV (tolerance {SETTLE_TOL * 1000:.0f} mV)")
     print(f"strike_pre_shift_ps = {pre_max * 1e12:.3f}")

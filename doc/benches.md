@@ -14,7 +14,8 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm; up held on (ref stopped) and dn held on (fb stopped) for 60 ns at 1.6 GHz; static pumps swept over the window | pump currents and mismatch, static clamps, reset pulse, zero-charge offset, mask, held clamps and their distance outside the window's ends (`pdcp_clamp_hi_out_v`, `pdcp_clamp_lo_out_v`), leakage on vctrl at mid-window (`pdcp_leak_na`) |
 | `samp` | `benches/samp.sp` | window and harmonic samplers | Δ each side, flags |
 | `vmon` | `benches/vmon.sp` | window monitor on four rising vctrl ramps (±12 mV in 60 ns) through 2, 2.5, 4.5 and 5 sevenths of vdd, vctrl on a 500 fF node, 400 MHz clock | trip points `vmon_lo_v vmon_slo_v vmon_shi_v vmon_hi_v`, their offsets, `vmon_ok` (every flag at both ends of each ramp) |
-| `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift |
+| `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver; 5 fC strikes on chain 1's nets between leaves (p1 up and on down while rclk is high, n1 down and op up while it is low), each net clamped by its junction | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift, `regen_strike_bad` (rclk edges of cycles 10–14 more than T/10 from their places) and `regen_strike_shift_ps` |
+| `strike` | `benches/strike.py` (command; measurement in `gastrel/strike.py`; two ngspice processes at once) | one regenerator driven by a line stage at the lock point, into its 46 fF load; every drain or source net of the regenerator struck at eight times a cycle with each polarity its diffusions allow, 3.2 and 1.6 GHz, judged against one unstruck reference run | `bad_pulses edge_shift_max_ps` and the same per frequency, the shortest high and low times, the worst node, polarity and time, every node's peak, `strike_unsettled`, wall time |
 | `enable` | `benches/enable.py` (command) | receiver, line with real bias and four regenerators with their 46 fF loads at 3.2 GHz, vctrl held at the line's lock point; rx_on, cg and rx_on again as the logic drives a drain and arm, once enabling (cg rises) and once disabling (cg falls), cg changing 2 ns after rx_on falls (the line is empty by then; the logic waits 2 lclk) | `enable_runts disable_runts enable_pulses_cg0 enable_missing enable_min_pulse_pct`, wall time |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the source | decision right with chop 0 and 1 |
@@ -29,9 +30,6 @@ Every figure a bench prints comes from the run that printed it (schematic unless
   after lock (temperature or supply moving the line by the plan's range) must hold lock. The logic keeps a
   calibration-complete flag: on wake it relocks from the held values only if it is set, and otherwise restarts
   band search and DCC with `cg` = 0; the bench raises `stby` during each search.
-- `strike` (third release): every node of one regenerator, eight times a cycle, both polarities its diffusions
-  allow, including the `cg` net of the regenerator struck through its real local driver (`cgbuf`), never an
-  ideal source.
 - `quad`, `flow`: as the plan's table of benches.
 
 ## The whole-loop benches
@@ -69,6 +67,64 @@ with the step after the decay's 40 cycles does not serve: at ss the decay is sti
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
 gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
+
+## The strike campaign
+
+The `strike` bench strikes one regenerator, driven as in lock: the host clock feeds a line stage biased by
+the real bias block at the band and vctrl where the line delays one period (`dline` bench, this release's
+line), the tap carries the next stage and two tap-buffer inputs, and rclk drives its 46 fF load (`ckload`).
+The struck nodes are read from the netlist, so they follow the blocks: every net on which a transistor of
+the regenerator has its drain or source, that is the nets between its leaves, the nets inside them and the
+local cg net that `cgbuf` drives (25 nets). A net with PMOS diffusions only is struck up, one with NMOS
+diffusions only down, and one with both in both directions, 37 cases in all. Each case is struck at eight
+times a cycle, k/8 of T after the tap's rising edge, at 3.2 and 1.6 GHz: 592 strikes a corner.
+
+A strike is the double exponential of 5 fC with τα = 20 ps and τβ = 5 ps (157 µA peak at 9.2 ps), written
+as a PWL current source whose charge is exactly 5 fC: from vdd into the net for an up strike, from the net
+to vss for a down strike. The bench reads its own deck back before each run and stops if a pulse's
+direction is one that the net's diffusions don't allow or its charge is not 5 fC. Each struck diffusion has
+a junction diode to its well or substrate, with the saturation current and area given in the note
+"Strike campaign: node peaks without junctions", and the bench prints every node's peak.
+
+For each frequency one unstruck run gives the reference cycle: after 3 ns its rclk edges repeat every
+period within 0.02 ps. Three struck runs a frequency then take the cases in turn, each case's eight strikes
+one after another, 9/8 of T apart at 3.2 GHz (352 ps) and 5/8 of T at 1.6 GHz (391 ps). Because 9 and 5
+have no common factor with 8, eight consecutive strikes fall at all eight times. Before the next strike the
+struck node must be back within 30 mV of its reference waveform (`strike_unsettled`, which fails the bench
+when not 0), and before the first strike the struck run's edges must agree with the reference within
+0.5 ps. A strike owns the rclk edges from its own time to the next strike's, and they are compared with the
+reference cycle's edges moved on by whole periods:
+
+| outcome | counted as |
+|---|---|
+| more rising or falling edges than the reference | extra pulse |
+| fewer | missing pulse |
+| a high or a low time under 40 % of T that starts there | runt |
+| the edges, paired in order when the counts agree | shift: the largest \|edge − reference\| |
+
+`bad_pulses` counts extra, missing and runt pulses; a short low time counts too, which is stricter than the
+row. The bench prints `bad_pulses`, `edge_shift_max_ps`, both per frequency (`_3g2`, `_1g6`), the shortest
+high and low times at rclk (`min_high_pct_3g2` ...), the worst node, polarity and time, every node's peak
+(`node_peak_max_v`, `node_peak_min_v`), and writes every strike's shift to `strike_map.csv` in its run
+folder. Run it with `signoff sim signoff/gastrel.toml strike --corner tt`; it runs two ngspice processes at
+once (`GASTREL_JOBS=1` runs one). The time step is 1 ps. The map is drawn from a run's `strike_map.csv` with
+`build/venv/bin/python benches/plot_strike.py CSV doc/strike_map_tt.png tt`.
+
+| corner | bad pulses | worst edge shift | where | shortest high time | node peaks | wall time |
+|---|---|---|---|---|---|---|
+
+The regen bench keeps a short form of the campaign for the nets between chain 1's leaves, whose flips the
+hardening must leave to the recombiner and which lead the campaign's map (n1 and op at tt). Each is struck
+once with 5 fC in the direction its diffusions allow, while it sits at the level that the strike would flip:
+p1 up and on down while rclk is high, n1 down and op up while it is low, with the same junction diodes. Every
+rclk edge of enabled cycles 10 to 14 must stay within T/10 of its place (the eighth cycle's edge moved on by
+whole periods), since an edge moved further leaves a high or a low time under 40 % of T; `regen_strike_bad`
+counts the edges that don't, at 3.2 and 1.6 GHz (row `regen_strike_bad`, 0). The bench took 65 s at tt with
+these strikes. The circuit fault `regen_chain_p_side` feeds both split-output inverters from the NAND's p-side
+output; the strike on p1 then drops rclk, and the row reads 1 / 2 / 1 at tt / ss / ff (worst shifts 149, 313
+and 130 ps), where the design reads 0 at each corner. That fault also moves rclk's duty by −24 % of T at
+3.2 GHz, tt (`regen_duty_dist_pct`), which no row of the regen bench judges.
+
 
 ## Run times
 
