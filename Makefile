@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gastrel.toml
 CORNER ?= tt
 
-.PHONY: test pytest blocks-lint signoff bench model plots clean logic logic-synth
+.PHONY: test pytest blocks-lint signoff bench model plots tables clean logic logic-synth
 
 # The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
 test: pytest blocks-lint
@@ -33,6 +33,11 @@ plots:
 	$(PYTHON) benches/plot_dline.py
 	$(PYTHON) benches/plot_loop.py
 	$(PYTHON) benches/plot_noise.py
+
+# Sizing tables (doc/tables/, doc/sizing.md): gm/ID of every device flavour in blocks/, the line stage's and
+# the inverter's delay, at tt, ss and ff from ngspice sweeps (about 5 minutes on one core).
+tables:
+	$(PYTHON) benches/tables.py
 
 clean:
 	rm -rf build
