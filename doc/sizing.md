@@ -105,8 +105,9 @@ every stage delay and transition agreed within 0.35 ps (0.8 %), and every invert
 2. In the flavour's file, take the rows of the corner at the |vds| nearest the device's own, and find
    the two rows whose `id_ua` straddle that current. Interpolate ln(ID) linearly in vgs.
 3. Read `gm_id` there. Compare it with the first row (vgs = 0), which is the weak-inversion value
-   1/(n·Vt), 37 to 39 /V at tt, 27 to 29 /V at ss and 48 to 50 /V at ff for every flavour. A device at about
-   half of that value is in moderate inversion. At a quarter and below it is in strong inversion.
+   1/(n·Vt), 37 to 39 /V at tt, 27 to 29 /V at ss and 48 to 50 /V at ff for every flavour. A device
+   at about half of that value is in moderate inversion. At a quarter and below it is in strong
+   inversion.
 4. `gm_gds` gives the gain that a mirror or a current source can hold, and `ft_ghz` gives the speed
    of the node that the device's gate sets.
 
@@ -140,8 +141,7 @@ and 0.304 V at ff. `nmos_lvt.csv` at |vds| = vdd/2 gives:
 | ff | 6.8 … 4.7 … 3.0 µA | 18.8 /V | 48.3 /V | 314 GHz |
 
 The feet therefore run in moderate inversion, at 0.39 to 0.47 of the weak-inversion gm/ID, with vbn
-near 0.3 V, which is the low current density that the line's second cut chose. The diode
-carries 48 × 3.8 = 182 µA at tt and mid-window (123 to 245 µA over the window). The stage's comment
+near 0.3 V, which is the low current density that the line's second cut chose. The diode carries 48 × 3.8 = 182 µA at tt and mid-window (123 to 245 µA over the window). The stage's comment
 says "about 3 µA a fin", which is the table's figure at the slow end of the window (vctrl high). At
 mid-window the figure is 3.3 to 4.7 µA a fin over the corners. The same comment calls the foot
 "6 × the bias's 2-fin vbn diode", but the bias's diode now has 48 fins, four times a foot. The head's
@@ -150,6 +150,19 @@ comment likewise calls the head "6 × the bias's 3-fin vbp diode", while that di
 carries 47 µA against the 12-fin foot's 45 µA. That matches the line's rule that heads and feet carry
 the same current.
 
+### The bias's reference: the β multiplier's inversion level
+
+The comment on the β multiplier gives Iref ≈ n·kT/q·ln 4 / Rr in weak inversion. With the table's
+n·Vt = 1/37.7 V at tt and Rr = 32 kΩ, that is 1.15 µA. An operating point of the bias block at tt
+(vctrl = vdd/2, schematic) gives 2.03 µA in `Mr1` (1 fin), 1.82 µA in `Mr2` (4 fins) and its 58.3 mV
+across Rr, and 2.06 µA out of `ibias`. The two branches differ by 11 % because the PMOS mirror's
+devices sit at different drain voltages. `nmos_lvt.csv` at tt reproduces that operating point: 2.03 µA
+a fin needs vgs = 0.286 V, 0.455 µA a fin needs 0.229 V, and the difference of 57 mV is the voltage
+across Rr within 1.5 mV. The gm/ID there is 21.4 /V for `Mr1` and 31.3 /V for `Mr2`, against 37.7 /V in
+weak inversion. `Mr1` therefore runs in moderate inversion, and the reference current is 1.6 times
+the comment's weak-inversion formula. The current and its temperature dependence should be read from
+the table or the `bias` bench, not from that formula.
+
 ### The regenerator's rclk driver: 44/38 fins of slvt into 46 fF
 
 `rcomb`'s comment says that the driver (`Mpd` 44 fins, `Mnd` 38 fins, slvt) gives a 20–80 % slew of
@@ -157,13 +170,13 @@ the same current.
 interpolate between 8 and 12 fF. The rise takes 46/44 = 1.05 fF a PMOS fin, and the fall takes
 46/38 = 1.21 fF an NMOS fin:
 
-| corner | rise time (table) | fall time (table) | slew, `regen` bench |
+| corner | rise time (table) | fall time (table) | slew, `regen` bench at 3.2 GHz |
 |---|---|---|---|
 | tt | 14.9 ps | 14.2 ps | 15.5 ps |
 | ss | 22.0 ps | 19.5 ps | 22.2 ps |
 | ff | 10.5 ps | 10.8 ps | 11.6 ps |
 
-The table agrees with the comment and the bench within 1 ps. The table's input edge is 7 to 9 ps, faster
+The table agrees with the comment and the bench within 1.1 ps. The table's input edge is 7 to 9 ps, faster
 than the one that rcomb's NAND (10/14 fins into 82 fins of gate) gives n5, so the bench reads a
 little slower. An average current of 46 fF × 0.6 × 0.665 V / 22 ps = 0.83 mA matches the comment's
 0.8 mA. `pmos_slvt.csv` gives 22 µA a fin at ss with |vds| = vdd/2, so 44 fins give about 1 mA.
