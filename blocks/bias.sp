@@ -1,6 +1,7 @@
 * bias: reference and replica bias of the delay line (gastrel)
 .subckt bias vctrl vbn vbp ibias vdd vss
-* beta multiplier: 1:4 NMOS pair, 2-fin PMOS mirror; Iref ~ n*kT/q*ln4 / Rr in weak inversion
+* beta multiplier: 1:4 NMOS pair, 2-fin PMOS mirror; Mr1 runs in moderate inversion (gm/ID 21 /V,
+* nmos_lvt table, tt), so Iref is about 1.6 x the weak-inversion n*kT/q*ln4 / Rr: 2 uA
 Mr1 n1 n1 vss vss nmos_lvt l=20n nfin=1
 Mr2 n2 n1 rs vss nmos_lvt l=20n nfin=4
 Rr rs vss {32k*rscale}
@@ -32,7 +33,7 @@ Rdg vdd sg {1.58k*rscale}
 Mc1 vbn vctrl sg vdd pmos_slvt l=20n nfin=96  ; about 60 ... 140 uA over the search range
 
 * vbn diode: 4 x a stage foot, the same density (its gm sets the bias pole against 7 stages' gates)
-Md1 vbn vbn vss vss nmos_lvt l=20n nfin=48
+Md1 vbn vbn vss vss nmos_lvt l=20n nfin=48   ; 123-245 uA over the window at tt (nmos_lvt table)
 Cdn vbn vss {5f*cscale}
 * vbp: matched copy of the diode current into a PMOS diode, about 4 x a stage head
 * The diode is 71 fins and a stacked 2+1-fin pair (about 0.6 fin), 72 less about a third of a fin:

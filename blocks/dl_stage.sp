@@ -1,10 +1,10 @@
 * dl_stage: one stage of the delay line (gastrel)
 .subckt dl_stage in out band2 band1 band0 vbn vbp vdd vss
 * inverter 1: in -> mid
-Mh1 s1p vbp vdd vdd pmos_lvt l=20n nfin=18  ; head, 6 x the bias's 3-fin vbp diode
+Mh1 s1p vbp vdd vdd pmos_lvt l=20n nfin=18  ; head, a quarter of the bias's vbp diode, 2.6 uA a fin at tt (pmos_lvt table)
 Mp1 mid in s1p vdd pmos_slvt l=20n nfin=5   ; switch, slvt so that the head sets the edge at ss
 Mn1 mid in s1n vss nmos_slvt l=20n nfin=4   ; switch
-Mf1 s1n vbn vss vss nmos_lvt l=20n nfin=12  ; foot, 6 x the bias's 2-fin vbn diode, about 3 uA a fin
+Mf1 s1n vbn vss vss nmos_lvt l=20n nfin=12  ; foot, a quarter of the vbn diode, 3.3-4.7 uA a fin mid-window, moderate inversion (nmos_lvt table)
 * inverter 2: mid -> out
 Mh2 s2p vbp vdd vdd pmos_lvt l=20n nfin=18
 Mp2 out mid s2p vdd pmos_slvt l=20n nfin=5
