@@ -28,11 +28,12 @@ bench:
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# Committed plots, each from a run of its bench (schematic): dline and loop at tt, noise at ss; see doc/.
+# Committed plots, each from a run of its bench (schematic): dline, loop and strike at tt, noise at ss; see doc/.
 plots:
 	$(PYTHON) benches/plot_dline.py
 	$(PYTHON) benches/plot_loop.py
 	$(PYTHON) benches/plot_noise.py
+	$(PYTHON) benches/plot_strike.py
 
 # Sizing tables (doc/tables/, doc/sizing.md): gm/ID of every device flavour in blocks/, the line stage's and
 # the inverter's delay, at tt, ss and ff from ngspice sweeps (about 5 minutes on one core).

@@ -21,7 +21,7 @@ def read(path):
 
 
 def main():
-    src = sys.argv[1] if len(sys.argv) > 1 else "build/strike-tt/spec/strike/tt/strike_map.csv"
+    src = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gastrel.sim.strike/spec/strike/tt/strike_map.csv"
     out = sys.argv[2] if len(sys.argv) > 2 else "doc/strike_map_tt.png"
     title = sys.argv[3] if len(sys.argv) > 3 else "tt"
     print(f"plot_strike: reading {src}")

@@ -88,7 +88,7 @@ a junction diode to its well or substrate, with the saturation current and area 
 
 For each frequency one unstruck run gives the reference cycle: after 3 ns its rclk edges repeat every
 period within 0.02 ps. Three struck runs a frequency then take the cases in turn, each case's eight strikes
-one after another, 9/8 of T apart at 3.2 GHz (352 ps) and 5/8 of T at 1.6 GHz (391 ps). Because 9 and 5
+one after another, 9/8 of T apart at 3.2 GHz (352 ps) and 7/8 of T at 1.6 GHz (547 ps). Because 9 and 7
 have no common factor with 8, eight consecutive strikes fall at all eight times. Before the next strike the
 struck node must be back within 30 mV of its reference waveform (`strike_unsettled`, which fails the bench
 when not 0), and before the first strike the struck run's edges must agree with the reference within
@@ -107,11 +107,23 @@ row. The bench prints `bad_pulses`, `edge_shift_max_ps`, both per frequency (`_3
 high and low times at rclk (`min_high_pct_3g2` ...), the worst node, polarity and time, every node's peak
 (`node_peak_max_v`, `node_peak_min_v`), and writes every strike's shift to `strike_map.csv` in its run
 folder. Run it with `signoff sim signoff/gastrel.toml strike --corner tt`; it runs two ngspice processes at
-once (`GASTREL_JOBS=1` runs one). The time step is 1 ps. The map is drawn from a run's `strike_map.csv` with
-`build/venv/bin/python benches/plot_strike.py CSV doc/strike_map_tt.png tt`.
+once (`GASTREL_JOBS=1` runs one). The time step is 2 ps, checked against 1 ps at tt, ss and ff (every strike's
+shift within 0.13 ps, the same bad-pulse counts; note "Strike bench: a floating NAND node not settled before
+the next strike at ff"). `make plots` draws the map from the tt run's `strike_map.csv`
+(`benches/plot_strike.py CSV PNG CORNER` for another run).
 
 | corner | bad pulses | worst edge shift | where | shortest high time | node peaks | wall time |
 |---|---|---|---|---|---|---|
+| tt | 0 | 9.74 ps (9.52 at 1.6 GHz) | n1 down at 4/8 T, 3.2 GHz | 48.1 % of T | 1.604 / −0.905 V | 265 s |
+| ss | 0 | 15.87 ps (11.70 at 1.6 GHz) | the recombiner's n5 up at 1/8 T, 3.2 GHz | 43.8 % | 1.481 / −0.815 V | 264 s |
+| ff | 0 | 8.28 ps (8.08 at 3.2 GHz) | chain 1's NAND node xn up at 0/8 T, 1.6 GHz | 47.9 % | 1.692 / −0.963 V | 302 s |
+
+These are `signoff sim` runs of the bench, one corner at a time on the shared machine (schematic). The 15 ps
+edge shift is a stretch row: it is missed at ss by 0.87 ps, by a strike that raises n5 as rclk rises and
+moves that edge, leaving the shortest high time of the campaign, 43.8 % of T. At tt the worst shifts gather on chain 1's n1 and op and on the nodes beside them, struck
+while ck falls (the map below, from the tt run above, `benches/plot_strike.py`).
+
+![strike map](strike_map_tt.png)
 
 The regen bench keeps a short form of the campaign for the nets between chain 1's leaves, whose flips the
 hardening must leave to the recombiner and which lead the campaign's map (n1 and op at tt). Each is struck

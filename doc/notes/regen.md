@@ -70,6 +70,8 @@ Finding for the strike bench: the ASAP7 BSIM-CMG cards here model no junction cu
 strike into a small node is not clamped at a diffusion's forward voltage: xp reached 3.6 V in that
 run, and p1 (outp) 1.1 V. The 30 ps shift is partly that artefact; the strike bench should clamp
 or at least report node peaks. Not run: the scan at ff and at the crossings; chain 2 (a copy).
+The strike bench (`strike`) now runs this scan on every node of both chains at tt, ss and ff with
+junction clamps; see the note "Strike campaign: node peaks without junctions".
 
 ## Not done
 

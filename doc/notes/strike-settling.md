@@ -14,5 +14,5 @@ ck rises, and at −40 °C the one-fin stack had not brought xp back by then.
 followed by the next one at least 3/8 of T after ck rises; 3.2 GHz keeps 9/8 of T (352 ps). To keep the
 bench within its time, the step went from 1 ps to 2 ps, checked against the 1 ps runs at each corner: every
 strike's shift agreed within 0.08 / 0.13 / 0.10 ps at tt / ss / ff, the worst shift within 0.05 ps, and
-the bad-pulse counts were the same. At ff the bench now ends with every strike settled (largest distance
-before the next strike under 30 mV), no bad pulse and a worst shift of 8.28 ps (`strike`, ff, schematic).
+the bad-pulse counts were the same. At ff the bench now ends with every strike settled (the largest distance
+before the next strike is 0.1 mV), no bad pulse and a worst shift of 8.28 ps (`strike`, ff, schematic).
