@@ -104,10 +104,11 @@ def test_swapped_polarity_is_caught():
     bad = s.source_line("is1", "xt.n", s.UP, [1e-9], 5 * FC, 20 * PS, 5 * PS)
     with pytest.raises(s.StrikeError, match="allow only down"):
         s.check_sources(bad, nodes, 5 * FC)
-    # the right terminals with the current's sign flipped
+    # the right terminals with the current's sign flipped: out of the net, down
     good = s.source_line("is2", "xt.p", s.UP, [1e-9], 5 * FC, 20 * PS, 5 * PS)
-    flipped = good.replace("pwl(0 0", "pwl(0 -0").split("pwl(")[0] + "pwl(" + " ".join(
-        f"{a} {-float(b):g}" for a, b in zip(*[iter(good.split("pwl(")[1].rstrip(")").split())] * 2)) + ")"
+    head, body = good.split("pwl(")
+    pts = body.rstrip(")").split()
+    flipped = head + "pwl(" + " ".join(x if k % 2 == 0 else f"{-float(x):g}" for k, x in enumerate(pts)) + ")"
     assert s.read_source(flipped).polarity == s.DOWN
     with pytest.raises(s.StrikeError, match="allow only up"):
         s.check_sources(flipped, nodes, 5 * FC)
