@@ -143,7 +143,9 @@ def junction_lines(nodes: Sequence[Node], vdd_net: str = "vdd", vss_net: str = "
                    model: str = "djunc") -> str:
     """The junction model and one diode per diffusion type on each node: p+ node to the n-well (vdd),
     substrate (vss) to the n+ node; area in fins. No capacitance: the cards carry the node's own."""
-    lines = [f".model {model} d(is={IS_FIN:.4g} n=1 cjo=0)"]
+    lines = [f"* is: JSS {JSS:g} A/m2 and NJS 1 (BSIM-CMG defaults) on {FIN_PITCH * 1e9:g} nm x "
+             f"{DIFF_LENGTH * 1e9:g} nm a fin (fin pitch, gate pitch less gate length); area in fins",
+             f".model {model} d(is={IS_FIN:.4g} n=1 cjo=0)"]
     for k, n in enumerate(nodes):
         if n.p_fins:
             lines.append(f"dp{k} {n.net} {vdd_net} {model} area={n.p_fins}")
