@@ -124,8 +124,8 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - The kit's cards have no junction current, so a strike drove a node to 3.6 V.
      - medium
      - The strike bench clamps each struck diffusion through a stated junction.
-     - ``strike``
-     - Open: the strike campaign is built with the third release.
+     - ``strike`` (``node_peak_max_v``, ``node_peak_min_v``)
+     - Met: one junction diode per diffusion kind on each struck net (saturation current 9.2e-20 A a fin, the BSIM-CMG default density on a 27 nm × 34 nm drain); nodes peak at 1.604 / 1.481 / 1.692 V and −0.905 / −0.815 / −0.963 V at tt / ss / ff, and no extra, missing or short pulse in 592 strikes a corner (``strike``, single-corner runs, schematic). A junction that small still lets a node pass a rail by up to 0.99 V.
    * - R17
      - Review findings split over two documents; block files open with long summaries.
      - low
@@ -205,6 +205,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - A local 16-fin ``cg`` driver in each regenerator.
      - ``regen`` (row ``cg_strike_shift``); ``strike``
-     - Met by ``regen``: the ``rclk`` edges move by 0.04 / 0.07 / 0.01 ps at tt / ss / ff for 5 fC on the
-       local ``cg`` net (schematic, whole sign-off run of the first release). The campaign over every node
-       is built with the third release.
+     - Met: the campaign strikes ``cgl`` and the driver's inner node through the real 16-fin ``cgbuf``; they
+       move ``rclk`` by at most 0.23 / 0.92 / 0.17 ps at tt / ss / ff, with no bad pulse (``strike``,
+       single-corner runs, schematic); ``cg_strike_shift`` 0.007 / 0.015 / 0.005 ps (``regen``, whole
+       sign-off run of 3d6993c, schematic). Strikes while ``cg`` = 0 are not run.
