@@ -182,6 +182,9 @@ model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree
 | `dline`, ff | — | 291 | as at tt | as at tt |
 | `pdcp`, tt | 286 | unchanged | two 60 ns clamp holds (the clamp rows read them), five charge runs, three sweeps | none |
 | `vmon`, tt | 160 | 85 | one 265 ns transient | ramps of ±12 mV in 60 ns for ±20 mV in 100 ns, at the same 0.4 mV a ns |
+| `quad`, tt | — | 889 | line runs 67, nominal runs 2 × 2, then 40 seed runs on two processes (about 35 s a 1.6 GHz run and 25 s a 3.2 GHz run beside other benches) | 2 ps step, KLU, three read periods from the third d4 edge |
+| `quad`, ss | — | 946 | line runs 78, nominal runs 2 × 2, then 40 seed runs and 3 longer reruns on two processes (about 45 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches) | 2 ps step, KLU, three read periods from the third d4 edge |
+| `quad`, ff | — | 1010 | as at ss; three runs fell back to Sparse | as at ss |
 | `enable`, tt | 371 | 202 | one 11.6 ns transient at 1 ps | cg changes 2 ns after rx_on falls (the logic waits 5 ns), 11 enabled periods for 16; KLU |
 
 The transistor runs of `loop` need what they run: the lock row judges the last 32 reference cycles, and the

@@ -1,12 +1,19 @@
 # Quadrature under threshold mismatch
 
-## The line's stages miss the quadrature row by about three times
-**Seen.** Bench `quad` at tt (schematic, seeds 1 to 10, sigvt 25 mV a fin): `spacing_err_max_pct` 5.02 % of
-T, at seed 10, 1.6 GHz, with the line at T − 2 ps (0 → 90 spacing 31.4 ps over T/4). The seeds' worst errors
-average 3.10 % with a standard deviation of 1.23 %, and no seed meets 1.5 % at 3.2 GHz except seed 8 (0.96 %).
-The nominal line (no offsets) gives 0.72 % at 3.2 GHz and 0.42 % at 1.6 GHz, most of it the static error's
-¾ share on 0 → 90 at T ± 2 ps. The bench's shares (standard deviation over the seeds, % of T, 3.2 GHz):
-stage delays 2.12, 2.15, 1.55 and 1.14 against a quarter of the line's delay, regenerators 0.30 to 0.44.
+## The line's stages miss the quadrature row two to four times over
+**Seen.** Bench `quad` (schematic, seeds 1 to 10, sigvt 25 mV a fin), worst |spacing − T/4| over the seeds,
+both offsets and both frequencies:
+
+| corner | `spacing_err_max_pct` | where | seeds' mean, sd | nominal 3.2 / 1.6 GHz | wall time |
+|---|---|---|---|---|---|
+| tt | 5.02 % | seed 10, 1.6 GHz, 0 → 90 +31.4 ps at T − 2 ps | 3.10 %, 1.23 % | 0.72 %, 0.42 % | 889 s |
+| ss | 3.31 % | seed 9, 1.6 GHz, 90 → 180 +20.7 ps at T + 2 ps | 2.14 %, 0.78 % | 0.72 %, 0.41 % | 946 s |
+| ff | 6.25 % | seed 10, 1.6 GHz, 0 → 90 +39.1 ps at T − 2 ps | 3.78 %, 1.51 % | 0.74 %, 0.41 % | 1010 s |
+
+The nominal figures are mostly the static error's ¾ share on 0 → 90 at T ± 2 ps. The bench's shares
+(standard deviation over the seeds at T, % of T, 3.2 GHz) are 1.1 to 2.2 % for each stage's delay against a
+quarter of the line's (tt), 0.8 to 1.4 % (ss) and 1.5 to 2.9 % (ff), and 0.29 to 0.52 % for each
+regenerator's delay at every corner. The line stages dominate everywhere; ff (cold) is worst.
 
 **Cause.** `make quad-sens` at tt (3.2 GHz, band 0, vctrl 0.3608 V) moved each device of line stage S2 and
 of rclk90's regenerator by its own +1 sigma, one at a time:
@@ -31,7 +38,7 @@ eight times too much. These sizes are for the owners of `dl_stage` and `regen`; 
 either block. At the line's present power the first is not a sizing step but a change of how the stage sets its
 delay (less starving, or a control that does not set the delay through one low-density device).
 
-**Still open.** The row stays pending with 5.02 % at tt (schematic).
+**Still open.** The row stays pending, worst at ff with 6.25 % (schematic).
 
 ## KLU found no operating point for one set of offsets
 **Seen.** `make quad-sens` at tt: with stage S2's head `Mh1` at +1 sigma and every other device nominal, the
@@ -43,4 +50,17 @@ the default Sparse solver, and with KLU and 1 GΩ shunts.
 no DC path but the shunt, and KLU's pivoting fails on the weakest of them.
 
 **Fix.** 1 GΩ shunts, as the receiver's bench uses. The figures moved by 0.02 ps or less against Sparse with
-10 GΩ (tt). A deck whose operating point KLU still does not find runs again on Sparse, and the bench says so.
+10 GΩ (tt). A deck whose operating point KLU still does not find runs again on Sparse, and the bench says so:
+three runs at ff did, at about twice the run's time.
+
+## A seed's first pulse can come a period late
+**Seen.** Bench `quad` at ss, seeds 3 and 7: d0's first rising edge came one period after the nominal's
+(0.58 ns against 0.28 ns at 3.2 GHz), so the run, sized from the nominal's first d4 edge, ended before the
+last 270 → 0 spacing could be read, and the bench stopped.
+
+**Cause.** At ss the receiver's trim stage takes about 0.43 ns to pass its first edge after the operating
+point at 1.6 GHz, and with some seeds' offsets the first input pulse does not pass at all. Later pulses
+pass, and the spacing read from the third d4 edge on is unaffected.
+
+**Fix.** A run whose record ends less than half a period after the last read spacing runs again 1.5 periods
+longer, and the seed's other runs keep that length.
