@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gastrel.toml
 CORNER ?= tt
 
-.PHONY: test pytest blocks-lint signoff bench model plots clean logic logic-synth
+.PHONY: test pytest blocks-lint signoff bench model plots clean logic logic-synth margins crossings
 
 # The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
 test: pytest blocks-lint
@@ -45,3 +45,19 @@ logic:
 logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang --top ctrl rtl/*.sv; synth -top ctrl; stat"
+
+# Margins (doc/margins.md): every bench with every wire load doubled (wscale = 2) at tt, ss and ff, and each
+# block's shortest bench at the crossings, each figure against its 1x run and its row. Two ngspice processes
+# at once. BASE_RUN names a whole sign-off run's folder (build/signoff/gastrel) whose figures serve as the 1x
+# base where it ran the bench; without it every base is run here. MARGIN_ARGS narrows a run, e.g.
+# MARGIN_ARGS="--benches regen,div --cases tt_w2"; --table-only rewrites the tables from the run folders.
+BASE_RUN ?=
+BASE_LABEL ?= whole sign-off run
+MARGIN_ARGS ?=
+MARGIN_BASE = $(if $(BASE_RUN),--base-run $(BASE_RUN) --base-label "$(BASE_LABEL)")
+
+margins:
+	$(PYTHON) -m gastrel.margins margins --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS)
+
+crossings:
+	$(PYTHON) -m gastrel.margins crossings --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS)
