@@ -60,6 +60,9 @@ BENCH_CHECKS = {
     "pdcp": {r"pfd_mask_ok": 1},
 }
 
+# Intermediate measures that a deck prints under figure-like names (vmon: flag levels at each ramp's ends)
+IGNORE = {"vmon": r"(s?lo|s?hi)_[a-h]"}
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # What signoff sim prints when a run is void: an ngspice error, a failed measure, a crashed command
 _VOID = re.compile(r"gave no value|ngspice: Error|Traceback|not measured|timed out|time-out|never uses|SIGNOFF ERROR")
@@ -323,7 +326,7 @@ def judge(bench, corner, rows, base, new, others=True):
                           verdict))
     names = list(base.figures if base else {}) + [k for k in new.figures if not (base and k in base.figures)]
     for k in names if others else []:
-        if k in used or "_" not in k or k == "wall_s":
+        if k in used or "_" not in k or k == "wall_s" or re.fullmatch(IGNORE.get(bench, "$^"), k):
             continue
         b = base.figures.get(k, []) if base else []
         n = new.figures.get(k, [])
@@ -367,8 +370,8 @@ def main(argv=None):
 
     # what to run
     todo, plan = [], []
-    for case, (corner, at, _) in cases.items():
-        for b in benches:
+    for b in benches:
+        for case, (corner, at, _) in cases.items():
             if b in ONLY_AT and corner not in ONLY_AT[b]:
                 continue
             out = outdir / case / b
@@ -444,6 +447,9 @@ def write_table(what, cases, plan, rows, not_run, a, benches):
             nfail += f
             for fig, row, bv, nv, mv, v in lines:
                 body.append(f"| {b} | `{fig}` | {row} | {bv} | {nv} | {mv} | {v} |")
+        for b in benches:
+            if b in ONLY_AT and corner not in ONLY_AT[b] and b not in not_run:
+                body.append(f"| {b} | (not run) | | | | | not run: the bench runs at {', '.join(ONLY_AT[b])} only |")
         for b, why in not_run.items():
             body.append(f"| {b} | (not run) | | | | | not run: {why} |")
         body += ["", f"{nfail} failures in {case}" + (f"; {nnot} benches refused by signoff, not run" if nnot else "")
