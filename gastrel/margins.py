@@ -51,13 +51,14 @@ NOT_RUN = {
              "don't apply",
 }
 
-# Each bench's own pass flags that no row reads: figure pattern -> the value it must print
+# Each bench's own pass flags that no row reads: figure pattern -> the value it must print, and the
+# tolerance (the divider's ratio is a ratio of measured periods)
 BENCH_CHECKS = {
-    "div": {r"div_ratio_.*": 8},
-    "bias": {r"bias_start_ok": 1},
-    "dd": {r"dd_ok": 1},
-    "samp": {r"samp_flags_ok": 1},
-    "pdcp": {r"pfd_mask_ok": 1},
+    "div": {r"div_ratio_.*": (8, 0.01)},
+    "bias": {r"bias_start_ok": (1, 0)},
+    "dd": {r"dd_ok": (1, 0)},
+    "samp": {r"samp_flags_ok": (1, 0)},
+    "pdcp": {r"pfd_mask_ok": (1, 0)},
 }
 
 # Intermediate measures that a deck prints under figure-like names (vmon: flag levels at each ramp's ends)
@@ -309,7 +310,7 @@ def judge(bench, corner, rows, base, new, others=True):
         lines.append((r["figure"], f"{r['name']} ({limit_text(r['min'], r['max'], r['unit'])})",
                       num(bv) if b else "missing", num(nv), move_text([bv] if b else [], [nv] if n else []),
                       verdict))
-    for pat, want in BENCH_CHECKS.get(bench, {}).items():
+    for pat, (want, tol) in BENCH_CHECKS.get(bench, {}).items():
         names = sorted(set(k for k in list(new.figures) + list(base.figures if base else {})
                            if re.fullmatch(pat, k))) or [pat]
         for k in names:
@@ -318,7 +319,7 @@ def judge(bench, corner, rows, base, new, others=True):
             n = new.figures.get(k, [])
             if not n:
                 verdict, fails = "**FAIL (missing)**", fails + 1
-            elif all(v == want for v in n):
+            elif all(abs(v - want) <= tol for v in n):
                 verdict = "pass"
             else:
                 verdict, fails = "**FAIL**", fails + 1

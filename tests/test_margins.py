@@ -73,3 +73,13 @@ def test_void_run_drops_every_figure(tmp_path):
     status.write_text("row div_duty, not measured: 1 of 1 runs gave no value\nrc=1 wall=30 commit=abc1234\n")
     r = margins.Run(CASES / "w2", "div", "tt", "case", status)
     assert not r.ok and r.voided and r.figures == {} and r.rows == {}
+
+
+def test_ratio_within_tolerance_passes_and_off_by_one_fails(tmp_path):
+    root = tmp_path / "run" / "spec" / "div" / "tt_wscale_2.0"
+    root.mkdir(parents=True)
+    (root / "run.log").write_text("div_ratio_32 = 7.99999\ndiv_ratio_16 = 7.9\n")
+    (tmp_path / "run.log").write_text("rc=0 wall=40 commit=abc1234\n")
+    new = margins.Run(tmp_path / "run", "div", "tt", "case", tmp_path / "run.log")
+    verdict = {ln[0]: ln[5] for ln in margins.judge("div", "tt", {}, None, new)[0]}
+    assert verdict["div_ratio_32"] == "pass" and verdict["div_ratio_16"] == "**FAIL**"

@@ -69,3 +69,50 @@ signoff refuses a `--at` setting that the bench's deck text never uses, even whe
 it (`SIGNOFF ERROR: the deck of bench regen never uses {cscale}`). The driver then runs the bench again without
 that setting and the runs table says which was not applied; a bench whose deck uses neither `rscale` nor
 `cscale` cannot take the passives' cases at all and is written as not run, with signoff's message.
+
+## What the crossings showed
+
+Runs of `make crossings` on the blocks of commit 3d6993c (the runs table names each run's commit, which differs
+from it only in the margins driver and documents), schematic, with the 1× figures from the whole sign-off run
+of 3d6993c where it ran the bench and from the driver's own 1× runs (`div`, `bias`, `dd`, `samp`) otherwise.
+The receiver's bench (`rx`) is in the table only where it ran. Failures, with their cause where it was traced
+(the note "Margins: what failed at the crossings and with the wire loads doubled" has the detail):
+
+- **The line misses the lock range at both temperature crossings** (`dline`). At ff 125 °C 0.665 V band 7
+  reaches down to 1.795 GHz, not 1.6 (`lock_range_low`); at ss −40 °C band 0 reaches 2.925 GHz, not 3.2
+  (`lock_range_high`). The stage's current spreads about 3× between them, more than the eight bands cover.
+  Every other row of the line holds at both: overlap 64.6 % and 74.0 %, tuning 14.7 % and 24.1 %, g
+  0.150–0.285 and 0.115–0.271.
+- **The line's bench stops at ss −40 °C**: band 7 (775 ps at the lower search threshold) outlasts the
+  transient that the bench sizes from a 0.48 ns start, a measure fails and signoff voids the run. The ss −40 °C
+  figures above come from a copy of the run's deck with a longer stop (schematic, not a signoff run).
+- **A line stage shifts the duty by more than 0.1 % of T with the passives at the opposite spread**
+  (`dline_duty_shift`): 0.119 % (ss, cscale 0.9) and 0.153 % (ff, cscale 1.1), band 0 the worst, against
+  0.084 and 0.087 % at the corners. The stage's balance is trimmed by an ideal capacitor (`Cm2`, 1.5 fF ×
+  cscale on the middle node) set at tt against the devices' own capacitance; when the capacitors spread
+  against the devices the balance moves. signoff applied only `cscale` to this bench (see below).
+- **The drain-and-arm enable makes runts at ff with the slow passives** (`enable`, ff, rscale 1.2, cscale 1.1):
+  11 runts after the enable, 1 around the disable and 27 periods without a pulse; the outputs run at 30.6 %
+  of T and d4 loses the pulses. The bench holds ff's receiver code (−52), which centres the duty with the fast
+  passives; with the slow ones the same code over-trims. A copy of the bench with the code at −20 passes
+  (0 runts, 0 missing, shortest pulse 41.3 % of T); at −35 it fails (22 runts). The enable path works; the
+  bench's fixed code does not follow the case. In the loop the code comes from the DCC search.
+- **The divider's, the samplers' and the pump's benches find no operating point at ss −40 °C** (`div`, `samp`,
+  `pdcp`), and the divider's and the samplers' none at the plain ff corner either (also −40 °C): the runs are
+  void. With `uic` on the transient the divider divides by 8 at every frequency and the samplers give Δ 13.5
+  ps early and 16.5 ps late with every flag right (ss −40 °C, copies of the run's decks). The pump's bench
+  was not traced.
+- **The duty detector's bench reads 48 % as above 50 % at ss −40 °C** (`dd_ok` = 0). The detector is right:
+  the kit inverter and the regenerator add +2.9 % to the source's duty there, so the outputs run at 50.9 %.
+  The bench judges the decision against the source's duty.
+
+What held: the regenerator at every crossing (cg strike shift 0.001–0.034 ps against 15; its duty distortion
+moves from −1.2 % at ss to +2.8 % at ss −40 °C), the bias (starts at every case; ibias 1.20 µA at ss −40 °C and
+3.61 µA at ff 125 °C), the window monitor (worst offset 0.92 mV), the pump's clamps (up to 44.1 mV outside the
+window at ff 125 °C against 50; its up/dn mismatch reaches 5.5 % and its leakage 6.9 nA there), the detector at
+ff 125 °C, and the enable at the other three cases.
+
+signoff refuses a setting that a deck's own text never uses, so the passives' cases are partial: `regen` ran
+with `rscale` only, `dline`, `pdcp` and `vmon` with `cscale` only, and `bias`, `dd`, `samp` and `div` not at all
+(`div8` holds no ideal R or C, so for it the case is the plain corner). The command benches (`enable`, `rx`)
+took both.
