@@ -349,7 +349,8 @@ def main(argv=None):
     ap.add_argument("--base-label", default="whole sign-off run")
     ap.add_argument("--table-only", action="store_true", help="write the table from the run folders only")
     ap.add_argument("--resume", action="store_true", help="run only what has no finished run folder yet")
-    ap.add_argument("--not-run", action="append", default=[], help="BENCH=reason for a bench left out")
+    ap.add_argument("--not-run", action="append", default=[],
+                    help="BENCH=reason or BENCH@CASE=reason for a bench left out (everywhere or in one case)")
     ap.add_argument("--doc", help="markdown file whose generated section gets the table")
     a = ap.parse_args(argv)
     jobs = max(1, min(a.jobs, 2))
@@ -362,7 +363,7 @@ def main(argv=None):
     for nr in a.not_run:
         k, _, why = nr.partition("=")
         not_run[k] = why
-    not_run = {k: v for k, v in not_run.items() if k in allb or a.what == "margins"}
+    not_run = {k: v for k, v in not_run.items() if k.split("@")[0] in allb or a.what == "margins"}
     for b in allb:
         if b not in benches and b not in not_run:
             not_run[b] = "left out of this run"
@@ -373,7 +374,7 @@ def main(argv=None):
     todo, plan = [], []
     for b in benches:
         for case, (corner, at, _) in cases.items():
-            if b in ONLY_AT and corner not in ONLY_AT[b]:
+            if (b in ONLY_AT and corner not in ONLY_AT[b]) or f"{b}@{case}" in not_run:
                 continue
             out = outdir / case / b
             plan.append((case, b, corner, out))
@@ -451,8 +452,10 @@ def write_table(what, cases, plan, rows, not_run, a, benches):
         for b in benches:
             if b in ONLY_AT and corner not in ONLY_AT[b] and b not in not_run:
                 body.append(f"| {b} | (not run) | | | | | not run: the bench runs at {', '.join(ONLY_AT[b])} only |")
-        for b, why in not_run.items():
-            body.append(f"| {b} | (not run) | | | | | not run: {why} |")
+        for k, why in not_run.items():
+            b, _, only = k.partition("@")
+            if not only or only == case:
+                body.append(f"| {b} | (not run) | | | | | not run: {why} |")
         body += ["", f"{nfail} failures in {case}" + (f"; {nnot} benches refused by signoff, not run" if nnot else "")
                  + ".", ""]
         total += nfail

@@ -57,7 +57,7 @@ The bench that stands for each block at the crossings is its shortest one:
 
 Each case's table lists, bench by bench, first each row of `signoff/gastrel.toml` and its included limits that
 reads the bench (the figure that signoff judged, from the `spec/values.csv` that it leaves, the worst where a
-bench prints a figure more than once), then the bench's own pass flags that no row reads (`div_ratio_*` = 8,
+bench prints a figure more than once), then the bench's own pass flags that no row reads (`div_ratio_*` = 8 within 0.01,
 `bias_start_ok`, `dd_ok`, `samp_flags_ok`, `pfd_mask_ok` = 1), then every other figure that the bench prints
 (`name = value` lines of its log whose names carry an underscore; the decks' intermediate measures do not).
 Each line gives the 1× figure at the corner, the figure in the case, the move (and its share of the 1×
@@ -116,3 +116,42 @@ signoff refuses a setting that a deck's own text never uses, so the passives' ca
 with `rscale` only, `dline`, `pdcp` and `vmon` with `cscale` only, and `bias`, `dd`, `samp` and `div` not at all
 (`div8` holds no ideal R or C, so for it the case is the plain corner). The command benches (`enable`, `rx`)
 took both.
+
+## What the doubled wire loads showed
+
+Runs of `make margins` for the short benches (`dline`, `pdcp`, `regen`, `div`, `bias`, `dd`, `samp`, `vmon`,
+`enable`) at tt, ss and ff, schematic, against the same 1× figures as above. The long benches (`loop`, `agree`,
+`model`, `rxdd`, `noise`) and the receiver's (`rx`) did not run with the loads doubled; the table says so.
+
+- **A line stage shifts the duty by 0.104 % of T at ff** (`dline_duty_shift`, limit 0.1; 0.087 % at 1×), and
+  the steepest slope between the search thresholds gives g 0.430 there (0.389 at 1×). At ff the line still
+  reaches 1.31–3.51 GHz with 81 % overlap.
+- **The line no longer reaches 3.2 GHz at tt and ss** (`lock_range_high`): band 0 reaches 2.94 GHz at tt and 2.48 GHz at ss,
+  against 3.80 and 3.25 GHz at 1×; no band holds 3.2 GHz there (`op_band_3g2 = -1`). The line's range is
+  budgeted on the stage's own and the wires' capacitance at 1×; band 0 has no band capacitor to give back, so a
+  layout whose wiring adds as much as the stated loads again needs a faster band 0 (or a shorter line) before
+  it. Every other row of the line holds: lowest frequency 1.09 / 0.98 GHz, overlap 75 / 62 %, tuning 20.0 /
+  14.4 %, duty shift 0.038 / 0.074 % a stage, g 0.16–0.30 / 0.14–0.27 at vdd/2 (tt / ss); the steepest slope
+  between the search thresholds gives g 0.390 at tt (0.354 at 1×).
+- **The drain-and-arm enable fails at ss and ff** (`enable`): at ss 8 periods miss a pulse, at ff 20 runts
+  after the enable and 3 around the disable. The bench holds the band, vctrl and code of the 1× lock point,
+  where the line with doubled loads is no longer one period long (at ss no band reaches one period at all),
+  and the outputs' duty drifts along the line: at ss 59.7, 64.5 and 74.7 % at d1, d2, d3 and d4 stuck high; at
+  ff 43.6, 41.9, 39.8 and 37.5 %. At tt the enable passes (outputs 52–53 %).
+- **The window samplers' Δ shrinks** (`samp`): 9.5 / 12.5 ps (early / late) at tt against 15.5 / 19.5 ps, and
+  13.5 / 16.5 against 28.5 / 26.5 ps at ss; at tt the bench's flag at −10 ps reads early, as a 9.5 ps Δ should,
+  and its check fails.
+- **The duty detector's bench reads 48 % as above 50 % at ff** (`dd_ok` = 0). Here the detector is off too: a
+  copy of the run's deck that measures the outputs (ff, wscale 2, chop 0) finds them at 49.6 % for 48 % at the
+  source, and the detector reads that as above 50 %; at 1× it read 48.9 % as below. Its threshold lies between
+  48.9 and 49.6 % of output duty with the loads doubled at ff, within the 1.5 % that the duty rows allow but
+  outside the bench's ±2 % at the source once the kit inverter and the regenerator add 1.6 %.
+- **The pump's bench stops at ff** (`pdcp`): the transient's time step collapses on an inner node of the kit
+  inverter that drives it (`xdr.n_m0_d`, 1.31 ns), as the loop's deck does at ff with a 2 ps step; the run is
+  void. At tt and ss the clamps hold (18.9 / 25.6 mV and 24.8 / 31.9 mV outside the window's ends); the PFD's
+  reset pulse grows from 20.4 to 27.7 ps (tt) and the zero-charge offset from 0.44 to 1.84 ps.
+- **The divider's and the samplers' benches find no operating point at ff**, as at 1×.
+
+What held: the regenerator (delay 47→63 ps and slew 15.5→20.2 ps into its 46 fF at tt, power +32 %, cg strike
+shift 0.014 ps or less), the bias (ibias and pole within 1 %), the window monitor (worst offset 0.94 mV), the divider
+at tt and ss, the detector at tt and ss, and the line's loop gain at vdd/2.

@@ -58,3 +58,70 @@ The regenerator's own bench shows the same move: duty distortion +2.78 % at 3.2 
 outputs, the source set from a first run), not against the source's duty. The loop's DCC search reads the
 outputs' duty through the same detector, so the closed loop is not affected; the receiver's trim range
 (±13 % of T) holds the extra 4 % between the crossings.
+
+## A line stage shifts the duty with the passives at the opposite spread
+**Seen.** `dline` with only `cscale` applied (signoff refused `rscale` for the deck): the worst duty shift a
+stage is 0.119 % of T at ss with cscale 0.9 and 0.153 % at ff with cscale 1.1, band 0 the worst in both, against
+0.084 % (ss) and 0.087 % (ff) at the corners (limit 0.1 %, `dline_duty_shift`). The shift falls band by band
+(ff, cscale 1.1: 0.153, 0.124, 0.109, 0.096 ... 0.072 %).
+
+**Cause.** The stage's rise and fall are balanced by `Cm2` (1.5 fF × cscale on the middle node), an ideal
+capacitor trimmed at tt against the devices' own capacitance. At ss the stage's shift is already positive and
+a smaller `Cm2` adds to it; at ff it is negative and a larger one adds to it. Band 0 has no band capacitor
+beside it, so `Cm2` weighs most there.
+
+**Mend (the line's).** Balance the stage with a device (a dummy gate on the middle node, which spreads with the
+transistors) instead of an ideal capacitor, or set `Cm2` so that the shift sits mid-way over the cscale spread
+at ss and ff; then run `dline` at both passives' cases again.
+
+## The enable bench's fixed receiver code over-trims with slow passives at ff
+**Seen.** `enable`, ff with rscale 1.2 and cscale 1.1: 11 runts after the enable, 1 around the disable, 27
+periods without a pulse; rclk90 pulses at 30.6 % of T and rclk0 (from d4) not at all.
+
+**Cause.** The bench holds ff's code (−52), the receiver's centring code with the fast passives. With the slow
+ones the same code takes the line's input far below 50 %, the pulses shrink along the line and d4 loses them.
+A copy of the bench with the code at −20 (ff, rscale 1.2, cscale 1.1, schematic) passes: 0 runts, 0 missing,
+shortest pulse 41.3 % of T; at −35 it fails (22 runts, 4 around the disable, 1 missing, shortest 24.6 %).
+
+**Mend (the enable bench).** Take the code from a short search at the case (or the receiver bench's centring
+code for it) instead of a table by corner. The receiver's trim gain and centre move with the passives; the
+receiver's own bench at the passives' cases says by how much.
+
+## The window samplers' Δ shrinks with the wire loads doubled
+**Seen.** `samp`, tt with wscale 2: Δ 9.5 ps early and 12.5 ps late against 15.5 and 19.5 ps at 1×; at ss 13.5
+and 16.5 against 28.5 and 26.5 ps. The bench's flag check fails at tt (`samp_flags_ok` = 0): at −10 ps win_early
+is set (0.50 V), right for a Δ of 9.5 ps but not what the check expects of a Δ near 15 ps.
+
+**Cause.** Δ is the time that each sampler's first stage needs to lift its x node through the trim capacitor
+(`Ctfe`, `Ctfl`, 3 fF × cscale) against the clock's edge; both the x node and the clock nets carry wire loads,
+so doubling them moves Δ. Which side moves more was not traced.
+
+**Mend (the samplers').** Set Δ by a ratio of like-loaded paths, or re-trim `Ctfe` and `Ctfl` once the layout's
+loads are known; then hold Δ with a row (the plan budgets Δ ≈ 15 ps for the lock detector's window).
+
+## The line stretches the duty at ss with the wire loads doubled (enable bench)
+**Seen.** `enable`, ss with wscale 2 (band 0, vctrl 0.249 V and code −29, the bench's ss point at 1×): the
+outputs run at 59.7 % (rclk90, from d1), 64.5 % (d2) and 74.7 % (d3) of T, and rclk0 (from d4) stays high, so 8
+periods miss a pulse (`enable_missing`). At tt with wscale 2 every output runs at 52–53 %.
+
+**Cause.** Not traced. The stages stretch a duty error that enters them (the line bench reads its duty shift
+at d0 = 50 % for that reason), and here each stage adds about half again of the error it receives; the bench's
+fixed vctrl and code, set at 1×, may put the line's input well off 50 % with the loads doubled.
+
+**Mend.** First the line bench at ss with wscale 2 (duty shift a stage at d0 = 50 %), then the enable bench
+with its code and vctrl taken at the case.
+
+## The duty detector's threshold moves with the wire loads doubled at ff
+**Seen.** `dd`, ff with wscale 2: `dd_out` = 1 at 48 % and 52 % at the source, both chops (`dd_ok` = 0). A copy
+of the run's deck that measures the outputs (chop 0, schematic) finds them at 47.5, 49.6 and 53.6 % for 46, 48
+and 52 % at the source, read 0, 1, 1; at 1× (same copy, wscale 1) 46.9, 48.9 and 52.9 %, read 0, 0, 1.
+
+**Cause.** The kit inverter and the regenerator add 1.6 % to the source's duty at ff with doubled loads (0.9 % at 1×), which puts
+the outputs at 49.6 %; the filtered complement (sn2) averages 49.7 % of vdd where the outputs' mirror is 50.4 %,
+which takes 0.7 % of the margin, and the comparator then decides the 0.2 % of vdd (1.5 mV) left the wrong way
+(its offset or the ripple at the decision; not traced further). Chopping moves the comparator's part to the other
+side in the loop's search, but the complement path's part stays.
+
+**Mend.** The detector's: size the complement path's input inverters for the regenerators' slew with doubled
+loads (or derive both sums through like paths), so that sn2 mirrors sp2. The bench's: judge against the outputs'
+measured duty, as at ss −40 °C.
