@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gastrel.toml
 CORNER ?= tt
 
-.PHONY: test pytest blocks-lint signoff bench model plots clean logic logic-synth margins crossings
+.PHONY: test pytest blocks-lint signoff bench model plots tables clean logic logic-synth margins crossings
 
 # The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
 test: pytest blocks-lint
@@ -28,11 +28,17 @@ bench:
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# Committed plots, each from a run of its bench (schematic): dline and loop at tt, noise at ss; see doc/.
+# Committed plots, each from a run of its bench (schematic): dline, loop and strike at tt, noise at ss; see doc/.
 plots:
 	$(PYTHON) benches/plot_dline.py
 	$(PYTHON) benches/plot_loop.py
 	$(PYTHON) benches/plot_noise.py
+	$(PYTHON) benches/plot_strike.py
+
+# Sizing tables (doc/tables/, doc/sizing.md): gm/ID of every device flavour in blocks/, the line stage's and
+# the inverter's delay, at tt, ss and ff from ngspice sweeps (about 5 minutes on one core).
+tables:
+	$(PYTHON) benches/tables.py
 
 clean:
 	rm -rf build
