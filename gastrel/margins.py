@@ -323,7 +323,8 @@ def judge(bench, corner, rows, base, new, others=True):
                 verdict = "pass"
             else:
                 verdict, fails = "**FAIL**", fails + 1
-            lines.append((k, f"bench check (= {num(want)})", vals_text(b), vals_text(n), move_text(b, n),
+            lines.append((k, f"bench check (= {num(want)}{f' ± {num(tol)}' if tol else ''})", vals_text(b),
+                          vals_text(n), move_text(b, n),
                           verdict))
     names = list(base.figures if base else {}) + [k for k in new.figures if not (base and k in base.figures)]
     for k in names if others else []:

@@ -72,17 +72,21 @@ that setting and the runs table says which was not applied; a bench whose deck u
 
 ## What the crossings showed
 
-Runs of `make crossings` on the blocks of commit 3d6993c (the runs table names each run's commit, which differs
-from it only in the margins driver and documents), schematic, with the 1× figures from the whole sign-off run
-of 3d6993c where it ran the bench and from the driver's own 1× runs (`div`, `bias`, `dd`, `samp`) otherwise.
-The receiver's bench (`rx`) is in the table only where it ran. Failures, with their cause where it was traced
+Runs of `make crossings` on the blocks of commit 3d6993c, schematic. The runs table names each run's commit:
+bfcf7cd to cd658e2 differ from 3d6993c only in the margins driver and documents; 74bcbad (the merge of the
+strike campaign and the sizing tables) adds the regenerator bench's chain strikes (row `regen_strike_bad`) and
+comments in the blocks, no device change. The regenerator ran again at every case on 74bcbad (its 1× figures
+are the older bench's, without the chain strikes). The 1× figures come from the whole sign-off run of 3d6993c
+where it ran the bench and from the driver's own 1× runs (`div`, `bias`, `dd`, `samp`) otherwise. The
+receiver's bench (`rx`) ran at the passives' cases and at ss −40 °C, not at ff 125 °C. Failures, with their cause where it was traced
 (the note "Margins: what failed at the crossings and with the wire loads doubled" has the detail):
 
 - **The line misses the lock range at both temperature crossings** (`dline`). At ff 125 °C 0.665 V band 7
   reaches down to 1.795 GHz, not 1.6 (`lock_range_low`); at ss −40 °C band 0 reaches 2.925 GHz, not 3.2
   (`lock_range_high`). The stage's current spreads about 3× between them, more than the eight bands cover.
-  Every other row of the line holds at both: overlap 64.6 % and 74.0 %, tuning 14.7 % and 24.1 %, g
-  0.150–0.285 and 0.115–0.271.
+  Every other row of the line holds at both (ff 125 °C, then ss −40 °C): overlap 64.6 and 74.0 %, tuning 14.7
+  and 24.1 %, duty shift 0.053 and 0.021 % a stage, g 0.150–0.285 and 0.115–0.271 at vdd/2; the steepest slope
+  between the search thresholds gives g 0.372 and 0.361, over the 0.35 budget, as at ff (0.389).
 - **The line's bench stops at ss −40 °C**: band 7 (775 ps at the lower search threshold) outlasts the
   transient that the bench sizes from a 0.48 ns start, a measure fails and signoff voids the run. The ss −40 °C
   figures above come from a copy of the run's deck with a longer stop (schematic, not a signoff run).
@@ -97,6 +101,18 @@ The receiver's bench (`rx`) is in the table only where it ran. Failures, with th
   passives; with the slow ones the same code over-trims. A copy of the bench with the code at −20 passes
   (0 runts, 0 missing, shortest pulse 41.3 % of T); at −35 it fails (22 runts). The enable path works; the
   bench's fixed code does not follow the case. In the loop the code comes from the DCC search.
+- **The receiver's trim steps too far and stops the clock at the window's top with slow passives at ff**
+  (`rx`, ff, rscale 1.2, cscale 1.1): the largest step between neighbouring codes is 0.609 % of T at 3.2 GHz
+  (`rx_trim_step`, limit 0.4; 0.358 % at ff), and five code windows miss a full edge (`rx_dead`): code +63 with
+  40 % input at the window's top at 3.2 and 1.6 GHz (the trim node does not swing at all) and code −63 at the
+  window's top in three more. The trim's range grows from 14.1 to 20.7 % of T and the code that centres a 40 %
+  input moves from −48 to −35: the trim's gain follows the passives, not the devices. The bands-change glitch
+  cases pass.
+- **The receiver's trim range falls short with fast passives at ss** (`rx`, ss, rscale 0.8, cscale 0.9): the
+  least range is 11.5 % of T (`rx_trim_range`, limit 13; 13.8 % at ss), at 1.6 GHz toward negative codes, and a
+  40 % input at 3.2 GHz needs every code there is: −63 leaves the receiver's output at 50.8 % (window's middle)
+  and 51.3 % (its low end). At ss the centring code was already −60. The step (0.27 %) and every code window
+  pass.
 - **The divider's, the samplers' and the pump's benches find no operating point at ss −40 °C** (`div`, `samp`,
   `pdcp`), and the divider's and the samplers' none at the plain ff corner either (also −40 °C): the runs are
   void. With `uic` on the transient the divider divides by 8 at every frequency and the samplers give Δ 13.5
@@ -106,9 +122,10 @@ The receiver's bench (`rx`) is in the table only where it ran. Failures, with th
   the kit inverter and the regenerator add +2.9 % to the source's duty there, so the outputs run at 50.9 %.
   The bench judges the decision against the source's duty.
 
-What held: the regenerator at every crossing (cg strike shift 0.001–0.034 ps against 15; its duty distortion
-moves from −1.2 % at ss to +2.8 % at ss −40 °C), the bias (starts at every case; ibias 1.20 µA at ss −40 °C and
-3.61 µA at ff 125 °C), the window monitor (worst offset 0.92 mV), the pump's clamps (up to 44.1 mV outside the
+What held: the regenerator at every crossing (no chain strike moves an edge, `regen_strike_bad` 0; cg strike
+shift 0.001–0.034 ps against 15; its duty distortion
+moves from −1.2 % at ss to +2.8 % at ss −40 °C), the bias (starts at both temperature crossings; ibias 1.20 µA at ss
+−40 °C and 3.61 µA at ff 125 °C), the window monitor (worst offset 0.92 mV), the pump's clamps (up to 44.1 mV outside the
 window at ff 125 °C against 50; its up/dn mismatch reaches 5.5 % and its leakage 6.9 nA there), the detector at
 ff 125 °C, and the enable at the other three cases.
 
@@ -155,3 +172,1076 @@ Runs of `make margins` for the short benches (`dline`, `pdcp`, `regen`, `div`, `
 What held: the regenerator (delay 47→63 ps and slew 15.5→20.2 ps into its 46 fF at tt, power +32 %, cg strike
 shift 0.014 ps or less), the bias (ibias and pole within 1 %), the window monitor (worst offset 0.94 mV), the divider
 at tt and ss, the detector at tt and ss, and the line's loop gain at vdd/2.
+
+## The tables
+
+The two sections below are generated by the driver from the run folders of this release's runs, with the 1×
+figures of the whole sign-off run of 3d6993c (`BASE_RUN` set to that run's `build/signoff/gastrel`) and the
+driver's own 1× runs; the first holds the doubled wire loads, the second the crossings. Each runs table names,
+for every figure's bench and case, the corner, the settings applied, the commit, the wall time and signoff's
+exit code (1 when a row is missed), and where the 1× figures came from. Every figure is schematic.
+
+<!-- generated: margins -->
+Generated by `python3 -m gastrel.margins margins` from the run folders under `build/margins/` and `build/base/` and whole sign-off run of 3d6993c; do not edit by hand.
+
+### Runs
+
+| bench | case | corner, settings | run: commit, wall s, exit | 1x base run |
+|---|---|---|---|---|
+| dline | tt_w2 | tt wscale=2 | cd658e2, 387, 1 | whole sign-off run of 3d6993c |
+| pdcp | tt_w2 | tt wscale=2 | cd658e2, 308, 0 | whole sign-off run of 3d6993c |
+| regen | tt_w2 | tt wscale=2 | 74bcbad, 78, 0 | whole sign-off run of 3d6993c |
+| div | tt_w2 | tt wscale=2 | 71227bf, 51, 0 | own 1x run, commit 71227bf, 46 s |
+| bias | tt_w2 | tt wscale=2 | 71227bf, 22, 0 | own 1x run, commit 71227bf, 18 s |
+| dd | tt_w2 | tt wscale=2 | 71227bf, 118, 0 | own 1x run, commit 71227bf, 128 s |
+| samp | tt_w2 | tt wscale=2 | 71227bf, 81, 0 | own 1x run, commit 71227bf, 82 s |
+| vmon | tt_w2 | tt wscale=2 | 71227bf, 89, 0 | whole sign-off run of 3d6993c |
+| enable | tt_w2 | tt wscale=2 | 71227bf, 214, 0 | whole sign-off run of 3d6993c |
+| dline | ss_w2 | ss wscale=2 | cd658e2, 380, 1 | whole sign-off run of 3d6993c |
+| pdcp | ss_w2 | ss wscale=2 | cd658e2, 336, 0 | whole sign-off run of 3d6993c |
+| regen | ss_w2 | ss wscale=2 | 74bcbad, 77, 0 | whole sign-off run of 3d6993c |
+| div | ss_w2 | ss wscale=2 | 71227bf, 46, 0 | own 1x run, commit fae0548, 46 s |
+| bias | ss_w2 | ss wscale=2 | 71227bf, 24, 0 | own 1x run, commit fae0548, 24 s |
+| dd | ss_w2 | ss wscale=2 | 71227bf, 129, 0 | own 1x run, commit fae0548, 161 s |
+| samp | ss_w2 | ss wscale=2 | 71227bf, 70, 0 | own 1x run, commit fae0548, 83 s |
+| vmon | ss_w2 | ss wscale=2 | 71227bf, 87, 0 | whole sign-off run of 3d6993c |
+| enable | ss_w2 | ss wscale=2 | cd658e2, 198, 1 | whole sign-off run of 3d6993c |
+| dline | ff_w2 | ff wscale=2 | cd658e2, 328, 1 | whole sign-off run of 3d6993c |
+| pdcp | ff_w2 | ff wscale=2 | cd658e2, 324, 1 | whole sign-off run of 3d6993c |
+| regen | ff_w2 | ff wscale=2 | 74bcbad, 72, 0 | whole sign-off run of 3d6993c |
+| div | ff_w2 | ff wscale=2 | 71227bf, 8, 1 | own 1x run, commit fae0548, 8 s |
+| bias | ff_w2 | ff wscale=2 | 71227bf, 25, 0 | own 1x run, commit fae0548, 23 s |
+| dd | ff_w2 | ff wscale=2 | 71227bf, 144, 0 | own 1x run, commit fae0548, 164 s |
+| samp | ff_w2 | ff wscale=2 | 71227bf, 6, 1 | own 1x run, commit fae0548, 6 s |
+| vmon | ff_w2 | ff wscale=2 | 71227bf, 105, 0 | whole sign-off run of 3d6993c |
+| enable | ff_w2 | ff wscale=2 | cd658e2, 193, 1 | whole sign-off run of 3d6993c |
+
+### Figures
+
+#### tt_w2: tt, every wire load doubled (wscale = 2)
+
+| bench | figure | row (limit) | 1x at tt | tt_w2 | move | verdict |
+|---|---|---|---|---|---|---|
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.01949 | 0.03804 | +0.0186 (+95.2 %) | pass |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1258 | 0.1628 | +0.0371 (+29.5 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2683 | 0.2955 | +0.0272 (+10.1 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 20.16 | 19.95 | -0.204 (-1.0 %) | pass |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.21 | 1.094 | -0.116 (-9.6 %) | pass |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 3.804 | 2.941 | -0.863 (-22.7 %) | **FAIL** |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 71.64 | 75.04 | +3.39 (+4.7 %) | pass |
+| dline | `op_band_3g2` |  | 0 | -1 | -1 |  |
+| dline | `op_vctrl_3g2` |  | 0.3456 | -1 | -1.35 (-389.3 %) |  |
+| dline | `op_band_1g6` |  | 4 | 3 | -1 (-25.0 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.4335 | 0.4198 | -0.0137 (-3.2 %) |  |
+| dline | `i_cp_ua` |  | 9.908e-05 | 9.908e-05 | +0 (+0.0 %) |  |
+| dline | `g_search_min` |  | 0.09646 | 0.1236 | +0.0271 (+28.1 %) |  |
+| dline | `g_search_max` |  | 0.3542 | 0.3904 | +0.0362 (+10.2 %) |  |
+| dline | `k_dl_b0` |  | 634.6 | 821.7 | +187 (+29.5 %) |  |
+| dline | `g_b0` |  | 0.1258 | 0.1628 | +0.0371 (+29.5 %) |  |
+| dline | `duty_shift_b0_pct` |  | -0.01949 | -0.03804 | -0.0186 (-95.2 %) |  |
+| dline | `k_dl_b1` |  | 742.6 | 895.7 | +153 (+20.6 %) |  |
+| dline | `g_b1` |  | 0.1472 | 0.1775 | +0.0303 (+20.6 %) |  |
+| dline | `duty_shift_b1_pct` |  | -0.007974 | -0.02473 | -0.0168 (-210.2 %) |  |
+| dline | `k_dl_b2` |  | 840.7 | 1011 | +171 (+20.3 %) |  |
+| dline | `g_b2` |  | 0.1666 | 0.2004 | +0.0338 (+20.3 %) |  |
+| dline | `duty_shift_b2_pct` |  | -0.008839 | -0.02249 | -0.0137 (-154.5 %) |  |
+| dline | `k_dl_b3` |  | 929.1 | 1088 | +159 (+17.1 %) |  |
+| dline | `g_b3` |  | 0.1841 | 0.2157 | +0.0316 (+17.1 %) |  |
+| dline | `duty_shift_b3_pct` |  | -0.006188 | -0.01546 | -0.00927 (-149.8 %) |  |
+| dline | `k_dl_b4` |  | 1062 | 1229 | +166 (+15.7 %) |  |
+| dline | `g_b4` |  | 0.2105 | 0.2435 | +0.033 (+15.7 %) |  |
+| dline | `duty_shift_b4_pct` |  | -0.0132 | -0.02089 | -0.00769 (-58.3 %) |  |
+| dline | `k_dl_b5` |  | 1156 | 1308 | +152 (+13.2 %) |  |
+| dline | `g_b5` |  | 0.229 | 0.2592 | +0.0302 (+13.2 %) |  |
+| dline | `duty_shift_b5_pct` |  | -0.01105 | -0.01549 | -0.00443 (-40.1 %) |  |
+| dline | `k_dl_b6` |  | 1263 | 1412 | +150 (+11.9 %) |  |
+| dline | `g_b6` |  | 0.2502 | 0.2799 | +0.0297 (+11.9 %) |  |
+| dline | `duty_shift_b6_pct` |  | -0.0129 | -0.01706 | -0.00416 (-32.2 %) |  |
+| dline | `k_dl_b7` |  | 1354 | 1491 | +137 (+10.1 %) |  |
+| dline | `g_b7` |  | 0.2683 | 0.2955 | +0.0272 (+10.1 %) |  |
+| dline | `duty_shift_b7_pct` |  | -0.01126 | -0.01317 | -0.00191 (-17.0 %) |  |
+| dline | `dly_b0_slo_ps` |  | 262.9 | 340 | +77.1 (+29.3 %) |  |
+| dline | `dly_b0_shi_ps` |  | 395.7 | 509.5 | +114 (+28.8 %) |  |
+| dline | `dly_b1_slo_ps` |  | 298.7 | 371 | +72.3 (+24.2 %) |  |
+| dline | `dly_b1_shi_ps` |  | 449.7 | 556.9 | +107 (+23.8 %) |  |
+| dline | `dly_b2_slo_ps` |  | 341.5 | 413.2 | +71.7 (+21.0 %) |  |
+| dline | `dly_b2_shi_ps` |  | 515.1 | 620.8 | +106 (+20.5 %) |  |
+| dline | `dly_b3_slo_ps` |  | 378.4 | 444.4 | +66 (+17.4 %) |  |
+| dline | `dly_b3_shi_ps` |  | 570.8 | 668.7 | +97.9 (+17.2 %) |  |
+| dline | `dly_b4_slo_ps` |  | 429.9 | 500.4 | +70.5 (+16.4 %) |  |
+| dline | `dly_b4_shi_ps` |  | 648.2 | 752.9 | +105 (+16.2 %) |  |
+| dline | `dly_b5_slo_ps` |  | 466.7 | 532.1 | +65.4 (+14.0 %) |  |
+| dline | `dly_b5_shi_ps` |  | 704.1 | 801.1 | +97 (+13.8 %) |  |
+| dline | `dly_b6_slo_ps` |  | 510.8 | 574.8 | +64 (+12.5 %) |  |
+| dline | `dly_b6_shi_ps` |  | 770.3 | 865.4 | +95.2 (+12.4 %) |  |
+| dline | `dly_b7_slo_ps` |  | 548 | 606.3 | +58.3 (+10.6 %) |  |
+| dline | `dly_b7_shi_ps` |  | 826.4 | 913.8 | +87.4 (+10.6 %) |  |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.01893 | 0.01897 | +3.28e-05 (+0.2 %) | pass |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.02629 | 0.02564 | -0.000654 (-2.5 %) | pass |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_leak_na` |  | 0.1509 | 0.1509 | +0 (+0.0 %) |  |
+| pdcp | `pdcp_leak_shunt_gohm` |  | 0 | 0 | +0 |  |
+| pdcp | `cp_clamp_hi_v` |  | 0.5199 / 0.5199 | 0.5199 / 0.5199 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_iup_ua` |  | 97.41 | 97.41 | +0 (+0.0 %) |  |
+| pdcp | `cp_idn_ua` |  | 97.15 | 97.15 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_hi_out_mv` |  | 19.92 | 19.92 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_v` |  | 0.1731 / 0.1731 | 0.1731 / 0.1731 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_mismatch_pct` |  | 0.7441 | 0.7441 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_out_mv` |  | 26.91 | 26.91 | +0 (+0.0 %) |  |
+| pdcp | `cp_leak_na` |  | 0.1943 | 0.1943 | +0 (+0.0 %) |  |
+| pdcp | `pfd_reset_ps` |  | 20.38 | 27.73 | +7.35 (+36.1 %) |  |
+| pdcp | `cp_power_uw` |  | 16.67 | 18.5 | +1.84 (+11.0 %) |  |
+| pdcp | `pfd_power_uw` |  | 10.08 | 14.19 | +4.11 (+40.8 %) |  |
+| pdcp | `pdcp_q_m20_fc` |  | 2.011 | 2.191 | +0.179 (+8.9 %) |  |
+| pdcp | `pdcp_q_m5_fc` |  | 0.5533 | 0.6991 | +0.146 (+26.3 %) |  |
+| pdcp | `pdcp_q_0_fc` |  | 0.04101 | 0.1861 | +0.145 (+353.9 %) |  |
+| pdcp | `pdcp_q_p5_fc` |  | -0.4647 | -0.3229 | +0.142 (+30.5 %) |  |
+| pdcp | `pdcp_q_p20_fc` |  | -1.922 | -1.799 | +0.123 (+6.4 %) |  |
+| pdcp | `pdcp_gain_fc_per_ps` |  | -0.09834 | -0.09975 | -0.00141 (-1.4 %) |  |
+| pdcp | `pdcp_gain5_fc_per_ps` |  | -0.1018 | -0.1022 | -0.000398 (-0.4 %) |  |
+| pdcp | `pdcp_offset_ps` |  | 0.4354 | 1.84 | +1.4 (+322.6 %) |  |
+| pdcp | `pdcp_clamp_hi_v` |  | 0.5189 | 0.519 | +3.3e-05 (+0.0 %) |  |
+| pdcp | `pdcp_clamp_hi_drift_mv` |  | -0.0395 | 0.028 | +0.0675 (+170.9 %) |  |
+| pdcp | `pdcp_clamp_hi_peak_v` |  | 0.5639 | 0.5745 | +0.0106 (+1.9 %) |  |
+| pdcp | `pdcp_clamp_lo_v` |  | 0.1737 | 0.1744 | +0.000654 (+0.4 %) |  |
+| pdcp | `pdcp_clamp_lo_drift_mv` |  | -0.8766 | -1.065 | -0.188 (-21.5 %) |  |
+| pdcp | `pdcp_clamp_lo_peak_v` |  | 0.1229 | 0.111 | -0.012 (-9.7 %) |  |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.007 | 0.005 | -0.002 (-28.6 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | missing | 0 | — | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0.01 / 0.01 | 0.01 / 0.01 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 53.27 / 53.35 | 53.12 / 53.1 | -0.153 (-0.3 %) / -0.256 (-0.5 %) |  |
+| regen | `regen_first_pulse_pct` |  | 48.62 / 49.24 | 47.61 / 49.07 | -1.02 (-2.1 %) / -0.17 (-0.3 %) |  |
+| regen | `regen_ck_slew_ps` |  | 42.88 / 64.79 | 56.46 / 76.4 | +13.6 (+31.7 %) / +11.6 (+17.9 %) |  |
+| regen | `regen_tpr_ps` |  | 47.31 / 50.34 | 63.14 / 66.82 | +15.8 (+33.5 %) / +16.5 (+32.7 %) |  |
+| regen | `regen_tpf_ps` |  | 49.07 / 51.76 | 67.12 / 69.76 | +18.1 (+36.8 %) / +18 (+34.8 %) |  |
+| regen | `regen_slew_ps` |  | 15.52 / 15.53 | 20.18 / 20.17 | +4.65 (+30.0 %) / +4.65 (+29.9 %) |  |
+| regen | `regen_duty_dist_pct` |  | 0.5626 / 0.2278 | 1.274 / 0.47 | +0.711 (+126.4 %) / +0.242 (+106.3 %) |  |
+| regen | `regen_power_uw` |  | 105.3 / 53.89 | 138.8 / 70.54 | +33.5 (+31.8 %) / +16.7 (+30.9 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 73.54 / 73.44 | 72.76 / 72.76 | -0.782 (-1.1 %) / -0.685 (-0.9 %) |  |
+| regen | `regen_strike_shift_ps` |  | missing | 3.195 / 0.464 | — |  |
+| div | `div_ratio_16` | bench check (= 8 ± 0.01) | 8 | 8 | -1e-05 (-0.0 %) | pass |
+| div | `div_ratio_32` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_40` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_duty_pct_32` |  | 49.47 | 49.13 | -0.342 (-0.7 %) |  |
+| div | `div_start_ck_32` |  | 0.2725 | 0.3849 | +0.112 (+41.2 %) |  |
+| div | `div_duty_pct_16` |  | 49.73 | 49.56 | -0.173 (-0.3 %) |  |
+| div | `div_start_ck_16` |  | 0.5725 | 0.6306 | +0.0581 (+10.2 %) |  |
+| div | `div_duty_pct_40` |  | 49.35 | 48.92 | -0.426 (-0.9 %) |  |
+| div | `div_start_ck_40` |  | 0.4308 | 0.5759 | +0.145 (+33.7 %) |  |
+| bias | `bias_start_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_ibias_ua` |  | 2.064 | 2.064 | +0 (+0.0 %) |  |
+| bias | `bias_power_uw` |  | 261.7 | 261.7 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_mid` |  | 0.3189 | 0.3189 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_mid` |  | 0.3845 | 0.3845 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_lo` |  | 0.339 | 0.339 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_hi` |  | 0.2972 | 0.2972 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_lo` |  | 0.3651 | 0.3651 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_hi` |  | 0.4062 | 0.4062 | +0 (+0.0 %) |  |
+| bias | `bias_pole_ghz` |  | 8.778 | 8.831 | +0.0526 (+0.6 %) |  |
+| bias | `bias_settle_ps` |  | 37.08 | 37.02 | -0.054 (-0.1 %) |  |
+| bias | `bias_start_ns` |  | 4.348 | 4.227 | -0.121 (-2.8 %) |  |
+| dd | `dd_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| dd | `dd_out_48_c0` |  | 0 | 0 | +0 |  |
+| dd | `dd_out_52_c0` |  | 1 | 1 | +0 (+0.0 %) |  |
+| dd | `dd_out_48_c1` |  | 0 | 0 | +0 |  |
+| dd | `dd_out_52_c1` |  | 1 | 1 | +0 (+0.0 %) |  |
+| samp | `samp_flags_ok` | bench check (= 1) | 1 | 0 | -1 (-100.0 %) | **FAIL** |
+| samp | `samp_delta_early_ps` |  | 15.5 | 9.5 | -6 (-38.7 %) |  |
+| samp | `samp_delta_late_ps` |  | 19.5 | 12.5 | -7 (-35.9 %) |  |
+| samp | `samp_h1` |  | 0 | 0 | +0 |  |
+| samp | `samp_h3` |  | 1 | 1 | +0 (+0.0 %) |  |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.0644 | 0.943 | +0.879 (+1364.3 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.1999 / 0.1999 | 0.2009 / 0.2009 | +0.000998 (+0.5 %) / +0.000998 (+0.5 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2499 / 0.2499 | 0.2509 / 0.2509 | +0.001 (+0.4 %) / +0.001 (+0.4 %) |  |
+| vmon | `vmon_shi_v` |  | 0.45 / 0.45 | 0.45 / 0.45 | +2.19e-05 (+0.0 %) / +2.2e-05 (+0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.5 / 0.5 | 0.5 / 0.5 | +2.37e-05 (+0.0 %) / +2.3e-05 (+0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | -0.0552 | 0.943 | +0.998 (+1808.3 %) |  |
+| vmon | `vmon_slo_off_mv` |  | -0.0644 | 0.9369 | +1 (+1554.8 %) |  |
+| vmon | `vmon_shi_off_mv` |  | 0.0259 | 0.0478 | +0.0219 (+84.6 %) |  |
+| vmon | `vmon_hi_off_mv` |  | 0.0155 | 0.0392 | +0.0237 (+152.9 %) |  |
+| enable | `enable_runts` | enable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `disable_runts` | disable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_pulses_cg0` | enable_quiet (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_missing` | enable_missing (≤ 0 periods) | 0 | 0 | +0 | pass |
+| enable | `enable_min_pulse_pct` |  | 50.36 | 45.11 | -5.25 (-10.4 %) |  |
+| logic | (not run) | | | | | not run: no corner parameter reaches the logic's bench (no_corners), so wscale and the crossings don't apply |
+| rx | (not run) | | | | | not run: about 800 s a corner on two ngspice processes; its passives' crossings ran instead |
+| loop | (not run) | | | | | not run: about 2000 s a corner (whole sign-off run of 3d6993c) |
+| agree | (not run) | | | | | not run: about 1600 s a corner; it reruns the model's fit |
+| model | (not run) | | | | | not run: about 1600 s a corner (the model's fit and cold starts) |
+| rxdd | (not run) | | | | | not run: about 1200 s a corner on two ngspice processes |
+| noise | (not run) | | | | | not run: about 750 s at ss on two ngspice processes (an estimate) |
+
+2 failures in tt_w2.
+
+#### ss_w2: ss, every wire load doubled (wscale = 2)
+
+| bench | figure | row (limit) | 1x at ss | ss_w2 | move | verdict |
+|---|---|---|---|---|---|---|
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08427 | 0.07427 | -0.01 (-11.9 %) | pass |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1072 | 0.1372 | +0.03 (+27.9 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2418 | 0.266 | +0.0241 (+10.0 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 14.65 | 14.43 | -0.224 (-1.5 %) | pass |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.08 | 0.9778 | -0.102 (-9.4 %) | pass |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 3.247 | 2.48 | -0.767 (-23.6 %) | **FAIL** |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 53.32 | 61.92 | +8.6 (+16.1 %) | pass |
+| dline | `op_band_3g2` |  | 0 | -1 | -1 |  |
+| dline | `op_vctrl_3g2` |  | 0.249 | -1 | -1.25 (-501.7 %) |  |
+| dline | `op_band_1g6` |  | 4 | 2 | -2 (-50.0 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.3578 | 0.3877 | +0.0299 (+8.4 %) |  |
+| dline | `i_cp_ua` |  | 0.0001074 | 0.0001074 | +0 (+0.0 %) |  |
+| dline | `g_search_min` |  | 0.07681 | 0.09944 | +0.0226 (+29.5 %) |  |
+| dline | `g_search_max` |  | 0.3171 | 0.3484 | +0.0313 (+9.9 %) |  |
+| dline | `k_dl_b0` |  | 549.4 | 702.9 | +154 (+27.9 %) |  |
+| dline | `g_b0` |  | 0.1072 | 0.1372 | +0.03 (+27.9 %) |  |
+| dline | `duty_shift_b0_pct` |  | 0.08427 | 0.07427 | -0.01 (-11.9 %) |  |
+| dline | `k_dl_b1` |  | 637.5 | 786.4 | +149 (+23.4 %) |  |
+| dline | `g_b1` |  | 0.1244 | 0.1535 | +0.0291 (+23.4 %) |  |
+| dline | `duty_shift_b1_pct` |  | 0.07197 | 0.07066 | -0.00132 (-1.8 %) |  |
+| dline | `k_dl_b2` |  | 738 | 893.6 | +156 (+21.1 %) |  |
+| dline | `g_b2` |  | 0.1441 | 0.1744 | +0.0304 (+21.1 %) |  |
+| dline | `duty_shift_b2_pct` |  | 0.05336 | 0.05625 | +0.00289 (+5.4 %) |  |
+| dline | `k_dl_b3` |  | 829.9 | 972.4 | +142 (+17.2 %) |  |
+| dline | `g_b3` |  | 0.162 | 0.1898 | +0.0278 (+17.2 %) |  |
+| dline | `duty_shift_b3_pct` |  | 0.04388 | 0.05209 | +0.0082 (+18.7 %) |  |
+| dline | `k_dl_b4` |  | 955.6 | 1103 | +147 (+15.4 %) |  |
+| dline | `g_b4` |  | 0.1865 | 0.2153 | +0.0287 (+15.4 %) |  |
+| dline | `duty_shift_b4_pct` |  | 0.05199 | 0.05078 | -0.00122 (-2.3 %) |  |
+| dline | `k_dl_b5` |  | 1045 | 1181 | +137 (+13.1 %) |  |
+| dline | `g_b5` |  | 0.204 | 0.2306 | +0.0267 (+13.1 %) |  |
+| dline | `duty_shift_b5_pct` |  | 0.04574 | 0.04833 | +0.00259 (+5.7 %) |  |
+| dline | `k_dl_b6` |  | 1149 | 1284 | +134 (+11.7 %) |  |
+| dline | `g_b6` |  | 0.2243 | 0.2506 | +0.0263 (+11.7 %) |  |
+| dline | `duty_shift_b6_pct` |  | 0.0382 | 0.03985 | +0.00165 (+4.3 %) |  |
+| dline | `k_dl_b7` |  | 1239 | 1362 | +124 (+10.0 %) |  |
+| dline | `g_b7` |  | 0.2418 | 0.266 | +0.0241 (+10.0 %) |  |
+| dline | `duty_shift_b7_pct` |  | 0.03476 | 0.03855 | +0.00379 (+10.9 %) |  |
+| dline | `dly_b0_slo_ps` |  | 308 | 403.2 | +95.2 (+30.9 %) |  |
+| dline | `dly_b0_shi_ps` |  | 413.7 | 539.2 | +125 (+30.3 %) |  |
+| dline | `dly_b1_slo_ps` |  | 355.2 | 444.4 | +89.2 (+25.1 %) |  |
+| dline | `dly_b1_shi_ps` |  | 477.9 | 595.9 | +118 (+24.7 %) |  |
+| dline | `dly_b2_slo_ps` |  | 412.5 | 500.1 | +87.6 (+21.2 %) |  |
+| dline | `dly_b2_shi_ps` |  | 554.8 | 671.6 | +117 (+21.1 %) |  |
+| dline | `dly_b3_slo_ps` |  | 461.3 | 542.2 | +80.9 (+17.5 %) |  |
+| dline | `dly_b3_shi_ps` |  | 621.3 | 729.5 | +108 (+17.4 %) |  |
+| dline | `dly_b4_slo_ps` |  | 528.4 | 613.5 | +85.1 (+16.1 %) |  |
+| dline | `dly_b4_shi_ps` |  | 712.3 | 828.4 | +116 (+16.3 %) |  |
+| dline | `dly_b5_slo_ps` |  | 577.3 | 654.1 | +76.8 (+13.3 %) |  |
+| dline | `dly_b5_shi_ps` |  | 779.6 | 886.9 | +107 (+13.8 %) |  |
+| dline | `dly_b6_slo_ps` |  | 633.3 | 706.2 | +72.9 (+11.5 %) |  |
+| dline | `dly_b6_shi_ps` |  | 858.4 | 963.9 | +105 (+12.3 %) |  |
+| dline | `dly_b7_slo_ps` |  | 679.8 | 744.3 | +64.6 (+9.5 %) |  |
+| dline | `dly_b7_shi_ps` |  | 926.1 | 1023 | +96.6 (+10.4 %) |  |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.0248 | 0.02478 | -1.95e-05 (-0.1 %) | pass |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.03197 | 0.03187 | -0.000101 (-0.3 %) | pass |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_leak_na` |  | 0.2278 | 0.2278 | +0 (+0.0 %) |  |
+| pdcp | `pdcp_leak_shunt_gohm` |  | 0 | 0 | +0 |  |
+| pdcp | `cp_clamp_hi_v` |  | 0.5 / 0.5 | 0.5 / 0.5 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_iup_ua` |  | 96.79 | 96.79 | +0 (+0.0 %) |  |
+| pdcp | `cp_idn_ua` |  | 96.79 | 96.79 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_hi_out_mv` |  | 24.98 | 24.98 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_v` |  | 0.1571 / 0.1571 | 0.1571 / 0.1571 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_mismatch_pct` |  | 1.176 | 1.176 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_out_mv` |  | 32.93 | 32.93 | +0 (+0.0 %) |  |
+| pdcp | `cp_leak_na` |  | 1.19 | 1.19 | +0 (+0.0 %) |  |
+| pdcp | `pfd_reset_ps` |  | 27.41 | 37.79 | +10.4 (+37.9 %) |  |
+| pdcp | `cp_power_uw` |  | 16.31 | 18.59 | +2.28 (+14.0 %) |  |
+| pdcp | `pfd_power_uw` |  | 8.809 | 12.44 | +3.63 (+41.2 %) |  |
+| pdcp | `pdcp_q_m20_fc` |  | 2.097 | 2.286 | +0.189 (+9.0 %) |  |
+| pdcp | `pdcp_q_m5_fc` |  | 0.6052 | 0.7752 | +0.17 (+28.1 %) |  |
+| pdcp | `pdcp_q_0_fc` |  | 0.08899 | 0.2633 | +0.174 (+195.9 %) |  |
+| pdcp | `pdcp_q_p5_fc` |  | -0.4209 | -0.2452 | +0.176 (+41.7 %) |  |
+| pdcp | `pdcp_q_p20_fc` |  | -1.91 | -1.741 | +0.17 (+8.9 %) |  |
+| pdcp | `pdcp_gain_fc_per_ps` |  | -0.1002 | -0.1007 | -0.000481 (-0.5 %) |  |
+| pdcp | `pdcp_gain5_fc_per_ps` |  | -0.1026 | -0.102 | +0.000569 (+0.6 %) |  |
+| pdcp | `pdcp_offset_ps` |  | 0.8979 | 2.597 | +1.7 (+189.2 %) |  |
+| pdcp | `pdcp_clamp_hi_v` |  | 0.4998 | 0.4998 | -1.9e-05 (-0.0 %) |  |
+| pdcp | `pdcp_clamp_hi_drift_mv` |  | 0.0005 | -0.012 | -0.0125 (-2500.0 %) |  |
+| pdcp | `pdcp_clamp_hi_peak_v` |  | 0.5463 | 0.5569 | +0.0105 (+1.9 %) |  |
+| pdcp | `pdcp_clamp_lo_v` |  | 0.158 | 0.1581 | +0.000101 (+0.1 %) |  |
+| pdcp | `pdcp_clamp_lo_drift_mv` |  | -0.0518 | 0.0572 | +0.109 (+210.4 %) |  |
+| pdcp | `pdcp_clamp_lo_peak_v` |  | 0.1027 | 0.08963 | -0.013 (-12.7 %) |  |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.015 | 0.014 | -0.001 (-6.7 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | missing | 0 | — | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0.27 / 0.27 | 0.27 / 0.27 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 77.19 / 77.18 | 76.37 / 76.43 | -0.817 (-1.1 %) / -0.749 (-1.0 %) |  |
+| regen | `regen_first_pulse_pct` |  | 47.17 / 48.66 | 44.62 / 48.14 | -2.56 (-5.4 %) / -0.525 (-1.1 %) |  |
+| regen | `regen_ck_slew_ps` |  | 48.37 / 77.18 | 64.5 / 90.74 | +16.1 (+33.3 %) / +13.6 (+17.6 %) |  |
+| regen | `regen_tpr_ps` |  | 64.77 / 69.58 | 87.48 / 93.66 | +22.7 (+35.1 %) / +24.1 (+34.6 %) |  |
+| regen | `regen_tpf_ps` |  | 60.97 / 64.21 | 84.59 / 87.82 | +23.6 (+38.8 %) / +23.6 (+36.8 %) |  |
+| regen | `regen_slew_ps` |  | 22.22 / 22.23 | 29.21 / 29.21 | +6.98 (+31.4 %) / +6.98 (+31.4 %) |  |
+| regen | `regen_duty_dist_pct` |  | -1.218 / -0.8601 | -0.9239 / -0.9344 | +0.294 (+24.1 %) / -0.0743 (-8.6 %) |  |
+| regen | `regen_power_uw` |  | 94.14 / 49.2 | 125.4 / 64.7 | +31.2 (+33.2 %) / +15.5 (+31.5 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 119.9 / 119.8 | 116.8 / 116.6 | -3.19 (-2.7 %) / -3.22 (-2.7 %) |  |
+| regen | `regen_strike_shift_ps` |  | missing | 5.066 / 0.79 | — |  |
+| div | `div_ratio_16` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_32` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_40` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_duty_pct_32` |  | 49.14 | 48.62 | -0.516 (-1.0 %) |  |
+| div | `div_start_ck_32` |  | 0.384 | 0.5472 | +0.163 (+42.5 %) |  |
+| div | `div_duty_pct_16` |  | 49.56 | 49.3 | -0.263 (-0.5 %) |  |
+| div | `div_start_ck_16` |  | 0.6296 | 0.7138 | +0.0842 (+13.4 %) |  |
+| div | `div_duty_pct_40` |  | 48.93 | 48.29 | -0.64 (-1.3 %) |  |
+| div | `div_start_ck_40` |  | 0.5735 | 0.7834 | +0.21 (+36.6 %) |  |
+| bias | `bias_start_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_ibias_ua` |  | 2.237 | 2.237 | +0 (+0.0 %) |  |
+| bias | `bias_power_uw` |  | 220.5 | 220.5 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_mid` |  | 0.309 | 0.309 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_mid` |  | 0.3806 | 0.3806 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_lo` |  | 0.3266 | 0.3266 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_hi` |  | 0.2876 | 0.2876 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_lo` |  | 0.3625 | 0.3625 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_hi` |  | 0.4032 | 0.4032 | +0 (+0.0 %) |  |
+| bias | `bias_pole_ghz` |  | 6.646 | 6.678 | +0.0319 (+0.5 %) |  |
+| bias | `bias_settle_ps` |  | 49.15 | 49.12 | -0.0375 (-0.1 %) |  |
+| bias | `bias_start_ns` |  | 4.192 | 4.103 | -0.0889 (-2.1 %) |  |
+| dd | `dd_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| dd | `dd_out_48_c0` |  | 0 | 0 | +0 |  |
+| dd | `dd_out_52_c0` |  | 1 | 1 | +0 (+0.0 %) |  |
+| dd | `dd_out_48_c1` |  | 0 | 0 | +0 |  |
+| dd | `dd_out_52_c1` |  | 1 | 1 | +0 (+0.0 %) |  |
+| samp | `samp_flags_ok` | bench check (= 1) | 0 | 1 | +1 | pass |
+| samp | `samp_delta_early_ps` |  | 28.5 | 13.5 | -15 (-52.6 %) |  |
+| samp | `samp_delta_late_ps` |  | 26.5 | 16.5 | -10 (-37.7 %) |  |
+| samp | `samp_h1` |  | 0 | 0 | +0 |  |
+| samp | `samp_h3` |  | 1 | 1 | +0 (+0.0 %) |  |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.8884 | 0.9001 | +0.0117 (+1.3 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.1899 / 0.1899 | 0.1909 / 0.1909 | +0.001 (+0.5 %) / +0.001 (+0.5 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2384 / 0.2384 | 0.2384 / 0.2384 | +7.1e-06 (+0.0 %) / +7e-06 (+0.0 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4276 / 0.4276 | 0.4276 / 0.4276 | +2.81e-05 (+0.0 %) / +2.8e-05 (+0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.475 / 0.475 | 0.4751 / 0.4751 | +2.78e-05 (+0.0 %) / +2.8e-05 (+0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | -0.1026 | 0.9001 | +1 (+977.3 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.8884 | 0.8955 | +0.0071 (+0.8 %) |  |
+| vmon | `vmon_shi_off_mv` |  | 0.0509 | 0.079 | +0.0281 (+55.2 %) |  |
+| vmon | `vmon_hi_off_mv` |  | 0.0443 | 0.0721 | +0.0278 (+62.8 %) |  |
+| enable | `enable_runts` | enable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `disable_runts` | disable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_pulses_cg0` | enable_quiet (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_missing` | enable_missing (≤ 0 periods) | 0 | 8 | +8 | **FAIL** |
+| enable | `enable_min_pulse_pct` |  | 53.59 | 51.5 | -2.09 (-3.9 %) |  |
+| logic | (not run) | | | | | not run: no corner parameter reaches the logic's bench (no_corners), so wscale and the crossings don't apply |
+| rx | (not run) | | | | | not run: about 800 s a corner on two ngspice processes; its passives' crossings ran instead |
+| loop | (not run) | | | | | not run: about 2000 s a corner (whole sign-off run of 3d6993c) |
+| agree | (not run) | | | | | not run: about 1600 s a corner; it reruns the model's fit |
+| model | (not run) | | | | | not run: about 1600 s a corner (the model's fit and cold starts) |
+| rxdd | (not run) | | | | | not run: about 1200 s a corner on two ngspice processes |
+| noise | (not run) | | | | | not run: about 750 s at ss on two ngspice processes (an estimate) |
+
+2 failures in ss_w2.
+
+#### ff_w2: ff, every wire load doubled (wscale = 2)
+
+| bench | figure | row (limit) | 1x at ff | ff_w2 | move | verdict |
+|---|---|---|---|---|---|---|
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08654 | 0.1044 | +0.0179 (+20.7 %) | **FAIL** |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1534 | 0.1924 | +0.0389 (+25.4 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2904 | 0.3203 | +0.0299 (+10.3 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 23.42 | 23.25 | -0.164 (-0.7 %) | pass |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.448 | 1.308 | -0.14 (-9.7 %) | pass |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 4.464 | 3.513 | -0.951 (-21.3 %) | pass |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 79.81 | 81.27 | +1.46 (+1.8 %) | pass |
+| dline | `op_band_3g2` |  | 0 | 0 | +0 |  |
+| dline | `op_vctrl_3g2` |  | 0.4151 | 0.3097 | -0.105 (-25.4 %) |  |
+| dline | `op_band_1g6` |  | 6 | 4 | -2 (-33.3 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.4573 | 0.4603 | +0.00306 (+0.7 %) |  |
+| dline | `i_cp_ua` |  | 0.000108 | 0.000108 | +0 (+0.0 %) |  |
+| dline | `g_search_min` |  | 0.1123 | 0.1413 | +0.029 (+25.8 %) |  |
+| dline | `g_search_max` |  | 0.3893 | 0.4301 | +0.0408 (+10.5 %) |  |
+| dline | `k_dl_b0` |  | 639.3 | 801.5 | +162 (+25.4 %) |  |
+| dline | `g_b0` |  | 0.1534 | 0.1924 | +0.0389 (+25.4 %) |  |
+| dline | `duty_shift_b0_pct` |  | -0.08654 | -0.1044 | -0.0179 (-20.7 %) |  |
+| dline | `k_dl_b1` |  | 699.2 | 869.9 | +171 (+24.4 %) |  |
+| dline | `g_b1` |  | 0.1678 | 0.2088 | +0.041 (+24.4 %) |  |
+| dline | `duty_shift_b1_pct` |  | -0.07021 | -0.08669 | -0.0165 (-23.5 %) |  |
+| dline | `k_dl_b2` |  | 798.1 | 939.5 | +141 (+17.7 %) |  |
+| dline | `g_b2` |  | 0.1915 | 0.2255 | +0.034 (+17.7 %) |  |
+| dline | `duty_shift_b2_pct` |  | -0.06162 | -0.07781 | -0.0162 (-26.3 %) |  |
+| dline | `k_dl_b3` |  | 878.3 | 999.7 | +121 (+13.8 %) |  |
+| dline | `g_b3` |  | 0.2108 | 0.2399 | +0.0291 (+13.8 %) |  |
+| dline | `duty_shift_b3_pct` |  | -0.05492 | -0.06603 | -0.0111 (-20.2 %) |  |
+| dline | `k_dl_b4` |  | 963.6 | 1125 | +161 (+16.7 %) |  |
+| dline | `g_b4` |  | 0.2313 | 0.27 | +0.0387 (+16.7 %) |  |
+| dline | `duty_shift_b4_pct` |  | -0.05585 | -0.06445 | -0.0086 (-15.4 %) |  |
+| dline | `k_dl_b5` |  | 1040 | 1189 | +149 (+14.3 %) |  |
+| dline | `g_b5` |  | 0.2496 | 0.2854 | +0.0358 (+14.3 %) |  |
+| dline | `duty_shift_b5_pct` |  | -0.0505 | -0.05651 | -0.00601 (-11.9 %) |  |
+| dline | `k_dl_b6` |  | 1137 | 1274 | +137 (+12.1 %) |  |
+| dline | `g_b6` |  | 0.2728 | 0.3058 | +0.033 (+12.1 %) |  |
+| dline | `duty_shift_b6_pct` |  | -0.04861 | -0.05458 | -0.00597 (-12.3 %) |  |
+| dline | `k_dl_b7` |  | 1210 | 1335 | +125 (+10.3 %) |  |
+| dline | `g_b7` |  | 0.2904 | 0.3203 | +0.0299 (+10.3 %) |  |
+| dline | `duty_shift_b7_pct` |  | -0.04524 | -0.04809 | -0.00285 (-6.3 %) |  |
+| dline | `dly_b0_slo_ps` |  | 224 | 284.7 | +60.6 (+27.1 %) |  |
+| dline | `dly_b0_shi_ps` |  | 361 | 457.2 | +96.2 (+26.6 %) |  |
+| dline | `dly_b1_slo_ps` |  | 249.6 | 306.5 | +56.9 (+22.8 %) |  |
+| dline | `dly_b1_shi_ps` |  | 403.3 | 492.8 | +89.5 (+22.2 %) |  |
+| dline | `dly_b2_slo_ps` |  | 280.6 | 336.3 | +55.7 (+19.8 %) |  |
+| dline | `dly_b2_shi_ps` |  | 452.8 | 541.8 | +88.9 (+19.6 %) |  |
+| dline | `dly_b3_slo_ps` |  | 306.7 | 358.4 | +51.8 (+16.9 %) |  |
+| dline | `dly_b3_shi_ps` |  | 494.8 | 577.9 | +83.1 (+16.8 %) |  |
+| dline | `dly_b4_slo_ps` |  | 343.8 | 399.5 | +55.8 (+16.2 %) |  |
+| dline | `dly_b4_shi_ps` |  | 555.2 | 643.4 | +88.2 (+15.9 %) |  |
+| dline | `dly_b5_slo_ps` |  | 370.2 | 421.7 | +51.5 (+13.9 %) |  |
+| dline | `dly_b5_shi_ps` |  | 597.6 | 679.3 | +81.7 (+13.7 %) |  |
+| dline | `dly_b6_slo_ps` |  | 402 | 451.9 | +50 (+12.4 %) |  |
+| dline | `dly_b6_shi_ps` |  | 648.2 | 728.3 | +80.1 (+12.4 %) |  |
+| dline | `dly_b7_slo_ps` |  | 428.2 | 474.3 | +46.1 (+10.8 %) |  |
+| dline | `dly_b7_shi_ps` |  | 690.5 | 764.3 | +73.8 (+10.7 %) |  |
+| pdcp | (whole bench) | | | run void: row clamp_hi, not measured: 1 of 1 runs gave no value: at ff wscale=2.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.3125e-09, timestep = 6.25e-24: | | **FAIL** |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.02181 | missing | — | **FAIL (missing)** |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.02522 | missing | — | **FAIL (missing)** |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | missing | — | **FAIL (missing)** |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | missing | — | **FAIL (missing)** |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | missing | — | **FAIL (missing)** |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.005 | 0.002 | -0.003 (-60.0 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | missing | 0 | — | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0 / 0 | 0 / 0 | +0 / +0 |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 39.69 / 39.72 | 39.61 / 39.65 | -0.0869 (-0.2 %) / -0.0693 (-0.2 %) |  |
+| regen | `regen_first_pulse_pct` |  | 48.93 / 49.37 | 48.66 / 49.3 | -0.272 (-0.6 %) / -0.0752 (-0.2 %) |  |
+| regen | `regen_ck_slew_ps` |  | 38.55 / 54.64 | 49.71 / 64.2 | +11.2 (+29.0 %) / +9.56 (+17.5 %) |  |
+| regen | `regen_tpr_ps` |  | 36.01 / 37.82 | 47.1 / 49.22 | +11.1 (+30.8 %) / +11.4 (+30.1 %) |  |
+| regen | `regen_tpf_ps` |  | 39.2 / 41.05 | 52.39 / 54.19 | +13.2 (+33.6 %) / +13.1 (+32.0 %) |  |
+| regen | `regen_slew_ps` |  | 11.62 / 11.63 | 14.86 / 14.85 | +3.23 (+27.8 %) / +3.22 (+27.7 %) |  |
+| regen | `regen_duty_dist_pct` |  | 1.021 / 0.5172 | 1.694 / 0.7945 | +0.673 (+65.9 %) / +0.277 (+53.6 %) |  |
+| regen | `regen_power_uw` |  | 124.5 / 63.44 | 161.1 / 81.59 | +36.6 (+29.4 %) / +18.1 (+28.6 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 50.19 / 50.2 | 49.99 / 49.93 | -0.202 (-0.4 %) / -0.277 (-0.6 %) |  |
+| regen | `regen_strike_shift_ps` |  | missing | 2.446 / 0.474 | — |  |
+| div | (whole bench) | | | run void: div ff wscale=2.0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 26 more; see bui | | **FAIL** |
+| div | `div_ratio_.*` | bench check (= 8 ± 0.01) | missing | missing | — | **FAIL (missing)** |
+| bias | `bias_start_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_ibias_ua` |  | 2.25 | 2.25 | +0 (+0.0 %) |  |
+| bias | `bias_power_uw` |  | 344 | 344 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_mid` |  | 0.3258 | 0.3258 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_mid` |  | 0.3975 | 0.3975 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_lo` |  | 0.3468 | 0.3468 | +0 (+0.0 %) |  |
+| bias | `bias_vbn_hi` |  | 0.3043 | 0.3043 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_lo` |  | 0.3786 | 0.3786 | +0 (+0.0 %) |  |
+| bias | `bias_vbp_hi` |  | 0.418 | 0.418 | +0 (+0.0 %) |  |
+| bias | `bias_pole_ghz` |  | 11.27 | 11.34 | +0.076 (+0.7 %) |  |
+| bias | `bias_settle_ps` |  | 28.65 | 28.59 | -0.0591 (-0.2 %) |  |
+| bias | `bias_start_ns` |  | 4.517 | 4.454 | -0.0633 (-1.4 %) |  |
+| dd | `dd_ok` | bench check (= 1) | 1 | 0 | -1 (-100.0 %) | **FAIL** |
+| dd | `dd_out_48_c0` |  | 0 | 1 | +1 |  |
+| dd | `dd_out_52_c0` |  | 1 | 1 | +0 (+0.0 %) |  |
+| dd | `dd_out_48_c1` |  | 0 | 1 | +1 |  |
+| dd | `dd_out_52_c1` |  | 1 | 1 | +0 (+0.0 %) |  |
+| samp | (whole bench) | | | run void: samp ff wscale=2.0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see bu | | **FAIL** |
+| samp | `samp_flags_ok` | bench check (= 1) | missing | missing | — | **FAIL (missing)** |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.0252 | 0.0066 | -0.0186 (-73.8 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.21 / 0.21 | 0.21 / 0.21 | -1.25e-05 (-0.0 %) / -1.2e-05 (-0.0 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2625 / 0.2625 | 0.2625 / 0.2625 | -7e-07 (-0.0 %) / +0 (+0.0 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4725 / 0.4725 | 0.4725 / 0.4725 | +1.67e-05 (+0.0 %) / +1.7e-05 (+0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.525 / 0.525 | 0.525 / 0.525 | +3.18e-05 (+0.0 %) / +3.2e-05 (+0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | 0.0172 | 0.0047 | -0.0125 (-72.7 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.0034 | 0.0027 | -0.0007 (-20.6 %) |  |
+| vmon | `vmon_shi_off_mv` |  | -0.0202 | -0.0035 | +0.0167 (+82.7 %) |  |
+| vmon | `vmon_hi_off_mv` |  | -0.0252 | 0.0066 | +0.0318 (+126.2 %) |  |
+| enable | `enable_runts` | enable_runts (≤ 0 pulses) | 0 | 20 | +20 | **FAIL** |
+| enable | `disable_runts` | disable_runts (≤ 0 pulses) | 0 | 3 | +3 | **FAIL** |
+| enable | `enable_pulses_cg0` | enable_quiet (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_missing` | enable_missing (≤ 0 periods) | 0 | 0 | +0 | pass |
+| enable | `enable_min_pulse_pct` |  | 45.1 | 35.5 | -9.6 (-21.3 %) |  |
+| logic | (not run) | | | | | not run: no corner parameter reaches the logic's bench (no_corners), so wscale and the crossings don't apply |
+| rx | (not run) | | | | | not run: about 800 s a corner on two ngspice processes; its passives' crossings ran instead |
+| loop | (not run) | | | | | not run: about 2000 s a corner (whole sign-off run of 3d6993c) |
+| agree | (not run) | | | | | not run: about 1600 s a corner; it reruns the model's fit |
+| model | (not run) | | | | | not run: about 1600 s a corner (the model's fit and cold starts) |
+| rxdd | (not run) | | | | | not run: about 1200 s a corner on two ngspice processes |
+| noise | (not run) | | | | | not run: about 750 s at ss on two ngspice processes (an estimate) |
+
+14 failures in ff_w2.
+
+<!-- end generated: margins -->
+
+<!-- generated: crossings -->
+Generated by `python3 -m gastrel.margins crossings` from the run folders under `build/crossings/` and `build/base/` and whole sign-off run of 3d6993c; do not edit by hand.
+
+### Runs
+
+| bench | case | corner, settings | run: commit, wall s, exit | 1x base run |
+|---|---|---|---|---|
+| dline | ss_cold | ss temp=-40 | bfcf7cd, 376, 1 | whole sign-off run of 3d6993c |
+| pdcp | ss_cold | ss temp=-40 | fae0548, 229, 1 | whole sign-off run of 3d6993c |
+| regen | ss_cold | ss temp=-40 | 74bcbad, 71, 0 | whole sign-off run of 3d6993c |
+| div | ss_cold | ss temp=-40 | bfcf7cd, 7, 1 | own 1x run, commit fae0548, 46 s |
+| bias | ss_cold | ss temp=-40 | bfcf7cd, 24, 0 | own 1x run, commit fae0548, 24 s |
+| dd | ss_cold | ss temp=-40 | fae0548, 120, 0 | own 1x run, commit fae0548, 161 s |
+| samp | ss_cold | ss temp=-40 | fae0548, 6, 1 | own 1x run, commit fae0548, 83 s |
+| vmon | ss_cold | ss temp=-40 | fae0548, 72, 0 | whole sign-off run of 3d6993c |
+| enable | ss_cold | ss temp=-40 | fae0548, 160, 0 | whole sign-off run of 3d6993c |
+| dline | ff_hot | ff temp=125 vdd=0.665 | bfcf7cd, 304, 1 | whole sign-off run of 3d6993c |
+| pdcp | ff_hot | ff temp=125 vdd=0.665 | 71227bf, 301, 0 | whole sign-off run of 3d6993c |
+| regen | ff_hot | ff temp=125 vdd=0.665 | 74bcbad, 64, 0 | whole sign-off run of 3d6993c |
+| div | ff_hot | ff temp=125 vdd=0.665 | bfcf7cd, 42, 0 | own 1x run, commit fae0548, 8 s |
+| bias | ff_hot | ff temp=125 vdd=0.665 | bfcf7cd, 19, 0 | own 1x run, commit fae0548, 23 s |
+| dd | ff_hot | ff temp=125 vdd=0.665 | fae0548, 104, 0 | own 1x run, commit fae0548, 164 s |
+| samp | ff_hot | ff temp=125 vdd=0.665 | fae0548, 62, 0 | own 1x run, commit fae0548, 6 s |
+| vmon | ff_hot | ff temp=125 vdd=0.665 | fae0548, 61, 0 | whole sign-off run of 3d6993c |
+| enable | ff_hot | ff temp=125 vdd=0.665 | fae0548, 158, 0 | whole sign-off run of 3d6993c |
+| dline | ss_rcfast | ss cscale=0.9 (rscale refused by signoff for this deck, not applied) | 71227bf, 322, 1 | whole sign-off run of 3d6993c |
+| rx | ss_rcfast | ss rscale=0.8 cscale=0.9 | 74bcbad, 583, 1 | whole sign-off run of 3d6993c |
+| pdcp | ss_rcfast | ss cscale=0.9 (rscale refused by signoff for this deck, not applied) | 71227bf, 320, 0 | whole sign-off run of 3d6993c |
+| regen | ss_rcfast | ss rscale=0.8 (cscale refused by signoff for this deck, not applied) | 74bcbad, 69, 0 | whole sign-off run of 3d6993c |
+| div | ss_rcfast | ss  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 46 s |
+| bias | ss_rcfast | ss  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 24 s |
+| dd | ss_rcfast | ss  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 161 s |
+| samp | ss_rcfast | ss  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 83 s |
+| vmon | ss_rcfast | ss cscale=0.9 (rscale refused by signoff for this deck, not applied) | fae0548, 89, 0 | whole sign-off run of 3d6993c |
+| enable | ss_rcfast | ss rscale=0.8 cscale=0.9 | fae0548, 172, 0 | whole sign-off run of 3d6993c |
+| dline | ff_rcslow | ff cscale=1.1 (rscale refused by signoff for this deck, not applied) | 71227bf, 296, 1 | whole sign-off run of 3d6993c |
+| rx | ff_rcslow | ff rscale=1.2 cscale=1.1 | cd658e2, 522, 1 | whole sign-off run of 3d6993c |
+| pdcp | ff_rcslow | ff cscale=1.1 (rscale refused by signoff for this deck, not applied) | 71227bf, 364, 0 | whole sign-off run of 3d6993c |
+| regen | ff_rcslow | ff rscale=1.2 (cscale refused by signoff for this deck, not applied) | 74bcbad, 76, 0 | whole sign-off run of 3d6993c |
+| div | ff_rcslow | ff  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 8 s |
+| bias | ff_rcslow | ff  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 23 s |
+| dd | ff_rcslow | ff  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 164 s |
+| samp | ff_rcslow | ff  (cscale,rscale refused by signoff for this deck, not applied) | fae0548, 1, 2 | own 1x run, commit fae0548, 6 s |
+| vmon | ff_rcslow | ff cscale=1.1 (rscale refused by signoff for this deck, not applied) | fae0548, 87, 0 | whole sign-off run of 3d6993c |
+| enable | ff_rcslow | ff rscale=1.2 cscale=1.1 | fae0548, 166, 1 | whole sign-off run of 3d6993c |
+
+### Figures
+
+#### ss_cold: ss devices at -40 C (0.665 V)
+
+| bench | figure | row (limit) | 1x at ss | ss_cold | move | verdict |
+|---|---|---|---|---|---|---|
+| dline | (whole bench) | | | run void: dline ss temp=-40.0: ngspice: Error: Wrong format in line 'alterparam tper='; see build/crossings/ss_cold/dline/spec/dline/ss_temp_-40.0/run.log | | **FAIL** |
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08427 | missing | — | **FAIL (missing)** |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1072 | missing | — | **FAIL (missing)** |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2418 | missing | — | **FAIL (missing)** |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 14.65 | missing | — | **FAIL (missing)** |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.08 | missing | — | **FAIL (missing)** |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 3.247 | missing | — | **FAIL (missing)** |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 53.32 | missing | — | **FAIL (missing)** |
+| pdcp | (whole bench) | | | run void: pdcp ss temp=-40.0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 65 more; see bu | | **FAIL** |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.0248 | missing | — | **FAIL (missing)** |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.03197 | missing | — | **FAIL (missing)** |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | missing | — | **FAIL (missing)** |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | missing | — | **FAIL (missing)** |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | missing | — | **FAIL (missing)** |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.015 | 0.003 | -0.012 (-80.0 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | missing | 0 | — | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0.27 / 0.27 | 0 / 0 | -0.27 (-100.0 %) / -0.27 (-100.0 %) |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 77.19 / 77.18 | 60.71 / 60.76 | -16.5 (-21.4 %) / -16.4 (-21.3 %) |  |
+| regen | `regen_first_pulse_pct` |  | 47.17 / 48.66 | 48.96 / 49.92 | +1.79 (+3.8 %) / +1.26 (+2.6 %) |  |
+| regen | `regen_ck_slew_ps` |  | 48.37 / 77.18 | 55.09 / 89.9 | +6.72 (+13.9 %) / +12.7 (+16.5 %) |  |
+| regen | `regen_tpr_ps` |  | 64.77 / 69.58 | 54.75 / 59.46 | -10 (-15.5 %) / -10.1 (-14.6 %) |  |
+| regen | `regen_tpf_ps` |  | 60.97 / 64.21 | 63.44 / 68.12 | +2.47 (+4.1 %) / +3.92 (+6.1 %) |  |
+| regen | `regen_slew_ps` |  | 22.22 / 22.23 | 17.22 / 17.22 | -5.01 (-22.5 %) / -5.01 (-22.5 %) |  |
+| regen | `regen_duty_dist_pct` |  | -1.218 / -0.8601 | 2.78 / 1.387 | +4 (+328.3 %) / +2.25 (+261.3 %) |  |
+| regen | `regen_power_uw` |  | 94.14 / 49.2 | 86.65 / 44.12 | -7.5 (-8.0 %) / -5.08 (-10.3 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 119.9 / 119.8 | 85.3 / 85.27 | -34.6 (-28.9 %) / -34.5 (-28.8 %) |  |
+| regen | `regen_strike_shift_ps` |  | missing | 2.779 / 0.268 | — |  |
+| div | (whole bench) | | | run void: div ss temp=-40.0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 26 more; see bui | | **FAIL** |
+| div | `div_ratio_16` | bench check (= 8 ± 0.01) | 8 | missing | — | **FAIL (missing)** |
+| div | `div_ratio_32` | bench check (= 8 ± 0.01) | 8 | missing | — | **FAIL (missing)** |
+| div | `div_ratio_40` | bench check (= 8 ± 0.01) | 8 | missing | — | **FAIL (missing)** |
+| bias | `bias_start_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_ibias_ua` |  | 2.237 | 1.201 | -1.04 (-46.3 %) |  |
+| bias | `bias_power_uw` |  | 220.5 | 163.1 | -57.4 (-26.0 %) |  |
+| bias | `bias_vbn_mid` |  | 0.309 | 0.3288 | +0.0198 (+6.4 %) |  |
+| bias | `bias_vbp_mid` |  | 0.3806 | 0.3355 | -0.0451 (-11.8 %) |  |
+| bias | `bias_vbn_lo` |  | 0.3266 | 0.3468 | +0.0202 (+6.2 %) |  |
+| bias | `bias_vbn_hi` |  | 0.2876 | 0.3107 | +0.023 (+8.0 %) |  |
+| bias | `bias_vbp_lo` |  | 0.3625 | 0.3183 | -0.0442 (-12.2 %) |  |
+| bias | `bias_vbp_hi` |  | 0.4032 | 0.3536 | -0.0497 (-12.3 %) |  |
+| bias | `bias_pole_ghz` |  | 6.646 | 7.835 | +1.19 (+17.9 %) |  |
+| bias | `bias_settle_ps` |  | 49.15 | 41.77 | -7.39 (-15.0 %) |  |
+| bias | `bias_start_ns` |  | 4.192 | 4.299 | +0.107 (+2.6 %) |  |
+| dd | `dd_ok` | bench check (= 1) | 1 | 0 | -1 (-100.0 %) | **FAIL** |
+| dd | `dd_out_48_c0` |  | 0 | 1 | +1 |  |
+| dd | `dd_out_52_c0` |  | 1 | 1 | +0 (+0.0 %) |  |
+| dd | `dd_out_48_c1` |  | 0 | 1 | +1 |  |
+| dd | `dd_out_52_c1` |  | 1 | 1 | +0 (+0.0 %) |  |
+| samp | (whole bench) | | | run void: samp ss temp=-40.0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see bu | | **FAIL** |
+| samp | `samp_flags_ok` | bench check (= 1) | 0 | missing | — | **FAIL (missing)** |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.8884 | 0.8548 | -0.0336 (-3.8 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.1899 / 0.1899 | 0.1908 / 0.1908 | +0.000936 (+0.5 %) / +0.000937 (+0.5 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2384 / 0.2384 | 0.2384 / 0.2384 | -3.36e-05 (-0.0 %) / -3.3e-05 (-0.0 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4276 / 0.4276 | 0.4276 / 0.4276 | +2.93e-05 (+0.0 %) / +2.9e-05 (+0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.475 / 0.475 | 0.4751 / 0.4751 | +5.19e-05 (+0.0 %) / +5.2e-05 (+0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | -0.1026 | 0.8336 | +0.936 (+912.5 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.8884 | 0.8548 | -0.0336 (-3.8 %) |  |
+| vmon | `vmon_shi_off_mv` |  | 0.0509 | 0.0802 | +0.0293 (+57.6 %) |  |
+| vmon | `vmon_hi_off_mv` |  | 0.0443 | 0.0962 | +0.0519 (+117.2 %) |  |
+| enable | `enable_runts` | enable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `disable_runts` | disable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_pulses_cg0` | enable_quiet (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_missing` | enable_missing (≤ 0 periods) | 0 | 0 | +0 | pass |
+| enable | `enable_min_pulse_pct` |  | 53.59 | 51.23 | -2.36 (-4.4 %) |  |
+| rx | (not run) | | | | | not run: about 800 s a case on two ngspice processes; the passives' cases ran first |
+
+21 failures in ss_cold.
+
+#### ff_hot: ff devices at 125 C and 0.665 V
+
+| bench | figure | row (limit) | 1x at ff | ff_hot | move | verdict |
+|---|---|---|---|---|---|---|
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08654 | 0.05297 | -0.0336 (-38.8 %) | pass |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1534 | 0.1497 | -0.00372 (-2.4 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2904 | 0.2849 | -0.00547 (-1.9 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 23.42 | 14.71 | -8.71 (-37.2 %) | pass |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.448 | 1.795 | +0.347 (+24.0 %) | **FAIL** |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 4.464 | 4.583 | +0.119 (+2.7 %) | pass |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 79.81 | 64.57 | -15.2 (-19.1 %) | pass |
+| dline | `op_band_3g2` |  | 0 | 1 | +1 |  |
+| dline | `op_vctrl_3g2` |  | 0.4151 | 0.4028 | -0.0122 (-2.9 %) |  |
+| dline | `op_band_1g6` |  | 6 | -1 | -7 (-116.7 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.4573 | -1 | -1.46 (-318.7 %) |  |
+| dline | `i_cp_ua` |  | 0.000108 | 0.0001732 | +6.52e-05 (+60.4 %) |  |
+| dline | `g_search_min` |  | 0.1123 | 0.1109 | -0.00139 (-1.2 %) |  |
+| dline | `g_search_max` |  | 0.3893 | 0.372 | -0.0173 (-4.4 %) |  |
+| dline | `k_dl_b0` |  | 639.3 | 388.9 | -250 (-39.2 %) |  |
+| dline | `g_b0` |  | 0.1534 | 0.1497 | -0.00372 (-2.4 %) |  |
+| dline | `duty_shift_b0_pct` |  | -0.08654 | 0.04087 | +0.127 (+147.2 %) |  |
+| dline | `k_dl_b1` |  | 699.2 | 438.2 | -261 (-37.3 %) |  |
+| dline | `g_b1` |  | 0.1678 | 0.1687 | +0.000842 (+0.5 %) |  |
+| dline | `duty_shift_b1_pct` |  | -0.07021 | 0.0346 | +0.105 (+149.3 %) |  |
+| dline | `k_dl_b2` |  | 798.1 | 486.5 | -312 (-39.0 %) |  |
+| dline | `g_b2` |  | 0.1915 | 0.1873 | -0.00428 (-2.2 %) |  |
+| dline | `duty_shift_b2_pct` |  | -0.06162 | 0.02587 | +0.0875 (+142.0 %) |  |
+| dline | `k_dl_b3` |  | 878.3 | 534.1 | -344 (-39.2 %) |  |
+| dline | `g_b3` |  | 0.2108 | 0.2056 | -0.00519 (-2.5 %) |  |
+| dline | `duty_shift_b3_pct` |  | -0.05492 | 0.02265 | +0.0776 (+141.2 %) |  |
+| dline | `k_dl_b4` |  | 963.6 | 602.9 | -361 (-37.4 %) |  |
+| dline | `g_b4` |  | 0.2313 | 0.2321 | +0.000801 (+0.3 %) |  |
+| dline | `duty_shift_b4_pct` |  | -0.05585 | 0.05297 | +0.109 (+194.8 %) |  |
+| dline | `k_dl_b5` |  | 1040 | 642.8 | -397 (-38.2 %) |  |
+| dline | `g_b5` |  | 0.2496 | 0.2474 | -0.00219 (-0.9 %) |  |
+| dline | `duty_shift_b5_pct` |  | -0.0505 | 0.04854 | +0.099 (+196.1 %) |  |
+| dline | `k_dl_b6` |  | 1137 | 693 | -444 (-39.0 %) |  |
+| dline | `g_b6` |  | 0.2728 | 0.2668 | -0.00608 (-2.2 %) |  |
+| dline | `duty_shift_b6_pct` |  | -0.04861 | 0.04362 | +0.0922 (+189.7 %) |  |
+| dline | `k_dl_b7` |  | 1210 | 740.3 | -470 (-38.8 %) |  |
+| dline | `g_b7` |  | 0.2904 | 0.2849 | -0.00547 (-1.9 %) |  |
+| dline | `duty_shift_b7_pct` |  | -0.04524 | 0.04077 | +0.086 (+190.1 %) |  |
+| dline | `dly_b0_slo_ps` |  | 224 | 218.2 | -5.83 (-2.6 %) |  |
+| dline | `dly_b0_shi_ps` |  | 361 | 293.6 | -67.5 (-18.7 %) |  |
+| dline | `dly_b1_slo_ps` |  | 249.6 | 242.5 | -7.04 (-2.8 %) |  |
+| dline | `dly_b1_shi_ps` |  | 403.3 | 326.4 | -76.9 (-19.1 %) |  |
+| dline | `dly_b2_slo_ps` |  | 280.6 | 272.3 | -8.35 (-3.0 %) |  |
+| dline | `dly_b2_shi_ps` |  | 452.8 | 366.8 | -86 (-19.0 %) |  |
+| dline | `dly_b3_slo_ps` |  | 306.7 | 297.2 | -9.42 (-3.1 %) |  |
+| dline | `dly_b3_shi_ps` |  | 494.8 | 400.7 | -94.1 (-19.0 %) |  |
+| dline | `dly_b4_slo_ps` |  | 343.8 | 333.1 | -10.7 (-3.1 %) |  |
+| dline | `dly_b4_shi_ps` |  | 555.2 | 448.6 | -107 (-19.2 %) |  |
+| dline | `dly_b5_slo_ps` |  | 370.2 | 358.3 | -11.9 (-3.2 %) |  |
+| dline | `dly_b5_shi_ps` |  | 597.6 | 482.3 | -115 (-19.3 %) |  |
+| dline | `dly_b6_slo_ps` |  | 402 | 388.8 | -13.2 (-3.3 %) |  |
+| dline | `dly_b6_shi_ps` |  | 648.2 | 523 | -125 (-19.3 %) |  |
+| dline | `dly_b7_slo_ps` |  | 428.2 | 414.1 | -14 (-3.3 %) |  |
+| dline | `dly_b7_shi_ps` |  | 690.5 | 557 | -134 (-19.3 %) |  |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.02181 | 0.04406 | +0.0223 (+102.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.02522 | 0.03319 | +0.00797 (+31.6 %) | pass |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_leak_na` |  | 0.3784 | 5.315 | +4.94 (+1304.9 %) |  |
+| pdcp | `pdcp_leak_shunt_gohm` |  | 10 | 0 | -10 (-100.0 %) |  |
+| pdcp | `cp_clamp_hi_v` |  | 0.5478 / 0.5478 | 0.52 / 0.52 | -0.0278 (-5.1 %) / -0.0278 (-5.1 %) |  |
+| pdcp | `cp_iup_ua` |  | 98.04 | 99.44 | +1.4 (+1.4 %) |  |
+| pdcp | `cp_idn_ua` |  | 97.45 | 98.81 | +1.36 (+1.4 %) |  |
+| pdcp | `cp_clamp_hi_out_mv` |  | 22.77 | 44.97 | +22.2 (+97.5 %) |  |
+| pdcp | `cp_clamp_lo_v` |  | 0.183 / 0.183 | 0.156 / 0.156 | -0.027 (-14.7 %) / -0.027 (-14.7 %) |  |
+| pdcp | `cp_mismatch_pct` |  | 0.9095 | 5.483 | +4.57 (+502.9 %) |  |
+| pdcp | `cp_clamp_lo_out_mv` |  | 26.98 | 33.95 | +6.98 (+25.9 %) |  |
+| pdcp | `cp_leak_na` |  | 0.5998 | 6.929 | +6.33 (+1055.2 %) |  |
+| pdcp | `pfd_reset_ps` |  | 15.16 | 18.99 | +3.83 (+25.3 %) |  |
+| pdcp | `cp_power_uw` |  | 17.66 | 17.04 | -0.616 (-3.5 %) |  |
+| pdcp | `pfd_power_uw` |  | 12.01 | 10.11 | -1.9 (-15.8 %) |  |
+| pdcp | `pdcp_q_m20_fc` |  | 1.737 | 1.867 | +0.13 (+7.5 %) |  |
+| pdcp | `pdcp_q_m5_fc` |  | 0.4119 | 0.3882 | -0.0237 (-5.8 %) |  |
+| pdcp | `pdcp_q_0_fc` |  | -0.08728 | -0.139 | -0.0518 (-59.3 %) |  |
+| pdcp | `pdcp_q_p5_fc` |  | -0.5933 | -0.6624 | -0.069 (-11.6 %) |  |
+| pdcp | `pdcp_q_p20_fc` |  | -2.011 | -2.145 | -0.134 (-6.6 %) |  |
+| pdcp | `pdcp_gain_fc_per_ps` |  | -0.09372 | -0.1003 | -0.00658 (-7.0 %) |  |
+| pdcp | `pdcp_gain5_fc_per_ps` |  | -0.1005 | -0.1051 | -0.00453 (-4.5 %) |  |
+| pdcp | `pdcp_offset_ps` |  | -0.9021 | -1.305 | -0.403 (-44.6 %) |  |
+| pdcp | `pdcp_clamp_hi_v` |  | 0.5468 | 0.5191 | -0.0277 (-5.1 %) |  |
+| pdcp | `pdcp_clamp_hi_drift_mv` |  | 0.0268 | -0.0014 | -0.0282 (-105.2 %) |  |
+| pdcp | `pdcp_clamp_hi_peak_v` |  | 0.5846 | 0.5523 | -0.0323 (-5.5 %) |  |
+| pdcp | `pdcp_clamp_lo_v` |  | 0.1848 | 0.1568 | -0.028 (-15.1 %) |  |
+| pdcp | `pdcp_clamp_lo_drift_mv` |  | -0.299 | 0.0241 | +0.323 (+108.1 %) |  |
+| pdcp | `pdcp_clamp_lo_peak_v` |  | 0.1396 | 0.1105 | -0.0291 (-20.9 %) |  |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.005 | 0.028 | +0.023 (+460.0 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | missing | 0 | — | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0 / 0 | 0.33 / 0.33 | +0.33 / +0.33 |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 39.69 / 39.72 | 52.32 / 52.43 | +12.6 (+31.8 %) / +12.7 (+32.0 %) |  |
+| regen | `regen_first_pulse_pct` |  | 48.93 / 49.37 | 47.91 / 48.92 | -1.02 (-2.1 %) / -0.455 (-0.9 %) |  |
+| regen | `regen_ck_slew_ps` |  | 38.55 / 54.64 | 35.75 / 50.8 | -2.79 (-7.3 %) / -3.84 (-7.0 %) |  |
+| regen | `regen_tpr_ps` |  | 36.01 / 37.82 | 47.39 / 49.85 | +11.4 (+31.6 %) / +12 (+31.8 %) |  |
+| regen | `regen_tpf_ps` |  | 39.2 / 41.05 | 43.71 / 45.23 | +4.51 (+11.5 %) / +4.18 (+10.2 %) |  |
+| regen | `regen_slew_ps` |  | 11.62 / 11.63 | 15.52 / 15.53 | +3.89 (+33.5 %) / +3.9 (+33.5 %) |  |
+| regen | `regen_duty_dist_pct` |  | 1.021 / 0.5172 | -1.179 / -0.7389 | -2.2 (-215.5 %) / -1.26 (-242.9 %) |  |
+| regen | `regen_power_uw` |  | 124.5 / 63.44 | 109.2 / 57.08 | -15.4 (-12.3 %) / -6.35 (-10.0 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 50.19 / 50.2 | 71.39 / 71.37 | +21.2 (+42.2 %) / +21.2 (+42.2 %) |  |
+| regen | `regen_strike_shift_ps` |  | missing | 2.3 / 0.609 | — |  |
+| div | `div_ratio_16` | bench check (= 8 ± 0.01) | missing | 8 | — | pass |
+| div | `div_ratio_32` | bench check (= 8 ± 0.01) | missing | 8 | — | pass |
+| div | `div_ratio_40` | bench check (= 8 ± 0.01) | missing | 8 | — | pass |
+| div | `div_duty_pct_32` |  | missing | 49.42 | — |  |
+| div | `div_start_ck_32` |  | missing | 0.2628 | — |  |
+| div | `div_duty_pct_16` |  | missing | 49.7 | — |  |
+| div | `div_start_ck_16` |  | missing | 0.5666 | — |  |
+| div | `div_duty_pct_40` |  | missing | 49.28 | — |  |
+| div | `div_start_ck_40` |  | missing | 0.4164 | — |  |
+| bias | `bias_start_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_ibias_ua` |  | 2.25 | 3.609 | +1.36 (+60.4 %) |  |
+| bias | `bias_power_uw` |  | 344 | 342.3 | -1.66 (-0.5 %) |  |
+| bias | `bias_vbn_mid` |  | 0.3258 | 0.2963 | -0.0295 (-9.0 %) |  |
+| bias | `bias_vbp_mid` |  | 0.3975 | 0.3844 | -0.0132 (-3.3 %) |  |
+| bias | `bias_vbn_lo` |  | 0.3468 | 0.3144 | -0.0323 (-9.3 %) |  |
+| bias | `bias_vbn_hi` |  | 0.3043 | 0.2751 | -0.0293 (-9.6 %) |  |
+| bias | `bias_vbp_lo` |  | 0.3786 | 0.3668 | -0.0118 (-3.1 %) |  |
+| bias | `bias_vbp_hi` |  | 0.418 | 0.4057 | -0.0123 (-2.9 %) |  |
+| bias | `bias_pole_ghz` |  | 11.27 | 8.93 | -2.33 (-20.7 %) |  |
+| bias | `bias_settle_ps` |  | 28.65 | 36.39 | +7.75 (+27.0 %) |  |
+| bias | `bias_start_ns` |  | 4.517 | 4.348 | -0.169 (-3.7 %) |  |
+| dd | `dd_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| dd | `dd_out_48_c0` |  | 0 | 0 | +0 |  |
+| dd | `dd_out_52_c0` |  | 1 | 1 | +0 (+0.0 %) |  |
+| dd | `dd_out_48_c1` |  | 0 | 0 | +0 |  |
+| dd | `dd_out_52_c1` |  | 1 | 1 | +0 (+0.0 %) |  |
+| samp | `samp_flags_ok` | bench check (= 1) | missing | 1 | — | pass |
+| samp | `samp_delta_early_ps` |  | missing | 16.5 | — |  |
+| samp | `samp_delta_late_ps` |  | missing | 18.5 | — |  |
+| samp | `samp_h1` |  | missing | 0 | — |  |
+| samp | `samp_h3` |  | missing | 1 | — |  |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.0252 | 0.0285 | +0.0033 (+13.1 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.21 / 0.21 | 0.19 / 0.19 | -0.02 (-9.5 %) / -0.02 (-9.5 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2625 / 0.2625 | 0.2375 / 0.2375 | -0.025 (-9.5 %) / -0.025 (-9.5 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4725 / 0.4725 | 0.4275 / 0.4275 | -0.045 (-9.5 %) / -0.045 (-9.5 %) |  |
+| vmon | `vmon_hi_v` |  | 0.525 / 0.525 | 0.475 / 0.475 | -0.05 (-9.5 %) / -0.05 (-9.5 %) |  |
+| vmon | `vmon_lo_off_mv` |  | 0.0172 | 0.0285 | +0.0113 (+65.7 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.0034 | 0.0152 | +0.0118 (+347.1 %) |  |
+| vmon | `vmon_shi_off_mv` |  | -0.0202 | -0.0147 | +0.0055 (+27.2 %) |  |
+| vmon | `vmon_hi_off_mv` |  | -0.0252 | -0.0256 | -0.0004 (-1.6 %) |  |
+| enable | `enable_runts` | enable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `disable_runts` | disable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_pulses_cg0` | enable_quiet (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_missing` | enable_missing (≤ 0 periods) | 0 | 0 | +0 | pass |
+| enable | `enable_min_pulse_pct` |  | 45.1 | 49.99 | +4.89 (+10.8 %) |  |
+| rx | (not run) | | | | | not run: about 800 s a case on two ngspice processes; the passives' cases ran first |
+
+1 failures in ff_hot.
+
+#### ss_rcfast: ss devices with the passives at the ff spread (rscale 0.8, cscale 0.9; 0.665 V, 125 C)
+
+| bench | figure | row (limit) | 1x at ss | ss_rcfast | move | verdict |
+|---|---|---|---|---|---|---|
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08427 | 0.1194 | +0.0351 (+41.7 %) | **FAIL** |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1072 | 0.1249 | +0.0177 (+16.5 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2418 | 0.258 | +0.0161 (+6.7 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 14.65 | 14.61 | -0.0385 (-0.3 %) | pass |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.08 | 1.232 | +0.152 (+14.1 %) | pass |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 3.247 | 3.37 | +0.123 (+3.8 %) | pass |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 53.32 | 59.2 | +5.88 (+11.0 %) | pass |
+| dline | `op_band_3g2` |  | 0 | 0 | +0 |  |
+| dline | `op_vctrl_3g2` |  | 0.249 | 0.2791 | +0.0301 (+12.1 %) |  |
+| dline | `op_band_1g6` |  | 4 | 4 | +0 (+0.0 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.3578 | 0.4133 | +0.0554 (+15.5 %) |  |
+| dline | `i_cp_ua` |  | 0.0001074 | 0.0001074 | +0 (+0.0 %) |  |
+| dline | `g_search_min` |  | 0.07681 | 0.09018 | +0.0134 (+17.4 %) |  |
+| dline | `g_search_max` |  | 0.3171 | 0.3387 | +0.0217 (+6.8 %) |  |
+| dline | `k_dl_b0` |  | 549.4 | 523.6 | -25.8 (-4.7 %) |  |
+| dline | `g_b0` |  | 0.1072 | 0.1249 | +0.0177 (+16.5 %) |  |
+| dline | `duty_shift_b0_pct` |  | 0.08427 | 0.1194 | +0.0351 (+41.7 %) |  |
+| dline | `k_dl_b1` |  | 637.5 | 602.1 | -35.4 (-5.6 %) |  |
+| dline | `g_b1` |  | 0.1244 | 0.1436 | +0.0192 (+15.4 %) |  |
+| dline | `duty_shift_b1_pct` |  | 0.07197 | 0.1026 | +0.0306 (+42.6 %) |  |
+| dline | `k_dl_b2` |  | 738 | 675.2 | -62.8 (-8.5 %) |  |
+| dline | `g_b2` |  | 0.1441 | 0.1611 | +0.017 (+11.8 %) |  |
+| dline | `duty_shift_b2_pct` |  | 0.05336 | 0.08154 | +0.0282 (+52.8 %) |  |
+| dline | `k_dl_b3` |  | 829.9 | 749.7 | -80.2 (-9.7 %) |  |
+| dline | `g_b3` |  | 0.162 | 0.1789 | +0.0169 (+10.4 %) |  |
+| dline | `duty_shift_b3_pct` |  | 0.04388 | 0.07115 | +0.0273 (+62.1 %) |  |
+| dline | `k_dl_b4` |  | 955.6 | 854.2 | -101 (-10.6 %) |  |
+| dline | `g_b4` |  | 0.1865 | 0.2038 | +0.0173 (+9.3 %) |  |
+| dline | `duty_shift_b4_pct` |  | 0.05199 | 0.0733 | +0.0213 (+41.0 %) |  |
+| dline | `k_dl_b5` |  | 1045 | 926.3 | -118 (-11.3 %) |  |
+| dline | `g_b5` |  | 0.204 | 0.221 | +0.0171 (+8.4 %) |  |
+| dline | `duty_shift_b5_pct` |  | 0.04574 | 0.06653 | +0.0208 (+45.4 %) |  |
+| dline | `k_dl_b6` |  | 1149 | 1011 | -138 (-12.0 %) |  |
+| dline | `g_b6` |  | 0.2243 | 0.2411 | +0.0168 (+7.5 %) |  |
+| dline | `duty_shift_b6_pct` |  | 0.0382 | 0.05695 | +0.0188 (+49.1 %) |  |
+| dline | `k_dl_b7` |  | 1239 | 1081 | -158 (-12.7 %) |  |
+| dline | `g_b7` |  | 0.2418 | 0.258 | +0.0161 (+6.7 %) |  |
+| dline | `duty_shift_b7_pct` |  | 0.03476 | 0.05288 | +0.0181 (+52.1 %) |  |
+| dline | `dly_b0_slo_ps` |  | 308 | 296.8 | -11.2 (-3.6 %) |  |
+| dline | `dly_b0_shi_ps` |  | 413.7 | 398.3 | -15.4 (-3.7 %) |  |
+| dline | `dly_b1_slo_ps` |  | 355.2 | 334.6 | -20.6 (-5.8 %) |  |
+| dline | `dly_b1_shi_ps` |  | 477.9 | 449.6 | -28.3 (-5.9 %) |  |
+| dline | `dly_b2_slo_ps` |  | 412.5 | 381.5 | -31 (-7.5 %) |  |
+| dline | `dly_b2_shi_ps` |  | 554.8 | 512.6 | -42.2 (-7.6 %) |  |
+| dline | `dly_b3_slo_ps` |  | 461.3 | 420.6 | -40.7 (-8.8 %) |  |
+| dline | `dly_b3_shi_ps` |  | 621.3 | 565 | -56.3 (-9.1 %) |  |
+| dline | `dly_b4_slo_ps` |  | 528.4 | 476.8 | -51.6 (-9.8 %) |  |
+| dline | `dly_b4_shi_ps` |  | 712.3 | 641 | -71.3 (-10.0 %) |  |
+| dline | `dly_b5_slo_ps` |  | 577.3 | 516.1 | -61.2 (-10.6 %) |  |
+| dline | `dly_b5_shi_ps` |  | 779.6 | 694.2 | -85.3 (-10.9 %) |  |
+| dline | `dly_b6_slo_ps` |  | 633.3 | 563.1 | -70.2 (-11.1 %) |  |
+| dline | `dly_b6_shi_ps` |  | 858.4 | 758.3 | -100 (-11.7 %) |  |
+| dline | `dly_b7_slo_ps` |  | 679.8 | 601.7 | -78.1 (-11.5 %) |  |
+| dline | `dly_b7_shi_ps` |  | 926.1 | 811.8 | -114 (-12.3 %) |  |
+| rx | `rx_ckf_extra_edges` | rx_glitch_ckf (≤ 0 edges) | 0 | 0 | +0 | pass |
+| rx | `rx_gate_runt` | rx_glitch_gate (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| rx | `rx_dead_cases` | rx_dead (≤ 0 cases) | 0 | 0 | +0 | pass |
+| rx | `rx_range_min_pct` | rx_trim_range (≥ 13 % of period) | 13.79 | 11.52 | -2.27 (-16.5 %) | **FAIL** |
+| rx | `rx_step_worst_pct` | rx_trim_step (≤ 0.4 % of period) | 0.3418 | 0.27 | -0.0718 (-21.0 %) | pass |
+| rx | `rx_monotonic` | rx_trim_monotonic (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| rx | `rx_range_pos_pct_32` |  | 13.79 | 12.52 | -1.27 (-9.2 %) |  |
+| rx | `rx_range_neg_pct_32` |  | 13.91 | 12.07 | -1.84 (-13.2 %) |  |
+| rx | `rx_step_max_pct_32` |  | 0.2908 | 0.2618 | -0.029 (-10.0 %) |  |
+| rx | `rx_step_min_pct_32` |  | 0.1746 | 0.1587 | -0.0159 (-9.1 %) |  |
+| rx | `rx_monotonic_32` |  | 1 | 1 | +0 (+0.0 %) |  |
+| rx | `rx_duty0_in40_pct_32` |  | 63.25 | 62.89 | -0.36 (-0.6 %) |  |
+| rx | `rx_code50_in40_32` |  | -60 | -63 | -3 (-5.0 %) |  |
+| rx | `rx_power_uw` |  | 94.76 | 110.7 | +15.9 (+16.8 %) |  |
+| rx | `rx_duty0_in60_pct_32` |  | 38.44 | 39.29 | +0.85 (+2.2 %) |  |
+| rx | `rx_code50_in60_32` |  | 39 | 42 | +3 (+7.7 %) |  |
+| rx | `rx_range_pos_pct_16` |  | 17.59 | 14.08 | -3.51 (-20.0 %) |  |
+| rx | `rx_range_neg_pct_16` |  | 15.13 | 11.52 | -3.61 (-23.9 %) |  |
+| rx | `rx_step_max_pct_16` |  | 0.3418 | 0.27 | -0.0718 (-21.0 %) |  |
+| rx | `rx_step_min_pct_16` |  | 0.2285 | 0.1722 | -0.0563 (-24.6 %) |  |
+| rx | `rx_monotonic_16` |  | 1 | 1 | +0 (+0.0 %) |  |
+| rx | `rx_duty0_in40_pct_16` |  | 61.26 | 60.97 | -0.29 (-0.5 %) |  |
+| rx | `rx_code50_in40_16` |  | -47 | -60 | -13 (-27.7 %) |  |
+| rx | `rx_ckf_missing_edges` |  | 0 | 0 | +0 |  |
+| rx | `rx_glitch_band_time_ns` |  | 2.198 | 2.195 | -0.003 (-0.1 %) |  |
+| rx | `rx_swing_min_pct` |  | 85.7 | 88.56 | +2.86 (+3.3 %) |  |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.0248 | 0.02477 | -2.49e-05 (-0.1 %) | pass |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.03197 | 0.03186 | -0.000109 (-0.3 %) | pass |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_leak_na` |  | 0.2278 | 0.2278 | +0 (+0.0 %) |  |
+| pdcp | `pdcp_leak_shunt_gohm` |  | 0 | 0 | +0 |  |
+| pdcp | `cp_clamp_hi_v` |  | 0.5 / 0.5 | 0.5 / 0.5 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_iup_ua` |  | 96.79 | 96.79 | +0 (+0.0 %) |  |
+| pdcp | `cp_idn_ua` |  | 96.79 | 96.79 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_hi_out_mv` |  | 24.98 | 24.98 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_v` |  | 0.1571 / 0.1571 | 0.1571 / 0.1571 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_mismatch_pct` |  | 1.176 | 1.176 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_out_mv` |  | 32.93 | 32.93 | +0 (+0.0 %) |  |
+| pdcp | `cp_leak_na` |  | 1.19 | 1.19 | +0 (+0.0 %) |  |
+| pdcp | `pfd_reset_ps` |  | 27.41 | 27.41 | +0.0014 (+0.0 %) |  |
+| pdcp | `cp_power_uw` |  | 16.31 | 16.29 | -0.0193 (-0.1 %) |  |
+| pdcp | `pfd_power_uw` |  | 8.809 | 8.809 | +0.00016 (+0.0 %) |  |
+| pdcp | `pdcp_q_m20_fc` |  | 2.097 | 2.067 | -0.0309 (-1.5 %) |  |
+| pdcp | `pdcp_q_m5_fc` |  | 0.6052 | 0.5982 | -0.00697 (-1.2 %) |  |
+| pdcp | `pdcp_q_0_fc` |  | 0.08899 | 0.08815 | -0.000836 (-0.9 %) |  |
+| pdcp | `pdcp_q_p5_fc` |  | -0.4209 | -0.4161 | +0.00487 (+1.2 %) |  |
+| pdcp | `pdcp_q_p20_fc` |  | -1.91 | -1.887 | +0.0229 (+1.2 %) |  |
+| pdcp | `pdcp_gain_fc_per_ps` |  | -0.1002 | -0.09885 | +0.00134 (+1.3 %) |  |
+| pdcp | `pdcp_gain5_fc_per_ps` |  | -0.1026 | -0.1014 | +0.00118 (+1.2 %) |  |
+| pdcp | `pdcp_offset_ps` |  | 0.8979 | 0.898 | +0.000146 (+0.0 %) |  |
+| pdcp | `pdcp_clamp_hi_v` |  | 0.4998 | 0.4998 | -2.5e-05 (-0.0 %) |  |
+| pdcp | `pdcp_clamp_hi_drift_mv` |  | 0.0005 | -0.0232 | -0.0237 (-4740.0 %) |  |
+| pdcp | `pdcp_clamp_hi_peak_v` |  | 0.5463 | 0.5521 | +0.00579 (+1.1 %) |  |
+| pdcp | `pdcp_clamp_lo_v` |  | 0.158 | 0.1581 | +0.000109 (+0.1 %) |  |
+| pdcp | `pdcp_clamp_lo_drift_mv` |  | -0.0518 | 0.0441 | +0.0959 (+185.1 %) |  |
+| pdcp | `pdcp_clamp_lo_peak_v` |  | 0.1027 | 0.09601 | -0.00665 (-6.5 %) |  |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.015 | 0.034 | +0.019 (+126.7 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | missing | 0 | — | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0.27 / 0.27 | 0.27 / 0.27 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 77.19 / 77.18 | 77.17 / 77.18 | -0.0199 (-0.0 %) / -0.0026 (-0.0 %) |  |
+| regen | `regen_first_pulse_pct` |  | 47.17 / 48.66 | 47.68 / 48.83 | +0.503 (+1.1 %) / +0.166 (+0.3 %) |  |
+| regen | `regen_ck_slew_ps` |  | 48.37 / 77.18 | 39.29 / 63.94 | -9.08 (-18.8 %) / -13.2 (-17.2 %) |  |
+| regen | `regen_tpr_ps` |  | 64.77 / 69.58 | 63.61 / 68.26 | -1.17 (-1.8 %) / -1.33 (-1.9 %) |  |
+| regen | `regen_tpf_ps` |  | 60.97 / 64.21 | 59.72 / 62.51 | -1.24 (-2.0 %) / -1.7 (-2.6 %) |  |
+| regen | `regen_slew_ps` |  | 22.22 / 22.23 | 22.22 / 22.23 | -0.0072 (-0.0 %) / -0.0037 (-0.0 %) |  |
+| regen | `regen_duty_dist_pct` |  | -1.218 / -0.8601 | -1.243 / -0.9198 | -0.0249 (-2.0 %) / -0.0596 (-6.9 %) |  |
+| regen | `regen_power_uw` |  | 94.14 / 49.2 | 93.33 / 48.47 | -0.815 (-0.9 %) / -0.729 (-1.5 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 119.9 / 119.8 | 119.9 / 119.8 | -0.003 (-0.0 %) / -0.012 (-0.0 %) |  |
+| regen | `regen_strike_shift_ps` |  | missing | 2.703 / 0.719 | — |  |
+| div | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench div never uses {rscale}, which this row or its corners set |
+| bias | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench bias never uses {rscale}, which this row or its corners set |
+| dd | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench dd never uses {rscale}, which this row or its corners set |
+| samp | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench samp never uses {rscale}, which this row or its corners set |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.8884 | 0.05 | -0.838 (-94.4 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.1899 / 0.1899 | 0.19 / 0.19 | +8.02e-05 (+0.0 %) / +8.1e-05 (+0.0 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2384 / 0.2384 | 0.2375 / 0.2375 | -0.000919 (-0.4 %) / -0.000918 (-0.4 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4276 / 0.4276 | 0.4275 / 0.4275 | -9e-07 (-0.0 %) / -1e-06 (-0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.475 / 0.475 | 0.475 / 0.475 | -2.1e-06 (-0.0 %) / -2e-06 (-0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | -0.1026 | -0.0224 | +0.0802 (+78.2 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.8884 | -0.0305 | -0.919 (-103.4 %) |  |
+| vmon | `vmon_shi_off_mv` |  | 0.0509 | 0.05 | -0.0009 (-1.8 %) |  |
+| vmon | `vmon_hi_off_mv` |  | 0.0443 | 0.0422 | -0.0021 (-4.7 %) |  |
+| enable | `enable_runts` | enable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `disable_runts` | disable_runts (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_pulses_cg0` | enable_quiet (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_missing` | enable_missing (≤ 0 periods) | 0 | 0 | +0 | pass |
+| enable | `enable_min_pulse_pct` |  | 53.59 | 54.95 | +1.36 (+2.5 %) |  |
+
+2 failures in ss_rcfast; 4 benches refused by signoff, not run.
+
+#### ff_rcslow: ff devices with the passives at the ss spread (rscale 1.2, cscale 1.1; 0.735 V, -40 C)
+
+| bench | figure | row (limit) | 1x at ff | ff_rcslow | move | verdict |
+|---|---|---|---|---|---|---|
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08654 | 0.1534 | +0.0669 (+77.3 %) | **FAIL** |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1534 | 0.1296 | -0.0238 (-15.5 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2904 | 0.2693 | -0.0211 (-7.3 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 23.42 | 23.45 | +0.0359 (+0.2 %) | pass |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.448 | 1.279 | -0.17 (-11.7 %) | pass |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 4.464 | 4.315 | -0.149 (-3.3 %) | pass |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 79.81 | 76.51 | -3.3 (-4.1 %) | pass |
+| dline | `op_band_3g2` |  | 0 | 0 | +0 |  |
+| dline | `op_vctrl_3g2` |  | 0.4151 | 0.4026 | -0.0125 (-3.0 %) |  |
+| dline | `op_band_1g6` |  | 6 | 5 | -1 (-16.7 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.4573 | 0.4462 | -0.011 (-2.4 %) |  |
+| dline | `i_cp_ua` |  | 0.000108 | 0.000108 | +0 (+0.0 %) |  |
+| dline | `g_search_min` |  | 0.1123 | 0.09545 | -0.0169 (-15.0 %) |  |
+| dline | `g_search_max` |  | 0.3893 | 0.3609 | -0.0284 (-7.3 %) |  |
+| dline | `k_dl_b0` |  | 639.3 | 660.1 | +20.8 (+3.3 %) |  |
+| dline | `g_b0` |  | 0.1534 | 0.1296 | -0.0238 (-15.5 %) |  |
+| dline | `duty_shift_b0_pct` |  | -0.08654 | -0.1534 | -0.0669 (-77.3 %) |  |
+| dline | `k_dl_b1` |  | 699.2 | 741.6 | +42.4 (+6.1 %) |  |
+| dline | `g_b1` |  | 0.1678 | 0.1456 | -0.0222 (-13.2 %) |  |
+| dline | `duty_shift_b1_pct` |  | -0.07021 | -0.1237 | -0.0535 (-76.1 %) |  |
+| dline | `k_dl_b2` |  | 798.1 | 867.3 | +69.2 (+8.7 %) |  |
+| dline | `g_b2` |  | 0.1915 | 0.1703 | -0.0212 (-11.1 %) |  |
+| dline | `duty_shift_b2_pct` |  | -0.06162 | -0.1088 | -0.0471 (-76.5 %) |  |
+| dline | `k_dl_b3` |  | 878.3 | 945.8 | +67.6 (+7.7 %) |  |
+| dline | `g_b3` |  | 0.2108 | 0.1857 | -0.0251 (-11.9 %) |  |
+| dline | `duty_shift_b3_pct` |  | -0.05492 | -0.09598 | -0.0411 (-74.8 %) |  |
+| dline | `k_dl_b4` |  | 963.6 | 1076 | +112 (+11.6 %) |  |
+| dline | `g_b4` |  | 0.2313 | 0.2113 | -0.02 (-8.7 %) |  |
+| dline | `duty_shift_b4_pct` |  | -0.05585 | -0.09159 | -0.0357 (-64.0 %) |  |
+| dline | `k_dl_b5` |  | 1040 | 1173 | +133 (+12.8 %) |  |
+| dline | `g_b5` |  | 0.2496 | 0.2304 | -0.0192 (-7.7 %) |  |
+| dline | `duty_shift_b5_pct` |  | -0.0505 | -0.08338 | -0.0329 (-65.1 %) |  |
+| dline | `k_dl_b6` |  | 1137 | 1281 | +144 (+12.7 %) |  |
+| dline | `g_b6` |  | 0.2728 | 0.2516 | -0.0213 (-7.8 %) |  |
+| dline | `duty_shift_b6_pct` |  | -0.04861 | -0.07889 | -0.0303 (-62.3 %) |  |
+| dline | `k_dl_b7` |  | 1210 | 1371 | +161 (+13.3 %) |  |
+| dline | `g_b7` |  | 0.2904 | 0.2693 | -0.0211 (-7.3 %) |  |
+| dline | `duty_shift_b7_pct` |  | -0.04524 | -0.07243 | -0.0272 (-60.1 %) |  |
+| dline | `dly_b0_slo_ps` |  | 224 | 231.8 | +7.74 (+3.5 %) |  |
+| dline | `dly_b0_shi_ps` |  | 361 | 373.8 | +12.8 (+3.5 %) |  |
+| dline | `dly_b1_slo_ps` |  | 249.6 | 263.5 | +13.9 (+5.6 %) |  |
+| dline | `dly_b1_shi_ps` |  | 403.3 | 426.3 | +23 (+5.7 %) |  |
+| dline | `dly_b2_slo_ps` |  | 280.6 | 301.7 | +21.1 (+7.5 %) |  |
+| dline | `dly_b2_shi_ps` |  | 452.8 | 487.4 | +34.6 (+7.6 %) |  |
+| dline | `dly_b3_slo_ps` |  | 306.7 | 334.1 | +27.5 (+9.0 %) |  |
+| dline | `dly_b3_shi_ps` |  | 494.8 | 540.6 | +45.8 (+9.3 %) |  |
+| dline | `dly_b4_slo_ps` |  | 343.8 | 379.2 | +35.4 (+10.3 %) |  |
+| dline | `dly_b4_shi_ps` |  | 555.2 | 612.9 | +57.8 (+10.4 %) |  |
+| dline | `dly_b5_slo_ps` |  | 370.2 | 412.4 | +42.2 (+11.4 %) |  |
+| dline | `dly_b5_shi_ps` |  | 597.6 | 666.2 | +68.7 (+11.5 %) |  |
+| dline | `dly_b6_slo_ps` |  | 402 | 450.9 | +48.9 (+12.2 %) |  |
+| dline | `dly_b6_shi_ps` |  | 648.2 | 728.6 | +80.3 (+12.4 %) |  |
+| dline | `dly_b7_slo_ps` |  | 428.2 | 484.1 | +56 (+13.1 %) |  |
+| dline | `dly_b7_shi_ps` |  | 690.5 | 782 | +91.5 (+13.3 %) |  |
+| rx | `rx_ckf_extra_edges` | rx_glitch_ckf (≤ 0 edges) | 0 | 0 | +0 | pass |
+| rx | `rx_gate_runt` | rx_glitch_gate (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| rx | `rx_dead_cases` | rx_dead (≤ 0 cases) | 0 | 5 | +5 | **FAIL** |
+| rx | `rx_range_min_pct` | rx_trim_range (≥ 13 % of period) | 13.06 | 20.74 | +7.68 (+58.8 %) | pass |
+| rx | `rx_step_worst_pct` | rx_trim_step (≤ 0.4 % of period) | 0.3575 | 0.6088 | +0.251 (+70.3 %) | **FAIL** |
+| rx | `rx_monotonic` | rx_trim_monotonic (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| rx | `rx_range_pos_pct_32` |  | 14.67 | 21.08 | +6.41 (+43.7 %) |  |
+| rx | `rx_range_neg_pct_32` |  | 14.05 | 20.74 | +6.69 (+47.6 %) |  |
+| rx | `rx_step_max_pct_32` |  | 0.3575 | 0.6088 | +0.251 (+70.3 %) |  |
+| rx | `rx_step_min_pct_32` |  | 0.169 | 0.2196 | +0.0506 (+29.9 %) |  |
+| rx | `rx_monotonic_32` |  | 1 | 1 | +0 (+0.0 %) |  |
+| rx | `rx_duty0_in40_pct_32` |  | 60.14 | 60.65 | +0.51 (+0.8 %) |  |
+| rx | `rx_code50_in40_32` |  | -48 | -35 | +13 (+27.1 %) |  |
+| rx | `rx_power_uw` |  | 143.5 | 119.6 | -23.9 (-16.7 %) |  |
+| rx | `rx_duty0_in60_pct_32` |  | 39.15 | 37.65 | -1.5 (-3.8 %) |  |
+| rx | `rx_code50_in60_32` |  | 48 | 36 | -12 (-25.0 %) |  |
+| rx | `rx_range_pos_pct_16` |  | 13.62 | 21.56 | +7.94 (+58.3 %) |  |
+| rx | `rx_range_neg_pct_16` |  | 13.06 | 20.84 | +7.78 (+59.6 %) |  |
+| rx | `rx_step_max_pct_16` |  | 0.3043 | 0.5421 | +0.238 (+78.1 %) |  |
+| rx | `rx_step_min_pct_16` |  | 0.161 | 0.2459 | +0.0849 (+52.7 %) |  |
+| rx | `rx_monotonic_16` |  | 1 | 1 | +0 (+0.0 %) |  |
+| rx | `rx_duty0_in40_pct_16` |  | 59.53 | 59.22 | -0.31 (-0.5 %) |  |
+| rx | `rx_code50_in40_16` |  | -50 | -33 | +17 (+34.0 %) |  |
+| rx | `rx_ckf_missing_edges` |  | 0 | 0 | +0 |  |
+| rx | `rx_glitch_band_time_ns` |  | 2.19 | 2.195 | +0.005 (+0.2 %) |  |
+| rx | `rx_swing_min_pct` |  | 90.46 | 0.02937 | -90.4 (-100.0 %) |  |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.02181 | 0.02184 | +3.98e-05 (+0.2 %) | pass |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.02522 | 0.02544 | +0.00022 (+0.9 %) | pass |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_leak_na` |  | 0.3784 | 0.3784 | +0 (+0.0 %) |  |
+| pdcp | `pdcp_leak_shunt_gohm` |  | 10 | 10 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_hi_v` |  | 0.5478 / 0.5478 | 0.5478 / 0.5478 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_iup_ua` |  | 98.04 | 98.04 | +0 (+0.0 %) |  |
+| pdcp | `cp_idn_ua` |  | 97.45 | 97.45 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_hi_out_mv` |  | 22.77 | 22.77 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_v` |  | 0.183 / 0.183 | 0.183 / 0.183 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| pdcp | `cp_mismatch_pct` |  | 0.9095 | 0.9095 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_lo_out_mv` |  | 26.98 | 26.98 | +0 (+0.0 %) |  |
+| pdcp | `cp_leak_na` |  | 0.5998 | 0.5998 | +0 (+0.0 %) |  |
+| pdcp | `pfd_reset_ps` |  | 15.16 | 15.16 | -0.0006 (-0.0 %) |  |
+| pdcp | `cp_power_uw` |  | 17.66 | 17.71 | +0.0522 (+0.3 %) |  |
+| pdcp | `pfd_power_uw` |  | 12.01 | 12.01 | -0.0002 (-0.0 %) |  |
+| pdcp | `pdcp_q_m20_fc` |  | 1.737 | 1.797 | +0.0599 (+3.4 %) |  |
+| pdcp | `pdcp_q_m5_fc` |  | 0.4119 | 0.4323 | +0.0203 (+4.9 %) |  |
+| pdcp | `pdcp_q_0_fc` |  | -0.08728 | -0.07841 | +0.00886 (+10.2 %) |  |
+| pdcp | `pdcp_q_p5_fc` |  | -0.5933 | -0.5942 | -0.000895 (-0.2 %) |  |
+| pdcp | `pdcp_q_p20_fc` |  | -2.011 | -2.043 | -0.0322 (-1.6 %) |  |
+| pdcp | `pdcp_gain_fc_per_ps` |  | -0.09372 | -0.09602 | -0.0023 (-2.5 %) |  |
+| pdcp | `pdcp_gain5_fc_per_ps` |  | -0.1005 | -0.1026 | -0.00212 (-2.1 %) |  |
+| pdcp | `pdcp_offset_ps` |  | -0.9021 | -0.7888 | +0.113 (+12.6 %) |  |
+| pdcp | `pdcp_clamp_hi_v` |  | 0.5468 | 0.5468 | +4e-05 (+0.0 %) |  |
+| pdcp | `pdcp_clamp_hi_drift_mv` |  | 0.0268 | 0.0135 | -0.0133 (-49.6 %) |  |
+| pdcp | `pdcp_clamp_hi_peak_v` |  | 0.5846 | 0.5803 | -0.00425 (-0.7 %) |  |
+| pdcp | `pdcp_clamp_lo_v` |  | 0.1848 | 0.1846 | -0.000221 (-0.1 %) |  |
+| pdcp | `pdcp_clamp_lo_drift_mv` |  | -0.299 | 0.1172 | +0.416 (+139.2 %) |  |
+| pdcp | `pdcp_clamp_lo_peak_v` |  | 0.1396 | 0.1444 | +0.00475 (+3.4 %) |  |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.005 | 0.001 | -0.004 (-80.0 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | missing | 0 | — | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0 / 0 | 0 / 0 | +0 / +0 |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 39.69 / 39.72 | 39.71 / 39.72 | +0.0179 (+0.0 %) / +0.001 (+0.0 %) |  |
+| regen | `regen_first_pulse_pct` |  | 48.93 / 49.37 | 48.2 / 49.07 | -0.726 (-1.5 %) / -0.308 (-0.6 %) |  |
+| regen | `regen_ck_slew_ps` |  | 38.55 / 54.64 | 52.94 / 74.06 | +14.4 (+37.3 %) / +19.4 (+35.5 %) |  |
+| regen | `regen_tpr_ps` |  | 36.01 / 37.82 | 37.49 / 39.48 | +1.48 (+4.1 %) / +1.66 (+4.4 %) |  |
+| regen | `regen_tpf_ps` |  | 39.2 / 41.05 | 41.08 / 43.29 | +1.88 (+4.8 %) / +2.24 (+5.4 %) |  |
+| regen | `regen_slew_ps` |  | 11.62 / 11.63 | 11.62 / 11.63 | +0 (+0.0 %) / +0.0074 (+0.1 %) |  |
+| regen | `regen_duty_dist_pct` |  | 1.021 / 0.5172 | 1.15 / 0.6096 | +0.129 (+12.7 %) / +0.0924 (+17.9 %) |  |
+| regen | `regen_power_uw` |  | 124.5 / 63.44 | 126.6 / 64.93 | +2.01 (+1.6 %) / +1.5 (+2.4 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 50.19 / 50.2 | 50.18 / 50.2 | -0.0066 (-0.0 %) / +0.0015 (+0.0 %) |  |
+| regen | `regen_strike_shift_ps` |  | missing | 1.853 / 0.133 | — |  |
+| div | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench div never uses {rscale}, which this row or its corners set |
+| bias | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench bias never uses {rscale}, which this row or its corners set |
+| dd | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench dd never uses {rscale}, which this row or its corners set |
+| samp | (whole bench) | | | | | **not run**: SIGNOFF ERROR: the deck of bench samp never uses {rscale}, which this row or its corners set |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.0252 | 0.9192 | +0.894 (+3547.6 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.21 / 0.21 | 0.2109 / 0.2109 | +0.000902 (+0.4 %) / +0.000902 (+0.4 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2625 / 0.2625 | 0.2634 / 0.2634 | +0.000906 (+0.3 %) / +0.000907 (+0.3 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4725 / 0.4725 | 0.4725 / 0.4725 | +1.4e-05 (+0.0 %) / +1.4e-05 (+0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.525 / 0.525 | 0.525 / 0.525 | +1.61e-05 (+0.0 %) / +1.6e-05 (+0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | 0.0172 | 0.9192 | +0.902 (+5244.2 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.0034 | 0.9097 | +0.906 (+26655.9 %) |  |
+| vmon | `vmon_shi_off_mv` |  | -0.0202 | -0.0062 | +0.014 (+69.3 %) |  |
+| vmon | `vmon_hi_off_mv` |  | -0.0252 | -0.0091 | +0.0161 (+63.9 %) |  |
+| enable | `enable_runts` | enable_runts (≤ 0 pulses) | 0 | 11 | +11 | **FAIL** |
+| enable | `disable_runts` | disable_runts (≤ 0 pulses) | 0 | 1 | +1 | **FAIL** |
+| enable | `enable_pulses_cg0` | enable_quiet (≤ 0 pulses) | 0 | 0 | +0 | pass |
+| enable | `enable_missing` | enable_missing (≤ 0 periods) | 0 | 27 | +27 | **FAIL** |
+| enable | `enable_min_pulse_pct` |  | 45.1 | 30 | -15.1 (-33.5 %) |  |
+
+6 failures in ff_rcslow; 4 benches refused by signoff, not run.
+
+<!-- end generated: crossings -->
