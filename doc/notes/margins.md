@@ -126,7 +126,7 @@ side in the loop's search, but the complement path's part stays.
 loads (or derive both sums through like paths), so that sn2 mirrors sp2. The bench's: judge against the outputs'
 measured duty, as at ss −40 °C.
 
-## The receiver's trim gain follows the passives
+## The receiver's trim gain spreads with the passives and with temperature
 **Seen.** `rx`, ff with rscale 1.2 and cscale 1.1 (schematic): trim range 20.7 % of T at ±63 (14.1 % at ff), worst
 step 0.609 % of T at 3.2 GHz and 0.542 % at 1.6 GHz (limit 0.4, `rx_trim_step`), and 5 dead code windows
 (`rx_dead`): at the window's top, code +63 with 40 % input at 3.2 and 1.6 GHz (the trim node's least swing 0 %
@@ -135,13 +135,17 @@ a 40 % input at 3.2 GHz moves from −48 to −35.
 
 **Cause.** Not traced into the legs. The trim moves an edge by a leg current into the trim nodes' capacitance
 (`Cf1`, `Cf2` and the band units, all × cscale); the legs' bias comes through the line's bias, whose reference
-resistor spreads with rscale. With both passives at the slow spread at ff the steps grow by 1.7×, so the
+resistor spreads with rscale. With both passives at the slow spread at ff the steps grow by 1.7×; the
 passives and the devices do not track each other in the trim's gain.
 
 The other side, `rx` at ss with rscale 0.8 and cscale 0.9 (schematic): range 11.5 % of T at 1.6 GHz toward
 negative codes, 12.1 % at 3.2 GHz (limit 13), step 0.27 %, no dead window; a 40 % input at 3.2 GHz centres at
 code −63 with 50.8 % left at the output (51.3 % at the window's low end), so the DCC search saturates there.
 
-**Mend (the receiver's).** Size the step for the slow passives' case (then check the range at the fast one, ss
+And at ss −40 °C (`rx`, schematic): range 23.7 % at 3.2 GHz and 27.9–28.8 % at 1.6 GHz, worst step 0.743 %,
+9 dead windows (codes ±63 at the window's top, −63 with 60 % input at mid-window at 3.2 GHz, +62 and +63 with
+40 % input at mid-window at 1.6 GHz). The trim's gain spreads with temperature as much as with the passives.
+
+**Mend (the receiver's).** Size the step for the largest gain (ss −40 °C, and ff with slow passives) (then check the range at the fast one, ss
 with rscale 0.8 and cscale 0.9), or derive the legs' current from a reference that tracks the trim nodes'
 capacitance; and keep a full edge at ±63 at the window's top with the larger current.
