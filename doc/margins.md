@@ -26,7 +26,8 @@ The 1× figures that each case is held against come from one of two places, and 
 
 `MARGIN_ARGS` narrows a run: `make margins MARGIN_ARGS="--benches regen,div --cases tt_w2"`. Add `--resume` to
 run only what has no finished folder yet, and `--table-only` to write the tables again from the folders. A
-bench left out is written in the table as not run, with the reason (`--not-run BENCH=reason`).
+bench left out is written in the table as not run, with the reason (`--not-run BENCH=reason`, or
+`--not-run BENCH@CASE=reason` for one case).
 
 The cases:
 
