@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gastrel.toml
 CORNER ?= tt
 
-.PHONY: test pytest blocks-lint signoff bench model plots tables clean logic logic-synth quad-sens
+.PHONY: test pytest blocks-lint signoff bench model plots tables clean logic logic-synth quad-sens margins crossings
 
 # The project's test command (README, .ci/run): measurement-code tests and the netlist rules.
 test: pytest blocks-lint
@@ -56,3 +56,19 @@ logic-synth:
 # the quadrature spread (bench quad's deck; prints no row).
 quad-sens:
 	QUAD_SENS=1 signoff sim $(CONFIG) quad --corner $(CORNER) --out build/quad-sens
+
+# Margins (doc/margins.md): every bench with every wire load doubled (wscale = 2) at tt, ss and ff, and each
+# block's shortest bench at the crossings, each figure against its 1x run and its row. Two ngspice processes
+# at once. BASE_RUN names a whole sign-off run's folder (build/signoff/gastrel) whose figures serve as the 1x
+# base where it ran the bench; without it every base is run here. MARGIN_ARGS narrows a run, e.g.
+# MARGIN_ARGS="--benches regen,div --cases tt_w2"; --table-only rewrites the tables from the run folders.
+BASE_RUN ?=
+BASE_LABEL ?= whole sign-off run
+MARGIN_ARGS ?=
+MARGIN_BASE = $(if $(BASE_RUN),--base-run $(BASE_RUN) --base-label "$(BASE_LABEL)")
+
+margins:
+	$(PYTHON) -m gastrel.margins margins --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS)
+
+crossings:
+	$(PYTHON) -m gastrel.margins crossings --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS)
