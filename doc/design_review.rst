@@ -67,7 +67,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - medium
      - Replica stage S0, dummy stage S5, every tap loaded alike.
      - ``loop`` (``static_phase_error``)
-     - Met: static error d0→d4 0.94 / 1.49 / 1.43 ps at tt / ss / ff from the model's codes (``loop``, whole sign-off run, schematic). ``quad`` is the third release's.
+     - Met: static error d0→d4 0.94 / 1.49 / 1.43 ps at tt / ss / ff from the model's codes (``loop``, whole sign-off run, schematic). ``quad``'s nominal worst spacing with the line at T ± 2 ps: 0.72 / 0.72 / 0.74 % of T at tt / ss / ff (``quad``, single-corner runs, schematic).
    * - R8
      - Lock qualification and the DCC search on transistors far exceed CI's time.
      - medium
@@ -92,7 +92,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - Starve harder; range budgeted at the search thresholds.
      - ``dline`` (``band_overlap``) at the corners and crossings
-     - Met at tt, ss and ff: each band tunes ≥ 14.6 % and adjacent bands overlap ≥ 52 % between the search thresholds (``dline``, schematic). At the crossings the overlap holds (73 %, 64 %) but the lock range misses: 2.94 GHz at ss −40 °C, 1.79 GHz at ff 125 °C 0.665 V (``dline``, schematic); listed.
+     - Met at tt, ss and ff: each band tunes ≥ 14.6 % and adjacent bands overlap ≥ 52 % between the search thresholds (``dline``, schematic). At the four crossings the overlap holds (64.6–76.5 %) but the lock range misses at both temperature crossings: 2.93 GHz at ss −40 °C, 1.80 GHz at ff 125 °C 0.665 V; with every wire load doubled the line reaches only 2.94 GHz at tt and 2.48 GHz at ss (``make crossings``, ``make margins``, ``dline``, schematic). Open, listed.
    * - R12
      - The receiver's trim stage stops the clock at some codes and ``vctrl`` levels; the high clamp let
        ``vctrl`` reach vdd − 50 mV with ``up`` held on.
@@ -162,8 +162,8 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - The quadrature budget had no share for the static error.
      - medium
      - Static error 0.5 % of the split; ``quad`` sets the line to T ± 2 ps.
-     - ``quad``
-     - Open: the mismatch bench is built with the third release.
+     - ``quad`` (``quadrature``)
+     - Built, row missed: ``quad`` sets d0→d4 to T ± 2 ps for each seed's own mismatch (two ``vctrl`` runs, interpolated) and reads 5.02 / 3.31 / 6.25 % of T at tt / ss / ff, seeds 1–10 (single-corner runs, schematic). The line stages' starved feet set most of it (81 % of a stage's variance, ``make quad-sens`` at tt). Open, listed.
    * - R23
      - A SAR trial moves a ``ckr`` edge by 20–40 ps at 1.6 GHz and the window samplers declare loss.
      - high
@@ -175,7 +175,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - The control's gain tracks the stage, so g stays in budget at every corner and crossing.
      - ``dline`` prints g per band; crossings
-     - Per band at vdd/2 g is 0.12–0.26 / 0.11–0.24 / 0.15–0.30 at tt / ss / ff and 0.11–0.28 at the crossings (``dline``, schematic); the steepest slope between the search thresholds reaches 0.389 at ff (whole sign-off run of 3d6993c), and the model's ff cold start ran at g = 0.41 in band 5. Open.
+     - Per band at vdd/2 g is 0.12–0.26 / 0.11–0.24 / 0.15–0.30 at tt / ss / ff and 0.11–0.28 at the crossings (``dline``, schematic); the steepest slope between the search thresholds reaches 0.389 at ff (whole sign-off run of 3d6993c), and the model's ff cold start ran at g = 0.41 in band 5. At the four crossings g at vdd/2 is 0.115–0.285, and the steepest slope reaches 0.36–0.37; with every wire load doubled 0.430 at ff (``make crossings``, ``make margins``, ``dline``, schematic). Open.
    * - S1
      - An input phase step reaches d0 and d4 alike, so a model with no pump passes a 20 % agreement row.
      - high

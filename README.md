@@ -57,8 +57,10 @@ documents and the plots changed. `signoff/pending` gives the reason for every ro
 | logic bench failures (0) | 0 of 387 checks | | | `logic`, model |
 | unknown outputs after reset, Icarus (0) | 0 | | | `logic` |
 | model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | 2 | `model`, model |
-| quadrature, mismatch seeds (≤ 1.5 %) | — | — | — | `quad` (third release) |
-| strike: bad pulses (0) | — | — | — | `strike` (third release) |
+| quadrature, mismatch seeds 1–10, line at T ± 2 ps (≤ 1.5 %) | 5.02 % | 3.31 % | 6.25 % | `quad`, schematic, single-corner runs |
+| strike, 5 fC on every node of one regenerator, 8 times a cycle, 3.2 and 1.6 GHz: bad pulses (0) | **0** | **0** | **0** | `strike`, schematic, single-corner runs |
+| strike: largest output edge shift (≤ 15 ps, stretch) | 9.74 ps | 15.87 ps | 8.28 ps | `strike`, schematic, single-corner runs |
+| chain strikes on p1, n1, on, op: rclk edges moved over T/10 (0, own row) | 0 | 0 | 0 | `regen`, schematic, single-corner runs |
 | relock after 10 µs standby (≤ 5 ps) | — | — | — | `model` (fourth release) |
 | drain-and-arm enable and disable: runts, pulses with cg = 0, missed pulses (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `enable`, schematic |
 | rclk edge shift for a strike on the local cg net (≤ 15 ps) | 0.007 ps | 0.015 ps | 0.005 ps | `regen`, schematic |
@@ -111,6 +113,27 @@ Tuning curves of the eight bands at tt (`dline` bench, tt, schematic, same run; 
 
 ![tuning curves](doc/dline_tuning.png)
 
+Third release: the margins. Its figures above and below come from single-corner runs of each bench
+(`signoff sim`, schematic) on the blocks of the second release, which this release leaves unchanged:
+
+- The strike campaign (`strike`) strikes 25 nets of one regenerator, 37 node and polarity cases, at eight
+  times a cycle at 3.2 and 1.6 GHz, 592 strikes a corner, with a junction diode on each struck diffusion.
+  No strike makes an extra, missing or short pulse at any corner; the largest edge shift is 15.87 ps at ss
+  (rcomb's node n5 struck up), over the 15 ps stretch row. The map of the worst shift by node and strike
+  time at tt is `doc/strike_map_tt.png` (`benches/plot_strike.py`).
+- Mismatch (`quad`) misses its row at every corner: the threshold offsets of the line stages' starved feet
+  set most of the spread (81 % of a stage's variance at tt). Closing it needs a stage that does not set its
+  delay through one low-density device; `doc/notes/quad.md` gives the sizes.
+- Every wire load doubled (`make margins`) and the crossings (`make crossings`) are tabled in
+  `doc/margins.md`, failures included: with doubled loads the line reaches 2.94 GHz at tt and 2.48 GHz at
+  ss, not 3.2; at ss −40 °C it reaches 2.93 GHz and at ff 125 °C 0.665 V only down to 1.80 GHz; the
+  receiver's trim step and dead windows miss at two crossings. Each miss is a row of `signoff/pending`.
+- The sizing tables (`make tables`, `doc/sizing.md`) give gm/ID, current a fin, gm/gds and fT of every
+  device flavour the blocks use, and the delay of a line stage and of an inverter, at tt, ss and ff.
+- A second circuit fault: both split-output inverters of a regenerator fed from the NAND's p-side net,
+  against the source paper's final figure. The regenerator bench's chain strikes catch it (1 / 2 / 1 bad
+  edges at tt / ss / ff on a patched copy, single-corner runs).
+
 Only `SIGNOFF PASS` from `signoff run signoff/gastrel.toml` is signed off. What is not met or not built yet is
 listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -129,6 +152,9 @@ means that every failing item is on the pending list.
 - One bench at one corner while designing: `make bench B=dline CORNER=tt`
   (`signoff sim signoff/gastrel.toml dline --corner tt`). `make logic` runs the logic bench and
   `make logic-synth` synthesises the logic with Yosys.
+- Longer sweeps, outside CI, with their results recorded in `doc/`: `make margins` (every bench with every
+  wire load doubled), `make crossings` (each block's shortest bench at the crossings), `make tables` (the
+  sizing tables, about 8 minutes on one core) and `make quad-sens` (which devices set the mismatch spread).
 
 ## Lock, as the loop bench judges it
 
