@@ -19,7 +19,7 @@ from typing import NamedTuple, Sequence
 
 import numpy as np
 
-from gastrel import measure
+from gastrel import measure, mismatch
 
 UP = "up"
 DOWN = "down"
@@ -60,11 +60,14 @@ class Node(NamedTuple):
 
 
 def _fins(params: str, name: str) -> int:
-    m = re.search(r"\bnfin\s*=\s*(\d+)\b", params, re.IGNORECASE)
-    if not m:
-        raise StrikeError(f"{name}: no nfin in {params!r}")
-    mult = re.search(r"\bm\s*=\s*(\d+)\b", params, re.IGNORECASE)
-    return int(m.group(1)) * (int(mult.group(1)) if mult else 1)
+    """nfin * m of a device (gastrel.mismatch.fins), as a whole number."""
+    try:
+        n = mismatch.fins(params)
+    except ValueError as exc:
+        raise StrikeError(f"{name}: {exc}") from exc
+    if n != int(n):
+        raise StrikeError(f"{name}: {n} fins is not a whole number")
+    return int(n)
 
 
 def device_type(model: str) -> str:

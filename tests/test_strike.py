@@ -6,6 +6,7 @@ import pytest
 
 from gastrel import flatten
 from gastrel import strike as s
+from test_measure import clock  # the trapezoid clock of the measurement tests
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "wrdata"
@@ -162,14 +163,8 @@ def test_schedule_steps_phase_and_spacing():
 # verdict
 
 
-def wave(rises, falls, t_end, tr=20 * PS, dt=1 * PS):
-    pts = [(0.0, 0.0)]
-    for r, f in zip(rises, falls):
-        pts += [(r - tr / 2, 0.0), (r + tr / 2, VDD), (f - tr / 2, VDD), (f + tr / 2, 0.0)]
-    pts.append((t_end, 0.0))
-    bt, bv = zip(*pts)
-    t = np.arange(0.0, t_end, dt)
-    return t, np.interp(t, bt, bv)
+def wave(rises, falls, t_end):
+    return clock(rises, falls, t_end, dt=1 * PS)
 
 
 def ref_and_strikes(n=24):
