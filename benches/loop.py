@@ -90,10 +90,12 @@ def calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in):
 def main():
     corner, vdd, work = benchdeck.command_env()
     t_start = time.time()
-    print(f"# fitting the model at {corner}", flush=True)
-    fits = model.fit(work / "fit", corner, vdd)
+    print(f"# fitting the model at {corner}, building the logic beside it", flush=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        logic = pool.submit(model.build_logic, work)
+        fits = model.fit(work / "fit", corner, vdd)
+        lib = logic.result()
     print(fits.summary)
-    lib = model.build_logic(work)
     print(f"# calibrating the model and running the transistor loop at {len(RUNS)} inputs in parallel", flush=True)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [(tag, pool.submit(calibrated_run, fits, lib, corner, vdd, work, tag, f_in, duty_in))

@@ -1,6 +1,8 @@
 """Bench `model`: the fitted behavioural loop through a cold start at 1.6 and 3.2 GHz, and a drift case."""
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,40 @@ from gastrel import benchdeck, measure  # noqa: E402
 DUTY_IN = 0.40
 CASES = (("c16", 1.6e9, False), ("c32", 3.2e9, True))
 N_RESP = 40
+JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # cases at once
+
+
+def run_case(fits, lib, work, name, f_in, drift):
+    """One cold start (and drift) of the model, then its static phase error: (lines, good)."""
+    out = [f"# {name}: cold start at {f_in / 1e9:.1f} GHz, {DUTY_IN * 100:.0f} % input"
+           + (", then drift" if drift else "")]
+    c = gm.calibrate(fits, f_in, DUTY_IN, work / name, drift=drift, cosim_lib=lib)
+    out += [f"{name}_band = {c.band}",
+            f"{name}_vctrl_v = {c.vctrl:.4f}",
+            f"{name}_code = {c.code}",
+            f"{name}_duty_err_pred_pct = {c.duty_pred * 100:.3f}",
+            f"{name}_duty_err_run_pct = {max(abs(d - 0.5) for d in c.duty_taps) * 100:.3f}",
+            f"{name}_t_lock_ns = {c.t_lock * 1e9:.1f}",
+            f"{name}_t_cal_ns = {c.t_cal * 1e9:.1f}",
+            f"{name}_locked = {c.locked}",
+            f"{name}_cal_done = {c.cal_done}",
+            f"{name}_cal_fail = {c.cal_fail}",
+            f"{name}_low_margin = {c.low_margin}",
+            f"{name}_loss = {c.loss}",
+            f"{name}_loop_gain = {fits.loop_gain(c.band, c.vctrl):.3f}",
+            f"{name}_run_s = {c.wall:.1f}"]
+    if drift:
+        out.append(f"{name}_drift_held = {c.drift_held}")
+    good = c.cal_done == 1 and c.locked == 1 and c.cal_fail == 0
+
+    # static phase error: the found state held, 1 ps steps
+    if good:
+        err = np.array(gm.response(fits, c.band, c.code, c.vctrl, f_in, DUTY_IN, work / f"{name}_spe",
+                                   n_cycles=N_RESP))
+        verdict = measure.lock_verdict(err, n=16)
+        out += [f"{name}_spe_ps = {verdict.static_error * 1e12:.3f}",
+                f"{name}_spe_locked = {int(verdict.locked)}"]
+    return out, good
 
 
 def main():
@@ -22,46 +58,22 @@ def main():
     corner, vdd, work = benchdeck.command_env()
 
     # block decks and fits
-    print(f"# model, corner {corner}: block decks", flush=True)
-    fits = gm.fit(work / "fit", corner, vdd)
+    print(f"# model, corner {corner}: block decks, and the logic for d_cosim beside them", flush=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        logic = pool.submit(gm.build_logic, work)
+        fits = gm.fit(work / "fit", corner, vdd)
+        lib = logic.result()
     print(fits.summary, flush=True)
     print(f"fit_wall_s = {time.time() - t0:.1f}", flush=True)
 
-    # logic for d_cosim
-    lib = gm.build_logic(work)
-
-    ok = 0
-    for name, f_in, drift in CASES:
-        print(f"# {name}: cold start at {f_in / 1e9:.1f} GHz, {DUTY_IN * 100:.0f} % input"
-              + (", then drift" if drift else ""), flush=True)
-        c = gm.calibrate(fits, f_in, DUTY_IN, work / name, drift=drift, cosim_lib=lib)
-        print(f"{name}_band = {c.band}")
-        print(f"{name}_vctrl_v = {c.vctrl:.4f}")
-        print(f"{name}_code = {c.code}")
-        print(f"{name}_duty_err_pred_pct = {c.duty_pred * 100:.3f}")
-        print(f"{name}_duty_err_run_pct = {max(abs(d - 0.5) for d in c.duty_taps) * 100:.3f}")
-        print(f"{name}_t_lock_ns = {c.t_lock * 1e9:.1f}")
-        print(f"{name}_t_cal_ns = {c.t_cal * 1e9:.1f}")
-        print(f"{name}_locked = {c.locked}")
-        print(f"{name}_cal_done = {c.cal_done}")
-        print(f"{name}_cal_fail = {c.cal_fail}")
-        print(f"{name}_low_margin = {c.low_margin}")
-        print(f"{name}_loss = {c.loss}")
-        print(f"{name}_loop_gain = {fits.loop_gain(c.band, c.vctrl):.3f}")
-        print(f"{name}_run_s = {c.wall:.1f}")
-        if drift:
-            print(f"{name}_drift_held = {c.drift_held}")
-        good = c.cal_done == 1 and c.locked == 1 and c.cal_fail == 0
-        ok += int(good)
-
-        # static phase error: the found state held, 1 ps steps
-        if good:
-            err = np.array(gm.response(fits, c.band, c.code, c.vctrl, f_in, DUTY_IN, work / f"{name}_spe",
-                                       n_cycles=N_RESP))
-            verdict = measure.lock_verdict(err, n=16)
-            print(f"{name}_spe_ps = {verdict.static_error * 1e12:.3f}")
-            print(f"{name}_spe_locked = {int(verdict.locked)}")
-        sys.stdout.flush()
+    # the cases at once
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = [pool.submit(run_case, fits, lib, work, *case) for case in CASES]
+        ok = 0
+        for job in jobs:
+            lines, good = job.result()
+            print("\n".join(lines), flush=True)
+            ok += int(good)
 
     print(f"model_cold_start_ok = {ok}")
     print(f"model_cases = {len(CASES)}")

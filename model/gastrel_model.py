@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,6 +47,9 @@ PUMP_TOFF = (-10e-12, 10e-12)
 PUMP_STEP = 0.01
 DD_SPAN = 0.02
 DD_STEPS = 5
+# block decks at once: line, pump, and the receiver's and the detector's two each (the line's points
+# chain their run lengths and periods, so its deck stays whole)
+FIT_JOBS = int(os.environ.get("GASTREL_JOBS", "6"))
 
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
 
@@ -328,8 +332,8 @@ def pump_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-def rx_deck(vdd):
-    """Receiver on the line's bias: ckr duty for each trim code, at the two vctrl values RX_VC."""
+def rx_deck(vdd, j):
+    """Receiver on the line's bias: ckr duty for each trim code, at vctrl RX_VC[j]."""
     per = 1.0 / RX_F
     b2, b1, b0 = (RX_BAND >> 2) & 1, (RX_BAND >> 1) & 1, RX_BAND & 1
     lines = [f"* gastrel model: receiver duty per trim code", _header(),
@@ -359,22 +363,21 @@ def rx_deck(vdd):
               "xs0 ckr d0 band2 band1 band0 vbn vbp vdd 0 dl_stage", "Cd0 d0 0 {1f*wscale}",
               f"vrst rst_n 0 {vdd}", "xdiv ckf rst_n lclk vdd 0 div8",
               ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
-    for j, frac in enumerate(RX_VC):
-        lines += [f"alterparam vcx = {frac * vdd:.5f}"]
-        for i, c in enumerate(RX_CODES):
-            k = f"{j}_{i}"
-            lines += [f"alterparam code = {c}", "reset", f"tran 1p {3.3 * per + 0.6e-9:.5g}",
-                      f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td=0.6n",
-                      f"meas tran rb{k} when v(ckr)={vdd / 2} rise=2 td=0.6n",
-                      f"meas tran fa{k} when v(ckr)={vdd / 2} fall=1 td=$&ra{k}",
-                      f"let du{k} = (fa{k} - ra{k})/(rb{k} - ra{k})",
-                      f"echo rx_point {j} {c} $&du{k}"]
+    lines += [f"alterparam vcx = {RX_VC[j] * vdd:.5f}"]
+    for i, c in enumerate(RX_CODES):
+        k = f"{j}_{i}"
+        lines += [f"alterparam code = {c}", "reset", f"tran 1p {3.3 * per + 0.6e-9:.5g}",
+                  f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td=0.6n",
+                  f"meas tran rb{k} when v(ckr)={vdd / 2} rise=2 td=0.6n",
+                  f"meas tran fa{k} when v(ckr)={vdd / 2} fall=1 td=$&ra{k}",
+                  f"let du{k} = (fa{k} - ra{k})/(rb{k} - ra{k})",
+                  f"echo rx_point {j} {c} $&du{k}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dd_deck(vdd):
-    """Duty detector: the duty at which dd_out turns, by bisection, chop 0 and 1."""
+def dd_deck(vdd, c):
+    """Duty detector: the duty at which dd_out turns, by bisection, at chop c."""
     per = 312.5e-12
     lines = [f"* gastrel model: duty detector threshold", _header(),
              f".include {ROOT}/blocks/regen.sp", f".include {ROOT}/blocks/ckload.sp", ".option rshunt=1e10",
@@ -394,17 +397,16 @@ def dd_deck(vdd):
     # first, 1.9 ns, seven of its slow time constants). The first decision is not the comparator's steady
     # one: it turns at a0 = 48.45 % where the second turns at 49.49 % (ss). The input's duty is that of a0
     # itself, at the regenerator's output.
-    for c in (0, 1):
-        lines += [f"set lo = {0.5 - DD_SPAN}", f"set hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
-        for k in range(DD_STEPS):
-            lines += ["let mid = ($lo + $hi)/2", 'set mids = "$&mid"', "alterparam duty = $mids", "reset",
-                      "tran 2p 4.7n",
-                      f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}",
-                      f"meas tran ar{c}{k} when v(a0)={vdd / 2} rise=3",
-                      f"meas tran af{c}{k} when v(a0)={vdd / 2} fall=1 td=$&ar{c}{k}",
-                      f"let da = (af{c}{k} - ar{c}{k})/{per}",
-                      "if o = 1", 'set hi = "$mids"', "else", 'set lo = "$mids"', "end"]
-        lines += ["let th = ($lo + $hi)/2", "let tha = th + da - $mids", f"echo dd_point {c} $&th $&tha"]
+    lines += [f"set lo = {0.5 - DD_SPAN}", f"set hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
+    for k in range(DD_STEPS):
+        lines += ["let mid = ($lo + $hi)/2", 'set mids = "$&mid"', "alterparam duty = $mids", "reset",
+                  "tran 2p 4.7n",
+                  f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}",
+                  f"meas tran ar{c}{k} when v(a0)={vdd / 2} rise=3",
+                  f"meas tran af{c}{k} when v(a0)={vdd / 2} fall=1 td=$&ar{c}{k}",
+                  f"let da = (af{c}{k} - ar{c}{k})/{per}",
+                  "if o = 1", 'set hi = "$mids"', "else", 'set lo = "$mids"', "end"]
+    lines += ["let th = ($lo + $hi)/2", "let tha = th + da - $mids", f"echo dd_point {c} $&th $&tha"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -418,13 +420,19 @@ def _run(text, workdir, name, timeout_s=1200):
 
 
 def fit(workdir, corner, vdd):
-    """Run the block decks at this corner (in workdir) and fit the model's parameters."""
+    """Run the block decks at this corner (in workdir), at once, and fit the model's parameters."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    wall = {}
+    decks = {"fit_line": line_deck(vdd), "fit_pump": pump_deck(vdd),
+             **{f"fit_dd{c}": dd_deck(vdd, c) for c in (0, 1)},
+             **{f"fit_rx{j}": rx_deck(vdd, j) for j in range(len(RX_VC))}}
+    with ThreadPoolExecutor(max_workers=FIT_JOBS) as pool:
+        runs = {name: pool.submit(_run, text, workdir, name) for name, text in decks.items()}
+        logs = {name: job.result()[0] for name, job in runs.items()}
+        wall = {name: job.result()[1] for name, job in runs.items()}
 
     # pump
-    log, wall["pump"] = _run(pump_deck(vdd), workdir, "fit_pump")
+    log = logs["fit_pump"]
     dc = pump_dc(workdir)
     q = parse_points(log, "pump_charge", 2, len(PUMP_TOFF))
     trst = parse_points(log, "pump_reset", 1, 1)[0, 0]
@@ -433,15 +441,13 @@ def fit(workdir, corner, vdd):
     c_loop = 500e-15 * float(os.environ.get("SIGNOFF_CSCALE", "1"))
 
     # receiver
-    log, wall["rx"] = _run(rx_deck(vdd), workdir, "fit_rx")
-    rx = parse_points(log, "rx_point", 3, len(RX_VC) * len(RX_CODES)).reshape(len(RX_VC), len(RX_CODES), 3)
+    rx = np.stack([parse_points(logs[f"fit_rx{j}"], "rx_point", 3, len(RX_CODES)) for j in range(len(RX_VC))])
     if np.any(np.diff(rx[:, :, 2], axis=1) <= 0):
         print("# rx: ckr duty is not monotonic in the code", flush=True)
     rshift = rx_shift(rx[:, :, 2], 1.0 / RX_F, RX_DUTY_IN)
 
     # duty detector
-    log, wall["dd"] = _run(dd_deck(vdd), workdir, "fit_dd")
-    ddp = parse_points(log, "dd_point", 3, 2)
+    ddp = np.vstack([parse_points(logs[f"fit_dd{c}"], "dd_point", 3, 1) for c in (0, 1)])
     # A bisection that never turned ends half a step inside its span: the threshold lies outside.
     edge = DD_SPAN * (1 - 2.0 ** -DD_STEPS) - 1e-9
     for c in (0, 1):
@@ -450,8 +456,7 @@ def fit(workdir, corner, vdd):
     th = (float(ddp[0, 2]), float(ddp[1, 2]))
 
     # line
-    log, wall["line"] = _run(line_deck(vdd), workdir, "fit_line")
-    pts = parse_points(log, "line_point", 7, 8 * LINE_POINTS)
+    pts = parse_points(logs["fit_line"], "line_point", 7, 8 * LINE_POINTS)
     if np.any(pts[:, 2] > 1.5 * pts[:, 6]):
         raise FitError("line: a delay over 1.5 periods (a pulse lost in the line)")
     vc = line_points(vdd)

@@ -9,7 +9,11 @@ Every figure it gives is a model figure and is printed as such by bench `model`.
 ## Block decks and fits
 
 `fit(workdir, corner, vdd)` in `model/gastrel_model.py` runs four decks through the corner's
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them:
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them. The receiver's deck runs as two, one for each
+vctrl, and the detector's as two, one for each chop value, so six ngspice processes run at once
+(`GASTREL_JOBS` sets fewer); each run in them is the same as in one deck, and the fits are the same to the
+last printed digit (bench `model` at tt against the whole sign-off run of 951a48d, schematic). The line's deck stays whole: each point's period and run length
+come from the points before it.
 
 | deck | what it runs | fit |
 |---|---|---|
