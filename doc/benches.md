@@ -186,12 +186,16 @@ model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree
 | `quad`, ss | — | 946 | line runs 78, nominal runs 2 × 2, then 40 seed runs and 3 longer reruns on two processes (about 45 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches) | 2 ps step, KLU, three read periods from the third d4 edge |
 | `quad`, ff | — | 1010 | as at ss; three runs fell back to Sparse | as at ss |
 | `enable`, tt | 371 | 202 | one 11.6 ns transient at 1 ps | cg changes 2 ns after rx_on falls (the logic waits 5 ns), 11 enabled periods for 16; KLU |
+| `model`, tt, fit decks at once | 1553 in the whole run of 951a48d | 560 | fit 268 (line 268, dd 131 and 148, rx 93 and 94, pump 88, all at once), logic build 19 beside it, cold starts 263 (1.6 GHz) and 142 (3.2 GHz) at once | the fit's six decks and the two cold starts as parallel processes; every figure as in the whole run |
+| `agree`, ss, fit decks at once | 1818 in the whole run of 951a48d | 840 | fit 315 (the line's deck), logic build 23 beside it, calibration 94, transistor runs 301 and 416 at once | as `model`; every figure as in the whole run |
 
 The transistor runs of `loop` need what they run: the lock row judges the last 32 reference cycles, and the
 fitted loop sets the settling before them (30 cycles at 3.2 GHz, 15 at 1.6 GHz at tt); at tt the
 transistors settled within 2 ps in 26 cycles where the fitted loop predicted 23 (schematic, before the second
 cuts). Of `loop`'s and `agree`'s time,
-the fit is about 40 to 55 %, the model's two cold starts about 15 %, and the transistor runs the rest.
+the fit was about 40 to 55 %, the model's two cold starts about 15 %, and the transistor runs the rest. The
+fit's decks now run as six processes at once, so that its wall time is that of the line's deck, 225 to 315 s;
+its CPU time is the same.
 
 In the whole sign-off run of commit 3d6993c (every bench at tt, ss and ff at once on 8 cores), the runs took
 (s, tt / ss / ff): `loop` 2001 / 2064 / 2167, `agree` 1657 / 1582 / 1667, `model` 1600 / 1573 / 1637, `rxdd`

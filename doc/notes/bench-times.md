@@ -28,8 +28,24 @@ where the fitted loop predicts 23.
    changing 2 ns after `rx_on` falls and 11 enabled periods (202 s against 371 s). In the whole run `dline`
    fell from 673–726 s to 393–411 s and `enable` from 308–329 s to 173–222 s; `model`'s fit itself did not
    get shorter, since its line deck now runs each band at the period that locks in it.
+4. The model's block decks at once, and the runs that need no other run beside them: the receiver's deck
+   split into one deck a vctrl value and the detector's into one a chop value, so that the fit runs six
+   ngspice processes (line, pump, two receiver, two detector), with the logic built for `d_cosim` beside
+   them; `model`'s two cold starts at once, as `loop`'s and `agree`'s runs already were. The fits are the
+   same to the last printed digit, and `model` at tt and `agree` at ss print every figure as in the whole
+   sign-off run of 951a48d. `model` at tt took 560 s (fit 268 s, cold starts 263 and 142 s at once) and
+   `agree` at ss 840 s (fit 315 s, calibration 94 s, transistor runs 301 and 416 s at once), single-corner
+   runs on the shared machine (load 4 to 9). This cuts the wall time, not the CPU time: the line's deck (225–315
+   s) stays whole, since each of its points takes its run length and period from the points before it (split
+   in two, the fit moved band 4's delay at vc_hi by 1.0 ps at tt, and the split was dropped). It shortens the
+   faults check most, which reruns `agree` two corners at a time on an otherwise idle machine, and the end of
+   the spec group. `quad` reads each seed from one transistor run and the nominal's slopes (the quadrature
+   note), and the receiver's rows lead the project's own, so that `rx`, the longest of its benches, starts
+   before the short ones.
 
-**Not yet tried.** The fit's four block decks as parallel processes (about 500 s less wall time for each of
-`model`, `loop` and `agree` on an idle machine, no less CPU); the receiver's fit deck at a 2 ps step. Three
-fits a corner stay as long as `loop`, `agree` and `model` each re-measure what they need. Listed in
-`signoff/pending` as `bench-times`.
+**Not yet tried.** A longer time step than R15's 2 ps where a run is bound by its step cap (`rxdd`'s 1.6 GHz
+search, 1.7 ps a point on average, and the sweeps of `rx`), each confirmed against 2 and 1 ps at every corner.
+The sign-off stays CPU-bound: its spec group kept 8 cores busy for 4778 s in the whole run of 951a48d, about
+ten core-hours, so 30 minutes on 8 cores needs about a third of that simulation, and three fits a corner stay
+as long as `loop`, `agree` and `model` each re-measure what they need. Listed in `signoff/pending` as
+`bench-times`.
