@@ -119,20 +119,21 @@ def netlist(subckts, instances, offsets):
 PHASES = ("rclk0", "rclk90", "rclk180", "rclk270")
 
 
-def spacing_errors(path, names, period, level, t_from, t_to=None, periods_min=3):
-    """Mean spacing error of each adjacent output pair, s, from a wrdata file.
+def spacing_errors(waves, period, level, t_from, t_to=None, periods_min=3):
+    """Mean spacing error of each adjacent output pair, s, from waveforms already read.
 
-    The file holds the four outputs (among `names`, in the order written). Rising edges cross `level`; the
-    pairs are rclk0 -> rclk90 -> rclk180 -> rclk270 -> rclk0 of the next cycle, and each pair's error,
-    spacing - T/4, is averaged over its edges from t_from to t_to (measure.spacing). Fewer than `periods_min`
-    spacings of a pair raise, as does a missing or garbled file. Returns {pair: error}."""
-    w = measure.read_wrdata(path, names)
-    rises = [measure.edges(w["time"], w[p], level, "rise") for p in PHASES]
+    `waves` is measure.read_wrdata's {name: values} holding "time" and the four outputs. Rising edges cross
+    `level`; the pairs are rclk0 -> rclk90 -> rclk180 -> rclk270 -> rclk0 of the next cycle, and each pair's
+    error, spacing - T/4, is averaged over its edges from t_from to t_to (measure.spacing). Fewer than
+    `periods_min` spacings of a pair raise, as does a missing output. Returns {pair: error}."""
+    missing = [n for n in ("time",) + PHASES if n not in waves]
+    if missing:
+        raise ValueError(f"no waveform of {', '.join(missing)}")
+    rises = [measure.edges(waves["time"], waves[p], level, "rise") for p in PHASES]
     s = measure.spacing(rises, period, t_from=t_from, t_to=t_to)
     for pair, err in s.errors.items():
         if err.size < periods_min:
-            raise ValueError(f"{path}: {err.size} spacings of {pair} after {t_from:.4g} s, "
-                             f"{periods_min} needed")
+            raise ValueError(f"{err.size} spacings of {pair} after {t_from:.4g} s, {periods_min} needed")
     return dict(s.mean)
 
 
@@ -153,3 +154,20 @@ def at_delay(d_a, errors_a, d_b, errors_b, d_target):
         raise ValueError("the two runs measured different pairs")
     x = (d_target - d_a) / (d_b - d_a)
     return {k: errors_a[k] + x * (errors_b[k] - errors_a[k]) for k in errors_a}
+
+
+def slopes(d_a, values_a, d_b, values_b):
+    """Each figure's change per second of line delay between two runs at line delays d_a and d_b."""
+    if d_a == d_b:
+        raise ValueError("two runs at the same line delay give no slope")
+    if set(values_a) != set(values_b):
+        raise ValueError("the two runs measured different figures")
+    return {k: (values_b[k] - values_a[k]) / (d_b - d_a) for k in values_a}
+
+
+def along(d_run, values, slope, d_target):
+    """Each figure at line delay d_target on the straight line through one run at line delay d_run with the
+    given slopes ({figure: per second of line delay}, as slopes() gives them)."""
+    if set(values) != set(slope):
+        raise ValueError("the run and the slopes name different figures")
+    return {k: values[k] + slope[k] * (d_target - d_run) for k in values}

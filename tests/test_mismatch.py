@@ -11,6 +11,7 @@ from gastrel import flatten, measure, mismatch
 PS = 1e-12
 VDD = 0.7
 CASES = Path(__file__).parent / "cases" / "wrdata"
+NAMES = list(mismatch.PHASES)
 
 LEAF = """
 .subckt inv a y vdd vss
@@ -146,7 +147,7 @@ def test_spacing_one_tap_moved_both_orders(tmp_path):
     T = 400 * PS
     # rclk90 6 ps late, rclk180 2 ps late: 0-90 +6, 90-180 -4, 180-270 -2, 270-0 0
     f = write_outputs(tmp_path / "a.txt", T, [0, 6, 2, 0])
-    e = mismatch.spacing_errors(f, mismatch.PHASES, T, VDD / 2, t_from=0)
+    e = mismatch.spacing_errors(measure.read_wrdata(f, NAMES), T, VDD / 2, t_from=0)
     assert e["0-90"] == pytest.approx(6 * PS, abs=1e-15)
     assert e["90-180"] == pytest.approx(-4 * PS, abs=1e-15)
     assert e["180-270"] == pytest.approx(-2 * PS, abs=1e-15)
@@ -154,7 +155,7 @@ def test_spacing_one_tap_moved_both_orders(tmp_path):
     assert mismatch.worst(e) == ("0-90", pytest.approx(6 * PS, abs=1e-15))
     # the other order: rclk90 2 ps late, rclk180 8 ps late: 0-90 +2, 90-180 +6, 180-270 -8
     f = write_outputs(tmp_path / "b.txt", T, [0, 2, 8, 0])
-    e = mismatch.spacing_errors(f, mismatch.PHASES, T, VDD / 2, t_from=0)
+    e = mismatch.spacing_errors(measure.read_wrdata(f, NAMES), T, VDD / 2, t_from=0)
     assert mismatch.worst(e) == ("180-270", pytest.approx(-8 * PS, abs=1e-15))
 
 
@@ -162,12 +163,12 @@ def test_spacing_wraps_around(tmp_path):
     T = 625 * PS
     # rclk270 7 ps early: 180-270 -7 and 270 -> the next cycle's rclk0 +7; the first wins the tie
     f = write_outputs(tmp_path / "w.txt", T, [0, 0, 0, -7])
-    e = mismatch.spacing_errors(f, mismatch.PHASES, T, VDD / 2, t_from=0)
+    e = mismatch.spacing_errors(measure.read_wrdata(f, NAMES), T, VDD / 2, t_from=0)
     assert e["270-0"] == pytest.approx(7 * PS, abs=1e-15)
     assert mismatch.worst(e) == ("180-270", pytest.approx(-7 * PS, abs=1e-15))
     # rclk0 3 ps late, rclk270 4 ps early: 0-90 -3, 180-270 -4, and 270-0 +7 is the worst, through the wrap
     f = write_outputs(tmp_path / "w2.txt", T, [3, 0, 0, -4])
-    e = mismatch.spacing_errors(f, mismatch.PHASES, T, VDD / 2, t_from=0)
+    e = mismatch.spacing_errors(measure.read_wrdata(f, NAMES), T, VDD / 2, t_from=0)
     assert e["0-90"] == pytest.approx(-3 * PS, abs=1e-15)
     assert mismatch.worst(e) == ("270-0", pytest.approx(7 * PS, abs=1e-15))
 
@@ -176,20 +177,29 @@ def test_spacing_window_and_too_few_periods(tmp_path):
     T = 400 * PS
     f = write_outputs(tmp_path / "a.txt", T, [0, 6, 2, 0], n=4)
     with pytest.raises(ValueError, match="needed"):
-        mismatch.spacing_errors(f, mismatch.PHASES, T, VDD / 2, t_from=2.5 * T, periods_min=3)
+        mismatch.spacing_errors(measure.read_wrdata(f, NAMES), T, VDD / 2, t_from=2.5 * T,
+                                periods_min=3)
+
+
+def test_spacing_missing_output_fails(tmp_path):
+    w = measure.read_wrdata(write_outputs(tmp_path / "a.txt", 400 * PS, [0, 6, 2, 0]), NAMES)
+    del w["rclk180"]
+    with pytest.raises(ValueError, match="rclk180"):
+        mismatch.spacing_errors(w, 400 * PS, VDD / 2, t_from=0)
 
 
 def test_spacing_missing_or_garbled_file_fails(tmp_path):
+    # the bench reads each run's file once, with measure.read_wrdata, before the spacing
     with pytest.raises(measure.WrdataError):
-        mismatch.spacing_errors(tmp_path / "none.txt", mismatch.PHASES, 400 * PS, VDD / 2, t_from=0)
+        measure.read_wrdata(tmp_path / "none.txt", NAMES)
     bad = tmp_path / "bad.txt"
     text = write_outputs(tmp_path / "ok.txt", 400 * PS, [0, 0, 0, 0]).read_text().splitlines()
     text[40] = text[40].replace("e", "O", 1)
     bad.write_text("\n".join(text) + "\n")
     with pytest.raises(measure.WrdataError):
-        mismatch.spacing_errors(bad, mismatch.PHASES, 400 * PS, VDD / 2, t_from=0)
+        measure.read_wrdata(bad, NAMES)
     with pytest.raises(measure.WrdataError):
-        mismatch.spacing_errors(CASES / "garbled.txt", mismatch.PHASES, 400 * PS, VDD / 2, t_from=0)
+        measure.read_wrdata(CASES / "garbled.txt", NAMES)
 
 
 # ---- worst and the line's delay ---------------------------------------------------------------------------
@@ -216,3 +226,28 @@ def test_at_delay_interpolates_and_extrapolates():
         mismatch.at_delay(310e-12, a, 310e-12, b, 312e-12)
     with pytest.raises(ValueError):
         mismatch.at_delay(310e-12, a, 314e-12, {"0-90": 0.0}, 312e-12)
+
+
+def test_slopes_and_reading_along_them():
+    a = {"0-90": -3e-12, "90-180": 1e-12}
+    b = {"0-90": -6e-12, "90-180": 2e-12}
+    # line 310 ps -> 314 ps: 0-90 falls 0.75 ps a ps of line delay, 90-180 rises 0.25
+    k = mismatch.slopes(310e-12, a, 314e-12, b)
+    assert k["0-90"] == pytest.approx(-0.75, abs=1e-12)
+    assert k["90-180"] == pytest.approx(0.25, abs=1e-12)
+    # the same slopes in the other order of the runs
+    assert mismatch.slopes(314e-12, b, 310e-12, a) == pytest.approx(k, abs=1e-12)
+    # one run at 320 ps with its own errors, read 2 ps below and above
+    run = {"0-90": 5e-12, "90-180": -2e-12}
+    lo = mismatch.along(320e-12, run, k, 318e-12)
+    hi = mismatch.along(320e-12, run, k, 322e-12)
+    assert lo["0-90"] == pytest.approx(6.5e-12, abs=1e-18)
+    assert lo["90-180"] == pytest.approx(-2.5e-12, abs=1e-18)
+    assert hi["0-90"] == pytest.approx(3.5e-12, abs=1e-18)
+    assert hi["90-180"] == pytest.approx(-1.5e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        mismatch.slopes(310e-12, a, 310e-12, b)
+    with pytest.raises(ValueError):
+        mismatch.slopes(310e-12, a, 314e-12, {"0-90": 0.0})
+    with pytest.raises(ValueError):
+        mismatch.along(320e-12, run, {"0-90": 1.0}, 318e-12)
