@@ -17,6 +17,8 @@ FREQS = (3.2e9, 1.6e9)
 STEP = float(os.environ.get("QUAD_STEP", "2e-12"))   # R15: 2 ps, checked against 1 ps at tt
 OFFSET = 2e-12              # static phase error d0 -> d4 either side of T
 DV_SLOPE = 0.015            # second nominal run, V from the lock vctrl towards one period
+DV_MIN = 0.004              # least vctrl step between a seed's two runs
+FAR = 6e-12                 # a seed's second run this far from T takes a third
 SETTLE = 2                  # periods after the first d4 edge before the spacing is read
 MEASURE = 3                 # periods averaged
 TAPS = ("d0", "d1", "d2", "d3", "d4")
@@ -168,34 +170,35 @@ def combine(a, b, d_target):
     return out
 
 
-def slopes(a, b):
-    """Each pair error's, stage's and regenerator's change per second of line delay between runs a and b."""
-    return {key: mismatch.slopes(a["line"], a[key], b["line"], b[key]) for key in ("pairs", "stages", "regen")}
-
-
-def along(a, slope, d_target):
-    """Figures at line delay d_target on the straight line through run a with the given slopes."""
-    return {key: mismatch.along(a["line"], a[key], slope[key], d_target) for key in ("pairs", "stages", "regen")}
-
-
-# The loop sets d0 -> d4 to one period for each seed's own mismatch. Each seed runs once, at the nominal
-# line's vctrl for T, and its pair errors, stage and regenerator delays are read at T - 2 ps and T + 2 ps (the
-# static phase error allowed) on a straight line through that run, with the slopes against the line's delay
-# that the nominal's two runs give. A seed's own slopes differ from the nominal's only through its stages'
-# share spread, a second-order term: about twice the seed's own pair error over the line's delay. At tt,
-# 3.2 GHz, seeds 1 to 4 (runs 5 to 37 ps short of T) had slopes up to 0.06 ps a ps off the nominal's, and
-# their worst pair errors read this way were 0.2 to 1.7 ps (0.06 to 0.53 % of T) smaller than a second run
-# near T gives.
-def seed_job(corner, vdd, f_in, band, vc_t, slope, subckts, devs, sigvt, seed, work, tstop):
-    """The run of one seed at one frequency and its figures at T - 2 ps, T and T + 2 ps."""
+# The loop sets d0 -> d4 to one period for each seed's own mismatch, so each seed runs at two vctrl values:
+# the nominal line's vctrl for T, then the vctrl that the nominal slope says brings this seed's line to T.
+# Each pair's spacing error is read on the straight line between the two runs at T - 2 ps and T + 2 ps (the
+# static phase error allowed). Two runs serve because the errors are linear in the line's delay over the
+# few picoseconds between them, and the second run mostly lands within 2 ps of T; a full search would cost
+# runs for no change in the figure. Where the line bends and the second run lands more than 6 ps from T,
+# a third run one secant step on takes the place of the farther one. One run a seed, read along the
+# nominal's slopes, read 0.06 to 0.53 % of T low at tt (the quadrature note) and is not used.
+def seed_job(corner, vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work, tstop):
+    """Both runs of one seed at one frequency and its figures at T - 2 ps and T + 2 ps."""
     T = 1 / f_in
     tag = f"f{f_in / 1e9:.1f}".replace(".", "p") + f"_s{seed}"
     offsets = mismatch.draw(devs, sigvt, seed)
-    a = run_point(corner, vdd, f_in, band, vc_t, subckts, offsets, f"{tag}a", work, tstop)
-    print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc_t:.4f} V (T {T * 1e12:.2f} ps); run {a['wall']:.0f} s",
-          flush=True)
-    at = {off: along(a, slope, T + off) for off in (-OFFSET, OFFSET)}
-    return {"seed": seed, "f": f_in, "a": a, "at": at, "mid": along(a, slope, T)}
+    a = run_point(corner, vdd, f_in, band, vc0, subckts, offsets, f"{tag}a", work, tstop)
+    dv = (T - a["line"]) / slope
+    if abs(dv) < DV_MIN:
+        dv = DV_MIN if dv >= 0 else -DV_MIN
+    tstop = a["tstop"]
+    b = run_point(corner, vdd, f_in, band, vc0 + dv, subckts, offsets, f"{tag}b", work, tstop)
+    print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc0:.4f} V, {b['line'] * 1e12:.2f} ps at "
+          f"{vc0 + dv:.4f} V (T {T * 1e12:.2f} ps); runs {a['wall']:.0f} + {b['wall']:.0f} s", flush=True)
+    if abs(b["line"] - T) > FAR:
+        # the line bends over a wide step: one secant step more, and the two runs nearest T
+        vc = vc0 + dv + (T - b["line"]) * dv / (b["line"] - a["line"])
+        c = run_point(corner, vdd, f_in, band, vc, subckts, offsets, f"{tag}c", work, tstop)
+        print(f"{tag}: line {c['line'] * 1e12:.2f} ps at {vc:.4f} V; run {c['wall']:.0f} s", flush=True)
+        a, b = sorted((a, b, c), key=lambda m: abs(m["line"] - T))[:2]
+    at = {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}
+    return {"seed": seed, "f": f_in, "a": a, "b": b, "at": at}
 
 
 def main():
@@ -222,7 +225,7 @@ def main():
         print(f"quad: {f / 1e9:.1f} GHz: band {band}, vctrl {vc:.4f} V (line alone {d * 1e12:.2f} ps)"
               f"{', low_margin' if low else ''}", flush=True)
 
-    # nominal: the slope of the line's delay in vctrl, and of each figure in the line's delay
+    # nominal: the slope of the line's delay in vctrl
     def nominal(f):
         band, vc, _, _ = locks[f]
         tag = f"f{f / 1e9:.1f}".replace(".", "p") + "_s0"
@@ -243,7 +246,7 @@ def main():
         # the seeds' runs stop half a period after the nominal's last read edge, with 0.15 ns to spare
         t_seed = a["d4_first"] + (SETTLE + MEASURE + 0.5) * T + 0.15e-9
         return {"seed": 0, "f": f, "a": a, "b": b, "slope": slope, "vc_t": vc + (T - a["line"]) / slope,
-                "tstop": t_seed, "slopes": slopes(a, b),
+                "tstop": t_seed,
                 "at": {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}}
 
     if os.environ.get("QUAD_SENS"):
@@ -258,7 +261,7 @@ def main():
         def seeded(f, s):
             band, vc = locks[f][0], nom_jobs[f].result()["vc_t"]
             nom = nom_jobs[f].result()
-            return seed_job(corner, vdd, f, band, vc, nom["slopes"], subckts, devs, sigvt, s, work, nom["tstop"])
+            return seed_job(corner, vdd, f, band, vc, nom["slope"], subckts, devs, sigvt, s, work, nom["tstop"])
 
         futures = [pool.submit(seeded, f, s) for f in sorted(FREQS) for s in seeds]
         nom = {f: j.result() for f, j in nom_jobs.items()}
@@ -340,7 +343,7 @@ def report(nom, results, seeds):
         rs = [r for r in results if r["f"] == f]
         if len(rs) < 2:
             continue
-        mid = [r["mid"] for r in rs]
+        mid = [combine(r["a"], r["b"], T) for r in rs]
         for k in range(1, 5):
             x = np.array([m["stages"][f"s{k}"] - sum(m["stages"].values()) / 4 for m in mid])
             print(f"quad_share_{tag}_s{k}_pct = {x.std(ddof=1) / T * 100:.3f}")

@@ -155,19 +155,3 @@ def at_delay(d_a, errors_a, d_b, errors_b, d_target):
     x = (d_target - d_a) / (d_b - d_a)
     return {k: errors_a[k] + x * (errors_b[k] - errors_a[k]) for k in errors_a}
 
-
-def slopes(d_a, values_a, d_b, values_b):
-    """Each figure's change per second of line delay between two runs at line delays d_a and d_b."""
-    if d_a == d_b:
-        raise ValueError("two runs at the same line delay give no slope")
-    if set(values_a) != set(values_b):
-        raise ValueError("the two runs measured different figures")
-    return {k: (values_b[k] - values_a[k]) / (d_b - d_a) for k in values_a}
-
-
-def along(d_run, values, slope, d_target):
-    """Each figure at line delay d_target on the straight line through one run at line delay d_run with the
-    given slopes ({figure: per second of line delay}, as slopes() gives them)."""
-    if set(values) != set(slope):
-        raise ValueError("the run and the slopes name different figures")
-    return {k: values[k] + slope[k] * (d_target - d_run) for k in values}

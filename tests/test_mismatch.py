@@ -227,27 +227,3 @@ def test_at_delay_interpolates_and_extrapolates():
     with pytest.raises(ValueError):
         mismatch.at_delay(310e-12, a, 314e-12, {"0-90": 0.0}, 312e-12)
 
-
-def test_slopes_and_reading_along_them():
-    a = {"0-90": -3e-12, "90-180": 1e-12}
-    b = {"0-90": -6e-12, "90-180": 2e-12}
-    # line 310 ps -> 314 ps: 0-90 falls 0.75 ps a ps of line delay, 90-180 rises 0.25
-    k = mismatch.slopes(310e-12, a, 314e-12, b)
-    assert k["0-90"] == pytest.approx(-0.75, abs=1e-12)
-    assert k["90-180"] == pytest.approx(0.25, abs=1e-12)
-    # the same slopes in the other order of the runs
-    assert mismatch.slopes(314e-12, b, 310e-12, a) == pytest.approx(k, abs=1e-12)
-    # one run at 320 ps with its own errors, read 2 ps below and above
-    run = {"0-90": 5e-12, "90-180": -2e-12}
-    lo = mismatch.along(320e-12, run, k, 318e-12)
-    hi = mismatch.along(320e-12, run, k, 322e-12)
-    assert lo["0-90"] == pytest.approx(6.5e-12, abs=1e-18)
-    assert lo["90-180"] == pytest.approx(-2.5e-12, abs=1e-18)
-    assert hi["0-90"] == pytest.approx(3.5e-12, abs=1e-18)
-    assert hi["90-180"] == pytest.approx(-1.5e-12, abs=1e-18)
-    with pytest.raises(ValueError):
-        mismatch.slopes(310e-12, a, 310e-12, b)
-    with pytest.raises(ValueError):
-        mismatch.slopes(310e-12, a, 314e-12, {"0-90": 0.0})
-    with pytest.raises(ValueError):
-        mismatch.along(320e-12, run, {"0-90": 1.0}, 318e-12)

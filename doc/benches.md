@@ -22,7 +22,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
 | `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
-| `quad` | `benches/quad.py` (command; `gastrel/mismatch.py`, `gastrel/lockpoint.py`; two ngspice processes at once) | receiver (code 0, 50 % input), line with real bias and every tap loaded as in the top, four regenerators with their 46 fF loads, vctrl held; at 3.2 and 1.6 GHz, the band and vctrl from short line runs; the nominal line at two vctrl values, and seeds 1..`nseeds` of threshold mismatch, each seed run once and read at d0 → d4 = T ± 2 ps along the nominal's slopes | `spacing_err_max_pct` with its seed, frequency and offset, the seeds' mean and standard deviation, the nominal figure at each frequency, each line stage's and regenerator's share, wall time |
+| `quad` | `benches/quad.py` (command; `gastrel/mismatch.py`, `gastrel/lockpoint.py`; two ngspice processes at once) | receiver (code 0, 50 % input), line with real bias and every tap loaded as in the top, four regenerators with their 46 fF loads, vctrl held; at 3.2 and 1.6 GHz, the band and vctrl from short line runs; the nominal line at two vctrl values, and seeds 1..`nseeds` of threshold mismatch, each seed run at two vctrl values and read at d0 → d4 = T ± 2 ps | `spacing_err_max_pct` with its seed, frequency and offset, the seeds' mean and standard deviation, the nominal figure at each frequency, each line stage's and regenerator's share, wall time |
 
 ## Planned, with the rules they must keep
 
@@ -148,14 +148,13 @@ gets its own copy of its subcircuit with the offsets on its device lines (`gastr
 driver and the pump's input device stand in for blocks outside the part and stay nominal.
 
 The loop sets the line's delay d0 → d4 to one period for each seed's own mismatch, so the bench does the
-same. The nominal line runs twice at each frequency, at the lock vctrl and 15 mV towards one period; they
-give the vctrl for T and the slope of each pair's spacing error, each stage's delay and each regenerator's
-delay against the line's delay. Each seed then runs once at each frequency, at the nominal's vctrl for T,
-and its figures are read on the straight line through that run, with the nominal's slopes, at d0 → d4 =
-T + 2 ps and T − 2 ps, the static phase error that the plan allows. A seed's own slopes differ from the
-nominal's by about twice its own pair error over the line's delay, and its run lands 5 to 37 ps short of T
-(tt, 3.2 GHz). Against a second run near T, seeds 1 to 4 at tt and 3.2 GHz read their worst pair error
-0.2 to 1.7 ps (0.06 to 0.53 % of T) smaller this way, all four on the low side. Spacings are read at the
+same. Each seed runs twice at each frequency: once at the nominal line's vctrl for T, and once at the
+vctrl that the nominal slope says brings that seed's line to T. Every pair's spacing error is then read on
+the straight line between the two runs at d0 → d4 = T + 2 ps and T − 2 ps, the static phase error that the
+plan allows. The second run mostly lands within 2 ps of T, so the reading is an interpolation or a short
+extrapolation. Where it lands more than 6 ps from T (the line bends over a wide vctrl step), a third run one
+secant step on takes the place of the farther of the first two. One run a seed, read along the nominal's
+slopes, was tried and read low (the quadrature note). Spacings are read at the
 outputs (rising edges at vdd/2), over three periods from the third rising edge at d4 on. In a noiseless run
 the spacing has settled to 0.04 ps by then.
 
@@ -188,7 +187,7 @@ model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree
 | `quad`, tt | — | 889 | line runs 67, nominal runs 2 × 2, then 40 seed runs on two processes (about 35 s a 1.6 GHz run and 25 s a 3.2 GHz run beside other benches) | 2 ps step, KLU, three read periods from the third d4 edge |
 | `quad`, ss | — | 946 | line runs 78, nominal runs 2 × 2, then 40 seed runs and 3 longer reruns on two processes (about 45 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches) | 2 ps step, KLU, three read periods from the third d4 edge |
 | `quad`, ff | — | 1010 | as at ss; three runs fell back to Sparse | as at ss |
-| `quad`, tt, one run a seed | 889 | 548 | line runs 69, nominal runs 2 × 2, then 20 seed runs on two processes (about 40 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches); one run fell back to Sparse | each seed read along the nominal's slopes, which reads its worst pair error 0.06 to 0.53 % of T low (tt, 3.2 GHz, seeds 1 to 4) |
+| `quad`, tt, one run a seed (tried, not kept) | 889 | 548 | line runs 69, nominal runs 2 × 2, then 20 seed runs on two processes (about 40 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches); one run fell back to Sparse | each seed read along the nominal's slopes, which reads its worst pair error 0.06 to 0.53 % of T low (tt, 3.2 GHz, seeds 1 to 4) |
 | `enable`, tt | 371 | 202 | one 11.6 ns transient at 1 ps | cg changes 2 ns after rx_on falls (the logic waits 5 ns), 11 enabled periods for 16; KLU |
 | `model`, tt, fit decks at once | 1553 in the whole run of 951a48d | 560 | fit 268 (line 268, dd 131 and 148, rx 93 and 94, pump 88, all at once), logic build 19 beside it, cold starts 263 (1.6 GHz) and 142 (3.2 GHz) at once | the fit's six decks and the two cold starts as parallel processes; every figure as in the whole run |
 | `agree`, ss, fit decks at once | 1818 in the whole run of 951a48d | 840 | fit 315 (the line's deck), logic build 23 beside it, calibration 94, transistor runs 301 and 416 at once | as `model`; every figure as in the whole run |

@@ -65,19 +65,14 @@ pass, and the spacing read from the third d4 edge on is unaffected.
 **Fix.** A run whose record ends less than half a period after the last read spacing runs again 1.5 periods
 longer, and the seed's other runs keep that length.
 
-## The bench took a sixth of the whole sign-off run
-**Seen.** In the whole sign-off run the bench reached its 25-minute time-out at every corner (alone it took
-889 to 1010 s a corner): each seed ran two or three times at each frequency to bring its line to T.
-
-**Fix.** Each seed now runs once at each frequency, at the nominal line's vctrl for T, and its pair errors,
-stage and regenerator delays are read at T ± 2 ps on the straight line through that run, with the slopes
-against the line's delay that the nominal's two runs give. The line's lock point comes from
-`gastrel/lockpoint.py`, which bench `rxdd` uses too (its decks are the same text as before).
-
-**Check.** At tt, 3.2 GHz, seeds 1 to 4 also ran the former second run near T (schematic). The seeds' one
-run landed 5 to 37 ps short of T, and their own slopes differed from the nominal's by up to 0.06 ps a ps of
-line delay, about twice the seed's own pair error over the line's delay. The worst pair error read along
-the nominal's slopes was smaller than the two-run reading for all four seeds:
+## One run a seed reads the spacing low
+**Seen.** In the whole sign-off run of 951a48d the bench reached its 25-minute time-out at every corner
+(alone it took 889 to 1010 s a corner): each seed runs two or three times at each frequency to bring its line
+to T. As a cut, each seed ran once at each frequency, at the nominal line's vctrl for T, and its pair errors,
+stage and regenerator delays were read at T ± 2 ps on the straight line through that run, with the slopes
+against the line's delay that the nominal's two runs give. At tt, 3.2 GHz, seeds 1 to 4 also ran the second
+run near T (schematic). The worst pair error read along the nominal's slopes was smaller than the two-run
+reading for all four seeds:
 
 | seed | one run | two runs | difference |
 |---|---|---|---|
@@ -86,13 +81,15 @@ the nominal's slopes was smaller than the two-run reading for all four seeds:
 | 3 | −6.67 ps, 2.133 % | −7.15 ps, 2.287 % | 0.48 ps, 0.154 % of T |
 | 4 | +6.95 ps, 2.225 % | +8.61 ps, 2.754 % | 1.65 ps, 0.529 % of T |
 
-So the one-run figure reads low by up to about half a percent of T where a seed's line lands far from T;
-the row, at about three times its limit, stays missed either way. Adding twice the seed's own pair error
-over its line's delay to each nominal slope brought all four within 0.12 ps of the two-run reading, but that
-factor was fitted on these same runs, and the bench does not use it.
+The whole bench in that form took 548 s at tt (two processes beside other runs) and read 4.886 % against the
+two-run form's 5.02 %.
 
-**Time.** Bench `quad` at tt (schematic) took 548 s on two processes beside other runs (line runs 69 s, 20
-seed runs instead of 40), with `spacing_err_max_pct` 4.886 % (seed 9, 1.6 GHz, 90 → 180 +30.5 ps at
-T + 2 ps; the two-run form gave 5.02 %, seed 10, whose figure is now 4.802 %). Seeds' mean 3.02 %, sd 1.27 %.
-ss and ff were not run in this form.
+**Cause.** A seed's one run lands 5 to 37 ps short of T at 3.2 GHz and 12 to 88 ps either side of it at
+1.6 GHz, and its own slopes differ from the nominal's by up to 0.06 ps a ps of line delay (about twice its own
+pair error over the line's delay): over such distances the difference is not small. Adding that term to each
+nominal slope brought all four seeds within 0.12 ps of the two-run reading, but its factor was fitted on the
+same four runs.
 
+**Fix.** None: the bench keeps two runs a seed, and its time-out is 40 minutes. The lock point now comes from
+`gastrel/lockpoint.py`, which bench `rxdd` uses too (its decks are the same text as before), and the
+spacing is read from the waveforms already read for the run's other figures.
