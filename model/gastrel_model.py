@@ -411,9 +411,10 @@ def dd_deck(vdd, c):
     return "\n".join(lines) + "\n"
 
 
-def _run(text, workdir, name, timeout_s=1200):
+def _run(text, workdir, name, timeout_s=2400):
     """Run a block deck (gastrel/ngspice.py judges its log: a singular matrix passes only when a gmin or
-    source stepping completes right after it)."""
+    source stepping completes right after it). The time-out leaves room for six decks at once beside the
+    other benches of a whole sign-off run."""
     log, wall = ngspice.run(text, workdir, name, timeout_s)
     print(f"# {name}: {wall:.1f} s", flush=True)
     return log, wall
