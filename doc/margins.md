@@ -143,7 +143,8 @@ took both.
 
 Runs of `make margins` for the short benches (`dline`, `pdcp`, `regen`, `div`, `bias`, `dd`, `samp`, `vmon`,
 `enable`) at tt, ss and ff, schematic, against the same 1× figures as above. The long benches (`loop`, `agree`,
-`model`, `rxdd`, `noise`) and the receiver's (`rx`) did not run with the loads doubled; the table says so.
+`model`, `rxdd`, `noise`) and the receiver's (`rx`) ran later, at one case each; the section "Long benches with
+doubled wire loads" has them, and the generated tables still list them as not run.
 
 - **A line stage shifts the duty by 0.104 % of T at ff** (`dline_duty_shift`, limit 0.1; 0.087 % at 1×), and
   the steepest slope between the search thresholds gives g 0.430 there (0.389 at 1×). At ff the line still
@@ -177,6 +178,49 @@ Runs of `make margins` for the short benches (`dline`, `pdcp`, `regen`, `div`, `
 What held: the regenerator (delay 47→63 ps and slew 15.5→20.2 ps into its 46 fF at tt, power +32 %, cg strike
 shift 0.014 ps or less), the bias (ibias and pole within 1 %), the window monitor (worst offset 0.94 mV), the divider
 at tt and ss, the detector at tt and ss, and the line's loop gain at vdd/2.
+
+## Long benches with doubled wire loads
+
+`loop`, `agree`, `model`, `rxdd` and `rx` ran at tt with every wire load doubled (`tt_w2`), and `noise` at ss
+(`ss_w2`, the only corner that its row reads), each once, by `python3 -m gastrel.margins margins --benches BENCH
+--cases CASE --base-run ... --base-label "whole sign-off run of 951a48d"`, on commit 09c51ce. `loop`, `agree`
+and `model` ran their fit one deck at a time (`GASTREL_JOBS=1`). The 1× figures are those of the whole sign-off
+run of 951a48d at the same corner; the blocks are the same in both commits. Every figure is schematic
+(transistors in ngspice, pre-layout); `model`'s figures and the model's side of `agree` come from the
+behavioural model fitted to schematic decks at the same corner and settings.
+
+| bench | case | row: figure (limit) | 1×, whole sign-off run of 951a48d | 2× | verdict | cause, where missed | wall s |
+|---|---|---|---|---|---|---|---|
+| `loop` | tt_w2 | lock_tt, lock_corners: `locked` (1); static_phase_error: `spe_ps` (≤ 5); duty_loop: `duty_err_max_pct` (≤ 1.5); power, power_stretch: `power_mw` (≤ 4, ≤ 2.5); lock_1g6: `locked_1g6` (1) | 1; 0.939 ps; 0.097 %; 1.066 mW; 1 | no figure (run void) | missed | the model's fit stops before the calibration (see below) | 883 |
+| `agree` | tt_w2 | model_agreement: `step_err_pct` (≤ 20 % of the step) | 5.7 % | no figure (run void) | missed | the model's fit stops (see below) | 794 |
+| `model` | tt_w2 | model_cold_start: `model_cold_start_ok` (≥ 2); model_drift: `c32_drift_held` (1) | 2; 1 | no figure (run void) | missed | the model's fit stops (see below) | 902 |
+| `rxdd` | tt_w2 | duty_rxdd: `duty_err_pct` (≤ 1.5 % of T) | 0.179 % (1.6 GHz; 0.065 % at 3.2 GHz) | 0.589 % (3.2 GHz; 0.174 % at 1.6 GHz) | met | | 984 |
+| `rx` | tt_w2 | rx_dead: `rx_dead_cases` (0); rx_trim_range: `rx_range_min_pct` (≥ 13); rx_trim_step: `rx_step_worst_pct` (≤ 0.4); rx_trim_monotonic: `rx_monotonic` (1); rx_glitch_ckf: `rx_ckf_extra_edges` (0); rx_glitch_gate: `rx_gate_runt` (0) | 0; 13.96 %; 0.315 %; 1; 0; 0 | 0; 14.12 %; 0.358 %; 1; 0; 0 | met | | 501 |
+| `noise` | ss_w2 | random_jitter: `rj_ps` (≤ 0.8 ps rms); shares `rj_line_ps`, `rj_regen_ps`, `rj_rx_ps`, `rj_bias_cp_ps` (no limit) | 0.797 ps; 0.594, 0.345, 0.218, 0.342 ps | 0.826 ps; 0.544, 0.429, 0.243, 0.377 ps | missed | the regenerator's and the pump's shares grow (see below) | 573 |
+
+What the runs found:
+
+- **The model's fit stops at tt, so `loop`, `agree` and `model` give no figure.** Each ends in
+  `FitError: dd: threshold at chop 0 outside 50 +-2.0 % of the source duty` after its block decks, before any
+  calibration or transistor loop run. The fit finds the duty detector's threshold by bisecting the source's duty
+  between 48 and 52 %, and the kit inverter and the regenerator ahead of the detector add 1.54 % to it with the
+  loads doubled (0.77 % at 1×), so the detector turns at 48.03 % at the source, within the bisection's last step,
+  which the fit cannot tell from a threshold outside its span. The detector itself works: a copy of the fit's
+  detector deck bisecting 47 to 49 % (tt, wscale 2, both chops, schematic) finds it turning at 49.57 % of duty at
+  its inputs, against 49.46 % at 1×. Whether the calibration would then reach 3.2 GHz was not run; `rxdd` finds
+  that band 0 holds one period of 3.2 GHz only below the lower search threshold (vctrl 0.202 V, 0.250 V the
+  threshold, 0.200 V the window's end).
+- **The random jitter exceeds its limit at ss** (`noise`): 0.826 ps rms against 0.8 (0.797 ps at 1×). The
+  regenerator's share grows from 0.345 to 0.429 ps as its edges slow into the doubled loads (in its own bench
+  the slew grows from 15.5 to 20.2 ps at tt; its loudest device is now `xreg0.xb1.NMpha`, 0.269 ps), and the
+  pump's from 0.151 to 0.206 ps as the PFD's reset pulse, and with it the pump's on-time, grows from 23.6 to
+  34.3 ps. The line's share falls from 0.594 to 0.544 ps; the line locks 1.6 GHz in band 2 at 0.382 V (band 4
+  at 0.344 V at 1×), and the loop gain moves from 0.178 to 0.198.
+
+What held: the receiver's trim (range 14.1 % of T, worst step 0.358 %, no dead code window, no glitch at the
+bands' change) and the DCC search on transistors (`rxdd`). At 3.2 GHz it centres the outputs at 49.4–49.6 % with
+code 40 (48 at 1×), the line held at vctrl 0.202 V with `low_margin` set; at 1.6 GHz at 49.97–50.17 % with code
+54 (51 at 1×).
 
 ## The tables
 

@@ -149,3 +149,24 @@ And at ss −40 °C (`rx`, schematic): range 23.7 % at 3.2 GHz and 27.9–28.8 %
 **Mend (the receiver's).** Size the step for the largest gain (ss −40 °C, and ff with slow passives) (then check the range at the fast one, ss
 with rscale 0.8 and cscale 0.9), or derive the legs' current from a reference that tracks the trim nodes'
 capacitance; and keep a full edge at ±63 at the window's top with the larger current.
+
+## The model's fit stops at tt with the wire loads doubled
+**Seen.** `loop`, `agree` and `model`, tt with wscale 2 (commit 09c51ce, schematic block decks): each run ends
+after the fit's block decks in `FitError: dd: threshold at chop 0 outside 50 +-2.0 % of the source duty`, so
+signoff voids it and no row of the three benches has a figure. Nothing after the fit ran (no calibration, no
+transistor loop). The fit's detector decks read `dd_out` = 1 at every step of the bisection (source duty 50,
+49, 48.5, 48.25 and 48.125 %), at both chops.
+
+**Cause.** The fit's, not the detector's. The fit bisects the source's duty between 48 and 52 % in five steps,
+and a threshold within the last step (48.0 to 48.125 %) gives the same five readings as one below 48 %, so the
+fit takes it for one outside its span. With the loads doubled the kit inverter and the regenerator ahead of the
+detector add 1.54 % to the source's duty (0.77 % at 1×, whole sign-off run of 951a48d), which moves the turn
+from 48.69 % at the source to 48.03 %. A copy of the fit's detector deck bisecting 47 to 49 % (tt, wscale 2,
+chop 0 and 1, schematic) reads 0 at 48.0 % and 1 at 48.0625 % and above: the detector turns at 49.57 % of duty
+at its inputs, against 49.46 % at 1×. `rxdd` (tt, wscale 2, schematic) shows the same detector centring the
+outputs at 49.4–49.6 % at 3.2 GHz.
+
+**Mend (the model's fit).** Bisect the duty at the detector's inputs rather than at the source, or widen the span
+to ±4 % (one step more keeps the 0.125 % step), or run the span's ends first and fail only when both read the
+same. Each of these moves the bisection's points and with them the 1× thresholds in their last digit, so the
+model's benches must run again at tt, ss and ff. Then run `loop`, `agree` and `model` at tt with wscale 2 again.
