@@ -191,7 +191,7 @@ behavioural model fitted to schematic decks at the same corner and settings.
 
 | bench | case | row: figure (limit) | 1×, whole sign-off run of 951a48d | 2× | verdict | cause, where missed | wall s |
 |---|---|---|---|---|---|---|---|
-| `loop` | tt_w2 | lock_tt, lock_corners: `locked` (1); static_phase_error: `spe_ps` (≤ 5); duty_loop: `duty_err_max_pct` (≤ 1.5); power, power_stretch: `power_mw` (≤ 4, ≤ 2.5); lock_1g6: `locked_1g6` (1) | 1; 0.939 ps; 0.097 %; 1.066 mW; 1 | no figure (run void) | missed | the model's fit stops before the calibration (see below) | 883 |
+| `loop` | tt_w2 | lock_tt, lock_corners: `locked` (1); static_phase_error: `spe_ps` (≤ 5); duty_loop: `duty_err_max_pct` (≤ 1.5); power, power_stretch: `power_mw` (≤ 4, ≤ 2.5); lock_1g6: `locked_1g6` (1) | 1; 0.939 ps; 0.097 %; 1.066 mW; 1 | no figure (run void) | missed | the model's fit stops before the calibration; past it, the model's calibration fails at 3.2 GHz (see below) | 883 |
 | `agree` | tt_w2 | model_agreement: `step_err_pct` (≤ 20 % of the step) | 5.7 % | no figure (run void) | missed | the model's fit stops (see below) | 794 |
 | `model` | tt_w2 | model_cold_start: `model_cold_start_ok` (≥ 2); model_drift: `c32_drift_held` (1) | 2; 1 | no figure (run void) | missed | the model's fit stops (see below) | 902 |
 | `rxdd` | tt_w2 | duty_rxdd: `duty_err_pct` (≤ 1.5 % of T) | 0.179 % (1.6 GHz; 0.065 % at 3.2 GHz) | 0.589 % (3.2 GHz; 0.174 % at 1.6 GHz) | met | | 984 |
@@ -207,9 +207,17 @@ What the runs found:
   loads doubled (0.77 % at 1×), so the detector turns at 48.03 % at the source, within the bisection's last step,
   which the fit cannot tell from a threshold outside its span. The detector itself works: a copy of the fit's
   detector deck bisecting 47 to 49 % (tt, wscale 2, both chops, schematic) finds it turning at 49.57 % of duty at
-  its inputs, against 49.46 % at 1×. Whether the calibration would then reach 3.2 GHz was not run; `rxdd` finds
-  that band 0 holds one period of 3.2 GHz only below the lower search threshold (vctrl 0.202 V, 0.250 V the
-  threshold, 0.200 V the window's end).
+  its inputs, against 49.46 % at 1×.
+- **Past the fit, the model's calibration fails at 3.2 GHz, and `loop` stops on it.** A copy of the tree whose
+  fit bisects 46 to 54 % in six steps ran `loop` at tt with wscale 2 (not a run of the commit; the transistor
+  runs are schematic). Its fit puts the detector at 49.61 % and band 0 at 316.1 ps at the window's low end
+  (2/7 of vdd; 245.1 ps at 1×), longer than the 312.5 ps period, so the logic raises cal_fail at 170 ns in band 0
+  and never locks. The calibration takes a run without cal_done for a crash (`cal_3p2g: 0 stop conditions met,
+  2 expected`), so the bench printed nothing, not even `locked = 0`. Its 1.6 GHz transistor run had finished;
+  judged from its data by the bench's own code it locks (band 3, code 42; static phase error 0.802 ps, duty
+  error 2.76 % of T) against band 4, code 38, 0.394 ps and 3.63 % at 1×. `rxdd` (tt, wscale 2) finds band 0 at
+  311.5 ps at 0.200 V on transistors, so it holds 3.2 GHz only between the window's end and the lower search
+  threshold (vctrl 0.202 V against 0.250 V), with `low_margin` set.
 - **The random jitter exceeds its limit at ss** (`noise`): 0.826 ps rms against 0.8 (0.797 ps at 1×). The
   regenerator's share grows from 0.345 to 0.429 ps as its edges slow into the doubled loads (in its own bench
   the slew grows from 15.5 to 20.2 ps at tt; its loudest device is now `xreg0.xb1.NMpha`, 0.269 ps), and the

@@ -167,6 +167,25 @@ at its inputs, against 49.46 % at 1×. `rxdd` (tt, wscale 2, schematic) shows th
 outputs at 49.4–49.6 % at 3.2 GHz.
 
 **Mend (the model's fit).** Bisect the duty at the detector's inputs rather than at the source, or widen the span
-to ±4 % (one step more keeps the 0.125 % step), or run the span's ends first and fail only when both read the
-same. Each of these moves the bisection's points and with them the 1× thresholds in their last digit, so the
-model's benches must run again at tt, ss and ff. Then run `loop`, `agree` and `model` at tt with wscale 2 again.
+to ±4 % (one step more keeps the 0.125 % step), or read the span's two ends as well and fail only when both read
+the same. The last keeps the bisection's points and so every 1× figure (two more short runs a chop); the first
+two move the points and the 1× thresholds in their last digit, and the model's benches would run again at tt, ss
+and ff. Then run `loop`, `agree` and `model` at tt with wscale 2 again.
+
+## The model's calibration takes cal_fail for a crash
+**Seen.** A copy of the tree whose fit bisects the detector's duty over 46 to 54 % (six steps) ran `loop` at tt
+with wscale 2 (not a run of the commit; schematic transistor runs). The fit went through (detector 49.61 %,
+band 0 316.1 ps at 2/7 of vdd); at 3.2 GHz the logic raised cal_fail at 170 ns in band 0 and never set
+cal_done, and `calibrate()` raised `SimulationError: cal_3p2g: 0 stop conditions met, 2 expected`. The bench
+ended in a traceback: no `locked = 0` at 3.2 GHz, and none of the 1.6 GHz figures, although that transistor run
+had finished (judged from its data by the bench's own `judge()`: locked, 0.802 ps, duty error 2.76 % of T,
+band 3, code 42).
+
+**Cause.** The calibration's run pauses at cal_done and again at the time kept after it, and counts a run with
+no pause as broken. cal_fail is the logic's own verdict that no band holds the input, which the bench should
+print as a miss (`model_locked = 0`, `cal_fail = 1`, `locked = 0`), not a crash. `agree` and `model` call the
+same `calibrate()`; `model` would lose both cold starts' lines the same way.
+
+**Mend (the model's calibration).** Stop the run on cal_fail as well (a stop condition on either flag, then
+the time kept after it), or accept a run that reaches its full length with no pause; return the Calibration
+with cal_fail set. No 1× run ends in cal_fail, so no 1× figure moves. Not made here.
