@@ -94,7 +94,9 @@ set ib = 0
 set csv = "$&cs"
 
 * sweep each band from the short end up: every point is < 1.6 x the point before, so the
-* period and stop time come from the point before
+* period and stop time come from the point before; a band's first point takes them from the band
+* before's first point (band 0 from 0.48 ns), since a band is < 1.6 x the band before (at ss -40 C
+* band 7 is 775 ps at vs_lo, beyond a run sized from 0.48 ns)
 * After each band's sweep, a duty run at a locked-like point: vdd/2, T = the band's delay there.
 * The stages stretch a duty error that enters them, so the shift is read at d0 = 50 %. Band 0 runs
 * twice, with a 50 % host clock and with its high time corrected by d0's error, which gives d0's
@@ -102,9 +104,9 @@ set csv = "$&cs"
 * over, and their shift is moved to d0 = 50 % along band 0's slope.
 echo "dline: sweep of 8 bands x 4 vctrl points, then a duty run a band"
 set dcor = 0
+set dband = 0.48e-9
 foreach bd 0 1 2 3 4 5 6 7
-* each band starts at the shortest period, T = 625 ps (1.3 x 0.48 ns)
-  set dprev = 0.48e-9
+  set dprev = $dband
   set k = 0
   foreach v $vlist
     alterparam vc = $v
@@ -124,6 +126,9 @@ foreach bd 0 1 2 3 4 5 6 7
     set dlist = ( $dlist $&dps )
     set dprev = "$&dd"
     set ib = "$&ibm"
+    if $k = 0
+      set dband = "$&dd"
+    end
     if $k = 1
       set dm2 = "$&dd"
     end
