@@ -1,13 +1,16 @@
 * gastrel bench dd: the duty detector decides 48 % and 52 % duty right, chop 0 and 1.
 * Four-phase clocks at 3.2 GHz (ideal pulses, 20 ps edges, a quarter period apart), each through a
 * kit INVx4 and a split-output regenerator (cg = 1) into its 64-flip-flop load (ckload), as the
-* outputs reach dd in the top. The regenerator adds its own duty distortion (+0.8 % here at tt), so
-* the outputs run at about 48.8 and 52.8 %; the detector's threshold lies near 49.8 % output duty
-* (49 % at the source reads as above 50 %). clk: an ideal 400 MHz pulse through a kit INVx4 with
-* 1 fF (lclk at 3.2 GHz). chop is a static level.
+* outputs reach dd in the top. The duty is set and judged at the outputs (dd's inputs): the
+* regenerator adds its own duty distortion, +0.8 % at tt and +2.9 % at ss -40 C, so a first run at
+* 50 % measures it and the sources are set to put the outputs at 48 and 52 %. The detector's
+* threshold lies near 49.8 % output duty at tt. clk: an ideal 400 MHz pulse through a kit INVx4
+* with 1 fF (lclk at 3.2 GHz). chop is a static level.
 * Each run: 6 ns (20 slow time constants of the detector's filter, then decisions at each clk edge);
-* dd_out is read at the end. Prints dd_out_48_c0, dd_out_52_c0, dd_out_48_c1, dd_out_52_c1 (1/0),
-* dd_ok (1 when all four are right). The offset search by bisection is not in this bench yet.
+* dd_out is read at the end, the outputs' duty (mean of the four) at about 3.5 ns. Prints
+* dd_in_48_c0 ... (% at the outputs), dd_out_48_c0, dd_out_52_c0, dd_out_48_c1, dd_out_52_c1
+* (1/0), dd_ok (1 when all four decide the measured duty right and each lies 1 % or more from 50 %).
+* The offset search by bisection is not in this bench yet.
 * Drive the detector with kit INVx4 into 46 fF instead and its two inputs disagree by about 3 % of T:
 * the sum path averages the slow edges, the complement path squares them at its inverters' threshold.
 .include ../blocks/regen.sp
@@ -48,24 +51,52 @@ Cdo dd_out 0 1f
 .control
 set num_threads=1
 let ok = 1
+* the regenerators' duty distortion, from a run at 50 %
+alterparam chp=0
+alterparam duty=0.5
+reset
+tran 2p 4.2n
+let vh = v(vdd)[0]/2
+set vhs = "$&vh"
+let dm = 0
+foreach a a0 a90 a180 a270
+  meas tran ar when v($a)=$vhs rise=11
+  meas tran af when v($a)=$vhs fall=1 td=$&ar
+  let dm = dm + (af - ar)/312.5e-12/4
+end
+let sh = 100*(dm - 0.5)
+echo "dd_regen_shift_pct = $&sh"
+set shs = "$&dm"
 foreach c 0 1
-  foreach d 0.48 0.52
+  foreach d 48 52
+    let ds = $d/100 - ($shs - 0.5)
+    set dss = "$&ds"
     alterparam chp=$c
-    alterparam duty=$d
+    alterparam duty=$dss
     reset
     tran 2p 6n
     let vh = v(vdd)[0]/2
     let o = v(dd_out)[length(time)-1] gt vh
-    if $d = 0.48
-      echo "dd_out_48_c$c = $&o"
-      if o = 1
+    let dm = 0
+    foreach a a0 a90 a180 a270
+      meas tran ar when v($a)=$vhs rise=11
+      meas tran af when v($a)=$vhs fall=1 td=$&ar
+      let dm = dm + (af - ar)/312.5e-12/4
+    end
+    let dp = 100*dm
+    echo "dd_in_{$d}_c$c = $&dp"
+    echo "dd_out_{$d}_c$c = $&o"
+    if $d = 48
+      if dp > 49
         let ok = 0
       end
     else
-      echo "dd_out_52_c$c = $&o"
-      if o = 0
+      if dp < 51
         let ok = 0
       end
+    end
+    if o ne (dm gt 0.5)
+      let ok = 0
     end
   end
 end

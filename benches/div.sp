@@ -16,6 +16,10 @@ xdiv ck rst_n lclk vdd 0 div8
 Cl lclk 0 3f
 .control
 set num_threads=1
+* At -40 C (ss, and ff) gmin and source stepping find no operating point on the TSPC stages' nodes
+* between off devices, and ngspice's own transient operating point (100 ns steps) stops on a too
+* small step: the operating point is then a 5 ns transient at 10 ps, the divider held in reset.
+optran 1 1 1 10p 5n 0
 foreach f 32 16 40
   if $f = 32
     alterparam per=312.5p

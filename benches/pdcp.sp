@@ -48,12 +48,16 @@ Rhold vcc vmid 100G                ; DC path for the operating point only: under
 .control
 set num_threads=1
 
-* The operating point at ff (-40 C) does not converge on femtoampere nodes between off devices:
-* there, and only there, every node gets 10 Gohm to ground (about 0.45 nA more leakage on vctrl).
-* reset reloads the circuit without it, so each reset below sets it again.
-* itl2: the down sweep needs more than 50 iterations at the low clamps' trip at ff.
-if @vdd[dc] gt 0.72
-  option rshunt=1e10 itl2=500
+* The operating point at -40 C (ff, and ss at -40 C) does not converge on femtoampere nodes between
+* off devices: there, and only there, every node gets 10 Gohm to ground (about 0.45 nA more leakage
+* on vctrl). reset reloads the circuit without it, so each reset below sets it again.
+* itl2: the down sweep needs more than 50 iterations at the low clamps' trip at ff. At ss -40 C the
+* sweeps' gmin stepping ends in NaN with 500 iterations a step and runs through with the default 50.
+if $temp lt 0
+  option rshunt=1e10
+  if @vdd[dc] gt 0.72
+    option itl2=500
+  end
   set leakshunt = 10
 else
   set leakshunt = 0

@@ -37,6 +37,10 @@ Ch3o h3 0 {1f*wscale}
 .tran 1p 18.4n
 .control
 set num_threads=1
+* At -40 C (ss, and ff) gmin and source stepping find no operating point on the latches' nodes, and
+* ngspice's own transient operating point (100 ns steps) stops on a too small step: the operating
+* point is then a 5 ns transient at 10 ps from the sources' levels at t = 0.
+optran 1 1 1 10p 5n 0
 run
 let half = 0.5 * v(vdd)[0]
 * the flag flips a flop delay after a clock edge: take the cycle of the last clock before it

@@ -1,0 +1,19 @@
+# dd bench: the duty was judged at the source, not at the detector's inputs
+
+**Seen.** `signoff sim signoff/gastrel.toml dd --corner ss --at temp=-40` (schematic): dd_out = 1 at 48 % and
+at 52 % source duty with chop 0 and 1, so dd_ok = 0.
+
+**Cause.** The bench, not the detector. The kit inverter and the regenerator in front of each input add their
+own duty distortion, +0.8 % at tt and about +3 % at ss −40 °C, so a 48 % source gave 50.9 % at the outputs,
+and the detector read that right (the margins note has the copy of the deck that measured it). The bench
+judged dd_out against the source's duty.
+
+**Fix (`benches/dd.sp`).** The duty is set and judged at the regenerators' outputs, dd's inputs, as the
+model's detector deck reads it at a0: a first 4.2 ns run at 50 % measures the chain's shift (mean of the
+four outputs' duty), the sources are set to put the outputs at 48 and 52 %, and each run measures the four
+outputs' duty again. dd_ok is 1 when dd_out matches the measured duty's side of 50 % in all four runs and
+each measured duty lies 1 % or more from 50 %. New figures: dd_regen_shift_pct and dd_in_48_c0 ...
+dd_in_52_c1 (% at the outputs). One run more than before (five).
+
+**Runs (`dd`, schematic).** ss −40 °C: shift +3.12 %, outputs at 47.94 and 51.99 %, dd_out 0, 1 at both
+chops, dd_ok 1 (164 s).
