@@ -18,7 +18,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `strike` | `benches/strike.py` (command; measurement in `gastrel/strike.py`; two ngspice processes at once) | one regenerator driven by a line stage at the lock point, into its 46 fF load; every drain or source net of the regenerator struck at eight times a cycle with each polarity its diffusions allow, 3.2 and 1.6 GHz, judged against one unstruck reference run | `bad_pulses edge_shift_max_ps` and the same per frequency, the shortest high and low times, the worst node, polarity and time, every node's peak, `strike_unsettled`, wall time |
 | `enable` | `benches/enable.py` (command) | receiver, line with real bias and four regenerators with their 46 fF loads at 3.2 GHz, vctrl held at the line's lock point; rx_on, cg and rx_on again as the logic drives a drain and arm, once enabling (cg rises) and once disabling (cg falls), cg changing 2 ns after rx_on falls (the line is empty by then; the logic waits 2 lclk) | `enable_runts disable_runts enable_pulses_cg0 enable_missing enable_min_pulse_pct`, wall time |
 | `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
-| `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the source | decision right with chop 0 and 1 |
+| `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the regenerators' outputs (the sources set from a first run at 50 %) | the chain's duty shift, the outputs' measured duty each run, decision right against it with chop 0 and 1 |
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
 | `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |

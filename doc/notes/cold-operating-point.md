@@ -6,8 +6,9 @@ dynamic and true gmin stepping and source stepping failed and its own transient 
 steps for 10 µs) stopped on a too-small step. pdcp's first DC sweep failed at vvc = 0.35 V ("trouble with
 node ib1") and every figure after it was empty.
 
-**Cause.** div: the TSPC stages' nodes between two off devices (e1, g1 and the like in reset) and samp: the
-latches' nodes, which at −40 °C only leakage defines; the blocks run once started. pdcp: its −40 °C
+**Cause.** Not traced node by node for div and samp; the likely one: nodes between two off devices (in
+the divider's TSPC stages, e1 and g1 and the like in reset; the samplers' latch nodes), which at −40 °C
+only leakage defines. Both blocks run once started. pdcp: its −40 °C
 settings (10 GΩ node shunt, `itl2=500`) were chosen by vdd > 0.72 V, so only ff got them; at ss −40 °C the
 shunt was missing. With the shunt but `itl2=500`, gmin stepping at the first sweep point ends in NaN at
 ss −40 °C (copies of the run's deck: a plain `op` with the default 50 iterations converges by gmin
@@ -21,7 +22,11 @@ stepping, the same `op` with 500 fails; all three sweeps run with the shunt and 
   temperature below 0 °C (ff, and ss −40 °C); `itl2=500` stays at vdd > 0.72 V (ff). tt, ss and ff run
   exactly the analyses and options they ran before.
 
-**Runs (schematic).**
+**Runs (schematic).** Before: the run's deck of `div` at ss −40 °C without the new line (by hand, the same
+ngspice) fails as above, ratio 0 at every frequency.
+- tt: `div` and `samp` read the same with and without the new line (the usual steps converge; copies of
+  the run's decks): ratio 8, duty 49.47 / 49.73 / 49.35 %; Δ 15.5 and 19.5 ps, flags right. `pdcp` at tt,
+  ss and ff prints every figure as the whole sign-off run of 951a48d did (273, 329, 376 s).
 - `div`, ss −40 °C: ratio 8 at 3.2, 1.6 and 4 GHz, lclk duty 49.34 / 49.67 / 49.17 %, first edge 0.32 /
   0.60 / 0.50 ck periods after reset (59 s). ff: ratio 8, duty 49.66 / 49.83 / 49.58 %, start 0.20 /
   0.53 / 0.33 (35 s).

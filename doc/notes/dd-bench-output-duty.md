@@ -15,5 +15,13 @@ outputs' duty again. dd_ok is 1 when dd_out matches the measured duty's side of 
 each measured duty lies 1 % or more from 50 %. New figures: dd_regen_shift_pct and dd_in_48_c0 ...
 dd_in_52_c1 (% at the outputs). One run more than before (five).
 
-**Runs (`dd`, schematic).** ss −40 °C: shift +3.12 %, outputs at 47.94 and 51.99 %, dd_out 0, 1 at both
-chops, dd_ok 1 (164 s).
+**Runs (`dd`, schematic; shift of the chain, outputs' duty for 48 and 52 %, dd_out at both chops, wall).**
+
+| case | shift | outputs | dd_out | dd_ok | wall |
+|---|---|---|---|---|---|
+| tt | +0.78 % | 47.97 / 52.02 % | 0 / 1 | 1 | 155 s |
+| ss | −0.58 % | 47.96 / 52.06 % | 0 / 1 | 1 | 180 s |
+| ff | +1.00 % | 47.98 / 51.97 % | 0 / 1 | 1 | 156 s |
+| ss −40 °C | +3.12 % | 47.94 / 51.99 % | 0 / 1 | 1 | 164 s |
+
+Before, at ss −40 °C, the same sources gave dd_out 1 at 48 and 52 % at both chops (dd_ok 0).

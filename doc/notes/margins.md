@@ -30,6 +30,9 @@ stop at 2.5 × the delay before. A copy of the run's deck with the stop at 2.5 �
 schematic): f_low 0.776 GHz, f_high 2.925 GHz, overlap 74.0 %, tuning 24.1 %, g 0.115–0.271 at vdd/2,
 duty shift 0.021 % of T a stage; the steepest slope between the search thresholds gives g 0.361.
 
+**Mended.** The bench now starts each band from the band before; the run at ss −40 °C goes through with the
+same figures (note "dline bench: band 7 outlasted its run at ss −40 °C").
+
 ## The divider's and the samplers' benches find no operating point at −40 °C
 **Seen.** `div` and `samp`, ss at −40 °C and the plain ff corner (also −40 °C): ngspice's operating point fails
 (gmin and source stepping fail, "timestep too small") and the run is void. The same decks with `uic` on the
@@ -43,6 +46,10 @@ converge. The blocks work once started.
 **Mend (the two benches).** Start the transient with `uic` (with supplies ramped), or give the dynamic nodes
 `.nodeset` values, or add `.option rshunt=1e10` as the duty detector's bench does; then run both at ff. No row
 reads either bench, so the sign-off run did not show it.
+
+**Mended.** A 5 ns transient operating point in both benches, and the pump's bench's −40 °C settings by
+temperature (note "div, samp and pdcp benches: no operating point at −40 °C"). At ff the samplers' Δ is
+then 8.5 and 11.5 ps, and the flag check at −10 ps fails.
 
 ## The duty detector's bench reads 48 % as above 50 % at ss −40 °C
 **Seen.** `dd`, ss at −40 °C: `dd_out` = 1 at 48 % and 52 % at the source with chop 0 and 1 (`dd_ok` = 0).
@@ -58,6 +65,9 @@ The regenerator's own bench shows the same move: duty distortion +2.78 % at 3.2 
 outputs, the source set from a first run), not against the source's duty. The loop's DCC search reads the
 outputs' duty through the same detector, so the closed loop is not affected; the receiver's trim range
 (±13 % of T) holds the extra 4 % between the crossings.
+
+**Mended.** The bench sets and judges the duty at the regenerators' outputs (note "dd bench: the duty was
+judged at the source, not at the detector's inputs"): dd_ok 1 at ss −40 °C.
 
 ## A line stage shifts the duty with the passives at the opposite spread
 **Seen.** `dline` with only `cscale` applied (signoff refused `rscale` for the deck): the worst duty shift a
