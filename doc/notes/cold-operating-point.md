@@ -17,7 +17,7 @@ stepping, the same `op` with 500 fails; all three sweeps run with the shunt and 
 **Fix (bench decks only).**
 - `benches/div.sp`, `benches/samp.sp`: `optran 1 1 1 10p 5n 0`: when the three usual steps fail, the
   operating point is a 5 ns transient at 10 ps from the sources' levels at t = 0 (the divider held in
-  reset), as the receiver's bench does at ff. Where the usual steps converge (tt, ss) nothing changes.
+  reset), as the receiver's bench does at ff. Where the usual steps converge nothing changes (tt below).
 - `benches/pdcp.sp`: the shunt (set again after every `reset`) and gear for the high-clamp case now go by
   temperature below 0 °C (ff, and ss −40 °C); `itl2=500` stays at vdd > 0.72 V (ff). tt, ss and ff run
   exactly the analyses and options they ran before.
