@@ -1,6 +1,5 @@
 """Bench quad: quadrature spacing of the four outputs under fixed-seed threshold mismatch."""
 import concurrent.futures
-import importlib.util
 import math
 import os
 import sys
@@ -12,12 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import benchdeck, flatten, measure, mismatch, ngspice  # noqa: E402
-
-# the line's lock point as the band search keeps it: the short line runs of bench rxdd
-_spec = importlib.util.spec_from_file_location("rxdd", ROOT / "benches" / "rxdd.py")
-rxdd = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(rxdd)
+from gastrel import benchdeck, flatten, lockpoint, measure, mismatch, ngspice  # noqa: E402
 
 FREQS = (3.2e9, 1.6e9)
 STEP = float(os.environ.get("QUAD_STEP", "2e-12"))   # R15: 2 ps, checked against 1 ps at tt
@@ -109,7 +103,10 @@ def measure_run(path, vdd, f_in):
     if t[-1] < t_to + T / 2:
         raise ShortRecord(f"{path}: the record ends {(t_to + T / 2 - t[-1]) * 1e12:.0f} ps before the last "
                           f"spacing is read")
-    pairs = mismatch.spacing_errors(path, list(TAPS + OUTS), T, half, t_from, t_to, periods_min=MEASURE)
+    try:
+        pairs = mismatch.spacing_errors(w, T, half, t_from, t_to, periods_min=MEASURE)
+    except ValueError as exc:
+        raise ValueError(f"{path}: {exc}") from exc
     d0 = r["d0"][(r["d0"] >= t_from - T) & (r["d0"] <= t_to)]
 
     def after(name, k):
@@ -179,7 +176,8 @@ def combine(a, b, d_target):
 # static phase error allowed). Two runs serve because the errors are linear in the line's delay over the
 # few picoseconds between them, and the second run mostly lands within 2 ps of T; a full search would cost
 # runs for no change in the figure. Where the line bends and the second run lands more than 6 ps from T,
-# a third run one secant step on takes the place of the farther one.
+# a third run one secant step on takes the place of the farther one. One run a seed, read along the
+# nominal's slopes, read 0.06 to 0.53 % of T low at tt (the quadrature note) and is not used.
 def seed_job(corner, vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work, tstop):
     """Both runs of one seed at one frequency and its figures at T - 2 ps and T + 2 ps."""
     T = 1 / f_in
@@ -218,8 +216,8 @@ def main():
     print(f"quad: {len(devs)} transistors with offsets", flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        locks = dict(zip(FREQS, pool.map(lambda f: rxdd.find_lock(work, vdd, f, f"lock{f / 1e9:.1f}"
-                                                                  .replace(".", "p")), FREQS)))
+        locks = dict(zip(FREQS, pool.map(lambda f: lockpoint.find_lock(work, vdd, f, f"lock{f / 1e9:.1f}"
+                                                                       .replace(".", "p")), FREQS)))
     t_lock = time.time() - t0
     for f, (band, vc, d, low) in locks.items():
         print(f"quad_band_{f / 1e9:.1f}ghz = {band}".replace(".", "g", 1))

@@ -64,3 +64,32 @@ pass, and the spacing read from the third d4 edge on is unaffected.
 
 **Fix.** A run whose record ends less than half a period after the last read spacing runs again 1.5 periods
 longer, and the seed's other runs keep that length.
+
+## One run a seed reads the spacing low
+**Seen.** In the whole sign-off run of 951a48d the bench reached its 25-minute time-out at every corner
+(alone it took 889 to 1010 s a corner): each seed runs two or three times at each frequency to bring its line
+to T. As a cut, each seed ran once at each frequency, at the nominal line's vctrl for T, and its pair errors,
+stage and regenerator delays were read at T ± 2 ps on the straight line through that run, with the slopes
+against the line's delay that the nominal's two runs give. At tt, 3.2 GHz, seeds 1 to 4 also ran the second
+run near T (schematic). The worst pair error read along the nominal's slopes was smaller than the two-run
+reading for all four seeds:
+
+| seed | one run | two runs | difference |
+|---|---|---|---|
+| 1 | −8.97 ps, 2.869 % | −9.65 ps, 3.086 % | 0.68 ps, 0.217 % of T |
+| 2 | −7.44 ps, 2.379 % | −7.64 ps, 2.443 % | 0.20 ps, 0.064 % of T |
+| 3 | −6.67 ps, 2.133 % | −7.15 ps, 2.287 % | 0.48 ps, 0.154 % of T |
+| 4 | +6.95 ps, 2.225 % | +8.61 ps, 2.754 % | 1.65 ps, 0.529 % of T |
+
+The whole bench in that form took 548 s at tt (two processes beside other runs) and read 4.886 % against the
+two-run form's 5.02 %.
+
+**Cause.** A seed's one run lands 5 to 37 ps short of T at 3.2 GHz and 12 to 88 ps either side of it at
+1.6 GHz, and its own slopes differ from the nominal's by up to 0.06 ps a ps of line delay (about twice its own
+pair error over the line's delay): over such distances the difference is not small. Adding that term to each
+nominal slope brought all four seeds within 0.12 ps of the two-run reading, but its factor was fitted on the
+same four runs.
+
+**Fix.** None: the bench keeps two runs a seed, and its time-out is 40 minutes. The lock point now comes from
+`gastrel/lockpoint.py`, which bench `rxdd` uses too (its decks are the same text as before), and the
+spacing is read from the waveforms already read for the run's other figures.
