@@ -2,11 +2,11 @@
 * Four-phase clocks at 3.2 GHz (ideal pulses, 20 ps edges, a quarter period apart), each through a
 * kit INVx4 and a split-output regenerator (cg = 1) into its 64-flip-flop load (ckload), as the
 * outputs reach dd in the top. The duty is set and judged at the outputs (dd's inputs): the
-* regenerator adds its own duty distortion, +0.8 % at tt and +2.9 % at ss -40 C, so a first run at
+* regenerator adds its own duty distortion, +0.8 % at tt and +3.1 % at ss -40 C, so a first run at
 * 50 % measures it and the sources are set to put the outputs at 48 and 52 %. The detector's
 * threshold lies near 49.8 % output duty at tt. clk: an ideal 400 MHz pulse through a kit INVx4
 * with 1 fF (lclk at 3.2 GHz). chop is a static level.
-* Each run: 6 ns (20 slow time constants of the detector's filter, then decisions at each clk edge);
+* Each decision run: 6 ns (20 slow time constants of the detector's filter, then decisions at each clk edge);
 * dd_out is read at the end, the outputs' duty (mean of the four) at about 3.5 ns. Prints
 * dd_in_48_c0 ... (% at the outputs), dd_out_48_c0, dd_out_52_c0, dd_out_48_c1, dd_out_52_c1
 * (1/0), dd_ok (1 when all four decide the measured duty right and each lies 1 % or more from 50 %).
