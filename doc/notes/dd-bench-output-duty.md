@@ -25,3 +25,8 @@ dd_in_52_c1 (% at the outputs). One run more than before (five).
 | ss −40 °C | +3.12 % | 47.94 / 51.99 % | 0 / 1 | 1 | 164 s |
 
 Before, at ss −40 °C, the same sources gave dd_out 1 at 48 and 52 % at both chops (dd_ok 0).
+
+With every wire load doubled at ff (`--at wscale=2`) the chain adds +1.71 %, the outputs run at 47.96 and
+51.99 % and dd_ok is 1 (186 s); before, 48 % at the source gave 49.6 % at the outputs, read as above 50 %.
+The detector's own threshold there (between 48.9 and 49.6 % output duty, margins note) lies inside the
+±2 % that the bench checks, so the bench does not show it.
