@@ -850,9 +850,16 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     events += [f"tu{k}" for k in range(6)] + [f"td{k}" for k in range(6)]
     deck += "\n" + _control(tstop, TMAX_CAL, vectors, events, stop_after=after, vdd=fits.vdd)
     name = f"cal_{f_in / 1e9:.1f}g".replace(".", "p")
-    # The run pauses twice, at cal_done and at the time kept after it; a calibration that never ends
-    # (no cal_done) pauses no time and fails here. The run's end is checked below.
-    log, wall = ngspice.run(deck, work, name, timeout_s=3000, stops=2)
+    # The run pauses twice, at cal_done and at the time kept after it. A calibration without cal_done (the
+    # logic's cal_fail, or none) pauses none and runs to the end: it is returned as it ended, not raised.
+    t0 = time.time()
+    try:
+        log, wall = ngspice.run(deck, work, name, timeout_s=3000, stops=2)
+    except ngspice.SimulationError as exc:
+        log = (work / f"{name}.log").read_text()
+        if "0 stop conditions met" not in str(exc) or ngspice.fatal_lines(log, stops=0):
+            raise
+        wall = time.time() - t0
     points = ngspice.time_points(log)
     print(f"# {name}: {wall:.1f} s, {points} time points", flush=True)
     w = measure.read_wrdata(work / "loop.dat", ["d0", "d1", "d2", "d3", "d4", "vctrl"], single_scale=True)
@@ -872,8 +879,14 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     vctrl = float(np.interp(t_judge, t, w["vctrl"]))
     r0 = measure.edges(t, w["d0"], h, "rise")
     r4 = measure.edges(t, w["d4"], h, "rise")
-    pairs = measure.pair_edges(r0, r4)
-    err, t_err = pairs.err, pairs.t_fb
+    try:
+        pairs = measure.pair_edges(r0, r4)
+        err, t_err = pairs.err, pairs.t_fb
+    except ValueError:
+        if t_cal is not None:
+            raise
+        # no cal_done: the logic may have stopped the line (cal_fail turns the receiver off)
+        err, t_err = np.array([]), np.array([])
     before = err[t_err <= t_judge]
     spe = float(before[-N_SPE:].mean()) if before.size >= N_SPE else float("nan")
     duty_taps = []

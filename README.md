@@ -130,6 +130,16 @@ Third release: the margins. Its figures above and below come from single-corner 
   `doc/margins.md`, failures included: with doubled loads the line reaches 2.94 GHz at tt and 2.48 GHz at
   ss, not 3.2; at ss −40 °C it reaches 2.93 GHz and at ff 125 °C 0.665 V only down to 1.80 GHz; the
   receiver's trim step and dead windows miss at two crossings. Each miss is a row of `signoff/pending`.
+  With doubled loads at tt, `rxdd` (0.589 %) and `rx` meet their rows; the random jitter estimate at ss
+  reads 0.826 ps, over its 0.8 ps; and `loop`, `agree` and `model` give no figure, since the model's fit
+  bisects the detector's threshold at the source's duty and the doubled loads move it to the edge of that
+  span (single-corner runs, schematic).
+- The benches that broke at a crossing instead of measuring are mended: `dline` starts each band from the
+  band before (at ss the first points of bands 5 to 7 now run at their own periods and read up to 8.3 ps longer;
+  every row keeps its verdict, and g_max moves from 0.2418 to 0.2415), `dd` sets and judges the duty at the detector's inputs, and `div`, `samp` and `pdcp` find
+  their operating points at ss −40 °C. The divider, bias, detector and sampler benches now carry rows of the
+  project's own and run in the sign-off; the samplers' flags miss at ss and ff, where their window is
+  28.5 ps and 8.5 ps wide against 15.5 ps at tt (single-corner runs; listed in `signoff/pending`).
 - The sizing tables (`make tables`, `doc/sizing.md`) give gm/ID, current a fin, gm/gds and fT of every
   device flavour the blocks use, and the delay of a line stage and of an inverter, at tt, ss and ff.
 - A second circuit fault: both split-output inverters of a regenerator fed from the NAND's p-side net,
