@@ -196,6 +196,10 @@ no pause as broken. cal_fail is the logic's own verdict that no band holds the i
 print as a miss (`model_locked = 0`, `cal_fail = 1`, `locked = 0`), not a crash. `agree` and `model` call the
 same `calibrate()`; `model` would lose both cold starts' lines the same way.
 
-**Mend (the model's calibration).** Stop the run on cal_fail as well (a stop condition on either flag, then
-the time kept after it), or accept a run that reaches its full length with no pause; return the Calibration
-with cal_fail set. No 1× run ends in cal_fail, so no 1× figure moves. Not made here.
+**Mend (the model's calibration).** `calibrate()` now accepts a run that reaches its full length with no
+pause, and returns it as it ended (cal_done 0, with cal_fail and the other flags as the logic left them; no
+phase error where the line stopped), so that the benches print the miss: `loop` prints `locked = 0`, `model`
+counts the cold start as failed, and `agree` stops with its message. No 1× run ends without cal_done, so no
+1× figure moves. Checked at tt with a 4.5 GHz input, where the model's receiver passes no pulse: the
+calibration returned cal_done 0, cal_fail 0 and locked 0 instead of raising (a script calling `fit` and
+`calibrate`, schematic fit). A run that ends in cal_fail itself was not rerun.
