@@ -93,3 +93,104 @@ same four runs.
 **Fix.** None: the bench keeps two runs a seed, and its time-out is 40 minutes. The lock point now comes from
 `gastrel/lockpoint.py`, which bench `rxdd` uses too (its decks are the same text as before), and the
 spacing is read from the waveforms already read for the run's other figures.
+
+## Attempt 2: the stage scaled k times
+**Tried.** A variant of `dl_stage` with every device's fins and every capacitor inside the stage k times,
+at the same vbn/vbp from the unchanged bias: the same current density and k times the current. The
+stage's fixed external load (on out: two tap-buffer inputs, two regenerator NAND inputs, 1 fF of tap
+wire) does not scale, so with nothing else the delay drops by that load's share of each node. To keep
+the delay, out gets a second twin of the tap's load with k − 1 times its fins, and mid's twin scales by
+k: each node then carries k times its capacitance at k times the current. The band capacitors and
+their switches scale by k, the leakers by 1/k (same RC), the internal wire loads by k. The variant at
+k = 4, in the block's own words (the rest of the block follows the same rule):
+
+```
+Mh1 s1p vbp vdd vdd pmos_lvt l=20n nfin=72  ; head, 4 x 18: same 2.6 uA a fin at tt, 4 x the current
+Mf1 s1n vbn vss vss nmos_lvt l=20n nfin=48  ; foot, 4 x 12: offset sigma 1/2 of the 12-fin foot's
+Mdp2 dm2 mid vdd vdd pmos_slvt l=20n nfin=40 ; 4 x two NAND inputs
+Mep2 de2 out vdd vdd pmos_slvt l=20n nfin=30 ; 3 x two NAND inputs (fixed load on out)
+Cba2 mid ca2 {12.8f*cscale}                  ; 4 x 3.2 fF band unit
+Rla2 mid ca2 {5meg*rscale}                   ; 20 Mohm / 4, same RC
+Cm2 mid vss {6f*cscale}                      ; 4 x the balance trim (wrong, see below)
+```
+
+The seeds' offsets are not those of the 1 × runs: the variant has 7 more devices a stage, which moves
+every later device's draw. Each seed is still a fixed draw.
+
+**Figures at k = 4** (tt, schematic). Bench `quad` (`--out build/q2-k4`) found band 0 at vctrl 0.3449 V
+for 3.2 GHz (0.3608 V at 1 ×) and band 4 at 0.4355 V for 1.6 GHz, then stopped after 19.2 min: seed 4 at
+1.6 GHz found no operating point on KLU or on Sparse (gmin and source stepping failed, at the host's
+driver), so the bench gave no figure. Seeds 3, 5 and 8 found theirs on Sparse. The nine seeds that
+finished (1 to 3, 5 to 10, both frequencies, both runs each), read from that run's records with the
+bench's own reading and report:
+
+| figure | k = 4, nine seeds | 1 ×, ten seeds |
+|---|---|---|
+| worst spacing error | 3.34 % (seed 9, 1.6 GHz, 270 → 0 +20.9 ps at T + 2 ps) | 5.02 % |
+| seeds' mean, sd | 1.91 %, 0.68 % | 3.10 %, 1.23 % |
+| nominal 3.2 / 1.6 GHz | 0.66 %, 0.39 % | 0.72 %, 0.42 % |
+| stage shares, 3.2 GHz (S1..S4) | 0.72, 0.79, 0.63, 1.31 % | 1.1 to 2.2 % |
+| regenerator shares, 3.2 GHz | 0.27 to 0.46 % | 0.29 to 0.52 % |
+
+The stage shares fell by about 1.7 (2 expected from √4); the regenerators' did not move, as expected.
+
+Bench `dline` at k = 4 (tt, schematic, `--out build/d-k4`, 463 s): band 0 reaches 3.76 GHz and band 7
+1.21 GHz between the search thresholds (1 ×: 3.80, 1.21), least overlap 72.3 % (72 %), least tuning
+20.0 %, g 0.123 to 0.267 over the bands at vdd/2 (0.13 to 0.27): the range holds 3.2 and 1.6 GHz
+without new band capacitors. Its duty shift a stage is 0.210 % at band 0, falling to 0.105 % at band 7
+(1 ×: 0.019 %, limit 0.1): the row `dline_duty_shift` is missed.
+
+**Likely cause of the duty shift.** `Cm2` trims the real tap (outside, once on out) against its twin on
+mid. That difference does not scale, so `Cm2` should stay 1.5 fF; at 4 × 1.5 fF mid carries 4.5 fF too
+much, and its share falls as the band capacitors grow, as seen. This is not confirmed: `dline` was not run
+again at k = 4 with 1.5 fF. The k = 16 run below has `Cm2` at 1.5 fF.
+
+**Figures at k = 16** (tt, schematic, `--out build/q2-k16`, 897 s on two processes), `Cm2` at 1.5 fF,
+the fixed load on out 15 times the tap's, the bands 16 times: band 0 at 0.4179 V for 3.2 GHz, band 5 at
+0.4377 V for 1.6 GHz (band 0 spans 225 to 338 ps between the search thresholds). All ten seeds ran
+(none needed Sparse).
+
+| figure | k = 16, ten seeds |
+|---|---|
+| worst spacing error | 1.756 % (seed 9, 1.6 GHz, 270 → 0 +10.97 ps at T + 2 ps); row missed (at most 1.5) |
+| seeds' mean, sd | 1.29 %, 0.37 % |
+| nominal 3.2 / 1.6 GHz | 0.73 %, 0.53 % |
+| stage shares, 3.2 GHz (S1..S4) | 0.40, 0.42, 0.43, 0.66 % (1.6 GHz: 0.37 to 0.66 %) |
+| regenerator shares, 3.2 GHz | 0.32 to 0.50 % (1.6 GHz: 0.29 to 0.41 %) |
+
+The stage shares fell by 2.8 to 3.3 against 1 × (4 expected); S4 stays the largest at every k, and the
+regenerators now carry as much as a stage. Bench `dline` was not run at k = 16.
+
+**Current and power.** A short transient of the line alone (kit INVx4 drive, real bias, taps loaded as
+in bench `dline`, band 0, 3.2 GHz, tt, six periods, schematic; not a bench) read the line's own supply:
+
+| k | `Cm2` | vctrl | line current | line power | d0 → d4 |
+|---|---|---|---|---|---|
+| 1 | 1.5 fF | 0.3608 V | 0.250 mA | 0.175 mW, 16 % of the 1.07 mW at tt (`loop`) | 322 ps |
+| 4 | 6 fF | 0.3608 V | 1.25 mA | 0.875 mW | 325 ps |
+| 16 | 24 fF | 0.3608 V | 5.27 mA | 3.69 mW | 328 ps |
+| 16 | 1.5 fF | 0.4179 V | 4.91 mA | 3.44 mW | 313 ps |
+
+The bias's own current stayed at 0.364 mA (0.317 mA at 0.4179 V). The current grows faster than k because
+the twins are inverters with their own supply current: from the first three rows, the 1 × stage's core
+takes about 28 µA and one twin about 14 µA, and the variant has k − 1 twins more on out. The whole part
+would draw about 1.8 mW at k = 4 and about 4.3 mW at k = 16 as run by `quad` (above the 4 mW row; with
+plain capacitors for the fixed load on out, about 3.5 mW). These are estimates from the line's current,
+not runs of `loop`. Each short run took about 25 s.
+
+**Not kept.** The block stays at 1 ×. At k = 16 the row is still missed at tt (1.756 %), and the price
+falls on other rows: the part's power about four times (4.3 mW against 1.07 mW, over the 4 mW row);
+the bias drives 16 times the gates on vbn and vbp (2304 and 3456 fins over the six stages), so its
+vctrl → vbp pole (8.8 GHz at 1 ×) falls to roughly a sixteenth wherever the line's gates are its load,
+which the loop's margin and the noise bench would have to prove again; the receiver drives 144 fins at
+S0's input instead of 9; the line's area grows more than 16 times. The line's own device noise would fall (16 times
+the capacitance at 16 times the current), which was not run either. `dline`'s duty shift at k = 4 was
+missed through `Cm2` (above) and was not run again. ss and ff were not run: at 1 × they were 0.66 and 1.25
+times tt, so ff at k = 16 would be about 2.2 %.
+
+**What a third attempt should try.** Scaling alone does not close the row at this power: the stage
+shares fall as √k only, and at k = 16 the regenerators' 0.32 to 0.50 % already exceed their plan of 0.3 %.
+Two changes together: a stage whose edge is not set by a starved foot at low current density (full-swing
+inverters at full gate drive, with the delay tuned by a load from vctrl, so that a millivolt of offset
+moves the edge far less than the foot's 1.8 % a millivolt), and the regenerator's `Mna` and `Mp` at about 14 times the fins,
+as this note's first section gives.
