@@ -125,7 +125,9 @@ Third release: the margins. Its figures above and below come from single-corner 
   time at tt is `doc/strike_map_tt.png` (`benches/plot_strike.py`).
 - Mismatch (`quad`) misses its row at every corner: the threshold offsets of the line stages' starved feet
   set most of the spread (81 % of a stage's variance at tt). Closing it needs a stage that does not set its
-  delay through one low-density device; `doc/notes/quad.md` gives the sizes.
+  delay through one low-density device; `doc/notes/quad.md` gives the sizes. A second attempt, every device
+  and capacitor of the line stage at 16 times, reached 1.756 % at tt (quad, schematic) at about 4.3 mW for
+  the part, and is not kept.
 - Every wire load doubled (`make margins`) and the crossings (`make crossings`) are tabled in
   `doc/margins.md`, failures included: with doubled loads the line reaches 2.94 GHz at tt and 2.48 GHz at
   ss, not 3.2; at ss −40 °C it reaches 2.93 GHz and at ff 125 °C 0.665 V only down to 1.80 GHz; the
