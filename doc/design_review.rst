@@ -163,7 +163,7 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - medium
      - Static error 0.5 % of the split; ``quad`` sets the line to T ± 2 ps.
      - ``quad`` (``quadrature``)
-     - Built, row missed: ``quad`` sets d0→d4 to T ± 2 ps for each seed's own mismatch (two ``vctrl`` runs, interpolated) and reads 5.02 / 3.31 / 6.25 % of T at tt / ss / ff, seeds 1–10 (single-corner runs, schematic). The line stages' starved feet set most of it (81 % of a stage's variance, ``make quad-sens`` at tt). Open, listed.
+     - Built, row missed: ``quad`` sets d0→d4 to T ± 2 ps for each seed's own mismatch (two ``vctrl`` runs, interpolated) and reads 5.02 / 3.31 / 6.25 % of T at tt / ss / ff, seeds 1–10 (single-corner runs, schematic). The line stages' starved feet set most of it (81 % of a stage's variance, ``make quad-sens`` at tt). A second attempt, the stage at 16 times its fins and capacitors, read 1.756 % at tt at about 4.3 mW for the part (``quad``, schematic, not kept). Open, listed.
    * - R23
      - A SAR trial moves a ``ckr`` edge by 20–40 ps at 1.6 GHz and the window samplers declare loss.
      - high
