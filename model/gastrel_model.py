@@ -47,9 +47,11 @@ PUMP_TOFF = (-10e-12, 10e-12)
 PUMP_STEP = 0.01
 DD_SPAN = 0.02
 DD_STEPS = 5
-# block decks at once: line, pump, and the receiver's and the detector's two each (the line's points
-# chain their run lengths and periods, so its deck stays whole)
-FIT_JOBS = int(os.environ.get("GASTREL_JOBS", "6"))
+# Block decks: the line's in two halves (bands 0-3 and 4-7; the second starts from a probe run, so bands
+# 4-7 at the points that run at their delay / 1.15 read up to 1 ps apart from one deck), the receiver's
+# and the detector's two each, and the pump's, all at once
+LINE_HALVES = (range(0, 4), range(4, 8))
+FIT_JOBS = int(os.environ.get("GASTREL_JOBS", "7"))
 
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
 
@@ -215,21 +217,22 @@ def line_points(vdd):
     return np.linspace(VC_LO * vdd, VC_HI * vdd, LINE_POINTS)
 
 
-def _line_delay_guess(b, i):
-    """ngspice expression of a line point's delay as the earlier points predict it (for its run's length and
-    its band's period)."""
-    if b == 0 and i == 0:
+def _line_delay_guess(b, i, first=0):
+    """ngspice expression of a line point's delay as the earlier points of its deck predict it (for its run's
+    length and its band's period); the deck's first band starts from a probe run."""
+    if b == first and i == 0:
         return "$dprobe"
-    if b == 0:
-        return f"$d0_{i - 1}*1.2"
+    if b == first:
+        return f"$d{b}_{i - 1}*1.2"
     if i == 0:
         return f"$d{b - 1}_0*1.12"
     return f"$d{b - 1}_{i}*$d{b}_{i - 1}/$d{b - 1}_{i - 1}"
 
 
-def line_deck(vdd):
+def line_deck(vdd, bands=range(8)):
     """Line with its real bias: S1-S4 delay, pulse widths at d0 and d4, and rclk0's pulse width (d4 into a
-    real regenerator), every band and point, clocked at the input period that the band locks to."""
+    real regenerator), each of `bands` (consecutive) at every point, clocked at the input period that the
+    band locks to."""
     h = vdd / 2
     lines = [f"* gastrel model: line delay and duty shift", _header(),
              f".include {ROOT}/blocks/dline.sp", f".include {ROOT}/blocks/regen.sp",
@@ -254,16 +257,17 @@ def line_deck(vdd):
     # locks in it: 312.5 ps (3.2 GHz) where the delay at vc_lo is under 1.2 x 312.5 ps, else 625 ps (1.6 GHz).
     # The first point's delay, for that choice, from a run at 625 ps (its second pulse is settled there).
     v0 = line_points(vdd)[0]
-    lines += [f"alterparam vc = {v0:.5f}", "alterparam bnd = 0", "alterparam tper = 625p", "reset",
+    lines += [f"alterparam vc = {v0:.5f}", f"alterparam bnd = {bands[0]}", "alterparam tper = 625p", "reset",
               "tran 2p 1.6n",
               f"meas tran dlp trig v(d0) val={h} rise=2 targ v(d4) val={h} rise=2", 'set dprobe = "$&dlp"']
     # A point whose delay the earlier points put beyond 1.15 periods runs at its delay / 1.15 (at 1.45
     # periods the line drops pulses). Each point is read on its third pulse (at 312.5 ps the first two
     # through the emptied line run up to 2 ps short, the third is within 0.2 ps of the steady one).
-    for b in range(8):
+    for b in bands:
         for i, v in enumerate(line_points(vdd)):
             n = f"{b}_{i}"
-            lines += [f"alterparam vc = {v:.5f}", f"alterparam bnd = {b}", f"let dg = {_line_delay_guess(b, i)}"]
+            lines += [f"alterparam vc = {v:.5f}", f"alterparam bnd = {b}",
+                      f"let dg = {_line_delay_guess(b, i, bands[0])}"]
             if i == 0:
                 lines += ["let tp = 625e-12", "if dg < 375e-12", "let tp = 312.5e-12", "end", 'set tpb = "$&tp"']
             lines += ["let tp = $tpb", "if dg > 1.15*tp", "let tp = dg/1.15", "end", 'set tpp = "$&tp"',
@@ -424,9 +428,11 @@ def fit(workdir, corner, vdd):
     """Run the block decks at this corner (in workdir), at once, and fit the model's parameters."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    decks = {"fit_line": line_deck(vdd), "fit_pump": pump_deck(vdd),
+    # longest first: the line's halves, then the detector's, the receiver's and the pump's decks
+    decks = {**{f"fit_line{h}": line_deck(vdd, bands) for h, bands in enumerate(LINE_HALVES)},
              **{f"fit_dd{c}": dd_deck(vdd, c) for c in (0, 1)},
-             **{f"fit_rx{j}": rx_deck(vdd, j) for j in range(len(RX_VC))}}
+             **{f"fit_rx{j}": rx_deck(vdd, j) for j in range(len(RX_VC))},
+             "fit_pump": pump_deck(vdd)}
     with ThreadPoolExecutor(max_workers=FIT_JOBS) as pool:
         runs = {name: pool.submit(_run, text, workdir, name) for name, text in decks.items()}
         logs = {name: job.result()[0] for name, job in runs.items()}
@@ -457,7 +463,8 @@ def fit(workdir, corner, vdd):
     th = (float(ddp[0, 2]), float(ddp[1, 2]))
 
     # line
-    pts = parse_points(logs["fit_line"], "line_point", 7, 8 * LINE_POINTS)
+    pts = np.vstack([parse_points(logs[f"fit_line{h}"], "line_point", 7, len(bands) * LINE_POINTS)
+                     for h, bands in enumerate(LINE_HALVES)])
     if np.any(pts[:, 2] > 1.5 * pts[:, 6]):
         raise FitError("line: a delay over 1.5 periods (a pulse lost in the line)")
     vc = line_points(vdd)

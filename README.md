@@ -139,9 +139,10 @@ Third release: the margins. Its figures above and below come from single-corner 
 - The benches that broke at a crossing instead of measuring are mended: `dline` starts each band from the
   band before (at ss the first points of bands 5 to 7 now run at their own periods and read up to 8.3 ps longer;
   every row keeps its verdict, and g_max moves from 0.2418 to 0.2415), `dd` sets and judges the duty at the detector's inputs, and `div`, `samp` and `pdcp` find
-  their operating points at ss −40 °C. The divider, bias, detector and sampler benches now carry rows of the
-  project's own and run in the sign-off; the samplers' flags miss at ss and ff, where their window is
-  28.5 ps and 8.5 ps wide against 15.5 ps at tt (single-corner runs; listed in `signoff/pending`).
+  their operating points at ss −40 °C. The divider, bias, detector and sampler benches still carry no row
+  (the sign-off is at CI's time limit), so it does not run them; run alone, the samplers' flags miss at ss
+  and ff, where their window is 28.5 ps and 8.5 ps wide against 15.5 ps at tt (single-corner runs; listed in
+  `signoff/pending`).
 - The sizing tables (`make tables`, `doc/sizing.md`) give gm/ID, current a fin, gm/gds and fT of every
   device flavour the blocks use, and the delay of a line stage and of an inverter, at tt, ss and ff.
 - A second circuit fault: both split-output inverters of a regenerator fed from the NAND's p-side net,

@@ -21,8 +21,8 @@ The 1× figures that each case is held against come from one of two places, and 
 - a whole sign-off run's folder, if you name it: `make crossings BASE_RUN=/path/to/build/signoff/gastrel
   BASE_LABEL="whole sign-off run of 3d6993c"`. Its figures serve for every bench that run ran at the corner;
 - otherwise a 1× run of the bench at the corner, made by the same command under `build/base/CORNER/BENCH`.
-  A bench that the named run did not run at the corner gets its own 1× run (before this release's last
-  change `div`, `bias`, `dd` and `samp` carried no row, so no whole sign-off run of then holds them).
+  A bench that the named run did not run at the corner gets its own 1× run: `div`, `bias`, `dd` and `samp`
+  carry no row, so no whole sign-off run holds them.
 
 `MARGIN_ARGS` narrows a run: `make margins MARGIN_ARGS="--benches regen,div --cases tt_w2"`. Add `--resume` to
 run only what has no finished folder yet, and `--table-only` to write the tables again from the folders. A

@@ -9,11 +9,13 @@ Every figure it gives is a model figure and is printed as such by bench `model`.
 ## Block decks and fits
 
 `fit(workdir, corner, vdd)` in `model/gastrel_model.py` runs four decks through the corner's
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them. The receiver's deck runs as two, one for each
-vctrl, and the detector's as two, one for each chop value, so six ngspice processes run at once
-(`GASTREL_JOBS` sets fewer); each run in them is the same as in one deck, and the fits are the same to the
-last printed digit (bench `model` at tt against the whole sign-off run of 951a48d, schematic). The line's deck stays whole: each point's period and run length
-come from the points before it.
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them. They run as seven ngspice processes at once
+(`GASTREL_JOBS` sets fewer): the receiver's deck as two, one for each vctrl, the detector's as two, one for
+each chop value, and the line's as two, bands 0–3 and bands 4–7. Each run in the receiver's, the detector's
+and the first line deck is the same as in one deck. The line's points take their run length and period from
+the points before them, and the second half starts from a probe run of band 4, so a point of bands 4–7 whose
+delay exceeds 1.15 periods runs at a slightly different period: band 4 at vc_hi read 731.83 ps against
+732.87 ps from one deck, and bands 5–7 within 0.05 ps (tt, schematic). Those bands serve the 1.6 GHz cases.
 
 | deck | what it runs | fit |
 |---|---|---|

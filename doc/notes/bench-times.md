@@ -35,9 +35,11 @@ where the fitted loop predicts 23.
    same to the last printed digit, and `model` at tt and `agree` at ss print every figure as in the whole
    sign-off run of 951a48d. `model` at tt took 560 s (fit 268 s, cold starts 263 and 142 s at once) and
    `agree` at ss 840 s (fit 315 s, calibration 94 s, transistor runs 301 and 416 s at once), single-corner
-   runs on the shared machine (load 4 to 9). This cuts the wall time, not the CPU time: the line's deck (225–315
-   s) stays whole, since each of its points takes its run length and period from the points before it (split
-   in two, the fit moved band 4's delay at vc_hi by 1.0 ps at tt, and the split was dropped). It shortens the
+   runs on the shared machine (load 4 to 9). This cuts the wall time, not the CPU time. The whole sign-off run of 5651048
+   with these changes still took about as long as before (its spec group is CPU-bound), so the line's deck
+   (225–315 s, the fit's longest) was then split in two as well, bands 0–3 and 4–7: the second half starts
+   from a probe run, which moves band 4's delay at vc_hi by 1.0 ps at tt. `quad` reading one period instead
+   of three was tried and dropped: its nominal's phase-error reading then found no d4 edge paired with d0. It shortens the
    faults check most, which reruns `agree` two corners at a time on an otherwise idle machine, and the end of
    the spec group. `quad` reads each seed from one transistor run and the nominal's slopes (the quadrature
    note), and the receiver's rows lead the project's own, so that `rx`, the longest of its benches, starts
