@@ -36,7 +36,11 @@ where the fitted loop predicts 23.
    sign-off run of 951a48d. `model` at tt took 560 s (fit 268 s, cold starts 263 and 142 s at once) and
    `agree` at ss 840 s (fit 315 s, calibration 94 s, transistor runs 301 and 416 s at once), single-corner
    runs on the shared machine (load 4 to 9). This cuts the wall time, not the CPU time. The whole sign-off run of 5651048
-   with these changes still took about as long as before (its spec group is CPU-bound), so the line's deck
+   with these changes (`bash .ci/run` on a fresh clone, with four single-corner checks beside its last 45
+   minutes) took 7104 s: spec 5230 s, now with `quad` run to its end (1752–2131 s a corner) and the new rows
+   of four short benches, and faults 1844 s (`agree` 898–911 s a corner there, against 1263–1360 s before).
+   `strike` passed its 15-minute time-out at ff there (895 s), so that run ended SIGNOFF FAIL; its time-out
+   is now 30 minutes. The spec group is CPU-bound, so the line's deck
    (225–315 s, the fit's longest) was then split in two as well, bands 0–3 and 4–7: the second half starts
    from a probe run, which moves band 4's delay at vc_hi by 1.0 ps at tt. `quad` reading one period instead
    of three was tried and dropped: its nominal's phase-error reading then found no d4 edge paired with d0. It shortens the
