@@ -189,7 +189,7 @@ model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree
 | `quad`, ff | — | 1010 | as at ss; three runs fell back to Sparse | as at ss |
 | `quad`, tt, one run a seed (tried, not kept) | 889 | 548 | line runs 69, nominal runs 2 × 2, then 20 seed runs on two processes (about 40 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches); one run fell back to Sparse | each seed read along the nominal's slopes, which reads its worst pair error 0.06 to 0.53 % of T low (tt, 3.2 GHz, seeds 1 to 4) |
 | `enable`, tt | 371 | 202 | one 11.6 ns transient at 1 ps | cg changes 2 ns after rx_on falls (the logic waits 5 ns), 11 enabled periods for 16; KLU |
-| `model`, tt, fit decks at once | 1553 in the whole run of 951a48d | 560 | fit 268 (line 268, dd 131 and 148, rx 93 and 94, pump 88, all at once), logic build 19 beside it, cold starts 263 (1.6 GHz) and 142 (3.2 GHz) at once | the fit's six decks and the two cold starts as parallel processes; every figure as in the whole run |
+| `model`, tt, fit decks at once | 1553 in the whole run of 951a48d | 560 | fit 268 (line 268, dd 131 and 148, rx 93 and 94, pump 88, all at once), logic build 19 beside it, cold starts 263 (1.6 GHz) and 142 (3.2 GHz) at once | the fit's six decks and the two cold starts as parallel processes, the line's deck still whole; every figure as in the whole run |
 | `agree`, ss, fit decks at once | 1818 in the whole run of 951a48d | 840 | fit 315 (the line's deck), logic build 23 beside it, calibration 94, transistor runs 301 and 416 at once | as `model`; every figure as in the whole run |
 
 The transistor runs of `loop` need what they run: the lock row judges the last 32 reference cycles, and the
