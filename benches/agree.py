@@ -31,10 +31,7 @@ def main():
     t_start = time.time()
     period = 1 / F_IN
     print(f"# fitting the model at {corner}, building the logic beside it", flush=True)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        logic = pool.submit(model.build_logic, work)
-        fits = model.fit(work / "fit", corner, vdd)
-        lib = logic.result()
+    fits, lib = model.fit_with_logic(work, corner, vdd)
     print(fits.summary)
     print(f"# calibrating the model at {F_IN / 1e9:.1f} GHz, {DUTY_IN * 100:.0f} % input", flush=True)
     cal = model.calibrate(fits, F_IN, DUTY_IN, work / "model_cal", cosim_lib=lib)

@@ -91,10 +91,7 @@ def main():
     corner, vdd, work = benchdeck.command_env()
     t_start = time.time()
     print(f"# fitting the model at {corner}, building the logic beside it", flush=True)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        logic = pool.submit(model.build_logic, work)
-        fits = model.fit(work / "fit", corner, vdd)
-        lib = logic.result()
+    fits, lib = model.fit_with_logic(work, corner, vdd)
     print(fits.summary)
     print(f"# calibrating the model and running the transistor loop at {len(RUNS)} inputs in parallel", flush=True)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:

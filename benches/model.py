@@ -59,10 +59,7 @@ def main():
 
     # block decks and fits
     print(f"# model, corner {corner}: block decks, and the logic for d_cosim beside them", flush=True)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        logic = pool.submit(gm.build_logic, work)
-        fits = gm.fit(work / "fit", corner, vdd)
-        lib = logic.result()
+    fits, lib = gm.fit_with_logic(work, corner, vdd)
     print(fits.summary, flush=True)
     print(f"fit_wall_s = {time.time() - t0:.1f}", flush=True)
 

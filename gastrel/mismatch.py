@@ -154,4 +154,3 @@ def at_delay(d_a, errors_a, d_b, errors_b, d_target):
         raise ValueError("the two runs measured different pairs")
     x = (d_target - d_a) / (d_b - d_a)
     return {k: errors_a[k] + x * (errors_b[k] - errors_a[k]) for k in errors_a}
-

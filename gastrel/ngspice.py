@@ -91,7 +91,7 @@ def run(deck_text, workdir, name, timeout_s, expected=None, stops=0):
     """Write `name`.sp in workdir, run ngspice in batch mode, return (log text, wall seconds).
 
     Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log (fatal_lines, with
-    its `stops` and `expected`)."""
+    its `stops` and `expected`). `stops` may be a tuple of pause counts, any one of which passes."""
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
@@ -108,7 +108,9 @@ def run(deck_text, workdir, name, timeout_s, expected=None, stops=0):
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-    bad = fatal_lines(proc.stdout, stops, expected)
+    counts = stops if isinstance(stops, tuple) else (stops,)
+    bads = [fatal_lines(proc.stdout, n, expected) for n in counts]
+    bad = bads[0] if all(bads) else []
     if bad:
         raise SimulationError(f"{name}: {bad[0]} (see {log})")
     return proc.stdout, wall

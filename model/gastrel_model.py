@@ -417,7 +417,7 @@ def dd_deck(vdd, c):
 
 def _run(text, workdir, name, timeout_s=2400):
     """Run a block deck (gastrel/ngspice.py judges its log: a singular matrix passes only when a gmin or
-    source stepping completes right after it). The time-out leaves room for six decks at once beside the
+    source stepping completes right after it). The time-out leaves room for seven decks at once beside the
     other benches of a whole sign-off run."""
     log, wall = ngspice.run(text, workdir, name, timeout_s)
     print(f"# {name}: {wall:.1f} s", flush=True)
@@ -485,6 +485,13 @@ def fit(workdir, corner, vdd):
     fits.summary = summary(fits)
     return fits
 
+
+def fit_with_logic(workdir, corner, vdd):
+    """The fit (in workdir/fit) with the logic for d_cosim built beside it: (fits, cosim library)."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        logic = pool.submit(build_logic, workdir)
+        fits = fit(Path(workdir) / "fit", corner, vdd)
+        return fits, logic.result()
 
 def summary(f):
     """The fits as `name = value` lines."""
@@ -859,14 +866,7 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     name = f"cal_{f_in / 1e9:.1f}g".replace(".", "p")
     # The run pauses twice, at cal_done and at the time kept after it. A calibration without cal_done (the
     # logic's cal_fail, or none) pauses none and runs to the end: it is returned as it ended, not raised.
-    t0 = time.time()
-    try:
-        log, wall = ngspice.run(deck, work, name, timeout_s=3000, stops=2)
-    except ngspice.SimulationError as exc:
-        log = (work / f"{name}.log").read_text()
-        if "0 stop conditions met" not in str(exc) or ngspice.fatal_lines(log, stops=0):
-            raise
-        wall = time.time() - t0
+    log, wall = ngspice.run(deck, work, name, timeout_s=3000, stops=(2, 0))
     points = ngspice.time_points(log)
     print(f"# {name}: {wall:.1f} s, {points} time points", flush=True)
     w = measure.read_wrdata(work / "loop.dat", ["d0", "d1", "d2", "d3", "d4", "vctrl"], single_scale=True)
