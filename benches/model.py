@@ -63,6 +63,11 @@ def main():
     print(fits.summary, flush=True)
     print(f"fit_wall_s = {time.time() - t0:.1f}", flush=True)
 
+    # loop gain per reference cycle, fitted line slope and pump charge, each band at vdd/2
+    gains = [fits.loop_gain(b, vdd / 2) for b in range(8)]
+    print(f"model_g_min = {min(gains):.3f}")
+    print(f"model_g_max = {max(gains):.3f}", flush=True)
+
     # the cases at once
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(run_case, fits, lib, work, *case) for case in CASES]
