@@ -137,5 +137,7 @@ end
 let tsn = tstart*1e9
 echo "bias_start_ok = $&ok"
 echo "bias_start_ns = $&tsn"
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc
 .end

@@ -101,4 +101,6 @@ foreach c 0 1
   end
 end
 echo "dd_ok = $&ok"
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc

@@ -47,4 +47,6 @@ foreach f 32 16 40
   echo "div_duty_pct_$f = $&duty"
   echo "div_start_ck_$f = $&start"
 end
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc

@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import benchdeck, measure, ngspice  # noqa: E402
+from gastrel import benchdeck, cputime, measure, ngspice  # noqa: E402
 
 F_IN = 3.2e9
 DUTY_IN = 0.40
@@ -126,6 +126,7 @@ def main():
     print(f"enable_missing = {missing}")
     print(f"enable_min_pulse_pct = {shortest / period * 100:.2f}")
     print(f"wall_s = {wall:.1f}")
+    cputime.print_cpu()
 
 
 if __name__ == "__main__":

@@ -37,3 +37,6 @@ vvp -n "$out/reset.vvp" | tee "$out/reset.log"
 grep -Eq '^reset_unknown = [0-9]+$' "$out/reset.log" || { echo "logic: the reset test printed no count" >&2; exit 1; }
 
 echo "logic_wall_s = $(( ($(date +%s%N) - start) / 1000000000 ))"
+
+# Report the bench's CPU seconds with its tools' (figure cpu_s)
+python3 -m gastrel.cputime

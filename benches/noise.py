@@ -35,7 +35,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import benchdeck, flatten, jitter, measure, ngspice  # noqa: E402
+from gastrel import benchdeck, cputime, flatten, jitter, measure, ngspice  # noqa: E402
 
 # Load the budget by its path: benches/model.py (the model bench) shadows the model/ folder here.
 _spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / "noise_budget.py")
@@ -692,6 +692,7 @@ def main():
     out = noise_budget.to_json(result)
     out["isf_samples_s_per_c"] = {n: [[p, g] for p, g in sorted(v)] for n, v in samples.items()}
     (work / "noise_budget.json").write_text(json.dumps(out, indent=1))
+    cputime.print_cpu()
 
 
 if __name__ == "__main__":

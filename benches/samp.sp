@@ -78,5 +78,7 @@ let samp_h1 = h1v gt half
 let samp_h3 = h3v gt half
 echo "samp_h1 = $&samp_h1"
 echo "samp_h3 = $&samp_h3"
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc
 .end

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from gastrel import benchdeck, flatten, measure, ngspice, strike  # noqa: E402
+from gastrel import benchdeck, cputime, flatten, measure, ngspice, strike  # noqa: E402
 
 Q = 5e-15
 TAU_A = 20e-12
@@ -269,6 +269,7 @@ def main():
                           f"{v.shift * 1e12:.3f}", v.bad, f"{x['peak']:.4f}"])
     print(f"# strike map: {work / 'strike_map.csv'}")
     print(f"wall_s = {time.time() - t0:.0f}")
+    cputime.print_cpu()
     if unsettled:
         x = max(unsettled, key=lambda r: r["settle"])
         raise strike.StrikeError(f"{len(unsettled)} strikes not settled before the next one, worst "
