@@ -9,16 +9,16 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 |---|---|---|---|
 | `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, wall time, ms per time point |
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
-| `bias` | `benches/bias.sp` | bias block: start-up, ibias, vbn/vbp against vctrl | bias figures |
+| `bias` | `benches/bias.sp` | bias with its loads in the loop (seven `dl_stage`, the line's six and the receiver's trim stage); a second copy on a supply ramped from 0 V with every node at 0 V | `bias_ibias_ua bias_power_uw`, vbn and vbp at mid-window and at the window's ends, `bias_pole_ghz bias_settle_ps` after a 50 mV step of vctrl, `bias_start_ok` (row `bias_start`) and `bias_start_ns`, `cpu_s` |
 | `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`; two ngspice processes at once) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
 | `pdcp` | `benches/pdcp.sp` | PFD + pump + 500 fF, phase offsets of both signs, arm; up held on (ref stopped) and dn held on (fb stopped) for 60 ns at 1.6 GHz; static pumps swept over the window | pump currents and mismatch, static clamps, reset pulse, zero-charge offset, mask, held clamps and their distance outside the window's ends (`pdcp_clamp_hi_out_v`, `pdcp_clamp_lo_out_v`), leakage on vctrl at mid-window (`pdcp_leak_na`) |
-| `samp` | `benches/samp.sp` | window and harmonic samplers | Δ each side, flags |
+| `samp` | `benches/samp.sp` | window and harmonic samplers at 3.2 GHz, d4 stepped against d0 by 1 ps a cycle from −28 to +28 ps, d1 and d3 a quarter and three quarters of a period after d0 | `samp_delta_early_ps samp_delta_late_ps` (rows `samp_delta_early`, `samp_delta_late`), `samp_flags_ok` at −20, −10, 0, 10 and 20 ps (row `samp_flags`), `samp_h1 samp_h3` (rows `samp_h1`, `samp_h3`), `cpu_s` |
 | `vmon` | `benches/vmon.sp` | window monitor on four rising vctrl ramps (±12 mV in 60 ns) through 2, 2.5, 4.5 and 5 sevenths of vdd, vctrl on a 500 fF node, 400 MHz clock | trip points `vmon_lo_v vmon_slo_v vmon_shi_v vmon_hi_v`, their offsets, `vmon_ok` (every flag at both ends of each ramp) |
 | `regen` | `benches/regen.sp` | regenerator driven by a real line stage, 46 fF load, 3.2 and 1.6 GHz; a strike on the `cg` net through its real local driver; 5 fC strikes on chain 1's nets between leaves (p1 up and on down while rclk is high, n1 down and op up while it is low), each net clamped by its junction | delay, slew, duty distortion, power, first pulse after enable, cg strike dip and edge shift, `regen_strike_bad` (rclk edges of cycles 10–14 more than T/10 from their places) and `regen_strike_shift_ps` |
 | `strike` | `benches/strike.py` (command; measurement in `gastrel/strike.py`; two ngspice processes at once) | one regenerator driven by a line stage at the lock point, into its 46 fF load; every drain or source net of the regenerator struck at eight times a cycle with each polarity its diffusions allow, 3.2 and 1.6 GHz, judged against one unstruck reference run | `bad_pulses edge_shift_max_ps` and the same per frequency, the shortest high and low times, the worst node, polarity and time, every node's peak, `strike_unsettled`, wall time |
 | `enable` | `benches/enable.py` (command) | receiver, line with real bias and four regenerators with their 46 fF loads at 3.2 GHz, vctrl held at the line's lock point; rx_on, cg and rx_on again as the logic drives a drain and arm, once enabling (cg rises) and once disabling (cg falls), cg changing 2 ns after rx_on falls (the line is empty by then; the logic waits 2 lclk) | `enable_runts disable_runts enable_pulses_cg0 enable_missing enable_min_pulse_pct`, wall time |
-| `div` | `benches/div.sp` | TSPC divide-by-8 at 3.2, 1.6 and 4 GHz | ratio, lclk duty |
-| `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the regenerators' outputs (the sources set from a first run at 50 %) | the chain's duty shift, the outputs' measured duty each run, decision right against it with chop 0 and 1 |
+| `div` | `benches/div.sp` | TSPC divide-by-8 from reset at 3.2, 1.6 and 4 GHz, behind a kit inverter as the receiver's `ckf` drives it | `div_ratio_32 div_ratio_16` (rows `div_ratio_3g2`, `div_ratio_1g6`) and `div_ratio_40`, lclk duty and the first lclk edge after reset at each frequency, `cpu_s` |
+| `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the regenerators' outputs (the sources set from a first run at 50 %) | the chain's duty shift `dd_regen_shift_pct`, the outputs' measured duty each run, decision right against it with chop 0 and 1, `dd_ok` (row `dd_decision`), `cpu_s` |
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
 | `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
