@@ -66,7 +66,8 @@ def main():
     # loop gain per reference cycle, fitted line slope and pump charge, each band at vdd/2
     gains = [fits.loop_gain(b, vdd / 2) for b in range(8)]
     print(f"model_g_min = {min(gains):.3f}")
-    print(f"model_g_max = {max(gains):.3f}", flush=True)
+    print(f"model_g_max = {max(gains):.3f}")
+    print(f"model_pump_offset_ps = {fits.pump_offset * 1e12:.3f}", flush=True)
 
     # the cases at once
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
