@@ -48,3 +48,18 @@ def after_step(errors, size, first=0, before=4, n=40):
     if e.size < k + n:
         raise ValueError(f"{e.size - k} cycles after the step, {n} needed")
     return e[k:k + n] - e[k - before:k].mean()
+
+
+def after_level(errors, size, level, n=40):
+    """The n cycles from the first whose error differs from ``level`` (the settled error before the step, from
+    another run) by at least half of ``size``, less ``level``."""
+    e = _errors(errors, "the response")
+    if not size:
+        raise ValueError("a step of zero size can't be found")
+    jump = np.flatnonzero(np.abs(e - level) >= abs(size) / 2)
+    if jump.size == 0:
+        raise ValueError(f"no step of {abs(size) * 1e12:.3g} ps from the settled error")
+    k = int(jump[0])
+    if e.size < k + n:
+        raise ValueError(f"{e.size - k} cycles after the step, {n} needed")
+    return e[k:k + n] - level

@@ -1,4 +1,4 @@
-"""Whole-loop transistor deck of the command benches `loop` and `agree`."""
+"""Whole-loop transistor deck of the command bench `loop`."""
 import os
 from pathlib import Path
 
@@ -61,8 +61,8 @@ vdd vdd 0 {vdd}
 * operating point at ff, -40 C, needs it; 35 pA at mid-window on vctrl)
 .option rshunt=1e10
 * KLU: the same time points and waveforms as the default Sparse solver (within 15 uV), 10-20 % faster.
-* Not at ff: there agree's step deck (vctrl 0.411 V) found no operating point with KLU (gmin and source
-* stepping failed, singular matrix at the receiver's vbnl) and found it without.
+* Not at ff: there a deck started at the lock point (vctrl 0.411 V) found no operating point with KLU (gmin
+* and source stepping failed, singular matrix at the receiver's vbnl) and found it without.
 {"" if corner == "ff" else ".option klu"}
 vss vss 0 0
 {benchdeck.host_clock(vdd, f_in, duty_in, "vss", phase_step=phase_step, t_step=t_step, tstop=tstop)}

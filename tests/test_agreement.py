@@ -82,3 +82,17 @@ def test_missing_step_or_short_record_fails():
     e = np.concatenate((np.zeros(2), [-30 * PS], np.zeros(50)))
     with pytest.raises(ValueError, match="settled cycles"):
         a.after_step(e, 30 * PS)
+
+
+def test_step_from_another_runs_settled_error():
+    # the record may open on the step's cycle or one before it; the settled +1 ps comes from the decay run
+    tail = np.concatenate(([-31 * PS], 1 * PS + decay(6 * PS, 0.2, 45)))
+    for head in (np.zeros(0), [1.1 * PS]):
+        r = a.after_level(np.concatenate((head, tail)), 31 * PS, 1 * PS)
+        assert r.size == 40
+        assert r[0] == pytest.approx(-32 * PS)
+        assert r[1] == pytest.approx(6 * PS)
+    with pytest.raises(ValueError, match="no step"):
+        a.after_level(np.full(50, 1 * PS), 31 * PS, 1 * PS)
+    with pytest.raises(ValueError, match="40 needed"):
+        a.after_level(tail[:30], 31 * PS, 1 * PS)

@@ -7,7 +7,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 
 | bench | file | what it runs | prints |
 |---|---|---|---|
-| `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, wall time, ms per time point |
+| `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel; the 3.2 GHz run ends in an input phase step of 10 % of T, and the model's `response()` runs the same decay and step | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`) with both responses per cycle, wall time, ms per time point |
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
 | `bias` | `benches/bias.sp` | bias with its loads in the loop (seven `dl_stage`, the line's six and the receiver's trim stage); a second copy on a supply ramped from 0 V with every node at 0 V | `bias_ibias_ua bias_power_uw`, vbn and vbp at mid-window and at the window's ends, `bias_pole_ghz bias_settle_ps` after a 50 mV step of vctrl, `bias_start_ok` (row `bias_start`) and `bias_start_ns`, `cpu_s` |
 | `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`; two ngspice processes at once) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
@@ -20,7 +20,6 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `div` | `benches/div.sp` | TSPC divide-by-8 from reset at 3.2, 1.6 and 4 GHz, behind a kit inverter as the receiver's `ckf` drives it | `div_ratio_32 div_ratio_16` (rows `div_ratio_3g2`, `div_ratio_1g6`) and `div_ratio_40`, lclk duty and the first lclk edge after reset at each frequency, `cpu_s` |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the regenerators' outputs (the sources set from a first run at 50 %) | the chain's duty shift `dd_regen_shift_pct`, the outputs' measured duty each run, decision right against it with chop 0 and 1, `dd_ok` (row `dd_decision`), `cpu_s` |
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
-| `agree` | `benches/agree.py` (command) | the model's fit and calibration at 3.2 GHz, 40 % input; the transistor loop from the calibration's codes twice in parallel (a vctrl offset decaying with a steady input, and an input phase step of 10 % of T from lock); the model's `response()` the same | `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`), both responses per cycle, wall time |
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
 | `quad` | `benches/quad.py` (command; `gastrel/mismatch.py`, `gastrel/lockpoint.py`; two ngspice processes at once) | receiver (code 0, 50 % input), line with real bias and every tap loaded as in the top, four regenerators with their 46 fF loads, vctrl held; at 3.2 and 1.6 GHz, the band and vctrl from short line runs; the nominal line at two vctrl values, and seeds 1..`nseeds` of threshold mismatch, each seed run at two vctrl values and read at d0 → d4 = T ± 2 ps | `spacing_err_max_pct` with its seed, frequency and offset, the seeds' mean and standard deviation, the nominal figure at each frequency, each line stage's and regenerator's share, wall time |
 
@@ -35,35 +34,45 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 
 ## The whole-loop benches
 
-Both `loop` and `agree` build their transistor deck with `gastrel/loopdeck.py`. The deck starts as the logic
-wakes the part: the codes are held, `cg` is high while the line is empty, `arm` rises at 1.6 ns and `rx_on` at
-1.8 ns. The logic waits 2 `lclk` before it arms; the bench waits only until the one pulse that the gate can pass
-from the operating point has left the longest line, to save simulated time.
+`loop` builds its transistor deck with `gastrel/loopdeck.py`. The deck starts as the logic wakes the part: the
+codes are held, `cg` is high while the line is empty, `arm` rises at 1.6 ns and `rx_on` at 1.8 ns. The logic
+waits 2 `lclk` before it arms; the bench waits only until the one pulse that the gate can pass from the
+operating point has left the longest line, to save simulated time.
 
 The phase error of a reference cycle is the time of a rising edge of d4 minus that of the nearest rising edge of
 d0 (positive: the line is longer than one period). The loop is locked when each of the last 32 reference cycles
-lies within ±15 ps (the window samplers' Δ) and the mean of the last 16 errors differs from the mean of the 16
-before by at most 1 ps. The static phase error is the mean of the last 32 errors, and the duty and power are
-measured over the same cycles. The start value of vctrl is taken from the model's fitted line delay, so that
-the line is 13 % of T from one period, below the calibration's vctrl where the window allows it (the first
-pulse through the emptied line runs about 2 % of T closer). The run length follows from the fitted loop: the
-cycles that it takes to settle to 2 ps (with a margin of 30 %), then the 32 judged cycles. The time step is
-2 ps at tt and ss and 1.5 ps at ff, each checked against 1 ps (at ff a 2, 1.9 or 1.8 ps step stops on an inner
-node of the host driver). The deck solves with KLU, which gives the same time points and waveforms as the default
-Sparse solver (within 15 µV at tt, ss and ff over the first nanoseconds) with less time spent factoring. The two
-transistor runs go as two ngspice processes at once; set `GASTREL_JOBS=1` to run them one after the other beside
-another bench.
+before the end of the run, or before the phase step at 3.2 GHz, lies within ±15 ps (the window samplers' Δ)
+and the mean of the last 16 errors differs from the mean of the 16 before by at most 1 ps. The static phase
+error is the mean of those 32 errors, and the duty and power are measured over the same cycles. The start value
+of vctrl is taken from the model's fitted line delay, so that the line is 13 % of T from one period, below the
+calibration's vctrl where the window allows it (the first pulse through the emptied line runs about 2 % of T
+closer). The run length follows from the fitted loop: the cycles that it takes to settle to 2 ps (with a margin
+of 30 %), then the 32 judged cycles. The time step is 2 ps at tt and ss and 1.5 ps at ff, each checked against
+1 ps (at ff a 2, 1.9 or 1.8 ps step stops on an inner node of the host driver). The deck solves with KLU, which
+gives the same time points and waveforms as the default Sparse solver (within 15 µV at tt, ss and ff over the
+first nanoseconds) with less time spent factoring. The two transistor runs go as two ngspice processes at once;
+set `GASTREL_JOBS=1` to run them one after the other beside another bench.
 
-`agree` compares the per-cycle phase errors of the transistors and the model over 40 reference cycles:
+At 3.2 GHz the host clock moves 10 % of T later right after the judged cycles, so that the lock verdict,
+static error, duty and power read the same cycles as a run without the step. The run then goes on for 40
+cycles, or for the cycles that the fitted loop takes to settle from the step (with a margin of 30 %) where
+that is longer, and 4 more. The model's `response()` runs from the same band, code and start vctrl with its
+controls static from the start (`arm`, `rx_on` and `cg` high), once without the step for the decay and once
+with the same step at the same reference cycle. The model's two runs take a process when one of the transistor
+runs has ended. The bench compares the per-cycle phase errors of the transistors and the model over 40
+reference cycles:
 
 | part | stimulus | compared | share of |
 |---|---|---|---|
-| decay | vctrl offset for 11 % of T, steady input | each cycle's error from the third cycle that the PFD compares (the first two pulses through the emptied line run short, 5.0 and 3.7 ps at ss with vctrl held, and are left out) | the transistors' error at that cycle |
-| phase step | input 10 % of T later, from lock | each cycle's error from the step on, less the settled error of the 4 cycles before it | the step |
+| decay | vctrl offset for 13 % of T, steady input | each cycle's error from the third cycle that the PFD compares (the first two pulses through the emptied line run short, 5.0 and 3.7 ps at ss with vctrl held, and are left out) | the transistors' error at that cycle |
+| phase step | input 10 % of T later, after the judged cycles | each cycle's error from the step on, less the settled error of the 4 cycles before it (the model's own settled error for the model) | the step |
 
-The model's `response()` holds its controls static from the start (`arm`, `rx_on` and `cg` high); the transistors
-are woken as in `loop`, and the step run settles 24 cycles from the calibration's vctrl before the step. One run
-with the step after the decay's 40 cycles does not serve: at ss the decay is still 3 ps from lock then
+The model's settled error before the step is read from its decay run, because `response()` returns the step run's
+errors from the step on. Its switched input source moves the model's error a little before the step (0.32 ps
+against 0.13 ps at tt, model, in the single-corner `loop` run that brought the comparison into the bench), which
+the step part reads as 0.6 % of the step. `step_err_pct` is the worse of the two parts (row `model_agreement`).
+Because the step comes after the settling and the 32 judged cycles, the decay has reached lock before it. A step
+after only the decay's 40 compared cycles would not serve, because at ss the decay is still 3 ps from lock then
 (see the note "Agreement in one transistor run").
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop

@@ -16,3 +16,6 @@ written as a PWL for the step, and in the run, so that 2.4-point gap is not expl
 cycles from an 11 % offset do not reach lock; another 35 cycles would, which costs as much as the second run.
 
 **Fix.** `agree` keeps the two runs in parallel; its deck gains only the KLU solver of the whole-loop deck.
+
+**Later.** The comparison now runs inside the `loop` bench, whose 3.2 GHz run takes the input phase step only
+after the settling and the 32 judged cycles, so the decay has reached lock before the step.
