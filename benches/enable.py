@@ -98,8 +98,7 @@ def main():
     log, wall = ngspice.run(deck(corner, vdd), work, "enable", timeout_s=1500)
     w = measure.read_wrdata(work / "enable.dat", ["r0", "r90", "r180", "r270", "cg"])
     t = w["time"]
-    if t[-1] < 0.999 * TSTOP:
-        raise ngspice.SimulationError(f"the transient stopped at {t[-1]:.4g} s of {TSTOP:.4g} s")
+    ngspice.check_reached(t[-1], TSTOP, "enable")
     period = 1 / F_IN
     half = vdd / 2
     # whole periods between the enable (line refilled) and the drain before the disable: every output must

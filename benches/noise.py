@@ -36,6 +36,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from gastrel import benchdeck, cputime, flatten, jitter, measure, ngspice  # noqa: E402
+from gastrel.window import window  # noqa: E402
 
 # Load the budget by its path: benches/model.py (the model bench) shadows the model/ folder here.
 _spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / "noise_budget.py")
@@ -251,8 +252,8 @@ def run_all(jobs, work):
 
 def read(work, name, names, tstop=None, single=False):
     w = measure.read_wrdata(work / f"{name}.dat", names, single_scale=single)
-    if tstop is not None and w["time"][-1] < 0.999 * tstop:
-        raise ngspice.SimulationError(f"{name}: the transient stopped at {w['time'][-1]:.4g} s of {tstop:.4g} s")
+    if tstop is not None:
+        ngspice.check_reached(w["time"][-1], tstop, name)
     return w
 
 
@@ -276,7 +277,7 @@ def line_delays(env, vdd, work, runs):
 def lock_point(env, vdd, work):
     """The band search's choice at 1.6 GHz: the lowest band whose line reaches one period with vctrl at the
     upper search threshold (two bands tried a round); vctrl interpolated between the thresholds."""
-    vs_lo, vs_hi = 2.5 / 7 * vdd, 4.5 / 7 * vdd
+    _, vs_lo, vs_hi, _ = window(vdd)
     lo, hi, at_hi, at_lo = 0, 7, {}, {}
     while lo < hi:
         tries = sorted({lo + (hi - lo) // 3, lo + 2 * (hi - lo) // 3} - set(at_hi))

@@ -15,6 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from gastrel.window import VS_HI, window  # noqa: E402
+
 BANDS = 8
 POINTS = 4
 
@@ -39,10 +41,11 @@ def main():
         s = slice(b * POINTS, (b + 1) * POINTS)
         order = np.argsort(vc[s])
         ax.plot(vc[s][order], dly[s][order], marker="o", ms=3, label=f"band {b}")
-    vdd = vc.max()*7/5
-    for frac, style in ((2.0, ":"), (2.5, "-"), (4.5, "-"), (5.0, ":")):
-        ax.axvline(frac/7*vdd, color="0.6", lw=0.8, ls=style)
-    ax.text(2.5/7*vdd, dly.max(), " search thresholds (solid), window ends (dotted)", fontsize=7,
+    # the highest point of each band is the upper search threshold
+    vdd = vc.max() / VS_HI
+    for v, style in zip(window(vdd), (":", "-", "-", ":")):
+        ax.axvline(v, color="0.6", lw=0.8, ls=style)
+    ax.text(window(vdd)[1], dly.max(), " search thresholds (solid), window ends (dotted)", fontsize=7,
             va="top", color="0.3")
     for t_ps, f in ((312.5, "3.2 GHz"), (625.0, "1.6 GHz")):
         ax.axhline(t_ps, color="0.5", lw=0.8, ls="--")

@@ -116,6 +116,12 @@ def run(deck_text, workdir, name, timeout_s, expected=None, stops=0):
     return proc.stdout, wall
 
 
+def check_reached(t_end, tstop, name):
+    """Raise SimulationError unless a transient's last time point reaches its stop time (within 0.1 %)."""
+    if not t_end >= 0.999 * tstop:
+        raise SimulationError(f"{name}: the transient stopped at {t_end:.4g} s of {tstop:.4g} s")
+
+
 def time_points(log_text):
     """Accepted transient time points, from `rusage everything` in the log."""
     m = re.search(r"Transient timepoints\s*=\s*(\d+)", log_text)

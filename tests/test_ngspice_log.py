@@ -1,4 +1,5 @@
 """ngspice log screening: operating points found by stepping after a singular matrix"""
+import pytest
 from gastrel import ngspice
 
 SOURCE_STEPPED = """Warning: singular matrix:  check nodes xbias.su and xbias.n2
@@ -52,3 +53,17 @@ def test_many_singular_steps_then_gmin_stepping_completed_is_not_fatal():
     text = "Warning: singular matrix:  check node q\n\nNote: Starting dynamic gmin stepping\n" + steps
     assert ngspice.fatal_lines(text + "Note: Dynamic gmin stepping completed\n") == []
     assert ngspice.fatal_lines(text + "Warning: Dynamic gmin stepping failed\n")
+
+
+def test_a_transient_that_reached_its_stop_time_passes():
+    ngspice.check_reached(9.995e-9, 10e-9, "deck")
+
+
+def test_a_transient_stopped_short_is_refused():
+    with pytest.raises(ngspice.SimulationError, match="stopped at"):
+        ngspice.check_reached(9.9e-9, 10e-9, "deck")
+
+
+def test_a_transient_with_no_end_time_is_refused():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_reached(float("nan"), 10e-9, "deck")
