@@ -1,7 +1,6 @@
 """Bench `loop`: the whole transistor loop from the model's calibration, and the model against it."""
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -13,7 +12,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
-from gastrel import agreement, benchdeck, loopdeck, measure, ngspice  # noqa: E402
+from gastrel import agreement, benchdeck, cputime, loopdeck, measure, ngspice  # noqa: E402
 import gastrel_model as model  # noqa: E402
 
 RUNS = (("", 3.2e9, 0.40), ("_1g6", 1.6e9, 0.60))   # (figure suffix, input frequency, input duty)
@@ -231,9 +230,8 @@ def main():
         responses = responses.result()
     if compared is not None and responses is not None:
         compare(compared, vdd, responses)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - t_start:.1f}")
+    cputime.print_cpu()
 
 
 if __name__ == "__main__":
