@@ -70,5 +70,9 @@ MARGIN_BASE = $(if $(BASE_RUN),--base-run $(BASE_RUN) --base-label "$(BASE_LABEL
 margins:
 	$(PYTHON) -m gastrel.margins margins --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS)
 
+# The passives' cases run every deck through a copy that names rscale and cscale, which signoff refuses to
+# apply to a deck that never names them; both tables are written before make reports a failure.
 crossings:
-	$(PYTHON) -m gastrel.margins crossings --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS)
+	$(PYTHON) -m gastrel.margins crossings --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS); \
+	status=$$?; \
+	$(PYTHON) -m gastrel.margins passives --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS) && exit $$status

@@ -1,4 +1,4 @@
-"""Margin runs: every wire load doubled, and the crossings."""
+"""Margin runs: every wire load doubled, the crossings, and the passives' spread on every deck."""
 import argparse
 import os
 import re
@@ -18,13 +18,16 @@ MARGIN_CASES = {
     "ss_w2": ("ss", ["wscale=2"], "ss, every wire load doubled (wscale = 2)"),
     "ff_w2": ("ff", ["wscale=2"], "ff, every wire load doubled (wscale = 2)"),
 }
-CROSSING_CASES = {
-    "ss_cold": ("ss", ["temp=-40"], "ss devices at -40 C (0.665 V)"),
-    "ff_hot": ("ff", ["temp=125", "vdd=0.665"], "ff devices at 125 C and 0.665 V"),
+PASSIVE_CASES = {
     "ss_rcfast": ("ss", ["rscale=0.8", "cscale=0.9"], "ss devices with the passives at the ff spread "
                   "(rscale 0.8, cscale 0.9; 0.665 V, 125 C)"),
     "ff_rcslow": ("ff", ["rscale=1.2", "cscale=1.1"], "ff devices with the passives at the ss spread "
                   "(rscale 1.2, cscale 1.1; 0.735 V, -40 C)"),
+}
+CROSSING_CASES = {
+    "ss_cold": ("ss", ["temp=-40"], "ss devices at -40 C (0.665 V)"),
+    "ff_hot": ("ff", ["temp=125", "vdd=0.665"], "ff devices at 125 C and 0.665 V"),
+    **PASSIVE_CASES,
 }
 
 # Every corner bench, and the bench that stands for each block at the crossings (its shortest one).
@@ -43,6 +46,10 @@ BLOCK_BENCH = {
     "enable": "drain-and-arm enable path (receiver, line, four regenerators)",
 }
 CROSSING_BENCHES = list(BLOCK_BENCH)
+# The decks among them: signoff applies rscale and cscale only to a deck whose own text names them, so the
+# passives' cases run each deck through a copy that does (the command benches take them as they are)
+PASSIVE_BENCHES = ["dline", "pdcp", "regen", "div", "bias", "dd", "samp", "vmon"]
+PASSIVE_PARAMS = ("rscale", "cscale")
 # ngspice processes a bench runs at once (loop and agree are told to run one, GASTREL_JOBS=1)
 WEIGHT = {"rx": 2, "rxdd": 2, "noise": 2}
 ONLY_AT = {"noise": ["ss"]}
@@ -67,7 +74,7 @@ IGNORE = {"vmon": r"(s?lo|s?hi)_[a-h]"}
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # What signoff sim prints when a run is void: an ngspice error, a failed measure, a crashed command
 _VOID = re.compile(r"gave no value|ngspice: Error|Traceback|not measured|timed out|time-out|never uses|SIGNOFF ERROR")
-_STATUS = re.compile(r"^rc=(-?\d+) wall=(\d+)(?: commit=(\S+))?(?: dropped=(\S+))?\s*$")
+_STATUS = re.compile(r"^rc=(-?\d+) wall=(\d+)(?: commit=(\S+))?(?: dropped=(\S+))?(?: copy=(\S+))?\s*$")
 
 
 def parse_figures(text):
@@ -174,7 +181,7 @@ class Run:
 
     def __init__(self, root, bench, corner, source, status_file=None):
         self.root, self.bench, self.corner, self.source = Path(root), bench, corner, source
-        self.rc, self.wall, self.commit, self.voided, self.dropped = None, None, None, None, None
+        self.rc, self.wall, self.commit, self.voided, self.dropped, self.copy = (None,) * 6
         if status_file and Path(status_file).exists():
             for line in Path(status_file).read_text(errors="replace").splitlines():
                 if line.startswith("signoff sim "):
@@ -182,7 +189,7 @@ class Run:
                 m = _STATUS.match(line)
                 if m:
                     self.rc, self.wall, self.commit = int(m.group(1)), int(m.group(2)), m.group(3)
-                    self.dropped = m.group(4)
+                    self.dropped, self.copy = m.group(4), m.group(5)
                 elif _VOID.search(line) and not self.voided:
                     self.voided = line.strip()[:160]
         self.log = self._log()
@@ -214,20 +221,57 @@ class Run:
 _UNUSED = re.compile(r"never uses \{(\w+)\}")
 
 
-def sim(out, bench, corner, at, jobs_env):
+def deck_copy(bench, folder, config=CONFIG):
+    """A copy of a bench's deck whose own text names rscale and cscale, and a configuration that runs it.
+
+    The parameters reach the cells that signoff supplies from the corner's .param lines whatever the deck
+    says; the copy only adds a .param line that names them, and makes its includes absolute."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(config).read_text()
+    entry = next(b for b in tomllib.loads(text)["bench"] if b["name"] == bench)
+    source = Path(entry["deck"])
+    lines = source.read_text().splitlines()
+
+    # Name the spread right under the title line
+    named = " ".join(f"named_{p}={{{p}}}" for p in PASSIVE_PARAMS)
+    out = [lines[0], f"* copy of {source} that names the passives' spread, for the passives' cases",
+           f".param {named}"]
+
+    # Point the includes at the original deck's neighbours
+    for line in lines[1:]:
+        m = re.match(r"""(?i)(\s*\.inc\w*\s+['"]?)([^'"\s]+)(.*)""", line)
+        if m and not Path(m.group(2)).is_absolute() and (source.parent / m.group(2)).exists():
+            line = m.group(1) + str((source.parent / m.group(2)).resolve()) + m.group(3)
+        out.append(line)
+    deck = folder / source.name
+    deck.write_text("\n".join(out) + "\n")
+
+    # Copy the configuration with this bench's deck replaced
+    pattern = rf'(?m)^deck = "{re.escape(entry["deck"])}"$'
+    if len(re.findall(pattern, text)) != 1:
+        raise SystemExit(f"margins: {config} names {entry['deck']} other than once")
+    copy = folder / f"{bench}.toml"
+    copy.write_text(re.sub(pattern, f'deck = "{deck}"', text))
+    return copy
+
+
+def sim(out, bench, corner, at, jobs_env, copy=False):
     """signoff sim for one bench at one corner; its output and status go beside the run folder.
 
     signoff refuses a setting that the bench's deck text never uses (even where its cells do): the run is
-    made again without it, and the status line names what was dropped."""
+    made again without it, and the status line names what was dropped. With copy, the bench runs from a
+    copy of its deck that names the passives' spread (deck_copy), and the status line names the copy."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, GASTREL_JOBS=jobs_env)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    config = deck_copy(bench, out.parent / "decks") if copy else CONFIG
     at, dropped = list(at), []
     with open(f"{out}.log", "w") as log:
         while True:
-            cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+            cmd = ["signoff", "sim", str(config), bench, "--corner", corner]
             for a in at:
                 cmd += ["--at", a]
             cmd += ["--out", str(out)]
@@ -245,7 +289,8 @@ def sim(out, bench, corner, at, jobs_env):
             break
         wall = int(time.time() - t0)
         log.write(f"rc={p.returncode} wall={wall} commit={commit}"
-                  + (f" dropped={','.join(dropped)}" if dropped else "") + "\n")
+                  + (f" dropped={','.join(dropped)}" if dropped else "")
+                  + (f" copy={config}" if copy else "") + "\n")
     return p.returncode, wall
 
 
@@ -287,7 +332,7 @@ def base_source(bench, corner, base_run, base_label, base_dir):
         if r.log is not None:
             return r, None
     out = Path(base_dir) / corner / bench
-    return Run(out, bench, corner, "own 1x run", f"{out}.log"), (out, bench, corner, [])
+    return Run(out, bench, corner, "own 1x run", f"{out}.log"), (out, bench, corner, [], False)
 
 
 def judge(bench, corner, rows, base, new, others=True):
@@ -328,7 +373,7 @@ def judge(bench, corner, rows, base, new, others=True):
                           verdict))
     names = list(base.figures if base else {}) + [k for k in new.figures if not (base and k in base.figures)]
     for k in names if others else []:
-        if k in used or "_" not in k or k == "wall_s" or re.fullmatch(IGNORE.get(bench, "$^"), k):
+        if k in used or "_" not in k or k in ("wall_s", "cpu_s") or re.fullmatch(IGNORE.get(bench, "$^"), k):
             continue
         b = base.figures.get(k, []) if base else []
         n = new.figures.get(k, [])
@@ -342,7 +387,7 @@ def judge(bench, corner, rows, base, new, others=True):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", choices=["margins", "crossings"])
+    ap.add_argument("what", choices=["margins", "crossings", "passives"])
     ap.add_argument("--benches", help="comma-separated benches (default: all of the target)")
     ap.add_argument("--cases", help="comma-separated cases (default: all of the target)")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 2)")
@@ -355,12 +400,19 @@ def main(argv=None):
     ap.add_argument("--doc", help="markdown file whose generated section gets the table")
     a = ap.parse_args(argv)
     jobs = max(1, min(a.jobs, 2))
-    cases = MARGIN_CASES if a.what == "margins" else CROSSING_CASES
-    allb = MARGIN_BENCHES if a.what == "margins" else CROSSING_BENCHES
+    cases = {"margins": MARGIN_CASES, "crossings": CROSSING_CASES, "passives": PASSIVE_CASES}[a.what]
+    allb = {"margins": MARGIN_BENCHES, "crossings": CROSSING_BENCHES, "passives": PASSIVE_BENCHES}[a.what]
     if a.cases:
-        cases = {k: cases[k] for k in a.cases.split(",")}
-    benches = a.benches.split(",") if a.benches else allb
+        cases = {k: cases[k] for k in a.cases.split(",") if k in cases}
+    benches = [b for b in a.benches.split(",") if b in allb] if a.benches else allb
+    if not cases or not benches:
+        print(f"margins: no case or bench of {a.what} selected; its table stays as it is", flush=True)
+        return 0
     not_run = dict(NOT_RUN)
+    # The decks take the passives' cases in full from the passives target, through copies
+    if a.what == "crossings":
+        not_run.update({f"{b}@{case}": "run by the passives' cases, through a copy of the deck that names "
+                        "rscale and cscale (passives tables)" for b in PASSIVE_BENCHES for case in PASSIVE_CASES})
     for nr in a.not_run:
         k, _, why = nr.partition("=")
         not_run[k] = why
@@ -379,7 +431,7 @@ def main(argv=None):
                 continue
             out = outdir / case / b
             plan.append((case, b, corner, out))
-            todo.append((out, b, corner, at))
+            todo.append((out, b, corner, at, a.what == "passives"))
             _, job = base_source(b, corner, a.base_run, a.base_label, Path("build") / "base")
             if job and job not in todo:
                 todo.append(job)
@@ -391,11 +443,11 @@ def main(argv=None):
         print(f"margins: {n} runs, {jobs} ngspice processes at once", flush=True)
 
         def one(i, job):
-            out, b, corner, at = job
+            out, b, corner, at, copy = job
             w = slots.take(WEIGHT.get(b, 1))
             try:
                 print(f"[{i + 1}/{n}] {b} at {corner} {' '.join(at)} -> {out}", flush=True)
-                rc, wall = sim(out, b, corner, at, "1")
+                rc, wall = sim(out, b, corner, at, "1", copy)
                 print(f"[{i + 1}/{n}] {b} at {corner} {' '.join(at)}: exit {rc}, {wall} s", flush=True)
             finally:
                 slots.give(w)
@@ -435,6 +487,8 @@ def write_table(what, cases, plan, rows, not_run, a, benches):
                                 if not (new.dropped and x.split("=")[0] in new.dropped.split(",")))
             if new.dropped:
                 settings += f" ({new.dropped} refused by signoff for this deck, not applied)"
+            if new.copy:
+                settings += " (through a copy of the deck that names rscale and cscale)"
             runs.append(f"| {b} | {case} | {corner} {settings} | "
                         f"{new.commit or '?'}, {new.wall if new.wall is not None else '?'}, "
                         f"{new.rc if new.rc is not None else '?'} | {bsrc} |")

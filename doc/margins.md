@@ -8,13 +8,14 @@ schematic figure (transistors in ngspice, pre-layout); none comes from the model
 ## Running them
 
 `make margins` runs every corner bench with every wire load doubled at tt, ss and ff, and `make crossings` runs
-each block's shortest bench at the four crossing cases. Both run `python3 -m gastrel.margins`, which calls
+each block's shortest bench at the four crossing cases and then every deck bench at the two passives' cases
+(below). Both run `python3 -m gastrel.margins`, which calls
 `signoff sim signoff/gastrel.toml BENCH --corner CORNER --at KEY=VALUE --out DIR` once a bench and case, keeps
 at most two ngspice processes at once (the receiver's bench runs two, and takes both), and prints each run as
-it starts and ends. Each run leaves its folder under `build/margins/CASE/BENCH` or `build/crossings/CASE/BENCH`
-and what signoff printed beside it (`BENCH.log`, ending in a status line with the exit code, the wall time and
-the commit). The tables go to `build/margins/table.md` and `build/crossings/table.md` and into the generated
-sections at the end of this guide.
+it starts and ends. Each run leaves its folder under `build/margins/CASE/BENCH`, `build/crossings/CASE/BENCH`
+or `build/passives/CASE/BENCH` and what signoff printed beside it (`BENCH.log`, ending in a status line with the exit code, the wall time and
+the commit). The tables go to `build/margins/table.md`, `build/crossings/table.md` and `build/passives/table.md`
+and into the generated sections at the end of this guide.
 
 The 1× figures that each case is held against come from one of two places, and the runs table names which:
 
@@ -68,8 +69,15 @@ crashed) loses all its figures and fails as a whole.
 
 signoff refuses a `--at` setting that the bench's deck text never uses, even where the cells it supplies use
 it (`SIGNOFF ERROR: the deck of bench regen never uses {cscale}`). The driver then runs the bench again without
-that setting and the runs table says which was not applied; a bench whose deck uses neither `rscale` nor
-`cscale` cannot take the passives' cases at all and is written as not run, with signoff's message.
+that setting and the runs table says which was not applied. For the passives' spread this is no longer needed:
+the passives' cases (`python3 -m gastrel.margins passives`, run by `make crossings`) run every deck bench
+(`dline`, `pdcp`, `regen`, `div`, `bias`, `dd`, `samp`, `vmon`) through a copy of its deck under
+`build/passives/CASE/decks/`, and the crossings leave those decks out at the two passives' cases. The copy is
+the deck with one line under its title, `.param named_rscale={rscale} named_cscale={cscale}`, and its includes
+made absolute, run from a copy of `signoff/gastrel.toml` in which only that bench's deck is replaced. The
+spread reaches the blocks from the corner's own `.param rscale` and `.param cscale` lines, as in every other
+run; the added line only names them, so signoff applies both. The command benches (`enable`, `rx`) take both
+settings as they are and stay in the crossings.
 
 ## What the crossings showed
 
@@ -134,10 +142,43 @@ moves from −1.2 % at ss to +2.8 % at ss −40 °C), the bias (starts at both t
 window at ff 125 °C against 50; its up/dn mismatch reaches 5.5 % and its leakage 6.9 nA there), the detector at
 ff 125 °C, and the enable at the other three cases.
 
-signoff refuses a setting that a deck's own text never uses, so the passives' cases are partial: `regen` ran
-with `rscale` only, `dline`, `pdcp` and `vmon` with `cscale` only, and `bias`, `dd`, `samp` and `div` not at all
-(`div8` holds no ideal R or C, so for it the case is the plain corner). The command benches (`enable`, `rx`)
-took both.
+signoff refuses a setting that a deck's own text never uses, so in these runs the passives' cases were partial:
+`regen` ran with `rscale` only, `dline`, `pdcp` and `vmon` with `cscale` only, and `bias`, `dd`, `samp` and `div`
+not at all. The command benches (`enable`, `rx`) took both. The next section has every deck with both.
+
+## What the passives' cases showed
+
+Runs of `python3 -m gastrel.margins passives` (the second half of `make crossings`), schematic, one ngspice
+process at a time, on commits 7b75dc3 to 11217f9. These commits hold the same blocks and the same deck
+benches, so their runs compare directly. Every deck ran through its copy with both `rscale` and `cscale`
+applied. The 1× figures are the driver's own runs at ss and ff. Those of `div`, `bias`, `samp` and `dd` are
+the single-corner runs made for these benches' rows on 7b75dc3 (`signoff sim ... --corner ss` and `ff`).
+Failures:
+
+- **The bias's reference resistor moves the line's current by about 1.6× each way, and the line fails both
+  cases.** The β-multiplier's current moves about as 1/R² of its resistor (`Rr`, 32 kΩ × rscale): ibias is
+  3.59 µA at ss with rscale 0.8 against 2.24 µA at ss, and 1.48 µA at ff with rscale 1.2 against 2.25 µA at ff
+  (`bias`). The line's stage current follows it, and so does the pump's current that the line's bench takes
+  for the loop gain (48 × ibias). With the fast passives at ss (`dline`) a line stage shifts the duty by 0.403
+  % of T (`dline_duty_shift`, limit 0.1; 0.084 % at ss and 0.119 % with `cscale` alone), worst in band 0 and
+  falling to 0.182 % in band 7, and the least tuning of a band is 11.87 % (`band_tuning`, limit 12; 14.65 % at
+  ss). The range itself grows to 1.55–4.01 GHz. With the slow passives at ff the duty shift is 0.300 % (0.087
+  % at ff, 0.153 % with `cscale` alone), and band 0 reaches only 3.177 GHz at the lower search threshold
+  (`lock_range_high`, 314.8 ps against the 312.5 ps period; 4.46 GHz at ff), so no band holds 3.2 GHz. The
+  earlier `cscale`-only runs did not show this, since the resistor is the bias's.
+- **The samplers' window stays outside 3 % of T within 10 %** (`samp_delta_early`, `samp_delta_late`,
+  8.44–10.31 ps at 3.2 GHz): 21.5 / 24.5 ps (early / late) at ss with the fast passives (28.5 / 26.5 ps at ss)
+  and 11.5 / 14.5 ps at ff with the slow ones (8.5 / 11.5 ps at ff). The trim capacitor (`Ctfe`, `Ctfl`, 3 fF
+  × cscale) moves Δ against the devices, as the note on the samplers' Δ spread says. The flag check
+  (`samp_flags`) fails at ss with the fast passives (win_early not yet set at −20 ps) and passes at ff with
+  the slow ones, where it fails at the plain corner.
+
+What held: the divider (÷8 at 3.2, 1.6 and 4 GHz; `div8` holds no ideal R or C, so its figures are the
+corner's), the bias's start-up at both cases (pole 8.1 and 9.2 GHz), the detector's decisions with chop 0 and
+1, the regenerator (no chain strike moves an edge; cg strike shift 0.037 and 0.002 ps), the window monitor
+(flags right, worst offset 0.05 and 0.92 mV) and the pump's clamps (17.3 / 29.6 mV and 23.4 / 22.8 mV outside
+the window's ends, high / low; up/dn mismatch 0.70 and 1.08 %, with the pump fed from that bench's ideal 2 µA
+reference). The samplers' harmonic flags read h1 = 0, h3 = 1 at both.
 
 ## What the doubled wire loads showed
 
@@ -232,9 +273,10 @@ code 40 (48 at 1×), the line held at vctrl 0.202 V with `low_margin` set; at 1.
 
 ## The tables
 
-The two sections below are generated by the driver from the run folders of this release's runs, with the 1×
-figures of the whole sign-off run of 3d6993c (`BASE_RUN` set to that run's `build/signoff/gastrel`) and the
-driver's own 1× runs; the first holds the doubled wire loads, the second the crossings. Each runs table names,
+The three sections below are generated by the driver from the run folders of this release's runs. The first
+holds the doubled wire loads and the second the crossings, both with the 1× figures of the whole sign-off run
+of 3d6993c (`BASE_RUN` set to that run's `build/signoff/gastrel`) and the driver's own 1× runs. The third holds
+the passives' cases on every deck, with the driver's own 1× runs. Each runs table names,
 for every figure's bench and case, the corner, the settings applied, the commit, the wall time and signoff's
 exit code (1 when a row is missed), and where the 1× figures came from. Every figure is schematic.
 
@@ -1328,3 +1370,347 @@ Generated by `python3 -m gastrel.margins crossings` from the run folders under `
 6 failures in ff_rcslow; 4 benches refused by signoff, not run.
 
 <!-- end generated: crossings -->
+
+<!-- generated: passives -->
+Generated by `python3 -m gastrel.margins passives` from the run folders under `build/passives/` and `build/base/`; do not edit by hand.
+
+### Runs
+
+| bench | case | corner, settings | run: commit, wall s, exit | 1x base run |
+|---|---|---|---|---|
+| div | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | 7b75dc3, 30, 0 | own 1x run, commit 7b75dc3, 41 s |
+| bias | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | 7b75dc3, 14, 0 | own 1x run, commit 7b75dc3, 20 s |
+| samp | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | 7b75dc3, 44, 1 | own 1x run, commit 7b75dc3, 67 s |
+| dd | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | 7b75dc3, 112, 0 | own 1x run, commit 7b75dc3, 127 s |
+| regen | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | b5d44d4, 47, 0 | own 1x run, commit b5d44d4, 47 s |
+| vmon | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | 2358055, 74, 0 | own 1x run, commit 2358055, 62 s |
+| pdcp | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | 2358055, 158, 0 | own 1x run, commit 099c8ed, 217 s |
+| dline | ss_rcfast | ss rscale=0.8 cscale=0.9 (through a copy of the deck that names rscale and cscale) | 11217f9, 221, 1 | own 1x run, commit 11217f9, 237 s |
+| div | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | 7b75dc3, 37, 0 | own 1x run, commit 7b75dc3, 41 s |
+| bias | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | 7b75dc3, 16, 0 | own 1x run, commit 7b75dc3, 22 s |
+| samp | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | 7b75dc3, 55, 1 | own 1x run, commit 7b75dc3, 59 s |
+| dd | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | b5d44d4, 121, 0 | own 1x run, commit 7b75dc3, 119 s |
+| regen | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | b5d44d4, 47, 0 | own 1x run, commit 2358055, 48 s |
+| vmon | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | 2358055, 49, 0 | own 1x run, commit 2358055, 59 s |
+| pdcp | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | 099c8ed, 253, 0 | own 1x run, commit 099c8ed, 285 s |
+| dline | ff_rcslow | ff rscale=1.2 cscale=1.1 (through a copy of the deck that names rscale and cscale) | 11217f9, 249, 1 | own 1x run, commit 11217f9, 204 s |
+
+### Figures
+
+#### ss_rcfast: ss devices with the passives at the ff spread (rscale 0.8, cscale 0.9; 0.665 V, 125 C)
+
+| bench | figure | row (limit) | 1x at ss | ss_rcfast | move | verdict |
+|---|---|---|---|---|---|---|
+| div | `div_ratio_32` | div_ratio_3g2 (7.99…8.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_16` | div_ratio_1g6 (7.99…8.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_16` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_32` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_40` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_duty_pct_32` |  | 49.14 | 49.14 | +0 (+0.0 %) |  |
+| div | `div_start_ck_32` |  | 0.384 | 0.384 | +0 (+0.0 %) |  |
+| div | `div_duty_pct_16` |  | 49.56 | 49.56 | +0 (+0.0 %) |  |
+| div | `div_start_ck_16` |  | 0.6296 | 0.6296 | +0 (+0.0 %) |  |
+| div | `div_duty_pct_40` |  | 48.93 | 48.93 | +0 (+0.0 %) |  |
+| div | `div_start_ck_40` |  | 0.5735 | 0.5735 | +0 (+0.0 %) |  |
+| bias | `bias_start_ok` | bias_start (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_start_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_ibias_ua` |  | 2.237 | 3.593 | +1.36 (+60.7 %) |  |
+| bias | `bias_power_uw` |  | 220.5 | 294.8 | +74.3 (+33.7 %) |  |
+| bias | `bias_vbn_mid` |  | 0.309 | 0.3327 | +0.0237 (+7.7 %) |  |
+| bias | `bias_vbp_mid` |  | 0.3806 | 0.3564 | -0.0242 (-6.4 %) |  |
+| bias | `bias_vbn_lo` |  | 0.3266 | 0.3526 | +0.026 (+8.0 %) |  |
+| bias | `bias_vbn_hi` |  | 0.2876 | 0.3079 | +0.0203 (+7.1 %) |  |
+| bias | `bias_vbp_lo` |  | 0.3625 | 0.3367 | -0.0258 (-7.1 %) |  |
+| bias | `bias_vbp_hi` |  | 0.4032 | 0.3818 | -0.0215 (-5.3 %) |  |
+| bias | `bias_pole_ghz` |  | 6.646 | 8.116 | +1.47 (+22.1 %) |  |
+| bias | `bias_settle_ps` |  | 49.15 | 40.29 | -8.86 (-18.0 %) |  |
+| bias | `bias_start_ns` |  | 4.192 | 4.342 | +0.15 (+3.6 %) |  |
+| samp | `samp_flags_ok` | samp_flags (≥ 1) | 0 | 0 | +0 | **FAIL** |
+| samp | `samp_delta_early_ps` | samp_delta_early (8.438…10.31 ps) | 28.5 | 21.5 | -7 (-24.6 %) | **FAIL** |
+| samp | `samp_delta_late_ps` | samp_delta_late (8.438…10.31 ps) | 26.5 | 24.5 | -2 (-7.5 %) | **FAIL** |
+| samp | `samp_h1` | samp_h1 (≤ 0) | 0 | 0 | +0 | pass |
+| samp | `samp_h3` | samp_h3 (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| samp | `samp_flags_ok` | bench check (= 1) | 0 | 0 | +0 | **FAIL** |
+| dd | `dd_ok` | dd_decision (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| dd | `dd_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| dd | `dd_regen_shift_pct` |  | -0.5776 | -0.5785 | -0.00088 (-0.2 %) |  |
+| dd | `dd_in_48_c0` |  | 47.96 | 47.96 | -0.0002 (-0.0 %) |  |
+| dd | `dd_out_48_c0` |  | 0 | 0 | +0 |  |
+| dd | `dd_in_52_c0` |  | 52.06 | 52.06 | +0.0007 (+0.0 %) |  |
+| dd | `dd_out_52_c0` |  | 1 | 1 | +0 (+0.0 %) |  |
+| dd | `dd_in_48_c1` |  | 47.96 | 47.96 | -0.0002 (-0.0 %) |  |
+| dd | `dd_out_48_c1` |  | 0 | 0 | +0 |  |
+| dd | `dd_in_52_c1` |  | 52.06 | 52.06 | +0.0007 (+0.0 %) |  |
+| dd | `dd_out_52_c1` |  | 1 | 1 | +0 (+0.0 %) |  |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.015 | 0.037 | +0.022 (+146.7 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | 0 | 0 | +0 | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0.27 / 0.27 | 0.27 / 0.27 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 77.19 / 77.18 | 77.16 / 77.18 | -0.0259 (-0.0 %) / -0.0036 (-0.0 %) |  |
+| regen | `regen_first_pulse_pct` |  | 47.17 / 48.66 | 47.68 / 48.83 | +0.507 (+1.1 %) / +0.163 (+0.3 %) |  |
+| regen | `regen_ck_slew_ps` |  | 48.37 / 77.18 | 38.67 / 58.42 | -9.7 (-20.1 %) / -18.8 (-24.3 %) |  |
+| regen | `regen_tpr_ps` |  | 64.77 / 69.58 | 63.58 / 67.65 | -1.2 (-1.8 %) / -1.94 (-2.8 %) |  |
+| regen | `regen_tpf_ps` |  | 60.97 / 64.21 | 59.69 / 61.96 | -1.28 (-2.1 %) / -2.24 (-3.5 %) |  |
+| regen | `regen_slew_ps` |  | 22.22 / 22.23 | 22.23 / 22.23 | +0.0035 (+0.0 %) / -0.0044 (-0.0 %) |  |
+| regen | `regen_duty_dist_pct` |  | -1.218 / -0.8601 | -1.244 / -0.9093 | -0.0259 (-2.1 %) / -0.0492 (-5.7 %) |  |
+| regen | `regen_power_uw` |  | 94.14 / 49.2 | 93.28 / 48.22 | -0.86 (-0.9 %) / -0.985 (-2.0 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 119.9 / 119.8 | 119.9 / 119.8 | -0.007 (-0.0 %) / -0.013 (-0.0 %) |  |
+| regen | `regen_strike_shift_ps` |  | 3.286 / 0.375 | 2.851 / 0.873 | -0.435 (-13.2 %) / +0.498 (+132.8 %) |  |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.8884 | 0.05 | -0.838 (-94.4 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.1899 / 0.1899 | 0.19 / 0.19 | +8.02e-05 (+0.0 %) / +8.1e-05 (+0.0 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2384 / 0.2384 | 0.2375 / 0.2375 | -0.000919 (-0.4 %) / -0.000919 (-0.4 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4276 / 0.4276 | 0.4275 / 0.4275 | -9e-07 (-0.0 %) / -1e-06 (-0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.475 / 0.475 | 0.475 / 0.475 | -2.1e-06 (-0.0 %) / -2e-06 (-0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | -0.1026 | -0.0224 | +0.0802 (+78.2 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.8884 | -0.0306 | -0.919 (-103.4 %) |  |
+| vmon | `vmon_shi_off_mv` |  | 0.0509 | 0.05 | -0.0009 (-1.8 %) |  |
+| vmon | `vmon_hi_off_mv` |  | 0.0443 | 0.0422 | -0.0021 (-4.7 %) |  |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.0248 | 0.01732 | -0.00748 (-30.2 %) | pass |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.03197 | 0.02963 | -0.00234 (-7.3 %) | pass |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_leak_na` |  | 0.2278 | 0.2279 | +0.000122 (+0.1 %) |  |
+| pdcp | `pdcp_leak_shunt_gohm` |  | 0 | 0 | +0 |  |
+| pdcp | `cp_clamp_hi_v` |  | 0.5 / 0.5 | 0.494 / 0.494 | -0.00603 (-1.2 %) / -0.00603 (-1.2 %) |  |
+| pdcp | `cp_iup_ua` |  | 96.79 | 96.82 | +0.0309 (+0.0 %) |  |
+| pdcp | `cp_idn_ua` |  | 96.79 | 96.83 | +0.0376 (+0.0 %) |  |
+| pdcp | `cp_clamp_hi_out_mv` |  | 24.98 | 18.95 | -6.03 (-24.1 %) |  |
+| pdcp | `cp_clamp_lo_v` |  | 0.1571 / 0.1571 | 0.16 / 0.16 | +0.00295 (+1.9 %) / +0.00295 (+1.9 %) |  |
+| pdcp | `cp_mismatch_pct` |  | 1.176 | 0.703 | -0.473 (-40.2 %) |  |
+| pdcp | `cp_clamp_lo_out_mv` |  | 32.93 | 29.98 | -2.95 (-9.0 %) |  |
+| pdcp | `cp_leak_na` |  | 1.19 | 1.192 | +0.00222 (+0.2 %) |  |
+| pdcp | `pfd_reset_ps` |  | 27.41 | 27.41 | +0.0014 (+0.0 %) |  |
+| pdcp | `cp_power_uw` |  | 16.31 | 17.05 | +0.745 (+4.6 %) |  |
+| pdcp | `pfd_power_uw` |  | 8.809 | 8.809 | +0.00016 (+0.0 %) |  |
+| pdcp | `pdcp_q_m20_fc` |  | 2.097 | 2.069 | -0.0286 (-1.4 %) |  |
+| pdcp | `pdcp_q_m5_fc` |  | 0.6052 | 0.5986 | -0.00658 (-1.1 %) |  |
+| pdcp | `pdcp_q_0_fc` |  | 0.08899 | 0.08807 | -0.000913 (-1.0 %) |  |
+| pdcp | `pdcp_q_p5_fc` |  | -0.4209 | -0.4166 | +0.00438 (+1.0 %) |  |
+| pdcp | `pdcp_q_p20_fc` |  | -1.91 | -1.889 | +0.0212 (+1.1 %) |  |
+| pdcp | `pdcp_gain_fc_per_ps` |  | -0.1002 | -0.09895 | +0.00124 (+1.2 %) |  |
+| pdcp | `pdcp_gain5_fc_per_ps` |  | -0.1026 | -0.1015 | +0.0011 (+1.1 %) |  |
+| pdcp | `pdcp_offset_ps` |  | 0.8979 | 0.8967 | -0.00117 (-0.1 %) |  |
+| pdcp | `pdcp_clamp_hi_v` |  | 0.4998 | 0.4923 | -0.00748 (-1.5 %) |  |
+| pdcp | `pdcp_clamp_hi_drift_mv` |  | 0.0005 | 0.0018 | +0.0013 (+260.0 %) |  |
+| pdcp | `pdcp_clamp_hi_peak_v` |  | 0.5463 | 0.5395 | -0.00678 (-1.2 %) |  |
+| pdcp | `pdcp_clamp_lo_v` |  | 0.158 | 0.1604 | +0.00234 (+1.5 %) |  |
+| pdcp | `pdcp_clamp_lo_drift_mv` |  | -0.0518 | -0.0352 | +0.0166 (+32.0 %) |  |
+| pdcp | `pdcp_clamp_lo_peak_v` |  | 0.1027 | 0.1062 | +0.0035 (+3.4 %) |  |
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08427 | 0.403 | +0.319 (+378.2 %) | **FAIL** |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1072 | 0.1349 | +0.0277 (+25.8 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2415 | 0.274 | +0.0326 (+13.5 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 14.65 | 11.87 | -2.78 (-19.0 %) | **FAIL** |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.08 | 1.55 | +0.47 (+43.5 %) | pass |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 3.247 | 4.006 | +0.759 (+23.4 %) | pass |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 53.32 | 48.62 | -4.71 (-8.8 %) | pass |
+| dline | `op_band_3g2` |  | 0 | 0 | +0 |  |
+| dline | `op_vctrl_3g2` |  | 0.249 | 0.4177 | +0.169 (+67.8 %) |  |
+| dline | `op_band_1g6` |  | 4 | 7 | +3 (+75.0 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.3578 | 0.4065 | +0.0487 (+13.6 %) |  |
+| dline | `i_cp_ua` |  | 0.0001074 | 0.0001725 | +6.51e-05 (+60.7 %) |  |
+| dline | `g_search_min` |  | 0.07681 | 0.09202 | +0.0152 (+19.8 %) |  |
+| dline | `g_search_max` |  | 0.3171 | 0.3699 | +0.0528 (+16.7 %) |  |
+| dline | `k_dl_b0` |  | 549.4 | 352 | -197 (-35.9 %) |  |
+| dline | `g_b0` |  | 0.1072 | 0.1349 | +0.0277 (+25.8 %) |  |
+| dline | `duty_shift_b0_pct` |  | 0.08427 | 0.403 | +0.319 (+378.2 %) |  |
+| dline | `k_dl_b1` |  | 637.5 | 395 | -242 (-38.0 %) |  |
+| dline | `g_b1` |  | 0.1244 | 0.1514 | +0.027 (+21.7 %) |  |
+| dline | `duty_shift_b1_pct` |  | 0.07197 | 0.3609 | +0.289 (+401.4 %) |  |
+| dline | `k_dl_b2` |  | 738 | 453.2 | -285 (-38.6 %) |  |
+| dline | `g_b2` |  | 0.1441 | 0.1737 | +0.0296 (+20.6 %) |  |
+| dline | `duty_shift_b2_pct` |  | 0.05336 | 0.3078 | +0.254 (+476.8 %) |  |
+| dline | `k_dl_b3` |  | 829.9 | 499.6 | -330 (-39.8 %) |  |
+| dline | `g_b3` |  | 0.162 | 0.1915 | +0.0295 (+18.2 %) |  |
+| dline | `duty_shift_b3_pct` |  | 0.04388 | 0.2769 | +0.233 (+530.9 %) |  |
+| dline | `k_dl_b4` |  | 955.6 | 559.8 | -396 (-41.4 %) |  |
+| dline | `g_b4` |  | 0.1865 | 0.2146 | +0.028 (+15.0 %) |  |
+| dline | `duty_shift_b4_pct` |  | 0.05199 | 0.2372 | +0.185 (+356.2 %) |  |
+| dline | `k_dl_b5` |  | 1044 | 606.2 | -438 (-42.0 %) |  |
+| dline | `g_b5` |  | 0.2039 | 0.2323 | +0.0284 (+14.0 %) |  |
+| dline | `duty_shift_b5_pct` |  | 0.04574 | 0.2185 | +0.173 (+377.8 %) |  |
+| dline | `k_dl_b6` |  | 1148 | 667 | -481 (-41.9 %) |  |
+| dline | `g_b6` |  | 0.2241 | 0.2557 | +0.0315 (+14.1 %) |  |
+| dline | `duty_shift_b6_pct` |  | 0.03818 | 0.1949 | +0.157 (+410.3 %) |  |
+| dline | `k_dl_b7` |  | 1237 | 714.9 | -522 (-42.2 %) |  |
+| dline | `g_b7` |  | 0.2415 | 0.274 | +0.0326 (+13.5 %) |  |
+| dline | `duty_shift_b7_pct` |  | 0.03474 | 0.1817 | +0.147 (+423.2 %) |  |
+| dline | `dly_b0_slo_ps` |  | 308 | 249.6 | -58.4 (-18.9 %) |  |
+| dline | `dly_b0_shi_ps` |  | 413.7 | 317.2 | -96.6 (-23.3 %) |  |
+| dline | `dly_b1_slo_ps` |  | 355.2 | 281.3 | -73.9 (-20.8 %) |  |
+| dline | `dly_b1_shi_ps` |  | 477.9 | 357.8 | -120 (-25.1 %) |  |
+| dline | `dly_b2_slo_ps` |  | 412.5 | 320.6 | -91.9 (-22.3 %) |  |
+| dline | `dly_b2_shi_ps` |  | 554.8 | 408 | -147 (-26.5 %) |  |
+| dline | `dly_b3_slo_ps` |  | 461.3 | 353.4 | -108 (-23.4 %) |  |
+| dline | `dly_b3_shi_ps` |  | 621.3 | 449.5 | -172 (-27.7 %) |  |
+| dline | `dly_b4_slo_ps` |  | 528.4 | 401.4 | -127 (-24.0 %) |  |
+| dline | `dly_b4_shi_ps` |  | 712.3 | 509.8 | -203 (-28.4 %) |  |
+| dline | `dly_b5_slo_ps` |  | 578.6 | 434.6 | -144 (-24.9 %) |  |
+| dline | `dly_b5_shi_ps` |  | 779.6 | 551.6 | -228 (-29.2 %) |  |
+| dline | `dly_b6_slo_ps` |  | 637.4 | 474.5 | -163 (-25.5 %) |  |
+| dline | `dly_b6_shi_ps` |  | 858.4 | 602.8 | -256 (-29.8 %) |  |
+| dline | `dly_b7_slo_ps` |  | 688.1 | 507.8 | -180 (-26.2 %) |  |
+| dline | `dly_b7_shi_ps` |  | 926.1 | 645.3 | -281 (-30.3 %) |  |
+
+6 failures in ss_rcfast.
+
+#### ff_rcslow: ff devices with the passives at the ss spread (rscale 1.2, cscale 1.1; 0.735 V, -40 C)
+
+| bench | figure | row (limit) | 1x at ff | ff_rcslow | move | verdict |
+|---|---|---|---|---|---|---|
+| div | `div_ratio_32` | div_ratio_3g2 (7.99…8.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_16` | div_ratio_1g6 (7.99…8.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_16` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_32` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_ratio_40` | bench check (= 8 ± 0.01) | 8 | 8 | +0 (+0.0 %) | pass |
+| div | `div_duty_pct_32` |  | 49.66 | 49.66 | +0 (+0.0 %) |  |
+| div | `div_start_ck_32` |  | 0.196 | 0.196 | +0 (+0.0 %) |  |
+| div | `div_duty_pct_16` |  | 49.83 | 49.83 | +0 (+0.0 %) |  |
+| div | `div_start_ck_16` |  | 0.5331 | 0.5331 | +0 (+0.0 %) |  |
+| div | `div_duty_pct_40` |  | 49.58 | 49.58 | +0 (+0.0 %) |  |
+| div | `div_start_ck_40` |  | 0.3324 | 0.3324 | +0 (+0.0 %) |  |
+| bias | `bias_start_ok` | bias_start (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_start_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| bias | `bias_ibias_ua` |  | 2.25 | 1.482 | -0.768 (-34.1 %) |  |
+| bias | `bias_power_uw` |  | 344 | 247.4 | -96.6 (-28.1 %) |  |
+| bias | `bias_vbn_mid` |  | 0.3258 | 0.3093 | -0.0165 (-5.1 %) |  |
+| bias | `bias_vbp_mid` |  | 0.3975 | 0.4131 | +0.0156 (+3.9 %) |  |
+| bias | `bias_vbn_lo` |  | 0.3468 | 0.3267 | -0.0201 (-5.8 %) |  |
+| bias | `bias_vbn_hi` |  | 0.3043 | 0.2908 | -0.0135 (-4.4 %) |  |
+| bias | `bias_vbp_lo` |  | 0.3786 | 0.3967 | +0.0182 (+4.8 %) |  |
+| bias | `bias_vbp_hi` |  | 0.418 | 0.4312 | +0.0132 (+3.2 %) |  |
+| bias | `bias_pole_ghz` |  | 11.27 | 9.203 | -2.06 (-18.3 %) |  |
+| bias | `bias_settle_ps` |  | 28.65 | 34.88 | +6.24 (+21.8 %) |  |
+| bias | `bias_start_ns` |  | 4.517 | 4.47 | -0.0467 (-1.0 %) |  |
+| samp | `samp_flags_ok` | samp_flags (≥ 1) | 0 | 1 | +1 | pass |
+| samp | `samp_delta_early_ps` | samp_delta_early (8.438…10.31 ps) | 8.5 | 11.5 | +3 (+35.3 %) | **FAIL** |
+| samp | `samp_delta_late_ps` | samp_delta_late (8.438…10.31 ps) | 11.5 | 14.5 | +3 (+26.1 %) | **FAIL** |
+| samp | `samp_h1` | samp_h1 (≤ 0) | 0 | 0 | +0 | pass |
+| samp | `samp_h3` | samp_h3 (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| samp | `samp_flags_ok` | bench check (= 1) | 0 | 1 | +1 | pass |
+| dd | `dd_ok` | dd_decision (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| dd | `dd_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| dd | `dd_regen_shift_pct` |  | 1.003 | 1.003 | +0.00032 (+0.0 %) |  |
+| dd | `dd_in_48_c0` |  | 47.98 | 47.98 | +0.0006 (+0.0 %) |  |
+| dd | `dd_out_48_c0` |  | 0 | 0 | +0 |  |
+| dd | `dd_in_52_c0` |  | 51.97 | 51.97 | +0 (+0.0 %) |  |
+| dd | `dd_out_52_c0` |  | 1 | 1 | +0 (+0.0 %) |  |
+| dd | `dd_in_48_c1` |  | 47.98 | 47.98 | +0.0006 (+0.0 %) |  |
+| dd | `dd_out_48_c1` |  | 0 | 0 | +0 |  |
+| dd | `dd_in_52_c1` |  | 51.97 | 51.97 | +0 (+0.0 %) |  |
+| dd | `dd_out_52_c1` |  | 1 | 1 | +0 (+0.0 %) |  |
+| regen | `regen_cgstrike_rclk_shift_ps` | cg_strike_shift (≤ 15 ps) | 0.005 | 0.002 | -0.003 (-60.0 %) | pass |
+| regen | `regen_strike_bad` | regen_strike_bad (≤ 0 edges) | 0 | 0 | +0 | pass |
+| regen | `regen_freq_ghz` |  | 3.2 / 1.6 | 3.2 / 1.6 | +0 (+0.0 %) / +0 (+0.0 %) |  |
+| regen | `regen_cg0_rclk_max_mv` |  | 0 / 0 | 0 / 0 | +0 / +0 |  |
+| regen | `regen_cgstrike_cg_rise_mv` |  | 39.69 / 39.72 | 39.71 / 39.72 | +0.0198 (+0.0 %) / +0.001 (+0.0 %) |  |
+| regen | `regen_first_pulse_pct` |  | 48.93 / 49.37 | 47.94 / 48.97 | -0.992 (-2.0 %) / -0.402 (-0.8 %) |  |
+| regen | `regen_ck_slew_ps` |  | 38.55 / 54.64 | 53.47 / 79.82 | +14.9 (+38.7 %) / +25.2 (+46.1 %) |  |
+| regen | `regen_tpr_ps` |  | 36.01 / 37.82 | 37.46 / 39.86 | +1.45 (+4.0 %) / +2.04 (+5.4 %) |  |
+| regen | `regen_tpf_ps` |  | 39.2 / 41.05 | 41.06 / 43.78 | +1.86 (+4.7 %) / +2.72 (+6.6 %) |  |
+| regen | `regen_slew_ps` |  | 11.62 / 11.63 | 11.62 / 11.63 | -0.0057 (-0.0 %) / +0.0036 (+0.0 %) |  |
+| regen | `regen_duty_dist_pct` |  | 1.021 / 0.5172 | 1.15 / 0.6268 | +0.13 (+12.7 %) / +0.11 (+21.2 %) |  |
+| regen | `regen_power_uw` |  | 124.5 / 63.44 | 126.6 / 65.36 | +2.04 (+1.6 %) / +1.92 (+3.0 %) |  |
+| regen | `regen_cgstrike_cg_dip_mv` |  | 50.19 / 50.2 | 50.18 / 50.2 | -0.0068 (-0.0 %) / +0.0019 (+0.0 %) |  |
+| regen | `regen_strike_shift_ps` |  | 1.465 / 0.222 | 1.773 / 0.111 | +0.308 (+21.0 %) / -0.111 (-50.0 %) |  |
+| vmon | `vmon_ok` | vmon_flags (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| vmon | `vmon_off_max_mv` | vmon_offset (≤ 10 mV) | 0.0252 | 0.9192 | +0.894 (+3547.6 %) | pass |
+| vmon | `vmon_lo_v` |  | 0.21 / 0.21 | 0.2109 / 0.2109 | +0.000902 (+0.4 %) / +0.000902 (+0.4 %) |  |
+| vmon | `vmon_slo_v` |  | 0.2625 / 0.2625 | 0.2634 / 0.2634 | +0.000906 (+0.3 %) / +0.000907 (+0.3 %) |  |
+| vmon | `vmon_shi_v` |  | 0.4725 / 0.4725 | 0.4725 / 0.4725 | +1.39e-05 (+0.0 %) / +1.4e-05 (+0.0 %) |  |
+| vmon | `vmon_hi_v` |  | 0.525 / 0.525 | 0.525 / 0.525 | +1.6e-05 (+0.0 %) / +1.6e-05 (+0.0 %) |  |
+| vmon | `vmon_lo_off_mv` |  | 0.0172 | 0.9192 | +0.902 (+5244.2 %) |  |
+| vmon | `vmon_slo_off_mv` |  | 0.0034 | 0.9097 | +0.906 (+26655.9 %) |  |
+| vmon | `vmon_shi_off_mv` |  | -0.0202 | -0.0063 | +0.0139 (+68.8 %) |  |
+| vmon | `vmon_hi_off_mv` |  | -0.0252 | -0.0092 | +0.016 (+63.5 %) |  |
+| pdcp | `pdcp_clamp_hi_out_v` | clamp_hi (0.01…0.05 V) | 0.02181 | 0.0234 | +0.0016 (+7.3 %) | pass |
+| pdcp | `pdcp_clamp_lo_out_v` | clamp_lo (0.01…0.05 V) | 0.02522 | 0.02278 | -0.00244 (-9.7 %) | pass |
+| pdcp | `pdcp_clamp_hi_up_ok` | clamp_hi_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_clamp_lo_dn_ok` | clamp_lo_case (≥ 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pfd_mask_ok` | bench check (= 1) | 1 | 1 | +0 (+0.0 %) | pass |
+| pdcp | `pdcp_leak_na` |  | 0.3784 | 0.3783 | -5e-05 (-0.0 %) |  |
+| pdcp | `pdcp_leak_shunt_gohm` |  | 10 | 10 | +0 (+0.0 %) |  |
+| pdcp | `cp_clamp_hi_v` |  | 0.5478 / 0.5478 | 0.5498 / 0.5498 | +0.00199 (+0.4 %) / +0.00199 (+0.4 %) |  |
+| pdcp | `cp_iup_ua` |  | 98.04 | 98.11 | +0.0719 (+0.1 %) |  |
+| pdcp | `cp_idn_ua` |  | 97.45 | 97.4 | -0.0447 (-0.0 %) |  |
+| pdcp | `cp_clamp_hi_out_mv` |  | 22.77 | 24.76 | +1.99 (+8.7 %) |  |
+| pdcp | `cp_clamp_lo_v` |  | 0.183 / 0.183 | 0.1821 / 0.1821 | -0.000883 (-0.5 %) / -0.000883 (-0.5 %) |  |
+| pdcp | `cp_mismatch_pct` |  | 0.9095 | 1.081 | +0.172 (+18.9 %) |  |
+| pdcp | `cp_clamp_lo_out_mv` |  | 26.98 | 27.86 | +0.883 (+3.3 %) |  |
+| pdcp | `cp_leak_na` |  | 0.5998 | 0.5998 | +4.3e-05 (+0.0 %) |  |
+| pdcp | `pfd_reset_ps` |  | 15.16 | 15.16 | -0.0006 (-0.0 %) |  |
+| pdcp | `cp_power_uw` |  | 17.66 | 16.84 | -0.815 (-4.6 %) |  |
+| pdcp | `pfd_power_uw` |  | 12.01 | 12.01 | -0.0002 (-0.0 %) |  |
+| pdcp | `pdcp_q_m20_fc` |  | 1.737 | 1.793 | +0.056 (+3.2 %) |  |
+| pdcp | `pdcp_q_m5_fc` |  | 0.4119 | 0.4312 | +0.0193 (+4.7 %) |  |
+| pdcp | `pdcp_q_0_fc` |  | -0.08728 | -0.0788 | +0.00848 (+9.7 %) |  |
+| pdcp | `pdcp_q_p5_fc` |  | -0.5933 | -0.594 | -0.000731 (-0.1 %) |  |
+| pdcp | `pdcp_q_p20_fc` |  | -2.011 | -2.042 | -0.0305 (-1.5 %) |  |
+| pdcp | `pdcp_gain_fc_per_ps` |  | -0.09372 | -0.09588 | -0.00216 (-2.3 %) |  |
+| pdcp | `pdcp_gain5_fc_per_ps` |  | -0.1005 | -0.1025 | -0.002 (-2.0 %) |  |
+| pdcp | `pdcp_offset_ps` |  | -0.9021 | -0.7942 | +0.108 (+12.0 %) |  |
+| pdcp | `pdcp_clamp_hi_v` |  | 0.5468 | 0.5484 | +0.0016 (+0.3 %) |  |
+| pdcp | `pdcp_clamp_hi_drift_mv` |  | 0.0268 | 0.0001 | -0.0267 (-99.6 %) |  |
+| pdcp | `pdcp_clamp_hi_peak_v` |  | 0.5846 | 0.5892 | +0.00465 (+0.8 %) |  |
+| pdcp | `pdcp_clamp_lo_v` |  | 0.1848 | 0.1872 | +0.00244 (+1.3 %) |  |
+| pdcp | `pdcp_clamp_lo_drift_mv` |  | -0.299 | -4.38 | -4.08 (-1364.8 %) |  |
+| pdcp | `pdcp_clamp_lo_peak_v` |  | 0.1396 | 0.1359 | -0.00376 (-2.7 %) |  |
+| dline | `duty_shift_stage_pct` | dline_duty_shift (≤ 0.1 % of period) | 0.08654 | 0.3 | +0.213 (+246.7 %) | **FAIL** |
+| dline | `g_min` | loop_gain_min (≥ 0.04) | 0.1534 | 0.1238 | -0.0296 (-19.3 %) | pass |
+| dline | `g_max` | loop_gain_max (≤ 0.35) | 0.2904 | 0.255 | -0.0354 (-12.2 %) | pass |
+| dline | `tune_min_pct` | band_tuning (≥ 12 %) | 23.42 | 24.6 | +1.18 (+5.0 %) | pass |
+| dline | `f_low_ghz` | lock_range_low (≤ 1.6 GHz) | 1.448 | 0.9186 | -0.53 (-36.6 %) | pass |
+| dline | `f_high_ghz` | lock_range_high (≥ 3.2 GHz) | 4.464 | 3.177 | -1.29 (-28.8 %) | **FAIL** |
+| dline | `overlap_min_pct` | band_overlap (≥ 10 %) | 79.81 | 77.9 | -1.91 (-2.4 %) | pass |
+| dline | `op_band_3g2` |  | 0 | -1 | -1 |  |
+| dline | `op_vctrl_3g2` |  | 0.4151 | -1 | -1.42 (-340.9 %) |  |
+| dline | `op_band_1g6` |  | 6 | 2 | -4 (-66.7 %) |  |
+| dline | `op_vctrl_1g6` |  | 0.4573 | 0.439 | -0.0183 (-4.0 %) |  |
+| dline | `i_cp_ua` |  | 0.000108 | 7.113e-05 | -3.69e-05 (-34.1 %) |  |
+| dline | `g_search_min` |  | 0.1123 | 0.09243 | -0.0199 (-17.7 %) |  |
+| dline | `g_search_max` |  | 0.3893 | 0.3419 | -0.0474 (-12.2 %) |  |
+| dline | `k_dl_b0` |  | 639.3 | 957.5 | +318 (+49.8 %) |  |
+| dline | `g_b0` |  | 0.1534 | 0.1238 | -0.0296 (-19.3 %) |  |
+| dline | `duty_shift_b0_pct` |  | -0.08654 | -0.3 | -0.213 (-246.7 %) |  |
+| dline | `k_dl_b1` |  | 699.2 | 1075 | +376 (+53.7 %) |  |
+| dline | `g_b1` |  | 0.1678 | 0.139 | -0.0288 (-17.2 %) |  |
+| dline | `duty_shift_b1_pct` |  | -0.07021 | -0.2621 | -0.192 (-273.2 %) |  |
+| dline | `k_dl_b2` |  | 798.1 | 1247 | +449 (+56.3 %) |  |
+| dline | `g_b2` |  | 0.1915 | 0.1613 | -0.0302 (-15.8 %) |  |
+| dline | `duty_shift_b2_pct` |  | -0.06162 | -0.2349 | -0.173 (-281.1 %) |  |
+| dline | `k_dl_b3` |  | 878.3 | 1376 | +498 (+56.7 %) |  |
+| dline | `g_b3` |  | 0.2108 | 0.178 | -0.0328 (-15.6 %) |  |
+| dline | `duty_shift_b3_pct` |  | -0.05492 | -0.2117 | -0.157 (-285.5 %) |  |
+| dline | `k_dl_b4` |  | 963.6 | 1551 | +587 (+60.9 %) |  |
+| dline | `g_b4` |  | 0.2313 | 0.2006 | -0.0307 (-13.3 %) |  |
+| dline | `duty_shift_b4_pct` |  | -0.05585 | -0.1946 | -0.139 (-248.5 %) |  |
+| dline | `k_dl_b5` |  | 1040 | 1684 | +644 (+61.9 %) |  |
+| dline | `g_b5` |  | 0.2496 | 0.2178 | -0.0318 (-12.8 %) |  |
+| dline | `duty_shift_b5_pct` |  | -0.0505 | -0.1791 | -0.129 (-254.6 %) |  |
+| dline | `k_dl_b6` |  | 1137 | 1839 | +702 (+61.8 %) |  |
+| dline | `g_b6` |  | 0.2728 | 0.2378 | -0.035 (-12.8 %) |  |
+| dline | `duty_shift_b6_pct` |  | -0.04861 | -0.1665 | -0.118 (-242.6 %) |  |
+| dline | `k_dl_b7` |  | 1210 | 1972 | +762 (+63.0 %) |  |
+| dline | `g_b7` |  | 0.2904 | 0.255 | -0.0354 (-12.2 %) |  |
+| dline | `duty_shift_b7_pct` |  | -0.04524 | -0.1543 | -0.109 (-241.1 %) |  |
+| dline | `dly_b0_slo_ps` |  | 224 | 314.8 | +90.8 (+40.5 %) |  |
+| dline | `dly_b0_shi_ps` |  | 361 | 521.4 | +160 (+44.4 %) |  |
+| dline | `dly_b1_slo_ps` |  | 249.6 | 358.6 | +109 (+43.7 %) |  |
+| dline | `dly_b1_shi_ps` |  | 403.3 | 595.2 | +192 (+47.6 %) |  |
+| dline | `dly_b2_slo_ps` |  | 280.6 | 410.9 | +130 (+46.4 %) |  |
+| dline | `dly_b2_shi_ps` |  | 452.8 | 680.9 | +228 (+50.4 %) |  |
+| dline | `dly_b3_slo_ps` |  | 306.7 | 455.1 | +148 (+48.4 %) |  |
+| dline | `dly_b3_shi_ps` |  | 494.8 | 754.6 | +260 (+52.5 %) |  |
+| dline | `dly_b4_slo_ps` |  | 343.8 | 515.8 | +172 (+50.0 %) |  |
+| dline | `dly_b4_shi_ps` |  | 555.2 | 854.2 | +299 (+53.9 %) |  |
+| dline | `dly_b5_slo_ps` |  | 370.2 | 560.9 | +191 (+51.5 %) |  |
+| dline | `dly_b5_shi_ps` |  | 597.6 | 928.2 | +331 (+55.3 %) |  |
+| dline | `dly_b6_slo_ps` |  | 402 | 613.6 | +212 (+52.6 %) |  |
+| dline | `dly_b6_shi_ps` |  | 648.2 | 1014 | +366 (+56.5 %) |  |
+| dline | `dly_b7_slo_ps` |  | 428.2 | 658.8 | +231 (+53.9 %) |  |
+| dline | `dly_b7_shi_ps` |  | 690.5 | 1089 | +398 (+57.7 %) |  |
+
+4 failures in ff_rcslow.
+
+<!-- end generated: passives -->
