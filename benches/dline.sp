@@ -338,5 +338,7 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata dline_tuning.txt vcs dly
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc
 .end

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 import gastrel_model as gm  # noqa: E402
-from gastrel import benchdeck, measure  # noqa: E402
+from gastrel import benchdeck, cputime, measure  # noqa: E402
 
 DUTY_IN = 0.40
 CASES = (("c16", 1.6e9, False), ("c32", 3.2e9, True))
@@ -81,6 +81,7 @@ def main():
     print(f"model_cold_start_ok = {ok}")
     print(f"model_cases = {len(CASES)}")
     print(f"wall_s = {time.time() - t0:.1f}")
+    cputime.print_cpu()
 
 
 if __name__ == "__main__":

@@ -268,5 +268,7 @@ echo "pdcp_clamp_lo_out_v = $&pdcp_clamp_lo_out_v"
 echo "pdcp_clamp_lo_drift_mv = $&pdcp_clamp_lo_drift_mv"
 echo "pdcp_clamp_lo_peak_v = $&vclopk"
 echo "pdcp_clamp_lo_dn_ok = $&pdcp_clamp_lo_dn_ok"
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc
 .end

@@ -191,5 +191,7 @@ foreach per 312.5e-12 625e-12
   echo "regen_strike_bad = $&nbad"
   echo "regen_strike_shift_ps = $&shmax_ps"
 end
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc
 .end

@@ -111,5 +111,7 @@ echo "vmon_shi_off_mv = $&vmon_shi_off_mv"
 echo "vmon_hi_off_mv = $&vmon_hi_off_mv"
 echo "vmon_off_max_mv = $&vmon_off_max_mv"
 echo "vmon_ok = $&vmon_ok"
+* report this run's CPU seconds (figure cpu_s)
+shell python3 $ROOT/gastrel/cputime.py --ancestor ngspice
 .endc
 .end
