@@ -43,10 +43,15 @@ RX_VC = (VS_LO, VS_HI)
 RX_F = 3.2e9
 RX_DUTY_IN = 0.40
 RX_BAND = 0
+RX_SETTLE = 2              # periods before the first code's window
+RX_HOLD = 4                # periods a code
 PUMP_TOFF = (-10e-12, 10e-12)
 PUMP_STEP = 0.01
 DD_SPAN = 0.02
 DD_STEPS = 5
+DD_CLK = 2.5e-9            # clk period, as lclk at 3.2 GHz
+DD_FIRST = 4.4e-9          # clk's second rising edge, the first decision read
+DD_READ = 0.3325e-9        # decision read this long after its clk edge, between the inputs' edges
 # Block decks: the line's in two halves (bands 0-3 and 4-7; the second starts from a probe run, so bands
 # 4-7 at the points that run at their delay / 1.15 read up to 1 ps apart from one deck), the receiver's
 # and the detector's two each, and the pump's, all at once
@@ -229,7 +234,12 @@ def _line_delay_guess(b, i, first=0):
     return f"$d{b - 1}_{i}*$d{b}_{i - 1}/$d{b - 1}_{i - 1}"
 
 
-def line_deck(vdd, bands=range(8)):
+def _solver(klu):
+    """The deck's linear solver: KLU, or the default Sparse."""
+    return ".option klu" if klu else "* default Sparse solver"
+
+
+def line_deck(vdd, bands=range(8), klu=True):
     """Line with its real bias: S1-S4 delay, pulse widths at d0 and d4, and rclk0's pulse width (d4 into a
     real regenerator), each of `bands` (consecutive) at every point, clocked at the input period that the
     band locks to."""
@@ -242,6 +252,7 @@ def line_deck(vdd, bands=range(8)):
              "* operating point as in the receiver's bench: source stepping from the bias's reference near",
              "* its running point, no gmin stepping (at 125 C it met a singular matrix in the bias)",
              ".option gminsteps=0 noopiter", ".nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077",
+             _solver(klu),
              ".param vc=0.35 bnd=0 tper=625p",
              ".param b2={floor(bnd/4)} b1={floor(bnd/2)-2*floor(bnd/4)} b0={bnd-2*floor(bnd/2)}",
              f"vdd vdd 0 {vdd}", "vctl vctrl 0 {vc}",
@@ -282,16 +293,17 @@ def line_deck(vdd, bands=range(8)):
                       f"let pr{n} = rf{n} - rr{n}",
                       f"echo line_point {b} {v:.5f} $&dl{n} $&pa{n} $&pb{n} $&pr{n} $tpp",
                       f'set d{n} = "$&dl{n}"']
-    lines += [".endc", ".end"]
+    lines += ["rusage everything", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_deck(vdd):
+def pump_deck(vdd, klu=True):
     """PFD and pump: static currents over vctrl, preset and leakage; charge per cycle against fb offset."""
     per = 312.5e-12
     lines = [f"* gastrel model: phase detector and pump", _header(),
              "* -40 C: femtoampere nodes between off devices need 10 Gohm a node, as in the pump's bench",
              *([".option rshunt=1e10"] if vdd > 0.72 else []),
+             _solver(klu),
              ".param toff=0 vc0=0.35",
              f"vdd vdd 0 {vdd}",
              "* bias reference stand-ins, 2 uA each", "iib1 vdd ib1 dc 2u", "iib2 vdd ib2 dc 2u",
@@ -332,95 +344,173 @@ def pump_deck(vdd):
             # fb late: up is the later input, so its pulse is the reset's width
             lines += [f"meas tran trst trig v(up) val={vdd / 2} rise=4 targ v(up) val={vdd / 2} fall=4",
                       "echo pump_reset $&trst"]
-    lines += [".endc", ".end"]
+    lines += ["rusage everything", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def rx_deck(vdd, j):
-    """Receiver on the line's bias: ckr duty for each trim code, at vctrl RX_VC[j]."""
+def rx_code_time(k):
+    """Time at which the receiver deck's code k is applied: a tenth of a period before the input falls
+    (the source's rising edge starts at 20 ps + its low time), when the trim nodes are still."""
+    per = 1.0 / RX_F
+    return 20e-12 + RX_DUTY_IN * per + (RX_SETTLE + k * RX_HOLD - 0.1) * per
+
+
+def _rx_bit_sources(vdd):
+    """PWL sources of trim_up[5:0] (tu) and trim_dn[5:0] (td) stepping through RX_CODES; 10 ps bit edges."""
+    lines = []
+    for word, sign in (("u", 1), ("d", -1)):
+        for i in range(6):
+            pts, level = [], None
+            for k, code in enumerate(RX_CODES):
+                bit = (max(sign * code, 0) >> i) & 1
+                t = rx_code_time(k)
+                if level is None:
+                    pts.append(f"0 {bit * vdd}")
+                elif bit != level:
+                    pts.append(f"{t:.6g} {level * vdd} {t + 10e-12:.6g} {bit * vdd}")
+                level = bit
+            lines.append(f"v{word}{i} t{word}{i} 0 pwl({' '.join(pts)})")
+    return lines
+
+
+def rx_deck(vdd, j, klu=True):
+    """Receiver on the line's bias: ckr duty for each trim code, at vctrl RX_VC[j]. One transient: the code
+    steps a tenth of a period before the input falls and holds RX_HOLD periods, and each code's duty is
+    ckr's high pulse that starts in its window's last period, over the period. At 4.5/7 of vdd a code held
+    two periods read up to 0.06 % of duty from one held eight, four periods within 0.02 % (tt)."""
     per = 1.0 / RX_F
     b2, b1, b0 = (RX_BAND >> 2) & 1, (RX_BAND >> 1) & 1, RX_BAND & 1
+    up0, dn0 = max(RX_CODES[0], 0), max(-RX_CODES[0], 0)
+    tstop = rx_code_time(len(RX_CODES)) + 0.7 * per
     lines = [f"* gastrel model: receiver duty per trim code", _header(),
              "* sources of legs that are off float: 1 Gohm shunts", ".option rshunt=1e9",
-             ".param code=0 vcx=0.35", ".param up={max(code,0)} dn={max(-code,0)}",
              "* operating point as in the receiver's bench: source stepping from the bias's reference near",
-             "* its running point, and the trim word's complements at each code; no direct Newton attempt",
-             "* before it (at 125 C it met a singular matrix in the bias at codes 48 and 63)",
+             "* its running point, and the trim word's complements at the first code; no direct Newton",
+             "* attempt before it (at 125 C it met a singular matrix in the bias at codes 48 and 63)",
              ".option gminsteps=0 noopiter", ".nodeset v(xbias.n1)=0.28 v(xbias.n2)=0.44 v(xbias.rs)=0.077",
-             ".nodeset " + " ".join(
-                 f"v(xrx.{n}{k})={{{vdd}*(1-floor({w}/{2 ** k})+2*floor({w}/{2 ** (k + 1)}))}}"
-                 for n, w in (("tub", "up"), ("tdb", "dn")) for k in range(6)),
-             f"vdd vdd 0 {vdd}", "vctl vctrl 0 {vcx}",
+             ".nodeset " + " ".join(f"v(xrx.{n}{k})={vdd * (1 - ((w >> k) & 1)):.4g}"
+                                    for n, w in (("tub", up0), ("tdb", dn0)) for k in range(6)),
+             _solver(klu),
+             f"vdd vdd 0 {vdd}", f"vctl vctrl 0 {RX_VC[j] * vdd:.5f}",
              "* the INVx4 inverts: the source is low for the input's high time",
              f"vck cksrc 0 pulse({vdd} 0 20p 20p 20p {RX_DUTY_IN * per - 20e-12:.5g} {per:.6g})",
              "xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R", "Cin ckin 0 {1f*wscale}",
              f"vbd2 band2 0 {b2 * vdd}", f"vbd1 band1 0 {b1 * vdd}", f"vbd0 band0 0 {b0 * vdd}",
              "* rx_on rises after the start, as the logic drives it",
-             f"vrxon rx_on 0 pwl(0 0 0.3n 0 0.32n {vdd})"]
-    for k in range(6):
-        lines += [f"vu{k} tu{k} 0 {{{vdd}*(floor(up/{2 ** k})-2*floor(up/{2 ** (k + 1)}))}}",
-                  f"vd{k} td{k} 0 {{{vdd}*(floor(dn/{2 ** k})-2*floor(dn/{2 ** (k + 1)}))}}"]
-    lines += ["xbias vctrl vbn vbp ibias vdd 0 bias", "Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2",
-              "xrx ckin rx_on tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vbn vbp band2 band1 band0 "
-              "ckf ckr vdd 0 rx",
-              "Cckr ckr 0 {1f*wscale}", "Cckf ckf 0 {1f*wscale}",
-              "xs0 ckr d0 band2 band1 band0 vbn vbp vdd 0 dl_stage", "Cd0 d0 0 {1f*wscale}",
-              f"vrst rst_n 0 {vdd}", "xdiv ckf rst_n lclk vdd 0 div8",
-              ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
-    lines += [f"alterparam vcx = {RX_VC[j] * vdd:.5f}"]
+             f"vrxon rx_on 0 pwl(0 0 0.3n 0 0.32n {vdd})",
+             f"* trim codes {' '.join(str(c) for c in RX_CODES)}", *_rx_bit_sources(vdd),
+             "xbias vctrl vbn vbp ibias vdd 0 bias", "Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2",
+             "xrx ckin rx_on tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vbn vbp band2 band1 band0 "
+             "ckf ckr vdd 0 rx",
+             "Cckr ckr 0 {1f*wscale}", "Cckf ckf 0 {1f*wscale}",
+             "xs0 ckr d0 band2 band1 band0 vbn vbp vdd 0 dl_stage", "Cd0 d0 0 {1f*wscale}",
+             f"vrst rst_n 0 {vdd}", "xdiv ckf rst_n lclk vdd 0 div8",
+             ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1",
+             f"tran 1p {tstop:.6g}"]
     for i, c in enumerate(RX_CODES):
         k = f"{j}_{i}"
-        lines += [f"alterparam code = {c}", "reset", f"tran 1p {3.3 * per + 0.6e-9:.5g}",
-                  f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td=0.6n",
-                  f"meas tran rb{k} when v(ckr)={vdd / 2} rise=2 td=0.6n",
+        last = rx_code_time(i + 1) - per
+        lines += [f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td={last:.6g}",
                   f"meas tran fa{k} when v(ckr)={vdd / 2} fall=1 td=$&ra{k}",
-                  f"let du{k} = (fa{k} - ra{k})/(rb{k} - ra{k})",
-                  f"echo rx_point {j} {c} $&du{k}"]
-    lines += [".endc", ".end"]
+                  f"let du{k} = (fa{k} - ra{k})/{per:.6g}",
+                  f"let late{k} = ra{k} - {last + per:.6g}",
+                  f"echo rx_point {j} {c} $&du{k} $&late{k}"]
+    lines += ["rusage everything", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dd_deck(vdd, c):
-    """Duty detector: the duty at which dd_out turns, by bisection, at chop c."""
+def dd_deck(vdd, c, klu=True):
+    """Duty detector: the duty at which dd_out turns, by bisection inside one transient, at chop c."""
     per = 312.5e-12
     lines = [f"* gastrel model: duty detector threshold", _header(),
              f".include {ROOT}/blocks/regen.sp", f".include {ROOT}/blocks/ckload.sp", ".option rshunt=1e10",
-             ".param duty=0.5 chp=0", f"vdd vdd 0 {vdd}", "vch chop 0 {chp*vdd}", f"vcg cg 0 {vdd}",
+             _solver(klu),
+             f"vdd vdd 0 {vdd}", f"vch chop 0 {c * vdd}", f"vcg cg 0 {vdd}",
              "* four-phase clocks as in the top: kit INVx4 (it inverts: the sources carry 1 - duty), then a",
-             "* regenerator into its flip-flop load"]
+             "* regenerator into its flip-flop load; the first trial at 50 %"]
     for k, n in enumerate(("a0", "a90", "a180", "a270")):
-        lines += [f"v{k} s{k} 0 pulse(0 {vdd} {(k + 1) * per / 4:.5g} 20p 20p {{(1-duty)*{per}-20p}} {per})",
+        lines += [f"v{k} s{k} 0 pulse(0 {vdd} {(k + 1) * per / 4:.5g} 20p 20p {0.5 * per - 20e-12:.6g} {per})",
                   f"x{k} 0 vdd s{k} k{k} INVx4_ASAP7_75t_R", f"Ck{k} k{k} 0 {{1f*wscale}}",
                   f"xr{k} k{k} cg {n} vdd 0 regen", f"xl{k} {n} 0 ckload"]
     lines += ["* clk's first edge at 1.9 ns, once the filter has settled (a decision on the start-up",
               "* transient stops the run at -40 C on a too-small time step)",
-              f"vk sk 0 pulse({vdd} 0 1.9n 20p 20p 1.23n 2.5n)", "xk 0 vdd sk clk INVx4_ASAP7_75t_R",
+              f"vk sk 0 pulse({vdd} 0 1.9n 20p 20p 1.23n {DD_CLK:.4g})", "xk 0 vdd sk clk INVx4_ASAP7_75t_R",
               "Ck clk 0 {1f*wscale}", "xdd a0 a90 a180 a270 clk chop dd_out vdd 0 dd", "Cdo dd_out 0 1f",
               ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1"]
-    # Each run's decision is read at 4.7 ns, after clk's second edge (4.4 ns; the filter has settled by the
-    # first, 1.9 ns, seven of its slow time constants). The first decision is not the comparator's steady
-    # one: it turns at a0 = 48.45 % where the second turns at 49.49 % (ss). The input's duty is that of a0
-    # itself, at the regenerator's output.
-    lines += [f"set lo = {0.5 - DD_SPAN}", f"set hi = {0.5 + DD_SPAN}", f"alterparam chp = {c}"]
+    # The first trial is decided on clk's second edge, 4.4 ns (the filter has settled by the first, 1.9 ns,
+    # seven of its slow time constants), and each decision is read DD_READ after its edge. The first decision
+    # is not the comparator's steady one: it turns at a0 = 48.45 % where the second turns at 49.49 % (ss).
+    # A decision leans to the one before it (tt: a source duty of 48.75 % read 1 after a 1, 0 after a 0),
+    # so each trial is read after a decision of 1, as after the first decision of a run of its own: where
+    # a trial read 0, the next edge decides at 50 + DD_SPAN % first. The run pauses at each read, the control
+    # script sets the next duty on the four sources, and the next edge comes 2.5 ns later (the filter's
+    # 0.28 ns pole settles a step of 3.5 % to 0.02 ppm). The reads fall 45 ps into the input's period, where
+    # no source has an edge, so a changed width moves no edge already begun. The input's duty is that of
+    # a0 itself, at the regenerator's output, in the last trial.
+    pw = f"(1 - mid)*{per} - 20e-12"
+    alters = [f"alter @v{s}[pulse] = [ 0 {vdd} {(s + 1) * per / 4:.5g} 20p 20p $&pw {per} ]" for s in range(4)]
+    nxt = [f"let tn = tn + {DD_CLK:.4g}", "delete all", "stop when time = $&tn", "resume"]
+    read = f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}"
+    tstop = DD_FIRST + DD_READ + 2 * (DD_STEPS - 1) * DD_CLK + 0.1e-9
+    lines += [f"let lo = {0.5 - DD_SPAN}", f"let hi = {0.5 + DD_SPAN}", "let mid = 0.5",
+              f"let tn = {DD_FIRST + DD_READ:.6g}", "stop when time = $&tn", f"tran 2p {tstop:.6g}"]
     for k in range(DD_STEPS):
-        lines += ["let mid = ($lo + $hi)/2", 'set mids = "$&mid"', "alterparam duty = $mids", "reset",
-                  "tran 2p 4.7n",
-                  f"let o = v(dd_out)[length(time)-1] gt {vdd / 2}",
-                  f"meas tran ar{c}{k} when v(a0)={vdd / 2} rise=3",
-                  f"meas tran af{c}{k} when v(a0)={vdd / 2} fall=1 td=$&ar{c}{k}",
-                  f"let da = (af{c}{k} - ar{c}{k})/{per}",
-                  "if o = 1", 'set hi = "$mids"', "else", 'set lo = "$mids"', "end"]
-    lines += ["let th = ($lo + $hi)/2", "let tha = th + da - $mids", f"echo dd_point {c} $&th $&tha"]
-    lines += [".endc", ".end"]
+        if k:
+            lines += ["if o = 0", "let mid = hi_c", f"let pw = {pw}", *alters, *nxt, read,
+                      f"echo dd_cond {c} {k} $&o", "end",
+                      "let mid = (lo + hi)/2", f"let pw = {pw}", *alters, "let tm = tn", *nxt]
+        else:
+            lines += [f"let hi_c = {0.5 + DD_SPAN}"]
+        lines += [read, f"echo dd_trial {c} {k} $&mid $&o", "if o = 1", "let hi = mid", "else", "let lo = mid", "end"]
+    lines += [f"meas tran ar when v(a0)={vdd / 2} rise=2 td=$&tm",
+              f"meas tran af when v(a0)={vdd / 2} fall=1 td=$&ar",
+              f"let da = (af - ar)/{per}",
+              "let th = (lo + hi)/2", "let tha = th + da - mid", f"echo dd_point {c} $&th $&tha"]
+    lines += ["rusage everything", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def _run(text, workdir, name, timeout_s=2400):
-    """Run a block deck (gastrel/ngspice.py judges its log: a singular matrix passes only when a gmin or
-    source stepping completes right after it). The time-out leaves room for seven decks at once beside the
-    other benches of a whole sign-off run."""
-    log, wall = ngspice.run(text, workdir, name, timeout_s)
-    print(f"# {name}: {wall:.1f} s", flush=True)
+def dd_stops(n_steps=DD_STEPS):
+    """The detector deck's pauses: one a read, and one a decision at 50 + DD_SPAN % after a trial of 0."""
+    return tuple(range(n_steps, 2 * n_steps))
+
+
+def dd_parse(log_text, c):
+    """The detector deck's threshold (th, th at a0) at chop c, after checking its decisions: DD_STEPS trials,
+    a decision of 1 at 50 + DD_SPAN % after each trial of 0 but the last, and one pause a decision."""
+    trials = parse_points(log_text, "dd_trial", 4, DD_STEPS)
+    zeros = [int(k) for k, o in trials[:-1, [1, 3]] if o == 0]
+    conds = [ln.split() for ln in log_text.splitlines() if ln.startswith("dd_cond ")]
+    if [int(x[2]) - 1 for x in conds] != zeros or any(float(x[3]) != 1 for x in conds):
+        raise FitError(f"dd: chop {c}: decisions at {50 + DD_SPAN * 100:.0f} % {conds} after the trials of 0 "
+                       f"at {zeros}, each expected 1")
+    met = sum(1 for ln in log_text.splitlines() if re.match(r"^\s*\d+\s*:\s*condition met: stop", ln))
+    if met != DD_STEPS + len(zeros):
+        raise FitError(f"dd: chop {c}: {met} pauses for {DD_STEPS + len(zeros)} decisions")
+    return parse_points(log_text, "dd_point", 3, 1)[0]
+
+
+# An operating point that KLU did not find (the deck then runs again on Sparse)
+_NO_OP = re.compile(r"stepping failed|operating point failed|op failed|no convergence in dc", re.IGNORECASE)
+
+
+def _run(make, workdir, name, stops=0, klu=True, timeout_s=2400):
+    """Run a block deck, make(klu) its text: with KLU, and again on Sparse when KLU found no operating point
+    (gastrel/ngspice.py judges the log: a singular matrix passes only when a gmin or source stepping
+    completes right after it; a deck that pauses at `stop` must pause exactly `stops` times). The time-out
+    leaves room for seven decks at once beside the other benches of a whole sign-off run."""
+    try:
+        log, wall = ngspice.run(make(klu), workdir, name, timeout_s, stops=stops)
+        solver = "KLU" if klu else "Sparse"
+    except ngspice.SimulationError:
+        path = Path(workdir) / f"{name}.log"
+        if not (klu and path.exists() and _NO_OP.search(path.read_text())):
+            raise
+        path.replace(path.with_name(f"{name}_klu.log"))
+        print(f"# {name}: no operating point with KLU (its log {name}_klu.log), again with Sparse", flush=True)
+        log, wall = ngspice.run(make(False), workdir, name, timeout_s, stops=stops)
+        solver = "Sparse"
+    print(f"# {name}: {wall:.1f} s, {solver}", flush=True)
     return log, wall
 
 
@@ -428,13 +518,18 @@ def fit(workdir, corner, vdd):
     """Run the block decks at this corner (in workdir), at once, and fit the model's parameters."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    # longest first: the line's halves, then the detector's, the receiver's and the pump's decks
-    decks = {**{f"fit_line{h}": line_deck(vdd, bands) for h, bands in enumerate(LINE_HALVES)},
-             **{f"fit_dd{c}": dd_deck(vdd, c) for c in (0, 1)},
-             **{f"fit_rx{j}": rx_deck(vdd, j) for j in range(len(RX_VC))},
-             "fit_pump": pump_deck(vdd)}
+    # longest first: the line's halves, then the detector's, the receiver's and the pump's decks;
+    # name: (deck for a solver, pauses, KLU first). At ff KLU found no operating point for a later point of
+    # the line's first half after 60 s of its run, so the line runs on Sparse there.
+    line_klu = corner != "ff"
+    decks = {**{f"fit_line{h}": (lambda klu, b=bands: line_deck(vdd, b, klu), 0, line_klu)
+                for h, bands in enumerate(LINE_HALVES)},
+             **{f"fit_dd{c}": (lambda klu, c=c: dd_deck(vdd, c, klu), dd_stops(), True) for c in (0, 1)},
+             **{f"fit_rx{j}": (lambda klu, j=j: rx_deck(vdd, j, klu), 0, True) for j in range(len(RX_VC))},
+             "fit_pump": (lambda klu: pump_deck(vdd, klu), 0, True)}
     with ThreadPoolExecutor(max_workers=FIT_JOBS) as pool:
-        runs = {name: pool.submit(_run, text, workdir, name) for name, text in decks.items()}
+        runs = {name: pool.submit(_run, make, workdir, name, stops, klu)
+                for name, (make, stops, klu) in decks.items()}
         logs = {name: job.result()[0] for name, job in runs.items()}
         wall = {name: job.result()[1] for name, job in runs.items()}
 
@@ -448,13 +543,15 @@ def fit(workdir, corner, vdd):
     c_loop = 500e-15 * float(os.environ.get("SIGNOFF_CSCALE", "1"))
 
     # receiver
-    rx = np.stack([parse_points(logs[f"fit_rx{j}"], "rx_point", 3, len(RX_CODES)) for j in range(len(RX_VC))])
+    rx = np.stack([parse_points(logs[f"fit_rx{j}"], "rx_point", 4, len(RX_CODES)) for j in range(len(RX_VC))])
+    if np.any(rx[:, :, 3] >= 0):
+        raise FitError("rx: a code's ckr pulse does not rise in its window's last period")
     if np.any(np.diff(rx[:, :, 2], axis=1) <= 0):
         print("# rx: ckr duty is not monotonic in the code", flush=True)
     rshift = rx_shift(rx[:, :, 2], 1.0 / RX_F, RX_DUTY_IN)
 
     # duty detector
-    ddp = np.vstack([parse_points(logs[f"fit_dd{c}"], "dd_point", 3, 1) for c in (0, 1)])
+    ddp = np.vstack([dd_parse(logs[f"fit_dd{c}"], c) for c in (0, 1)])
     # A bisection that never turned ends half a step inside its span: the threshold lies outside.
     edge = DD_SPAN * (1 - 2.0 ** -DD_STEPS) - 1e-9
     for c in (0, 1):

@@ -194,3 +194,69 @@ def test_loop_gain():
     k = f.k_dl(1, 0.35)
     assert k == pytest.approx(340e-12 * 1.3, rel=1e-6)
     assert f.loop_gain(1, 0.35) == pytest.approx(k * 96e-6 / 500e-15, rel=1e-9)
+
+
+# duty detector deck: decisions and pauses checked before its threshold is read
+def _dd_log(outs, conds=None):
+    lines, zeros = [], [k for k, o in enumerate(outs[:-1]) if o == 0]
+    conds = [1] * len(zeros) if conds is None else conds
+    mid, met = 0.5, 0
+    for k, o in enumerate(outs):
+        if k and outs[k - 1] == 0:
+            lines += [f"{met + 1} : condition met: stop  when time = 1e-9", f"dd_cond 0 {k} {conds.pop(0)}"]
+            met += 1
+        lines += [f"{met + 1} : condition met: stop  when time = 1e-9", f"dd_trial 0 {k} {mid} {o}"]
+        met += 1
+    lines.append("dd_point 0 0.486875 0.494572")
+    return "\n".join(lines)
+
+
+def test_dd_parse_reads_the_threshold():
+    th = gm.dd_parse(_dd_log([1, 1, 0, 1, 0]), 0)
+    assert th[1] == pytest.approx(0.486875)
+    assert th[2] == pytest.approx(0.494572)
+
+
+def test_dd_parse_needs_a_one_after_each_zero():
+    with pytest.raises(gm.FitError):
+        gm.dd_parse(_dd_log([1, 1, 0, 1, 0], conds=[0]), 0)
+
+
+def test_dd_parse_needs_every_pause():
+    log = "\n".join(_dd_log([1, 0, 0, 1, 0]).splitlines()[1:])          # the first pause not in the log
+    with pytest.raises(gm.FitError):
+        gm.dd_parse(log, 0)
+
+
+def test_dd_parse_missing_trial_fails():
+    log = "\n".join(ln for ln in _dd_log([1, 1, 1, 1, 1]).splitlines() if not ln.startswith("dd_trial 0 4"))
+    with pytest.raises(gm.FitError):
+        gm.dd_parse(log, 0)
+
+
+def test_dd_pauses_cover_every_count():
+    assert gm.dd_stops(5) == (5, 6, 7, 8, 9)
+
+
+# receiver deck: codes stepped inside one transient
+def test_rx_codes_step_before_the_input_falls():
+    per = 1 / gm.RX_F
+    t_fall = 20e-12 + gm.RX_DUTY_IN * per          # the source's rising edge: the input falls
+    for k in range(len(gm.RX_CODES)):
+        phase = (gm.rx_code_time(k) - t_fall) / per
+        assert phase == pytest.approx(gm.RX_SETTLE + k * gm.RX_HOLD - 0.1)
+
+
+def test_rx_bit_sources_spell_each_code():
+    vdd = 0.7
+    levels = {}
+    for ln in gm._rx_bit_sources(vdd):
+        name, body = ln.split()[0], ln[ln.index("pwl(") + 4:-1].split()
+        pts = np.array(body, dtype=float).reshape(-1, 2)
+        levels[name] = pts
+    for k, code in enumerate(gm.RX_CODES):
+        t = gm.rx_code_time(k) + 0.5 / gm.RX_F
+        up = sum(int(np.interp(t, *levels[f"vu{i}"].T) > vdd / 2) << i for i in range(6))
+        dn = sum(int(np.interp(t, *levels[f"vd{i}"].T) > vdd / 2) << i for i in range(6))
+        assert up - dn == code and min(up, dn) == 0
+

@@ -11,18 +11,31 @@ Every figure it gives is a model figure and is printed as such by bench `model`.
 `fit(workdir, corner, vdd)` in `model/gastrel_model.py` runs four decks through the corner's
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them. They run as seven ngspice processes at once
 (`GASTREL_JOBS` sets fewer): the receiver's deck as two, one for each vctrl, the detector's as two, one for
-each chop value, and the line's as two, bands 0–3 and bands 4–7. Each run in the receiver's, the detector's
-and the first line deck is the same as in one deck. The line's points take their run length and period from
-the points before them, and the second half starts from a probe run of band 4, so a point of bands 4–7 whose
-delay exceeds 1.15 periods runs at a slightly different period: band 4 at vc_hi read 731.83 ps against
-732.87 ps from one deck, and bands 5–7 within 0.05 ps (tt, schematic). Those bands serve the 1.6 GHz cases.
+each chop value, and the line's as two, bands 0–3 and bands 4–7. The line's points take their run length and
+period from the points before them, and the second half starts from a probe run of band 4, so a point of
+bands 4–7 whose delay exceeds 1.15 periods runs at a slightly different period: band 4 at vc_hi read 731.83 ps
+against 732.87 ps from one deck, and bands 5–7 within 0.05 ps (tt, schematic). Those bands serve the 1.6 GHz
+cases.
+
+The receiver's and the detector's sweeps run inside one transient each: the receiver's codes step on PWL
+trim sources, and the detector's bisection sets each trial's duty while the run is paused at its decision.
+The line keeps a run a point, because a step between its points must wait as long as a run from the
+operating point takes. The decks solve with KLU and run again on the default Sparse solver where KLU finds
+no operating point; the line runs on Sparse at ff, where KLU found none for one of its bands. The fit's log
+names each deck's solver. The note "Fit decks in one transient" compares the fit with decks of one run a
+point at three corners.
 
 | deck | what it runs | fit |
 |---|---|---|
-| line | `dline` with its real bias and every tap loaded as in the loop (d4 into a whole regenerator and its flip-flop load), 8 bands at vctrl = 2/7, 1/2 and 5/7 of vdd, clocked at the period of the input that locks in the band (312.5 ps where the delay at 2/7 of vdd is under 375 ps, else 625 ps), read on the third pulse, 2 ps step | S1–S4 delay D(band, vctrl) as a quadratic per band; pulse-width change a stage ε(band, vctrl) and the regenerator's ρ(band, vctrl) as straight lines |
+| line | `dline` with its real bias and every tap loaded as in the loop (d4 into a whole regenerator and its flip-flop load), 8 bands at vctrl = 2/7, 1/2 and 5/7 of vdd, clocked at the period of the input that locks in the band (312.5 ps where the delay at 2/7 of vdd is under 375 ps, else 625 ps), a run a point from its operating point, read on the third pulse, 2 ps step | S1–S4 delay D(band, vctrl) as a quadratic per band; pulse-width change a stage ε(band, vctrl) and the regenerator's ρ(band, vctrl) as straight lines |
 | pump | `pfd` + `cp` into 500 fF·cscale: static up, dn and preset currents and the idle leakage over vctrl (DC), charge per cycle at fb offsets of −10 and +10 ps (3.2 GHz) | tables over vctrl; I_CP = −dQ/dt_off and the zero-charge offset t₀ from a straight line; the reset pulse |
-| rx | `rx` on the line's bias (band 0, vctrl at the search thresholds 2.5/7 and 4.5/7 of vdd), 3.2 GHz, 40 % input, 9 trim codes | ckr high-time change Δt(code, vctrl) |
-| dd | `dd` on four-phase clocks through regenerators into their flip-flop loads, bisection of the input duty, chop 0 and 1, decided on clk's second edge | the duty at which `dd_out` turns, per chop |
+| rx | `rx` on the line's bias (band 0, vctrl at the search thresholds 2.5/7 and 4.5/7 of vdd), 3.2 GHz, 40 % input, 9 trim codes in one transient, each held four periods and read on the ckr pulse that starts in its last period, 1 ps step | ckr high-time change Δt(code, vctrl) |
+| dd | `dd` on four-phase clocks through regenerators into their flip-flop loads, bisection of the input duty in one transient, chop 0 and 1, each trial decided on a clk edge 2.5 ns after its duty was set and after a decision of 1 | the duty at which `dd_out` turns, per chop |
+
+The detector's decision leans to the one before it: at tt, a source duty of 48.75 % turned `dd_out` high
+after a decision of 1 and low after a decision of 0. Its deck therefore reads every trial after a decision of 1, as
+the second decision of a run of its own does, and where a trial read 0 the next clk edge decides at 52 %
+first. The threshold the fit gives is the one after a decision of 1.
 
 The fits are printed as `fit_...` lines: delay at the window ends, K_DL and the loop gain g per band,
 pump currents, offset, leakage, the regenerator's pulse-width change, the receiver's range at both
