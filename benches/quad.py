@@ -2,7 +2,10 @@
 import concurrent.futures
 import math
 import os
+import queue
+import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -11,16 +14,21 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from gastrel import benchdeck, flatten, lockpoint, measure, mismatch, ngspice  # noqa: E402
+from gastrel import benchdeck, cputime, flatten, lockpoint, measure, mismatch, ngspice  # noqa: E402
 
 FREQS = (3.2e9, 1.6e9)
-STEP = float(os.environ.get("QUAD_STEP", "2e-12"))   # R15: 2 ps, checked against 1 ps at tt
+JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once
+# time step cap at each corner, each checked against 1 ps (the faster edges at ff need the finer one)
+STEP_CAP = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
+STEP = 2e-12                # set by main from the corner, or from QUAD_STEP
 OFFSET = 2e-12              # static phase error d0 -> d4 either side of T
-DV_SLOPE = 0.015            # second nominal run, V from the lock vctrl towards one period
-DV_MIN = 0.004              # least vctrl step between a seed's two runs
-FAR = 6e-12                 # a seed's second run this far from T takes a third
+DV_SLOPE = 0.015            # nominal second point, V from the lock vctrl towards one period
+DV_MIN = 0.004              # least vctrl step between a seed's two points
+FAR = 6e-12                 # a seed's second point this far from T takes a third
 SETTLE = 2                  # periods after the first d4 edge before the spacing is read
 MEASURE = 3                 # periods averaged
+SETTLE_STEP = 1.0e-9        # after a vctrl step: the receiver and line settle to 0.003 ps (tt)
+TAIL = 0.15e-9              # record kept past half a period after the last read spacing
 TAPS = ("d0", "d1", "d2", "d3", "d4")
 OUTS = mismatch.PHASES
 REGENS = {"rclk0": "d4", "rclk90": "d1", "rclk180": "d2", "rclk270": "d3"}
@@ -46,9 +54,8 @@ def instance_lines(names):
     return "\n".join(lines)
 
 
-def deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop, klu=True):
-    vecs = [f"v({n})" for n in TAPS + OUTS]
-    ctl = ngspice.control_block(f"tran {STEP:.3g} {tstop:.5g}", f"{tag}.dat", vecs)
+def deck(vdd, f_in, band, vc, copies, names, tag, klu=True):
+    """The bench's deck; its transient is started and stepped through the session (Session)."""
     return f"""* gastrel quad {tag}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -79,7 +86,11 @@ Crd2 rdn1 0 {{cwire*wscale}}
 Crd3 rdp2 0 {{cwire*wscale}}
 Crd4 rdn2 0 {{cwire*wscale}}
 {benchdeck.output_loads("0")}
-{ctl}
+.control
+pre_osdi {ngspice.OSDI}
+set num_threads=1
+set noaskquit
+.endc
 .end
 """
 
@@ -88,8 +99,9 @@ class ShortRecord(ngspice.SimulationError):
     """A run that ended before the output spacing could be read."""
 
 
-def measure_run(path, vdd, f_in):
-    """Line delay d0 -> d4, pair errors at the outputs, stage delays and regenerator delays of one run."""
+def measure_run(path, vdd, f_in, t_from=None):
+    """Line delay d0 -> d4, pair errors at the outputs, stage delays and regenerator delays of one point, read
+    over MEASURE periods from t_from (by default SETTLE periods after the first d4 edge)."""
     T = 1 / f_in
     half = vdd / 2
     w = measure.read_wrdata(path, list(TAPS + OUTS))
@@ -97,7 +109,8 @@ def measure_run(path, vdd, f_in):
     r = {n: measure.edges(t, w[n], half, "rise") for n in TAPS + OUTS}
     if len(r["d4"]) < 1:
         raise ShortRecord(f"{path}: no rising edge at d4")
-    t_from = r["d4"][0] + SETTLE * T
+    if t_from is None:
+        t_from = r["d4"][0] + SETTLE * T
     t_to = t_from + MEASURE * T
     # the last 270 -> 0 spacing read ends about T/4 after t_to
     if t[-1] < t_to + T / 2:
@@ -130,36 +143,148 @@ def measure_run(path, vdd, f_in):
         ok = j < e.size
         regen[o] = float(np.mean(e[j[ok]] - src[ok]))
     return {"line": line, "pairs": pairs, "stages": stages, "regen": regen, "t_end": float(t[-1]),
-            "d4_first": float(r["d4"][0])}
+            "d4_first": float(r["d4"][0]), "t_from": float(t_from)}
 
 
-def run_point(corner, vdd, f_in, band, vc, subckts, offsets, tag, work, tstop):
-    """One transient with the given threshold offsets ({device: V}) and its figures. A record too short for
-    the spacing (a seed whose first pulses come later than the nominal's) runs again 1.5 periods longer."""
-    copies, names = mismatch.netlist(subckts, INSTANCES, offsets)
-    for attempt in (0, 1):
+class Session:
+    """ngspice in pipe mode on one deck. Commands go in a batch at a time and each batch's output is read up to
+    an echoed marker, so a transient can pause at a stop time, take an alter and resume. The whole log is
+    kept in `name`.log and each batch is checked as ngspice.run checks a log."""
+
+    MARK = "@@quad-batch-done"
+
+    def __init__(self, deck_text, work, name, timeout_s):
+        self.work = Path(work)
+        self.name = name
+        self.text = []
+        (self.work / f"{name}.sp").write_text(deck_text)
+        self.t0 = time.time()
+        self.deadline = self.t0 + timeout_s
+        self.timeout_s = timeout_s
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.work, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     env=dict(os.environ, OMP_NUM_THREADS="1"))
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for ln in self.proc.stdout:
+            self.lines.put(ln)
+        self.lines.put(None)
+
+    def _fail(self, message):
+        self.close(kill=True)
+        raise ngspice.SimulationError(f"{self.name}: {message} (see {self.work / self.name}.log)")
+
+    def send(self, *commands, stops=0):
+        """Run the commands; `stops` is the number of stop conditions they must meet. Returns their output."""
         try:
-            log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop), work, tag,
-                                    timeout_s=900)
+            self.proc.stdin.write("".join(f"{c}\n" for c in commands) + f"echo {self.MARK}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self._fail("ngspice ended before its commands were sent")
+        chunk = []
+        while True:
+            try:
+                ln = self.lines.get(timeout=max(self.deadline - time.time(), 0.01))
+            except queue.Empty:
+                self._fail(f"ngspice did not finish within {self.timeout_s} s")
+            if ln is None:
+                self._fail("ngspice ended before its commands finished")
+            self.text.append(ln)
+            if ln.strip() == self.MARK:
+                break
+            chunk.append(ln)
+        out = "".join(chunk)
+        bad = ngspice.fatal_lines(out, stops)
+        if bad:
+            self._fail(bad[0])
+        return out
+
+    def close(self, kill=False):
+        """End ngspice and write the log. Returns the wall seconds since the start."""
+        if self.proc.poll() is None:
+            if kill:
+                self.proc.kill()
+            else:
+                try:
+                    self.proc.stdin.write("quit\n")
+                    self.proc.stdin.close()
+                except (BrokenPipeError, OSError):
+                    pass
+            try:
+                self.proc.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                self.proc.wait()
+        (self.work / f"{self.name}.log").write_text("".join(self.text))
+        if not kill and self.proc.returncode != 0:
+            raise ngspice.SimulationError(f"{self.name}: ngspice exited {self.proc.returncode}")
+        return time.time() - self.t0
+
+    def log(self):
+        return "".join(self.text)
+
+
+def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
+    """One transient with the given threshold offsets ({device: V}), read at one or more vctrl points.
+
+    The first point runs from the operating point to t_a and is read as a run of its own; a record too short
+    for the spacing (a seed whose first pulses come later than the nominal's) runs on 1.5 periods and is read
+    again. next_vc(points) then gives the next point's vctrl, or None to stop. At each step vctrl is altered
+    at a pause, and the point is read from the first edge that enters the line SETTLE_STEP after it, over
+    MEASURE periods. Returns the points' figures in order."""
+    T = 1 / f_in
+    seg = SETTLE_STEP + (1 + MEASURE + 0.5) * T + TAIL
+    t_stop = t_a + 1.5 * T + 2 * seg + 0.1e-9
+    vecs = " ".join(f"v({n})" for n in TAPS + OUTS)
+    copies, names = mismatch.netlist(subckts, INSTANCES, offsets)
+    for klu in (True, False):
+        run = Session(deck(vdd, f_in, band, vc, copies, names, tag, klu), work, tag,
+                      timeout_s=1800 if klu else 2400)
+        try:
+            run.send(f"stop when time = {t_a:.6e}", f"tran {STEP:.3g} {t_stop:.6e}", stops=1)
+            break
         except ngspice.SimulationError:
-            text = (work / f"{tag}.log").read_text() if (work / f"{tag}.log").exists() else ""
-            if "source stepping failed" not in text:
+            if not klu or "source stepping failed" not in run.log():
                 raise
             print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
-            log, wall = ngspice.run(deck(corner, vdd, f_in, band, vc, copies, names, tag, tstop, klu=False),
-                                    work, tag, timeout_s=1200)
+
+    # a stop set before the transient is a breakpoint; one set at a pause is met at the first step past it
+    def read(k, t_end, t_from=None):
+        path = work / f"{tag}_{k}.dat"
+        run.send(f"wrdata {path.name} {vecs}")
+        m = measure_run(path, vdd, f_in, t_from)
+        if not t_end - 1e-15 <= m["t_end"] <= t_end + STEP:
+            raise ngspice.SimulationError(f"{tag}: the transient paused at {m['t_end']:.4g} s, not {t_end:.4g} s")
+        return m
+
+    points = []
+    try:
         try:
-            m = measure_run(work / f"{tag}.dat", vdd, f_in)
-            break
+            m = read(0, t_a)
         except ShortRecord as exc:
-            if attempt:
-                raise
-            print(f"{tag}: {exc}; again 1.5 periods longer", flush=True)
-            tstop += 1.5 / f_in
-    if m["t_end"] < 0.999 * tstop:
-        raise ngspice.SimulationError(f"{tag}: the transient stopped at {m['t_end']:.4g} s of {tstop:.4g} s")
-    m.update(vc=vc, wall=wall, points=ngspice.time_points(log), tstop=tstop)
-    return m
+            print(f"{tag}: {exc}; on 1.5 periods longer", flush=True)
+            t_a += 1.5 * T
+            run.send("delete all", f"stop when time >= {t_a:.6e}", "resume", stops=1)
+            m = read(0, t_a)
+        points.append(dict(m, vc=vc))
+        while (vc := next_vc(points)) is not None:
+            if len(points) > 2:
+                raise ValueError(f"{tag}: more than three points in one run")
+            t = points[-1]["t_end"]
+            run.send(f"alter vctrl dc = {vc:.5f}", "delete all", f"stop when time >= {t + seg:.6e}", "resume",
+                     stops=1)
+            m = read(len(points), t + seg, t_from=t + SETTLE_STEP + T)
+            points.append(dict(m, vc=vc))
+        count = ngspice.time_points(run.send("rusage everything"))
+    except BaseException:
+        run.close(kill=True)
+        raise
+    wall = run.close()
+    for m in points:
+        m.update(wall=wall, points=count, tstop=t_a)
+    return points
 
 
 def combine(a, b, d_target):
@@ -170,39 +295,47 @@ def combine(a, b, d_target):
     return out
 
 
-# The loop sets d0 -> d4 to one period for each seed's own mismatch, so each seed runs at two vctrl values:
+# The loop sets d0 -> d4 to one period for each seed's own mismatch, so each seed is read at two vctrl values:
 # the nominal line's vctrl for T, then the vctrl that the nominal slope says brings this seed's line to T.
-# Each pair's spacing error is read on the straight line between the two runs at T - 2 ps and T + 2 ps (the
-# static phase error allowed). Two runs serve because the errors are linear in the line's delay over the
-# few picoseconds between them, and the second run mostly lands within 2 ps of T; a full search would cost
-# runs for no change in the figure. Where the line bends and the second run lands more than 6 ps from T,
-# a third run one secant step on takes the place of the farther one. One run a seed, read along the
-# nominal's slopes, read 0.06 to 0.53 % of T low at tt (the quadrature note) and is not used.
-def seed_job(corner, vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work, tstop):
-    """Both runs of one seed at one frequency and its figures at T - 2 ps and T + 2 ps."""
+# Each pair's spacing error is read on the straight line between the two points at T - 2 ps and T + 2 ps (the
+# static phase error allowed). Two points serve because the errors are linear in the line's delay over the
+# few picoseconds between them, and the second point mostly lands within 2 ps of T; a full search would cost
+# runs for no change in the figure. Where the line bends and the second point lands more than 6 ps from T,
+# a third point one secant step on takes the place of the farther one. The points are steps of vctrl in one
+# transient, so a seed pays one operating point and one start-up. One point a seed, read along the nominal's
+# slopes, read 0.06 to 0.53 % of T low at tt (the quadrature note) and is not used.
+def seed_job(vdd, f_in, band, vc0, slope, subckts, devs, sigvt, seed, work, t_a):
+    """The points of one seed at one frequency and its figures at T - 2 ps and T + 2 ps."""
     T = 1 / f_in
     tag = f"f{f_in / 1e9:.1f}".replace(".", "p") + f"_s{seed}"
     offsets = mismatch.draw(devs, sigvt, seed)
-    a = run_point(corner, vdd, f_in, band, vc0, subckts, offsets, f"{tag}a", work, tstop)
-    dv = (T - a["line"]) / slope
-    if abs(dv) < DV_MIN:
-        dv = DV_MIN if dv >= 0 else -DV_MIN
-    tstop = a["tstop"]
-    b = run_point(corner, vdd, f_in, band, vc0 + dv, subckts, offsets, f"{tag}b", work, tstop)
-    print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc0:.4f} V, {b['line'] * 1e12:.2f} ps at "
-          f"{vc0 + dv:.4f} V (T {T * 1e12:.2f} ps); runs {a['wall']:.0f} + {b['wall']:.0f} s", flush=True)
-    if abs(b["line"] - T) > FAR:
-        # the line bends over a wide step: one secant step more, and the two runs nearest T
-        vc = vc0 + dv + (T - b["line"]) * dv / (b["line"] - a["line"])
-        c = run_point(corner, vdd, f_in, band, vc, subckts, offsets, f"{tag}c", work, tstop)
-        print(f"{tag}: line {c['line'] * 1e12:.2f} ps at {vc:.4f} V; run {c['wall']:.0f} s", flush=True)
-        a, b = sorted((a, b, c), key=lambda m: abs(m["line"] - T))[:2]
+
+    def next_vc(points):
+        a = points[0]
+        dv = (T - a["line"]) / slope
+        if abs(dv) < DV_MIN:
+            dv = DV_MIN if dv >= 0 else -DV_MIN
+        if len(points) == 1:
+            return vc0 + dv
+        b = points[1]
+        if len(points) == 2 and abs(b["line"] - T) > FAR:
+            # the line bends over a wide step: one secant step more, and the two points nearest T
+            return b["vc"] + (T - b["line"]) * dv / (b["line"] - a["line"])
+        return None
+
+    points = stepped_run(vdd, f_in, band, vc0, subckts, offsets, tag, work, t_a, next_vc)
+    text = ", ".join(f"{m['line'] * 1e12:.2f} ps at {m['vc']:.4f} V" for m in points)
+    print(f"{tag}: line {text} (T {T * 1e12:.2f} ps); one run, {points[0]['points']} points in "
+          f"{points[0]['wall']:.0f} s", flush=True)
+    a, b = sorted(points, key=lambda m: abs(m["line"] - T))[:2] if len(points) > 2 else points
     at = {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}
     return {"seed": seed, "f": f_in, "a": a, "b": b, "at": at}
 
 
 def main():
+    global STEP
     corner, vdd, work = benchdeck.command_env()
+    STEP = float(os.environ.get("QUAD_STEP", STEP_CAP[corner]))
     sigvt = float(os.environ["SIGNOFF_SIGVT"])
     nseeds = int(float(os.environ["SIGNOFF_NSEEDS"]))
     seeds = [int(s) for s in os.environ["QUAD_SEEDS"].split(",")] if "QUAD_SEEDS" in os.environ \
@@ -215,7 +348,7 @@ def main():
     devs = mismatch.devices(subckts, INSTANCES)
     print(f"quad: {len(devs)} transistors with offsets", flush=True)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         locks = dict(zip(FREQS, pool.map(lambda f: lockpoint.find_lock(work, vdd, f, f"lock{f / 1e9:.1f}"
                                                                        .replace(".", "p")), FREQS)))
     t_lock = time.time() - t0
@@ -232,10 +365,15 @@ def main():
         zero = mismatch.draw(devs, 0.0, 0)
         T = 1 / f
         # the receiver's first pulse takes up to about 0.5 ns at ss (band 4 at 1.6 GHz)
-        tstop = 0.7e-9 + (SETTLE + MEASURE + 2) * T
-        a = run_point(corner, vdd, f, band, vc, subckts, zero, f"{tag}a", work, tstop)
-        dv = -DV_SLOPE if a["line"] > T else DV_SLOPE
-        b = run_point(corner, vdd, f, band, vc + dv, subckts, zero, f"{tag}b", work, a["tstop"])
+        t_a = 0.7e-9 + (SETTLE + MEASURE + 2) * T
+
+        def next_vc(points):
+            if len(points) > 1:
+                return None
+            return vc - DV_SLOPE if points[0]["line"] > T else vc + DV_SLOPE
+
+        a, b = stepped_run(vdd, f, band, vc, subckts, zero, tag, work, t_a, next_vc)
+        dv = b["vc"] - vc
         slope = (b["line"] - a["line"]) / dv
         if not slope > 0:
             raise ngspice.SimulationError(f"{tag}: the line's delay does not rise with vctrl "
@@ -243,25 +381,26 @@ def main():
         print(f"{tag}: line {a['line'] * 1e12:.2f} ps at {vc:.4f} V, {b['line'] * 1e12:.2f} ps at "
               f"{vc + dv:.4f} V, slope {slope * 1e12:.0f} ps/V; {a['points']} points in "
               f"{a['wall']:.0f} s", flush=True)
-        # the seeds' runs stop half a period after the nominal's last read edge, with 0.15 ns to spare
-        t_seed = a["d4_first"] + (SETTLE + MEASURE + 0.5) * T + 0.15e-9
+        # the seeds' first points stop half a period after the nominal's last read edge, with 0.15 ns to spare
+        t_seed = a["d4_first"] + (SETTLE + MEASURE + 0.5) * T + TAIL
         return {"seed": 0, "f": f, "a": a, "b": b, "slope": slope, "vc_t": vc + (T - a["line"]) / slope,
                 "tstop": t_seed,
                 "at": {off: combine(a, b, T + off) for off in (-OFFSET, OFFSET)}}
 
     if os.environ.get("QUAD_SENS"):
-        sensitivity(corner, vdd, work, locks[3.2e9], subckts, devs, sigvt)
+        sensitivity(vdd, work, locks[3.2e9], subckts, devs, sigvt)
         print(f"wall_s = {time.time() - t0:.1f}")
+        cputime.print_cpu()
         return
 
     # the nominal runs first (the pool takes jobs in order), then the seeds, the longer runs first
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         nom_jobs = {f: pool.submit(nominal, f) for f in FREQS}
 
         def seeded(f, s):
-            band, vc = locks[f][0], nom_jobs[f].result()["vc_t"]
             nom = nom_jobs[f].result()
-            return seed_job(corner, vdd, f, band, vc, nom["slope"], subckts, devs, sigvt, s, work, nom["tstop"])
+            return seed_job(vdd, f, locks[f][0], nom["vc_t"], nom["slope"], subckts, devs, sigvt, s, work,
+                            nom["tstop"])
 
         futures = [pool.submit(seeded, f, s) for f in sorted(FREQS) for s in seeds]
         nom = {f: j.result() for f, j in nom_jobs.items()}
@@ -269,9 +408,10 @@ def main():
     report(nom, results, seeds)
     print(f"quad: line runs {t_lock:.0f} s")
     print(f"wall_s = {time.time() - t0:.1f}")
+    cputime.print_cpu()
 
 
-def sensitivity(corner, vdd, work, lock, subckts, devs, sigvt):
+def sensitivity(vdd, work, lock, subckts, devs, sigvt):
     """Each device of line stage S2 and of rclk90's regenerator moved by its own +1 sigma, one at a time, at
     3.2 GHz and the lock vctrl: the change of the stage's delay (d1 -> d2) and of the regenerator's (d1 ->
     rclk90), and each device's share of their variance. A design sweep (make quad-sens), not a row."""
@@ -279,18 +419,18 @@ def sensitivity(corner, vdd, work, lock, subckts, devs, sigvt):
     T = 1 / f
     band, vc = lock[0], lock[1]
     zero = mismatch.draw(devs, 0.0, 0)
-    tstop = 0.7e-9 + (SETTLE + MEASURE + 2) * T
-    base = run_point(corner, vdd, f, band, vc, subckts, zero, "sens_base", work, tstop)
+    t_a = 0.7e-9 + (SETTLE + MEASURE + 2) * T
+    base = stepped_run(vdd, f, band, vc, subckts, zero, "sens_base", work, t_a, lambda points: None)[0]
     chosen = [d for d in devs if d.name.startswith(("xdl.xs2.", "xrclk90."))]
 
     def one(k):
         d = chosen[k]
         offsets = dict(zero)
         offsets[d.name] = mismatch.sigma(d.params, sigvt)
-        m = run_point(corner, vdd, f, band, vc, subckts, offsets, f"sens_{k}", work, tstop)
+        m = stepped_run(vdd, f, band, vc, subckts, offsets, f"sens_{k}", work, t_a, lambda points: None)[0]
         return (m["stages"]["s2"] - base["stages"]["s2"], m["regen"]["rclk90"] - base["regen"]["rclk90"])
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         moves = list(pool.map(one, range(len(chosen))))
     for block, col, prefix in (("stage S2", 0, "xdl.xs2."), ("regenerator rclk90", 1, "xrclk90.")):
         rows = [(d, mv[col]) for d, mv in zip(chosen, moves) if d.name.startswith(prefix)]

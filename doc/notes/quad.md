@@ -194,3 +194,30 @@ Two changes together: a stage whose edge is not set by a starved foot at low cur
 inverters at full gate drive, with the delay tuned by a load from vctrl, so that a millivolt of offset
 moves the edge far less than the foot's 1.8 % a millivolt), and the regenerator's `Mna` and `Mp` at about 14 times the fins,
 as this note's first section gives.
+
+## A step of vctrl read too early
+**Seen.** Bench `quad` with both points of a seed in one transient (tt, schematic, seeds 1 to 3, 2 ps): with
+the second point read from edges that entered the line 0.15 ns after the step of vctrl, the 0 → 90 pair at
+1.6 GHz read 0.80 to 0.93 ps away from the same seed's separate run (seed 1 +4.78 ps against +3.86 ps), while
+the line's delay agreed within 0.3 ps. A fresh run and a stepped run at the same vctrl (seed 1, 1.6 GHz,
+0.4594 V) read 3.709 and 4.770 ps.
+
+**Cause.** The receiver's delay follows a step of vctrl with a time constant of about 0.15 ns through vbn and
+vbp. After a 22 mV step d0's period was 6.8 ps long in the first cycle and 4.1 ps in the second, and within
+0.05 ps from 0.8 ns after the step. A pair that spans a long d0 period (0 → 90 and 270 → 0 take d0's period
+between their edges) reads it as spacing error.
+
+**Fix.** The second and third points are read from edges that enter the line 1 ns after the step. In the
+same comparison the stepped run then read 3.720 ps against the fresh run's 3.720 ps, and d0's period was
+within 0.003 ps of T from 0.9 ns after the step at every seed and both frequencies (tt).
+
+## A stop set at a pause was missed at 1 ps
+**Seen.** Bench `quad` at 1 ps (tt): the nominal line's run at 1.6 GHz ran on to its stop time after the
+step instead of pausing for the second point, and the bench stopped ("0 stop conditions met, 1 expected").
+
+**Cause.** ngspice places a breakpoint for `stop when time = t` set before the transient starts. A stop of
+that form set at a pause is met only when a time point falls on t exactly, which the 2 ps and 4 ps runs hit
+and the 1 ps run did not.
+
+**Fix.** Stops set at a pause are `stop when time >= t`, met at the first time point past t (at most one step
+late). The bench reads each point from the time at which the run really paused.
