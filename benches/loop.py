@@ -3,7 +3,7 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -89,31 +89,20 @@ def judge(w, vdd, f_in, tag, duty_model, t_end=None):
         print(f"# {verdict.reason}{tag}", file=sys.stderr)
 
 
-def calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in, start=None):
-    """The model's cold start at this input, then the transistor loop from its codes: (figures, run). With a
-    Future as start, the run ends in an input phase step, and start receives the step's place for the model."""
-    try:
-        return _calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in, start)
-    except BaseException as exc:
-        if start is not None and not start.done():
-            start.set_exception(exc)
-        raise
-
-
-def _calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in, start):
+def calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in, compared=False):
+    """The model's cold start at this input, then the transistor loop from its codes: (figures, run). A
+    compared run ends in an input phase step, and the model's response to its decay and step follows it."""
     period = 1 / f_in
     cal = model.calibrate(fits, f_in, duty_in, work / f"model{tag}", cosim_lib=lib)
     out = [f"model_locked{tag} = {cal.locked}", f"model_cal_done{tag} = {cal.cal_done}",
            f"band{tag} = {cal.band}", f"code{tag} = {cal.code}", f"vctrl_cal{tag}_v = {cal.vctrl:.4f}"]
     if not (cal.locked and cal.cal_done):
-        if start is not None:
-            start.set_result(None)
         return out + [f"# the model's calibration did not finish at {f_in / 1e9:.1f} GHz"], None
     vctrl0 = loopdeck.start_vctrl(lambda v: fits.line_delay(cal.band, v), cal.vctrl, period, vdd, START_SHARE)
     err0 = fits.line_delay(cal.band, vctrl0) - fits.line_delay(cal.band, cal.vctrl)
     tstop = run_length(fits, cal.band, vctrl0, cal.vctrl, period)
     step = None
-    if start is not None:
+    if compared:
         # Step the input right after the judged cycles, so that those stay as in a run without it. The errors
         # from T_ON + 2 T on are the PFD's compared cycles: about n_pre of them come before the step. Where
         # the fitted loop settles so fast that the decay's compared cycles would reach the step, the step
@@ -122,11 +111,9 @@ def _calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in, start):
         n_pre = round((t_step - loopdeck.T_ON) / period) - 2
         if n_pre <= FIRST + N_COMPARE:
             t_step += (FIRST + N_COMPARE + 1 - n_pre) * period
-            n_pre = FIRST + N_COMPARE + 1
         phase_step = STEP_SHARE * period
         tstop = t_step + step_cycles(fits, cal.band, cal.vctrl, phase_step) * period
-        step = dict(t_step=t_step, phase_step=phase_step, n_pre=n_pre)
-        start.set_result(dict(band=cal.band, code=cal.code, vctrl0=vctrl0, f_in=f_in, duty_in=duty_in, **step))
+        step = dict(t_step=t_step, phase_step=phase_step)
         out += [f"phase_step_ps = {phase_step * 1e12:.2f}",
                 f"step_added_ns = {(tstop - t_step) * 1e9:.2f}",
                 f"# {f_in / 1e9:.1f} GHz: input {phase_step * 1e12:.1f} ps later from {t_step * 1e9:.2f} ns"]
@@ -139,35 +126,49 @@ def _calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in, start):
     log, wall = ngspice.run(text, work, f"loop{tag}", 3000)
     out += [f"wall{tag}_s = {wall:.1f}", f"ms_per_point{tag} = {wall * 1e3 / ngspice.time_points(log):.2f}"]
     duty_model = fits.output_duty(cal.code, cal.band, cal.vctrl, f_in, duty_in)
-    run = dict(w=loopdeck.read(work, f"loop{tag}.dat", tstop), f_in=f_in, duty_model=duty_model, step=step)
+    run = dict(w=loopdeck.read(work, f"loop{tag}.dat", tstop), f_in=f_in, duty_in=duty_in, duty_model=duty_model,
+               step=step)
+    if compared:
+        run["model"] = model_responses(fits, work, cal, vctrl0, run, vdd)
     return out, run
 
 
-def model_responses(fits, work, start):
-    """The model's response from the transistor run's start, with static controls: (decay, step) per-cycle
-    errors, or None when the calibration gave no start."""
-    s = start.result()
-    if s is None:
-        return None
-    period = 1 / s["f_in"]
-    args = (fits, s["band"], s["code"], s["vctrl0"], s["f_in"], s["duty_in"])
-    decay = model.response(*args, work / "model_decay", n_cycles=max(FIRST + N_COMPARE, s["n_pre"]))
-    # Switch the model's input within its cycle n_pre + 1, which puts the step at its error n_pre, where the
-    # transistors have theirs (cycle 66 in both at tt). Its settled error comes from the decay run.
-    step = model.response(*args, work / "model_step", phase_step_s=s["phase_step"],
-                          t_step=0.1e-9 + (s["n_pre"] + 1.5) * period, n_cycles=N_COMPARE + SETTLED)
-    return np.array(decay), np.array(step)
+def step_cycle(run, vdd):
+    """(cycles before the step, the cycle whose error shows the step) of the transistor run."""
+    t_fb, err = loopdeck.phase_errors(run["w"], vdd, run["f_in"])
+    k_pre = int(np.count_nonzero(t_fb < run["step"]["t_step"]))
+    return k_pre, agreement.step_index(err, run["step"]["phase_step"], first=k_pre)
 
 
-def compare(run, vdd, responses):
+def model_responses(fits, work, cal, vctrl0, run, vdd):
+    """The model's response from the transistor run's start with static controls, (decay, step) per-cycle
+    errors, the step at the transistors' step cycle; or the reason why there is none."""
+    try:
+        k = step_cycle(run, vdd)[1]
+    except ValueError as why:
+        return str(why)
+    f_in, period = run["f_in"], 1 / run["f_in"]
+    args = (fits, cal.band, cal.code, vctrl0, f_in, run["duty_in"])
+    decay = model.response(*args, work / "model_decay", n_cycles=max(FIRST + N_COMPARE, k))
+    # Switch the model's input within its cycle k + 1, which puts the step at its error k (checked at tt, ss
+    # and ff on the model's waveforms). Its settled error comes from the decay run.
+    after = model.response(*args, work / "model_step", phase_step_s=run["step"]["phase_step"],
+                           t_step=0.1e-9 + (k + 1.5) * period, n_cycles=N_COMPARE + SETTLED)
+    return np.array(decay), np.array(after)
+
+
+def compare(run, vdd):
     """Print the decay's and the step's difference between the model and the transistors, and the worse."""
-    w, step = run["w"], run["step"]
-    t_fb, err = loopdeck.phase_errors(w, vdd, run["f_in"])
-    phase_step = step["phase_step"]
-    k_pre = int(np.count_nonzero(t_fb < step["t_step"]))
+    if isinstance(run["model"], str):
+        print(f"# no comparison: {run['model']}", file=sys.stderr)
+        return
+    phase_step = run["step"]["phase_step"]
+    err = loopdeck.phase_errors(run["w"], vdd, run["f_in"])[1]
+    k_pre, k = step_cycle(run, vdd)
     if k_pre < FIRST + N_COMPARE:
-        raise ValueError(f"{k_pre} cycles before the step, {FIRST + N_COMPARE} needed")
-    mo_all, mo_after = responses
+        print(f"# no comparison: {k_pre} cycles before the step, {FIRST + N_COMPARE} needed", file=sys.stderr)
+        return
+    mo_all, mo_after = run["model"]
 
     # Compare the decay from the same cycle
     tr_decay = err[FIRST:FIRST + N_COMPARE]
@@ -175,10 +176,8 @@ def compare(run, vdd, responses):
     decay_err = agreement.response_difference(tr_decay, mo_decay, tr_decay[0], N_COMPARE)
 
     # Compare the step from the step on, each less its own settled error
-    k = agreement.step_index(err, phase_step, first=k_pre)
     tr_step = agreement.after_step(err, phase_step, first=k_pre, before=SETTLED, n=N_COMPARE)
-    n_pre = step["n_pre"]
-    settled_model = mo_all[n_pre - SETTLED:n_pre].mean()
+    settled_model = mo_all[k - SETTLED:k].mean()
     mo_step = agreement.after_level(mo_after, phase_step, settled_model, n=N_COMPARE)
     km = int(np.flatnonzero(np.abs(mo_after - settled_model) >= phase_step / 2)[0])
     step_part_err = agreement.response_difference(tr_step, mo_step, phase_step, N_COMPARE)
@@ -197,9 +196,9 @@ def compare(run, vdd, responses):
         print(f"# {name}, per cycle (ps), transistors: " + " ".join(f"{x * 1e12:.1f}" for x in tr))
         print(f"# {name}, per cycle (ps), model:       " + " ".join(f"{x * 1e12:.1f}" for x in mo))
     if km:
-        print(f"# model before its step (ps): " + " ".join(f"{x * 1e12:.1f}" for x in mo_after[:km])
-              + f"; its decay run at cycles {n_pre - km}..{n_pre - 1}: "
-              + " ".join(f"{x * 1e12:.1f}" for x in mo_all[n_pre - km:n_pre]))
+        print("# model before its step (ps): " + " ".join(f"{x * 1e12:.1f}" for x in mo_after[:km])
+              + f"; its decay run at cycles {k - km}..{k - 1}: "
+              + " ".join(f"{x * 1e12:.1f}" for x in mo_all[k - km:k]))
 
 
 def main():
@@ -208,15 +207,12 @@ def main():
     print(f"# fitting the model at {corner}, building the logic beside it", flush=True)
     fits, lib = model.fit_with_logic(work, corner, vdd)
     print(fits.summary)
-    print(f"# calibrating the model and running the transistor loop at {len(RUNS)} inputs in parallel; "
-          "the model's response to the first run's decay and step when a process is free", flush=True)
-    start = Future()
+    print(f"# calibrating the model and running the transistor loop at {len(RUNS)} inputs in parallel, then "
+          "the model's response to the first run's decay and step", flush=True)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [(tag, pool.submit(calibrated_run, fits, lib, corner, vdd, work, tag, f_in, duty_in,
-                                  start if tag == COMPARED else None))
+                                  tag == COMPARED))
                 for tag, f_in, duty_in in RUNS]
-        responses = pool.submit(model_responses, fits, work, start)
-        compared = None
         for tag, job in jobs:
             lines, run = job.result()
             print("\n".join(lines))
@@ -225,11 +221,8 @@ def main():
                 continue
             t_end = run["step"]["t_step"] if run["step"] else None
             judge(run["w"], vdd, run["f_in"], tag, run["duty_model"], t_end)
-            if tag == COMPARED:
-                compared = run
-        responses = responses.result()
-    if compared is not None and responses is not None:
-        compare(compared, vdd, responses)
+            if run["step"]:
+                compare(run, vdd)
     print(f"bench_wall_s = {time.time() - t_start:.1f}")
     cputime.print_cpu()
 

@@ -53,27 +53,27 @@ gives the same time points and waveforms as the default Sparse solver (within 15
 first nanoseconds) with less time spent factoring. The two transistor runs go as two ngspice processes at once;
 set `GASTREL_JOBS=1` to run them one after the other beside another bench.
 
-At 3.2 GHz the host clock moves 10 % of T later right after the judged cycles, so that the lock verdict,
-static error, duty and power read the same cycles as a run without the step. The run then goes on for 40
-cycles, or for the cycles that the fitted loop takes to settle from the step (with a margin of 30 %) where
-that is longer, and 4 more. The model's `response()` runs from the same band, code and start vctrl with its
-controls static from the start (`arm`, `rx_on` and `cg` high), once without the step for the decay and once
-with the same step at the same reference cycle. The model's two runs take a process when one of the transistor
-runs has ended. The bench compares the per-cycle phase errors of the transistors and the model over 40
-reference cycles:
+At 3.2 GHz the host clock moves 10 % of T later right after the judged cycles, so that the lock verdict, static
+error, duty and power read the same cycles as a run without the step. The run then goes on for 40 cycles, or for
+the cycles that the fitted loop takes to settle from the step (with a margin of 30 %) where that is longer, and 4
+more. The model's `response()` runs from the same band, code and start vctrl with its controls static from the
+start (`arm`, `rx_on` and `cg` high), once without the step for the decay and once with the same step at the same
+reference cycle. The model's two runs follow the 3.2 GHz transistor run, whose errors give the step's cycle. The
+bench compares the per-cycle phase errors of the transistors and the model over 40 reference cycles:
 
 | part | stimulus | compared | share of |
 |---|---|---|---|
 | decay | vctrl offset for 13 % of T, steady input | each cycle's error from the third cycle that the PFD compares (the first two pulses through the emptied line run short, 5.0 and 3.7 ps at ss with vctrl held, and are left out) | the transistors' error at that cycle |
-| phase step | input 10 % of T later, after the judged cycles | each cycle's error from the step on, less the settled error of the 4 cycles before it (the model's own settled error for the model) | the step |
+| phase step | input 10 % of T later, after the judged cycles | each cycle's error from the step on, less the settled error of the 4 cycles before it (for the model, those of its decay run) | the step |
 
 The model's settled error before the step is read from its decay run, because `response()` returns the step run's
-errors from the step on. Its switched input source moves the model's error a little before the step (0.32 ps
-against 0.13 ps at tt, model, in the single-corner `loop` run that brought the comparison into the bench), which
-the step part reads as 0.6 % of the step. `step_err_pct` is the worse of the two parts (row `model_agreement`).
-Because the step comes after the settling and the 32 judged cycles, the decay has reached lock before it. A step
-after only the decay's 40 compared cycles would not serve, because at ss the decay is still 3 ps from lock then
-(see the note "Agreement in one transistor run").
+errors from the step on. The step run's switched input source puts the model's error 0.15 to 0.19 ps higher
+before the step (0.32 against 0.13 ps at tt, 1.77 against 1.61 ps at ss, −1.03 against −1.18 ps at ff, model, in
+the single-corner `loop` runs that brought the comparison into the bench), about 0.6 % of the step.
+`step_err_pct` is the worse of the two parts (row `model_agreement`). Because the step comes after the settling
+and the 32 judged cycles, the decay has reached lock before it. A step after only the decay's 40 compared cycles
+would not serve, because at ss the decay is still 3 ps from lock then (see the note "Agreement in one transistor
+run").
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
 gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.
@@ -157,19 +157,30 @@ gets its own copy of its subcircuit with the offsets on its device lines (`gastr
 driver and the pump's input device stand in for blocks outside the part and stay nominal.
 
 The loop sets the line's delay d0 → d4 to one period for each seed's own mismatch, so the bench does the
-same. Each seed runs twice at each frequency: once at the nominal line's vctrl for T, and once at the
-vctrl that the nominal slope says brings that seed's line to T. Every pair's spacing error is then read on
-the straight line between the two runs at d0 → d4 = T + 2 ps and T − 2 ps, the static phase error that the
-plan allows. The second run mostly lands within 2 ps of T, so the reading is an interpolation or a short
-extrapolation. Where it lands more than 6 ps from T (the line bends over a wide vctrl step), a third run one
-secant step on takes the place of the farther of the first two. One run a seed, read along the nominal's
-slopes, was tried and read low (the quadrature note). Spacings are read at the
-outputs (rising edges at vdd/2), over three periods from the third rising edge at d4 on. In a noiseless run
-the spacing has settled to 0.04 ps by then.
+same. Each seed is read at two vctrl values at each frequency, in one transient: first at the nominal line's
+vctrl for T, then at the vctrl that the nominal slope says brings that seed's line to T. The bench drives
+ngspice through a pipe (`ngspice -p`), so the transient pauses at the end of the first point, the bench reads
+its waveforms and works out the second vctrl, and vctrl steps to it before the transient resumes. Every
+pair's spacing error is then read on the straight line between the two points at d0 → d4 = T + 2 ps and
+T − 2 ps, the static phase error that the plan allows. The second point mostly lands within 2 ps of T, so
+the reading is an interpolation or a short extrapolation. Where it lands more than 6 ps from T (the line
+bends over a wide vctrl step), a third point one secant step on, one more step in the same transient, takes
+the place of the farther of the first two. The nominal line's two points are read the same way. One run a
+seed, read along the nominal's slopes, was tried and read low (the quadrature note).
 
-The step is 2 ps. At tt, seed 10 at 2 ps and 1 ps gave the same spacing errors within 0.01 ps at both
-frequencies. The deck solves with KLU, which gave the same figures as the default Sparse solver to 0.001 ps
-(tt, seed 10) in about half the time.
+Spacings are read at the outputs (rising edges at vdd/2) over three periods. The first point is read from
+the third rising edge at d4 on, where in a noiseless run the spacing has settled to 0.04 ps. A later point
+is read from 1 ns and one period after the step. The receiver's delay follows vctrl with a time constant of
+about 0.15 ns, and a reading that started 0.15 ns and one period after the step moved a pair by up to 0.9 ps
+(the quadrature note). A seed thus pays one operating point at each frequency instead of two. The 1 ns
+wait costs about as much simulated time as a second run's start-up did.
+
+The step cap is 3 ps at tt and ss and 2 ps at ff. On seeds 1 to 3, each seed's worst spacing error and the
+nominal's stayed within 0.010 % of T of the same bench at 1 ps (0.009 % at ff). At ff, where the edges are
+faster, 3 ps moved them by up to 0.027 %, and at tt 4 ps moved them by up to 0.026 %, so neither was kept.
+The note on the mismatch bench in one transient a seed gives these checks and the run times. The deck
+solves with KLU, which gave the same figures as the default Sparse solver to 0.001 ps (tt, seed 10) in
+about half the time.
 
 Run it with `make bench B=quad CORNER=tt`. `QUAD_SEEDS=1,2` limits a run to those seeds while you work.
 `make quad-sens` moves each device of line stage S2 and of rclk90's regenerator by its own +1 sigma, one at
