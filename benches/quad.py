@@ -226,6 +226,11 @@ class Session:
         return "".join(self.text)
 
 
+def exact(t):
+    """A stop time as ngspice is given it (seven digits)."""
+    return float(f"{t:.6e}")
+
+
 def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
     """One transient with the given threshold offsets ({device: V}), read at one or more vctrl points.
 
@@ -236,6 +241,7 @@ def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
     MEASURE periods. Returns the points' figures in order."""
     T = 1 / f_in
     seg = SETTLE_STEP + (1 + MEASURE + 0.5) * T + TAIL
+    t_a = exact(t_a)
     t_stop = t_a + 1.5 * T + 2 * seg + 0.1e-9
     vecs = " ".join(f"v({n})" for n in TAPS + OUTS)
     copies, names = mismatch.netlist(subckts, INSTANCES, offsets)
@@ -265,7 +271,7 @@ def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
             m = read(0, t_a)
         except ShortRecord as exc:
             print(f"{tag}: {exc}; on 1.5 periods longer", flush=True)
-            t_a += 1.5 * T
+            t_a = exact(t_a + 1.5 * T)
             run.send("delete all", f"stop when time >= {t_a:.6e}", "resume", stops=1)
             m = read(0, t_a)
         points.append(dict(m, vc=vc))
@@ -273,9 +279,10 @@ def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
             if len(points) > 2:
                 raise ValueError(f"{tag}: more than three points in one run")
             t = points[-1]["t_end"]
-            run.send(f"alter vctrl dc = {vc:.5f}", "delete all", f"stop when time >= {t + seg:.6e}", "resume",
+            t_next = exact(t + seg)
+            run.send(f"alter vctrl dc = {vc:.5f}", "delete all", f"stop when time >= {t_next:.6e}", "resume",
                      stops=1)
-            m = read(len(points), t + seg, t_from=t + SETTLE_STEP + T)
+            m = read(len(points), t_next, t_from=t + SETTLE_STEP + T)
             points.append(dict(m, vc=vc))
         count = ngspice.time_points(run.send("rusage everything"))
     except BaseException:

@@ -221,3 +221,13 @@ and the 1 ps run did not.
 
 **Fix.** Stops set at a pause are `stop when time >= t`, met at the first time point past t (at most one step
 late). The bench reads each point from the time at which the run really paused.
+
+## The third point's pause read as missed
+**Seen.** Bench `quad` at tt, all ten seeds in one transient each: seed 4 at 1.6 GHz took a third point, and
+the bench stopped with "the transient paused at 1.252e-08 s, not 1.252e-08 s".
+
+**Cause.** The stop time goes to ngspice with seven digits, and the bench compared the pause with the
+unrounded time, 4 fs later.
+
+**Fix.** Every stop time is rounded to the digits that ngspice is given before the run pauses there and the
+pause is checked. The next run of all ten seeds read 5.032 % with seed 4's third point in its transient.
