@@ -18,8 +18,8 @@ from gastrel import benchdeck, cputime, flatten, lockpoint, measure, mismatch, n
 
 FREQS = (3.2e9, 1.6e9)
 JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once
-# time step cap at each corner, each checked against 1 ps (the faster edges at ff need the finer one)
-STEP_CAP = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
+# time step cap at each corner, each checked against 1 ps (the faster edges at ff need a finer one)
+STEP_CAP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 STEP = 2e-12                # set by main from the corner, or from QUAD_STEP
 OFFSET = 2e-12              # static phase error d0 -> d4 either side of T
 DV_SLOPE = 0.015            # nominal second point, V from the lock vctrl towards one period
@@ -249,14 +249,14 @@ def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
         run = Session(deck(vdd, f_in, band, vc, copies, names, tag, klu), work, tag,
                       timeout_s=1800 if klu else 2400)
         try:
-            run.send(f"stop when time = {t_a:.6e}", f"tran {STEP:.3g} {t_stop:.6e}", stops=1)
+            run.send(f"stop when time >= {t_a:.6e}", f"tran {STEP:.3g} {t_stop:.6e}", stops=1)
             break
         except ngspice.SimulationError:
             if not klu or "source stepping failed" not in run.log():
                 raise
             print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
 
-    # a stop set before the transient is a breakpoint; one set at a pause is met at the first step past it
+    # a stop is met at the first time point at or past its time (`stop when time = t` needs a point on t)
     def read(k, t_end, t_from=None):
         path = work / f"{tag}_{k}.dat"
         run.send(f"wrdata {path.name} {vecs}")

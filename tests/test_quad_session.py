@@ -24,14 +24,14 @@ set noaskquit
 
 def test_step_at_a_pause(tmp_path):
     run = quad.Session(RC, tmp_path, "rc", timeout_s=60)
-    run.send("stop when time = 1n", "tran 0.5p 4n", stops=1)
+    run.send("stop when time >= 1n", "tran 0.5p 4n", stops=1)
     run.send("wrdata first.dat v(x)")
     run.send("alter v1 dc = 0.6", "delete all", "stop when time >= 3n", "resume", stops=1)
     run.send("wrdata second.dat v(x)")
     run.close()
     first = measure.read_wrdata(tmp_path / "first.dat", ["x"])
     second = measure.read_wrdata(tmp_path / "second.dat", ["x"])
-    assert first["time"][-1] == pytest.approx(1e-9, rel=1e-6)
+    assert 1e-9 <= first["time"][-1] < 1e-9 + 0.5e-12
     assert 3e-9 <= second["time"][-1] < 3e-9 + 0.5e-12
     # a 1 ns time constant from 0.3 V towards 0.6 V for 2 ns
     assert second["x"][-1] == pytest.approx(0.6 - 0.3 * math.exp(-2), abs=1e-3)

@@ -175,9 +175,10 @@ about 0.15 ns, and a reading that started 0.15 ns and one period after the step 
 (the quadrature note). A seed thus pays one operating point at each frequency instead of two. The 1 ns
 wait costs about as much simulated time as a second run's start-up did.
 
-The step cap is 3 ps at tt and ss and 2 ps at ff. On seeds 1 to 3, each seed's worst spacing error and the
-nominal's stayed within 0.010 % of T of the same bench at 1 ps (0.009 % at ff). At ff, where the edges are
-faster, 3 ps moved them by up to 0.027 %, and at tt 4 ps moved them by up to 0.026 %, so neither was kept.
+The step cap is 3 ps at tt and ss and 2.5 ps at ff. On seeds 1 to 3, each seed's worst spacing error and
+the nominal's stayed within 0.010 % of T of the same bench at 1 ps at tt and ss, and within 0.015 % at ff.
+At ff, where the edges are faster, 3 ps moved them by up to 0.027 %, and at tt 4 ps moved them by up to
+0.026 %, so neither was kept.
 The note on the mismatch bench in one transient a seed gives these checks and the run times. The deck
 solves with KLU, which gave the same figures as the default Sparse solver to 0.001 ps (tt, seed 10) in
 about half the time.

@@ -11,7 +11,7 @@ receiver's delay settles with a time constant of about 0.15 ns (the quadrature n
 early). That settling costs about as much simulated time as a fresh run's start-up, so what a seed saves is
 mostly the second operating point. A third point, where the second lands more than 6 ps from T, is one
 more step in the same transient. The nominal line's two points are read the same way. At the same time the
-time step cap went from 2 ps to 3 ps at tt and ss. It stays at 2 ps at ff.
+time step cap went from 2 ps to 3 ps at tt and ss and to 2.5 ps at ff.
 
 The table compares the earlier bench ("two runs", 2 ps, as in 5a51da2) with the new one (as in a75fdd5, the
 cap set by `QUAD_STEP`) on seeds 1 to 3 (`QUAD_SEEDS=1,2,3`). Each row is one single-corner run of
@@ -35,6 +35,7 @@ steadier measure, and CPU and wall seconds move with the load.
 | ff | one transient | 3 ps | 3.883 % | 0.013 % | 19919 | 8 | 364 | 199 |
 | ff | one transient | 1 ps | 3.884 % | 0.011 % | 56595 | 8 | 674 | 376 |
 | ff | one transient | 2 ps | 3.882 % | 0.012 % | 29074 | 8 | 509 | 281 |
+| ff | one transient | 2.5 ps | 3.884 % | 0.010 % | 23546 | 8 | 405 | 222 |
 
 The row's figure moved by 0.002 % of T at most. At the caps kept, the one change over 0.013 % is seed 3 at
 3.2 GHz at ss (1.420 % in two runs, 1.471 % in one transient at 3 ps and 1.474 % at 1 ps). Its first point
@@ -46,16 +47,19 @@ cap's, since the one-transient bench reads 1.471 % at 3 ps and 1.474 % at 1 ps.
 
 **Step cap.** Each seed's worst spacing error and the nominal's, at the cap against 1 ps (one transient):
 
-| corner | 3 ps | 4 ps | 2 ps |
-|---|---|---|---|
-| tt | 0.008 % (seed 3, 1.6 GHz) | 0.026 % (seed 3, 1.6 GHz) | |
-| ss | 0.010 % (seed 2, 3.2 GHz) | | |
-| ff | 0.023 % (seed 3, 3.2 GHz), nominal 3.2 GHz 0.027 % | | 0.005 % (seed 2, 1.6 GHz), nominal 3.2 GHz 0.009 % |
+| corner | 3 ps | 4 ps | 2.5 ps | 2 ps |
+|---|---|---|---|---|
+| tt | 0.008 % (seed 3, 1.6 GHz) | 0.026 % (seed 3, 1.6 GHz) | | |
+| ss | 0.010 % (seed 2, 3.2 GHz) | | | |
+| ff | 0.023 % (seed 3, 3.2 GHz), nominal 3.2 GHz 0.027 % | | 0.011 % (seed 1, 3.2 GHz), nominal 3.2 GHz 0.015 % | 0.005 % (seed 2, 1.6 GHz), nominal 3.2 GHz 0.009 % |
 
 4 ps was not kept. At ff the edges are faster and 3 ps moved the 3.2 GHz figures by 0.014 to 0.027 % of
-T, so ff keeps 2 ps.
+T, so ff takes 2.5 ps, whose largest move is the nominal's 0.015 % (the row's figure read 3.884 % at both).
+The 2.5 ps run was made with the bench as committed with this cap, the others before the change of every
+stop to `stop when time >=` (the quadrature note, A stop was missed at 1 ps and 2.5 ps), which pauses at
+the same time points wherever the earlier form paused.
 
-**Whole bench at tt.** One single-corner run of the bench as in this note's commit (seeds 1 to 10, 3 ps,
+**Whole bench at tt.** One single-corner run of the bench as in 351cb02 (seeds 1 to 10, 3 ps,
 schematic, two processes) against the two-run bench's single-corner run (the quadrature note):
 
 | bench | `spacing_err_max_pct` | worst | seeds' mean, sd | nominal 3.2 / 1.6 GHz | CPU s | wall s |

@@ -211,16 +211,18 @@ between their edges) reads it as spacing error.
 same comparison the stepped run then read 3.720 ps against the fresh run's 3.720 ps, and d0's period was
 within 0.003 ps of T from 0.9 ns after the step at every seed and both frequencies (tt).
 
-## A stop set at a pause was missed at 1 ps
+## A stop was missed at 1 ps and 2.5 ps
 **Seen.** Bench `quad` at 1 ps (tt): the nominal line's run at 1.6 GHz ran on to its stop time after the
 step instead of pausing for the second point, and the bench stopped ("0 stop conditions met, 1 expected").
+At 2.5 ps (ff) the nominal line's run at 3.2 GHz missed its first pause the same way.
 
-**Cause.** ngspice places a breakpoint for `stop when time = t` set before the transient starts. A stop of
-that form set at a pause is met only when a time point falls on t exactly, which the 2 ps and 4 ps runs hit
-and the 1 ps run did not.
+**Cause.** `stop when time = t` is met only when a time point falls on t. The 2 ps and 3 ps runs hit every
+stop time, the 1 ps run missed one set at a pause, and the 2.5 ps run missed one set before the transient.
 
-**Fix.** Stops set at a pause are `stop when time >= t`, met at the first time point past t (at most one step
-late). The bench reads each point from the time at which the run really paused.
+**Fix.** Every stop is `stop when time >= t`, met at the first time point at or past t (at most one step
+late). The bench reads each point from the time at which the run really paused. Where a time point falls on
+t, as in every run at 2 and 3 ps in the note on the mismatch bench in one transient a seed, the run pauses
+at the same point as before.
 
 ## The third point's pause read as missed
 **Seen.** Bench `quad` at tt, all ten seeds in one transient each: seed 4 at 1.6 GHz took a third point, and
