@@ -519,10 +519,10 @@ def fit(workdir, corner, vdd):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     # longest first: the line's halves, then the detector's, the receiver's and the pump's decks;
-    # name: (deck for a solver, pauses, KLU first). At ff KLU found no operating point for a later point of
-    # the line's first half after 60 s of its run, so the line runs on Sparse there.
-    line_klu = corner != "ff"
-    decks = {**{f"fit_line{h}": (lambda klu, b=bands: line_deck(vdd, b, klu), 0, line_klu)
+    # name: (deck for a solver, pauses, KLU first). KLU found no operating point for some line points at
+    # 5/7 of vdd (ss bands 1 and 6, ff band 0), and a line deck runs on to its end before the fallback can
+    # start, so the line runs on Sparse (KLU took 131.8 s against 135.3 s for its second half at tt).
+    decks = {**{f"fit_line{h}": (lambda klu, b=bands: line_deck(vdd, b, klu), 0, False)
                 for h, bands in enumerate(LINE_HALVES)},
              **{f"fit_dd{c}": (lambda klu, c=c: dd_deck(vdd, c, klu), dd_stops(), True) for c in (0, 1)},
              **{f"fit_rx{j}": (lambda klu, j=j: rx_deck(vdd, j, klu), 0, True) for j in range(len(RX_VC))},

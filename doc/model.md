@@ -20,9 +20,10 @@ cases.
 The receiver's and the detector's sweeps run inside one transient each: the receiver's codes step on PWL
 trim sources, and the detector's bisection sets each trial's duty while the run is paused at its decision.
 The line keeps a run a point, because a step between its points must wait as long as a run from the
-operating point takes. The decks solve with KLU and run again on the default Sparse solver where KLU finds
-no operating point; the line runs on Sparse at ff, where KLU found none for one of its bands. The fit's log
-names each deck's solver. The note "Fit decks in one transient" compares the fit with decks of one run a
+operating point takes. The receiver's, the detector's and the pump's decks solve with KLU and run again on
+the default Sparse solver where KLU finds no operating point. The line runs on Sparse: KLU found no
+operating point for some of its points at 5/7 of vdd at ss and ff, and gained 3 % at tt. The fit's log names
+each deck's solver. The note "Fit decks in one transient" compares the fit with decks of one run a
 point at three corners.
 
 | deck | what it runs | fit |
