@@ -28,7 +28,9 @@ from gastrel.lockpoint import find_lock, netlist  # noqa: E402
 
 DUTY_IN = 0.60
 FREQS = (1.6e9, 3.2e9)
-STEP = 2e-12                # transient step (R15: confirmed against 1 ps)
+# Search step caps, confirmed against 0.99 ps at each corner (note "Step caps of the receiver benches").
+# At ff a 4 ps cap stops on the host driver's inner node at 3.2 GHz.
+STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
 T_FIRST = 3.5e-9            # the first decision comes on the first lclk edge after this
 T_PROBE = 3e-9              # by then every output has pulsed twice
 STOP_AFTER_EDGE = 0.4e-9    # dd_out is read this long after the deciding lclk edge
@@ -60,8 +62,8 @@ def readback():
     return [f"let qrb = ({up} - ({dn}))/qvs"]
 
 
-def search_deck(vdd, f_in, band, vc, tag):
-    """The whole bench transient, with the search in its control script."""
+def search_deck(vdd, f_in, band, vc, tag, step, klu=True):
+    """The whole bench transient, with the search in its control script; KLU unless klu is False."""
     plclk = 8 / f_in
     m = lclk_per_decision(f_in)
     n_dec = 2 * dcc.BITS
@@ -77,7 +79,7 @@ def search_deck(vdd, f_in, band, vc, tag):
     ctl += [
         "* first trial: code 0, chop 0 (the sources start there)",
         f"stop when time = {T_PROBE:.4g}",
-        f"tran {STEP:.3g} {tstop:.5g}",
+        f"tran {step:.3g} {tstop:.5g}",
         "* every output must have pulsed twice by the probe, else the search has nothing to judge",
         *[ln for o in OUTS for ln in (f"let q{o} = 0", f"meas tran q{o} when v({o})=$&qvh rise=2",
                                       f"if q{o} = 0", f"  echo \"rxdd {o} does not toggle\"", "  quit", "end")],
@@ -141,6 +143,7 @@ def search_deck(vdd, f_in, band, vc, tag):
     ]
     return f"""* gastrel rxdd search {tag}
 {netlist(vdd, f_in, True, band, vc, DUTY_IN)}
+{".option klu" if klu else "* Sparse: KLU found no operating point"}
 .control
 pre_osdi {ngspice.OSDI}
 set num_threads=1
@@ -175,18 +178,34 @@ def parse_search(log_text, tag):
     return outs, trials, times, found
 
 
-def worker(work, vdd, f_in):
+def no_operating_point(log_path):
+    """True when the run's log shows that the operating point was not found (gmin and source stepping
+    failed): the deck then runs again on the default Sparse solver."""
+    text = log_path.read_text() if log_path.exists() else ""
+    return "source stepping failed" in text.lower()
+
+
+def worker(work, vdd, f_in, step):
     """Line lock point, then the search and the duty at the code found, at one input frequency."""
     tag = f"f{f_in / 1e9:.1f}".replace(".", "p")
     t0 = time.time()
     band, vc, d, low_margin = find_lock(work, vdd, f_in, f"{tag}_line")
     t_line = time.time() - t0
-    deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search")
+    deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search", step)
     try:
-        log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=2400, stops=stops)
+        try:
+            log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=2400, stops=stops)
+        except ngspice.SimulationError:
+            if not no_operating_point(work / f"{tag}_search.log"):
+                raise
+            print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
+            deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search", step, klu=False)
+            log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=2400, stops=stops)
     except ngspice.SimulationError as exc:
-        dead = re.findall(r"rxdd (\S+) does not toggle", (work / f"{tag}_search.log").read_text())
-        if dead:
+        text = (work / f"{tag}_search.log").read_text()
+        dead = re.findall(r"rxdd (\S+) does not toggle", text)
+        # a transient stopped on its time step leaves the probe's outputs unmeasured too
+        if dead and not re.search(r"timestep too small", text, re.IGNORECASE):
             raise ngspice.SimulationError(
                 f"{tag}: {', '.join(dead)} not toggling by {T_PROBE * 1e9:.1f} ns at code 0 (band {band}, "
                 f"vctrl {vc:.4f} V): the receiver or the line passes no clock") from exc
@@ -210,10 +229,11 @@ def worker(work, vdd, f_in):
 def main():
     corner, vdd, work = benchdeck.command_env()
     t0 = time.time()
-    print(f"rxdd at {corner}: {DUTY_IN * 100:.0f} % input, {' and '.join(f'{f / 1e9:.1f}' for f in FREQS)} GHz",
-          flush=True)
+    step = STEP[corner]
+    print(f"rxdd at {corner}: {DUTY_IN * 100:.0f} % input, {' and '.join(f'{f / 1e9:.1f}' for f in FREQS)} GHz, "
+          f"search step cap {step * 1e12:.0f} ps", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(worker, work, vdd, f) for f in FREQS]
+        futures = [pool.submit(worker, work, vdd, f, step) for f in FREQS]
     results, failed = [], []
     for f, fut in zip(FREQS, futures):
         try:
