@@ -59,13 +59,18 @@ The 2.5 ps run was made with the bench as committed with this cap, the others be
 stop to `stop when time >=` (the quadrature note, A stop was missed at 1 ps and 2.5 ps), which pauses at
 the same time points wherever the earlier form paused.
 
-**Whole bench at tt.** One single-corner run of the bench as in 351cb02 (seeds 1 to 10, 3 ps,
-schematic, two processes) against the two-run bench's single-corner run (the quadrature note):
+**Whole bench.** Single-corner runs of all ten seeds (schematic, two processes) against the two-run bench's
+single-corner runs (the quadrature note, 2 ps). The one-transient runs at tt are the bench as in 351cb02 and
+as in 8cf9c54, which read every figure the same; the ff run is 8cf9c54 at 2.5 ps.
 
-| bench | `spacing_err_max_pct` | worst | seeds' mean, sd | nominal 3.2 / 1.6 GHz | CPU s | wall s |
-|---|---|---|---|---|---|---|
-| two runs, 2 ps | 5.023 % | seed 10, 1.6 GHz, 0 → 90 +31.4 ps at T − 2 ps | 3.10 %, 1.23 % | 0.72 %, 0.42 % | | 889 |
-| one transient, 3 ps | 5.032 % | seed 10, 1.6 GHz, 0 → 90 +31.45 ps at T − 2 ps | 3.106 %, 1.226 % | 0.727 %, 0.416 % | 795 | 415 |
+| corner | bench | `spacing_err_max_pct` | worst | seeds' mean, sd | nominal 3.2 / 1.6 GHz | CPU s | wall s |
+|---|---|---|---|---|---|---|---|
+| tt | two runs, 2 ps | 5.02 % | seed 10, 1.6 GHz, 0 → 90 +31.4 ps at T − 2 ps | 3.10 %, 1.23 % | 0.72 %, 0.42 % | | 889 |
+| tt | one transient, 3 ps (351cb02) | 5.032 % | seed 10, 1.6 GHz, 0 → 90 +31.45 ps at T − 2 ps | 3.106 %, 1.226 % | 0.727 %, 0.416 % | 795 | 415 |
+| tt | one transient, 3 ps (8cf9c54) | 5.032 % | the same | 3.106 %, 1.226 % | 0.727 %, 0.416 % | 760 | 404 |
+| ff | two runs, 2 ps | 6.25 % | seed 10, 1.6 GHz, 0 → 90 +39.1 ps at T − 2 ps | 3.78 %, 1.51 % | 0.74 %, 0.41 % | | 1010 |
+| ff | one transient, 2.5 ps (8cf9c54) | 6.247 % | seed 10, 1.6 GHz, 0 → 90 +39.04 ps at T − 2 ps | 3.779 %, 1.505 % | 0.733 %, 0.403 % | 766 | 409 |
 
-The one-transient run took 55623 time points in 22 operating points, and seed 4 at 1.6 GHz took a third
-point in its transient. The two-run bench's CPU seconds were not recorded.
+At tt the one-transient runs took 55623 time points in 22 operating points, and seed 4 at 1.6 GHz took a
+third point in its transient. At ff they took 68502 time points, and no run fell back to Sparse (the two-run
+bench's ff run had three). The two-run bench's CPU seconds were not recorded. ss was not run whole.
