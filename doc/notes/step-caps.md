@@ -63,7 +63,8 @@ run took code 49 where 3 ps and 0.99 ps take 48, so a one-code difference of the
 cap can move, and that run's 1.6 GHz duty error read 0.321 % against 0.545 % at 0.99 ps.
 
 The whole bench at tt fell from 1030 to 631 CPU seconds (39 %), and the searches' points from 44680 and
-24664 to 23197 and 13230. At ff the 3 ps searches take 30502 and 17175 points. These runs were single-corner
+24664 to 23197 and 13230. A second run of the committed bench at tt printed every figure again in 535 CPU
+seconds (346 s wall) on a less loaded machine. At ff the 3 ps searches take 30502 and 17175 points. These runs were single-corner
 runs (`signoff sim`, or the search alone from the same lock point) on the blocks of commit 5a51da2, on
 the shared machine at a load of 8 to 16.
 
