@@ -30,15 +30,15 @@ model:
 
 # Committed plots, each from a run of its bench (schematic): dline, loop and strike at tt, noise at ss; see doc/.
 plots:
-	$(PYTHON) benches/plot_dline.py
-	$(PYTHON) benches/plot_loop.py
-	$(PYTHON) benches/plot_noise.py
-	$(PYTHON) benches/plot_strike.py
+	$(PYTHON) -m benches.plot_dline
+	$(PYTHON) -m benches.plot_loop
+	$(PYTHON) -m benches.plot_noise
+	$(PYTHON) -m benches.plot_strike
 
 # Sizing tables (doc/tables/, doc/sizing.md): gm/ID of every device flavour in blocks/, the line stage's and
 # the inverter's delay, at tt, ss and ff from ngspice sweeps (about 5 minutes on one core).
 tables:
-	$(PYTHON) benches/tables.py
+	$(PYTHON) -m benches.tables
 
 clean:
 	rm -rf build

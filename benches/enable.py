@@ -15,13 +15,11 @@ pulse, % of T), enable_pulses_cg0 (pulses while cg = 0), enable_missing (periods
 which an output did not pulse), disable_runts.
 """
 import os
-import sys
 from pathlib import Path
 
-ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
+from gastrel import benchdeck, cputime, measure, ngspice
 
-from gastrel import benchdeck, cputime, measure, ngspice  # noqa: E402
+ROOT = Path.cwd()
 
 F_IN = 3.2e9
 DUTY_IN = 0.40

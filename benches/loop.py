@@ -8,12 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
+from gastrel import agreement, benchdeck, cputime, loopdeck, measure, model, ngspice
 
-from gastrel import agreement, benchdeck, cputime, loopdeck, measure, ngspice  # noqa: E402
-import gastrel_model as model  # noqa: E402
+ROOT = Path.cwd()
 
 RUNS = (("", 3.2e9, 0.40), ("_1g6", 1.6e9, 0.60))   # (figure suffix, input frequency, input duty)
 COMPARED = ""           # the run whose decay and phase step the model's response is compared with

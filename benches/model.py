@@ -1,18 +1,15 @@
 """Bench `model`: the fitted behavioural loop through a cold start at 1.6 and 3.2 GHz, and a drift case."""
 import os
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
+from gastrel import model as gm
+from gastrel import benchdeck, cputime, measure
 
-import gastrel_model as gm  # noqa: E402
-from gastrel import benchdeck, cputime, measure  # noqa: E402
+ROOT = Path.cwd()
 
 DUTY_IN = 0.40
 CASES = (("c16", 1.6e9, False), ("c32", 3.2e9, True))

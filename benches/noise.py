@@ -21,28 +21,19 @@ Prints rj_ps and the shares rj_line_ps, rj_regen_ps, rj_rx_ps, rj_bias_cp_ps, th
 gain, and writes noise_budget.json for benches/plot_noise.py. At tt and ff it states that it has nothing to
 estimate (the row is the slow corner's) and exits 0.
 """
-import importlib.util
 import json
 import os
 import re
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from gastrel import benchdeck, cputime, flatten, jitter, measure, ngspice, noise_budget
+from gastrel.window import window
+
 ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
-
-from gastrel import benchdeck, cputime, flatten, jitter, measure, ngspice  # noqa: E402
-from gastrel.window import window  # noqa: E402
-
-# Load the budget by its path: benches/model.py (the model bench) shadows the model/ folder here.
-_spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / "noise_budget.py")
-noise_budget = importlib.util.module_from_spec(_spec)
-sys.modules["noise_budget"] = noise_budget
-_spec.loader.exec_module(noise_budget)
 
 F_IN = 1.6e9
 T = 1.0 / F_IN

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the delay line's tuning curves from the dline bench's wrdata output.
 
-Usage: python3 benches/plot_dline.py [dline_tuning.txt] [doc/dline_tuning.png]
+Usage: python3 -m benches.plot_dline [dline_tuning.txt] [doc/dline_tuning.png]
 
 The bench writes one row per run: vcs (vctrl, V) and dly (d0 -> d4 rising delay, ps), eight bands
 of four vctrl points each (search thresholds, vdd/2 -+ 25 mV), band 0 first. The default

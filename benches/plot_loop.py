@@ -7,9 +7,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 from gastrel import loopdeck, measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # Read the 3.2 GHz run of `signoff sim signoff/gastrel.toml loop --corner tt` (or the wrdata file given)
 SRC = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/gastrel.sim.loop/spec/loop/tt/loop.dat"

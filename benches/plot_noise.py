@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the random-jitter estimate by source from the noise bench's noise_budget.json.
 
-Usage: python3 benches/plot_noise.py [noise_budget.json] [doc/noise_by_source.png]
+Usage: python3 -m benches.plot_noise [noise_budget.json] [doc/noise_by_source.png]
 
 Left: the output edge's jitter density of each block (after the loop's transfer) over 10 kHz - 100 MHz.
 Right: each block's rms share and the total, with the bias's and the pump's parts of their share. The

@@ -4,17 +4,15 @@ import math
 import os
 import queue
 import subprocess
-import sys
 import threading
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
+from gastrel import benchdeck, cputime, flatten, lockpoint, measure, mismatch, ngspice
 
-from gastrel import benchdeck, cputime, flatten, lockpoint, measure, mismatch, ngspice  # noqa: E402
+ROOT = Path.cwd()
 
 FREQS = (3.2e9, 1.6e9)
 JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once

@@ -5,12 +5,10 @@ import threading
 import time
 from pathlib import Path
 
-import numpy as np
+
+from gastrel import benchdeck, measure, ngspice, trim
 
 ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
-
-from gastrel import benchdeck, measure, ngspice, trim  # noqa: E402
 
 T_START = 0.1e-9          # the host clock's first edge (benchdeck.host_clock)
 SETTLE = 2                # periods before the first code

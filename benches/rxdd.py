@@ -14,17 +14,15 @@ Prints duty_err_pct (worst |duty - 50 %| of the four outputs, worst of the two f
 (plain, chopped, mean) at each frequency, each output's duty, the line's band and vctrl, and wall times.
 """
 import concurrent.futures
-import os
 import re
 import sys
 import time
 from pathlib import Path
 
-ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
+from gastrel import benchdeck, dcc, measure, ngspice
+from gastrel.lockpoint import find_lock, netlist
 
-from gastrel import benchdeck, dcc, measure, ngspice  # noqa: E402
-from gastrel.lockpoint import find_lock, netlist  # noqa: E402
+ROOT = Path.cwd()
 
 DUTY_IN = 0.60
 FREQS = (1.6e9, 3.2e9)

@@ -1,17 +1,14 @@
 """Bench strike: the strike campaign on one regenerator."""
 import csv
 import os
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+from gastrel import benchdeck, cputime, flatten, measure, ngspice, strike
+
 ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT))
-
-import numpy as np  # noqa: E402
-
-from gastrel import benchdeck, cputime, flatten, measure, ngspice, strike  # noqa: E402
 
 Q = 5e-15
 TAU_A = 20e-12

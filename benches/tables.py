@@ -6,10 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from gastrel import ngspice, sizing
 
-from gastrel import ngspice, sizing  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 OUT = ROOT / "doc" / "tables"
 WORK = ROOT / "build" / "tables"

@@ -1,4 +1,4 @@
-"""Known-answer tests for the random-jitter estimate (gastrel.jitter, model.noise_budget, gastrel.flatten).
+"""Known-answer tests for the random-jitter estimate (gastrel.jitter, gastrel.noise_budget, gastrel.flatten).
 
 Each expected value is worked out by hand from the definitions (the sum is beside it); tolerances are far
 tighter than a factor of 2 or a flipped sign.
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from gastrel import flatten, jitter
-from model import noise_budget
+from gastrel import noise_budget
 
 PS = 1e-12
 T = 625 * PS            # 1.6 GHz

@@ -1,13 +1,8 @@
 """Known-answer tests of the model's fitting code."""
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-import gastrel_model as gm  # noqa: E402
+from gastrel import model as gm
 
 
 # delay curve fitted back

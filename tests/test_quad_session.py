@@ -1,15 +1,13 @@
 """Bench quad's ngspice session: a transient that pauses, takes a new source value and resumes."""
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import quad
+from gastrel import measure, ngspice
 
-import quad  # noqa: E402
-from gastrel import measure, ngspice  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 RC = """* rc step
 v1 in 0 0.3

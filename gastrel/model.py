@@ -3,7 +3,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -11,14 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
+from gastrel import measure, ngspice
+from gastrel.window import VC_HI, VC_LO, VS_HI, VS_LO
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from gastrel import measure, ngspice  # noqa: E402
-
-# Control window and search thresholds, fractions of vdd
-VC_LO, VC_HI = 2 / 7, 5 / 7
-VS_LO, VS_HI = 2.5 / 7, 4.5 / 7
 DRIFT_MARGIN = 1 / 14
 
 # Window samplers' half-width, s

@@ -183,7 +183,7 @@ last 32 errors.
 
 `blocks/` one subcircuit a file (leaf blocks hold the transistors; `dline`, `regen`, `gastrel` are parents) ·
 `rtl/` the control logic · `tb/` its Verilator bench and Icarus reset test · `benches/` ngspice decks and
-command benches · `model/` the fitted behavioural loop and the noise budget · `gastrel/` Python measurement
-and run helpers · `tests/` (`cases/` project-written inputs, `fixtures/`, `faults/`) · `signoff/`
+command benches (run from the root as `python3 -m benches.NAME`) · `model/` the loop filter in Verilog-A ·
+`gastrel/` the Python package: measurement and run helpers, the fitted behavioural model and the noise budget · `tests/` (`cases/` project-written inputs, `fixtures/`, `faults/`) · `signoff/`
 configuration, locked limits, `pending` · `doc/` user guides, conventions, the design review record, plots,
 `notes/` (design failures with cause and fix).

@@ -20,7 +20,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `div` | `benches/div.sp` | TSPC divide-by-8 from reset at 3.2, 1.6 and 4 GHz, behind a kit inverter as the receiver's `ckf` drives it | `div_ratio_32 div_ratio_16` (rows `div_ratio_3g2`, `div_ratio_1g6`) and `div_ratio_40`, lclk duty and the first lclk edge after reset at each frequency, `cpu_s` |
 | `dd` | `benches/dd.sp` | duty detector on four-phase clocks through regenerators into their loads, 48 % and 52 % at the regenerators' outputs (the sources set from a first run at 50 %) | the chain's duty shift `dd_regen_shift_pct`, the outputs' measured duty each run, decision right against it with chop 0 and 1, `dd_ok` (row `dd_decision`), `cpu_s` |
 | `rxdd` | `benches/rxdd.py` (command) | at 1.6 and 3.2 GHz with 60 % input, in parallel: short line runs find the band and vctrl for one period; then receiver, line, four regenerators with 46 fF loads, divider and duty detector in one transient, which pauses after each deciding lclk edge while the control script sets the next trial code (7-bit search with chop 0, then chop 1; code = their mean) | `duty_err_pct` (worst output, worst frequency), codes found (plain, chopped, mean) and each output's duty per frequency, band, vctrl, wall times |
-| `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`model/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
+| `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`gastrel/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
 | `quad` | `benches/quad.py` (command; `gastrel/mismatch.py`, `gastrel/lockpoint.py`; two ngspice processes at once) | receiver (code 0, 50 % input), line with real bias and every tap loaded as in the top, four regenerators with their 46 fF loads, vctrl held; at 3.2 and 1.6 GHz, the band and vctrl from short line runs; the nominal line at two vctrl values, and seeds 1..`nseeds` of threshold mismatch, each seed run at two vctrl values and read at d0 → d4 = T ± 2 ps | `spacing_err_max_pct` with its seed, frequency and offset, the seeds' mean and standard deviation, the nominal figure at each frequency, each line stage's and regenerator's share, wall time |
 
 ## Planned, with the rules they must keep
@@ -191,7 +191,7 @@ a time, at 3.2 GHz, and prints each device's share of the stage's and the regene
 
 Wall times of one bench at one corner, on the 8-core machine shared with other runs (at most two of these
 benches' ngspice processes at a time), before and after the cuts of this release's last stretch. "Fit" is the
-model's block decks (`model/gastrel_model.py`), which `model`, `loop` and `agree` each run at the corner.
+model's block decks (`gastrel/model.py`), which `model`, `loop` and `agree` each run at the corner.
 
 | bench, corner | before (s) | after (s) | what the time goes to, after | cut |
 |---|---|---|---|---|

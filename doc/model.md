@@ -8,7 +8,7 @@ Every figure it gives is a model figure and is printed as such by bench `model`.
 
 ## Block decks and fits
 
-`fit(workdir, corner, vdd)` in `model/gastrel_model.py` runs four decks through the corner's
+`fit(workdir, corner, vdd)` in `gastrel/model.py` runs four decks through the corner's
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them. They run as seven ngspice processes at once
 (`GASTREL_JOBS` sets fewer): the receiver's deck as two, one for each vctrl, the detector's as two, one for
 each chop value, and the line's as two, bands 0–3 and bands 4–7. The line's points take their run length and
@@ -84,7 +84,7 @@ from a short run of the found state with a 1 ps step.
 ## Using it from a bench
 
 ```python
-import gastrel_model as gm
+from gastrel import model as gm
 fits = gm.fit(workdir, corner, vdd)
 cal = gm.calibrate(fits, 3.2e9, 0.40, workdir / "cal")         # band, code, vctrl, flags, duty_pred
 err = gm.response(fits, cal.band, cal.code, cal.vctrl + 0.05, 3.2e9, 0.40, workdir / "resp")

@@ -18,7 +18,7 @@ points and about 390 s for the two kicked runs. It took 1018 s inside a whole si
 the machine more. At tt and ff it reads the netlist, states that it has nothing to estimate and exits,
 because the row is the slow corner's. The plot of jitter by source is made from the ss run:
 
-    python3 benches/plot_noise.py build/signoff/gastrel.sim.noise/spec/noise/ss/noise_budget.json
+    python3 -m benches.plot_noise build/signoff/gastrel.sim.noise/spec/noise/ss/noise_budget.json
 
 The ss run of the whole sign-off run of commit 3d6993c (noise bench, schematic estimate) gave 0.797 ps:
 line 0.594, regenerator 0.345, receiver 0.218, bias and pump 0.342 ps (bias 0.307, pump 0.151), at rclk0

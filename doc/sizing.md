@@ -93,7 +93,7 @@ garbled output file, a sweep that stopped early, a missing edge or a failed chec
 a non-zero exit, and it then writes no table. Commit the regenerated files together with any change to
 the script.
 
-`python3 benches/tables.py --corners ss --parts stage inverter --out DIR` writes a subset elsewhere.
+`python3 -m benches.tables --corners ss --parts stage inverter --out DIR` writes a subset elsewhere.
 `--step-scale` multiplies every largest time step. The stage runs with a largest step of 5 ps. The
 inverter runs with 1 ps for loads up to 8 fF and 5 ps above. Against a run at `--step-scale 0.4` at ss,
 every stage delay and transition agreed within 0.35 ps (0.8 %), and every inverter figure within
