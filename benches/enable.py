@@ -15,11 +15,8 @@ pulse, % of T), enable_pulses_cg0 (pulses while cg = 0), enable_missing (periods
 which an output did not pulse), disable_runts.
 """
 import os
-from pathlib import Path
 
 from gastrel import benchdeck, cputime, measure, ngspice
-
-ROOT = Path.cwd()
 
 F_IN = 3.2e9
 DUTY_IN = 0.40
@@ -55,8 +52,8 @@ def step(name, times_levels, vdd):
 
 def deck(corner, vdd):
     p = OPERATING[corner]
-    parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload"))
-    taps = "\n".join(f"xtl{d}{k} {d} vdd 0 tapload" for d in ("d0", "d1", "d2", "d3", "d4") for k in "ab")
+    parents = benchdeck.includes("dline", "regen", "ckload")
+    taps = benchdeck.tap_loads()
     vecs = ["v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(cg)"]
     ctl = ngspice.control_block(f"tran 1p {TSTOP:.5g}", "enable.dat", vecs)
     return f"""* gastrel enable bench

@@ -4,13 +4,10 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from gastrel import agreement, benchdeck, cputime, loopdeck, measure, model, ngspice
-
-ROOT = Path.cwd()
 
 RUNS = (("", 3.2e9, 0.40), ("_1g6", 1.6e9, 0.60))   # (figure suffix, input frequency, input duty)
 COMPARED = ""           # the run whose decay and phase step the model's response is compared with

@@ -2,14 +2,11 @@
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from gastrel import model as gm
 from gastrel import benchdeck, cputime, measure
-
-ROOT = Path.cwd()
 
 DUTY_IN = 0.40
 CASES = (("c16", 1.6e9, False), ("c32", 3.2e9, True))

@@ -113,8 +113,7 @@ def simulate(work, name, vdd, f_in, duty_in, vctrl, codes, hold, band_at, rx_on=
     text = deck(name, vdd, f_in, duty_in, f"{vctrl:.6g}", codes, hold, band_at, src, tstop)
     log, wall = ngspice.run(text, work, name, timeout_s=1200)
     w = measure.read_wrdata(work / f"{name}.dat", NAMES)
-    if w["time"][-1] < tstop * 0.999:
-        raise ngspice.SimulationError(f"{name}: the transient stopped at {w['time'][-1]:.4g} s of {tstop:.4g} s")
+    ngspice.check_reached(w["time"][-1], tstop, name)
     starts = [code_time(k, hold, period) for k in range(len(codes))]
     windows = [(s, s + hold * period) for s in starts]
     print(f"rx run {name}: {len(codes)} codes, {tstop * 1e9:.2f} ns, {wall:.1f} s", flush=True)

@@ -17,12 +17,9 @@ import concurrent.futures
 import re
 import sys
 import time
-from pathlib import Path
 
 from gastrel import benchdeck, dcc, measure, ngspice
 from gastrel.lockpoint import find_lock, netlist
-
-ROOT = Path.cwd()
 
 DUTY_IN = 0.60
 FREQS = (1.6e9, 3.2e9)
@@ -212,8 +209,7 @@ def worker(work, vdd, f_in, step):
     outs, trials, times, codes = parse_search(log, tag)
     w = measure.read_wrdata(work / f"{tag}_search.dat", list(OUTS) + ["lclk", "dd_out", "sp2", "sn2"])
     t = w["time"]
-    if t[-1] < 0.999 * tstop:
-        raise ngspice.SimulationError(f"{tag}: the transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
+    ngspice.check_reached(t[-1], tstop, tag)
     t_from = times[-1] + SETTLE_FINAL
     per = {o: measure.duty(t, w[o], vdd / 2, t_from=t_from) for o in OUTS}
     duties = {o: d.mean for o, d in per.items()}

@@ -2,6 +2,9 @@
 import os
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+TAPS = ("d0", "d1", "d2", "d3", "d4")
+
 
 def host_clock(vdd, f_in, duty, gnd, phase_step=0.0, t_step=None, tstop=None):
     """The host clock as every bench feeds it: an ideal pulse with 20 ps edges through a kit INVx4 (on its own
@@ -51,6 +54,16 @@ def code_sources(preset, vdd):
     bits += [(f"trim_up{i}", (up >> i) & 1) for i in range(6)]
     bits += [(f"trim_dn{i}", (dn >> i) & 1) for i in range(6)]
     return "\n".join(f"v{n} {n} 0 {vdd if b else 0}" for n, b in bits)
+
+
+def includes(*blocks):
+    """.include lines for parent blocks of blocks/ that signoff does not supply (dline, regen, ckload, gastrel)."""
+    return "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in blocks)
+
+
+def tap_loads():
+    """Two tap-buffer inputs on every tap of the line, as in the top."""
+    return "\n".join(f"xtl{d}{k} {d} vdd 0 tapload" for d in TAPS for k in "ab")
 
 
 def output_loads(gnd):

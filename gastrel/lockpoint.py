@@ -1,10 +1,8 @@
 """The line's lock point: band and vctrl at which the line delays one period."""
 import os
-from pathlib import Path
 
 from gastrel import benchdeck, dcc, measure, ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
 STEP = 2e-12                # transient step (R15: confirmed against 1 ps)
 T_ON = 0.3e-9               # rx_on and rst_n rise
 
@@ -28,8 +26,8 @@ def sources(vdd, band, vc):
 def netlist(vdd, f_in, full, band, vc, duty):
     """Receiver, bias, line and tap loads; with full, the regenerators, their loads, divider and detector."""
     parents = ("dline", "regen", "ckload") if full else ("dline",)
-    inc = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in parents)
-    taps = "\n".join(f"xtl{d}{k} {d} vdd 0 tapload" for d in ("d0", "d1", "d2", "d3", "d4") for k in "ab")
+    inc = benchdeck.includes(*parents)
+    taps = benchdeck.tap_loads()
     if full:
         regens = "\n".join([
             "xr0 d4 cg rclk0 vdd 0 regen", "xr90 d1 cg rclk90 vdd 0 regen",

@@ -4,8 +4,6 @@ from pathlib import Path
 
 from gastrel import benchdeck, measure, ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
-
 T_RST = 0.3e-9          # rst_n rises: the divider starts
 # The logic holds rx_on low for 2 lclk before it arms. The gate can pass one pulse from the operating point
 # before it closes, so arm waits until that pulse has left the longest line (about 1.2 ns).
@@ -49,7 +47,7 @@ def deck(corner, vdd, f_in, duty_in, band, code, vctrl0, tstop, step, wrfile, ph
     """The top (blocks/gastrel.sp) with its four output loads, fed by the host clock, woken as the logic
     wakes it: codes held, cg = 1 while the line is empty, then arm, then rx_on; vctrl starts at vctrl0.
     A phase_step (s, positive: the input later) moves every input edge after t_step."""
-    parents = "\n".join(f".include {ROOT}/blocks/{b}.sp" for b in ("dline", "regen", "ckload", "gastrel"))
+    parents = benchdeck.includes("dline", "regen", "ckload", "gastrel")
     ctl = ngspice.control_block(f"tran {step:.3g} {tstop:.5g}", wrfile, VECTORS)
     codes = {"band": band, "trim": code}
     return f"""* gastrel whole loop, corner {corner}, {f_in / 1e9:.2f} GHz, {duty_in * 100:.0f} % input
@@ -88,8 +86,7 @@ vchop chop 0 0
 def read(work, wrfile, tstop):
     """The run's waveforms; raises SimulationError when the transient stopped short of tstop."""
     w = measure.read_wrdata(Path(work) / wrfile, NAMES)
-    if w["time"][-1] < 0.999 * tstop:
-        raise ngspice.SimulationError(f"{wrfile}: the transient stopped at {w['time'][-1]:.4g} s of {tstop:.4g} s")
+    ngspice.check_reached(w["time"][-1], tstop, wrfile)
     return w
 
 

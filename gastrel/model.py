@@ -967,8 +967,7 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     ev = {e: read_events(work / f"ev_{e}.txt") for e in events}
     t_cal = first_rise(ev["cal_done"])
     t_need = tstop if t_cal is None else min(tstop, t_cal + after)
-    if t[-1] < 0.999 * t_need:
-        raise ngspice.SimulationError(f"{name}: the transient stopped at {t[-1]:.4g} s of {t_need:.4g} s")
+    ngspice.check_reached(t[-1], t_need, name)
     end = t[-1]
     h = fits.vdd / 2
     t_lock = first_rise(ev["locked"])
@@ -1042,8 +1041,7 @@ def response(fits, band, code, vctrl0, f_in, duty_in, workdir, phase_step_s=0.0,
     log, wall = ngspice.run(deck, work, "response", timeout_s=1200)
     w = measure.read_wrdata(work / "loop.dat", ["d0", "d4", "vctrl"], single_scale=True)
     t = w["time"]
-    if t[-1] < 0.999 * tstop:
-        raise ngspice.SimulationError(f"response: the transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
+    ngspice.check_reached(t[-1], tstop, "response")
     h = fits.vdd / 2
     pairs = measure.pair_edges(measure.edges(t, w["d0"], h, "rise"), measure.edges(t, w["d4"], h, "rise"))
     start = t_step if phase_step_s else 0.0

@@ -1,13 +1,10 @@
 """Bench quad's ngspice session: a transient that pauses, takes a new source value and resumes."""
 import math
-from pathlib import Path
 
 import pytest
 
 from benches import quad
 from gastrel import measure, ngspice
-
-ROOT = Path(__file__).resolve().parent.parent
 
 RC = """* rc step
 v1 in 0 0.3
