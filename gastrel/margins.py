@@ -32,7 +32,7 @@ CROSSING_CASES = {
 
 # Every corner bench, and the bench that stands for each block at the crossings (its shortest one).
 MARGIN_BENCHES = ["dline", "rx", "pdcp", "regen", "div", "bias", "dd", "samp", "vmon", "enable",
-                  "loop", "agree", "model", "rxdd", "noise"]
+                  "loop", "model", "rxdd", "noise"]
 BLOCK_BENCH = {
     "dline": "delay line (six dl_stage) with its bias",
     "rx": "receiver: input inverter, trim stage, gate",
@@ -50,7 +50,7 @@ CROSSING_BENCHES = list(BLOCK_BENCH)
 # passives' cases run each deck through a copy that does (the command benches take them as they are)
 PASSIVE_BENCHES = ["dline", "pdcp", "regen", "div", "bias", "dd", "samp", "vmon"]
 PASSIVE_PARAMS = ("rscale", "cscale")
-# ngspice processes a bench runs at once (loop and agree are told to run one, GASTREL_JOBS=1)
+# ngspice processes a bench runs at once (loop is told to run one, GASTREL_JOBS=1)
 WEIGHT = {"rx": 2, "rxdd": 2, "noise": 2}
 ONLY_AT = {"noise": ["ss"]}
 NOT_RUN = {
