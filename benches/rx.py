@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 
-from gastrel import benchdeck, measure, ngspice, trim
+from gastrel import benchdeck, cputime, measure, ngspice, trim
 
 ROOT = Path.cwd()
 
@@ -310,6 +310,7 @@ def main():
     figures["wall_s"] = time.time() - t_wall
     for k, v in figures.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    cputime.print_cpu()
     if unmeasured:
         print("rx: duty not measured (no ckr pulse) at " + ", ".join(unmeasured[:10]))
         sys.exit(1)

@@ -18,7 +18,7 @@ import re
 import sys
 import time
 
-from gastrel import benchdeck, dcc, measure, ngspice
+from gastrel import benchdeck, cputime, dcc, measure, ngspice
 from gastrel.lockpoint import find_lock, netlist
 
 DUTY_IN = 0.60
@@ -261,6 +261,7 @@ def main():
         sys.exit(1)
     print(f"duty_err_pct = {worst[0] * 100:.3f}")
     print(f"# worst: {worst[2]} at {worst[1]}")
+    cputime.print_cpu()
 
 
 if __name__ == "__main__":
