@@ -114,11 +114,14 @@ def calibrated_run(fits, lib, corner, vdd, work, tag, f_in, duty_in, compared=Fa
     out += [f"vctrl_start{tag}_v = {vctrl0:.4f}", f"init_err_model{tag}_ps = {err0 * 1e12:.2f}",
             f"loop_gain_model{tag} = {fits.loop_gain(cal.band, cal.vctrl):.3f}",
             f"# {f_in / 1e9:.1f} GHz: run {tstop * 1e9:.1f} ns"]
-    text = loopdeck.deck(corner, vdd, f_in, duty_in, cal.band, cal.code, vctrl0, tstop, loopdeck.STEP[corner],
-                         f"loop{tag}.dat", phase_step=step["phase_step"] if step else 0.0,
-                         t_step=step["t_step"] if step else None)
-    log, wall = ngspice.run(text, work, f"loop{tag}", 3000)
-    out += [f"wall{tag}_s = {wall:.1f}", f"ms_per_point{tag} = {wall * 1e3 / ngspice.time_points(log):.2f}"]
+    def text(klu):
+        return loopdeck.deck(corner, vdd, f_in, duty_in, cal.band, cal.code, vctrl0, tstop, loopdeck.STEP[corner],
+                             f"loop{tag}.dat", phase_step=step["phase_step"] if step else 0.0,
+                             t_step=step["t_step"] if step else None, klu=klu)
+
+    log, wall, solver = ngspice.run_klu(text, work, f"loop{tag}", 3000, klu=loopdeck.KLU[corner])
+    out += [f"wall{tag}_s = {wall:.1f}", f"ms_per_point{tag} = {wall * 1e3 / ngspice.time_points(log):.2f}",
+            f"# {f_in / 1e9:.1f} GHz: transistor run on {solver}"]
     duty_model = fits.output_duty(cal.code, cal.band, cal.vctrl, f_in, duty_in)
     run = dict(w=loopdeck.read(work, f"loop{tag}.dat", tstop), f_in=f_in, duty_in=duty_in, duty_model=duty_model,
                step=step)

@@ -250,7 +250,7 @@ def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
             run.send(f"stop when time >= {t_a:.6e}", f"tran {STEP:.3g} {t_stop:.6e}", stops=1)
             break
         except ngspice.SimulationError:
-            if not klu or "source stepping failed" not in run.log():
+            if not klu or not ngspice.no_operating_point(run.log()):
                 raise
             print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
 

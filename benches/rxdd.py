@@ -173,29 +173,18 @@ def parse_search(log_text, tag):
     return outs, trials, times, found
 
 
-def no_operating_point(log_path):
-    """True when the run's log shows that the operating point was not found (gmin and source stepping
-    failed): the deck then runs again on the default Sparse solver."""
-    text = log_path.read_text() if log_path.exists() else ""
-    return "source stepping failed" in text.lower()
-
-
 def worker(work, vdd, f_in, step):
     """Line lock point, then the search and the duty at the code found, at one input frequency."""
     tag = f"f{f_in / 1e9:.1f}".replace(".", "p")
     t0 = time.time()
     band, vc, d, low_margin = find_lock(work, vdd, f_in, f"{tag}_line")
     t_line = time.time() - t0
-    deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search", step)
+    _, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search", step)
     try:
-        try:
-            log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=2400, stops=stops)
-        except ngspice.SimulationError:
-            if not no_operating_point(work / f"{tag}_search.log"):
-                raise
-            print(f"{tag}: no operating point with KLU, again with Sparse", flush=True)
-            deck, tstop, stops = search_deck(vdd, f_in, band, vc, f"{tag}_search", step, klu=False)
-            log, wall = ngspice.run(deck, work, f"{tag}_search", timeout_s=2400, stops=stops)
+        log, wall, solver = ngspice.run_klu(
+            lambda klu: search_deck(vdd, f_in, band, vc, f"{tag}_search", step, klu)[0], work, f"{tag}_search",
+            2400, stops=stops)
+        print(f"{tag}: search run on {solver}", flush=True)
     except ngspice.SimulationError as exc:
         text = (work / f"{tag}_search.log").read_text()
         dead = re.findall(r"rxdd (\S+) does not toggle", text)

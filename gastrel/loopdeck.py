@@ -13,6 +13,11 @@ EDGE = 20e-12           # edge of the control sources
 # Time step a corner, each checked against 1 ps (doc/notes/loop-time-step.md). At ff a 2 ps step stops on the
 # host driver's parasitic nodes (time step too small), so ff runs at 1.5 ps.
 STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
+# KLU gives the same time points and waveforms as the default Sparse solver (within 15 uV), 10-20 % faster,
+# but finds no operating point for some decks (gmin and source stepping fail on a singular matrix at the
+# receiver's bias nodes), which then run on Sparse. At ff every deck runs on Sparse: there the first deck
+# started at the lock point (vctrl 0.411 V) found none with KLU.
+KLU = {"tt": True, "ss": True, "ff": False}
 VECTORS = ["v(xg.d0)", "v(xg.d4)", "v(rclk0)", "v(rclk90)", "v(rclk180)", "v(rclk270)", "v(xg.vctrl)",
            "i(vdd)"]
 NAMES = ["d0", "d4", "r0", "r90", "r180", "r270", "vctrl", "idd"]
@@ -43,10 +48,12 @@ def control(name, t_rise, vdd):
     return f"v{name} {name} 0 pwl(0 0 {t_rise:.5g} 0 {t_rise + EDGE:.5g} {vdd})"
 
 
-def deck(corner, vdd, f_in, duty_in, band, code, vctrl0, tstop, step, wrfile, phase_step=0.0, t_step=None):
+def deck(corner, vdd, f_in, duty_in, band, code, vctrl0, tstop, step, wrfile, phase_step=0.0, t_step=None,
+         klu=True):
     """The top (blocks/gastrel.sp) with its four output loads, fed by the host clock, woken as the logic
     wakes it: codes held, cg = 1 while the line is empty, then arm, then rx_on; vctrl starts at vctrl0.
-    A phase_step (s, positive: the input later) moves every input edge after t_step."""
+    A phase_step (s, positive: the input later) moves every input edge after t_step. klu picks the KLU
+    solver over the default Sparse one."""
     parents = benchdeck.includes("dline", "regen", "ckload", "gastrel")
     ctl = ngspice.control_block(f"tran {step:.3g} {tstop:.5g}", wrfile, VECTORS)
     codes = {"band": band, "trim": code}
@@ -58,10 +65,7 @@ vdd vdd 0 {vdd}
 * nodes between off devices (band capacitors, trim legs) have no DC path: a 10 GOhm shunt a node (the
 * operating point at ff, -40 C, needs it; 35 pA at mid-window on vctrl)
 .option rshunt=1e10
-* KLU: the same time points and waveforms as the default Sparse solver (within 15 uV), 10-20 % faster.
-* Not at ff: there a deck started at the lock point (vctrl 0.411 V) found no operating point with KLU (gmin
-* and source stepping failed, singular matrix at the receiver's vbnl) and found it without.
-{"" if corner == "ff" else ".option klu"}
+{".option klu" if klu else "* default Sparse solver"}
 vss vss 0 0
 {benchdeck.host_clock(vdd, f_in, duty_in, "vss", phase_step=phase_step, t_step=t_step, tstop=tstop)}
 * wake, as the logic drives it: codes held, cg set while the line is empty, then arm, then rx_on

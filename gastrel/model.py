@@ -486,26 +486,12 @@ def dd_parse(log_text, c):
     return parse_points(log_text, "dd_point", 3, 1)[0]
 
 
-# An operating point that KLU did not find (the deck then runs again on Sparse)
-_NO_OP = re.compile(r"stepping failed|operating point failed|op failed|no convergence in dc", re.IGNORECASE)
-
-
 def _run(make, workdir, name, stops=0, klu=True, timeout_s=2400):
     """Run a block deck, make(klu) its text: with KLU, and again on Sparse when KLU found no operating point
     (gastrel/ngspice.py judges the log: a singular matrix passes only when a gmin or source stepping
     completes right after it; a deck that pauses at `stop` must pause exactly `stops` times). The time-out
     leaves room for seven decks at once beside the other benches of a whole sign-off run."""
-    try:
-        log, wall = ngspice.run(make(klu), workdir, name, timeout_s, stops=stops)
-        solver = "KLU" if klu else "Sparse"
-    except ngspice.SimulationError:
-        path = Path(workdir) / f"{name}.log"
-        if not (klu and path.exists() and _NO_OP.search(path.read_text())):
-            raise
-        path.replace(path.with_name(f"{name}_klu.log"))
-        print(f"# {name}: no operating point with KLU (its log {name}_klu.log), again with Sparse", flush=True)
-        log, wall = ngspice.run(make(False), workdir, name, timeout_s, stops=stops)
-        solver = "Sparse"
+    log, wall, solver = ngspice.run_klu(make, workdir, name, timeout_s, stops=stops, klu=klu)
     print(f"# {name}: {wall:.1f} s, {solver}", flush=True)
     return log, wall
 

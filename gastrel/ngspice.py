@@ -116,6 +116,32 @@ def run(deck_text, workdir, name, timeout_s, expected=None, stops=0):
     return proc.stdout, wall
 
 
+# An operating point that ngspice did not find (its gmin and source stepping failed)
+_NO_OP = re.compile(r"stepping failed|operating point failed|op failed|no convergence in dc", re.IGNORECASE)
+
+
+def no_operating_point(log_text):
+    """True when a run's log shows that ngspice found no operating point."""
+    return bool(_NO_OP.search(log_text))
+
+
+def run_klu(make, workdir, name, timeout_s, stops=0, klu=True):
+    """Run make(klu), the deck's text for a solver: with KLU first (klu True), and again on the default
+    Sparse solver when KLU found no operating point, its log kept as NAME_klu.log. Returns (log text, wall
+    seconds, solver). Any other failure raises as run() does."""
+    if klu:
+        try:
+            log, wall = run(make(True), workdir, name, timeout_s, stops=stops)
+            return log, wall, "KLU"
+        except SimulationError:
+            path = Path(workdir) / f"{name}.log"
+            if not (path.exists() and no_operating_point(path.read_text())):
+                raise
+            path.replace(path.with_name(f"{name}_klu.log"))
+    log, wall = run(make(False), workdir, name, timeout_s, stops=stops)
+    return log, wall, "Sparse"
+
+
 def check_reached(t_end, tstop, name):
     """Raise SimulationError unless a transient's last time point reaches its stop time (within 0.1 %)."""
     if not t_end >= 0.999 * tstop:

@@ -67,3 +67,12 @@ def test_a_transient_stopped_short_is_refused():
 def test_a_transient_with_no_end_time_is_refused():
     with pytest.raises(ngspice.SimulationError):
         ngspice.check_reached(float("nan"), 10e-9, "deck")
+
+
+def test_failed_source_stepping_is_no_operating_point():
+    text = "Note: Starting source stepping\nWarning: source stepping failed\n"
+    assert ngspice.no_operating_point(text)
+
+
+def test_completed_stepping_is_an_operating_point():
+    assert not ngspice.no_operating_point(SOURCE_STEPPED)

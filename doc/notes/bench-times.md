@@ -49,9 +49,25 @@ where the fitted loop predicts 23.
    note), and the receiver's rows lead the project's own, so that `rx`, the longest of its benches, starts
    before the short ones.
 
-**Not yet tried.** A longer time step than R15's 2 ps where a run is bound by its step cap (`rxdd`'s 1.6 GHz
-search, 1.7 ps a point on average, and the sweeps of `rx`), each confirmed against 2 and 1 ps at every corner.
-The sign-off stays CPU-bound: its spec group kept 8 cores busy for 4778 s in the whole run of 951a48d, about
-ten core-hours, so 30 minutes on 8 cores needs about a third of that simulation, and three fits a corner stay
-as long as `loop`, `agree` and `model` each re-measure what they need. Listed in `signoff/pending` as
-`bench-times`.
+5. The agreement inside `loop`, and cheaper decks where the step cap or a second start binds. The 3.2 GHz
+   transistor run of `loop` now ends in the input phase step (13.75 ns more), and the model's responses follow
+   it, so `agree`, its fit, its calibration and its two transistor runs are gone (note "Agreement inside the
+   loop bench"). The receiver's and the detector's fit decks each run in one transient,
+   on KLU with a Sparse fallback: the seven fit decks took 509 CPU-s against 604 at tt, paired (note "Fit decks
+   in one transient"). `rxdd`'s search runs at a 4 ps step cap at tt and ss and 3 ps at ff: 631 against 1030
+   CPU-s at tt (note "Step caps of the receiver benches"). `quad` reads both vctrl points of a seed in one transient at a 3 ps cap (2.5 ps
+   at ff): 760-795 CPU-s at tt, single-corner runs (note "The mismatch bench in one transient a seed"). The circuit
+   fault moved from the loop capacitor, which reran `agree` at every corner, to the pump's dn mirror on the
+   model bench's pump-offset row. `rx` stays at 2 ps: at 3 ps its 3.2 GHz trim step moves by 0.064 % of T,
+   too much against its 0.4 % row.
+
+   The whole sign-off run of ae483a9 (`bash .ci/run` on a fresh clone, nothing else on the machine) took
+   3307 s, spec 2673 s and faults 633 s, with 23,479 CPU-s in all. Its `loop` run at tt stopped: the 1.6 GHz
+   transistor deck found no operating point with KLU, since the new receiver fit moved that calibration's vctrl
+   a little. Every deck that tries KLU now runs again on Sparse when KLU finds no operating point, through one
+   function (`ngspice.run_klu`), as the fit and `rxdd` already did.
+
+**Left.** Each bench's wall time in that run was 1441-1873 s for `loop`, 926-1218 s for `quad`, 942-1106 s for
+`rxdd`, 932 s for `noise` at ss and 581-648 s for `rx` (two processes each), against the plan's 12 minutes a
+corner, and the whole run takes 55 minutes against its aim of 30. The budget of 4,500 s is met. Listed in
+`signoff/pending` as `bench-times`.
