@@ -31,7 +31,7 @@ a1.axhspan(-DELTA_PS, DELTA_PS, color="tab:green", alpha=0.12, label="lock windo
 a1.axhline(0, color="k", lw=0.5)
 a1.set_ylabel("phase error d4 − d0 (ps)")
 a1.legend(loc="lower right", fontsize=8)
-a1.set_title("gastrel loop bench, tt, 3.2 GHz, 40 % input: lock from the model's codes, then a 10 % input step (schematic)", fontsize=8)
+a1.set_title("gastrel loop, tt, 3.2 GHz, 40 % input: lock from the model's codes, then a 10 % step (schematic)", fontsize=8)
 a2.plot(w["time"] * 1e9, w["vctrl"], lw=0.8)
 a2.set_ylabel("vctrl (V)")
 a2.set_xlabel("time (ns)")

@@ -23,23 +23,6 @@ VECTORS = ["v(ckin)", "v(ckr)", "v(ckf)", "v(xrx.t1)", "v(xrx.t2)", "i(vmrx)"]
 NAMES = ["ckin", "ckr", "ckf", "t1", "t2", "irx"]
 
 
-def bit_sources(changes, vdd):
-    """PWL sources for trim_up[5:0] and trim_dn[5:0] from (time, code) pairs; 10 ps bit edges."""
-    lines = []
-    for word, sign in (("trim_up", 1), ("trim_dn", -1)):
-        for i in range(6):
-            pts, level = [], None
-            for t, code in changes:
-                bit = (max(sign * code, 0) >> i) & 1
-                if level is None:
-                    pts.append(f"0 {bit * vdd}")
-                elif bit != level:
-                    pts.append(f"{t:.6g} {level * vdd} {t + 10e-12:.6g} {bit * vdd}")
-                level = bit
-            lines.append(f"v{word}{i} {word}{i} 0 pwl({' '.join(pts)})")
-    return "\n".join(lines)
-
-
 def band_sources(band_at, vdd):
     """Band bits from a list of (time, band); 20 ps edges."""
     lines = []
@@ -75,6 +58,7 @@ def deck(name, vdd, f_in, duty_in, vctrl, codes, hold, band_at, rx_on, tstop):
     """One transient: host clock, vctrl, band, rx_on and a code schedule into the fixture."""
     period = 1 / f_in
     changes = [(code_time(k, hold, period), c) for k, c in enumerate(codes)]
+    trim = "\n".join(benchdeck.trim_pwl(changes, vdd))
     # when source stepping fails, the operating point is a 5 ns transient at 10 ps from the same nodeset
     # (ngspice's default, 100 ns steps for 10 us, stopped on a too small step at ff)
     ctl = ngspice.control_block(f"optran 1 0 1 10p 5n 0\ntran {STEP} {tstop:.6g}", f"{name}.dat", VECTORS)
@@ -99,7 +83,7 @@ vrxon rx_on 0 {rx_on}
 xs0 ckr d0 band2 band1 band0 vbn vbp vdd 0 dl_stage
 Cd0 d0 0 {{1f*wscale}}
 {band_sources(band_at, vdd)}
-{bit_sources(changes, vdd)}
+{trim}
 {ctl}
 .end
 """

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gastrel import measure, ngspice
+from gastrel import benchdeck, measure, ngspice
 from gastrel.window import VC_HI, VC_LO, VS_HI, VS_LO
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -351,24 +351,6 @@ def rx_code_time(k):
     return 20e-12 + RX_DUTY_IN * per + (RX_SETTLE + k * RX_HOLD - 0.1) * per
 
 
-def _rx_bit_sources(vdd):
-    """PWL sources of trim_up[5:0] (tu) and trim_dn[5:0] (td) stepping through RX_CODES; 10 ps bit edges."""
-    lines = []
-    for word, sign in (("u", 1), ("d", -1)):
-        for i in range(6):
-            pts, level = [], None
-            for k, code in enumerate(RX_CODES):
-                bit = (max(sign * code, 0) >> i) & 1
-                t = rx_code_time(k)
-                if level is None:
-                    pts.append(f"0 {bit * vdd}")
-                elif bit != level:
-                    pts.append(f"{t:.6g} {level * vdd} {t + 10e-12:.6g} {bit * vdd}")
-                level = bit
-            lines.append(f"v{word}{i} t{word}{i} 0 pwl({' '.join(pts)})")
-    return lines
-
-
 def rx_deck(vdd, j, klu=True):
     """Receiver on the line's bias: ckr duty for each trim code, at vctrl RX_VC[j]. One transient: the code
     steps a tenth of a period before the input falls and holds RX_HOLD periods, and each code's duty is
@@ -394,7 +376,8 @@ def rx_deck(vdd, j, klu=True):
              f"vbd2 band2 0 {b2 * vdd}", f"vbd1 band1 0 {b1 * vdd}", f"vbd0 band0 0 {b0 * vdd}",
              "* rx_on rises after the start, as the logic drives it",
              f"vrxon rx_on 0 pwl(0 0 0.3n 0 0.32n {vdd})",
-             f"* trim codes {' '.join(str(c) for c in RX_CODES)}", *_rx_bit_sources(vdd),
+             f"* trim codes {' '.join(str(c) for c in RX_CODES)}",
+             *benchdeck.trim_pwl([(rx_code_time(k), c) for k, c in enumerate(RX_CODES)], vdd, ("tu", "td")),
              "xbias vctrl vbn vbp ibias vdd 0 bias", "Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2",
              "xrx ckin rx_on tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vbn vbp band2 band1 band0 "
              "ckf ckr vdd 0 rx",

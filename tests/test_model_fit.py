@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from gastrel import benchdeck
 from gastrel import model as gm
 
 
@@ -242,16 +243,17 @@ def test_rx_codes_step_before_the_input_falls():
         assert phase == pytest.approx(gm.RX_SETTLE + k * gm.RX_HOLD - 0.1)
 
 
-def test_rx_bit_sources_spell_each_code():
+def test_rx_trim_sources_spell_each_code():
     vdd = 0.7
     levels = {}
-    for ln in gm._rx_bit_sources(vdd):
+    changes = [(gm.rx_code_time(k), c) for k, c in enumerate(gm.RX_CODES)]
+    for ln in benchdeck.trim_pwl(changes, vdd, ("tu", "td")):
         name, body = ln.split()[0], ln[ln.index("pwl(") + 4:-1].split()
         pts = np.array(body, dtype=float).reshape(-1, 2)
         levels[name] = pts
     for k, code in enumerate(gm.RX_CODES):
         t = gm.rx_code_time(k) + 0.5 / gm.RX_F
-        up = sum(int(np.interp(t, *levels[f"vu{i}"].T) > vdd / 2) << i for i in range(6))
-        dn = sum(int(np.interp(t, *levels[f"vd{i}"].T) > vdd / 2) << i for i in range(6))
+        up = sum(int(np.interp(t, *levels[f"vtu{i}"].T) > vdd / 2) << i for i in range(6))
+        dn = sum(int(np.interp(t, *levels[f"vtd{i}"].T) > vdd / 2) << i for i in range(6))
         assert up - dn == code and min(up, dn) == 0
 
