@@ -2,7 +2,8 @@ Design review record
 ====================
 
 The plan was reviewed twice before design work: once as first written (R1–R10) and once after the first
-release (R11–R24), with five more cases from a second reading of the plan (S1–S5). Every finding below
+release (R11–R24), with five more cases from a second reading of the plan (S1–S5). R36, R37 and R40 come
+from the review of the second and third releases and concern the sign-off itself. Every finding below
 was shown by a concrete failing case. This table keeps, for each, its severity, the fix or the reason for
 none, the test or run that shows it, and its state. A state names the run that gives its figure and says
 whether the figure comes from the schematic (transistors in ngspice) or from the model.
@@ -180,8 +181,11 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - An input phase step reaches d0 and d4 alike, so a model with no pump passes a 20 % agreement row.
      - high
      - ``agree`` also compares a decay from a ``vctrl`` offset; ``step_err_pct`` is the worse.
-     - ``agree`` (``model_agreement``)
-     - Built: ``agree`` prints the decay and the phase-step parts and judges the worse. Met at tt, ss and ff: 5.7 / 7.7 / 6.6 % (decay 5.2 / 6.9 / 6.6 %, phase step 5.7 / 7.7 / 6.2 %) after the model's fits were refitted to the transistors (``agree``, whole sign-off run of 3d6993c, schematic against model); the half loop capacitor fault (``cloop_half``) is caught by ``model_agreement`` at every corner, 52.6 / 43.4 / 96.6 % (signoff's faults check, same run).
+     - ``loop`` (``model_agreement``)
+     - Met inside ``loop``, which appends the phase step to its 3.2 GHz run after the judged cycles: 5.1 / 10.4 /
+       6.2 % at tt / ss / ff (decay 5.1 / 6.5 / 6.2 %, phase step 4.8 / 10.4 / 3.7 %; whole sign-off run of
+       af4a533, schematic against model; at ss the first pulse after the step runs 2.4 ps slower on transistors,
+       note "Agreement inside the loop bench"). Before, as a bench of its own: ``agree`` printed the decay and the phase-step parts and judges the worse. Met at tt, ss and ff: 5.7 / 7.7 / 6.6 % (decay 5.2 / 6.9 / 6.6 %, phase step 5.7 / 7.7 / 6.2 %) after the model's fits were refitted to the transistors (``agree``, whole sign-off run of 3d6993c, schematic against model); the half loop capacitor fault (``cloop_half``) is caught by ``model_agreement`` at every corner, 52.6 / 43.4 / 96.6 % (signoff's faults check, same run).
    * - S2
      - A band change while a trim node rises gives ``ckf`` an extra edge and the divider miscounts.
      - high
@@ -209,3 +213,33 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
        move ``rclk`` by at most 0.23 / 0.92 / 0.17 ps at tt / ss / ff, with no bad pulse (``strike``,
        single-corner runs, schematic); ``cg_strike_shift`` 0.007 / 0.015 / 0.005 ps (``regen``, whole
        sign-off run of 3d6993c, schematic). Strikes while ``cg`` = 0 are not run.
+   * - R36
+     - The sign-off costs nearly all of CI's time: 6,650 and 7,104 s of 7,200 s, and the model's fit ran 12
+       times a run.
+     - high
+     - The agreement inside ``loop``; the receiver's and the detector's fit decks in one transient each; KLU
+       with a Sparse fallback; ``rxdd`` and ``quad`` at larger step caps checked against 1 ps; ``quad``'s two
+       points of a seed in one transient; the circuit fault on the short ``model`` bench.
+     - the whole sign-off run; CI prints every bench run's wall and CPU seconds
+     - Met: 3358 s in all, spec 2590 s and faults 767 s, against 4,500 s (whole sign-off run of
+       af4a533). ``loop``, ``quad``, ``rxdd`` and ``noise`` still take over 12 minutes a corner there
+       (``bench-times`` in the pending list).
+   * - R37
+     - The divider, bias, detector and sampler benches carry no row, so the sign-off never runs them, and
+       signoff refuses a passives case for a deck that never names the parameter.
+     - medium
+     - Rows for all four; the passives' cases through a copy of each deck in ``make crossings``.
+     - the sign-off; ``make crossings``
+     - Built: the four benches run in the sign-off. ``div``, ``bias`` and ``dd`` meet their rows at tt, ss and
+       ff; the samplers' flags miss at ss and ff and their window misses 3 % of T at tt and ss (whole sign-off
+       run of af4a533, schematic; pending). The passives' cases are tabled in the margins document; the line
+       misses its duty shift with both spreads.
+   * - R40
+     - The budget ignores what the plan adds: a loop capacitor fault reruns ``loop`` at three corners, and a
+       phase step after settling adds to every ``loop`` run.
+     - medium
+     - Faults on short benches, counted in the run: the pump's dn mirror at twice its ratio on the model
+       bench's pump-offset row; the phase step appended to the 3.2 GHz run only.
+     - the faults check
+     - Met: the faults check took 767 s and caught all three faults; the dn-mirror fault moves the pump's
+       offset to −4.06 / −3.54 / −5.33 ps at tt / ss / ff against ±2 ps (whole sign-off run of af4a533).

@@ -28,39 +28,49 @@ tracks it. Its user guide is `doc/logic.md`; the behavioural model and the noise
 
 ## Results
 
+This change brings the whole sign-off within its budget. The model's agreement with the transistors now runs
+inside `loop`, after the 3.2 GHz run's judged cycles, so the separate `agree` bench and its second fit are
+gone. The receiver's and the detector's fit decks each run in one transient, `rxdd`'s search and `quad` run at
+larger step caps checked against 1 ps, `quad` reads both points of a seed in one transient, and the circuit
+fault now reruns the short `model` bench instead of the agreement. The divider, bias, detector and sampler
+benches carry rows again, so the sign-off runs them. The whole run took 3358 s (spec 2590 s, faults
+767 s) against the plan's 4,500 s and 7,104 s before (`doc/benches.md`, Run times).
+
 Second release: the control logic, the fitted behavioural model, the second cuts of the line, the bias, the
-pump clamps and the window monitor, the receiver's third cut, and the benches `logic`, `model`, `agree`,
-`rxdd` and `noise`. "Schematic" means transistors in ngspice, pre-layout; "model" means the behavioural loop
-fitted to block decks of the same run. No figure here comes from an extracted layout. Every figure in the
-first table comes from the whole sign-off run, `signoff run signoff/gastrel.toml` in `bash .ci/run` on a fresh
-clone of commit 3d6993c (the run that this release's figures name); after it only the pending list, the
-documents and the plots changed. `signoff/pending` gives the reason for every row not met.
+pump clamps and the window monitor, the receiver's third cut, and the benches `logic`, `model`, `rxdd` and
+`noise`. "Schematic" means transistors in ngspice, pre-layout; "model" means the behavioural loop fitted to
+block decks of the same run. No figure here comes from an extracted layout. Every figure in the first table
+comes from the whole sign-off run, `signoff run signoff/gastrel.toml` in `bash .ci/run` on a fresh clone of
+commit af4a533 (the run that these figures name); after it only the pending list, the documents, the plots and
+one refactor changed (the trim words' PWL sources of two decks, the same netlists but the sources' names). `signoff/pending` gives the reason for every row not met.
 
 | row (limit) | tt | ss | ff | bench, kind |
 |---|---|---|---|---|
 | lock on transistors, 3.2 GHz, 40 % input, from the model's codes (1) | **1** (from −39.9 ps, 12.8 % of T) | 1 (from +44.2 ps, 14.1 %) | 1 (from −39.8 ps, 12.7 %) | `loop`, schematic |
-| band, trim code and vctrl that the model's calibration found | 0, −48, 0.351 V | 0, −61, 0.266 V | 0, −39, 0.417 V | `loop`, model |
-| static phase error d0→d4 (≤ 5 ps) | 0.94 ps | 1.49 ps | 1.43 ps | `loop`, schematic |
-| worst output duty error at the model's code (≤ 1.5 %) | **0.10 %** | **0.85 %** | **0.47 %** | `loop`, schematic |
-| the model's duty error at that code | 1.02 % | 0.70 % | 1.33 % | `loop`, model |
-| power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 1.07 mW | 0.96 mW | 1.27 mW | `loop`, schematic |
-| lock on transistors at 1.6 GHz, 60 % input (1, own row) | 1 (from −84.5 ps, 13.5 %) | 1 (from −80.8 ps, 12.9 %) | 1 (from −85.5 ps, 13.7 %) | `loop`, schematic |
-| model against transistors, vctrl decay and input phase step (≤ 20 %) | **5.7 %** | **7.7 %** | **6.6 %** | `agree`, schematic against model |
+| band, trim code and vctrl that the model's calibration found | 0, −48, 0.351 V | 0, −61, 0.267 V | 0, −40, 0.413 V | `loop`, model |
+| static phase error d0→d4 (≤ 5 ps) | 0.94 ps | 1.49 ps | 1.41 ps | `loop`, schematic |
+| worst output duty error at the model's code (≤ 1.5 %) | **0.10 %** | **0.85 %** | **0.73 %** | `loop`, schematic |
+| the model's duty error at that code | 1.05 % | 0.71 % | 1.45 % | `loop`, model |
+| power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 1.07 mW | 0.96 mW | 1.28 mW | `loop`, schematic |
+| lock on transistors at 1.6 GHz, 60 % input (1, own row) | 1 (from −84.4 ps, 13.5 %) | 1 (from −81.7 ps, 13.1 %) | 1 (from −85.5 ps, 13.7 %) | `loop`, schematic |
+| model against transistors, vctrl decay and input phase step after the judged cycles (≤ 20 %) | **5.1 %** | **10.4 %** | **6.2 %** | `loop`, schematic against model |
+| model loop gain per cycle over the bands at vdd/2, fitted line and pump (0.04…0.35, own rows) | 0.131–0.286 | 0.099–0.235 | 0.141–0.275 | `model`, schematic decks |
+| the pump's zero-charge offset from the model's fit (±2 ps, own row) | +0.52 ps | +0.95 ps | −1.02 ps | `model`, schematic decks |
 | lowest frequency a band reaches, vctrl at the search thresholds (≤ 1.6 GHz) | 1.21 GHz | 1.08 GHz | 1.45 GHz | `dline`, schematic |
 | highest frequency a band reaches, same (≥ 3.2 GHz) | 3.80 GHz | 3.25 GHz | 4.46 GHz | `dline`, schematic |
 | least overlap of adjacent bands, same (≥ 10 %) | 72 % | 53 % | 80 % | `dline`, schematic |
 | least tuning of a band, same (≥ ±12 %, own row) | 20.2 % | 14.7 % | 23.4 % | `dline`, schematic |
 | duty shift a line stage (≤ 0.1 % of T, own row) | 0.019 % | 0.084 % | 0.087 % | `dline`, schematic |
 | loop gain per cycle over the bands at vdd/2 (0.04…0.35, own rows) | 0.13–0.27 | 0.11–0.24 | 0.15–0.29 | `dline`, schematic |
-| duty after the DCC search on transistors, 60 % input, worst of 1.6 and 3.2 GHz (≤ 1.5 %) | **0.18 %** | **0.52 %** | **0.54 %** | `rxdd`, schematic |
+| duty after the DCC search on transistors, 60 % input, worst of 1.6 and 3.2 GHz (≤ 1.5 %) | **0.16 %** | **0.50 %** | **0.59 %** | `rxdd`, schematic |
 | added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | **0.797 ps** | | `noise`, schematic estimate |
 | logic bench failures (0) | 0 of 387 checks | | | `logic`, model |
 | unknown outputs after reset, Icarus (0) | 0 | | | `logic` |
 | model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | 2 | `model`, model |
-| quadrature, mismatch seeds 1–10, line at T ± 2 ps (≤ 1.5 %) | 5.02 % | 3.31 % | 6.25 % | `quad`, schematic, single-corner runs |
-| strike, 5 fC on every node of one regenerator, 8 times a cycle, 3.2 and 1.6 GHz: bad pulses (0) | **0** | **0** | **0** | `strike`, schematic, single-corner runs |
-| strike: largest output edge shift (≤ 15 ps, stretch) | 9.74 ps | 15.87 ps | 8.28 ps | `strike`, schematic, single-corner runs |
-| chain strikes on p1, n1, on, op: rclk edges moved over T/10 (0, own row) | 0 | 0 | 0 | `regen`, schematic, single-corner runs |
+| quadrature, mismatch seeds 1–10, line at T ± 2 ps (≤ 1.5 %) | 5.03 % | 3.31 % | 6.25 % | `quad`, schematic |
+| strike, 5 fC on every node of one regenerator, 8 times a cycle, 3.2 and 1.6 GHz: bad pulses (0) | **0** | **0** | **0** | `strike`, schematic |
+| strike: largest output edge shift (≤ 15 ps, stretch) | 9.74 ps | 15.87 ps | 8.28 ps | `strike`, schematic |
+| chain strikes on p1, n1, on, op: rclk edges moved over T/10 (0, own row) | 0 | 0 | 0 | `regen`, schematic |
 | relock after 10 µs standby (≤ 5 ps) | — | — | — | `model` (fourth release) |
 | drain-and-arm enable and disable: runts, pulses with cg = 0, missed pulses (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `enable`, schematic |
 | rclk edge shift for a strike on the local cg net (≤ 15 ps) | 0.007 ps | 0.015 ps | 0.005 ps | `regen`, schematic |
@@ -70,13 +80,19 @@ documents and the plots changed. `signoff/pending` gives the reason for every ro
 | band change while the trim node rises: extra ckf edges, gate runts (0) | 0, 0 | 0, 0 | 0, 0 | `rx`, schematic |
 | pump clamps with up or dn held on, mV outside the window ends (10…50, own rows) | 18.9 / 26.3 | 24.8 / 32.0 | 21.8 / 25.2 | `pdcp`, schematic |
 | window monitor, worst trip offset of four thresholds (≤ 10 mV, own row) | 0.06 mV | 0.89 mV | 0.03 mV | `vmon`, schematic |
+| divider ratio after reset at 3.2 and 1.6 GHz (8 ± 0.01, own rows) | 8, 8 | 8, 8 | 8, 8 | `div`, schematic |
+| bias settles from a 0 V supply ramp (1, own row) | 1 | 1 | 1 | `bias`, schematic |
+| duty detector decides 48 % and 52 % right, chop 0 and 1 (1, own row) | 1 | 1 | 1 | `dd`, schematic |
+| window samplers' flags right at −20…+20 ps (1, own row) | 1 | **0** | **0** | `samp`, schematic |
+| window samplers' early and late side (3 % of T ± 10 %: 8.44–10.31 ps, own rows) | **15.5, 19.5 ps** | **28.5, 26.5 ps** | 8.5, **11.5 ps** | `samp`, schematic |
+| harmonic samplers h1 = 0, h3 = 1 at one period (own rows) | 0, 1 | 0, 1 | 0, 1 | `samp`, schematic |
 
-That run ended SIGNOFF FAIL on one item only: `random_jitter` stood on the pending list but was met (0.797
-ps), so its row was removed; every other failing item was on the list. Its faults check (1540 s) caught both
-planted faults: the logic's search starting from band 7 (`logic_bench`, 154 failures) and the loop capacitor
-at half its value (`model_agreement`, 52.6 / 43.4 / 96.6 % at tt / ss / ff). The whole sign-off took 5210 s.
+That run ended SIGNOFF OPEN: every failing item was on the pending list. Its faults check (767 s) caught all three planted faults: the logic's search starting from band 7
+(`logic_bench`), the regenerator's split-output inverters fed from the NAND's p-side net (`regen_strike_bad`)
+and the pump's dn source at twice its mirror ratio, which moves the pump's zero-charge offset to −4.06 / −3.54 /
+−5.33 ps at tt / ss / ff (`model_pump_offset`).
 
-At 1.6 GHz with 60 % input the outputs' duty sits 3.6 % (tt), 3.0 % (ss) and 4.0 % (ff) from 50 % in the
+At 1.6 GHz with 60 % input the outputs' duty sits 3.39 % (tt), 2.76 % (ss) and 3.74 % (ff) from 50 % in the
 same run: the model's receiver fit is made at 40 % input only, and no row judges duty at that point yet.
 The noise estimate's shares at ss are line 0.59, regenerator 0.35, receiver 0.22, bias 0.31 and pump
 0.15 ps (`noise`, schematic estimate); the total sits 0.003 ps under its limit, and `doc/noise.md` says
@@ -100,14 +116,15 @@ Blocks, from their own benches:
 The loop bench first fits the model to block decks at the corner, lets the model's logic calibrate at 3.2 GHz
 with 40 % input and at 1.6 GHz with 60 % input (band search, lock, outputs on, DCC search), and then runs the
 whole transistor deck from the band, trim code and vctrl that each calibration found, with vctrl offset for
-at least 10 % of T of phase error and the controls driven as on a wake. Run times of the whole sign-off run,
-on 8 cores shared by every bench, are in `doc/benches.md`. In the whole sign-off run of 5651048 the loop took
-34 to 42 minutes a corner and the whole run 7104 s, over the plan's 12 minutes a corner and 30 minutes in all
-(listed in `signoff/pending` as `bench-times`; the bench-times note has the rest). The model's block decks run
-at once: alone, `model` took 560 s at tt and `agree` 840 s at ss, with the same figures (single-corner runs).
+at least 10 % of T of phase error and the controls driven as on a wake. After the 3.2 GHz run's judged cycles
+the input steps 10 % of T later, and the model's response to the same decay and step is compared with it.
+Wall and CPU seconds of every bench run of the whole sign-off run, on 8 cores shared by every bench, are in
+`doc/benches.md`. In that run `loop` took 1362-1795 s a corner and `quad`, `rxdd` and `noise` 13 to 20
+minutes, over the plan's 12 minutes a corner, and the whole run 3358 s against its aim of 30 minutes
+(listed in `signoff/pending` as `bench-times`; the bench-times note has the rest).
 
-The lock transient at tt (`loop` bench, tt, schematic, from the model's codes, in the whole sign-off run
-above; generated by `benches/plot_loop.py`):
+The lock transient at tt and the input phase step after it (`loop` bench, tt, schematic, from the model's
+codes, in the whole sign-off run above; generated by `benches/plot_loop.py`):
 
 ![lock transient](doc/loop_lock_tt.png)
 
@@ -115,8 +132,9 @@ Tuning curves of the eight bands at tt (`dline` bench, tt, schematic, same run; 
 
 ![tuning curves](doc/dline_tuning.png)
 
-Third release: the margins. Its figures above and below come from single-corner runs of each bench
-(`signoff sim`, schematic) on the blocks of the second release, which this release leaves unchanged:
+Third release: the margins. Its figures below come from single-corner runs of each bench (`signoff sim`,
+schematic) on the blocks of the second release, which this release leaves unchanged, where they do not name
+the whole run above:
 
 - The strike campaign (`strike`) strikes 25 nets of one regenerator, 37 node and polarity cases, at eight
   times a cycle at 3.2 and 1.6 GHz, 592 strikes a corner, with a junction diode on each struck diffusion.
@@ -133,16 +151,19 @@ Third release: the margins. Its figures above and below come from single-corner 
   ss, not 3.2; at ss −40 °C it reaches 2.93 GHz and at ff 125 °C 0.665 V only down to 1.80 GHz; the
   receiver's trim step and dead windows miss at two crossings. Each miss is a row of `signoff/pending`.
   With doubled loads at tt, `rxdd` (0.589 %) and `rx` meet their rows; the random jitter estimate at ss
-  reads 0.826 ps, over its 0.8 ps; and `loop`, `agree` and `model` give no figure, since the model's fit
+  reads 0.826 ps, over its 0.8 ps; and `loop` and `model` give no figure, since the model's fit
   bisects the detector's threshold at the source's duty and the doubled loads move it to the edge of that
   span (single-corner runs, schematic).
 - The benches that broke at a crossing instead of measuring are mended: `dline` starts each band from the
   band before (at ss the first points of bands 5 to 7 now run at their own periods and read up to 8.3 ps longer;
   every row keeps its verdict, and g_max moves from 0.2418 to 0.2415), `dd` sets and judges the duty at the detector's inputs, and `div`, `samp` and `pdcp` find
-  their operating points at ss −40 °C. The divider, bias, detector and sampler benches still carry no row
-  (the sign-off is at CI's time limit), so it does not run them; run alone, the samplers' flags miss at ss
-  and ff, where their window is 28.5 ps and 8.5 ps wide against 15.5 ps at tt (single-corner runs; listed in
-  `signoff/pending`).
+  their operating points at ss −40 °C. The divider, bias, detector and sampler benches now carry rows (table
+  above); the samplers' flags miss at ss and ff, where their window is 28.5 ps and 8.5 ps wide against
+  15.5 ps at tt, and their window misses its 3 % of T at tt and ss (listed in `signoff/pending`).
+- The passives' spread now runs on every deck bench through a copy of its deck (`make crossings`, since
+  signoff refuses it for a deck that never names it): the line misses its duty shift in both cases, its band
+  tuning with the fast passives at ss and 3.2 GHz with the slow ones at ff, because the bias's reference
+  current moves about as 1/R² of its resistor (note "Line with the passives at the opposite spread").
 - The sizing tables (`make tables`, `doc/sizing.md`) give gm/ID, current a fin, gm/gds and fT of every
   device flavour the blocks use, and the delay of a line stage and of an inverter, at tt, ss and ff.
 - A second circuit fault: both split-output inverters of a regenerator fed from the NAND's p-side net,

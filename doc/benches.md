@@ -189,40 +189,34 @@ a time, at 3.2 GHz, and prints each device's share of the stage's and the regene
 
 ## Run times
 
-Wall times of one bench at one corner, on the 8-core machine shared with other runs (at most two of these
-benches' ngspice processes at a time), before and after the cuts of this release's last stretch. "Fit" is the
-model's block decks (`gastrel/model.py`), which `model`, `loop` and `agree` each run at the corner.
+The table gives the wall and CPU seconds of every bench run in the whole sign-off run of af4a533 (`bash .ci/run`
+on a fresh clone with nothing else on the machine), as CI prints them. The spec group's runs go side by side on
+8 cores, then the faults check reruns its benches on patched copies. Wall time runs from the first to the last
+file of the run's folder. CPU seconds are the run's own figure `cpu_s`: the bench's processes and the simulators
+they started, or a deck's ngspice read from `/proc`.
 
-| bench, corner | before (s) | after (s) | what the time goes to, after | cut |
-|---|---|---|---|---|
-| `loop`, tt | 1531 | 1589 | fit 881, logic build 22, calibrations 87 (3.2 GHz) and 211 (1.6 GHz), transistor runs 319 (22.4 ns) and 471 (33.7 ns), the two inputs in parallel | KLU: transistor runs 319 and 471 s against 398 and 523 s, the same figures; the fit ran slower beside other runs |
-| `agree`, tt | not run (1841–1901 in the last whole run) | not run in the kept two-run form; the one-run form took 1529: fit 870, logic build 20, calibration 81, model responses 13, transistor run 543 (29.6 ns) | KLU only; the one-run form was dropped |
-| `loop`, tt, after the second cuts of receiver and bias | — | 2028 | two inputs one after the other (`GASTREL_JOBS=1`): fit 803, logic build 18, calibrations 98 and 246, transistor runs 404 (23.4 ns) and 454 (33.7 ns) | KLU |
-| `enable`, ss | — | 181 | as at tt | as at tt |
-| `vmon`, ss | — | 86 | as at tt (worst offset 0.888 mV; 0.89 mV in the last whole run) | as at tt |
-| `dline`, tt | 491 | 373 | 32 sweep runs and 9 duty runs | no points at the window ends (no row reads them) |
-| `dline`, ss | 458 | 320 | as at tt; every row's figure the same as the deck before the cut on the same blocks (before the bias's final vbp diode) but g_max, 0.24247 against 0.24208 | as at tt |
-| `dline`, ff | — | 291 | as at tt | as at tt |
-| `pdcp`, tt | 286 | unchanged | two 60 ns clamp holds (the clamp rows read them), five charge runs, three sweeps | none |
-| `vmon`, tt | 160 | 85 | one 265 ns transient | ramps of ±12 mV in 60 ns for ±20 mV in 100 ns, at the same 0.4 mV a ns |
-| `quad`, tt | — | 889 | line runs 67, nominal runs 2 × 2, then 40 seed runs on two processes (about 35 s a 1.6 GHz run and 25 s a 3.2 GHz run beside other benches) | 2 ps step, KLU, three read periods from the third d4 edge |
-| `quad`, ss | — | 946 | line runs 78, nominal runs 2 × 2, then 40 seed runs and 3 longer reruns on two processes (about 45 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches) | 2 ps step, KLU, three read periods from the third d4 edge |
-| `quad`, ff | — | 1010 | as at ss; three runs fell back to Sparse | as at ss |
-| `quad`, tt, one run a seed (tried, not kept) | 889 | 548 | line runs 69, nominal runs 2 × 2, then 20 seed runs on two processes (about 40 s a 1.6 GHz run and 30 s a 3.2 GHz run beside other benches); one run fell back to Sparse | each seed read along the nominal's slopes, which reads its worst pair error 0.06 to 0.53 % of T low (tt, 3.2 GHz, seeds 1 to 4) |
-| `enable`, tt | 371 | 202 | one 11.6 ns transient at 1 ps | cg changes 2 ns after rx_on falls (the logic waits 5 ns), 11 enabled periods for 16; KLU |
-| `model`, tt, fit decks at once | 1553 in the whole run of 951a48d | 560 | fit 268 (line 268, dd 131 and 148, rx 93 and 94, pump 88, all at once), logic build 19 beside it, cold starts 263 (1.6 GHz) and 142 (3.2 GHz) at once | the fit's six decks and the two cold starts as parallel processes, the line's deck still whole; every figure as in the whole run |
-| `agree`, ss, fit decks at once | 1818 in the whole run of 951a48d | 840 | fit 315 (the line's deck), logic build 23 beside it, calibration 94, transistor runs 301 and 416 at once | as `model`; every figure as in the whole run |
+| bench | tt wall / CPU (s) | ss wall / CPU (s) | ff wall / CPU (s) |
+|---|---|---|---|
+| `loop` | 1404 / 1581 | 1362 / 1626 | 1795 / 1926 |
+| `model` | 773 / 968 | 784 / 1018 | 627 / 904 |
+| `quad` | 887 / 915 | 813 / 855 | 1195 / 1096 |
+| `rxdd` | 790 / 615 | 769 / 597 | 999 / 867 |
+| `rx` | 640 / 769 | 616 / 746 | 584 / 751 |
+| `noise` | — | 952 / 878 | — |
+| `dline` | 464 / 196 | 500 / 212 | 439 / 191 |
+| `strike` | 500 / 409 | 516 / 409 | 539 / 422 |
+| `pdcp` | 215 / 181 | 217 / 184 | 265 / 233 |
+| `enable` | 260 / 160 | 245 / 163 | 180 / 132 |
+| `dd` | 93 / 93 | 103 / 103 | 118 / 118 |
+| `vmon` | 71 / 56 | 63 / 53 | 58 / 58 |
+| `regen` | 75 / 52 | 60 / 44 | 59 / 45 |
+| `samp` | 56 / 56 | 47 / 47 | 51 / 51 |
+| `div` | 26 / 25 | 22 / 21 | 25 / 25 |
+| `bias` | 16 / 16 | 16 / 16 | 15 / 15 |
+| `logic` | 22 / 17 | — | — |
+| `logic` (fault logic_search_from_band7) | 28 / 19 | — | — |
+| `model` (fault cp_dn_mirror_double) | 423 / 984 | 385 / 946 | 379 / 967 |
+| `regen` (fault regen_chain_p_side) | 131 / 60 | 136 / 65 | 60 / 48 |
 
-The transistor runs of `loop` need what they run: the lock row judges the last 32 reference cycles, and the
-fitted loop sets the settling before them (30 cycles at 3.2 GHz, 15 at 1.6 GHz at tt); at tt the
-transistors settled within 2 ps in 26 cycles where the fitted loop predicted 23 (schematic, before the second
-cuts). Of `loop`'s and `agree`'s time,
-the fit was about 40 to 55 %, the model's two cold starts about 15 %, and the transistor runs the rest. The
-fit's decks now run as six processes at once, so that its wall time is that of the line's deck, 225 to 315 s;
-its CPU time is the same.
-
-In the whole sign-off run of commit 3d6993c (every bench at tt, ss and ff at once on 8 cores), the runs took
-(s, tt / ss / ff): `loop` 2001 / 2064 / 2167, `agree` 1657 / 1582 / 1667, `model` 1600 / 1573 / 1637, `rxdd`
-1218 / 1190 / 1385, `rx` 790 / 833 / 808 (two processes), `dline` 393 / 411 / 350, `pdcp` 434 / 397 / 411,
-`enable` 189 / 173 / 222, `vmon` 114 / 91 / 90, `regen` 45 / 41 / 49, `noise` 750 at ss and `logic` 14. The
-spec group took 3669 s and the faults check 1540 s (5210 s in all). The bench-times note says what was tried to bring them under 12 minutes a corner.
+The spec group took 2590 s and the faults check 767 s, 3358 s in all with 23,046 CPU-seconds. The
+bench-times note keeps the earlier whole runs and what each cut saved.

@@ -67,7 +67,11 @@ where the fitted loop predicts 23.
    a little. Every deck that tries KLU now runs again on Sparse when KLU finds no operating point, through one
    function (`ngspice.run_klu`), as the fit and `rxdd` already did.
 
-**Left.** Each bench's wall time in that run was 1441-1873 s for `loop`, 926-1218 s for `quad`, 942-1106 s for
-`rxdd`, 932 s for `noise` at ss and 581-648 s for `rx` (two processes each), against the plan's 12 minutes a
-corner, and the whole run takes 55 minutes against its aim of 30. The budget of 4,500 s is met. Listed in
+   The whole sign-off run of af4a533, with that fallback, took 3358 s: spec 2590 s and faults 767 s, with
+   23,046 CPU-s, and ended SIGNOFF OPEN. Its `loop` ran each 1.6 GHz deck at tt and both decks at ff on
+   Sparse.
+
+**Left.** In that run `loop` took 1362-1795 s a corner, `quad` 813-1195 s, `rxdd` 769-999 s and `noise`
+952 s at ss (wall, the spec group's runs side by side on 8 cores), against the plan's 12 minutes a corner, and
+the whole run takes 56 minutes against its aim of 30. The budget of 4,500 s is met. Listed in
 `signoff/pending` as `bench-times`.
