@@ -34,7 +34,8 @@ echo "== reset test: iverilog -g2012"
 rm -f "$out/reset.vvp"
 iverilog -g2012 -o "$out/reset.vvp" tb/ctrl_reset_tb.sv rtl/*.sv
 vvp -n "$out/reset.vvp" | tee "$out/reset.log"
-grep -Eq '^reset_unknown = [0-9]+$' "$out/reset.log" || { echo "logic: the reset test printed no count" >&2; exit 1; }
+grep -Eq '^reset_unknown = [0-9]+$' "$out/reset.log" || { echo "logic: the reset test printed no reset_unknown" >&2; exit 1; }
+grep -Eq '^reset_wrong = [0-9]+$' "$out/reset.log" || { echo "logic: the reset test printed no reset_wrong" >&2; exit 1; }
 
 echo "logic_wall_s = $(( ($(date +%s%N) - start) / 1000000000 ))"
 

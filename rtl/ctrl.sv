@@ -55,7 +55,7 @@ module ctrl #(
   logic              s_early, s_late, s_h1, s_h3, s_vc_lo, s_vc_hi, s_vs_lo, s_vs_hi, s_dd;
   logic              start, load, clear_loss;
   logic [2:0]        load_band;
-  logic signed [6:0] load_code, code, code_last;
+  logic signed [6:0] load_code, code, code_applied, code_last;
   logic              code_step;
   logic              lock_en, lost;
   logic              bs_run, bs_start, bs_step_go, bs_lock_en, bs_done, bs_fail;
@@ -80,7 +80,7 @@ module ctrl #(
   regs u_regs (
     .pclk, .lclk, .rst_n,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .rst_l_n, .status, .band, .code,
+    .rst_l_n, .status, .band, .code(code_applied),
     .stby(stby_reg), .start, .load, .clear_loss, .load_band, .load_code
   );
 
@@ -105,7 +105,8 @@ module ctrl #(
   dcc_search #(.DD_SETTLE_LCLK(DD_SETTLE_LCLK)) u_dcc_search (
     .clk(lclk), .rst_n(rst_l_n),
     .run(dcc_run), .start(dcc_start), .track(dcc_track), .dd_out(s_dd),
-    .load(dcc_load), .load_code, .code, .chop, .done(dcc_done), .sat(dcc_sat)
+    .load(dcc_load), .load_code, .code, .applied(code_applied), .chop, .done(dcc_done),
+    .sat(dcc_sat)
   );
 
   // Mark each trim step for the lock detector

@@ -59,6 +59,8 @@ module seq #(
   logic          go;
   logic [2:0]    go_band;
   logic          go_cg, go_preset, go_rearm;
+  logic          step_done;
+  logic          load_stby, start_kept;
 
   // Band search owns drain and arm while it runs
   assign bs_run    = (state == BAND);
@@ -70,41 +72,51 @@ module seq #(
   assign da_preset = (state == BAND) ? 1'b1 : go_preset;
   assign da_rearm  = (state == BAND) ? 1'b1 : go_rearm;
 
+  // A done pulse in the lclk that drain and arm takes a new request belongs to the request before.
+  assign step_done = da_done && !go;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state     <= BOOT;
-      count     <= '0;
-      go        <= 1'b0;
-      go_band   <= '0;
-      go_cg     <= 1'b0;
-      go_preset <= 1'b0;
-      go_rearm  <= 1'b0;
-      bs_start  <= 1'b0;
-      dcc_start <= 1'b0;
-      dcc_track <= 1'b0;
-      dcc_load  <= 1'b0;
-      cal_done  <= 1'b0;
-      cal_fail  <= 1'b0;
+      state      <= BOOT;
+      count      <= '0;
+      go         <= 1'b0;
+      go_band    <= '0;
+      go_cg      <= 1'b0;
+      go_preset  <= 1'b0;
+      go_rearm   <= 1'b0;
+      bs_start   <= 1'b0;
+      dcc_start  <= 1'b0;
+      dcc_track  <= 1'b0;
+      dcc_load   <= 1'b0;
+      cal_done   <= 1'b0;
+      cal_fail   <= 1'b0;
+      load_stby  <= 1'b0;
+      start_kept <= 1'b0;
     end else begin
-      go        <= 1'b0;
-      bs_start  <= 1'b0;
-      dcc_start <= 1'b0;
-      dcc_track <= 1'b0;
-      dcc_load  <= 1'b0;
-      count     <= count + 1'b1;
+      go         <= 1'b0;
+      bs_start   <= 1'b0;
+      dcc_start  <= 1'b0;
+      dcc_track  <= 1'b0;
+      dcc_load   <= 1'b0;
+      count      <= count + 1'b1;
 
-      if (stby && state != STBY_IN && state != STBY && state != LOAD) begin
+      // keep a start written in standby for the wake
+      if (start && (stby || state == STBY_IN || state == STBY)) start_kept <= 1'b1;
+
+      if (load) begin
+        // restored calibration: skip the searches; it replaces a kept start
+        dcc_load   <= 1'b1;
+        cal_done   <= 1'b1;
+        cal_fail   <= 1'b0;
+        load_stby  <= stby;
+        start_kept <= 1'b0;
+        drain(load_band, !stby, 1'b1, !stby);
+        state <= LOAD;
+      end else if (stby && state != STBY_IN && state != STBY && state != LOAD) begin
         // standby: drain with cg off, hold codes and vctrl
         drain(band, 1'b0, 1'b0, 1'b0);
         state <= STBY_IN;
-      end else if (load) begin
-        // restored calibration: skip the searches
-        dcc_load <= 1'b1;
-        cal_done <= 1'b1;
-        cal_fail <= 1'b0;
-        drain(load_band, !stby, 1'b1, !stby);
-        state <= LOAD;
-      end else if (start && state != STBY_IN && state != STBY) begin
+      end else if (start && !stby && state != STBY_IN && state != STBY) begin
         cold_start();
       end else begin
         case (state)
@@ -125,7 +137,7 @@ module seq #(
           // outputs on, then lock again
           ENABLE, WAKE: begin
             count <= '0;
-            if (da_done) state <= RELOCK;
+            if (step_done) state <= RELOCK;
           end
           // a lock at a window end needs another band
           RELOCK: begin
@@ -159,11 +171,11 @@ module seq #(
 
           // wake from held codes only with a valid calibration
           STBY_IN: begin
-            if (da_done) state <= STBY;
+            if (step_done) state <= STBY;
           end
           STBY: begin
             if (!stby) begin
-              if (cal_done) begin
+              if (cal_done && !start_kept && !start) begin
                 drain(band, 1'b1, 1'b0, 1'b1);
                 state <= WAKE;
               end else begin
@@ -172,14 +184,21 @@ module seq #(
             end
           end
 
+          // a standby change during the load redirects its drain
           LOAD: begin
             count <= '0;
-            if (da_done && stby) state <= STBY;
-            else if (da_done) state <= RELOCK;
+            if (stby != load_stby) begin
+              load_stby <= stby;
+              drain(go_band, !stby, 1'b1, !stby);
+            end else if (step_done && stby) begin
+              state <= STBY;
+            end else if (step_done) begin
+              state <= RELOCK;
+            end
           end
 
           FAIL_IN: begin
-            if (da_done) state <= FAIL;
+            if (step_done) state <= FAIL;
           end
           FAIL: ;
 
@@ -190,10 +209,11 @@ module seq #(
 
   // A search clears the calibration; loss of lock takes this path too.
   task automatic cold_start();
-    cal_done <= 1'b0;
-    cal_fail <= 1'b0;
-    bs_start <= 1'b1;
-    state    <= BAND;
+    cal_done   <= 1'b0;
+    cal_fail   <= 1'b0;
+    start_kept <= 1'b0;
+    bs_start   <= 1'b1;
+    state      <= BAND;
   endtask
 
   task automatic drain(input logic [2:0] next_band, input logic next_cg, input logic next_preset,

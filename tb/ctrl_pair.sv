@@ -40,7 +40,10 @@ module ctrl_pair (
   output logic [3:0]  seq_state,
   output logic [2:0]  band_state,
   output logic [2:0]  dcc_state,
-  output logic [2:0]  drain_state
+  output logic [2:0]  drain_state,
+  output logic [6:0]  code_applied,
+  output logic [6:0]  cross_plain,
+  output logic [6:0]  cross_chop
 );
 
   ctrl u_ctrl (.*);
@@ -50,6 +53,11 @@ module ctrl_pair (
   assign band_state  = u_ctrl.u_band_search.state;
   assign dcc_state   = u_ctrl.u_dcc_search.state;
   assign drain_state = u_ctrl.u_drain_arm.state;
+
+  // applied trim code and the two crossings that tracking follows
+  assign code_applied = u_ctrl.u_dcc_search.applied;
+  assign cross_plain  = u_ctrl.u_dcc_search.cross_plain;
+  assign cross_chop   = u_ctrl.u_dcc_search.cross_chop;
 
   // same inputs through the single vector, register bus idle
   ctrl_cosim u_cosim (

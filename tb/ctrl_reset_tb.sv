@@ -19,7 +19,7 @@ module ctrl_reset_tb;
   logic        pready, pslverr;
   logic [25:0] dout;
 
-  int unknown = 0;
+  int unknown = 0, wrong = 0;
 
   ctrl dut (.*);
 
@@ -46,33 +46,72 @@ module ctrl_reset_tb;
     if (counted) unknown += n;
   endtask
 
+  // Count output bits that differ from their value after reset: every output 0 but pready. After the
+  // release, the band search's first drain and arm: vc_preset on the 6th to 13th lclk rise, arm from
+  // the 15th and rx_on from the 16th (edge 0 is reset).
+  task automatic count_wrong(input string when, input int edge_n);
+    logic [27:0] outs, want;
+    int n = 0;
+    outs = {arm, rx_on, vc_preset, cg, chop, band, trim_up, trim_dn, locked, cal_done, cal_fail, dcc_sat,
+            low_margin, loss, pready, pslverr};
+    want = '0;
+    want[27] = edge_n >= 15;
+    want[26] = edge_n >= 16;
+    want[25] = edge_n >= 6 && edge_n <= 13;
+    want[1]  = 1'b1;
+    for (int i = 0; i < 28; i++) if (outs[i] !== want[i]) n++;
+    for (int i = 0; i < 32; i++) if (prdata[i] !== 1'b0) n++;
+    for (int i = 0; i < 26; i++) if (dout[i] !== (i >= 23 ? want[i + 2] : 1'b0)) n++;
+    if (n != 0 || edge_n == 0) $display("  %s: %0d output bits of ctrl and ctrl_cosim off their reset values", when, n);
+    wrong += n;
+  endtask
+
+  // Check the first 24 lclk after a release
+  task automatic after_release(input string which);
+    for (int n = 1; n <= 24; n++) begin
+      @(posedge lclk);
+      #0.6 count_wrong($sformatf("%s, lclk rise %0d", which, n), n);
+    end
+    $display("  %s: 24 lclk checked", which);
+  endtask
+
   initial begin
     // flops power up unknown; assert between clock edges
     $display("reset test: rst_n asserted at 1.1 ns, between clock edges");
     #1.0 count_unknown("before reset (not counted)", 1'b0);
     #0.1 rst_n = 1'b0;
     #0.1 count_unknown("0.1 ns after rst_n falls");
+    count_wrong("0.1 ns after rst_n falls", 0);
 
     // each register's read-back while in reset
     for (int a = 0; a < 16; a += 4) begin
       paddr = a[3:0];
       #1 count_unknown($sformatf("in reset, address 0x%0h", a));
+      count_wrong($sformatf("in reset, address 0x%0h", a), 0);
     end
     paddr = 4'd0;
     #50 count_unknown("after 20 lclk in reset");
+    count_wrong("after 20 lclk in reset", 0);
 
     // release between edges, then run
     #0.6 rst_n = 1'b1;
+    after_release("first release");
     #100 count_unknown("100 ns after release");
     for (int a = 0; a < 16; a += 4) begin
       paddr = a[3:0];
       #1 count_unknown($sformatf("running, address 0x%0h", a));
     end
+    paddr = 4'd0;
 
-    // assert again mid-cycle
+    // assert again mid-cycle, in the band search
     #3.3 rst_n = 1'b0;
     #0.1 count_unknown("reset asserted again");
+    count_wrong("reset asserted again", 0);
+    #20 count_wrong("8 lclk into the second reset", 0);
+    #0.6 rst_n = 1'b1;
+    after_release("second release");
     $display("reset_unknown = %0d", unknown);
+    $display("reset_wrong = %0d", wrong);
     $finish;
   end
 

@@ -35,6 +35,8 @@ struct Analog {
   double skew_ps = 0.0;    // static d4-to-d0 offset seen by the window samplers
   double pump_scale = 1.0; // loop gain multiplier
   double dd_offset = 0.008;
+  double glitch_ps = 0.0;  // extra edge shift the window samplers see in the lclk after a trim step
+  int glitch_left = 0;
   double vctrl = 0.35;
   int pairing = 1;         // reference periods between the edges the PFD compares
   int code_last = 0;
@@ -42,8 +44,7 @@ struct Analog {
   double rc1 = 0.0, rc2 = 0.0;
   double delay_ps = 0.0, error_ps = 0.0;
 
-  // samplers since the last lclk edge (the worst cycle is handed on)
-  bool early_acc = false, late_acc = false, h1_acc = false, h3_all = true, edges = false;
+  // samplers' flops: each reference cycle's decision, held while the line is stopped
   bool early = false, late = false, h1 = false, h3 = true;
 
   double period_ps() const { return 1000.0 / freq_ghz; }
@@ -73,6 +74,7 @@ struct Analog {
 
     if (c->vc_preset) vctrl += (V_PRESET - vctrl) * (1.0 - std::exp(-t / TAU_PRESET_PS));
 
+    if (code != code_last) glitch_left = 8;
     if (c->rx_on) {
       // a trim step moves this cycle's rising edge of ckr by the duty change
       error_ps = delay_ps - pairing * t + (code - code_last) * TRIM_STEP * t;
@@ -82,16 +84,16 @@ struct Analog {
       }
 
       // window samplers
-      const double seen = error_ps + skew_ps;
-      early_acc |= seen < -DELTA_PS;
-      late_acc |= seen > DELTA_PS;
+      const double seen = error_ps + skew_ps + (glitch_left > 0 ? glitch_ps : 0.0);
+      early = seen < -DELTA_PS;
+      late = seen > DELTA_PS;
 
       // harmonic samplers as the samp bench shows them: one period 0/1, two periods 1/0
       const long periods = std::lround(delay_ps / t);
-      h1_acc |= periods >= 2;
-      h3_all &= periods == 1;
-      edges = true;
+      h1 = periods >= 2;
+      h3 = periods == 1;
     }
+    if (glitch_left > 0) --glitch_left;
     code_last = code;
 
     // duty detector: outputs off give it a DC level
@@ -99,18 +101,6 @@ struct Analog {
     const double a = 1.0 - std::exp(-t / TAU_RC_PS);
     rc1 += (duty - rc1) * a;
     rc2 += (rc1 - rc2) * a;
-  }
-
-  void latch_samplers() {
-    if (edges) {
-      early = early_acc;
-      late = late_acc;
-      h1 = h1_acc;
-      h3 = h3_all;
-    }
-    early_acc = late_acc = h1_acc = false;
-    h3_all = true;
-    edges = false;
   }
 
   bool dd_decision(bool chop) const { return rc2 - 0.5 + (chop ? -dd_offset : dd_offset) > 0.0; }
@@ -161,13 +151,17 @@ struct Bench {
   int dcc_state() const { return dut->dcc_state; }
   int drain_state() const { return dut->drain_state; }
   int code() const { return (int)dut->trim_up - (int)dut->trim_dn; }
+  static int signed7(unsigned v) { return (v & 0x40) ? (int)v - 128 : (int)v; }
+  int applied() const { return signed7(dut->code_applied); }
+  int cross_plain() const { return signed7(dut->cross_plain); }
+  int cross_chop() const { return signed7(dut->cross_chop); }
 
   void check(bool ok, const char* what) {
     ++checks;
     if (!ok) {
       ++failures;
-      std::printf("    FAIL: %s (t %.2f us, band %d, vctrl %.3f V, code %d)\n", what, now_ps * 1e-6, dut->band,
-                  an.vctrl, code());
+      std::printf("    FAIL: %s (t %.2f us, band %d, vctrl %.3f V, code %d, applied %d)\n", what, now_ps * 1e-6,
+                  dut->band, an.vctrl, code(), applied());
     }
   }
 
@@ -200,8 +194,7 @@ struct Bench {
 
     const int phase = ref_cycles % 8;
     if (phase == 0) {
-      // comparators decided at the last edge, samplers of the last eight cycles
-      an.latch_samplers();
+      // comparators decided at the last edge, samplers at the last reference cycle
       drive_inputs();
       dut->lclk = 1;
       dut->eval();
@@ -361,6 +354,11 @@ int expected_code(double duty) { return (int)std::lround((0.5 - duty) / TRIM_STE
 
 constexpr long CAL_MAX_LCLK = 20000;  // 8 bands judged in full is about 2200 lclk
 
+// Tracking as the logic guide states it: a +0.7 % duty step followed within this, and the outputs at a
+// crossing's code for at most this share of lclk
+constexpr long TRACK_TIME_LCLK = 1024;
+constexpr double EXCURSION_MAX = 0.06;
+
 // register map
 constexpr int R_CTRL = 0x0, R_STATUS = 0x4, R_CODES = 0x8, R_LOAD = 0xC;
 constexpr uint32_t C_STBY = 1, C_START = 2, C_LOAD = 4, C_CLEAR_LOSS = 8;
@@ -382,14 +380,14 @@ void cold_start_checks(Bench& b, double ghz, double duty, const char* tag) {
   const bool done = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
   std::printf("    %s: %.1f GHz, %.0f %% in: band %d (expected %d), vctrl %.3f V, D/T %.3f, code %d (expected %d), "
               "%.2f us\n", tag, ghz, duty * 100, b.dut->band, expected_band(ghz), b.an.vctrl,
-              b.an.delay_ps / b.an.period_ps(), b.code(), expected_code(duty), (b.now_ps - t0) * 1e-6);
+              b.an.delay_ps / b.an.period_ps(), b.applied(), expected_code(duty), (b.now_ps - t0) * 1e-6);
   b.check(done && b.dut->cal_done, "cal_done after cold start");
   b.check(!b.dut->cal_fail, "no cal_fail");
   b.check(b.dut->band == expected_band(ghz), "band is the lowest one holding T inside the search thresholds");
   b.check(b.dut->locked && b.dut->cg && b.dut->arm && b.dut->rx_on, "locked with cg, arm and rx_on high");
   b.check(std::lround(b.an.delay_ps / b.an.period_ps()) == 1, "line at one period");
   b.check(std::abs(b.an.error_ps) < DELTA_PS, "phase error inside the window");
-  b.check(std::abs(b.code() - expected_code(duty)) <= 1, "DCC code within one step of the right code");
+  b.check(std::abs(b.applied() - expected_code(duty)) <= 1, "DCC code within one step of the right code");
   b.check(!b.dut->low_margin && !b.dut->loss && !b.dut->dcc_sat, "no low_margin, loss or dcc_sat");
   b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "band search starts from band 0");
   b.check(std::is_sorted(b.bands_preset.begin(), b.bands_preset.end()), "bands only grow");
@@ -413,7 +411,7 @@ void case_cold(Bench& b, double ghz, double duty, double pump) {
   b.clear_watch();
   b.run_lclk(2000);
   b.check(b.dut->locked && b.loss_events == 0 && b.presets == 0, "holds lock in tracking, no search");
-  b.check(std::abs(b.code() - expected_code(duty)) <= 1, "tracking keeps the code");
+  b.check(std::abs(b.applied() - expected_code(duty)) <= 1, "tracking keeps the code");
 }
 
 void case_sweep(Bench& b, double pump) {
@@ -425,13 +423,13 @@ void case_sweep(Bench& b, double pump) {
     const bool done = b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
     const bool ok = done && b.dut->cal_done && b.dut->locked && b.dut->cg && b.dut->band == expected_band(ghz) &&
                     std::lround(b.an.delay_ps / b.an.period_ps()) == 1 &&
-                    std::abs(b.code() - expected_code(duty)) <= 1 && !b.bands_preset.empty() &&
+                    std::abs(b.applied() - expected_code(duty)) <= 1 && !b.bands_preset.empty() &&
                     b.bands_preset.front() == 0;
     ++runs;
     good += ok;
     if (!ok)
       std::printf("    %.1f GHz, %.1f %%: band %d (expected %d), code %d (expected %d), cal_done %d\n", ghz,
-                  duty * 100, b.dut->band, expected_band(ghz), b.code(), expected_code(duty), b.dut->cal_done);
+                  duty * 100, b.dut->band, expected_band(ghz), b.applied(), expected_code(duty), b.dut->cal_done);
     b.check(ok, "cold start in the expected band with the right code");
   }
   std::printf("    %d of %d frequencies calibrated as expected\n", good, runs);
@@ -583,12 +581,12 @@ void case_loss(Bench& b) {
   b.hook = nullptr;
   std::printf("    step to 2.4 GHz: loss events %d, bands", b.loss_events);
   for (int band : b.bands_preset) std::printf(" %d", band);
-  std::printf(", final band %d, code %d\n", b.dut->band, b.code());
+  std::printf(", final band %d, code %d\n", b.dut->band, b.applied());
   b.check(b.loss_events == 1 && b.dut->loss, "loss flagged once, sticky");
   b.check(cg_dropped, "cg off for the search");
   b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "search from band 0");
   b.check(b.dut->cal_done && b.dut->band == expected_band(2.4) && b.dut->locked, "relocked in the 2.4 GHz band");
-  b.check(std::abs(b.code() - expected_code(0.45)) <= 1, "DCC searched again");
+  b.check(std::abs(b.applied() - expected_code(0.45)) <= 1, "DCC searched again");
 }
 
 void case_dcc(Bench& b, double duty, double offset, bool saturates) {
@@ -607,16 +605,16 @@ void case_dcc(Bench& b, double duty, double offset, bool saturates) {
   b.run_lclk(500);
   b.hook = nullptr;
   std::printf("    %.0f %% in, detector offset %+.1f %%: code %d (right %d), dcc_sat %d, %d code steps, loss %d\n",
-              duty * 100, offset * 100, b.code(), expected_code(duty), b.dut->dcc_sat, steps, b.loss_events);
+              duty * 100, offset * 100, b.applied(), expected_code(duty), b.dut->dcc_sat, steps, b.loss_events);
   b.check(b.dut->cal_done, "cal_done after the DCC search");
   b.check(steps >= 7, "SAR stepped the code");
   b.check(b.loss_events == 0 && !b.dut->loss && b.dut->locked, "no loss while codes step");
   if (saturates) {
     b.check(b.dut->dcc_sat, "dcc_sat on an out-of-range duty");
-    b.check(std::abs(b.code()) == 63, "code at the end of its range");
+    b.check(std::abs(b.applied()) == 63, "code at the end of its range");
   } else {
     b.check(!b.dut->dcc_sat, "no dcc_sat");
-    b.check(std::abs(b.code() - expected_code(duty)) <= 1, "chopped mean within one step of the right code");
+    b.check(std::abs(b.applied() - expected_code(duty)) <= 1, "chopped mean within one step of the right code");
   }
 }
 
@@ -631,16 +629,16 @@ void case_load_standby(Bench& b) {
   b.clear_watch();
   b.run_until([&] { return b.dut->locked && b.seq_state() == TRACK; }, 2000);
   std::printf("    loaded band %d code %d: band %d, code %d, cal_done %d, locked %d\n", band, code, b.dut->band,
-              b.code(), b.dut->cal_done, b.dut->locked);
+              b.applied(), b.dut->cal_done, b.dut->locked);
   b.check(b.dut->cal_done && b.dut->locked && b.dut->cg, "loaded codes lock with outputs on");
-  b.check(b.dut->band == band && std::abs(b.code() - code) <= 1, "loaded codes in use");
+  b.check(b.dut->band == band && std::abs(b.applied() - code) <= 1, "loaded codes in use");
   b.check(b.bands_preset == std::vector<int>{band}, "no search after the load, one preset in the loaded band");
-  b.check(b.apb_read(R_CODES) == codes_word(b.dut->band, b.code()), "CODES reads back band and trim code");
+  b.check(b.apb_read(R_CODES) == codes_word(b.dut->band, b.applied()), "CODES reads back band and trim code");
 
   // standby from the pin, then wake
   for (int via_reg = 0; via_reg < 2; ++via_reg) {
     const char* how = via_reg ? "register" : "pin";
-    const int held_code = b.code();
+    const int held_code = b.applied();
     b.clear_watch();
     if (via_reg) b.apb_write(R_CTRL, C_STBY);
     else b.stby_pin = true;
@@ -650,7 +648,8 @@ void case_load_standby(Bench& b) {
     std::printf("    standby (%s): cg %d arm %d rx_on %d, vctrl %.3f -> %.3f V\n", how, b.dut->cg, b.dut->arm,
                 b.dut->rx_on, v_held, b.an.vctrl);
     b.check(!b.dut->cg && !b.dut->arm && !b.dut->rx_on, "standby drains with cg off");
-    b.check(b.dut->band == band && b.code() == held_code && b.dut->cal_done, "codes and cal_done held");
+    b.check(b.dut->band == band && b.code() == held_code && b.applied() == held_code && b.dut->cal_done,
+            "codes and cal_done held");
     b.check(std::abs(b.an.vctrl - v_held) < 1e-6, "vctrl held");
     if (via_reg) b.apb_write(R_CTRL, 0);
     else b.stby_pin = false;
@@ -658,7 +657,7 @@ void case_load_standby(Bench& b) {
     b.run_until([&] { return ++to_rx_on, b.dut->rx_on; }, 100);
     const bool relocked = b.run_until([&] { return ++to_locked, b.dut->locked; }, 400);
     std::printf("    wake: rx_on and cg after %ld lclk, locked after %ld more; cg %d, band %d, code %d, presets %d\n",
-                to_rx_on, to_locked, b.dut->cg, b.dut->band, b.code(), b.presets);
+                to_rx_on, to_locked, b.dut->cg, b.dut->band, b.applied(), b.presets);
     b.check(relocked && b.dut->cg, "wake relocks from held codes with cg = 1");
     b.check(b.presets == 0 && b.band_changes == 0 && b.dut->cal_done, "no search on wake");
     b.run_lclk(10);
@@ -680,10 +679,10 @@ void case_stby_in_search(Bench& b, SeqState during) {
   b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
   std::printf("    standby during %s (code %d held): wake bands", during == BAND ? "band search" : "DCC search", trial);
   for (int band : b.bands_preset) std::printf(" %d", band);
-  std::printf(", band %d, code %d (right %d)\n", b.dut->band, b.code(), expected_code(0.42));
+  std::printf(", band %d, code %d (right %d)\n", b.dut->band, b.applied(), expected_code(0.42));
   b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "wake restarts calibration from band 0");
   b.check(b.dut->cal_done && b.dut->band == expected_band(2.4), "recalibrated band");
-  b.check(std::abs(b.code() - expected_code(0.42)) <= 1, "recalibrated code, not the trial one");
+  b.check(std::abs(b.applied() - expected_code(0.42)) <= 1, "recalibrated code, not the trial one");
 }
 
 void case_registers(Bench& b) {
@@ -698,7 +697,7 @@ void case_registers(Bench& b) {
                         (b.dut->dcc_sat << 4) | (b.dut->low_margin << 5) | (b.dut->cg << 7);
   std::printf("    STATUS 0x%02x (outputs 0x%02x), CODES 0x%04x\n", status, want, b.apb_read(R_CODES));
   b.check(status == want, "STATUS matches the outputs");
-  b.check(b.apb_read(R_CODES) == codes_word(b.dut->band, b.code()), "CODES matches band and trim code");
+  b.check(b.apb_read(R_CODES) == codes_word(b.dut->band, b.applied()), "CODES matches band and trim code");
   b.apb_write(R_CTRL, C_STBY);
   b.check((b.apb_read(R_CTRL) & 1) == 1, "CTRL standby bit reads back");
   b.run_lclk(20);
@@ -706,6 +705,245 @@ void case_registers(Bench& b) {
   b.apb_write(R_CTRL, 0);
   b.run_until([&] { return b.dut->locked; }, 400);
   b.check((b.apb_read(R_CTRL) & 1) == 0 && b.dut->locked, "standby bit cleared, relocked");
+}
+
+// Calibrated from a cold start, tracking
+void calibrate(Bench& b, double ghz, double duty, double offset) {
+  start_at(b, ghz, duty);
+  b.an.dd_offset = offset;
+  b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+}
+
+// Crossings of the detector's plain and chopped decisions, in trim codes
+double plain_crossing(const Analog& an) { return (0.5 - an.dd_offset - an.duty_in) / TRIM_STEP; }
+double chopped_crossing(const Analog& an) { return (0.5 + an.dd_offset - an.duty_in) / TRIM_STEP; }
+
+void case_track_loss(Bench& b, double offset, double glitch_ps) {
+  // tracking moves the trim code, then the input doubles: the held line is two periods long
+  calibrate(b, 1.6, 0.45, offset);
+  b.an.glitch_ps = glitch_ps;
+  b.check(b.dut->cal_done && b.dut->band == expected_band(1.6), "calibrated at 1.6 GHz");
+  b.clear_watch();
+  int changes = 0, windows = 0, last = b.code();
+  long n = 0, last_window = -1;
+  b.hook = [&] {
+    if (b.code() != last) {
+      ++changes;
+      if (n / 16 != last_window) ++windows;
+      last_window = n / 16;
+    }
+    last = b.code();
+    ++n;
+    return false;
+  };
+  b.run_lclk(3000);
+  b.hook = nullptr;
+  std::printf("    offset %+.2f %%, sampler disturbance %.0f ps after a trim step: %d code changes in 3000 lclk, "
+              "in %d of its 16-lclk windows; applied %d (right %d), crossings %d and %d\n", offset * 100, glitch_ps,
+              changes, windows, b.applied(), expected_code(0.45), b.cross_plain(), b.cross_chop());
+  b.check(changes > 0, "tracking changes the trim code");
+  b.check(b.dut->locked && b.loss_events == 0 && !b.dut->loss, "no loss while tracking");
+  b.check(std::abs(b.applied() - expected_code(0.45)) <= 1, "applied code within one step of the right code");
+
+  b.clear_watch();
+  b.an.set_freq(3.2);
+  std::printf("    step to 3.2 GHz: D/T %.3f\n", b.an.delay_ps / b.an.period_ps());
+  b.check(std::lround(b.an.delay_ps / b.an.period_ps()) == 2, "line at two periods");
+  b.run_lclk(200);
+  b.check(b.loss_events == 1 && b.dut->loss && !b.dut->cal_done, "loss seen at two periods while tracking");
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "full search from band 0");
+  b.check(b.dut->cal_done && b.dut->band == expected_band(3.2) &&
+              std::lround(b.an.delay_ps / b.an.period_ps()) == 1, "relocks in the 3.2 GHz band at one period");
+}
+
+void case_loss_in_dcc(Bench& b) {
+  // the input doubles during the DCC search, which changes the trim code in every window
+  start_at(b, 1.6, 0.45);
+  b.run_until([&] { return b.seq_state() == DCC; }, CAL_MAX_LCLK);
+  b.run_lclk(20);
+  b.clear_watch();
+  b.an.set_freq(3.2);
+  long to_loss = 0;
+  const bool seen = b.run_until([&] { return ++to_loss, b.dut->loss; }, 48);
+  std::printf("    step to 3.2 GHz during the DCC search: D/T %.3f, loss after %ld lclk, DCC state %d\n",
+              b.an.delay_ps / b.an.period_ps(), to_loss, b.dcc_state());
+  b.check(seen && b.loss_events == 1, "loss seen within three windows while the SAR steps the code");
+  b.run_until([&] { return b.dut->cal_done; }, CAL_MAX_LCLK);
+  b.check(b.dut->cal_done && b.dut->band == expected_band(3.2) && !b.bands_preset.empty() &&
+              b.bands_preset.front() == 0, "calibrated again from band 0 in the 3.2 GHz band");
+}
+
+// Lclk after the duty step from which the applied code stays within one step, and whether every
+// expectation held
+struct Follow {
+  long lclk;
+  bool ok;
+};
+
+Follow track_follow(Bench& b, double ghz, double offset, long hold_lclk, bool judge);
+
+void case_track_follow(Bench& b, double ghz, double offset) { track_follow(b, ghz, offset, 2000, true); }
+
+void case_track_phases(Bench& b) {
+  // the duty step at every lclk of 512, the period of the crossings' dither
+  long worst = 0, sum = 0;
+  int bad = 0;
+  for (int k = 0; k < 512; ++k) {
+    const Follow follow = track_follow(b, 1.6, 0.008, 2000 + k, false);
+    sum += follow.lclk;
+    worst = std::max(worst, follow.lclk);
+    bad += !follow.ok;
+  }
+  std::printf("    within one step of the right code after %ld lclk at worst, %.0f lclk on average; %d of 512 runs "
+              "missed an expectation\n", worst, sum / 512.0, bad);
+  b.check(worst <= TRACK_TIME_LCLK, "every duty step followed within the stated tracking time");
+  b.check(bad == 0, "held code, no dcc_sat and no loss in every run");
+}
+
+Follow track_follow(Bench& b, double ghz, double offset, long hold_lclk, bool judge) {
+  // the offset held after cal_done, then a +0.7 % input duty step
+  const double duty = 0.45, step = 0.007;
+  bool ok = true;
+  auto expect = [&](bool held, const char* what) {
+    ok &= held;
+    if (judge) b.check(held, what);
+  };
+  calibrate(b, ghz, duty, offset);
+  expect(b.dut->cal_done, "calibrated");
+  b.clear_watch();
+  const int right = expected_code(duty);
+  long lclk = 0, at_crossing = 0;
+  int worst = 0, widest = 0;
+  bool sat = false;
+  b.hook = [&] {
+    ++lclk;
+    at_crossing += b.code() != b.applied();
+    worst = std::max(worst, std::abs(b.applied() - right));
+    widest = std::max(widest, std::abs(b.code() - b.applied()));
+    sat |= b.dut->dcc_sat;
+    return false;
+  };
+  b.run_lclk(hold_lclk);
+  const double share = (double)at_crossing / std::max(1L, lclk);
+  if (judge)
+    std::printf("    %.1f GHz, offset %+.1f %%: %ld lclk after cal_done applied %d (right %d, worst %d off), crossings "
+              "%d and %d (at %.1f and %.1f); outputs at a crossing's code %.1f %% of lclk, up to %d codes away\n",
+              ghz, offset * 100, hold_lclk, b.applied(), right, worst, b.cross_plain(), b.cross_chop(), plain_crossing(b.an),
+              chopped_crossing(b.an), share * 100, widest);
+  expect(worst <= 1, "applied code within one step of the right code while the offset is held");
+  expect(!sat, "no dcc_sat");
+  expect(std::abs(b.cross_plain() - plain_crossing(b.an)) <= 1.5 &&
+             std::abs(b.cross_chop() - chopped_crossing(b.an)) <= 1.5, "each code at its own crossing");
+  expect(share <= EXCURSION_MAX, "outputs at a crossing's code no more than the stated share");
+  expect(b.dut->locked && b.loss_events == 0, "no loss");
+  if (judge) {
+    // CODES reads the applied code while a trial code drives the receiver
+    b.run_until([&] { return b.code() != b.applied(); }, 300);
+    const int trial = b.code();
+    const uint32_t codes = b.apb_read(R_CODES);
+    b.check(trial != b.applied() && codes == codes_word(b.dut->band, b.applied()),
+            "CODES reads the applied code during a trial");
+  }
+
+  b.an.duty_in += step;
+  const int right_after = expected_code(duty + step);
+  long since = 0, last_off = 0;
+  sat = false;
+  b.hook = [&] {
+    ++since;
+    if (std::abs(b.applied() - right_after) > 1) last_off = since;
+    sat |= b.dut->dcc_sat;
+    return false;
+  };
+  b.run_lclk(TRACK_TIME_LCLK + 2000);
+  b.hook = nullptr;
+  if (judge)
+    std::printf("    duty step +0.7 %%: applied %d (right %d), within one step from %ld lclk on (%.2f us)\n",
+                b.applied(), right_after, last_off, last_off * 8e-3 / ghz);
+  expect(last_off <= TRACK_TIME_LCLK, "duty step followed within the stated tracking time");
+  expect(!sat && b.dut->locked && b.loss_events == 0, "no dcc_sat or loss after the step");
+  return {last_off, ok};
+}
+
+void case_load_then_stby(Bench& b, int gap_pclk, bool pin) {
+  // a load, then standby while the load's drain and arm may still run
+  const int band = expected_band(2.4), code = expected_code(0.45) - 6;
+  calibrate(b, 2.4, 0.45, 0.008);
+  b.check(b.dut->cal_done, "calibrated at 2.4 GHz");
+  b.apb_write(R_LOAD, codes_word(band, code));
+  b.apb_write(R_CTRL, C_LOAD);
+  for (int i = 0; i < gap_pclk; ++i) b.pclk_rise();
+  if (pin) b.stby_pin = true;
+  else b.apb_write(R_CTRL, C_STBY);
+  b.run_lclk(300);
+  std::printf("    standby (%s) %d pclk after the load: state %d, cg %d arm %d rx_on %d, band %d, code %d\n",
+              pin ? "pin" : "register", gap_pclk, b.seq_state(), b.dut->cg, b.dut->arm, b.dut->rx_on, b.dut->band,
+              b.code());
+  b.check(b.seq_state() == STBY && !b.dut->cg && !b.dut->arm && !b.dut->rx_on,
+          "ends in standby with cg, arm and rx_on low");
+  b.check(b.dut->band == band && b.code() == code && b.applied() == code && b.dut->cal_done,
+          "loaded codes and cal_done kept");
+
+  b.clear_watch();
+  if (pin) b.stby_pin = false;
+  else b.apb_write(R_CTRL, 0);
+  const bool relocked = b.run_until([&] { return b.dut->locked && b.seq_state() == TRACK; }, 600);
+  b.check(relocked && b.dut->cg && b.presets == 0 && b.dut->band == band && b.applied() == code,
+          "wakes on the loaded codes without a search");
+}
+
+void case_load_stby_then_0(Bench& b, int gap_pclk) {
+  // load and standby in one write, then standby released
+  const int band = expected_band(2.4), code = expected_code(0.45) + 5;
+  calibrate(b, 2.4, 0.45, 0.008);
+  b.check(b.dut->cal_done, "calibrated at 2.4 GHz");
+  b.clear_watch();
+  bool searched = false;
+  b.hook = [&] {
+    searched |= b.seq_state() == BAND;
+    return false;
+  };
+  b.apb_write(R_LOAD, codes_word(band, code));
+  b.apb_write(R_CTRL, C_LOAD | C_STBY);
+  for (int i = 0; i < gap_pclk; ++i) b.pclk_rise();
+  b.apb_write(R_CTRL, 0);
+  const bool relocked = b.run_until([&] { return b.dut->locked && b.seq_state() == TRACK; }, 1000);
+  b.hook = nullptr;
+  std::printf("    load|stby, then 0 after %d pclk: locked %d, band %d, code %d, presets in bands", gap_pclk,
+              b.dut->locked, b.dut->band, b.applied());
+  for (int preset_band : b.bands_preset) std::printf(" %d", preset_band);
+  std::printf("\n");
+  b.check(relocked && b.dut->cal_done && b.dut->cg && !searched, "wakes and locks without a search");
+  b.check(b.dut->band == band && b.applied() == code, "on the loaded codes");
+  b.check(std::all_of(b.bands_preset.begin(), b.bands_preset.end(), [&](int p) { return p == band; }),
+          "presets only in the loaded band");
+}
+
+void case_start_in_stby(Bench& b, bool pin) {
+  // a start written in standby runs on the wake
+  calibrate(b, 2.4, 0.45, 0.008);
+  b.check(b.dut->cal_done, "calibrated at 2.4 GHz");
+  if (pin) b.stby_pin = true;
+  else b.apb_write(R_CTRL, C_STBY);
+  b.run_lclk(100);
+  b.clear_watch();
+  b.apb_write(R_CTRL, pin ? C_START : C_STBY | C_START);
+  b.run_lclk(200);
+  b.check(b.seq_state() == STBY && !b.dut->cg && !b.dut->arm && !b.dut->rx_on && b.presets == 0,
+          "the start waits in standby");
+
+  b.an.duty_in = 0.5;
+  if (pin) b.stby_pin = false;
+  else b.apb_write(R_CTRL, 0);
+  const bool restarted = b.run_until([&] { return !b.dut->cal_done; }, 100);
+  b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
+  std::printf("    start in standby (%s): restarted %d, bands", pin ? "pin" : "register", restarted);
+  for (int band : b.bands_preset) std::printf(" %d", band);
+  std::printf(", band %d, code %d (right %d)\n", b.dut->band, b.applied(), expected_code(0.5));
+  b.check(restarted && !b.bands_preset.empty() && b.bands_preset.front() == 0, "wake runs the kept start from band 0");
+  b.check(b.dut->cal_done && b.dut->band == expected_band(2.4) && std::abs(b.applied() - expected_code(0.5)) <= 1,
+          "calibrated again on the new duty");
 }
 
 // Reset asserted in one state of one machine, then a clean cold start
@@ -718,7 +956,7 @@ void story(Bench& b) {
   // walks every state: fallback search, DCC, standby and wake, load, fail
   start_at(b, 1000.0 / 270.0, 0.45);
   b.run_until([&] { return b.seq_state() == TRACK; }, CAL_MAX_LCLK);
-  b.run_lclk(100);
+  b.run_lclk(400);
   b.stby_pin = true;
   b.run_lclk(100);
   b.stby_pin = false;
@@ -741,8 +979,8 @@ void case_reset_everywhere(Bench& b) {
       {"seq", LOAD},        {"seq", FAIL_IN},     {"seq", FAIL},         {"band_search", 1},
       {"band_search", 2},   {"band_search", 3},   {"band_search", 4},    {"band_search", 5},
       {"band_search", 6},   {"dcc_search", 1},    {"dcc_search", 2},     {"dcc_search", 3},
-      {"dcc_search", 4},    {"drain_arm", 1},     {"drain_arm", 2},      {"drain_arm", 3},
-      {"drain_arm", 4},     {"drain_arm", 5},     {"drain_arm", 6},
+      {"dcc_search", 4},    {"dcc_search", 5},    {"drain_arm", 1},      {"drain_arm", 2},
+      {"drain_arm", 3},     {"drain_arm", 4},     {"drain_arm", 5},      {"drain_arm", 6},
   };
   int reached = 0;
   for (const Target& target : targets) {
@@ -823,10 +1061,28 @@ int main(int argc, char** argv) {
       {"standby during the band search", [](Bench& x) { case_stby_in_search(x, BAND); }},
       {"standby during the DCC search", [](Bench& x) { case_stby_in_search(x, DCC); }},
       {"register read-back", case_registers},
+      {"two periods during the DCC search", case_loss_in_dcc},
+      {"tracking with no detector offset, then two periods", [](Bench& x) { case_track_loss(x, 0.0, 0.0); }},
+      {"tracking with 0.05 % detector offset, then two periods", [](Bench& x) { case_track_loss(x, 0.0005, 0.0); }},
+      {"tracking with a sampler disturbance at each trim step, then two periods",
+       [](Bench& x) { case_track_loss(x, 0.008, 25.0); }},
+      {"+0.8 % offset held, then +0.7 % duty, 1.6 GHz", [](Bench& x) { case_track_follow(x, 1.6, 0.008); }},
+      {"-0.8 % offset held, then +0.7 % duty, 1.6 GHz", [](Bench& x) { case_track_follow(x, 1.6, -0.008); }},
+      {"+0.8 % offset held, then +0.7 % duty, 3.2 GHz", [](Bench& x) { case_track_follow(x, 3.2, 0.008); }},
+      {"+0.7 % duty step at 512 step times", case_track_phases},
+      {"LOAD then stby after 0 pclk", [](Bench& x) { case_load_then_stby(x, 0, false); }},
+      {"LOAD then stby after 4 pclk", [](Bench& x) { case_load_then_stby(x, 4, false); }},
+      {"LOAD then stby after 20 pclk", [](Bench& x) { case_load_then_stby(x, 20, false); }},
+      {"LOAD then the stby pin after 0 pclk", [](Bench& x) { case_load_then_stby(x, 0, true); }},
+      {"load|stby then 0 at once", [](Bench& x) { case_load_stby_then_0(x, 0); }},
+      {"load|stby then 0 after 40 pclk", [](Bench& x) { case_load_stby_then_0(x, 40); }},
+      {"start in standby (pin)", [](Bench& x) { case_start_in_stby(x, true); }},
+      {"start in standby (register)", [](Bench& x) { case_start_in_stby(x, false); }},
       {"reset in every state", case_reset_everywhere},
   };
 
   const char* only = std::getenv("LOGIC_CASE");
+  std::vector<std::string> misses;
   for (const Case& c : cases) {
     if (only && std::string(c.name).find(only) == std::string::npos) continue;
     const int before = b.failures, checks = b.checks, order_before = b.order_errors,
@@ -839,7 +1095,12 @@ int main(int argc, char** argv) {
     std::printf("  %s: %d of %d checks failed\n", b.failures == before ? "pass" : "FAIL", b.failures - before,
                 b.checks - checks);
     std::fflush(stdout);
+    if (b.failures != before) misses.push_back(c.name);
   }
+
+  // Every failing case is listed, and its checks count in failures
+  std::printf("misses = %zu\n", misses.size());
+  for (const std::string& name : misses) std::printf("  miss: %s\n", name.c_str());
 
   std::printf("checks %d, cases %zu; ctrl_cosim compared with ctrl at %ld lclk edges\n", b.checks, cases.size(),
               b.cosim_compared);
