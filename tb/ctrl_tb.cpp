@@ -677,7 +677,7 @@ void case_stby_in_search(Bench& b, SeqState during) {
   b.clear_watch();
   b.stby_pin = false;
   b.run_until([&] { return b.dut->cal_done || b.dut->cal_fail; }, CAL_MAX_LCLK);
-  std::printf("    standby during %s (code %d held): wake bands", during == BAND ? "band search" : "DCC search", trial);
+  std::printf("    standby during %s (trial code %d): wake bands", during == BAND ? "band search" : "DCC search", trial);
   for (int band : b.bands_preset) std::printf(" %d", band);
   std::printf(", band %d, code %d (right %d)\n", b.dut->band, b.applied(), expected_code(0.42));
   b.check(!b.bands_preset.empty() && b.bands_preset.front() == 0, "wake restarts calibration from band 0");

@@ -56,14 +56,15 @@ after the write, and status reaches the bus two `pclk` after it changes.
 | | 6 | `stby` | read | standby requested by the pin or the register |
 | | 7 | `cg` | read | outputs on |
 | 0x8 CODES | 2:0 | `band` | read | band in use |
-| | 14:8 | `trim` | read | trim code in use, two's complement |
+| | 14:8 | `trim` | read | applied trim code, two's complement (0 while the DCC search runs) |
 | 0xC LOAD | 2:0 | `band` | read/write | band to load |
 | | 14:8 | `trim` | read/write | trim code to load, two's complement (−63 to 63) |
 
 Every write to CTRL also writes the `stby` bit, so write it again with each command (write 0x3 to
-restart calibration while you keep standby requested). CODES crosses into `pclk` bit by bit; while the
-trim code tracks, read CODES twice and use it when both reads agree. Write LOAD before you write the
-`load` command.
+restart calibration while you keep standby requested). CODES shows the applied trim code, the mean
+of the two crossings that tracking follows, never the code of a tracking trial. It crosses into `pclk`
+bit by bit, so while the code tracks, read CODES twice and use it when both reads agree. Write LOAD
+before you write the `load` command.
 
 ## Drain and arm
 
@@ -76,6 +77,14 @@ changes and the phase detector pairs the right edges when it restarts:
 
 When the line has already been empty for 2 `lclk` (in standby), step 2 follows at once. Reset is the one
 exception: it clears every output together.
+
+## Reset
+
+While `rst_n` is low every output is 0 except `pready`, and `prdata` reads 0 at every address. After the
+release the logic starts calibration with the band search's first drain and arm. Counting `lclk` rising
+edges from the release, `vc_preset` rises at the 6th with band 0 and `cg` = 0 and falls at the 14th,
+`arm` rises at the 15th and `rx_on` at the 16th. Every other output keeps its reset value through the
+24th and beyond, while the band settles.
 
 ## Calibration
 
@@ -109,22 +118,49 @@ cancels the comparator's offset. `dd_out` = 1 lowers the code. Each decision wai
 `lclk` after the code or `chop` changes, for the comparator, its synchroniser and the detector's two RC
 poles. `cal_done` is set at the end of the search.
 
-**Tracking.** After calibration the logic takes one pair of decisions (`chop` = 0, then 1) at a time
-and steps the code by one when both agree. `dcc_sat` is set while the code sits at −63 or 63.
+**Tracking.** A decision at the applied code cannot tell which way the duty has moved while the
+error is smaller than the comparator's offset, so the logic does not track the applied code itself. It
+tracks the two crossings that the search found, the plain one (`chop` = 0) and the chopped one
+(`chop` = 1), as two codes, and applies their mean. Every `TRIAL_EVERY_LCLK` (128) `lclk` it runs one
+trial, plain and chopped in turn: it sets the crossing's own code and `chop`, takes the decision after
+the same wait as in the search (7 `lclk`), and goes back to the mean with `chop` = 0. A crossing's code
+steps by one only after two agreeing decisions in a row, the latest at its present code (`dd_out` = 1
+lowers it). Each code therefore dithers between the two codes around its crossing, and it follows the
+crossing when the duty drifts or when the offset moves with temperature. The first trial comes
+120 `lclk` after `cal_done`. `dcc_sat` is set while the applied code sits at −63 or 63.
+
+During a trial the outputs run at a crossing's code, which is off the applied code by the detector's
+offset and up to one step more. That excursion is what this tracking costs. The figures below are from
+the logic bench (model), `signoff sim` at tt of commit 581c594, with a detector offset of ±0.8 % and a
+trim step of 0.22 % of duty:
+
+| figure | value |
+|---|---|
+| share of `lclk` at a crossing's code | 7 of 128 (5.5 %), 5.2 % over the first 2000 `lclk` after `cal_done` |
+| outputs' distance from the applied code during a trial | 4 codes (0.88 % of duty) |
+| tracking time for a +0.7 % input duty step, applied code within one step of the right code | 1024 `lclk` at most (5.1 µs at 1.6 GHz, 2.6 µs at 3.2 GHz) |
+| measured over 512 step times, one every `lclk` | 770 `lclk` at worst, 492 on average |
+
+An offset trim in the detector's comparator, set from the search's plain and chopped codes, would let
+the logic track one code at the applied point with no excursion. It needs a change to `dd` and is not
+built.
 
 ## Lock and loss of lock
 
 The lock detector judges windows of 16 `lclk`. A window is clean when no synchronised sample shows
 `win_early`, `win_late`, `h1` = 1 or `h3` = 0. Lock is declared after 4 clean windows in a row. Once
 locked, a window that is not clean sets `loss` (sticky until cleared through CTRL or by reset), turns the
-outputs off and starts a full band search from band 0. A trim code step moves a `ckr` edge, and so the
-window in which the code changes, and the next one when the step falls near a window's end, are not
-judged.
+outputs off and starts a full band search from band 0.
+
+A trim code change moves a `ckr` edge, so the samples of `win_early` and `win_late` in the 5 `lclk` that
+follow it are not judged. The harmonic samplers are always judged and every window is judged on its other
+samples, so a line at two periods shows as a loss even while the code changes in every window, as it
+does every 7 `lclk` during the DCC search.
 
 ## Standby and wake
 
 Standby (the pin or the CTRL bit) drains the line with `cg` = 0 and `arm` = 0 and holds the band, the
-trim code and `vctrl`. `lclk` keeps running. A standby request interrupts a search.
+applied trim code and `vctrl` (a tracking trial in progress ends at the applied code). `lclk` keeps running. A standby request interrupts a search.
 
 On wake with `cal_done` set, the logic arms with `cg` = 1 from the held codes, without a preset, and
 goes back to tracking once locked. In the logic bench (model), `rx_on` and `cg` rise 7 `lclk` after the
@@ -132,12 +168,22 @@ pin falls and lock is declared 65 `lclk` later. On wake without `cal_done` (stan
 search, or after loss) the logic starts calibration from the band search, so the DCC search always
 runs with the outputs on.
 
+A `start` written while standby is requested is kept for the wake. The logic stays drained, `cal_done`
+stays set and the codes are held until standby is released, and then it starts calibration from the
+band search instead of relocking on the held codes. A `load` written after the `start` replaces it.
+
 ## Restoring a calibration
 
 Write the band and trim code to LOAD and then write `load` to CTRL. The logic drains, sets the band and
 trim code, presets `vctrl`, sets `cal_done` and skips both searches. If it is running it arms with
 `cg` = 1, waits for lock and goes to tracking. In standby it stays drained, and the next wake locks from
 the loaded codes. A loaded band that cannot lock inside the window starts calibration again.
+
+A standby request that changes while the load's drain and arm runs redirects it, and the loaded codes
+are kept either way. A request that arrives ends in standby with `cg`, `arm` and `rx_on` low, and a
+release arms with `cg` = 1. Writing `load` and `stby` together and then 0 therefore wakes on the loaded
+codes. Tracking starts with both crossings at the loaded code and walks them apart to the detector's
+crossings.
 
 ## Parameters
 
@@ -149,21 +195,26 @@ the loaded codes. A loaded band that cannot lock inside the window starts calibr
 | `PRESET_LCLK` | 8 | `vc_preset` pulse while drained |
 | `DD_SETTLE_LCLK` | 4 | detector settling before a DCC decision (10 to 20 ns, 10 to 20 RC time constants) |
 
-The lock detector's window (16 `lclk`), its count (4 windows) and the mask after a trim step (4 `lclk`)
-are parameters of `lock_detect`.
+The lock detector's window (16 `lclk`), its count (4 windows) and the mask after a trim change (4 `lclk`
+after the one in which the change is seen) are parameters of `lock_detect`. The spacing of the tracking
+trials (`TRIAL_EVERY_LCLK`, 128) is a parameter of `dcc_search`.
 
 ## Verification
 
-The bench `logic` (`benches/logic.sh`, or `make logic`) lints the logic with Verilator `-Wall`,
-builds a Verilator testbench (`tb/ctrl_tb.cpp`) that closes the loops around a behavioural model of
-the analog blocks, and runs an Icarus reset test (`tb/ctrl_reset_tb.sv`). It prints `failures`
-(failed checks) and `reset_unknown` (output bits of `ctrl` and `ctrl_cosim` unknown after an
-asynchronous reset), and needs `verilator`, `iverilog` and `vvp` on the path. The testbench runs
-`ctrl_cosim` beside `ctrl` on the same inputs and counts every `lclk` edge at which its output vector
-differs from `ctrl`'s outputs while the register bus has not been used. The model's line has 8 bands 11.4 % apart, each tuning ±12 % over
-the control window; the pump integrates the phase error into `vctrl` with a loop gain of 0.046 to 0.098
-a reference cycle (0.16 to 0.34 in the high-gain cases, 0.039 to 0.083 in the low-gain sweep); the window samplers hand the logic the worst
-of the eight reference cycles in each `lclk`. Its cases are:
+The bench `logic` (`benches/logic.sh`, or `make logic`) lints the logic with Verilator `-Wall`, builds a
+Verilator testbench (`tb/ctrl_tb.cpp`) that closes the loops around a behavioural model of the analog
+blocks, and runs an Icarus reset test (`tb/ctrl_reset_tb.sv`). It prints `failures` (failed checks),
+`misses` (the cases with a failed check, each listed by name), `reset_unknown` (output bits of `ctrl` and
+`ctrl_cosim` unknown after an asynchronous reset) and `reset_wrong` (output bits that differ from the
+values given under Reset, in reset and in the first 24 `lclk` after each of two releases). It fails when
+either count of the reset test is missing, and needs `verilator`, `iverilog` and `vvp` on the path. The
+testbench runs `ctrl_cosim` beside `ctrl` on the same inputs and counts every `lclk` edge at which its
+output vector differs from `ctrl`'s outputs while the register bus has not been used. The model's line
+has 8 bands 11.4 % apart, each tuning ±12 % over the control window; the pump integrates the phase error
+into `vctrl` with a loop gain of 0.046 to 0.098 a reference cycle (0.16 to 0.34 in the high-gain cases,
+0.039 to 0.083 in the low-gain sweep). The window samplers hand the logic one decision a `lclk`, that of
+the last reference cycle before the `lclk` edge, as the samplers' flops and the two-flop synchroniser
+make it. Its cases are:
 
 | case | what is checked |
 |---|---|
@@ -178,10 +229,26 @@ of the eight reference cycles in each `lclk`. Its cases are:
 | band 7 restored at 3.2 GHz | no lock there, search from band 0 |
 | DCC at 40 % and 60 % with ±0.8 % detector offset, at 1.6 GHz | chopped mean within one step, no loss while codes step |
 | DCC at 30 % and 72 % | `dcc_sat`, code at ±63 |
+| input step 1.6 to 3.2 GHz during the DCC search | loss within three windows while the code changes every 7 `lclk` |
+| tracking with detector offsets of 0 and 0.05 %, and with 0.8 % and a 25 ps window-sampler disturbance in the `lclk` after each trim change, then an input step 1.6 to 3.2 GHz | tracking changes the code without loss, applied code within one step; the line at two periods is seen as loss, search from band 0 |
+| ±0.8 % detector offset held for 2000 `lclk` after `cal_done` (1.6 GHz, and +0.8 % at 3.2 GHz), then a +0.7 % input duty step | applied code within one step of the right code throughout, each crossing's code at its crossing, no `dcc_sat`, outputs at a crossing's code at most 6 % of `lclk`, CODES shows the applied code during a trial; after the step, within one step in at most 1024 `lclk` |
+| the same duty step at 512 consecutive `lclk` | followed within 1024 `lclk` every time |
 | code load, standby and wake (pin and register) | no search, codes and `vctrl` held, wake with `cg` = 1 |
+| LOAD, then `stby` 0, 4 and 20 `pclk` later (register), and 0 `pclk` later (pin) | ends in standby with `cg`, `arm` and `rx_on` low and the loaded codes, wakes on them without a search |
+| `load` and `stby` in one write, then 0 at once and 40 `pclk` later | no search, locks on the loaded codes |
+| `start` written in standby (pin and register) | stays in standby, wake calibrates from band 0 on the new duty |
 | standby during the band search and during the DCC search | wake restarts calibration from band 0 |
 | register read-back | LOAD, STATUS, CODES, CTRL |
 | reset in every state of every machine | outputs cleared while `rst_n` is low, then a full cold start |
 
 Every case also checks that each band, preset and `cg` change followed the drain-and-arm order, and
-that `ctrl_cosim` matched `ctrl`. The whole bench runs in about 20 s, most of it the Verilator build.
+that `ctrl_cosim` matched `ctrl`. Every case that fails is listed after the cases, and its failed checks
+count in `failures`.
+
+| run (logic bench, model, tt) | checks | failures | wall | CPU |
+|---|---|---|---|---|
+| `signoff sim` of commit 581c594 | 511 | 0 | 13 s | 19.5 s |
+| the same bench on the logic of commit e1605e2, its one trim code read as the applied code | 503 | 25 in 12 cases | not timed | not timed |
+| `signoff sim` of commit e1605e2, its own bench | 387 | 0 | 9 s | 16.4 s |
+
+Most of the wall time is the Verilator build.
