@@ -38,9 +38,9 @@ module dcc_search #(
   logic              decide, hold_end;
   logic [6:0]        trial_bit;
   logic [6:0]        sar_kept;
-  logic signed [6:0] sar_code, plain_next, chop_next;
+  logic signed [6:0] sar_code, plain_next, chop_next, load_kept;
 
-  // Mean of two codes; each sits up to one code below its crossing, so the mean rounds half up
+  // Mean of two codes, rounded half up: each SAR result sits up to one code below its crossing
   function automatic logic signed [6:0] mean(input logic signed [6:0] a, input logic signed [6:0] b);
     logic signed [7:0] half;
     half = (8'(a) + 8'(b) + 8'sd1) >>> 1;
@@ -63,6 +63,7 @@ module dcc_search #(
   assign plain_next = follow(cross_plain, seen_plain, last_plain, dd_out);
   assign chop_next  = follow(cross_chop, seen_chop, last_chop, dd_out);
   assign sat        = (applied == 7'sd63) || (applied == -7'sd63);
+  assign load_kept  = (load_code < -7'sd63) ? -7'sd63 : load_code;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -88,10 +89,10 @@ module dcc_search #(
 
       if (load) begin
         // restored code: both crossings start from it
-        code        <= (load_code < -7'sd63) ? -7'sd63 : load_code;
-        applied     <= (load_code < -7'sd63) ? -7'sd63 : load_code;
-        cross_plain <= (load_code < -7'sd63) ? -7'sd63 : load_code;
-        cross_chop  <= (load_code < -7'sd63) ? -7'sd63 : load_code;
+        code        <= load_kept;
+        applied     <= load_kept;
+        cross_plain <= load_kept;
+        cross_chop  <= load_kept;
         chop        <= 1'b0;
         state       <= IDLE;
       end else if (!run) begin
