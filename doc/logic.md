@@ -131,7 +131,7 @@ crossing when the duty drifts or when the offset moves with temperature. The fir
 
 During a trial the outputs run at a crossing's code, which is off the applied code by the detector's
 offset and up to one step more. That excursion is what this tracking costs. The figures below are from
-the logic bench (model), `signoff sim` at tt of commit 581c594, with a detector offset of ±0.8 % and a
+the logic bench (model), `signoff sim` at tt of commit dc16718, with a detector offset of ±0.8 % and a
 trim step of 0.22 % of duty:
 
 | figure | value |
@@ -139,7 +139,7 @@ trim step of 0.22 % of duty:
 | share of `lclk` at a crossing's code | 7 of 128 (5.5 %), 5.2 % over the first 2000 `lclk` after `cal_done` |
 | outputs' distance from the applied code during a trial | 4 codes (0.88 % of duty) |
 | tracking time for a +0.7 % input duty step, applied code within one step of the right code | 1024 `lclk` at most (5.1 µs at 1.6 GHz, 2.6 µs at 3.2 GHz) |
-| measured over 512 step times, one every `lclk` | 770 `lclk` at worst, 492 on average |
+| measured over 512 step times, one every `lclk` | 771 `lclk` at worst, 494 on average |
 
 An offset trim in the detector's comparator, set from the search's plain and chopped codes, would let
 the logic track one code at the applied point with no excursion. It needs a change to `dd` and is not
@@ -247,7 +247,7 @@ count in `failures`.
 
 | run (logic bench, model, tt) | checks | failures | wall | CPU |
 |---|---|---|---|---|
-| `signoff sim` of commit 581c594 | 511 | 0 | 13 s | 19.5 s |
+| `signoff sim` of commit dc16718 | 511 | 0 | 11 s | 18.0 s |
 | the same bench on the logic of commit e1605e2, its one trim code read as the applied code | 503 | 25 in 12 cases | not timed | not timed |
 | `signoff sim` of commit e1605e2, its own bench | 387 | 0 | 9 s | 16.4 s |
 

@@ -45,7 +45,7 @@ the trials come every 128 `lclk` (5.5 %).
 ## A few step times understated the tracking time
 Sixteen duty steps 8 `lclk` apart gave 430 `lclk` at worst. Each crossing's code dithers over four of
 its decisions, 512 `lclk`, so the step's position in that cycle matters; over 512 consecutive step
-times the worst is 770 `lclk`. The bench sweeps all 512 and the guide states 1024 `lclk`.
+times the worst is 771 `lclk`. The bench sweeps all 512 and the guide states 1024 `lclk`.
 
 ## Tracking with no offset seldom changes the code
 A check that tracking changes the trim code in most windows failed with detector offsets of 0 and
