@@ -35,12 +35,13 @@ DRIFT_RAMP = 300e-9
 LINE_POINTS = 3
 LINE_DEGREE = 2
 RX_CODES = (-63, -48, -32, -16, 0, 16, 32, 48, 63)
-RX_VC = (VS_LO, VS_HI)
-RX_F = 3.2e9
-RX_DUTY_IN = 0.40
-RX_BAND = 0
-RX_SETTLE = 2              # periods before the first code's window
-RX_HOLD = 4                # periods a code
+RX_FREQS = (3.2e9, 1.6e9)  # one receiver deck each, at the band and vctrl where the line locks
+RX_DUTIES = (0.40, 0.50, 0.60)
+RX_SETTLE = 2              # periods before the first window
+RX_HOLD = 2                # periods a code
+RX_STEP = {3.2e9: 2.5e-12, 1.6e9: 3e-12}   # step cap at each frequency, within 0.05 % of T of 2 ps
+RX_STEP_RETRY = 2e-12      # the cap of a second run where the first stops on a too small time step
+RX_T0 = 20e-12             # the host source's first falling edge
 PUMP_TOFF = (-10e-12, 10e-12)
 PUMP_STEP = 0.01
 DD_SPAN = 0.02
@@ -148,11 +149,13 @@ class Fits:
     t_reset: float                   # PFD reset pulse, s
     c_loop: float                    # F
     rx_codes: np.ndarray
-    rx_vc: np.ndarray                # the receiver deck's two vctrl values, V
-    rx_shift: np.ndarray             # ckr high time change at RX_BAND and RX_F, s, [rx_vc, code]
+    rx_bands: tuple                  # the receiver deck's band at each of RX_FREQS
+    rx_vc: np.ndarray                # and its vctrl, V
+    rx_shift: np.ndarray             # d0 high-time change (receiver and S0), s, [RX_FREQS, RX_DUTIES, code]
     dd_threshold: tuple              # duty at dd's inputs at which dd_out turns, chop 0 and 1
     regen_shift: np.ndarray = None   # pulse-width change d4 -> rclk0, s, [band, point]
     regen_coef: np.ndarray = None    # straight line in vctrl per band, s
+    rx_ckr: np.ndarray = None        # ckr duty, [RX_FREQS, RX_DUTIES, code]
     wall: dict = field(default_factory=dict)
     summary: str = ""
 
@@ -174,20 +177,38 @@ class Fits:
     def regen_at(self, band, vctrl):
         return np.polyval(self.regen_coef[band], vctrl)
 
-    def rx_high_shift(self, code, band, vctrl):
-        """ckr high-time change at a code: the deck's two sweeps at RX_BAND, straight in vctrl between
-        them, scaled to the band by the line's delay at the same vctrl."""
-        lo, hi = (float(np.interp(code, self.rx_codes, s)) for s in self.rx_shift)
-        at = lo + (hi - lo) * (vctrl - self.rx_vc[0]) / (self.rx_vc[1] - self.rx_vc[0])
-        return at * self.line_delay(band, vctrl) / self.line_delay(RX_BAND, vctrl)
+    rx_freqs: tuple = RX_FREQS
+    rx_duties: tuple = RX_DUTIES
+
+    def rx_fit_at(self, f_in):
+        """Index of the receiver fit's frequency nearest f_in (by ratio)."""
+        return int(np.argmin([abs(np.log(f_in / f)) for f in self.rx_freqs]))
+
+    def rx_table(self, f_in, duty_in):
+        """The receiver fit for an input: (its band, its vctrl, d0 high-time change at each code, s). The
+        nearer frequency's fit, straight in the input's duty between the deck's duties (held at the nearer
+        end outside them)."""
+        i = self.rx_fit_at(f_in)
+        table = np.array([np.interp(duty_in, self.rx_duties, self.rx_shift[i, :, c])
+                          for c in range(len(self.rx_codes))])
+        return self.rx_bands[i], self.rx_vc[i], table
+
+    def rx_high_shift(self, code, band, vctrl, f_in, duty_in):
+        """d0 high-time change at a code for this input (the receiver and S0, which its ckr drives): the fit
+        at its band and vctrl, scaled by the line's delay at the band and vctrl in use against the delay
+        there (the trim stage is biased and loaded like a line stage)."""
+        fit_band, fit_vc, table = self.rx_table(f_in, duty_in)
+        return (float(np.interp(code, self.rx_codes, table)) * self.line_delay(band, vctrl)
+                / self.line_delay(fit_band, fit_vc))
 
     def output_duty(self, code, band, vctrl, f_in, duty_in):
-        """Predicted duty of the four outputs rclk90, 180, 270, 0 (taps d1..d4 through a regenerator)."""
+        """Predicted duty of the four outputs rclk90, 180, 270, 0 (taps d1..d4 through a regenerator): d0's
+        high time from the receiver's fit, then the line's shift a stage and the regenerator's."""
         period = 1.0 / f_in
-        high = (1.0 - duty_in) * period + self.rx_high_shift(code, band, vctrl)
+        high = (1.0 - duty_in) * period + self.rx_high_shift(code, band, vctrl, f_in, duty_in)
         eps = self.stage_shift(band, vctrl)
         rho = self.regen_at(band, vctrl)
-        return [(high + (k + 1) * eps + rho) / period for k in range(1, 5)]
+        return [(high + k * eps + rho) / period for k in range(1, 5)]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -344,23 +365,78 @@ def pump_deck(vdd, klu=True):
     return "\n".join(lines) + "\n"
 
 
-def rx_code_time(k):
-    """Time at which the receiver deck's code k is applied: a tenth of a period before the input falls
-    (the source's rising edge starts at 20 ps + its low time), when the trim nodes are still."""
-    per = 1.0 / RX_F
-    return 20e-12 + RX_DUTY_IN * per + (RX_SETTLE + k * RX_HOLD - 0.1) * per
+@dataclass(frozen=True)
+class RxWindow:
+    """One code held at one input duty: the code steps at t_code, and ckr's pulse that rises after t_read
+    (in the window's last period) is read."""
+    duty_in: float
+    code: int
+    t_code: float
+    t_read: float
 
 
-def rx_deck(vdd, j, klu=True):
-    """Receiver on the line's bias: ckr duty for each trim code, at vctrl RX_VC[j]. One transient: the code
-    steps a tenth of a period before the input falls and holds RX_HOLD periods, and each code's duty is
-    ckr's high pulse that starts in its window's last period, over the period. At 4.5/7 of vdd a code held
-    two periods read up to 0.06 % of duty from one held eight, four periods within 0.02 % (tt)."""
-    per = 1.0 / RX_F
-    b2, b1, b0 = (RX_BAND >> 2) & 1, (RX_BAND >> 1) & 1, RX_BAND & 1
-    up0, dn0 = max(RX_CODES[0], 0), max(-RX_CODES[0], 0)
-    tstop = rx_code_time(len(RX_CODES)) + 0.7 * per
-    lines = [f"* gastrel model: receiver duty per trim code", _header(),
+def rx_schedule(f_in, duties=RX_DUTIES, codes=RX_CODES, settle=RX_SETTLE, hold=RX_HOLD, t0=RX_T0):
+    """The receiver deck's input at f_in: host-clock cycles (start, period, duty), the code windows (RxWindow)
+    and the stop time. After `settle` periods at the first code, every duty runs with every code held `hold`
+    periods. The codes run up at one duty and down at the next, so a duty change keeps the code. A code
+    steps a tenth of a period before the input falls (the source rises), when the trim nodes are still; the
+    duty changes at a cycle's start."""
+    per = 1.0 / f_in
+    cycles, windows = [], []
+    t, order = t0, list(codes)
+    for _ in range(settle):
+        cycles.append((t, per, duties[0]))
+        t += per
+    for d in duties:
+        for code in order:
+            t_code = t + (d - 0.1) * per
+            for _ in range(hold):
+                cycles.append((t, per, d))
+                t += per
+            windows.append(RxWindow(d, code, t_code, t - per + (d - 0.1) * per))
+        order = order[::-1]
+    # one more cycle for the last window's falling edge
+    cycles.append((t, per, duties[-1]))
+    return cycles, windows, t + 0.5 * per
+
+
+def rx_source(cycles, vdd):
+    """PWL host source (the INVx4 inverts it: the source is low for the input's high time), 20 ps edges."""
+    pts = [(0.0, vdd)]
+    for start, per, d in cycles:
+        pts += [(start, vdd), (start + 20e-12, 0.0), (start + d * per, 0.0), (start + d * per + 20e-12, vdd)]
+    return "vck cksrc 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")"
+
+
+def lock_band(fits_delay, f_in, vdd):
+    """(band, vctrl) where the line delays one period of f_in, as the logic's band search keeps it: the
+    shortest band whose lock lies between the search thresholds, else the first whose lock lies inside the
+    window's ends (its fallback). fits_delay(band, vctrl) is the line's fitted delay."""
+    period = 1.0 / f_in
+    grid = np.linspace(VC_LO * vdd, VC_HI * vdd, 1201)
+    locks = []
+    for b in range(8):
+        d = np.array([fits_delay(b, v) for v in grid])
+        if np.all(np.diff(d) > 0) and d[0] <= period <= d[-1]:
+            locks.append((b, float(np.interp(period, d, grid))))
+    for b, v in locks:
+        if VS_LO * vdd <= v <= VS_HI * vdd:
+            return b, v
+    if locks:
+        return locks[0]
+    raise FitError(f"line: no band delays {period * 1e12:.1f} ps inside the window")
+
+
+def rx_deck(vdd, f_in, band, vctrl, klu=True, step=None):
+    """Receiver on the line's bias at band and vctrl, driving S0: ckr's and d0's duty for each trim code at
+    each input duty, at f_in, in one transient. Each code's duty is the high pulse that rises in its window's
+    last period, over the period. d0 is read because S0, driven by the trim stage, shifts the duty by more
+    than a line stage does (tt, 1.6 GHz, 60 % input, code 46: ckr 49.50 %, d0 48.70 %)."""
+    cycles, windows, tstop = rx_schedule(f_in)
+    per = 1.0 / f_in
+    step = step or RX_STEP[f_in]
+    up0, dn0 = max(windows[0].code, 0), max(-windows[0].code, 0)
+    lines = [f"* gastrel model: receiver duty per trim code and input duty", _header(),
              "* sources of legs that are off float: 1 Gohm shunts", ".option rshunt=1e9",
              "* operating point as in the receiver's bench: source stepping from the bias's reference near",
              "* its running point, and the trim word's complements at the first code; no direct Newton",
@@ -369,15 +445,14 @@ def rx_deck(vdd, j, klu=True):
              ".nodeset " + " ".join(f"v(xrx.{n}{k})={vdd * (1 - ((w >> k) & 1)):.4g}"
                                     for n, w in (("tub", up0), ("tdb", dn0)) for k in range(6)),
              _solver(klu),
-             f"vdd vdd 0 {vdd}", f"vctl vctrl 0 {RX_VC[j] * vdd:.5f}",
-             "* the INVx4 inverts: the source is low for the input's high time",
-             f"vck cksrc 0 pulse({vdd} 0 20p 20p 20p {RX_DUTY_IN * per - 20e-12:.5g} {per:.6g})",
+             f"vdd vdd 0 {vdd}", f"vctl vctrl 0 {vctrl:.5f}",
+             "* host clock at each input duty in turn", rx_source(cycles, vdd),
              "xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R", "Cin ckin 0 {1f*wscale}",
-             f"vbd2 band2 0 {b2 * vdd}", f"vbd1 band1 0 {b1 * vdd}", f"vbd0 band0 0 {b0 * vdd}",
+             *(f"vbd{i} band{i} 0 {((band >> i) & 1) * vdd}" for i in (2, 1, 0)),
              "* rx_on rises after the start, as the logic drives it",
              f"vrxon rx_on 0 pwl(0 0 0.3n 0 0.32n {vdd})",
-             f"* trim codes {' '.join(str(c) for c in RX_CODES)}",
-             *benchdeck.trim_pwl([(rx_code_time(k), c) for k, c in enumerate(RX_CODES)], vdd, ("tu", "td")),
+             "* trim codes of the windows",
+             *benchdeck.trim_pwl([(w.t_code, w.code) for w in windows], vdd, ("tu", "td")),
              "xbias vctrl vbn vbp ibias vdd 0 bias", "Ncp ibias ibias 0 0 nmos_lvt l=20n nfin=2",
              "xrx ckin rx_on tu5 tu4 tu3 tu2 tu1 tu0 td5 td4 td3 td2 td1 td0 vbn vbp band2 band1 band0 "
              "ckf ckr vdd 0 rx",
@@ -385,17 +460,36 @@ def rx_deck(vdd, j, klu=True):
              "xs0 ckr d0 band2 band1 band0 vbn vbp vdd 0 dl_stage", "Cd0 d0 0 {1f*wscale}",
              f"vrst rst_n 0 {vdd}", "xdiv ckf rst_n lclk vdd 0 div8",
              ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1",
-             f"tran 1p {tstop:.6g}"]
-    for i, c in enumerate(RX_CODES):
-        k = f"{j}_{i}"
-        last = rx_code_time(i + 1) - per
-        lines += [f"meas tran ra{k} when v(ckr)={vdd / 2} rise=1 td={last:.6g}",
-                  f"meas tran fa{k} when v(ckr)={vdd / 2} fall=1 td=$&ra{k}",
-                  f"let du{k} = (fa{k} - ra{k})/{per:.6g}",
-                  f"let late{k} = ra{k} - {last + per:.6g}",
-                  f"echo rx_point {j} {c} $&du{k} $&late{k}"]
+             f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}"]
+    for i, w in enumerate(windows):
+        lines += [f"meas tran ra{i} when v(ckr)={vdd / 2} rise=1 td={w.t_read:.6g}",
+                  f"meas tran fa{i} when v(ckr)={vdd / 2} fall=1 td=$&ra{i}",
+                  f"meas tran rb{i} when v(d0)={vdd / 2} rise=1 td={w.t_read:.6g}",
+                  f"meas tran fb{i} when v(d0)={vdd / 2} fall=1 td=$&rb{i}",
+                  f"let du{i} = (fa{i} - ra{i})/{per:.6g}",
+                  f"let dv{i} = (fb{i} - rb{i})/{per:.6g}",
+                  f"let late{i} = rb{i} - {w.t_read + per:.6g}",
+                  f"echo rx_point {w.duty_in:.4g} {w.code} $&du{i} $&dv{i} $&late{i}"]
     lines += ["rusage everything", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def rx_grid(points, windows, duties=RX_DUTIES, codes=RX_CODES):
+    """The receiver deck's rows (duty, code, ckr duty, d0 duty, late), in the order of its windows, as duty
+    [ckr or d0, duty, code]; each row must name its window."""
+    if len(points) != len(windows):
+        raise FitError(f"rx: {len(points)} rows for {len(windows)} windows")
+    grid = np.full((2, len(duties), len(codes)), np.nan)
+    for row, w in zip(points, windows):
+        if abs(row[0] - w.duty_in) > 1e-6 or row[1] != w.code:
+            raise FitError(f"rx: row {list(row[:2])} where the deck's window is {[w.duty_in, w.code]}")
+        if row[4] >= 0:
+            raise FitError(f"rx: d0's pulse at {w.duty_in * 100:.0f} % input, code {w.code} does not rise in "
+                           "its window's last period")
+        grid[:, duties.index(w.duty_in), codes.index(w.code)] = row[2:4]
+    if np.isnan(grid).any():
+        raise FitError("rx: a duty and code with no row")
+    return grid
 
 
 def dd_deck(vdd, c, klu=True):
@@ -479,22 +573,59 @@ def _run(make, workdir, name, stops=0, klu=True, timeout_s=2400):
     return log, wall
 
 
+def _run_rx(vdd, f_in, band, vctrl, workdir, name):
+    """A receiver deck at its step cap, and again at RX_STEP_RETRY where that run stops on a too small time
+    step (ff, 1.6 GHz: at 3 ps the host driver's inner node stopped the run at 2.6 ns); the first run's log
+    is kept as NAME_step.log."""
+    try:
+        return _run(lambda klu: rx_deck(vdd, f_in, band, vctrl, klu), workdir, name)
+    except ngspice.SimulationError:
+        log = Path(workdir) / f"{name}.log"
+        if RX_STEP[f_in] <= RX_STEP_RETRY or not (log.exists() and re.search(r"timestep too small",
+                                                                                  log.read_text(), re.I)):
+            raise
+        log.replace(log.with_name(f"{name}_step.log"))
+        print(f"# {name}: time step too small at {RX_STEP[f_in] * 1e12:.1f} ps, again at "
+              f"{RX_STEP_RETRY * 1e12:.1f} ps", flush=True)
+        return _run(lambda klu: rx_deck(vdd, f_in, band, vctrl, klu, step=RX_STEP_RETRY), workdir, name)
+
+
 def fit(workdir, corner, vdd):
     """Run the block decks at this corner (in workdir), at once, and fit the model's parameters."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    # longest first: the line's halves, then the detector's, the receiver's and the pump's decks;
+    # longest first: the line's halves, then the detector's and the pump's decks; the receiver's two follow
+    # the line's, at the band and vctrl where the line's fit locks at each frequency.
     # name: (deck for a solver, pauses, KLU first). KLU found no operating point for some line points at
     # 5/7 of vdd (ss bands 1 and 6, ff band 0), and a line deck runs on to its end before the fallback can
     # start, so the line runs on Sparse (KLU took 131.8 s against 135.3 s for its second half at tt).
     decks = {**{f"fit_line{h}": (lambda klu, b=bands: line_deck(vdd, b, klu), 0, False)
                 for h, bands in enumerate(LINE_HALVES)},
              **{f"fit_dd{c}": (lambda klu, c=c: dd_deck(vdd, c, klu), dd_stops(), True) for c in (0, 1)},
-             **{f"fit_rx{j}": (lambda klu, j=j: rx_deck(vdd, j, klu), 0, True) for j in range(len(RX_VC))},
              "fit_pump": (lambda klu: pump_deck(vdd, klu), 0, True)}
     with ThreadPoolExecutor(max_workers=FIT_JOBS) as pool:
         runs = {name: pool.submit(_run, make, workdir, name, stops, klu)
                 for name, (make, stops, klu) in decks.items()}
+
+        # line
+        pts = np.vstack([parse_points(runs[f"fit_line{h}"].result()[0], "line_point", 7, len(bands) * LINE_POINTS)
+                         for h, bands in enumerate(LINE_HALVES)])
+        if np.any(pts[:, 2] > 1.5 * pts[:, 6]):
+            raise FitError("line: a delay over 1.5 periods (a pulse lost in the line)")
+        vc = line_points(vdd)
+        delay = pts[:, 2].reshape(8, LINE_POINTS)
+        shift = ((pts[:, 4] - pts[:, 3]) / 4).reshape(8, LINE_POINTS)
+        regen = (pts[:, 5] - pts[:, 4]).reshape(8, LINE_POINTS)
+        if (delay <= 0).any():
+            raise FitError("line: a delay that is not positive")
+        dcoef = np.array([fit_poly(vc, delay[b], LINE_DEGREE) for b in range(8)])
+        scoef = np.array([fit_poly(vc, shift[b], 1) for b in range(8)])
+        rcoef = np.array([fit_poly(vc, regen[b], 1) for b in range(8)])
+
+        # receiver: at each frequency, at the band and vctrl where the fitted line locks
+        rx_at = [lock_band(lambda b, v: np.polyval(dcoef[b], v), f, vdd) for f in RX_FREQS]
+        for i, (f, (b, v)) in enumerate(zip(RX_FREQS, rx_at)):
+            runs[f"fit_rx{i}"] = pool.submit(_run_rx, vdd, f, b, v, workdir, f"fit_rx{i}")
         logs = {name: job.result()[0] for name, job in runs.items()}
         wall = {name: job.result()[1] for name, job in runs.items()}
 
@@ -507,13 +638,14 @@ def fit(workdir, corner, vdd):
     i_cp, offset = pump_fit(q[:, 0], q[:, 1] / 8)
     c_loop = 500e-15 * float(os.environ.get("SIGNOFF_CSCALE", "1"))
 
-    # receiver
-    rx = np.stack([parse_points(logs[f"fit_rx{j}"], "rx_point", 4, len(RX_CODES)) for j in range(len(RX_VC))])
-    if np.any(rx[:, :, 3] >= 0):
-        raise FitError("rx: a code's ckr pulse does not rise in its window's last period")
-    if np.any(np.diff(rx[:, :, 2], axis=1) <= 0):
-        print("# rx: ckr duty is not monotonic in the code", flush=True)
-    rshift = rx_shift(rx[:, :, 2], 1.0 / RX_F, RX_DUTY_IN)
+    # receiver: ckr and d0 duty [frequency, ckr or d0, duty, code], and d0's high-time change against the
+    # inverted input's
+    duty = np.stack([rx_grid(parse_points(logs[f"fit_rx{i}"], "rx_point", 5, len(RX_DUTIES) * len(RX_CODES)),
+                             rx_schedule(f)[1]) for i, f in enumerate(RX_FREQS)])
+    if np.any(np.diff(duty, axis=3) <= 0):
+        print("# rx: ckr or d0 duty is not monotonic in the code", flush=True)
+    rshift = np.array([[rx_shift(duty[i, 1, k], 1.0 / f, d) for k, d in enumerate(RX_DUTIES)]
+                       for i, f in enumerate(RX_FREQS)])
 
     # duty detector
     ddp = np.vstack([dd_parse(logs[f"fit_dd{c}"], c) for c in (0, 1)])
@@ -524,25 +656,11 @@ def fit(workdir, corner, vdd):
             raise FitError(f"dd: threshold at chop {c} outside 50 +-{DD_SPAN * 100:.1f} % of the source duty")
     th = (float(ddp[0, 2]), float(ddp[1, 2]))
 
-    # line
-    pts = np.vstack([parse_points(logs[f"fit_line{h}"], "line_point", 7, len(bands) * LINE_POINTS)
-                     for h, bands in enumerate(LINE_HALVES)])
-    if np.any(pts[:, 2] > 1.5 * pts[:, 6]):
-        raise FitError("line: a delay over 1.5 periods (a pulse lost in the line)")
-    vc = line_points(vdd)
-    delay = pts[:, 2].reshape(8, LINE_POINTS)
-    shift = ((pts[:, 4] - pts[:, 3]) / 4).reshape(8, LINE_POINTS)
-    regen = (pts[:, 5] - pts[:, 4]).reshape(8, LINE_POINTS)
-    if (delay <= 0).any():
-        raise FitError("line: a delay that is not positive")
-    dcoef = np.array([fit_poly(vc, delay[b], LINE_DEGREE) for b in range(8)])
-    scoef = np.array([fit_poly(vc, shift[b], 1) for b in range(8)])
-    rcoef = np.array([fit_poly(vc, regen[b], 1) for b in range(8)])
-
     fits = Fits(corner=corner, vdd=vdd, vc_points=vc, delay=delay, pw_shift=shift, delay_coef=dcoef,
                 shift_coef=scoef, pump_v=dc["time"], i_up=dc["iup"], i_dn=dc["idn"], i_pre=dc["ipre"],
                 i_leak=dc["ileak"], i_cp=i_cp, pump_offset=offset, t_reset=trst, c_loop=c_loop,
-                rx_codes=rx[0, :, 1], rx_vc=np.array(RX_VC) * vdd, rx_shift=rshift, dd_threshold=th,
+                rx_codes=np.array(RX_CODES, dtype=float), rx_bands=tuple(b for b, _ in rx_at),
+                rx_vc=np.array([v for _, v in rx_at]), rx_shift=rshift, rx_ckr=duty[:, 0], dd_threshold=th,
                 regen_shift=regen, regen_coef=rcoef, wall=wall)
     fits.summary = summary(fits)
     return fits
@@ -554,6 +672,24 @@ def fit_with_logic(workdir, corner, vdd):
         logic = pool.submit(build_logic, workdir)
         fits = fit(Path(workdir) / "fit", corner, vdd)
         return fits, logic.result()
+
+def rx_summary(f):
+    """The receiver fit's lines: its band and vctrl at each frequency, and at each input duty d0's duty at
+    code 0 and the range each way, and ckr's duty at code 0."""
+    out, c0 = [], list(f.rx_codes).index(0)
+    for i, fr in enumerate(f.rx_freqs):
+        tag = f"{fr / 1e9:.1f}".replace(".", "g")
+        out += [f"fit_rx_{tag}_band = {f.rx_bands[i]}", f"fit_rx_{tag}_vctrl_v = {f.rx_vc[i]:.4f}"]
+        for k, d in enumerate(f.rx_duties):
+            s = f.rx_shift[i, k]
+            n = f"fit_rx_{tag}_d{d * 100:.0f}"
+            out += [f"{n}_duty0_pct = {100 * (1 - d + s[c0] * fr):.2f}",
+                    f"{n}_range_pos_pct = {100 * (s[-1] - s[c0]) * fr:.2f}",
+                    f"{n}_range_neg_pct = {100 * (s[0] - s[c0]) * fr:.2f}"]
+            if f.rx_ckr is not None:
+                out += [f"{n}_ckr_duty0_pct = {100 * f.rx_ckr[i, k, c0]:.2f}"]
+    return out
+
 
 def summary(f):
     """The fits as `name = value` lines."""
@@ -578,10 +714,7 @@ def summary(f):
             f"fit_pump_offset_ps = {f.pump_offset * 1e12:.3f}",
             f"fit_pfd_reset_ps = {f.t_reset * 1e12:.2f}",
             f"fit_pump_dc_over_charge = {i_mid / f.i_cp:.3f}",
-            *(f"fit_rx_{lh}_range_pos_pct = {100 * (s[-1] - s[list(f.rx_codes).index(0)]) * RX_F:.2f}\n"
-              f"fit_rx_{lh}_range_neg_pct = {100 * (s[0] - s[list(f.rx_codes).index(0)]) * RX_F:.2f}\n"
-              f"fit_rx_{lh}_duty0_pct = {100 * (1 - RX_DUTY_IN + s[list(f.rx_codes).index(0)] * RX_F):.2f}"
-              for lh, s in zip(("vslo", "vshi"), f.rx_shift)),
+            *rx_summary(f),
             f"fit_dd_threshold_c0_pct = {100 * f.dd_threshold[0]:.3f}",
             f"fit_dd_threshold_c1_pct = {100 * f.dd_threshold[1]:.3f}"]
     return "\n".join(out)
@@ -712,19 +845,19 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
     vv = f"min(max(v(vctrl) + v(ndrift), {_num(vlo_fit)}), {_num(vhi_fit)})"
     dl = [_poly(c * 1e9 / 4, "vv") for c in fits.delay_coef]
     sh = [_poly(c * 1e9, "vv") for c in fits.shift_coef]
-    rx_lo, rx_hi = (_pwl('v(code)', fits.rx_codes, s_, 1e9) for s_ in fits.rx_shift)
-    v0, v1 = fits.rx_vc
-    trim = (f"({rx_lo} + ({rx_hi} - {rx_lo})*(vv() - {_num(v0)})/{_num(v1 - v0)})"
-            f"*v(q)*4/({_poly(fits.delay_coef[RX_BAND] * 1e9, 'vv()')})")
+    rx_band, rx_vc, rx_table = fits.rx_table(f_in, duty_in)
+    trim = (f"{_pwl('v(code)', fits.rx_codes, rx_table, 1e9)}*v(q)*4/"
+            f"{_num(fits.line_delay(rx_band, rx_vc) * 1e9)}")
     rg = [_poly(c * 1e9, "vv()") for c in fits.regen_coef]
     l += ["* line: a quarter of the fitted S1-S4 delay a stage (ns), the fall later by the stage's duty shift",
           f".func vv() {{{vv}}}",
           f"Bq q 0 V = {_select(dl, 'v(bidx)').replace('vv', 'vv()')}",
           f"Bdf df 0 V = max(v(q) + {_select(sh, 'v(bidx)').replace('vv', 'vv()')}, 1e-3)",
-          "* receiver trim: ckr's high time moves by the code's share at the deck's two biases (straight in",
-          "* vctrl between them), scaled to the band by the line's delay (the trim stage is biased and loaded",
-          "* like a line stage); it is carried on S0's fall",
-          f"Bdf0 df0 0 V = min(max(v(df) + {trim}, 1e-3), {_num(0.95e9 * duty_in * period)})",
+          "* receiver and S0: d0's high time moves from the inverted input's by the fit at this input's duty",
+          "* and nearer frequency, code by code, scaled by the line's delay against the delay at the fit's band",
+          "* and vctrl (the trim stage is biased and loaded like a line stage); it is carried on S0's fall, which",
+          "* has no stage shift of its own (the fit holds S0's)",
+          f"Bdf0 df0 0 V = min(max(v(q) + {trim}, 1e-3), {_num(0.95e9 * duty_in * period)})",
           "* gate: rx_on retimed while x is low; ckf is the input's sense (not x)",
           "aen rx_on xn zero zero en enb dlat", f"Bckr ckr 0 V = v(x)*v(en_a)/{vdd}",
           "xs0 ckr d0 q df0 dcell"]
@@ -941,9 +1074,12 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     h = fits.vdd / 2
     t_lock = first_rise(ev["locked"])
     t_judge = end if not drift or t_cal is None else min(end, t_cal + DRIFT_WAIT)
-    band = sum(level_at(ev[f"band{k}"], t_judge) << k for k in range(3))
-    code = (sum(level_at(ev[f"tu{k}"], t_judge) << k for k in range(6))
-            - sum(level_at(ev[f"td{k}"], t_judge) << k for k in range(6)))
+    # The band and the trim code are the searches' result, read at cal_done: after it the logic's duty
+    # tracking applies short trial codes between the applied code, so a later read could catch a trial.
+    t_code = end if t_cal is None else t_cal
+    band = sum(level_at(ev[f"band{k}"], t_code) << k for k in range(3))
+    code = (sum(level_at(ev[f"tu{k}"], t_code) << k for k in range(6))
+            - sum(level_at(ev[f"td{k}"], t_code) << k for k in range(6)))
     vctrl = float(np.interp(t_judge, t, w["vctrl"]))
     r0 = measure.edges(t, w["d0"], h, "rise")
     r4 = measure.edges(t, w["d4"], h, "rise")
