@@ -395,9 +395,9 @@ def rx_schedule(f_in, duties=RX_DUTIES, codes=RX_CODES, settle=RX_SETTLE, hold=R
                 t += per
             windows.append(RxWindow(d, code, t_code, t - per + (d - 0.1) * per))
         order = order[::-1]
-    # one more cycle for the last window's falling edge
+    # one more cycle for the last window's falling edges (d0 falls up to 0.6 of a period into it at 3.2 GHz)
     cycles.append((t, per, duties[-1]))
-    return cycles, windows, t + 0.5 * per
+    return cycles, windows, t + per
 
 
 def rx_source(cycles, vdd):

@@ -292,9 +292,9 @@ def test_rx_schedule_covers_every_duty_and_code(f_in):
     assert seen == {(d, c) for d in gm.RX_DUTIES for c in gm.RX_CODES}
     assert len(windows) == len(seen)
     # the last read pulse rises a tenth of a period after its t_read and falls as the next cycle starts: the
-    # run goes on for half a period more
+    # run goes on for that whole cycle, in which d0 falls
     w = windows[-1]
-    assert tstop == pytest.approx(w.t_read + (1.6 - w.duty_in) / f_in)
+    assert tstop == pytest.approx(w.t_read + (2.1 - w.duty_in) / f_in)
 
 
 @pytest.mark.parametrize("f_in", gm.RX_FREQS)

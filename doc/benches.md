@@ -8,6 +8,7 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | bench | file | what it runs | prints |
 |---|---|---|---|
 | `loop` | `benches/loop.py` (command) | the model's fit and cold-start calibration at the corner, then the whole transistor deck (`blocks/gastrel.sp`, four 46 fF loads) from the calibration's band, DCC code and vctrl, vctrl offset for at least 10 % of T of phase error, woken as the logic wakes it; 3.2 GHz with 40 % input and 1.6 GHz with 60 % input, two runs in parallel; the 3.2 GHz run ends in an input phase step of 10 % of T, and the model's `response()` runs the same decay and step | `locked spe_ps duty_err_max_pct power_mw`, `locked_1g6` and the same figures with `_1g6`, initial error, each output's duty beside the model's, settled vctrl, `step_err_pct` (the worse of `decay_err_pct` and `phase_step_err_pct`) with both responses per cycle, wall time, ms per time point |
+| `model` | `benches/model.py` (command) | the model's fit at the corner (model), then two cold starts of the model through the logic, 40 % input at 1.6 and 3.2 GHz, the second followed by the drift case, and a short run of each found state for its static phase error | `model_g_min model_g_max model_pump_offset_ps` (the fitted line and pump over the bands at vdd/2), `model_cold_start_ok` (rows `model_cold_start`, `model_drift`), each case's band, code, vctrl, predicted and run duty error, lock and calibration flags, loop gain and static phase error, `fit_...` lines, `cpu_s` |
 | `dline` | `benches/dline.sp` | line + real bias, every tap loaded alike, 8 bands at the search thresholds and vdd/2 ± 25 mV; per band a locked-like duty run pair (T = the band's delay at vdd/2, d0 brought to 50 %) | `f_low_ghz f_high_ghz overlap_min_pct` at the search thresholds, `tune_min_pct`, K_DL and g per band, `g_min g_max` (at vdd/2) and `g_search_min g_search_max` (steepest and flattest slope between the search thresholds), `duty_shift_stage_pct` (worst band) and per band, delays at the thresholds, the loop's band and vctrl at 3.2 and 1.6 GHz |
 | `bias` | `benches/bias.sp` | bias with its loads in the loop (seven `dl_stage`, the line's six and the receiver's trim stage); a second copy on a supply ramped from 0 V with every node at 0 V | `bias_ibias_ua bias_power_uw`, vbn and vbp at mid-window and at the window's ends, `bias_pole_ghz bias_settle_ps` after a 50 mV step of vctrl, `bias_start_ok` (row `bias_start`) and `bias_start_ns`, `cpu_s` |
 | `rx` | `benches/rx.py` (command; fixture `benches/rx.sp`; two ngspice processes at once) | receiver with real bias, its line stage and divider as loads, vctrl held by the bench; every code -63..63 stepped in one transient at mid-window (40 % input at 3.2 GHz in band 0 and 1.6 GHz in band 7, every third code at 60 % input at 3.2 GHz); codes -63, 0, +63 at both window ends with band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input; band change 0 -> 7 while t1 rises, gate closed | `rx_range_min_pct rx_step_worst_pct rx_monotonic rx_dead_cases`, per-frequency range, steps and centring codes, the per-code duty tables, `rx_swing_min_pct`, `rx_power_uw`, `rx_ckf_extra_edges`, `rx_gate_runt` |
@@ -74,6 +75,24 @@ the single-corner `loop` runs that brought the comparison into the bench), about
 and the 32 judged cycles, the decay has reached lock before it. A step after only the decay's 40 compared cycles
 would not serve, because at ss the decay is still 3 ps from lock then (see the note "Agreement in one transistor
 run").
+
+At 1.6 GHz the input runs at 60 % and the row `duty_loop_1g6` judges `duty_err_max_1g6_pct`, the worst output's
+distance from 50 % over the judged cycles, at the band and DCC code that the model's calibration found. That
+code depends on how well the model predicts the outputs' duty at the input's own duty and frequency, which the
+model's receiver fit provides (fitted behavioural model, section The receiver's fit). The bench prints each output's duty beside
+the model's (`duty_rclk90_1g6_pct`, `duty_rclk90_model_1g6_pct` ...), so a miss can be split between the
+model and the transistors; the note "Loop at 1.6 GHz: the outputs' duty from the model's code" does that
+code by code. With the receiver fit at the input's duty and frequency, single-corner `loop` runs (three corners
+at once, `GASTREL_JOBS=2`, schematic from the model's codes) read:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `duty_err_max_1g6_pct` (row `duty_loop_1g6`, ≤ 1.5) | 1.132 | 0.476 | 1.284 |
+| band and code at 1.6 GHz, model | 4, +48 | 4, +48 | 6, +46 |
+| outputs at 1.6 GHz, schematic / model (%) | 48.87–49.11 / 49.03–49.39 | 49.52–49.65 / 49.39–49.51 | 48.72–49.03 / 48.96–49.41 |
+| `duty_err_max_pct` at 3.2 GHz (≤ 1.5) | 0.193 | 1.037 | 0.725 |
+| `spe_ps`, `power_mw`, `step_err_pct` | 0.927, 1.0661, 5.1 | 1.487, 0.9584, 10.0 | 1.430, 1.2754, 6.2 |
+| bench CPU / wall (s) | 1494 / 776 | 1552 / 808 | 1688 / 907 |
 
 A phase step alone reaches d0 and d4 alike and leaves an error of the step's size for one cycle whatever the loop
 gain, so a model with no pump or half the gain would agree with it; the decay part sees the gain.

@@ -9,28 +9,29 @@ Every figure it gives is a model figure and is printed as such by bench `model`.
 ## Block decks and fits
 
 `fit(workdir, corner, vdd)` in `gastrel/model.py` runs four decks through the corner's
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them. They run as seven ngspice processes at once
-(`GASTREL_JOBS` sets fewer): the receiver's deck as two, one for each vctrl, the detector's as two, one for
-each chop value, and the line's as two, bands 0–3 and bands 4–7. The line's points take their run length and
-period from the points before them, and the second half starts from a probe run of band 4, so a point of
-bands 4–7 whose delay exceeds 1.15 periods runs at a slightly different period: band 4 at vc_hi read 731.83 ps
-against 732.87 ps from one deck, and bands 5–7 within 0.05 ps (tt, schematic). Those bands serve the 1.6 GHz
-cases.
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and fits them. They run as up to seven ngspice processes at once
+(`GASTREL_JOBS` sets fewer): the line's deck as two, bands 0–3 and bands 4–7, the detector's as two, one for
+each chop value, the pump's as one, and the receiver's as two, one for each input frequency. The receiver's
+decks start when the line's have ended, since each runs at the band and vctrl where the fitted line locks at
+its frequency. The line's points take their run length and period from the points before them, and the
+second half starts from a probe run of band 4, so a point of bands 4–7 whose delay exceeds 1.15 periods runs
+at a slightly different period: band 4 at vc_hi read 731.83 ps against 732.87 ps from one deck, and bands 5–7
+within 0.05 ps (tt, schematic). Those bands serve the 1.6 GHz cases.
 
-The receiver's and the detector's sweeps run inside one transient each: the receiver's codes step on PWL
-trim sources, and the detector's bisection sets each trial's duty while the run is paused at its decision.
-The line keeps a run a point, because a step between its points must wait as long as a run from the
-operating point takes. The receiver's, the detector's and the pump's decks solve with KLU and run again on
-the default Sparse solver where KLU finds no operating point. The line runs on Sparse: KLU found no
+The receiver's and the detector's sweeps run inside one transient each: the receiver's codes and input
+duties step on PWL sources, and the detector's bisection sets each trial's duty while the run is paused at
+its decision. The line keeps a run a point, because a step between its points must wait as long as a run
+from the operating point takes. The receiver's, the detector's and the pump's decks solve with KLU and run
+again on the default Sparse solver where KLU finds no operating point. The line runs on Sparse: KLU found no
 operating point for some of its points at 5/7 of vdd at ss and ff, and gained 3 % at tt. The fit's log names
-each deck's solver. The note "Fit decks in one transient" compares the fit with decks of one run a
-point at three corners.
+each deck's solver. The note "Fit decks in one transient" compares the fit with decks of one run a point at
+three corners.
 
 | deck | what it runs | fit |
 |---|---|---|
 | line | `dline` with its real bias and every tap loaded as in the loop (d4 into a whole regenerator and its flip-flop load), 8 bands at vctrl = 2/7, 1/2 and 5/7 of vdd, clocked at the period of the input that locks in the band (312.5 ps where the delay at 2/7 of vdd is under 375 ps, else 625 ps), a run a point from its operating point, read on the third pulse, 2 ps step | S1–S4 delay D(band, vctrl) as a quadratic per band; pulse-width change a stage ε(band, vctrl) and the regenerator's ρ(band, vctrl) as straight lines |
 | pump | `pfd` + `cp` into 500 fF·cscale: static up, dn and preset currents and the idle leakage over vctrl (DC), charge per cycle at fb offsets of −10 and +10 ps (3.2 GHz) | tables over vctrl; I_CP = −dQ/dt_off and the zero-charge offset t₀ from a straight line; the reset pulse |
-| rx | `rx` on the line's bias (band 0, vctrl at the search thresholds 2.5/7 and 4.5/7 of vdd), 3.2 GHz, 40 % input, 9 trim codes in one transient, each held four periods and read on the ckr pulse that starts in its last period, 1 ps step | ckr high-time change Δt(code, vctrl) |
+| rx | `rx` on the line's bias driving S0, at 3.2 and 1.6 GHz, one deck each, at the band and vctrl where the fitted line delays one period (the shortest band that locks between the search thresholds, as the band search keeps it); in one transient, 40, 50 and 60 % input, 9 trim codes at each, each code held two periods and read on the ckr and d0 pulses that start in its second; step cap 2.5 ps at 3.2 GHz and 3 ps at 1.6 GHz | d0's high-time change Δt(code, input duty) at each frequency (the receiver and S0) |
 | dd | `dd` on four-phase clocks through regenerators into their flip-flop loads, bisection of the input duty in one transient, chop 0 and 1, each trial decided on a clk edge 2.5 ns after its duty was set and after a decision of 1 | the duty at which `dd_out` turns, per chop |
 
 The detector's decision leans to the one before it: at tt, a source duty of 48.75 % turned `dd_out` high
@@ -39,8 +40,50 @@ the second decision of a run of its own does, and where a trial read 0 the next 
 first. The threshold the fit gives is the one after a decision of 1.
 
 The fits are printed as `fit_...` lines: delay at the window ends, K_DL and the loop gain g per band,
-pump currents, offset, leakage, the regenerator's pulse-width change, the receiver's range at both
-biases and the detector's thresholds.
+pump currents, offset, leakage, the regenerator's pulse-width change, the receiver's band and vctrl at
+each frequency with ckr's duty at code 0 and its range each way at each input duty, and the detector's
+thresholds.
+
+## The receiver's fit
+
+The receiver's trim moves ckr's high time by an amount that depends on the code, on the band and bias of
+the trim stage and on the input's own duty: at 3.2 GHz and tt, code 0 leaves ckr 2 % of T longer than the
+inverted input at 40 % input and 3 % shorter at 60 %. The fit is therefore made at the input's duty and at
+the band and bias where the loop runs. Each frequency has its own deck. Its band and vctrl come from the
+line's fit: the band search keeps the shortest band whose lock point lies between the search thresholds
+(else the first that locks inside the window's ends), and the deck runs there, at the vctrl where that band
+delays one period. Inside one transient the input runs at 40 % with the codes going up, at 50 % with
+them going down and at 60 % going up again, so a duty change keeps the code. A code steps a tenth of a
+period before the input falls and holds two periods, and its duty is read on the second ckr pulse: a
+code read on its first pulse was up to 1.3 % of T off at 3.2 GHz and 0.9 % at 1.6 GHz (tt, schematic),
+two pulses within 0.06 % of eight.
+
+The fit is read at d0, the output of the first line stage S0, which the receiver's ckr drives: S0 shifts
+the duty by more than a line stage does, since its input comes from the trim stage and not from another line
+stage. At tt, 1.6 GHz, band 4, 0.4373 V, 60 % input and code 46, ckr ran at 49.50 % and d0 at 48.70 %, where
+the line's fit gives −0.12 % a stage (schematic, the fit's deck). The model therefore carries the fit's
+change on S0 and gives S0 no stage shift of its own.
+
+The model uses the fit at the input's own duty and at the nearer frequency (by ratio):
+
+- in duty, straight between the deck's three duties, held at 40 or 60 % outside them;
+- in frequency, the nearer fit and not a blend of the two. The two fits are made at different bands, and
+  the part of the trim that follows the band is carried by the line's delay, below; a blend would count the
+  band's share twice. The benches run the model at the two fitted frequencies only;
+- at another band or vctrl the change is scaled by the line's delay there against the delay at the fit's
+  band and vctrl, since the trim stage is biased and loaded like a line stage. Across bands this holds to a
+  few per cent of the trim: at ff, 1.6 GHz, 2.5/7 of vdd and 60 % input, code 63 lengthened ckr by 10.1 % of
+  T in band 6 and 8.8 % in band 4, a ratio of 1.15 where the line's delay grows by 1.18. Across frequency
+  and input duty it does not: at tt, band 4, 0.4373 V, 60 % input and code 46 the fit made at 3.2 GHz,
+  band 0 and 40 % input put ckr at 50.96 % where the receiver ran 49.51 %. The deck therefore runs at
+  the band that the loop keeps.
+
+Step caps: 2 ps read within 0.05 % of T of 1 ps at 1.6 and 3.2 GHz; 2.5 ps at 3.2 GHz within 0.048 % of
+2 ps and 3 ps at 1.6 GHz within 0.038 % (tt, schematic). At ff the 1.6 GHz deck stopped on a too small time
+step at 3 ps, so a deck that stops so runs again at 2 ps. The two decks cost about what the single-duty decks
+at 3.2 GHz before them did: 105.3 against 107.3 CPU seconds, run side by side at tt (the note "Loop at
+1.6 GHz: the outputs' duty from the model's code"). They start when the line's decks end, which adds their
+wall time to the fit's where it runs seven decks at once.
 
 The line's delay depends on its clock's period, not only on vctrl and the band: at band 0, ss and
 vctrl = 0.19 V it is 294.3 ps at 312.5 ps, 296.3 ps at 625 ps and 293.1 ps at 296 ps. The loop runs the
@@ -52,12 +95,13 @@ transistor top with vctrl held (band 0, code −38, ss, 3.2 GHz), the fit is 0.5
 
 The loop reads like its equations:
 
-- each line stage S0…S4 is a delay cell with rise delay D/4 and fall delay D/4 + ε, both evaluated
+- each line stage S0…S4 is a delay cell with rise delay D/4 and fall delay D/4 + ε (S0: D/4 + Δt, below), both evaluated
   at `vctrl` (plus the drift term) and the band from the logic;
-- the receiver inverts the input; the trim code moves ckr's high time by
-  Δt(code, vctrl)·D(band, vctrl)/D(0, vctrl), with Δt straight in vctrl between the deck's two biases
-  and scaled to the band since the trim stage is biased and loaded like a line stage; the shift is
-  carried on S0's fall, so code changes move falling edges only;
+- the receiver inverts the input; d0's high time is the inverted input's plus
+  Δt(code, duty)·D(band, vctrl)/D(band_fit, vctrl_fit), from the fit at the input's duty and nearer
+  frequency, scaled from the fit's band and vctrl since the trim stage is biased and loaded like a line
+  stage; the change is carried on S0's fall, so code changes move falling edges only, and S1…S4 each add
+  ε. The duty detector's input and `Fits.output_duty` both see this change;
 - the phase detector is a reset PFD (XSPICE flip-flops) with the first ref edge after `arm` masked;
 - the pump sources k·(I_up(vctrl)·up − I_dn(vctrl)·dn) − I_pre(vctrl)·vc_preset + I_leak(vctrl), with k
   scaling the static currents to the measured charge per cycle, plus a steady I_CP·t₀/T while armed
@@ -91,7 +135,9 @@ err = gm.response(fits, cal.band, cal.code, cal.vctrl + 0.05, 3.2e9, 0.40, workd
 ```
 
 `calibrate` releases `rst_n` after four input cycles and runs until 100 lclk after `cal_done`
-(1000 lclk at most); with `drift=True` the line then drifts by the drift margin's worth of vctrl
+(1000 lclk at most). It reads the band and the trim code at `cal_done`, the searches' result: after it the
+logic's duty tracking may apply short trial codes between the applied code. vctrl and the outputs' duty are
+read at the end of the run; with `drift=True` the line then drifts by the drift margin's worth of vctrl
 (vdd/14) over 300 ns, towards the nearer end of the window, and `drift_held` says whether lock held.
 `response` holds the controls static (arm = rx_on = cg = 1) and returns the phase error of each
 reference cycle, d4 rise minus the nearest d0 rise, from `vctrl0` or after an input phase step.
