@@ -41,28 +41,30 @@ first. The threshold the fit gives is the one after a decision of 1.
 
 The fits are printed as `fit_...` lines: delay at the window ends, K_DL and the loop gain g per band,
 pump currents, offset, leakage, the regenerator's pulse-width change, the receiver's band and vctrl at
-each frequency with ckr's duty at code 0 and its range each way at each input duty, and the detector's
-thresholds.
+each frequency with d0's duty at code 0 and its range each way and ckr's duty at code 0, at each input duty,
+and the detector's thresholds.
 
 ## The receiver's fit
 
 The receiver's trim moves ckr's high time by an amount that depends on the code, on the band and bias of
-the trim stage and on the input's own duty: at 3.2 GHz and tt, code 0 leaves ckr 2 % of T longer than the
-inverted input at 40 % input and 3 % shorter at 60 %. The fit is therefore made at the input's duty and at
+the trim stage and on the input's own duty: at 3.2 GHz, band 0, 4.5/7 of vdd and tt, code 0 leaves ckr 2 %
+of T longer than the inverted input at 40 % input and 3 % shorter at 60 %. The fit is therefore made at the input's duty and at
 the band and bias where the loop runs. Each frequency has its own deck. Its band and vctrl come from the
 line's fit: the band search keeps the shortest band whose lock point lies between the search thresholds
 (else the first that locks inside the window's ends), and the deck runs there, at the vctrl where that band
 delays one period. Inside one transient the input runs at 40 % with the codes going up, at 50 % with
 them going down and at 60 % going up again, so a duty change keeps the code. A code steps a tenth of a
-period before the input falls and holds two periods, and its duty is read on the second ckr pulse: a
-code read on its first pulse was up to 1.3 % of T off at 3.2 GHz and 0.9 % at 1.6 GHz (tt, schematic),
+period before the input falls and holds two periods, and its duty is read on the second pulse at ckr and at
+d0: a code read on its first pulse was up to 1.3 % of T off at 3.2 GHz and 0.9 % at 1.6 GHz (tt, schematic),
 two pulses within 0.06 % of eight.
 
 The fit is read at d0, the output of the first line stage S0, which the receiver's ckr drives: S0 shifts
 the duty by more than a line stage does, since its input comes from the trim stage and not from another line
 stage. At tt, 1.6 GHz, band 4, 0.4373 V, 60 % input and code 46, ckr ran at 49.50 % and d0 at 48.70 %, where
 the line's fit gives −0.12 % a stage (schematic, the fit's deck). The model therefore carries the fit's
-change on S0 and gives S0 no stage shift of its own.
+change on S0 and gives S0 no stage shift of its own. The deck loads d0 with 1 fF, where the top loads it
+with S1, the phase detector and the samplers; there d0 ran 0.3 % of T shorter than in the deck (tt, 1.6 GHz,
+code 48, vctrl held, schematic).
 
 The model uses the fit at the input's own duty and at the nearer frequency (by ratio):
 
@@ -80,9 +82,10 @@ The model uses the fit at the input's own duty and at the nearer frequency (by r
 
 Step caps: 2 ps read within 0.05 % of T of 1 ps at 1.6 and 3.2 GHz; 2.5 ps at 3.2 GHz within 0.048 % of
 2 ps and 3 ps at 1.6 GHz within 0.038 % (tt, schematic). At ff the 1.6 GHz deck stopped on a too small time
-step at 3 ps, so a deck that stops so runs again at 2 ps. The two decks cost about what the single-duty decks
-at 3.2 GHz before them did: 105.3 against 107.3 CPU seconds, run side by side at tt (the note "Loop at
-1.6 GHz: the outputs' duty from the model's code"). They start when the line's decks end, which adds their
+step at 3 ps, so a deck that stops so runs again at 2 ps. The two decks cost less than the single-duty decks at
+3.2 GHz before them: 54.9 against 60.9 CPU seconds, the four decks run side by side at tt with nothing
+else on the machine (105.3 against 107.3 beside a `model` run; the note "Loop at 1.6 GHz: the outputs'
+duty from the model's code"). They start when the line's decks end, which adds their
 wall time to the fit's where it runs seven decks at once.
 
 The line's delay depends on its clock's period, not only on vctrl and the band: at band 0, ss and
@@ -95,8 +98,8 @@ transistor top with vctrl held (band 0, code −38, ss, 3.2 GHz), the fit is 0.5
 
 The loop reads like its equations:
 
-- each line stage S0…S4 is a delay cell with rise delay D/4 and fall delay D/4 + ε (S0: D/4 + Δt, below), both evaluated
-  at `vctrl` (plus the drift term) and the band from the logic;
+- each line stage S0…S4 is a delay cell with rise delay D/4 and fall delay D/4 + ε (S0: D/4 + Δt,
+  below), both evaluated at `vctrl` (plus the drift term) and the band from the logic;
 - the receiver inverts the input; d0's high time is the inverted input's plus
   Δt(code, duty)·D(band, vctrl)/D(band_fit, vctrl_fit), from the fit at the input's duty and nearer
   frequency, scaled from the fit's band and vctrl since the trim stage is biased and loaded like a line

@@ -2,7 +2,7 @@
 
 **Seen.** Whole sign-off run of af4a533, `loop` bench, 1.6 GHz with 60 % input, transistors from the model's
 band and DCC code (schematic): the outputs sat 3.39 % (tt), 2.76 % (ss) and 3.74 % (ff) from 50 %, against the
-row `duty_loop_1g6`'s 1.5 %. In the single-corner runs of the same tree the model predicted 49.28–49.64 % at
+row `duty_loop_1g6`'s 1.5 %. In single-corner `loop` runs of that release the model predicted 49.28–49.64 % at
 tt where the transistors ran 46.61–46.97 % (band 4, code +39), and 48.98–49.78 % at ff where they ran
 46.00–46.39 % (band 6, code +36).
 
@@ -39,12 +39,14 @@ Step caps on the receiver's deck (tt, schematic, worst difference of ckr duty ov
 | 3 ps against 2 ps | 0.093 % | 0.038 % |
 
 **Cost.** CPU seconds of the receiver's decks at tt, the old two (3.2 GHz, 40 % input, 2.5/7 and 4.5/7 of vdd,
-9 codes, 1 ps) and the new two run at the same time, ngspice's own count (schematic):
+9 codes, 1 ps) and the new two run at the same time (user and system seconds of each ngspice process,
+schematic). The same deck's time moves with the machine's load, so only a pairing compares:
 
 | pairing | old decks | new decks | new / old |
 |---|---|---|---|
 | first design read at ckr, four decks alone on the machine | 48.4 + 44.5 = 92.9 | 31.6 + 53.5 = 85.0 | 0.91 |
 | final decks (as the tt `loop` run wrote them), beside a `model` run | 52.8 + 54.5 = 107.3 | 42.1 + 63.2 = 105.3 | 0.98 |
+| final decks, four decks alone on the machine | 30.6 + 30.4 = 60.9 | 22.0 + 32.9 = 54.9 | 0.90 |
 
 The full grid of both frequencies at both search thresholds at 2 ps took 96.1 + 106.1 s against the old
 46.1 + 39.1 s (2.4 times); one deck a frequency at its lock point, and the larger caps, bring it back. The
@@ -68,6 +70,17 @@ are the model's prediction at that code.
 | `step_err_pct` (≤ 20) | 5.1 | 5.1 | 5.1 | 10.4 | 9.7 | 10.0 | 6.2 | 6.1 | 6.2 |
 | `locked`, `locked_1g6` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | bench CPU / wall (s) | 1581 / 1404 | 1364 / 705 | 1494 / 776 | 1626 / 1362 | 1421 / 736 | 1552 / 808 | 1926 / 1795 | 1872 / 974 | 1688 / 907 |
+
+The `model` bench after attempt 2 (`signoff sim signoff/gastrel.toml model --corner C`, `GASTREL_JOBS=2`,
+model cold starts on schematic block decks) keeps its rows; before is the whole sign-off run of af4a533:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `model_cold_start_ok` (2), `c32_drift_held` (1) | 2, 1 | 2, 1 | 2, 1 | 2, 1 | 2, 1 | 2, 1 |
+| `model_g_min`, `model_g_max` (0.04…0.35) | 0.131, 0.286 | 0.131, 0.286 | 0.099, 0.235 | 0.099, 0.235 | 0.141, 0.275 | 0.141, 0.275 |
+| `model_pump_offset_ps` (±2) | +0.52 | +0.524 | +0.95 | +0.948 | −1.02 | −1.024 |
+| codes found, 1.6 and 3.2 GHz at 40 % input | | −49, −49 | | −56, −62 | | −42, −40 |
+| bench CPU / wall (s) | 968 / 773 | 691 / 382 | 1018 / 784 | 545 / 307 | 904 / 627 | 594 / 365 |
 
 "Before" is the whole sign-off run of af4a533 (its bench times on 8 cores shared by the whole spec group).
 Attempt 1 is the fit at each input's duty, frequency, band and vctrl, read at ckr, with S0 given the line's
