@@ -1000,6 +1000,15 @@ def level_at(events, t):
     return v
 
 
+def band_and_code(ev, t):
+    """The band and the signed trim code that the logic drives at time t, from the event lists of its band
+    bits (band0..band2) and trim words (tu0..tu5 up, td0..td5 down)."""
+    band = sum(level_at(ev[f"band{k}"], t) << k for k in range(3))
+    code = (sum(level_at(ev[f"tu{k}"], t) << k for k in range(6))
+            - sum(level_at(ev[f"td{k}"], t) << k for k in range(6)))
+    return band, code
+
+
 def first_rise(events, after=0.0):
     prev = None
     for te, ve in events:
@@ -1076,10 +1085,7 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     t_judge = end if not drift or t_cal is None else min(end, t_cal + DRIFT_WAIT)
     # The band and the trim code are the searches' result, read at cal_done: after it the logic's duty
     # tracking applies short trial codes between the applied code, so a later read could catch a trial.
-    t_code = end if t_cal is None else t_cal
-    band = sum(level_at(ev[f"band{k}"], t_code) << k for k in range(3))
-    code = (sum(level_at(ev[f"tu{k}"], t_code) << k for k in range(6))
-            - sum(level_at(ev[f"td{k}"], t_code) << k for k in range(6)))
+    band, code = band_and_code(ev, end if t_cal is None else t_cal)
     vctrl = float(np.interp(t_judge, t, w["vctrl"]))
     r0 = measure.edges(t, w["d0"], h, "rise")
     r4 = measure.edges(t, w["d4"], h, "rise")

@@ -404,3 +404,19 @@ def test_summary_names_the_receiver_fit():
     assert float(lines["fit_rx_1g6_d60_duty0_pct"]) == pytest.approx(40.0)
     assert float(lines["fit_rx_1g6_d60_range_pos_pct"]) == pytest.approx(12.8)
     assert float(lines["fit_rx_3g2_d40_range_neg_pct"]) == pytest.approx(-14.4)
+
+
+# calibration: the searches' result at cal_done, not a tracking trial after it
+def test_band_and_code_at_cal_done():
+    ev = {f"band{k}": [(0.0, "0s")] for k in range(3)}
+    ev["band2"] = [(0.0, "0s"), (1e-7, "1s")]                       # band 4 from 100 ns
+    ev.update({f"tu{k}": [(0.0, "0s")] for k in range(6)})
+    ev.update({f"td{k}": [(0.0, "0s")] for k in range(6)})
+    # code +46 (101110) set at 2 us; a trial of +47 from 2.6 us to 2.7 us, after cal_done at 2.5 us
+    for k in (1, 2, 3, 5):
+        ev[f"tu{k}"] = [(0.0, "0s"), (2e-6, "1s")]
+    ev["tu0"] = [(0.0, "0s"), (2.6e-6, "1s"), (2.7e-6, "0s")]
+    assert gm.band_and_code(ev, 2.5e-6) == (4, 46)
+    assert gm.band_and_code(ev, 2.65e-6) == (4, 47)
+    ev["td3"] = [(0.0, "0s"), (1e-6, "1s"), (2e-6, "0s")]
+    assert gm.band_and_code(ev, 1.5e-6) == (4, -8)
