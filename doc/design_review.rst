@@ -2,11 +2,12 @@ Design review record
 ====================
 
 The plan was reviewed twice before design work: once as first written (R1–R10) and once after the first
-release (R11–R24), with five more cases from a second reading of the plan (S1–S5). R36, R37 and R40 come
-from the review of the second and third releases and concern the sign-off itself. Every finding below
-was shown by a concrete failing case. This table keeps, for each, its severity, the fix or the reason for
-none, the test or run that shows it, and its state. A state names the run that gives its figure and says
-whether the figure comes from the schematic (transistors in ngspice) or from the model.
+release (R11–R24), with five more cases from a second reading of the plan (S1–S5). R25–R37 come from
+the review of the second and third releases, and R38–R42 from a reading of the plan's third revision by
+hand calculation. Where a later part of the plan builds the fix, the state says so and the row stays open.
+Every finding below was shown by a concrete failing case. This table keeps, for each, its severity, the fix
+or the reason for none, the test or run that shows it, and its state. A state names the run that gives
+its figure and says whether the figure comes from the schematic (transistors in ngspice) or from the model.
 
 Severity: *high* stops the loop from locking or calibrating, or breaks a row; *medium* costs margin on a
 row or makes a check unsound; *low* is a slip in a figure or a document.
@@ -213,6 +214,111 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
        move ``rclk`` by at most 0.23 / 0.92 / 0.17 ps at tt / ss / ff, with no bad pulse (``strike``,
        single-corner runs, schematic); ``cg_strike_shift`` 0.007 / 0.015 / 0.005 ps (``regen``, whole
        sign-off run of 3d6993c, schematic). Strikes while ``cg`` = 0 are not run.
+   * - R25
+     - One starved device sets every edge of the line: ``quad`` reads 5.02 / 3.31 / 6.25 % of T at tt / ss /
+       ff, the first inverter's foot carrying 81 % of a stage's variance, and the line loses 3.2 GHz with every
+       wire load doubled and at ss −40 °C, and 1.6 GHz at ff 125 °C 0.665 V.
+     - high
+     - Third cut of ``dl_stage``: full-drive inverters tuned by a ``vctrl``-driven load, binary bands as the
+       range needs, nodes loaded alike.
+     - ``quad``; ``dline`` at every corner, at the crossings and with ``wscale`` 2
+     - Open, the line's third cut. ``quad`` 5.032 / 3.31 / 6.247 % (whole sign-off run of af4a533,
+       schematic); two attempts in the quadrature note.
+   * - R26
+     - The window samplers' Δ is a device delay: 8.5 ps at ff, 28.5 ps at ss, 15.5 / 19.5 ps early / late at
+       tt.
+     - high
+     - Δ a share of T from a line-matched delay, early and late matched, no trim capacitor.
+     - ``samp`` with rows at every corner and crossing
+     - Open, the line's third cut. The rows ``samp_flags``, ``samp_delta_early`` and ``samp_delta_late``
+       miss as the finding says (``samp``, whole sign-off run of af4a533, schematic; pending).
+   * - R27
+     - The regenerators alone nearly fill the quadrature row: σ of each one's delay is 0.29–0.52 % of T
+       against 0.3.
+     - medium
+     - Sharper taps from the new stage, then the clock-input devices upsized with the twin load.
+     - ``quad``, stage and regenerator shares printed
+     - Open, the line's third cut.
+   * - R28
+     - Loss of lock goes unseen while the DCC tracking dithers: each 16-``lclk`` window holding a code step was
+       skipped, and after an input step from 1.6 to 3.2 GHz the line sat at two periods for 4000 ``lclk`` with
+       ``locked`` = 1.
+     - high
+     - Only the window samplers' samples of the 5 ``lclk`` after a trim code change are masked, never h1/h3
+       and never a whole window; a tracking code steps only after two agreeing decisions.
+     - ``logic``: tracking with detector offsets 0 and 0.05 %, and an input step to two periods
+     - Met on the logic: the line at two periods is seen as loss while tracking, and during the DCC search
+       while the code changes every 7 ``lclk`` (``logic``, model, ``signoff sim`` of dc16718: 511 checks,
+       0 failures). The same bench found 25 failures in 12 cases on the logic of e1605e2.
+   * - R29
+     - Tracking turns the detector's offset into a dead zone: with ±0.8 % offset, an input duty moved by +0.7 %
+       after calibration moved no code.
+     - high
+     - The plain and the chopped crossing tracked as two codes, each decided at its own code in a short trial,
+       their mean applied between trials (R39).
+     - ``logic``: a +0.7 % duty step after 2000 ``lclk`` at ±0.8 % offset
+     - Met on the logic: followed within 1024 ``lclk`` (771 at worst over 512 step times; ``logic``, model,
+       dc16718). The outputs run at a crossing's code 7 ``lclk`` in 128, 4 codes (0.88 % of duty) off the
+       applied code at a 0.8 % offset; the comparator offset trim that would avoid that excursion is not built.
+   * - R30
+     - LOAD then ``stby`` within 4 ``pclk`` left the logic in STBY with ``cg``, ``arm`` and ``rx_on`` high;
+       ``load|stby`` then 0 threw the loaded codes away; a start written in standby was dropped.
+     - medium
+     - A load honours a standby request that changes during it; a start in standby is kept for the wake.
+     - ``logic`` cases for each
+     - Met on the logic: LOAD then ``stby`` after 0, 4 and 20 ``pclk``, ``load|stby`` then 0, and a start in
+       standby, pin and register (``logic``, model, dc16718). The fault ``seq_start_in_standby_dropped``
+       plants the last slip back; the bench fails on it with 4 failed checks.
+   * - R31
+     - The random-jitter estimate leaves out the receiver's bias rails, runs the receiver at code 0 while the
+       DCC search finds 51–54, gives 4 kicks a net in the receiver's lanes, and reads 0.797 ps against 0.8
+       inside its own ±15 % spread.
+     - high
+     - Kick every node whose noise moves an edge, at the DCC code, 20 or more kicks a net, scatter subtracted
+       in power, a transient cross-check of the two largest sources; design to 0.6 ps.
+     - ``noise`` at ss
+     - Open, the second cuts at the crossings. 0.797 ps (``noise``, whole sign-off run of af4a533, schematic
+       estimate) is the present method's figure.
+   * - R32
+     - The receiver's trim gain spreads 2× at the crossings: step 0.743 % with 9 dead windows at ss −40 °C,
+       0.609 % with 5 at ff with slow passives, range 11.5 % at ss with fast passives.
+     - high
+     - Trim legs of the flavour and current density of the devices they trim; a least opposing drive so ±63
+       still swings.
+     - ``rx`` at every crossing, as rows of the project's own
+     - Open, the second cuts at the crossings (``crossing-rx-trim`` and ``crossing-rx-ff-hot`` in the
+       pending list).
+   * - R33
+     - The model predicted the duty at one input duty only: its receiver fit was made at 40 % input, and the
+       loop at 1.6 GHz with 60 % input read 3.39 / 2.76 / 3.74 % duty error (tt / ss / ff) from the model's
+       code (whole sign-off run of af4a533, schematic).
+     - high
+     - The receiver fit at 40, 50 and 60 % input and at 1.6 and 3.2 GHz, in one transient a frequency at the
+       band and ``vctrl`` where the fitted line locks, read at d0 (the receiver and the first stage), used at
+       the input's own duty and the nearer frequency; row ``duty_loop_1g6``.
+     - ``loop`` (row ``duty_loop_1g6``, 1.5 %)
+     - Met in single-corner runs on the second attempt: 1.132 / 0.476 / 1.284 % at tt / ss / ff (``loop``,
+       schematic from the model's code; note "Loop at 1.6 GHz: the outputs' duty from the model's code").
+       The first attempt, read at ``ckr``, missed at tt and ff (1.643 and 2.406 %): the first stage shifts
+       the duty by about 1 %.
+   * - R34
+     - The PFD's reset and the pump's drive grow with wire load: reset pulse 20.4 → 27.7 ps and zero-charge
+       offset 0.44 → 1.84 ps with doubled wires, since ``up`` drives a skewed inverter and ``dn`` its switch.
+     - medium
+     - ``up`` and ``dn`` buffered alike; a stronger reset restore, ≤ 15 ps with doubled wires.
+     - ``pdcp`` at every corner, crossing and with ``wscale`` 2
+     - Open, the second cuts at the crossings.
+   * - R35
+     - The logic bench could not fail on R28–R30: every DCC case used a 0.8 % offset, the samplers were the OR
+       of eight reference cycles, and the reset test counted unknowns only.
+     - high
+     - Cases for R28–R30; one sampler decision a ``lclk``; the reset test checks reset values; a second logic
+       fault at a mode change.
+     - ``logic`` (rows ``logic_bench``, ``logic_reset``, ``logic_reset_wrong``); signoff's faults check
+     - Met on the logic: one decision a ``lclk`` from the last reference cycle; ``reset_wrong`` checks every
+       output in reset and over 24 ``lclk`` after each of two releases, 0 bits (``logic``, dc16718). Planted
+       on a copy: ``seq``'s state left out of the reset reads 62 wrong bits, a start in standby dropped fails
+       4 checks.
    * - R36
      - The sign-off costs nearly all of CI's time: 6,650 and 7,104 s of 7,200 s, and the model's fit ran 12
        times a run.
@@ -234,6 +340,24 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
        ff; the samplers' flags miss at ss and ff and their window misses 3 % of T at tt and ss (whole sign-off
        run of af4a533, schematic; pending). The passives' cases are tabled in the margins document; the line
        misses its duty shift with both spreads.
+   * - R38
+     - A two-inverter full-drive stage cannot meet both quadrature and power: its share needs about 60 fins a
+       device, about 4.2 mW for the line.
+     - high
+     - Four inverters a stage at T/16; the sensitivity measured before sizing; the line and regenerators'
+       upsizing within 2.5 mW, the stretch row given up if need be, said plainly.
+     - ``quad-sens`` at tt, ss, ff of the candidate; ``quad``; ``loop`` power
+     - Open, the line's third cut.
+   * - R39
+     - Tracking two bang-bang codes decided at their mean cannot track: the codes walk apart and the mean is
+       dragged to one crossing.
+     - high
+     - Each crossing's code decided at its own code; one code applied, their mean; a step after two agreeing
+       decisions in a row.
+     - ``logic`` and ``model``: ±0.8 % offset held for 2000 ``lclk`` after ``cal_done``, then +0.7 %
+     - Met on the logic: over 2000 ``lclk`` the applied code stays within one step, each crossing's code sits
+       at its crossing (19 and 27 against 19.1 and 26.4), and ``dcc_sat`` never rises (``logic``, model,
+       dc16718). The model's loop does not run that case.
    * - R40
      - The budget ignores what the plan adds: a loop capacitor fault reruns ``loop`` at three corners, and a
        phase step after settling adds to every ``loop`` run.
@@ -242,4 +366,23 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
        bench's pump-offset row; the phase step appended to the 3.2 GHz run only.
      - the faults check
      - Met: the faults check took 767 s and caught all three faults; the dn-mirror fault moves the pump's
-       offset to −4.06 / −3.54 / −5.33 ps at tt / ss / ff against ±2 ps (whole sign-off run of af4a533).
+       offset to −4.06 / −3.54 / −5.33 ps at tt / ss / ff against ±2 ps (whole sign-off run of af4a533). The
+       receiver fit at three duties and two frequencies runs in two transients, 0.90 of the CPU of the two
+       decks it replaces (paired, tt, alone on the machine).
+   * - R41
+     - One window cannot both qualify lock and tolerate disturbances: Δ = 3 % of T is 9.4 ps at 3.2 GHz, where
+       an 8 ps one-cycle disturbance declares loss and stops the outputs.
+     - high
+     - A tight window for lock, a wide line-matched window for loss judged on two consecutive samples;
+       ``low_margin`` in tracking.
+     - ``samp`` at every corner and crossing; ``logic``: a one-cycle 10 ps disturbance keeps lock, a 30 ps
+       offset prevents it
+     - Open, the line's third cut (its samplers). The 30 ps offset case is in ``logic`` and passes.
+   * - R42
+     - The band plan ignores the line's drift after lock: a full-drive line moves at least 5.6 % of delay over
+       the supply's ±5 %, and the drift margin covers 6 % at ±12 % a band.
+     - high
+     - The held drift stated (supply ±5 %, 50 °C); each band tunes ±12 % plus that drift; beyond it
+       ``low_margin`` asks the host to recalibrate.
+     - ``dline`` with a vdd step and a 50 °C step at tt, ss, ff; the model's drift case at that drift
+     - Open, the line's third cut. The model's drift case holds a drift of vdd/14 (``model_drift``).
