@@ -268,7 +268,8 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - ``logic`` cases for each
      - Met on the logic: LOAD then ``stby`` after 0, 4 and 20 ``pclk``, ``load|stby`` then 0, and a start in
        standby, pin and register (``logic``, model, dc16718). The fault ``seq_start_in_standby_dropped``
-       plants the last slip back; the bench fails on it with 4 failed checks.
+       plants the last slip back; the bench fails on it with 4 failed checks (signoff's faults check, whole
+       sign-off run of fceefa2).
    * - R31
      - The random-jitter estimate leaves out the receiver's bias rails, runs the receiver at code 0 while the
        DCC search finds 51–54, gives 4 kicks a net in the receiver's lanes, and reads 0.797 ps against 0.8
@@ -297,8 +298,8 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
        band and ``vctrl`` where the fitted line locks, read at d0 (the receiver and the first stage), used at
        the input's own duty and the nearer frequency; row ``duty_loop_1g6``.
      - ``loop`` (row ``duty_loop_1g6``, 1.5 %)
-     - Met in single-corner runs on the second attempt: 1.132 / 0.476 / 1.284 % at tt / ss / ff (``loop``,
-       schematic from the model's code; note "Loop at 1.6 GHz: the outputs' duty from the model's code").
+     - Met on the second attempt: 1.132 / 0.476 / 1.284 % at tt / ss / ff (``loop``, whole sign-off run of
+       fceefa2, schematic from the model's code; note "Loop at 1.6 GHz: the outputs' duty from the model's code").
        The first attempt, read at ``ckr``, missed at tt and ff (1.643 and 2.406 %): the first stage shifts
        the duty by about 1 %.
    * - R34
@@ -316,9 +317,9 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
        fault at a mode change.
      - ``logic`` (rows ``logic_bench``, ``logic_reset``, ``logic_reset_wrong``); signoff's faults check
      - Met on the logic: one decision a ``lclk`` from the last reference cycle; ``reset_wrong`` checks every
-       output in reset and over 24 ``lclk`` after each of two releases, 0 bits (``logic``, dc16718). Planted
-       on a copy: ``seq``'s state left out of the reset reads 62 wrong bits, a start in standby dropped fails
-       4 checks.
+       output in reset and over 24 ``lclk`` after each of two releases, 0 bits; 511 checks, 0 failures
+       (``logic``, whole sign-off run of fceefa2). The faults check of that run caught both new faults:
+       ``seq``'s state left out of the reset reads 62 wrong bits, a start in standby dropped fails 4 checks.
    * - R36
      - The sign-off costs nearly all of CI's time: 6,650 and 7,104 s of 7,200 s, and the model's fit ran 12
        times a run.
@@ -329,7 +330,8 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - the whole sign-off run; CI prints every bench run's wall and CPU seconds
      - Met: 3358 s in all, spec 2590 s and faults 767 s, against 4,500 s (whole sign-off run of
        af4a533). ``loop``, ``quad``, ``rxdd`` and ``noise`` still take over 12 minutes a corner there
-       (``bench-times`` in the pending list).
+       (``bench-times`` in the pending list). The whole sign-off run of fceefa2 took 2423 s, spec 1646 s
+       and faults 777 s, on a machine on which unchanged benches took 15–50 % less CPU.
    * - R37
      - The divider, bias, detector and sampler benches carry no row, so the sign-off never runs them, and
        signoff refuses a passives case for a deck that never names the parameter.

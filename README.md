@@ -28,32 +28,36 @@ tracks it. Its user guide is `doc/logic.md`; the behavioural model and the noise
 
 ## Results
 
-This change brings the whole sign-off within its budget. The model's agreement with the transistors now runs
-inside `loop`, after the 3.2 GHz run's judged cycles, so the separate `agree` bench and its second fit are
-gone. The receiver's and the detector's fit decks each run in one transient, `rxdd`'s search and `quad` run at
-larger step caps checked against 1 ps, `quad` reads both points of a seed in one transient, and the circuit
-fault now reruns the short `model` bench instead of the agreement. The divider, bias, detector and sampler
-benches carry rows again, so the sign-off runs them. The whole run took 3358 s (spec 2590 s, faults
-767 s) against the plan's 4,500 s and 7,104 s before (`doc/benches.md`, Run times).
+This change repairs the control logic and the model. The lock detector masks only the window samplers'
+samples of the few `lclk` after a trim code change, so a loss of lock shows while the duty code tracks. The
+duty tracking follows the detector's plain and chopped crossings, each decided at its own code, and applies
+their mean, so the comparator's offset no longer leaves a dead zone; the outputs spend 7 `lclk` in 128 at a
+crossing's code for it (the logic guide, Tracking). A code load follows a standby change during it, and a
+start written in standby is kept for the wake. The logic bench gained those cases and one sampler decision a
+`lclk`, and its reset test now checks every output's value. The model's receiver fit is made at 40, 50 and
+60 % input at 1.6 and 3.2 GHz and used at the input's own duty, so the loop at 1.6 GHz with 60 % input now
+runs from a code that centres its outputs, judged by the new row `duty_loop_1g6`. The whole run took 2423 s
+(spec 1646 s, faults 777 s) against the plan's 4,500 s (`doc/benches.md`, Run times).
 
 Second release: the control logic, the fitted behavioural model, the second cuts of the line, the bias, the
 pump clamps and the window monitor, the receiver's third cut, and the benches `logic`, `model`, `rxdd` and
 `noise`. "Schematic" means transistors in ngspice, pre-layout; "model" means the behavioural loop fitted to
 block decks of the same run. No figure here comes from an extracted layout. Every figure in the first table
 comes from the whole sign-off run, `signoff run signoff/gastrel.toml` in `bash .ci/run` on a fresh clone of
-commit af4a533 (the run that these figures name); after it only the pending list, the documents, the plots and
-one refactor changed (the trim words' PWL sources of two decks, the same netlists but the sources' names). `signoff/pending` gives the reason for every row not met.
+commit fceefa2 (the run that these figures name); after it only the pending list, the documents and the lock plot changed.
+`signoff/pending` gives the reason for every row not met.
 
 | row (limit) | tt | ss | ff | bench, kind |
 |---|---|---|---|---|
 | lock on transistors, 3.2 GHz, 40 % input, from the model's codes (1) | **1** (from −39.9 ps, 12.8 % of T) | 1 (from +44.2 ps, 14.1 %) | 1 (from −39.8 ps, 12.7 %) | `loop`, schematic |
-| band, trim code and vctrl that the model's calibration found | 0, −48, 0.351 V | 0, −61, 0.267 V | 0, −40, 0.413 V | `loop`, model |
-| static phase error d0→d4 (≤ 5 ps) | 0.94 ps | 1.49 ps | 1.41 ps | `loop`, schematic |
-| worst output duty error at the model's code (≤ 1.5 %) | **0.10 %** | **0.85 %** | **0.73 %** | `loop`, schematic |
-| the model's duty error at that code | 1.05 % | 0.71 % | 1.45 % | `loop`, model |
+| band, trim code and vctrl that the model's calibration found | 0, −49, 0.351 V | 0, −62, 0.267 V | 0, −40, 0.412 V | `loop`, model |
+| static phase error d0→d4 (≤ 5 ps) | 0.93 ps | 1.49 ps | 1.43 ps | `loop`, schematic |
+| worst output duty error at the model's code (≤ 1.5 %) | **0.19 %** | **1.04 %** | **0.73 %** | `loop`, schematic |
+| the model's duty error at that code | 1.16 % | 0.97 % | 1.51 % | `loop`, model |
 | power at 3.2 GHz, four loaded outputs (≤ 4 mW at tt; stretch 2.5) | 1.07 mW | 0.96 mW | 1.28 mW | `loop`, schematic |
 | lock on transistors at 1.6 GHz, 60 % input (1, own row) | 1 (from −84.4 ps, 13.5 %) | 1 (from −81.7 ps, 13.1 %) | 1 (from −85.5 ps, 13.7 %) | `loop`, schematic |
-| model against transistors, vctrl decay and input phase step after the judged cycles (≤ 20 %) | **5.1 %** | **10.4 %** | **6.2 %** | `loop`, schematic against model |
+| worst output duty error at 1.6 GHz, 60 % input, from the model's code (≤ 1.5 %, own row) | 1.13 % | 0.48 % | 1.28 % | `loop`, schematic |
+| model against transistors, vctrl decay and input phase step after the judged cycles (≤ 20 %) | **5.1 %** | **10.0 %** | **6.2 %** | `loop`, schematic against model |
 | model loop gain per cycle over the bands at vdd/2, fitted line and pump (0.04…0.35, own rows) | 0.131–0.286 | 0.099–0.235 | 0.141–0.275 | `model`, schematic decks |
 | the pump's zero-charge offset from the model's fit (±2 ps, own row) | +0.52 ps | +0.95 ps | −1.02 ps | `model`, schematic decks |
 | lowest frequency a band reaches, vctrl at the search thresholds (≤ 1.6 GHz) | 1.21 GHz | 1.08 GHz | 1.45 GHz | `dline`, schematic |
@@ -64,8 +68,9 @@ one refactor changed (the trim words' PWL sources of two decks, the same netlist
 | loop gain per cycle over the bands at vdd/2 (0.04…0.35, own rows) | 0.13–0.27 | 0.11–0.24 | 0.15–0.29 | `dline`, schematic |
 | duty after the DCC search on transistors, 60 % input, worst of 1.6 and 3.2 GHz (≤ 1.5 %) | **0.16 %** | **0.50 %** | **0.59 %** | `rxdd`, schematic |
 | added random jitter at 1.6 GHz, ss (≤ 0.8 ps) | | **0.797 ps** | | `noise`, schematic estimate |
-| logic bench failures (0) | 0 of 387 checks | | | `logic`, model |
+| logic bench failures (0) | 0 of 511 checks | | | `logic`, model |
 | unknown outputs after reset, Icarus (0) | 0 | | | `logic` |
+| output bits off their reset values, in reset and 24 `lclk` after release, Icarus (0, own row) | 0 | | | `logic` |
 | model cold starts reaching cal_done with lock (2, own row) | 2 | 2 | 2 | `model`, model |
 | quadrature, mismatch seeds 1–10, line at T ± 2 ps (≤ 1.5 %) | 5.03 % | 3.31 % | 6.25 % | `quad`, schematic |
 | strike, 5 fC on every node of one regenerator, 8 times a cycle, 3.2 and 1.6 GHz: bad pulses (0) | **0** | **0** | **0** | `strike`, schematic |
@@ -87,13 +92,13 @@ one refactor changed (the trim words' PWL sources of two decks, the same netlist
 | window samplers' early and late side (3 % of T ± 10 %: 8.44–10.31 ps, own rows) | **15.5, 19.5 ps** | **28.5, 26.5 ps** | 8.5, **11.5 ps** | `samp`, schematic |
 | harmonic samplers h1 = 0, h3 = 1 at one period (own rows) | 0, 1 | 0, 1 | 0, 1 | `samp`, schematic |
 
-That run ended SIGNOFF OPEN: every failing item was on the pending list. Its faults check (767 s) caught all three planted faults: the logic's search starting from band 7
-(`logic_bench`), the regenerator's split-output inverters fed from the NAND's p-side net (`regen_strike_bad`)
-and the pump's dn source at twice its mirror ratio, which moves the pump's zero-charge offset to −4.06 / −3.54 /
+That run ended SIGNOFF OPEN: every failing item was on the pending list. Its faults check (777 s) caught all
+five planted faults: the logic's search starting from band 7 (`logic_bench`, 180 failed checks), a start
+written in standby dropped (`logic_bench`, 4), `seq`'s state left out of the reset (`logic_reset_wrong`, 62
+bits), the regenerator's split-output inverters fed from the NAND's p-side net (`regen_strike_bad`) and the
+pump's dn source at twice its mirror ratio, which moves the pump's zero-charge offset to −4.06 / −3.54 /
 −5.33 ps at tt / ss / ff (`model_pump_offset`).
 
-At 1.6 GHz with 60 % input the outputs' duty sits 3.39 % (tt), 2.76 % (ss) and 3.74 % (ff) from 50 % in the
-same run: the model's receiver fit is made at 40 % input only, and no row judges duty at that point yet.
 The noise estimate's shares at ss are line 0.59, regenerator 0.35, receiver 0.22, bias 0.31 and pump
 0.15 ps (`noise`, schematic estimate); the total sits 0.003 ps under its limit, and `doc/noise.md` says
 how far the shares move with the kicks chosen.
@@ -111,7 +116,7 @@ Blocks, from their own benches:
 | `regen` (`sonand2` ×2, `soinv` ×2, `rcomb`, `cgbuf`) | 42 | ck→rclk 47–50 ps, slew 15.5 ps into 46 fF, duty distortion +0.23…0.57 %, 54–105 µW at 1.6–3.2 GHz (`regen`) |
 | `div8` | 39 | ÷8 at 1.6, 3.2 and 4 GHz, lclk duty 49.5 % (`div`, first release) |
 | `dd` | 43 | right decision at 48 % and 52 % at the source, through regenerators, with chop 0 and 1, at tt, ss and ff (`dd`) |
-| `ctrl` | 1091 cells, 268 flip-flops after `yosys synth` | cold start to cal_done in 0.72 µs at 3.2 GHz and 2.77 µs at 1.6 GHz (`logic`, model) |
+| `ctrl` | 1530 cells, 300 flip-flops after `yosys synth` | cold start to cal_done in 0.72 µs at 3.2 GHz and 2.77 µs at 1.6 GHz (`logic`, model) |
 
 The loop bench first fits the model to block decks at the corner, lets the model's logic calibrate at 3.2 GHz
 with 40 % input and at 1.6 GHz with 60 % input (band search, lock, outputs on, DCC search), and then runs the
@@ -119,9 +124,9 @@ whole transistor deck from the band, trim code and vctrl that each calibration f
 at least 10 % of T of phase error and the controls driven as on a wake. After the 3.2 GHz run's judged cycles
 the input steps 10 % of T later, and the model's response to the same decay and step is compared with it.
 Wall and CPU seconds of every bench run of the whole sign-off run, on 8 cores shared by every bench, are in
-`doc/benches.md`. In that run `loop` took 1362-1795 s a corner and `quad`, `rxdd` and `noise` 13 to 20
-minutes, over the plan's 12 minutes a corner, and the whole run 3358 s against its aim of 30 minutes
-(listed in `signoff/pending` as `bench-times`; the bench-times note has the rest).
+`doc/benches.md`. In that run `loop` took 902-1192 s a corner, over the plan's 12 minutes a corner, and every
+other bench less than 12 minutes; the whole run took 2423 s against the aim of 30 minutes (listed in
+`signoff/pending` as `bench-times`; the bench-times note has the rest).
 
 The lock transient at tt and the input phase step after it (`loop` bench, tt, schematic, from the model's
 codes, in the whole sign-off run above; generated by `benches/plot_loop.py`):

@@ -208,7 +208,7 @@ a time, at 3.2 GHz, and prints each device's share of the stage's and the regene
 
 ## Run times
 
-The table gives the wall and CPU seconds of every bench run in the whole sign-off run of af4a533 (`bash .ci/run`
+The table gives the wall and CPU seconds of every bench run in the whole sign-off run of fceefa2 (`bash .ci/run`
 on a fresh clone with nothing else on the machine), as CI prints them. The spec group's runs go side by side on
 8 cores, then the faults check reruns its benches on patched copies. Wall time runs from the first to the last
 file of the run's folder. CPU seconds are the run's own figure `cpu_s`: the bench's processes and the simulators
@@ -216,26 +216,31 @@ they started, or a deck's ngspice read from `/proc`.
 
 | bench | tt wall / CPU (s) | ss wall / CPU (s) | ff wall / CPU (s) |
 |---|---|---|---|
-| `loop` | 1404 / 1581 | 1362 / 1626 | 1795 / 1926 |
-| `model` | 773 / 968 | 784 / 1018 | 627 / 904 |
-| `quad` | 887 / 915 | 813 / 855 | 1195 / 1096 |
-| `rxdd` | 790 / 615 | 769 / 597 | 999 / 867 |
-| `rx` | 640 / 769 | 616 / 746 | 584 / 751 |
-| `noise` | — | 952 / 878 | — |
-| `dline` | 464 / 196 | 500 / 212 | 439 / 191 |
-| `strike` | 500 / 409 | 516 / 409 | 539 / 422 |
-| `pdcp` | 215 / 181 | 217 / 184 | 265 / 233 |
-| `enable` | 260 / 160 | 245 / 163 | 180 / 132 |
-| `dd` | 93 / 93 | 103 / 103 | 118 / 118 |
-| `vmon` | 71 / 56 | 63 / 53 | 58 / 58 |
-| `regen` | 75 / 52 | 60 / 44 | 59 / 45 |
-| `samp` | 56 / 56 | 47 / 47 | 51 / 51 |
-| `div` | 26 / 25 | 22 / 21 | 25 / 25 |
-| `bias` | 16 / 16 | 16 / 16 | 15 / 15 |
-| `logic` | 22 / 17 | — | — |
-| `logic` (fault logic_search_from_band7) | 28 / 19 | — | — |
-| `model` (fault cp_dn_mirror_double) | 423 / 984 | 385 / 946 | 379 / 967 |
-| `regen` (fault regen_chain_p_side) | 131 / 60 | 136 / 65 | 60 / 48 |
+| `loop` | 902 / 1053 | 974 / 1129 | 1192 / 1283 |
+| `model` | 493 / 553 | 472 / 561 | 493 / 606 |
+| `quad` | 545 / 554 | 497 / 523 | 708 / 675 |
+| `rxdd` | 495 / 443 | 505 / 441 | 623 / 562 |
+| `rx` | 407 / 483 | 395 / 477 | 375 / 492 |
+| `noise` | — | 536 / 515 | — |
+| `dline` | 307 / 158 | 292 / 160 | 303 / 152 |
+| `strike` | 271 / 244 | 278 / 242 | 291 / 263 |
+| `pdcp` | 156 / 142 | 160 / 148 | 190 / 175 |
+| `enable` | 139 / 82 | 137 / 83 | 121 / 80 |
+| `dd` | 79 / 79 | 69 / 69 | 79 / 79 |
+| `vmon` | 52 / 43 | 50 / 48 | 55 / 54 |
+| `regen` | 51 / 32 | 38 / 29 | 41 / 29 |
+| `samp` | 37 / 36 | 42 / 42 | 36 / 36 |
+| `div` | 21 / 21 | 19 / 19 | 26 / 26 |
+| `bias` | 11 / 11 | 11 / 11 | 12 / 12 |
+| `logic` | 22 / 13 | — | — |
+| `logic` (fault logic_search_from_band7) | 14 / 13 | — | — |
+| `logic` (fault seq_start_in_standby_dropped) | 12 / 13 | — | — |
+| `logic` (fault seq_state_unreset) | 19 / 20 | — | — |
+| `model` (fault cp_dn_mirror_double) | 473 / 539 | 231 / 510 | 542 / 613 |
+| `regen` (fault regen_chain_p_side) | 36 / 32 | 66 / 30 | 60 / 29 |
 
-The spec group took 2590 s and the faults check 767 s, 3358 s in all with 23,046 CPU-seconds. The
-bench-times note keeps the earlier whole runs and what each cut saved.
+The spec group took 1646 s and the faults check 777 s, 2423 s in all with 14,797 CPU-seconds. The whole run
+of af4a533 took 3358 s with 23,046 CPU-seconds, but benches that did not change between the two runs took
+15 to 50 % less CPU in this one (`quad` at tt 554 against 915 s, `strike` 244 against 409 s, `dd` 79 against
+93 s), so most of that fall comes from the machine and not from the change. The bench-times note keeps the
+earlier whole runs and what each cut saved.

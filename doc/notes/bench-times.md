@@ -71,7 +71,14 @@ where the fitted loop predicts 23.
    23,046 CPU-s, and ended SIGNOFF OPEN. Its `loop` ran each 1.6 GHz deck at tt and both decks at ff on
    Sparse.
 
-**Left.** In that run `loop` took 1362-1795 s a corner, `quad` 813-1195 s, `rxdd` 769-999 s and `noise`
-952 s at ss (wall, the spec group's runs side by side on 8 cores), against the plan's 12 minutes a corner, and
-the whole run takes 56 minutes against its aim of 30. The budget of 4,500 s is met. Listed in
-`signoff/pending` as `bench-times`.
+   The whole sign-off run of fceefa2, after the logic's repairs and the receiver fit at three duties and two
+   frequencies, took 2423 s: spec 1646 s and faults 777 s (five faults now), with 14,797 CPU-s, and ended
+   SIGNOFF OPEN. The fit's two new receiver decks cost 0.90 of the two they replace (paired at tt, alone on
+   the machine). Benches that did not change took 15-50 % less CPU than in the run of af4a533 (`quad` at tt
+   554 against 915 s, `strike` 244 against 409 s), so the machine, not the change, accounts for most of the
+   fall.
+
+**Left.** In the run of fceefa2 `loop` took 902-1192 s a corner (wall, the spec group's runs side by side on 8
+cores), against the plan's 12 minutes a corner; `quad`, `rxdd` and `noise` ran under 12 minutes there. The
+whole run takes 40 minutes against its aim of 30. The budget of 4,500 s is met. Listed in `signoff/pending`
+as `bench-times`.
