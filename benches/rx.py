@@ -25,18 +25,9 @@ NAMES = ["ckin", "ckr", "ckf", "t1", "t2", "irx"]
 
 def band_sources(band_at, vdd):
     """Band bits from a list of (time, band); 20 ps edges."""
-    lines = []
-    for i in range(3):
-        pts, level = [], None
-        for t, band in band_at:
-            bit = (band >> i) & 1
-            if level is None:
-                pts.append(f"0 {bit * vdd}")
-            elif bit != level:
-                pts.append(f"{t:.6g} {level * vdd} {t + 20e-12:.6g} {bit * vdd}")
-            level = bit
-        lines.append(f"vband{i} band{i} 0 pwl({' '.join(pts)})")
-    return "\n".join(lines)
+    return "\n".join(benchdeck.bit_pwl(f"vband{i}", f"band{i}", [(t, (band >> i) & 1) for t, band in band_at],
+                                      vdd, 20e-12)
+                     for i in range(3))
 
 
 def complements(code, vdd):

@@ -66,22 +66,24 @@ def tap_loads():
     return "\n".join(f"xtl{d}{k} {d} vdd 0 tapload" for d in TAPS for k in "ab")
 
 
+def bit_pwl(name, node, bits, vdd, edge):
+    """A PWL source on node that steps through (time, bit) pairs, edges of the given length."""
+    pts, level = [], None
+    for t, bit in bits:
+        if level is None:
+            pts.append(f"0 {bit * vdd}")
+        elif bit != level:
+            pts.append(f"{t:.6g} {level * vdd} {t + edge:.6g} {bit * vdd}")
+        level = bit
+    return f"{name} {node} 0 pwl({' '.join(pts)})"
+
+
 def trim_pwl(changes, vdd, nodes=("trim_up", "trim_dn")):
     """PWL sources that step the trim words (nodes NODE5..NODE0, up then dn) through (time, code) pairs, each
     source named v + its node; 10 ps bit edges."""
-    lines = []
-    for word, sign in zip(nodes, (1, -1)):
-        for i in range(6):
-            pts, level = [], None
-            for t, code in changes:
-                bit = (max(sign * code, 0) >> i) & 1
-                if level is None:
-                    pts.append(f"0 {bit * vdd}")
-                elif bit != level:
-                    pts.append(f"{t:.6g} {level * vdd} {t + 10e-12:.6g} {bit * vdd}")
-                level = bit
-            lines.append(f"v{word}{i} {word}{i} 0 pwl({' '.join(pts)})")
-    return lines
+    return [bit_pwl(f"v{word}{i}", f"{word}{i}", [(t, (max(sign * code, 0) >> i) & 1) for t, code in changes],
+                    vdd, 10e-12)
+            for word, sign in zip(nodes, (1, -1)) for i in range(6)]
 
 
 def output_loads(gnd):

@@ -41,3 +41,8 @@ def test_top_instance_search_flags_follow_window_flags():
 def test_top_instance_supplies_last():
     words = instance_words(benchdeck.top_instance(name="xtop", vdd="vd1", vss="0"))
     assert words[0] == "xtop" and words[-3:] == ["vd1", "0", "gastrel"]
+
+
+def test_bit_pwl_steps_only_where_the_bit_changes():
+    src = benchdeck.bit_pwl("vb0", "b0", [(0.0, 1), (1e-9, 1), (2e-9, 0)], 0.7, 20e-12)
+    assert src == "vb0 b0 0 pwl(0 0.7 2e-09 0.7 2.02e-09 0.0)"
