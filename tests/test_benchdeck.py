@@ -1,4 +1,4 @@
-"""The top's instance line against the port list of blocks/gastrel.sp."""
+"""Bench deck helpers: the top's instance line against blocks/gastrel.sp, and stepped-bit sources."""
 from pathlib import Path
 
 from gastrel import benchdeck
