@@ -33,12 +33,17 @@ module ctrl_reset_tb;
   always #1.25 lclk = !lclk;
   always #5.0 pclk = !pclk;
 
+  // ctrl's outputs but the bus read data
+  function automatic logic [27:0] ctrl_outs();
+    return {arm, rx_on, vc_preset, cg, chop, band, trim_up, trim_dn, locked, cal_done, cal_fail, dcc_sat,
+            low_margin, loss, pready, pslverr};
+  endfunction
+
   // Count output bits that are X or Z
   task automatic count_unknown(input string when, input bit counted = 1'b1);
     logic [27:0] outs;
     int n = 0;
-    outs = {arm, rx_on, vc_preset, cg, chop, band, trim_up, trim_dn, locked, cal_done, cal_fail, dcc_sat,
-            low_margin, loss, pready, pslverr};
+    outs = ctrl_outs();
     for (int i = 0; i < 28; i++) if ($isunknown(outs[i])) n++;
     for (int i = 0; i < 32; i++) if ($isunknown(prdata[i])) n++;
     for (int i = 0; i < 26; i++) if ($isunknown(dout[i])) n++;
@@ -52,8 +57,7 @@ module ctrl_reset_tb;
   task automatic count_wrong(input string when, input int edge_n);
     logic [27:0] outs, want;
     int n = 0;
-    outs = {arm, rx_on, vc_preset, cg, chop, band, trim_up, trim_dn, locked, cal_done, cal_fail, dcc_sat,
-            low_margin, loss, pready, pslverr};
+    outs = ctrl_outs();
     want = '0;
     want[27] = edge_n >= 15;
     want[26] = edge_n >= 16;
