@@ -102,3 +102,11 @@ crossings: venv
 	$(IN_VENV) $(PYTHON) -m gastrel.margins crossings --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS); \
 	status=$$?; \
 	$(IN_VENV) $(PYTHON) -m gastrel.margins passives --jobs 2 $(MARGIN_BASE) --doc doc/margins.md $(MARGIN_ARGS) && exit $$status
+
+# The datasheet's rows table (doc/rows.md) from a whole sign-off run's folder, named in words:
+# make rows RUN=build/signoff/gastrel RUN_NAME="whole sign-off run of fceefa2"
+RUN ?= build/signoff/gastrel
+RUN_NAME ?=
+rows: venv
+	@[ -n "$(RUN_NAME)" ] || { echo 'make rows: give RUN_NAME, e.g. RUN_NAME="whole sign-off run of fceefa2"' >&2; exit 2; }
+	$(PYTHON) -m gastrel.datasheet $(RUN) --name "$(RUN_NAME)" --out doc/rows.md
