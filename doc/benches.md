@@ -1,9 +1,10 @@
-# gastrel — benches
+# gastrel benches
 
-What each bench runs and prints; built ones name their file, planned ones carry the rules they must keep.
-Every figure a bench prints comes from the run that printed it (schematic unless a bench says model).
+Each bench below is run by the sign-off at its corners, and you can run one at one corner with
+`make bench B=NAME CORNER=tt`. Every figure a bench prints comes from the run that printed it, from the
+schematic unless the bench says model.
 
-## Built (first release)
+## The benches
 
 | bench | file | what it runs | prints |
 |---|---|---|---|
@@ -24,14 +25,8 @@ Every figure a bench prints comes from the run that printed it (schematic unless
 | `noise` | `benches/noise.py` (command, ss only) | lock point at 1.6 GHz; receiver, line and rclk0's regenerator noiseless and kicked (ISF); `.noise` at frozen operating points, of the bias and of the pump; the budget (`gastrel/noise_budget.py`), as the user guide Random jitter describes | `rj_ps` (estimate) and its shares `rj_line_ps rj_regen_ps rj_rx_ps rj_bias_cp_ps`, lock point, gains, linearity |
 | `quad` | `benches/quad.py` (command; `gastrel/mismatch.py`, `gastrel/lockpoint.py`; two ngspice processes at once) | receiver (code 0, 50 % input), line with real bias and every tap loaded as in the top, four regenerators with their 46 fF loads, vctrl held; at 3.2 and 1.6 GHz, the band and vctrl from short line runs; the nominal line at two vctrl values, and seeds 1..`nseeds` of threshold mismatch, each seed run at two vctrl values and read at d0 → d4 = T ± 2 ps | `spacing_err_max_pct` with its seed, frequency and offset, the seeds' mean and standard deviation, the nominal figure at each frequency, each line stage's and regenerator's share, wall time |
 
-## Planned, with the rules they must keep
-
-- `logic` (second release): the band search judges bands against thresholds tighter than `vc_lo`/`vc_hi` by
-  the simulated temperature and supply drift, so the band it keeps has room before the clamp; a drift case
-  after lock (temperature or supply moving the line by the plan's range) must hold lock. The logic keeps a
-  calibration-complete flag: on wake it relocks from the held values only if it is set, and otherwise restarts
-  band search and DCC with `cg` = 0; the bench raises `stby` during each search.
-- `flow`: as the plan's table of benches.
+The logic bench `logic` is described in the logic guide (section Verification), and the bench `flow`, which
+takes the logic through the kit's stock OpenROAD flow, in the flow guide.
 
 ## The whole-loop benches
 
@@ -244,3 +239,96 @@ of af4a533 took 3358 s with 23,046 CPU-seconds, but benches that did not change 
 15 to 50 % less CPU in this one (`quad` at tt 554 against 915 s, `strike` 244 against 409 s, `dd` 79 against
 93 s), so most of that fall comes from the machine and not from the change. The bench-times note keeps the
 earlier whole runs and what each cut saved.
+
+## Releases
+
+The first release closed the loop on transistors at tt, at 3.2 GHz with 40 % input and all four regenerators
+loaded. The later releases are below, newest first. The figures of the whole sign-off runs are in the rows
+table, which `make rows` makes from a run's folder.
+
+### Repairs of the logic and the model
+
+This change repairs the control logic and the model. The lock detector masks only the window samplers'
+samples of the few `lclk` after a trim code change, so a loss of lock shows while the duty code tracks. The
+duty tracking follows the detector's plain and chopped crossings, each decided at its own code, and applies
+their mean, so the comparator's offset no longer leaves a dead zone. The outputs spend 7 `lclk` in 128 at a
+crossing's code for it (the logic guide, Tracking). A code load follows a standby change during it, and a
+start written in standby is kept for the wake. The logic bench gained those cases and one sampler decision a
+`lclk`, and its reset test now checks every output's value. The model's receiver fit is made at 40, 50 and
+60 % input at 1.6 and 3.2 GHz and used at the input's own duty, so the loop at 1.6 GHz with 60 % input now
+runs from a code that centres its outputs, judged by the new row `duty_loop_1g6`. The whole run took 2423 s
+(spec 1646 s, faults 777 s) against the plan's 4,500 s (section Run times above).
+
+That run ended SIGNOFF OPEN, with every failing item on the pending list. Its faults check (777 s) caught all
+five planted faults: the logic's search starting from band 7 (`logic_bench`, 180 failed checks), a start
+written in standby dropped (`logic_bench`, 4), `seq`'s state left out of the reset (`logic_reset_wrong`, 62
+bits), the regenerator's split-output inverters fed from the NAND's p-side net (`regen_strike_bad`) and the
+pump's dn source at twice its mirror ratio, which moves the pump's zero-charge offset to −4.06 / −3.54 /
+−5.33 ps at tt / ss / ff (`model_pump_offset`).
+
+The noise estimate's shares at ss are line 0.59, regenerator 0.35, receiver 0.22, bias 0.31 and pump
+0.15 ps (`noise`, schematic estimate). The total sits 0.003 ps under its limit, and the noise guide says
+how far the shares move with the kicks chosen.
+
+### Second release
+
+The second release brought the control logic, the fitted behavioural model, the second cuts of the line, the bias, the
+pump clamps and the window monitor, the receiver's third cut, and the benches `logic`, `model`, `rxdd` and
+`noise`. "Schematic" means transistors in ngspice, pre-layout, and "model" means the behavioural loop fitted to
+block decks of the same run. No figure here comes from an extracted layout. Its figures, now in the rows table, come from the whole sign-off
+run of commit fceefa2 (`bash .ci/run` on a fresh clone). `signoff/pending` gives the reason for every row
+not met.
+
+### Third release
+
+The third release brought the margins. Its figures below come from single-corner runs of each bench (`signoff sim`,
+schematic) on the blocks of the second release, which this release leaves unchanged, where they do not name
+the whole run above.
+
+- The strike campaign (`strike`) strikes 25 nets of one regenerator, 37 node and polarity cases, at eight
+  times a cycle at 3.2 and 1.6 GHz, 592 strikes a corner, with a junction diode on each struck diffusion.
+  No strike makes an extra, missing or short pulse at any corner; the largest edge shift is 15.87 ps at ss
+  (rcomb's node n5 struck up), over the 15 ps stretch row. The map of the worst shift by node and strike
+  time at tt is in the strike campaign section above (`benches/plot_strike.py`).
+- Mismatch (`quad`) misses its row at every corner: the threshold offsets of the line stages' starved feet
+  set most of the spread (81 % of a stage's variance at tt). Closing it needs a stage that does not set its
+  delay through one low-density device; the quadrature note gives the sizes. A second attempt, every device
+  and capacitor of the line stage at 16 times, reached 1.756 % at tt (quad, schematic) at about 4.3 mW for
+  the part, and is not kept.
+- Every wire load doubled (`make margins`) and the crossings (`make crossings`) are tabled in
+  the margins guide, failures included. with doubled loads the line reaches 2.94 GHz at tt and 2.48 GHz at
+  ss, not 3.2; at ss −40 °C it reaches 2.93 GHz and at ff 125 °C 0.665 V only down to 1.80 GHz; the
+  receiver's trim step and dead windows miss at two crossings. Each miss is a row of `signoff/pending`.
+  With doubled loads at tt, `rxdd` (0.589 %) and `rx` meet their rows; the random jitter estimate at ss
+  reads 0.826 ps, over its 0.8 ps; and `loop` and `model` give no figure, since the model's fit
+  bisects the detector's threshold at the source's duty and the doubled loads move it to the edge of that
+  span (single-corner runs, schematic).
+- The benches that broke at a crossing instead of measuring are mended: `dline` starts each band from the
+  band before (at ss the first points of bands 5 to 7 now run at their own periods and read up to 8.3 ps longer;
+  every row keeps its verdict, and g_max moves from 0.2418 to 0.2415), `dd` sets and judges the duty at the detector's inputs, and `div`, `samp` and `pdcp` find
+  their operating points at ss −40 °C. The divider, bias, detector and sampler benches now carry rows (rows table).
+  the samplers' flags miss at ss and ff, where their window is 28.5 ps and 8.5 ps wide against
+  15.5 ps at tt, and their window misses its 3 % of T at tt and ss (listed in `signoff/pending`).
+- The passives' spread now runs on every deck bench through a copy of its deck (`make crossings`, since
+  signoff refuses it for a deck that never names it): the line misses its duty shift in both cases, its band
+  tuning with the fast passives at ss and 3.2 GHz with the slow ones at ff, because the bias's reference
+  current moves about as 1/R² of its resistor (note "Line with the passives at the opposite spread").
+- The sizing tables (`make tables`, the sizing guide) give gm/ID, current a fin, gm/gds and fT of every
+  device flavour the blocks use, and the delay of a line stage and of an inverter, at tt, ss and ff.
+- A second circuit fault: both split-output inverters of a regenerator fed from the NAND's p-side net,
+  against the source paper's final figure. The regenerator bench's chain strikes catch it (1 / 2 / 1 bad
+  edges at tt / ss / ff on a patched copy, single-corner runs).
+
+## Longer sweeps
+
+These run outside CI, and their results are recorded in the guides, failures too.
+
+| command | what it runs |
+|---|---|
+| `make margins` | every bench with every wire load doubled |
+| `make crossings` | each block's shortest bench at the crossings |
+| `make tables` | the sizing tables, about 8 minutes on one core |
+| `make quad-sens` | which devices set the mismatch spread |
+| `make rows RUN=... RUN_NAME="..."` | the rows table from a whole sign-off run's folder |
+| `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis of the logic |
+| `make plots` | the committed plots, each from a run of its bench |
