@@ -1,4 +1,4 @@
-"""Bench `loop`: the whole transistor loop from the model's calibration, and the model against it."""
+"""Bench loop: the transistor loop from the model's calibration"""
 import math
 import os
 import sys

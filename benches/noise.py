@@ -1,26 +1,4 @@
-"""Bench `noise`: random-jitter estimate of gastrel at 1.6 GHz, slow corner.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so this bench estimates the
-jitter from simulated sensitivities and device noise (definitions in gastrel/jitter.py):
-  1. lock point: the line (S0..S5, real bias, taps loaded alike) at 1.6 GHz; the lowest band that reaches
-     one period with vctrl at the upper search threshold, and the vctrl that makes d0 -> d4 one period
-     (interpolated between the search thresholds);
-  2. the chain at that point, noiseless: receiver, line and the regenerator on d4 with its 46 fF load;
-     the node voltages of one cycle, the crossings along the path, and the gains K_DL, K_S0, K_rx from
-     vctrl + 25 mV;
-  3. .noise of every transistor of the receiver, one line stage and one regenerator, each held at its
-     terminal voltages at phases 2.5 ps apart along the cycle (frozen operating points, one .noise a phase
-     with each device's share); .noise of the bias (vbn, vbp referred to vctrl) and of the pump with both
-     switches on; the PFD's reset pulse;
-  4. the kicked transient, in two halves run side by side: charge kicks of 4 aF.V and up (by the net's
-     drive) into every switching net of those devices, one net a lane a cycle, each lane's crossing read
-     against the noiseless one; one cycle repeats a kick at twice the charge to check linearity;
-  5. the budget (model/noise_budget.py): each device's noise through its ISF and the loop's transfer,
-     integrated 10 kHz - 100 MHz, at the worst output.
-Prints rj_ps and the shares rj_line_ps, rj_regen_ps, rj_rx_ps, rj_bias_cp_ps, the lock point and the loop
-gain, and writes noise_budget.json for benches/plot_noise.py. At tt and ff it states that it has nothing to
-estimate (the row is the slow corner's) and exits 0.
-"""
+"""Bench noise: random-jitter estimate at 1.6 GHz, ss"""
 import json
 import os
 import re
@@ -452,6 +430,14 @@ def kick_sources(plan, base, lanes):
 # ------------------------------------------------------------------------------------------------------
 
 def main():
+    """Estimate at ss only (the row is the slow corner's); at tt and ff say so and exit 0.
+      1. lock point: the lowest band that reaches one period at the upper search threshold, and its vctrl
+      2. the chain there, noiseless: node voltages of one cycle, crossings, gains K_DL, K_S0, K_rx
+      3. .noise of every transistor of the receiver, one stage and one regenerator at frozen operating points
+         2.5 ps apart, of the bias referred to vctrl, of the pump with both switches on, and the PFD's pulse
+      4. the kicked transient in two lanes, one net a lane a cycle, one cycle kicked twice for linearity
+      5. the budget at the worst output, 10 kHz to 100 MHz, written to noise_budget.json
+    """
     corner, vdd, work = benchdeck.command_env()
     env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     subckts = flatten.read_files(env["netlist"], ROOT / "blocks/dline.sp", ROOT / "blocks/regen.sp")

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the delay line's tuning curves from the dline bench's wrdata output.
-
-Usage: python3 -m benches.plot_dline [dline_tuning.txt] [doc/dline_tuning.png]
-
-The bench writes one row per run: vcs (vctrl, V) and dly (d0 -> d4 rising delay, ps), eight bands
-of four vctrl points each (search thresholds, vdd/2 -+ 25 mV), band 0 first. The default
-input is the tt run of `signoff sim`.
-"""
+"""Delay line tuning curves plot"""
 import sys
 
 import matplotlib
@@ -22,6 +15,9 @@ POINTS = 4
 
 
 def read(path):
+    """One row a run: vcs (vctrl, V) and dly (d0 -> d4 rising delay, ps), eight bands of four vctrl points
+    each, band 0 first.
+    """
     with open(path) as f:
         names = f.readline().split()
         rows = np.array([[float(x) for x in line.split()] for line in f if line.strip()])

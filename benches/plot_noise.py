@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the random-jitter estimate by source from the noise bench's noise_budget.json.
-
-Usage: python3 -m benches.plot_noise [noise_budget.json] [doc/noise_by_source.png]
-
-Left: the output edge's jitter density of each block (after the loop's transfer) over 10 kHz - 100 MHz.
-Right: each block's rms share and the total, with the bias's and the pump's parts of their share. The
-default input is the ss run of `signoff sim`.
-"""
+"""Random jitter by source plot"""
 import json
 import sys
 
@@ -21,6 +14,8 @@ BUDGET_PS = {"line": 0.5, "regen": 0.3, "rx": 0.3, "bias_cp": 0.3}
 
 
 def main():
+    """Left, each block's jitter density at the output edge, right, each block's rms share and the total.
+    """
     src = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gastrel.sim.noise/spec/noise/ss/noise_budget.json"
     out = sys.argv[2] if len(sys.argv) > 2 else "doc/noise_by_source.png"
     res = json.loads(open(src).read())

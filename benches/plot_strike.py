@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the strike map: worst rclk edge shift by struck node and strike time."""
+"""Strike map plot"""
 import csv
 import sys
 

@@ -1,4 +1,4 @@
-"""Bench quad: quadrature spacing of the four outputs under fixed-seed threshold mismatch."""
+"""Bench quad: quadrature spacing under threshold mismatch"""
 import concurrent.futures
 import math
 import os

@@ -1,4 +1,4 @@
-"""Bench rx: the receiver's duty trim at mid-window and at the window ends, and a band change."""
+"""Bench rx: the receiver's duty trim"""
 import os
 import sys
 import threading

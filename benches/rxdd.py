@@ -1,18 +1,4 @@
-"""Bench `rxdd`: receiver, line, regenerators and duty detector at 60 % input, with the DCC search on transistors.
-
-Command bench (signoff runs it once a corner with every leaf block in `cell`). At 1.6 and 3.2 GHz, one
-worker each, in parallel:
-  1. Short line runs (the host clock into the line with its bias, every tap loaded as in the top) find the
-     band and vctrl at which the line delays one period, as the band search keeps them: the lowest band
-     whose delay at the upper search threshold reaches T, then vctrl by bisection and the secant method.
-  2. One transient of the receiver, line, four regenerators with their 46 fF loads, the divider and the
-     duty detector, all transistors, with vctrl held at that value. ngspice stops after each lclk edge on
-     which the detector decides, the control script reads dd_out and sets the next trial code on the trim
-     sources, and the run resumes: seven decisions with chop = 0, seven with chop = 1, then the mean code
-     runs while each output's duty is measured over many cycles.
-Prints duty_err_pct (worst |duty - 50 %| of the four outputs, worst of the two frequencies), the codes found
-(plain, chopped, mean) at each frequency, each output's duty, the line's band and vctrl, and wall times.
-"""
+"""Bench rxdd: DCC search on transistors at 60 % input"""
 import concurrent.futures
 import re
 import sys
@@ -210,6 +196,12 @@ def worker(work, vdd, f_in, step):
 
 
 def main():
+    """At 1.6 and 3.2 GHz, one worker each:
+      1. short line runs find the band and vctrl at which the line delays one period, as the band search does
+      2. one transient of receiver, line, regenerators, divider and detector on transistors, paused after each
+         deciding lclk edge while the next trial code is set: seven decisions with chop = 0, seven with
+         chop = 1, then the mean code while each output's duty is measured
+    """
     corner, vdd, work = benchdeck.command_env()
     t0 = time.time()
     step = STEP[corner]

@@ -1,4 +1,4 @@
-"""Pieces shared by the command benches' decks: the host clock, the preset codes and the output loads."""
+"""Shared pieces of the command benches' decks"""
 import os
 from pathlib import Path
 

@@ -1,10 +1,4 @@
-"""The DCC search's arithmetic and the duty figures of the rxdd bench.
-
-The trim code c lies in [-63, 63]: c > 0 drives trim_up = c, c < 0 drives trim_dn = -c, the other word 0.
-The search is a 7-bit successive approximation on dd_out, run once with chop = 0 and once with chop = 1;
-the code is the mean of the two. dd_out = 1 means that the outputs' duty is above 50 %, so the code is
-lowered.
-"""
+"""DCC search arithmetic and the rxdd bench's duty figures"""
 from __future__ import annotations
 
 import math
@@ -24,7 +18,7 @@ def clamp(code: int) -> int:
 
 
 def trim_words(code: int) -> tuple[int, int]:
-    """(trim_up, trim_dn) for a code in [-63, 63]."""
+    """(trim_up, trim_dn) for a code in [-63, 63]: c > 0 drives trim_up = c, c < 0 drives trim_dn = -c."""
     if not CODE_MIN <= code <= CODE_MAX or int(code) != code:
         raise ValueError(f"trim code {code} is not an integer in [{CODE_MIN}, {CODE_MAX}]")
     return (code, 0) if code >= 0 else (0, -code)
@@ -67,7 +61,10 @@ def sar_trials(decisions: Sequence[int]) -> list:
 def mean_code(plain: int, chopped: int) -> int:
     """Mean of the plain and chopped codes, halves rounded up, clamped to [-63, 63].
 
-    Each search ends up to one code below its crossing, so the mean rounds half up."""
+    Each search ends up to one code below its crossing, so the mean rounds half up.
+
+    The search runs once with chop = 0 and once with chop = 1, and the code is the mean of the two.
+    """
     return clamp(math.floor((int(plain) + int(chopped) + 1) / 2))
 
 

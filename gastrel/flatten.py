@@ -1,4 +1,4 @@
-"""Transistors of a subcircuit instance, with their terminals named as ngspice names the nets."""
+"""Flattened transistors of a subcircuit instance"""
 from pathlib import Path
 from typing import NamedTuple
 

@@ -1,30 +1,4 @@
-"""Random-jitter estimate from impulse sensitivities and frozen-bias device noise.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the edge jitter is
-estimated: small charge kicks give each node's impulse sensitivity (ISF, edge shift per unit charge), .noise
-at operating points frozen along the cycle gives each device's current noise, and the loop's transfer
-carries the per-cycle edge perturbations to the output.
-
-Definitions (SI units throughout; every PSD here is one-sided):
-
-* Edge shift of cycle k: the kicked run's crossing minus the noiseless crossing. The noiseless crossing of
-  cycle k is t_0 + k T plus a drift read from the clean (unkicked) cycles by linear interpolation.
-* ISF of a node: edge shift per unit charge, Gamma(phi) in s/C, phi the kick time within the cycle (mod T).
-* A device's noise current flows from drain to source through its channel, so its ISF is
-  Gamma_drain - Gamma_source (a supply net has none).
-* Per-cycle edge perturbation u_k of one device with thermal PSD S_th(phi) and flicker PSD S_fl(phi, f):
-      S_u,th      = T * integral Gamma(phi)^2 S_th(phi) dphi               (white: independent each cycle)
-      S_u,fl(f)   = (integral Gamma(phi) sqrt(S_fl(phi, f)) dphi)^2        (slow: one noise source, modulated)
-* The loop (PFD ref = d0, fb = d4, pump into C_loop, vctrl moves every stage): with z = exp(j 2 pi f T),
-  g the per-cycle gain, K_DL the line's gain (s/V) and K_c that of the receiver and S0 together,
-      dV  = (w - (g/K_DL) (L + (1 - z) a)) / (z - 1 + g + (g/K_DL) (1 - z) K_c)
-      out = a + L_tap + r + (K_c + s K_DL) dV
-  a: perturbation common to ref and fb (receiver, S0), L: on the stages S1..S4 (all of it reaches the PFD),
-  L_tap: the part of L before the output's tap, r: after the tap (regenerator), w: charge on vctrl per cycle
-  over C_loop (V), s: the tap's share of the line (1 for d4).
-* rms jitter = sqrt(integral of S_out(f) df) over [f_lo, f_hi], trapezoid on a log grid, log-log
-  interpolation of the PSD between its points.
-"""
+"""Random-jitter estimate from impulse sensitivities and device noise"""
 from __future__ import annotations
 
 import numpy as np
@@ -58,7 +32,11 @@ def cycle_edges(edges, t_first, period, count):
 def edge_shifts(cycle_times, clean, period):
     """Shift of each cycle's crossing from the noiseless one, drift taken from the clean cycles.
 
-    cycle_times[k] is cycle k's crossing; clean lists the indices of cycles with no kick (two or more)."""
+    cycle_times[k] is cycle k's crossing; clean lists the indices of cycles with no kick (two or more).
+
+    The noiseless crossing of cycle k is t_0 + k T plus a drift read from the clean cycles by linear
+    interpolation.
+    """
     t = _finite(cycle_times, "cycle times")
     clean = np.asarray(sorted(set(int(c) for c in clean)))
     if clean.size < 2:
@@ -72,7 +50,11 @@ def edge_shifts(cycle_times, clean, period):
 
 
 def isf(shifts, charge):
-    """Edge shift per unit charge (s/C)."""
+    """Edge shift per unit charge (s/C).
+
+    Gamma(phi), phi the kick time within the cycle (mod T). A device's noise current flows from drain to
+    source through its channel, so its ISF is Gamma_drain - Gamma_source (a supply net has none).
+    """
     s = _finite(shifts, "shifts")
     if not (np.isfinite(charge) and charge != 0):
         raise ValueError(f"kick charge must be finite and non-zero, got {charge}")
@@ -91,9 +73,14 @@ def periodic(phase, values, grid, period):
 
 
 def cycle_psd(gamma, s_th, s_fl, dphi, period):
-    """Per-cycle edge perturbation PSD of one device: (S_u,th, S_u,fl(f)) as defined in the module.
+    """Per-cycle edge perturbation PSD of one device: (S_u,th, S_u,fl(f)).
 
-    gamma, s_th: one value a phase step (P); s_fl: P x F (flicker PSD at each phase and frequency)."""
+    gamma, s_th: one value a phase step (P); s_fl: P x F (flicker PSD at each phase and frequency).
+
+    S_u,th    = T * integral Gamma(phi)^2 S_th(phi) dphi          (white, independent each cycle)
+    S_u,fl(f) = (integral Gamma(phi) sqrt(S_fl(phi, f)) dphi)^2   (slow, one noise source, modulated)
+    PSDs are one-sided, in SI units.
+    """
     g = _finite(gamma, "ISF")
     th = _finite(s_th, "thermal PSD")
     fl = _finite(s_fl, "flicker PSD")
@@ -110,7 +97,16 @@ def cycle_psd(gamma, s_th, s_fl, dphi, period):
 
 def transfer(f, period, g, k_dl, k_common=0.0, tap_share=1.0, a=0.0, line=0.0, line_tap=0.0, out=0.0,
              w=0.0):
-    """Complex gain from a per-cycle perturbation (a, line, line_tap, out in s; w in V) to the output edge."""
+    """Complex gain from a per-cycle perturbation (a, line, line_tap, out in s; w in V) to the output edge.
+
+    With z = exp(j 2 pi f T), g the per-cycle gain, K_DL the line's gain (s/V) and K_c that of the receiver
+    and S0 together:
+        dV  = (w - (g/K_DL) (L + (1 - z) a)) / (z - 1 + g + (g/K_DL) (1 - z) K_c)
+        out = a + L_tap + r + (K_c + s K_DL) dV
+    a is common to ref and fb (receiver, S0), L lies on the stages S1..S4, L_tap is the part of L before the
+    output's tap, r lies after the tap (regenerator), w is the charge on vctrl a cycle over C_loop (V) and s is
+    the tap's share of the line (1 for d4).
+    """
     f = _finite(f, "frequencies")
     if not (0 < g < 2):
         raise ValueError(f"loop gain g = {g} lies outside the stable range (0, 2)")

@@ -1,4 +1,4 @@
-"""Margin runs: every wire load doubled, the crossings, and the passives' spread on every deck."""
+"""Margin runs: doubled wire loads, crossings and passives"""
 import argparse
 import os
 import re

@@ -1,21 +1,4 @@
-"""Waveform measurements for gastrel's benches.
-
-Reads ngspice ``wrdata`` files and measures what the benches print: edge times, duty cycle, period,
-d0-to-d4 phase error and its lock verdict, four-phase spacing, pulse widths (runt test) and mean supply
-power.  Every function states its definition in its docstring; the units are those of the input
-(seconds, volts, amperes).
-
-Conventions:
-
-* An edge is a crossing of ``level`` found by linear interpolation between the two time points that
-  straddle it.  A sample exactly at ``level`` counts as high.
-* With a hysteresis ``hyst`` > 0, the signal must travel from below ``level - hyst`` to at or above
-  ``level + hyst`` (or back) for an edge to count; ringing inside that band makes no edge.
-* A cycle runs from one rising edge to the next.
-* A check that can't run raises: bad input (NaN, unequal lengths, time running backwards) raises
-  ``ValueError``, a bad ``wrdata`` file raises ``WrdataError`` (a ``ValueError``), and a measurement with
-  nothing to measure (no complete cycle, no pair) raises ``ValueError`` instead of returning a number.
-"""
+"""Waveform measurements of the benches"""
 
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Threshold mismatch for the fixed-seed runs, and the four-phase spacing that they measure."""
+"""Threshold mismatch and four-phase spacing"""
 import math
 import re
 

@@ -1,9 +1,4 @@
-"""Run one ngspice deck for a command bench and make sure that it really ran.
-
-ngspice can stop a transient early (time step too small) and still exit 0, and a failed `.meas` keeps an old
-value; so a run counts only if ngspice exited 0, its log names no error, and the waveform it wrote reaches
-the stop time.
-"""
+"""ngspice runs of the command benches"""
 import os
 import re
 import subprocess
@@ -91,7 +86,12 @@ def run(deck_text, workdir, name, timeout_s, expected=None, stops=0):
     """Write `name`.sp in workdir, run ngspice in batch mode, return (log text, wall seconds).
 
     Raises SimulationError on a non-zero exit, a time-out or a fatal line in the log (fatal_lines, with
-    its `stops` and `expected`). `stops` may be a tuple of pause counts, any one of which passes."""
+    its `stops` and `expected`). `stops` may be a tuple of pause counts, any one of which passes.
+
+    ngspice can stop a transient early (time step too small) and still exit 0, and a failed .meas keeps an
+    old value, so a run counts only if ngspice exited 0, its log names no error and the waveform it wrote
+    reaches the stop time.
+    """
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"

@@ -1,16 +1,4 @@
-"""Random-jitter budget of gastrel: each noise source through its sensitivity and the loop to an output.
-
-Sources and how they enter the loop (gastrel/jitter.py has the transfer and its symbols):
-  receiver, S0      per-cycle edge perturbation common to ref and fb (a)
-  line S1..S4       on the line (L); at output tap m, stages 1..m are before the tap
-  regenerator       after the tap (r); the duplicate chain's devices count twice
-  bias              vbn/vbp noise referred to vctrl: a = (K_rx + K_S0) v, L = K_DL v, L_tap = K_0m v; an edge
-                    crosses the line in about one period, so the line averages the bias over a cycle and
-                    the sampled noise keeps its baseband density (nothing folds down from above f_ref/2)
-  pump              its noise while the PFD's reset pulse holds both switches on: charge on C_loop (w)
-The worst of the four outputs is reported; each block's share is its own rms at that output. The bias's
-and the pump's parts of the bias_cp share are given apart as well (parts, at the same output).
-"""
+"""Random-jitter budget of gastrel"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -60,7 +48,18 @@ def source_psds(x: Inputs, f):
 
 
 def budget(x: Inputs, f_lo, f_hi, points=400):
-    """rms jitter at the worst output tap and each block's share; PSDs by block at that tap."""
+    """rms jitter at the worst output tap and each block's share; PSDs by block at that tap.
+
+    Sources and how they enter the loop (jitter.transfer's symbols):
+      receiver, S0   per-cycle edge perturbation common to ref and fb (a)
+      line S1..S4    on the line (L); at output tap m, stages 1..m are before the tap
+      regenerator    after the tap (r); the duplicate chain's devices count twice
+      bias           vbn/vbp noise referred to vctrl: a = (K_rx + K_S0) v, L = K_DL v, L_tap = K_0m v
+      pump           its noise while the PFD's reset pulse holds both switches on: charge on C_loop (w)
+    An edge crosses the line in about one period, so the line averages the bias over a cycle and the sampled
+    noise keeps its baseband density. Each block's share is its own rms at the worst output, with the bias's
+    and the pump's parts given apart.
+    """
     if not x.devices:
         raise ValueError("no device noise given")
     f = np.geomspace(f_lo, f_hi, points)

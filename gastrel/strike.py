@@ -1,16 +1,4 @@
-"""Strike scan of one regenerator: struck nodes and their polarities, pulses, schedule and verdict.
-
-A strike on a diffusion drives current from the n side to the p side of its junction, so a PMOS drain or
-source (p+ in the n-well at vdd) can only be pulled up and an NMOS one (n+ in the substrate at vss) only
-down. A node takes every polarity that its diffusions allow. Each strike is the double exponential
-``i(t) = Q / (tau_a - tau_b) * (exp(-t / tau_a) - exp(-t / tau_b))``, written as a PWL current source
-whose trapezoid charge is exactly Q.
-
-Each strike of a struck run is judged against the unstruck reference cycle: the reference run's rclk
-edges, which repeat every period once settled, give the expected edges of every cycle of the struck run.
-A strike owns the output edges from its own time to the next strike's. Units are seconds, volts, amperes
-and coulombs throughout.
-"""
+"""Strike scan of one regenerator"""
 
 from __future__ import annotations
 
@@ -82,7 +70,12 @@ def device_type(model: str) -> str:
 
 def struck_nodes(devices: Sequence, exclude=()) -> list[Node]:
     """Every drain or source net of the devices (gastrel.flatten.Device), supplies and other excluded nets
-    left out, in first-seen order, with the fins of each diffusion type on it."""
+    left out, in first-seen order, with the fins of each diffusion type on it.
+
+    A strike drives current from the n side to the p side of a junction, so a PMOS diffusion (p+ in the
+    n-well at vdd) can only be pulled up and an NMOS one only down. A node takes every polarity that its
+    diffusions allow.
+    """
     order, fins = [], {}
     for d in devices:
         kind = device_type(d.model)
@@ -107,7 +100,11 @@ def cases(nodes: Sequence[Node]) -> list[tuple]:
 
 
 def pulse(q: float, tau_a: float, tau_b: float) -> tuple[np.ndarray, np.ndarray]:
-    """PWL points (time after the strike, current) of one strike, current >= 0, trapezoid charge = q."""
+    """PWL points (time after the strike, current) of one strike, current >= 0, trapezoid charge = q.
+
+    i(t) = Q / (tau_a - tau_b) * (exp(-t / tau_a) - exp(-t / tau_b)), written as a PWL whose trapezoid
+    charge is exactly Q.
+    """
     if not (q > 0 and tau_a > tau_b > 0):
         raise ValueError(f"a strike needs q > 0 and tau_a > tau_b > 0, got {q}, {tau_a}, {tau_b}")
     t = _GRID * (tau_a / 20e-12)

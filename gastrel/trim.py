@@ -1,4 +1,4 @@
-"""Receiver trim measurements: ckr duty in a code window, full edges of the trim nodes, the sweep's figures."""
+"""Receiver trim measurements"""
 
 from __future__ import annotations
 

@@ -1,11 +1,4 @@
-"""Netlist rules for blocks/: what the plan forbids inside or between the analog blocks.
-
-- No behavioural source, controlled source, ideal switch or line element (B, E, F, G, H, S, W, T, O, A
-  instances): only transistors (M), ideal R and C, and subcircuit instances (X).
-- Every transistor is one of the kit's models with l=20n and an nfin.
-- Every subcircuit has vss as its last port (supplies last).
-Exit status 1 with one line a finding; 0 when every file keeps the rules.
-"""
+"""Netlist rules of the analog blocks"""
 import re
 import sys
 from pathlib import Path
@@ -18,6 +11,9 @@ ALLOWED = set("MRCX")
 
 
 def check_file(path):
+    """No B, E, F, G, H, S, W, T, O or A instance. Every transistor is one of the kit's models with l=20n and
+    an nfin, and every subcircuit has vss as its last port.
+    """
     findings = []
     for line in logical_lines(Path(path).read_text()):
         word = line.split()[0]

@@ -1,4 +1,4 @@
-"""Bench deck helpers: the top's instance line against blocks/gastrel.sp, and stepped-bit sources."""
+"""Bench deck helper tests"""
 from pathlib import Path
 
 from gastrel import benchdeck

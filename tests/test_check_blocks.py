@@ -1,4 +1,4 @@
-"""The netlist rules of tests/check_blocks.py: a clean block passes, a broken one is caught."""
+"""Netlist rule tests"""
 import subprocess
 import sys
 from pathlib import Path

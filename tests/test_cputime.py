@@ -1,4 +1,4 @@
-"""CPU figure of a bench run: own and children's seconds, a deck's ngspice from its shell"""
+"""CPU seconds tests"""
 import os
 import re
 import subprocess

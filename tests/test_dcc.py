@@ -1,4 +1,4 @@
-"""Known-answer tests for gastrel.dcc (the DCC search's arithmetic) and the stop count of gastrel.ngspice."""
+"""DCC search arithmetic tests"""
 
 import pytest
 

@@ -1,8 +1,4 @@
-"""Known-answer tests for the random-jitter estimate (gastrel.jitter, gastrel.noise_budget, gastrel.flatten).
-
-Each expected value is worked out by hand from the definitions (the sum is beside it); tolerances are far
-tighter than a factor of 2 or a flipped sign.
-"""
+"""Random-jitter estimate tests"""
 import numpy as np
 import pytest
 

@@ -1,4 +1,4 @@
-"""Margin-run tables: figures parsed, worst values picked, missing figures failed."""
+"""Margin run table tests"""
 from pathlib import Path
 
 from gastrel import margins

@@ -1,8 +1,4 @@
-"""Known-answer tests for gastrel.measure.
-
-Every expected value is worked out by hand from the synthetic waveform's definition (the comment beside
-it shows the sum); tolerances are far tighter than a factor of 2, a swapped edge or a flipped sign.
-"""
+"""Waveform measurement tests"""
 
 from pathlib import Path
 

@@ -1,5 +1,4 @@
-"""Known-answer tests for gastrel.mismatch: the offsets' sigma and seeds, the per-instance netlist and the
-spacing at the outputs."""
+"""Threshold mismatch and spacing tests"""
 
 from pathlib import Path
 

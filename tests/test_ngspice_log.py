@@ -1,4 +1,4 @@
-"""ngspice log screening: operating points found by stepping after a singular matrix"""
+"""ngspice log screening tests"""
 import pytest
 from gastrel import ngspice
 

@@ -1,4 +1,4 @@
-"""Bench quad's ngspice session: a transient that pauses, takes a new source value and resumes."""
+"""Paused ngspice session tests"""
 import math
 
 import pytest

@@ -1,4 +1,4 @@
-"""Known-answer tests for gastrel.strike: struck nodes and polarities, pulses, sources, schedule, verdict."""
+"""Strike scan tests"""
 from pathlib import Path
 
 import numpy as np
