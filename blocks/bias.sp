@@ -1,4 +1,4 @@
-* bias: reference and replica bias of the delay line (gastrel)
+* bias: reference and replica bias of the delay line
 .subckt bias vctrl vbn vbp ibias vdd vss
 * beta multiplier: 1:4 NMOS pair, 2-fin PMOS mirror; Mr1 runs in moderate inversion (gm/ID 21 /V,
 * nmos_lvt table, tt), so Iref is about 1.6 x the weak-inversion n*kT/q*ln4 / Rr: 2 uA

@@ -1,21 +1,6 @@
-* dd: duty detector (gastrel). dd_out = 1 when the four outputs' duty is above 50 % (either chop).
-* - sum: a0, a90, a180, a270 through equal R (100 k x rscale: the detector's tap takes ~3.5 uA from
-*   a 46 fF output) into sp; local complements (3-fin inverters at each input) through equal R into
-*   sn. The four-phase sum cancels harmonics 1-3: the ripple left is at 4f.
-* - two poles on each side: 25 k (four 100 k in parallel) into 5 fF, then 50 k into 3 fF; the ladder's
-*   time constants are 0.28 and 0.07 ns. Averages: v(sp2) = duty x vdd, v(sn2) = (1 - duty) x vdd.
-*   The DCC search decides on every lclk edge (2.5 ns at 3.2 GHz): a code step settles to 0.5 % of
-*   its duty change in the 1.6 ns left after the line's latency; the ripple at 4f is cut 30-fold at
-*   1.6 GHz, and it is small near 50 %, where the four outputs' pulses tile the period.
-* - chop: pass gates swap the comparator's inputs (chop = 1: ip = sn2, in = sp2) and a pass-gate
-*   mux swaps the latch's outputs back, so dd_out keeps its sense; chopping moves the comparator's
-*   own offset to the other side, the logic takes the mean of the two codes.
-* - StrongARM comparator clocked by clk (lclk): precharged high while clk is low, decides on the
-*   rising edge; slvt input pair for headroom at a 0.35 V common mode. An SR latch of two NAND2
-*   holds the decision while the comparator precharges, so dd_out is a static level.
-* Device count: 43.
+* dd: duty detector, dd_out = 1 when the outputs' duty is above 50 %
 .subckt dd a0 a90 a180 a270 clk chop dd_out vdd vss
-* ---- complements and sums ------------------------------------------------------------------
+* Sum the four phases and their complements, which cancels harmonics 1 to 3
 Mc0p b0 a0 vdd vdd pmos_lvt l=20n nfin=3      ; 3 fins: their on-resistance against 100 k sets the complement's level error
 Mc0n b0 a0 vss vss nmos_lvt l=20n nfin=3
 Mc1p b90 a90 vdd vdd pmos_lvt l=20n nfin=3
@@ -24,7 +9,7 @@ Mc2p b180 a180 vdd vdd pmos_lvt l=20n nfin=3
 Mc2n b180 a180 vss vss nmos_lvt l=20n nfin=3
 Mc3p b270 a270 vdd vdd pmos_lvt l=20n nfin=3
 Mc3n b270 a270 vss vss nmos_lvt l=20n nfin=3
-Rp0 a0 sp {100k*rscale}
+Rp0 a0 sp {100k*rscale}                        ; takes about 3.5 uA from a 46 fF output
 Rp1 a90 sp {100k*rscale}
 Rp2 a180 sp {100k*rscale}
 Rp3 a270 sp {100k*rscale}
@@ -32,13 +17,13 @@ Rn0 b0 sn {100k*rscale}
 Rn1 b90 sn {100k*rscale}
 Rn2 b180 sn {100k*rscale}
 Rn3 b270 sn {100k*rscale}
-Cp1 sp vss {5f*cscale}                         ; first pole
+Cp1 sp vss {5f*cscale}                         ; first pole, 25 k into 5 fF
 Cn1 sn vss {5f*cscale}
-Rp5 sp sp2 {50k*rscale}                        ; second pole: R and C chosen so that it loads the first
-Rn5 sn sn2 {50k*rscale}                        ; little (slow time constant 0.28 ns, not 0.65 ns)
+Rp5 sp sp2 {50k*rscale}                        ; second pole loads the first little, 0.28 ns not 0.65 ns
+Rn5 sn sn2 {50k*rscale}                        ; a code step settles to 0.5 % within one lclk
 Cp2 sp2 vss {3f*cscale}
 Cn2 sn2 vss {3f*cscale}
-* ---- chopper: swap the inputs ----------------------------------------------------------------
+* Swap the inputs, which moves the comparator's offset to the other side
 Mk1 chopb chop vdd vdd pmos_lvt l=20n nfin=1
 Mk2 chopb chop vss vss nmos_lvt l=20n nfin=1
 Mw1 ip chopb sp2 vss nmos_lvt l=20n nfin=1     ; chop = 0: ip = sp2, in = sn2 (static levels: any size)
@@ -49,9 +34,9 @@ Mw5 ip chop sn2 vss nmos_lvt l=20n nfin=1      ; chop = 1: ip = sn2, in = sp2
 Mw6 ip chopb sn2 vdd pmos_lvt l=20n nfin=1
 Mw7 in chop sp2 vss nmos_lvt l=20n nfin=1
 Mw8 in chopb sp2 vdd pmos_lvt l=20n nfin=1
-* ---- StrongARM: oa falls when ip > in ---------------------------------------------------------
+* Decide on lclk's rising edge, oa falls when ip > in
 Mt tail clk vss vss nmos_lvt l=20n nfin=4      ; tail: only on while clk is high
-Mi1 xa ip tail vss nmos_slvt l=20n nfin=4      ; input pair, 4 fins: offset and kickback stay small
+Mi1 xa ip tail vss nmos_slvt l=20n nfin=4      ; slvt for headroom at 0.35 V, 4 fins keep offset small
 Mi2 xb in tail vss nmos_slvt l=20n nfin=4
 Mx1 oa ob xa vss nmos_lvt l=20n nfin=2         ; cross-coupled NMOS
 Mx2 ob oa xb vss nmos_lvt l=20n nfin=2
@@ -61,7 +46,7 @@ Mr1 oa clk vdd vdd pmos_lvt l=20n nfin=1       ; precharge of outputs and inner 
 Mr2 ob clk vdd vdd pmos_lvt l=20n nfin=1
 Mr3 xa clk vdd vdd pmos_lvt l=20n nfin=1
 Mr4 xb clk vdd vdd pmos_lvt l=20n nfin=1
-* ---- SR latch (NAND2 pair): q = 1 after oa fell (ip > in), q = 0 after ob fell ---------------
+* Hold the decision while the comparator precharges
 Ml1 q oa vdd vdd pmos_lvt l=20n nfin=1
 Ml2 q qb vdd vdd pmos_lvt l=20n nfin=1
 Ml3 q oa l1 vss nmos_lvt l=20n nfin=1
@@ -70,14 +55,14 @@ Ml5 qb ob vdd vdd pmos_lvt l=20n nfin=1
 Ml6 qb q vdd vdd pmos_lvt l=20n nfin=1
 Ml7 qb ob l2 vss nmos_lvt l=20n nfin=1
 Ml8 l2 q vss vss nmos_lvt l=20n nfin=1
-* ---- un-chop and drive: dd_out = not m; m = qb (chop = 0) or q (chop = 1) --------------------
+* Swap the latch outputs back, so dd_out keeps its sense
 Mu1 m chopb qb vss nmos_lvt l=20n nfin=1       ; pass gate: qb while chop = 0
 Mu2 m chop qb vdd pmos_lvt l=20n nfin=1
 Mu3 m chop q vss nmos_lvt l=20n nfin=1         ; pass gate: q while chop = 1
 Mu4 m chopb q vdd pmos_lvt l=20n nfin=1
 Mo1 dd_out m vdd vdd pmos_lvt l=20n nfin=1     ; drives one synchroniser flop's D pin
 Mo2 dd_out m vss vss nmos_lvt l=20n nfin=1
-* ---- wire loads of the internal nets -----------------------------------------------------------
+* Internal wire loads
 Cw1 b0 vss {cwire*wscale}
 Cw2 b90 vss {cwire*wscale}
 Cw3 b180 vss {cwire*wscale}

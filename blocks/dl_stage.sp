@@ -1,4 +1,4 @@
-* dl_stage: one stage of the delay line (gastrel)
+* dl_stage: one stage of the delay line
 .subckt dl_stage in out band2 band1 band0 vbn vbp vdd vss
 * inverter 1: in -> mid
 Mh1 s1p vbp vdd vdd pmos_lvt l=20n nfin=18  ; head, a quarter of the bias's vbp diode, 2.6 uA a fin at tt (pmos_lvt table)

@@ -1,19 +1,8 @@
-* gastrel: the four-phase clock generator's analog top level (parent: instances and passives only).
-*
-* ckin -> rx (input inverter -> ckf, free-running; trim stage -> glitch-free gate -> ckr) -> dline S0..S4
-* taps d0..d4; d1, d2, d3, d4 -> regenerators 90, 180, 270, 0 -> rclk*; pfd(ref = d0, fb = d4) -> cp ->
-* vctrl on Cloop -> bias -> vbn, vbp (line and trim stage); samp (window and harmonic samplers), vmon (window
-* ends of vctrl) and dd (duty detector on the four outputs) report to the logic; div8 makes lclk from ckf.
-*
-* Logic-facing ports: until the control logic is part of the top level, the codes and controls it drives
-* (arm, rx_on, vc_preset, cg, chop, rst_n, band, trim) are ports, and so are the flags it reads.
-* Every tap d0..d4 carries the same load (one stage input, one regenerator input, two tap-buffer inputs):
-*   d0: S1, dummy regenerator, pfd ref, samp d0      d1: S2, regen90, samp d1, tapload
-*   d2: S3, regen180, tapload, tapload               d3: S4, regen270, samp d3, tapload
-*   d4: S5 (dummy stage), regen0, pfd fb, samp d4
+* gastrel: four-phase clock generator, analog top
 .subckt gastrel ckin arm rx_on vc_preset cg chop rst_n band2 band1 band0
 + trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
 + win_early win_late h1 h3 vc_lo vc_hi vs_lo vs_hi dd_out lclk rclk0 rclk90 rclk180 rclk270 vdd vss
+* The logic's codes, controls and flags are ports until the logic joins the top
 .param cloop=500f
 xrx ckin rx_on trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn5 trim_dn4 trim_dn3 trim_dn2
 + trim_dn1 trim_dn0 vbn vbp band2 band1 band0 ckf ckr vdd vss rx
@@ -32,6 +21,7 @@ Cloop vctrl vss {cloop*cscale}             ; loop capacitor: g = K_DL*I_CP/C_loo
 xbias vctrl vbn vbp ibias vdd vss bias
 xvmon vctrl lclk vc_lo vc_hi vs_lo vs_hi vdd vss vmon
 xsamp d0 d1 d3 d4 win_early win_late h1 h3 vdd vss samp
+* Dummy tap buffers, so each tap carries a stage, a regenerator and two buffer inputs
 xt1 d1 vdd vss tapload
 xt2a d2 vdd vss tapload
 xt2b d2 vdd vss tapload

@@ -1,13 +1,4 @@
-* samp: window and harmonic samplers.
-* Each input presents one inverter (pmos_lvt/nmos_lvt nfin=2) to its tap; the inverted taps drive the flops.
-* win_early: a falling-edge TSPC flop clocked by d0b samples d4b; its first stage needs delta (its own
-*   pull-up into a trim capacitor) to see d4's rise, so win_early = 1 when d4 rises more than delta
-*   before d0.  win_late: the mirror image (clocked by d4b, samples d0b): d0 more than delta before d4.
-*   The two flops are alike and see alike clocks and data (d0b and d4b carry the same loads: the
-*   harmonic clock buffer on d0b is matched by a dummy on d4b), so delta is the same on each side.
-* h1, h3: rising-edge TSPC flops clocked by ckh = !d0b sample d1b, d3b: h1 = d1, h3 = d3 at d0's rise.
-* Outputs are driven while the flop's clock is in its sampling phase and held for the other half.
-* 48 devices.
+* samp: window and harmonic samplers
 .subckt samp d0 d1 d3 d4 win_early win_late h1 h3 vdd vss
 * -- input inverters: the tap's only load
 Mpid0 d0b d0 vdd vdd pmos_lvt l=20n nfin=2   ; tap load fixed by the plan (same as tapload)
@@ -18,7 +9,7 @@ Mpid3 d3b d3 vdd vdd pmos_lvt l=20n nfin=2
 Mnid3 d3b d3 vss vss nmos_lvt l=20n nfin=2
 Mpid4 d4b d4 vdd vdd pmos_lvt l=20n nfin=2
 Mnid4 d4b d4 vss vss nmos_lvt l=20n nfin=2
-* -- harmonic clock buffer on d0b, and its dummy on d4b
+* -- harmonic clock buffer on d0b, and its dummy on d4b so that delta is alike on each side
 Mpck ckh d0b vdd vdd pmos_lvt l=20n nfin=2   ; drives the two harmonic flops' clocks
 Mnck ckh d0b vss vss nmos_lvt l=20n nfin=2
 Mpdm d4dum d4b vdd vdd pmos_lvt l=20n nfin=2 ; dummy: the same gates on d4b

@@ -1,7 +1,6 @@
-* tapload: a dummy tap-buffer input, so that every tap of the line carries the same load.
-* It is the same inverter that a PFD or sampler input presents to its tap; its output is left
-* with its wire load only.
+* tapload: dummy tap-buffer input
 .subckt tapload in vdd vss
+* Load every tap of the line alike
 Mp out in vdd vdd pmos_lvt l=20n nfin=2   ; same as the PFD/sampler input inverter
 Mn out in vss vss nmos_lvt l=20n nfin=2
 Cw out vss {cwire*wscale}
