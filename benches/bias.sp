@@ -1,14 +1,4 @@
-* gastrel bench bias: reference, replica bias and start-up of the line's bias
-* xbias runs on the supply vdd; its vbn/vbp carry the loads they have in the loop: six line
-* stages and the receiver's trim stage (7 dl_stage, inputs held low, band 0). Its ibias feeds a
-* 2-fin diode NMOS standing for the charge pump's.
-* xbup is a second copy on a supply ramped from 0 V in 5 ns, every node starting at 0 V:
-* the start-up check.
-* Prints: bias_ibias_ua (op), bias_power_uw (op, xbias alone), bias_vbn_lo/hi, bias_vbp_lo/hi
-* (vctrl at the window's ends, V), bias_pole_ghz (1/(2 pi t63) of vbn and of vbp after a 50 mV
-* vctrl step at mid-window, the slower), bias_settle_ps (to 5 %, the slower), bias_start_ok
-* (1 when xbup's ibias is within 5 % of xbias's 30 ns after its supply starts), bias_start_ns
-* (time its ibias reaches 90 %).
+* gastrel bench bias: reference, replica bias and start-up
 .option rshunt=1e10
 
 .param vc=0.35 vst=0
@@ -16,8 +6,8 @@ vdd vdd 0 {vdd}
 vctl vctrl 0 pulse({vc} {vc+vst} 0.3n 10p 10p 10n 20n)
 xbias vctrl vbn vbp ibias vdd 0 bias
 vib ibias ibx 0
-Ncp ibx ibx 0 0 nmos_lvt l=20n nfin=2
-* the loads of vbn/vbp: 7 stages
+Ncp ibx ibx 0 0 nmos_lvt l=20n nfin=2   ; stands for the pump's diode
+* the loads of vbn/vbp: the line's six stages and the receiver's trim stage
 xs1 0 o1 0 0 0 vbn vbp vdd 0 dl_stage
 xs2 0 o2 0 0 0 vbn vbp vdd 0 dl_stage
 xs3 0 o3 0 0 0 vbn vbp vdd 0 dl_stage

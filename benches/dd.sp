@@ -1,18 +1,4 @@
-* gastrel bench dd: the duty detector decides 48 % and 52 % duty right, chop 0 and 1.
-* Four-phase clocks at 3.2 GHz (ideal pulses, 20 ps edges, a quarter period apart), each through a
-* kit INVx4 and a split-output regenerator (cg = 1) into its 64-flip-flop load (ckload), as the
-* outputs reach dd in the top. The duty is set and judged at the outputs (dd's inputs): the
-* regenerator adds its own duty distortion, +0.8 % at tt and +3.1 % at ss -40 C, so a first run at
-* 50 % measures it and the sources are set to put the outputs at 48 and 52 %. The detector's
-* threshold lies near 49.8 % output duty at tt. clk: an ideal 400 MHz pulse through a kit INVx4
-* with 1 fF (lclk at 3.2 GHz). chop is a static level.
-* Each decision run: 6 ns (20 slow time constants of the detector's filter, then decisions at each clk edge);
-* dd_out is read at the end, the outputs' duty (mean of the four) at about 3.5 ns. Prints
-* dd_in_48_c0 ... (% at the outputs), dd_out_48_c0, dd_out_52_c0, dd_out_48_c1, dd_out_52_c1
-* (1/0), dd_ok (1 when all four decide the measured duty right and each lies 1 % or more from 50 %).
-* The offset search by bisection is not in this bench yet.
-* Drive the detector with kit INVx4 into 46 fF instead and its two inputs disagree by about 3 % of T:
-* the sum path averages the slow edges, the complement path squares them at its inverters' threshold.
+* gastrel bench dd: duty detector decisions at 48 % and 52 %
 .include ../blocks/regen.sp
 .include ../blocks/ckload.sp
 .option rshunt=1e10
@@ -33,6 +19,8 @@ Ck0 k0 0 {1f*wscale}
 Ck1 k90 0 {1f*wscale}
 Ck2 k180 0 {1f*wscale}
 Ck3 k270 0 {1f*wscale}
+* Set and judge the duty at the regenerators' outputs, since each adds its own distortion.
+* A kit INVx4 into 46 fF in their place leaves the detector's two inputs about 3 % of T apart.
 xr0 k0 cg a0 vdd 0 regen
 xr1 k90 cg a90 vdd 0 regen
 xr2 k180 cg a180 vdd 0 regen

@@ -1,19 +1,12 @@
-* gastrel bench div: div8 at 3.2 and 1.6 GHz, and 4 GHz for margin; ratio, lclk duty, start from reset.
-* Host clock (ideal pulse, 20 ps edges, 50 % duty) -> kit INVx4 -> 1 fF -> div8 ck: the INVx4 stands
-* where rx's ckf inverter is (an inverter output with the same 1 fF of wire). lclk carries 3 fF
-* (the duty detector's and vmon's clock inputs and the logic's clock pin, with wire).
-* rst_n is low until 1 ns, then high. Figures for each frequency (suffix _32, _16, _40):
-*   div_ratio   lclk period / ck period, between the 2nd and 3rd rising edges of lclk
-*   div_duty_pct  lclk high time / its period
-*   div_start_ck  time from the release of rst_n (1.02 ns) to the first rising edge of lclk, in ck periods
+* gastrel bench div: div8 ratio, duty and start from reset
 .param per=312.5p
 vdd vdd 0 {vdd}
 vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})
 vck cksrc 0 pulse({vdd} 0 20p 20p 20p {per/2-20p} {per})
-xdrv 0 vdd cksrc ck INVx4_ASAP7_75t_R
+xdrv 0 vdd cksrc ck INVx4_ASAP7_75t_R   ; stands where the receiver's ckf inverter is
 Cin ck 0 {1f*wscale}
 xdiv ck rst_n lclk vdd 0 div8
-Cl lclk 0 3f
+Cl lclk 0 3f                            ; detector, vmon and logic clock inputs with wire
 .control
 set num_threads=1
 * At -40 C (ss, and ff) gmin and source stepping find no operating point on the TSPC stages' nodes

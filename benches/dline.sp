@@ -1,14 +1,4 @@
-* gastrel bench dline: tuning curves, loop gain and duty shift of every band of the delay line
-* Host clock (ideal pulse, 20 ps edges) -> kit INVx4 -> 1 fF -> dline (S0..S5). Its period follows
-* the delay being measured, near the locked condition (a stage ~T/4, full swings at every tap):
-* T = max(625 ps, 1.3 x the previous point's delay); with a fixed 1.6 GHz the slow bands' taps stop
-* swinging rail to rail and the first pulse of a run dies in the line.
-* The real bias turns vctrl (the stimulus: an ideal source) into vbn/vbp; its ibias feeds a 2-fin
-* diode NMOS standing for the charge pump's. Every tap d0..d4 carries alike: two tap-buffer inputs
-* (tapload: the PFD/sampler inputs, real or dummy) and one regenerator input (its two chains'
-* sonand2 gates, cg = 1, outputs with their wire load); the next stage's input is in dline.
-* A 2 ps step: band 0 at the search thresholds gave the same delays within 0.1 ps and the same
-* duty shift within 0.001 % of T as a 1 ps step, at tt, ss and ff.
+* gastrel bench dline: tuning, loop gain and duty shift of every band
 .include ../blocks/dline.sp
 
 * the bias's beta multiplier and the floating band plates make Newton's op stall without a shunt
@@ -25,6 +15,7 @@ vbd1 band1 0 {b1*vdd}
 vbd0 band0 0 {b0*vdd}
 
 * host clock: the INVx4 inverts, so the source starts high and the taps start low
+* The period follows the delay measured, since at a fixed 1.6 GHz the slow bands' first pulse dies
 vck cksrc 0 pulse({vdd} 0 20p 20p 20p {tper/2-20p+dut*tper} {tper})
 xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R
 Cin ckin 0 1f
@@ -119,6 +110,7 @@ foreach bd 0 1 2 3 4 5 6 7
     alterparam tper = $&tp
     reset
     let tstop = 0.2e-9 + tp + 1.6*$dprev
+    * 2 ps gave the delays of 1 ps within 0.1 ps at tt, ss and ff
     tran 2p $&tstop
     meas tran dd trig v(d0) val=$vhs rise=2 targ v(d4) val=$vhs rise=2
     meas tran ibm avg i(vib) from=0.1n to=0.2n

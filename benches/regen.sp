@@ -1,22 +1,4 @@
-* regen bench: one split-output regenerator (blocks/regen.sp) with its real neighbours, schematic.
-* Source: ideal pulse, 20 ps edges, 50 % duty -> kit INVx4 -> 1 fF -> one line stage (dl_stage,
-* biased by the real bias block at mid-window vctrl = vdd/2, the bench's stimulus) -> ck.
-* ck is a tap: it carries the regenerator, the next stage's input, two tap-buffer inputs (tapload)
-* and 1 fF of wire. Band: 0 at 3.2 GHz, 3 at 1.6 GHz (the bands whose line delay is near one period).
-* Load on rclk: 64 x cpin + 104 x cwire x wscale (46.0 fF at tt).
-* One run a frequency (3.2 GHz, then 1.6 GHz), each with:
-*   1. cg = 0 and ck running four cycles: rclk must stay low (a strike that raises the local cg
-*      net, 5 fC, 20 ps / 5 ps, is fired while ck is high);
-*   2. ck low for good (line empty), cg rises, ck restarts: width of the first rclk pulse;
-*   3. steady cycles: delays ck -> rclk, slew, duty distortion, supply power of the regenerator
-*      (its own supply vddr, load charging included);
-*   4. a strike that pulls the local cg net down while ck and rclk are high: rclk must hold
-*      (edges of the struck cycle against the cycle before, one period apart);
-*   5. strikes on chain 1's nets between its leaves, each in the direction its diffusions allow and
-*      while the net sits at the level that the strike flips: p1 up and on down while rclk is high,
-*      n1 down and op up while it is low. The recombiner must ignore each (no rclk edge of cycles
-*      10..14 more than T/10 from its place, which would leave a high or low time under 40 % of T).
-* Figures are printed once for each frequency, after regen_freq_ghz.
+* gastrel bench regen: one regenerator with its real neighbours
 .include ../blocks/regen.sp
 .option rshunt=1e10
 
@@ -27,6 +9,7 @@ vdd  vdd  0 {vdd}
 vddr vddr 0 {vdd}
 * host clock (idles high: ck = not source): four cycles with cg = 0, a gap (ck low for good),
 * then the enabled clock
+* Each frequency runs cg = 0, the enable, steady cycles, a cg strike and the chain strikes
 vh1 h1 0 pulse({vdd} 0 {tq} 20p 20p {T/2-20p} {T} 4)
 vh2 cksrc h1 pulse(0 {-vdd} {t1} 20p 20p {T/2-20p} {T})
 xdrv 0 vdd cksrc ckin INVx4_ASAP7_75t_R

@@ -1,6 +1,4 @@
-* gastrel rx bench fixture
-* Included by benches/rx.py after the corner's header and cells; the script adds the host clock and the
-* sources of vctrl, band, rx_on and the trim words, and the load on ckr.
+* gastrel bench rx: fixture that benches/rx.py completes
 
 * real bias from vctrl; the pump's diode-connected input device takes ibias
 xbias vctrl vbn vbp ibias vdd 0 bias

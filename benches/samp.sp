@@ -1,14 +1,8 @@
-* samp: window and harmonic samplers with line-like clocks at 3.2 GHz.
-* d0 is a host clock (ideal pulse, 20 ps edges, kit INVx4 and 1 fF) shaped by a second INVx4
-* into a few fF. d4 is built the same way from a source whose period is 1 ps longer, so the
-* d4-to-d0 offset steps by +1 ps a cycle, from -28 ps (cycle 0) to +28 ps (cycle 56).
-* d1 and d3 are d0 a quarter and three quarters of a period later (lock at one period).
-* Prints the offsets at which win_early clears and win_late sets (samp_delta_early_ps,
-* samp_delta_late_ps), the flags at -20, -10, 0, 10, 20 ps (samp_flags_ok = 1 when all are
-* right), and h1, h3.
+* gastrel bench samp: window and harmonic samplers at 3.2 GHz
 .param tper=312.5p cedge=12f tstart=400p
 vdd vdd 0 {vdd}
 vs0 s0 0 pulse(0 {vdd} {tstart} 20p 20p {tper/2-20p} {tper})
+* d4's period is 1 ps longer, so its offset from d0 steps 1 ps a cycle from -28 ps
 vs4 s4 0 pulse(0 {vdd} {tstart-28p} 20p 20p {tper/2-20p} {tper+1p})
 vs1 s1 0 pulse(0 {vdd} {tstart+tper/4} 20p 20p {tper/2-20p} {tper})
 vs3 s3 0 pulse(0 {vdd} {tstart+3*tper/4} 20p 20p {tper/2-20p} {tper})

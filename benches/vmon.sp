@@ -1,5 +1,5 @@
 * gastrel bench vmon: window ends and search thresholds on a vctrl ramp
-* each ramp spans +-12 mV, beyond the offset row's 10 mV, so any trip that can pass is measured
+* Each ramp spans 12 mV either way, beyond the offset row's 10 mV
 .param ramp=60n span=12m hold=5n
 .param t0={2*hold} t1={t0+ramp+hold} t2={t1+ramp+hold} t3={t2+ramp+hold} tend={t3+ramp}
 .param f0={2*vdd/7} f1={2.5*vdd/7} f2={4.5*vdd/7} f3={5*vdd/7}
