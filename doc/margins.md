@@ -15,7 +15,7 @@ at most two ngspice processes at once (the receiver's bench runs two, and takes 
 it starts and ends. Each run leaves its folder under `build/margins/CASE/BENCH`, `build/crossings/CASE/BENCH`
 or `build/passives/CASE/BENCH` and what signoff printed beside it (`BENCH.log`, ending in a status line with the exit code, the wall time and
 the commit). The tables go to `build/margins/table.md`, `build/crossings/table.md` and `build/passives/table.md`
-and into the generated tables beside this guide (`doc/margins_tables.md`), one section each.
+and into the [generated margin tables](margins_tables.md), one section each.
 
 The 1× figures that each case is held against come from one of two places, and the runs table names which:
 

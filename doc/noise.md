@@ -100,10 +100,11 @@ the two parts of `rj_bias_cp_ps` and add in power to it).
   switching nets than that allows gets fewer than 20 kicks a net, and the bench prints which lanes
   (`isf_kicks_per_net_min`): the receiver's trim inverters get 4 a net. The ISFs are therefore coarse.
   Re-running the budget of the last ss run with a random tenth of its kicks left out moves `rj_ps` by
-  −3 … +5 % and the line's, regenerator's and receiver's shares by up to ±21 % (eight draws); with a
+  −3 … +5 % and the line's, regenerator's and receiver's shares by up to ±21 % (eight draws). With a
   quarter left out, `rj_ps` moves by −14 … +12 % and the shares by up to ±43 %. Read the shares of
   those three blocks to about ±20 %: two ss runs whose circuits differed by a fraction of a fin in the
-  bias and by the receiver's trim legs gave the line 0.514 and 0.591 ps. The bias's and the pump's parts come from `.noise` alone and carry no such spread.
+  bias and by the receiver's trim legs gave the line 0.514 and 0.591 ps. The bias's and the pump's parts
+  come from `.noise` alone and carry no such spread.
 - The receiver runs at trim code 0. The DCC search's code at 1.6 GHz is not known to the bench, and the
   loop's slow-corner code (−34, set for the first-cut receiver at 3.2 GHz) stops the second cut's trim
   stage in band 4.
