@@ -185,6 +185,10 @@ with its reason, and only SIGNOFF PASS signs the part off.
 | strike edge shift (stretch, ≤ 15 ps) | 15.87 ps at ss | A strike that raises the recombiner's node n5 as rclk rises moves that edge. The recombiner is not resized, since every bench with a regenerator and the jitter estimate would move. |
 | line range with every wire load doubled and at the temperature crossings | 2.94 GHz at tt and 2.48 GHz at ss with doubled loads, 2.93 GHz at ss −40 °C, 1.80 GHz at ff 125 °C 0.665 V | The stage current spreads about 3 times over these cases, beyond what eight bands cover. |
 | receiver trim and line with the passives at the opposite spread | trim step 0.74 % at ss −40 °C, line duty shift 0.40 % a stage | The bias's reference current moves about as 1/R² of its resistor, and the trim gain spreads about 2 times with temperature and passives. |
+| enable with every wire load doubled, and at ff with slow passives | runts and missing periods at ss and ff | The bench holds the lock point and trim code of the nominal loads, so the outputs' duty drifts along the line. A copy of the bench at the code that the loads need passes. |
+| model and loop with every wire load doubled | no figure at tt | The model's fit bisects the detector's threshold at the source's duty, and the doubled loads move it to the edge of that span. The fit should bisect the duty at the detector's inputs. |
+| random jitter with every wire load doubled | 0.826 ps at ss against 0.8 | The regenerator's and the pump's shares grow as the PFD's on-time grows. |
+| standby on transistors and the routed-layout fault | not built | Both come with the standby and flow work now being built. |
 | loop gain at the steepest slope between the search thresholds | 0.389 at ff against 0.35 | The line's slope is steepest near the search thresholds. |
 | sign-off run time | 2423 s against an aim of 30 minutes | The loop bench takes 902 to 1192 s a corner against its 12 minutes. |
 
