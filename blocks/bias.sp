@@ -1,15 +1,14 @@
 * bias: reference and replica bias of the delay line
 .subckt bias vctrl vbn vbp ibias vdd vss
-* beta multiplier: 1:4 NMOS pair, 2-fin PMOS mirror; Mr1 runs in moderate inversion (gm/ID 21 /V,
-* nmos_lvt table, tt), so Iref is about 1.6 x the weak-inversion n*kT/q*ln4 / Rr: 2 uA
-Mr1 n1 n1 vss vss nmos_lvt l=20n nfin=1
+* beta multiplier, 1:4 NMOS pair and 2-fin PMOS mirror
+Mr1 n1 n1 vss vss nmos_lvt l=20n nfin=1      ; moderate inversion (gm/ID 21 /V), Iref 2 uA, 1.6 x weak inversion's
 Mr2 n2 n1 rs vss nmos_lvt l=20n nfin=4
 Rr rs vss {32k*rscale}
 Mr3 n1 n2 vdd vdd pmos_lvt l=20n nfin=2
 Mr4 n2 n2 vdd vdd pmos_lvt l=20n nfin=2
 
 * start-up: su is a skewed inverter of n1 (rvt PMOS stack, slvt NMOS)
-* At zero current n1 = 0, su rises and Ms4 pulls n2 down into n1; running, n1 ~ 0.29 V pulls su low.
+* At zero current su rises and Ms4 pulls n2 down into n1. Running, n1 at about 0.29 V pulls su low.
 Ms1 su n1 vss vss nmos_slvt l=20n nfin=2
 Ms2 su n1 sp vdd pmos_rvt l=20n nfin=1
 Ms3 sp n1 vdd vdd pmos_rvt l=20n nfin=1

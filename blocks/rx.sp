@@ -104,9 +104,7 @@ Cf1 t1 vss {1.5f*cscale}                     ; with the leg drains, band 0 sets 
 Ma0 ca0 band0 vss vss nmos_lvt l=20n nfin=1
 Ma1 ca1 band1 vss vss nmos_lvt l=20n nfin=2
 Ma2 ca2 band2 vss vss nmos_lvt l=20n nfin=4
-Cba0 t1 ca0 {1.1f*cscale}                    ; 1.4 x the line's band units: the leg
-*                                              drains load t1 more than a line node, and band 7 must still
-*                                              nearly double the edge (1.6 GHz range as 3.2 GHz's)
+Cba0 t1 ca0 {1.1f*cscale}                    ; 1.4 x the line's band units, leg drains load t1 more
 Rla0 t1 ca0 {20meg*rscale}
 Cba1 t1 ca1 {2.2f*cscale}
 Rla1 t1 ca1 {20meg*rscale}
@@ -117,9 +115,7 @@ Rla2 t1 ca2 {20meg*rscale}
 Mh2 h2 vbpl vdd vdd pmos_lvt l=20n nfin=22
 Mp2 t2 t1 h2 vdd pmos_lvt l=20n nfin=28
 Mn2 t2 t1 n2 vss nmos_lvt l=20n nfin=14
-Mf2 n2 vbnl vss vss nmos_lvt l=20n nfin=14    ; 14 fins, not 11: at ss, window top, code +63,
-*                                              40 % input, t2's short low phase must still reach 20 % of
-*                                              vdd against the trim_up P legs
+Mf2 n2 vbnl vss vss nmos_lvt l=20n nfin=14    ; 14 not 11, t2's low phase reaches 20 % of vdd at ss, +63
 
 * t2 legs: trim_dn pulls down, trim_up pulls up
 Mlnc0 t2 vbnd snc0 vss nmos_slvt l=20n nfin=1
