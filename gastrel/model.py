@@ -57,6 +57,23 @@ FIT_JOBS = int(os.environ.get("GASTREL_JOBS", "7"))
 
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
 
+# The idle pump's leakage, DC without shunts: vctrl from mid-window to each rail's side
+LEAK_STEP = 0.01
+LEAK_SPAN = 0.05           # the sweep stops this far from each rail
+
+
+# Behavioural loop: the host clock's event file, the step caps (while the line runs, in the relock's judged
+# cycles, free), the standby, and the relock's judged cycles
+HOST_FILE = "host.txt"
+TMAX_CAL = 5e-12           # the pump's charge is rounded to the step (cycle-to-cycle error about +-5 ps)
+TMAX_FINE = 1e-12          # as the static phase error's runs
+TMAX_FREE = 2.5e-9         # no cap binds: the window monitor still sees vctrl about once an lclk at 3.2 GHz
+STBY_TIME = 10e-6
+RELOCK_SKIP = 100e-9       # the relock is judged from this long after stby falls
+N_RELOCK = 128             # reference cycles judged
+FINE_LEAD = 50e-9          # the fine step cap starts this long before the judged cycles
+RELOCK_LCLK = 100          # the run goes on this long after the wake, past the relock's lock (72 lclk)
+
 
 class FitError(RuntimeError):
     """A block deck whose output is missing, garbled or out of reach of a fit."""
@@ -143,7 +160,7 @@ class Fits:
     i_up: np.ndarray                 # A, static up
     i_dn: np.ndarray                 # A, static dn
     i_pre: np.ndarray                # A, vc_preset sink
-    i_leak: np.ndarray               # A into vctrl, pump idle
+    i_leak: np.ndarray               # A into vctrl, pump idle (the pump deck's, shunted at -40 C)
     i_cp: float                      # from the charge per cycle, A
     pump_offset: float               # zero-charge offset, s (fb late)
     t_reset: float                   # PFD reset pulse, s
@@ -156,6 +173,8 @@ class Fits:
     regen_shift: np.ndarray = None   # pulse-width change d4 -> rclk0, s, [band, point]
     regen_coef: np.ndarray = None    # straight line in vctrl per band, s
     rx_ckr: np.ndarray = None        # ckr duty, [RX_FREQS, RX_DUTIES, code]
+    leak_v: np.ndarray = None        # vctrl of the idle pump's leakage without shunts, V
+    i_leak_free: np.ndarray = None   # A into vctrl, idle pump, no shunts (the loop's leakage)
     wall: dict = field(default_factory=dict)
     summary: str = ""
 
@@ -170,6 +189,10 @@ class Fits:
 
     def pump_at(self, vctrl):
         return float(np.interp(vctrl, self.pump_v, 0.5 * (self.i_up + self.i_dn)))
+
+    def leak_at(self, vctrl):
+        """The idle pump's leakage into vctrl without shunts, A."""
+        return float(np.interp(vctrl, self.leak_v, self.i_leak_free))
 
     def loop_gain(self, band, vctrl):
         return self.k_dl(band, vctrl) * self.i_cp / self.c_loop
@@ -363,6 +386,47 @@ def pump_deck(vdd, klu=True):
                       "echo pump_reset $&trst"]
     lines += ["rusage everything", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def leak_stops(vdd):
+    """The leak sweeps' ends on their grid from mid-window (0.35 V): LEAK_SPAN or more from each rail."""
+    n_hi = int(np.floor((vdd - LEAK_SPAN - 0.35) / LEAK_STEP + 1e-6))
+    n_lo = int(np.floor((0.35 - LEAK_SPAN) / LEAK_STEP + 1e-6))
+    return round(0.35 - n_lo * LEAK_STEP, 6), round(0.35 + n_hi * LEAK_STEP, 6)
+
+
+def leak_deck(vdd, klu=True):
+    """The idle pump's leakage into vctrl (up, dn and preset off) over vctrl, DC, with no shunt on any node:
+    the pump deck's 10 Gohm shunts at -40 C add their own current to it (ff, mid-window: 339 pA with
+    them, 21 pA without, schematic). A sweep that finds no operating point fails the fit."""
+    return "\n".join([
+        "* gastrel model: idle pump leakage without shunts", _header(), _solver(klu),
+        f"vdd vdd 0 {vdd}", "* bias reference stand-in, 2 uA", "iib vdd ib dc 2u",
+        "* vcs = 0.35 + vsu - vsd: both sweeps start from mid-window, each on a rising scale",
+        "vvc vcs vsx dc 0.35", "vsu vsx vsy dc 0", "vsd 0 vsy dc 0", "vml vcs vcl 0", "xcpl 0 0 0 vcl ib vdd 0 cp",
+        ".control", f"pre_osdi {ngspice.OSDI}", "set num_threads=1", "set wr_singlescale",
+        f"dc vsu 0 {leak_stops(vdd)[1] - 0.35:.4f} {LEAK_STEP}", "let ileak = -i(vml)",
+        "wrdata leak_hi.txt v(vcs) ileak",
+        f"dc vsd 0 {0.35 - leak_stops(vdd)[0]:.4f} {LEAK_STEP}", "let ileak = -i(vml)",
+        "wrdata leak_lo.txt v(vcs) ileak",
+        "rusage everything", ".endc", ".end"]) + "\n"
+
+
+def leak_dc(workdir, vdd):
+    """The leak deck's two sweeps joined in rising vctrl: (vctrl, leakage into vctrl), each sweep complete."""
+    parts = []
+    for name, stop in zip(("leak_lo", "leak_hi"), leak_stops(vdd)):
+        w = measure.read_wrdata(Path(workdir) / f"{name}.txt", ["vcs", "ileak"], single_scale=True)
+        n = int(round(abs(stop - 0.35) / LEAK_STEP)) + 1
+        if w["vcs"].size != n or abs(w["vcs"][-1] - stop) > LEAK_STEP / 2 or not np.isfinite(w["ileak"]).all():
+            raise FitError(f"{name}: {w['vcs'].size} finite points of {n} to {stop} V: the sweep did not converge")
+        parts.append(w)
+    lo, hi = parts
+    v = np.concatenate([lo["vcs"][::-1], hi["vcs"][1:]])
+    i = np.concatenate([lo["ileak"][::-1], hi["ileak"][1:]])
+    if np.any(np.diff(v) <= 0):
+        raise FitError("leak: the sweeps do not join in rising vctrl")
+    return v, i
 
 
 @dataclass(frozen=True)
@@ -602,7 +666,8 @@ def fit(workdir, corner, vdd):
     decks = {**{f"fit_line{h}": (lambda klu, b=bands: line_deck(vdd, b, klu), 0, False)
                 for h, bands in enumerate(LINE_HALVES)},
              **{f"fit_dd{c}": (lambda klu, c=c: dd_deck(vdd, c, klu), dd_stops(), True) for c in (0, 1)},
-             "fit_pump": (lambda klu: pump_deck(vdd, klu), 0, True)}
+             "fit_pump": (lambda klu: pump_deck(vdd, klu), 0, True),
+             "fit_leak": (lambda klu: leak_deck(vdd, klu), 0, True)}
     with ThreadPoolExecutor(max_workers=FIT_JOBS) as pool:
         runs = {name: pool.submit(_run, make, workdir, name, stops, klu)
                 for name, (make, stops, klu) in decks.items()}
@@ -637,6 +702,7 @@ def fit(workdir, corner, vdd):
     # Charge over 8 cycles into the capacitor's top: fb late gives dn and a negative charge.
     i_cp, offset = pump_fit(q[:, 0], q[:, 1] / 8)
     c_loop = 500e-15 * float(os.environ.get("SIGNOFF_CSCALE", "1"))
+    leak_v, leak_i = leak_dc(workdir, vdd)
 
     # receiver: ckr and d0 duty [frequency, ckr or d0, duty, code], and d0's high-time change against the
     # inverted input's
@@ -661,7 +727,7 @@ def fit(workdir, corner, vdd):
                 i_leak=dc["ileak"], i_cp=i_cp, pump_offset=offset, t_reset=trst, c_loop=c_loop,
                 rx_codes=np.array(RX_CODES, dtype=float), rx_bands=tuple(b for b, _ in rx_at),
                 rx_vc=np.array([v for _, v in rx_at]), rx_shift=rshift, rx_ckr=duty[:, 0], dd_threshold=th,
-                regen_shift=regen, regen_coef=rcoef, wall=wall)
+                regen_shift=regen, regen_coef=rcoef, leak_v=leak_v, i_leak_free=leak_i, wall=wall)
     fits.summary = summary(fits)
     return fits
 
@@ -711,6 +777,8 @@ def summary(f):
             f"fit_idn_mid_ua = {np.interp(vm, f.pump_v, f.i_dn) * 1e6:.2f}",
             f"fit_ipre_mid_ua = {np.interp(vm, f.pump_v, f.i_pre) * 1e6:.2f}",
             f"fit_ileak_max_na = {np.abs(f.i_leak[win]).max() * 1e9:.3f}",
+            f"fit_ileak_free_mid_pa = {f.leak_at(vm) * 1e12:.2f}",
+            f"fit_ileak_free_max_na = {max(abs(f.leak_at(v)) for v in np.linspace(VC_LO * f.vdd, VC_HI * f.vdd, 31)) * 1e9:.3f}",
             f"fit_pump_offset_ps = {f.pump_offset * 1e12:.3f}",
             f"fit_pfd_reset_ps = {f.t_reset * 1e12:.2f}",
             f"fit_pump_dc_over_charge = {i_mid / f.i_cp:.3f}",
@@ -762,9 +830,10 @@ def _clock_source(name, node, vdd, f_in, duty_in, t_delay):
             f"{_num(duty_in * period - 20e-12)} {_num(period)})")
 
 
-def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_step=None, drift=False,
-              cosim_lib=None):
-    """The behavioural loop. static: control values (dict of CONTROLS) in place of the logic."""
+def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, drift=False, cosim_lib=None, fine_from=1.0):
+    """The behavioural loop. static: control values (dict of CONTROLS) in place of the logic. The host clock
+    is the file HOST_FILE in the run's folder (host_file). The fine step cap starts at fine_from (s), unless
+    the control script places it."""
     vdd = fits.vdd
     h = vdd / 2
     period = 1.0 / f_in
@@ -782,16 +851,10 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
     l = [f"* gastrel behavioural loop, {fits.corner}, {f_in / 1e9:.3g} GHz, {duty_in * 100:.0f} % input",
          f"vdd vdd 0 {vdd}"]
 
-    # input clock, inverted by the receiver's input stage (x)
-    def x_source(name, node, delay):
-        return (f"{name} {node} 0 pulse(0 {vdd} {_num(delay + duty_in * period)} 20p 20p "
-                f"{_num((1 - duty_in) * period - 20e-12)} {_num(period)})")
-    if phase_step and t_step is not None:
-        l += [x_source("vxa", "xa", 0.1e-9), x_source("vxb", "xb", 0.1e-9 + phase_step),
-              "* the step is taken while both clocks are low",
-              f"Bx x 0 V = time < {_num(t_step)} ? v(xa) : v(xb)"]
-    else:
-        l += [x_source("vx", "x", 0.1e-9)]
+    # input clock, inverted by the receiver's input stage (x): events from a file, so that no analog node
+    # moves with it while the gate is shut
+    l += ["* host clock inverted (x), digital: its edges are events, read from the run's folder",
+          f"ax [x] xsrc", f'.model xsrc d_source(input_file="{HOST_FILE}")']
 
     # timer delay cell
     s_in = f"0.5*(1 + tanh((v(in) - {h})/{_num(w_in)}))"
@@ -818,7 +881,7 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
         l += ["* logic: rtl/ctrl_cosim.sv through d_cosim (first node of a bracket: the vector's top bit)",
               f"vrst rst_s 0 pwl(0 0 {_num(4 * period)} 0 {_num(4 * period + 20e-12)} {vdd})",
               "arst [rst_s] [rst_n] adcb",
-              "acos [rst_n lclk zero win_early win_late h1 h3 vc_lo vc_hi vs_lo vs_hi dd_out] ["
+              "acos [rst_n lclk stby win_early win_late h1 h3 vc_lo vc_hi vs_lo vs_hi dd_out] ["
               + " ".join(CONTROLS) + "] ctrl",
               f".model ctrl d_cosim(simulation=\"{cosim_lib}\" delay=10p)"]
     l += ["actla [" + " ".join(ANALOG_CONTROLS) + "] [" + " ".join(f"{n}_a" for n in ANALOG_CONTROLS) + "] dacb",
@@ -858,8 +921,8 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
           "* and vctrl (the trim stage is biased and loaded like a line stage); it is carried on S0's fall, which",
           "* has no stage shift of its own (the fit holds S0's)",
           f"Bdf0 df0 0 V = min(max(v(q) + {trim}, 1e-3), {_num(0.95e9 * duty_in * period)})",
-          "* gate: rx_on retimed while x is low; ckf is the input's sense (not x)",
-          "aen rx_on xn zero zero en enb dlat", f"Bckr ckr 0 V = v(x)*v(en_a)/{vdd}",
+          "* gate: rx_on retimed while x is low; ckf is the input's sense (not x); ckr's edges 20 ps",
+          "aen rx_on xn zero zero en enb dlat", "ackg [x en] ckrd and2", "ackr [ckrd] [ckr] dacx",
           "xs0 ckr d0 q df0 dcell"]
     taps = ["d0", "d1", "d2", "d3", "d4"]
     for k in range(4):
@@ -869,7 +932,7 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
           "at3 one q2 zero zero lclk lclkb tff"]
 
     # digital side
-    l += ["aadc [x d0 d1 d3 d4] [xd d0d d1d d3d d4d] adcb", "axn xd xn dinv", "aena [en] [en_a] dacb",
+    l += ["aadc [d0 d1 d3 d4] [d0d d1d d3d d4d] adcb", "axn x xn dinv",
           "aone one pu", "azero zero pd",
           "* PFD: reset type, first ref edge after arm masked (dn arms only once mk is set)",
           "anarm arm narm dinv",
@@ -878,12 +941,13 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
           "adn mk d0d zero rst dn dnb dff",
           "aand [up dn] upd rstand", "aor [upd narm] rst or2",
           "apd [up dn] [up_a dn_a] dacf",
-          "* pump: fitted static currents scaled to the measured charge per cycle, preset, leakage, and the",
-          "* rest of the zero-charge offset as a steady current while armed",
+          "* pump: fitted static currents scaled to the measured charge per cycle, preset, the idle pump's",
+          "* leakage without shunts (it alone moves vctrl in standby), and the rest of the zero-charge offset",
+          "* as a steady current while armed",
           f"Bcp 0 vctrl I = {_num(k_pump)}*({_pwl('v(vctrl)', fits.pump_v, fits.i_up)}*v(up_a)"
           f" - {_pwl('v(vctrl)', fits.pump_v, fits.i_dn)}*v(dn_a))/{vdd}"
           f" - {_pwl('v(vctrl)', fits.pump_v, fits.i_pre)}*v(vc_preset_a)/{vdd}"
-          f" + {_pwl('v(vctrl)', fits.pump_v, fits.i_leak)} + {_num(fits.i_cp * t_off / period)}*v(arm_a)/{vdd}",
+          f" + {_pwl('v(vctrl)', fits.leak_v, fits.i_leak_free)} + {_num(fits.i_cp * t_off / period)}*v(arm_a)/{vdd}",
           "Nlf vctrl lfm", f".model lfm loop_filter c_loop={_num(fits.c_loop)} v_hold={_num(h)}",
           "* window samplers (d4 against d0 +-DELTA) and harmonic samplers (d1, d3 at d0)",
           "ad4w d4d d4w dly_win", "ad0w d0d d0w dly_win",
@@ -909,10 +973,25 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
           f"{_num(fits.dd_threshold[0])}) ? {vdd} : 0",
           "acmp [cmp] [cmpd] adcb", "add cmpd lclk zero zero dd_out ddb dff"]
 
+    # standby pin and step caps
+    l += ["* standby pin: a pulse that the run's control script places (1 s: none in the run)",
+          f"vstby stby_s 0 pulse(0 {vdd} 1 20p 20p {_num(STBY_TIME)} 2)", "astb [stby_s] [stby] adcb",
+          "anstb stby nstby dinv",
+          "* step caps: TMAX_CAL while the line runs or may run (rx_on, its retimed gate, arm or cg high, or",
+          "* stby low), TMAX_FINE from fine_s (placed by the control script), none in standby",
+          "abusy [rx_on en arm cg nstby] busy or5", "abusya [busy] [busy_a] dac1", "Rbusy busy_a 0 1k",
+          f"vfine fine_s 0 pulse(0 1 {_num(fine_from)} 1p 1p 1 2)",
+          "Ncrun busy_a capr", f".model capr step_cap tmax={_num(TMAX_CAL)}",
+          "Ncfine fine_s capf", f".model capf step_cap tmax={_num(TMAX_FINE)}"]
+
     # models
     l += [f".model adcb adc_bridge(in_low={_num(h - 0.01)} in_high={_num(h + 0.01)} rise_delay=1e-12 fall_delay=1e-12)",
           f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=5p t_fall=5p)",
           f".model dacf dac_bridge(out_low=0 out_high={vdd} t_rise=2p t_fall=2p)",
+          f".model dacx dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+          ".model dac1 dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)",
+          ".model and2 d_and(rise_delay=1e-12 fall_delay=1e-12)",
+          ".model or5 d_or(rise_delay=1e-12 fall_delay=1e-12)",
           ".model pu d_pullup(load=1e-15)", ".model pd d_pulldown(load=1e-15)",
           ".model dinv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
           f".model rstand d_and(rise_delay={_num(max(1e-12, fits.t_reset - 3e-12))} fall_delay=1e-12)",
@@ -928,30 +1007,91 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, phase_step=0.0, t_s
     return "\n".join(l)
 
 
-def _control(tstop, tmax, vectors, events, stop_after=None, vdd=0.7):
-    """Transient, waveforms and digital events; with stop_after, the run ends that long after cal_done."""
-    run = [f"tran {_num(tmax)} {_num(tstop)} uic"]
+def _control(tstop, tstep, vectors, events, stop_after=None, vdd=0.7, standby=None):
+    """Transient, waveforms and digital events; with stop_after, the run ends that long after cal_done. With
+    standby = (wait, relock, judged), stby rises `wait` after cal_done and stays high STBY_TIME, the fine
+    step cap runs from FINE_LEAD before the judged cycles to their end (`judged` after RELOCK_SKIP), and the
+    run ends `relock` after the wake. The step cap is the step_cap instances' (TMAX_FREE where none binds):
+    tstep only sets the first step."""
+    run = [f"tran {_num(tstep)} {_num(tstop)} 0 {_num(TMAX_FREE)} uic"]
     if stop_after is not None:
+        if standby is not None:
+            wait, relock, judged = standby
+            place = [f"let t_sb = t_end + {_num(wait)}", f"let t_fine = t_sb + {_num(STBY_TIME + RELOCK_SKIP - FINE_LEAD)}",
+                     f"alter @vstby[pulse] = [ 0 {vdd} $&t_sb 20p 20p {_num(STBY_TIME)} 2 ]",
+                     f"alter @vfine[pulse] = [ 0 1 $&t_fine 1p 1p {_num(FINE_LEAD + judged)} 2 ]",
+                     f"let t_end = t_sb + {_num(STBY_TIME + relock)}"]
+        else:
+            place = [f"let t_end = t_end + {_num(stop_after)}"]
         run = [f"stop when v(cal_done_a) > {vdd / 2}", *run,
                "let t_end = time[length(time) - 1]",
                f"if t_end < {_num(0.999 * tstop)}",
-               f"let t_end = t_end + {_num(stop_after)}", "delete all", "stop when time > $&t_end", "resume",
+               *place, "delete all", "stop when time > $&t_end", "resume",
                "end"]
     return "\n".join([
-        ".control", "pre_osdi loop_filter.osdi", "set num_threads=1", *run, "rusage everything",
+        ".control", "pre_osdi loop_filter.osdi", "pre_osdi step_cap.osdi", "set num_threads=1", *run,
+        "rusage everything",
         "set wr_singlescale", f"wrdata loop.dat {' '.join(vectors)}",
         *(f"eprint {e} > ev_{e}.txt" for e in events),
         ".endc", ".end"])
 
 
-def compile_filter(workdir):
-    """Compile the loop filter with OpenVAF into the run's folder."""
-    out = Path(workdir) / "loop_filter.osdi"
-    proc = subprocess.run(["openvaf", str(ROOT / "model" / "loop_filter.va"), "-o", str(out)],
+STEP_CAP_VA = """// gastrel model step cap
+`include "disciplines.vams"
+
+// Caps the transient's time step at tmax while en is above 0.5 V, and leaves it free below.
+module step_cap(en);
+    inout en;
+    electrical en;
+    parameter real tmax = 5e-12 from (0:inf);
+
+    analog begin
+        if (V(en) > 0.5)
+            $bound_step(tmax);
+    end
+endmodule
+"""
+
+
+def _openvaf(source, out):
+    proc = subprocess.run(["openvaf", str(source), "-o", str(out)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if proc.returncode != 0 or not out.exists():
-        raise ngspice.SimulationError(f"openvaf failed: {proc.stdout[-500:]}")
+    if proc.returncode != 0 or not Path(out).exists():
+        raise ngspice.SimulationError(f"openvaf failed on {Path(source).name}: {proc.stdout[-500:]}")
     return out
+
+
+def compile_filter(workdir):
+    """Compile the loop filter and the step cap with OpenVAF into the run's folder."""
+    work = Path(workdir)
+    (work / "step_cap.va").write_text(STEP_CAP_VA)
+    _openvaf(work / "step_cap.va", work / "step_cap.osdi")
+    return _openvaf(ROOT / "model" / "loop_filter.va", work / "loop_filter.osdi")
+
+
+def host_edges(f_in, duty_in, t_end, t0=0.1e-9, phase_step=0.0, t_step=None):
+    """The inverted host clock x as (time, level) events up to t_end: x rises duty_in of a period after each
+    input rise (the first at t0) and falls (1 - duty_in) of a period later. With a phase step, every edge
+    at or after t_step comes phase_step later (t_step lies where x is low before and after the step)."""
+    period = 1.0 / f_in
+    out = [(0.0, 0)]
+    k = 0
+    while True:
+        t_rise = t0 + duty_in * period + k * period
+        t_fall = t_rise + (1.0 - duty_in) * period
+        if t_step is not None and phase_step:
+            t_rise += phase_step if t_rise >= t_step else 0.0
+            t_fall += phase_step if t_fall >= t_step else 0.0
+        if t_rise > t_end:
+            return out
+        out += [(t_rise, 1), (t_fall, 0)]
+        k += 1
+
+
+def host_file(workdir, f_in, duty_in, t_end, phase_step=0.0, t_step=None):
+    """Write the host clock's events for d_source (HOST_FILE) into the run's folder."""
+    edges = host_edges(f_in, duty_in, t_end, phase_step=phase_step, t_step=t_step)
+    (Path(workdir) / HOST_FILE).write_text("".join(f"{t:.15e} {v}s\n" for t, v in edges))
 
 
 def build_logic(workdir):
@@ -1041,9 +1181,36 @@ class Calibration:
     drift_held: int = -1               # drift case: lock held through it (1), lost (0), not run (-1)
     wall: float = 0.0
     points: int = 0
+    relock: "Relock" = None            # standby and wake after the cold start (and drift), if run
 
 
-TMAX_CAL = 5e-12
+@dataclass
+class Relock:
+    t_stby: float                      # stby rises, s
+    t_wake: float                      # stby falls, s
+    vc_entry: float                    # vctrl as stby rises, V
+    vc_wake: float                     # vctrl as stby falls, V
+    leak: float                        # the idle pump's leakage at vc_entry (no shunts), A
+    wake_to_arm: float                 # reference cycles from stby's fall to arm's rise
+    wake_to_lock: float                # s from stby's fall to the lock flag (nan if none in the run)
+    err: np.ndarray                    # phase error of the N_RELOCK judged cycles from RELOCK_SKIP after the wake, s
+    locked: int                        # lock flag at the run's end
+    loss: int                          # loss flag at the run's end
+    points: int                        # time points while stby is high
+
+
+def relock_errors(t_ref, t_fb, t_from, n):
+    """Phase errors (d4 rise minus nearest d0 rise) of the first n d4 rises at or after t_from, pairing only
+    edges from half a period before t_from on; fewer than n is an error."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    t_fb = np.asarray(t_fb, dtype=float)
+    ref = t_ref[t_ref >= t_from - 0.5 * np.median(np.diff(t_ref))] if t_ref.size > 1 else t_ref
+    pairs = measure.pair_edges(ref, t_fb[t_fb >= t_from])
+    if pairs.err.size < n:
+        raise ngspice.SimulationError(f"relock: {pairs.err.size} phase errors after the wake, expected {n}")
+    return pairs.err[:n]
+
+
 N_SPE = 32
 
 
@@ -1054,19 +1221,27 @@ def _cal_times(f_in, drift):
     return 1000 * lclk + after, after
 
 
-def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=None):
-    """Cold start through the logic (d_cosim): band search, lock, enable, DCC search; the drift case after it."""
+def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=None, standby=False):
+    """Cold start through the logic (d_cosim): band search, lock, enable, DCC search; the drift case after it;
+    with standby, stby high for STBY_TIME where the run would have ended, and the relock after it."""
     work = Path(workdir)
     work.mkdir(parents=True, exist_ok=True)
     compile_filter(work)
     lib = cosim_lib or build_logic(work)
     t_max, after = _cal_times(f_in, drift)
+    judged = (N_RELOCK + 2) / f_in
+    relock = max(RELOCK_SKIP + judged, RELOCK_LCLK * 8 / f_in)
+    if standby:
+        t_max += STBY_TIME + relock + 1e-9
     tstop = tstop or t_max
     deck = loop_deck(fits, f_in, duty_in, drift=drift, cosim_lib=str(lib))
+    host_file(work, f_in, duty_in, tstop)
     vectors = ["v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "v(vctrl)"]
     events = ["locked", "cal_done", "cal_fail", "low_margin", "loss", "band2", "band1", "band0", "arm", "cg"]
     events += [f"tu{k}" for k in range(6)] + [f"td{k}" for k in range(6)]
-    deck += "\n" + _control(tstop, TMAX_CAL, vectors, events, stop_after=after, vdd=fits.vdd)
+    events += ["stby", "rx_on"] if standby else []
+    deck += "\n" + _control(tstop, TMAX_CAL, vectors, events, stop_after=after, vdd=fits.vdd,
+                            standby=(after, relock + 1e-9, judged) if standby else None)
     name = f"cal_{f_in / 1e9:.1f}g".replace(".", "p")
     # The run pauses twice, at cal_done and at the time kept after it. A calibration without cal_done (the
     # logic's cal_fail, or none) pauses none and runs to the end: it is returned as it ended, not raised.
@@ -1081,6 +1256,11 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     ngspice.check_reached(t[-1], t_need, name)
     end = t[-1]
     h = fits.vdd / 2
+    rel = None
+    if standby and t_cal is not None:
+        rel = _relock(fits, f_in, t, w, ev, relock, name)
+        # the cold start's figures are read where stby rises
+        end = rel.t_stby
     t_lock = first_rise(ev["locked"])
     t_judge = end if not drift or t_cal is None else min(end, t_cal + DRIFT_WAIT)
     # The band and the trim code are the searches' result, read at cal_done: after it the logic's duty
@@ -1089,6 +1269,7 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     vctrl = float(np.interp(t_judge, t, w["vctrl"]))
     r0 = measure.edges(t, w["d0"], h, "rise")
     r4 = measure.edges(t, w["d4"], h, "rise")
+    r0, r4 = r0[r0 <= end], r4[r4 <= end]
     try:
         pairs = measure.pair_edges(r0, r4)
         err, t_err = pairs.err, pairs.t_fb
@@ -1120,7 +1301,29 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
                        t_lock=t_lock if t_lock is not None else float("nan"),
                        t_cal=t_cal if t_cal is not None else float("nan"),
                        duty_pred=duty_pred, duty_taps=duty_taps, spe=spe, phase_error=err, t_phase=t_err,
-                       drift_held=held, wall=wall, points=points)
+                       drift_held=held, wall=wall, points=points, relock=rel)
+
+
+def _relock(fits, f_in, t, w, ev, relock, name):
+    """The standby's and the relock's figures of a calibration run with standby."""
+    h = fits.vdd / 2
+    t_sb = first_rise(ev["stby"])
+    t_wake = None if t_sb is None else next((te for te, ve in ev["stby"] if te > t_sb and ve[:1] == "0"), None)
+    if t_wake is None:
+        raise ngspice.SimulationError(f"{name}: stby did not rise and fall")
+    ngspice.check_reached(t[-1], t_wake + relock, name)
+    t_arm = first_rise(ev["arm"], after=t_wake)
+    t_lock = first_rise(ev["locked"], after=t_wake)
+    r0 = measure.edges(t, w["d0"], h, "rise")
+    r4 = measure.edges(t, w["d4"], h, "rise")
+    err = relock_errors(r0, r4, t_wake + RELOCK_SKIP, N_RELOCK)
+    vc_entry = float(np.interp(t_sb, t, w["vctrl"]))
+    return Relock(t_stby=t_sb, t_wake=t_wake, vc_entry=vc_entry, vc_wake=float(np.interp(t_wake, t, w["vctrl"])),
+                  leak=fits.leak_at(vc_entry),
+                  wake_to_arm=float("nan") if t_arm is None else (t_arm - t_wake) * f_in,
+                  wake_to_lock=float("nan") if t_lock is None else t_lock - t_wake, err=err,
+                  locked=level_at(ev["locked"], t[-1]) or 0, loss=level_at(ev["loss"], t[-1]) or 0,
+                  points=int(np.count_nonzero((t > t_sb) & (t < t_wake))))
 
 
 T_RESP_MAX = 1e-12
@@ -1146,8 +1349,8 @@ def response(fits, band, code, vctrl0, f_in, duty_in, workdir, phase_step_s=0.0,
         static[f"tu{k}"] = (up >> k) & 1
         static[f"td{k}"] = (dn >> k) & 1
     tstop = t_step + (n_cycles + 3) * period
-    deck = loop_deck(fits, f_in, duty_in, static=static, vctrl0=vctrl0, phase_step=phase_step_s,
-                     t_step=t_step if phase_step_s else None)
+    deck = loop_deck(fits, f_in, duty_in, static=static, vctrl0=vctrl0, fine_from=0.0)
+    host_file(work, f_in, duty_in, tstop, phase_step=phase_step_s, t_step=t_step if phase_step_s else None)
     deck += "\n" + _control(tstop, T_RESP_MAX, ["v(d0)", "v(d4)", "v(vctrl)"], [])
     log, wall = ngspice.run(deck, work, "response", timeout_s=1200)
     w = measure.read_wrdata(work / "loop.dat", ["d0", "d4", "vctrl"], single_scale=True)

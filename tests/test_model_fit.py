@@ -146,7 +146,8 @@ def _fits(shift_a_stage=-1e-12, regen=0.0):
                    i_pre=np.full(pv.size, 8e-6), i_leak=np.zeros(pv.size), i_cp=96e-6, pump_offset=0.0,
                    t_reset=20e-12, c_loop=500e-15, rx_codes=codes, rx_bands=(0, 4), rx_vc=np.array([0.35, 0.35]),
                    rx_shift=rx, dd_threshold=(0.5, 0.5), regen_shift=rg,
-                   regen_coef=np.array([gm.fit_poly(vc, r, 1) for r in rg]))
+                   regen_coef=np.array([gm.fit_poly(vc, r, 1) for r in rg]),
+                   leak_v=pv, i_leak_free=np.full(pv.size, -100e-12))
 
 
 def test_output_duty_follows_stage_shift():
@@ -404,6 +405,7 @@ def test_summary_names_the_receiver_fit():
     assert float(lines["fit_rx_1g6_d60_duty0_pct"]) == pytest.approx(40.0)
     assert float(lines["fit_rx_1g6_d60_range_pos_pct"]) == pytest.approx(12.8)
     assert float(lines["fit_rx_3g2_d40_range_neg_pct"]) == pytest.approx(-14.4)
+    assert float(lines["fit_ileak_free_mid_pa"]) == pytest.approx(-100.0)
 
 
 # calibration: the searches' result at cal_done, not a tracking trial after it
