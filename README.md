@@ -45,7 +45,8 @@ path, the kit under `PDK_ROOT` and Python 3.11 with `venv`. Both commands make `
   20 s on a fresh clone).
 - `make loop CORNER=tt` runs the main job, the `loop` bench at one corner. The model is fitted to block decks,
   its logic calibrates at 3.2 and 1.6 GHz, and the transistor loop runs from the codes it found. The bench's
-  log is printed as it runs. It takes about 25 minutes at tt with `GASTREL_JOBS=2`.
+  log is printed as it runs. In a fresh clone at tt with `GASTREL_JOBS=2` it took 481 s (923 CPU seconds),
+  and up to 20 minutes a corner beside the other benches of the whole sign-off.
 
 `bash .ci/run` runs `make test` and then the whole sign-off, `signoff run signoff/gastrel.toml`, which takes
 about 40 minutes on 8 cores. `make bench B=dline CORNER=tt` runs any other bench at one corner.
