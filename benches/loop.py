@@ -17,8 +17,7 @@ START_SHARE = 0.13      # line delay at the start, share of T from one period (t
 SETTLE_TO = 2e-12       # residual error at the start of the judged cycles
 STEP_SHARE = 0.10       # input phase step after the judged cycles, share of T
 N_COMPARE = 40          # reference cycles compared, decay and step each
-FIRST = 2               # first compared cycle of the decay: the first two pulses through the emptied line run
-                        # short (5.0 and 3.7 ps at ss with vctrl held) and are left out
+FIRST = 2               # first two pulses through the emptied line run short, 5.0 and 3.7 ps at ss
 SETTLED = 4             # cycles before the step whose mean is the settled error
 JOBS = int(os.environ.get("GASTREL_JOBS", "2"))   # ngspice runs at once (1 beside another bench)
 OUTPUTS = ("r90", "r180", "r270", "r0")   # the outputs of taps d1..d4
