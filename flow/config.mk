@@ -7,6 +7,7 @@ export DESIGN_NAME = ctrl
 export GASTREL_FLOW  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export VERILOG_FILES = $(filter-out %/ctrl_cosim.sv,$(sort $(wildcard $(GASTREL_FLOW)/../rtl/*.sv)))
 export SDC_FILE      = $(GASTREL_FLOW)/constraint.sdc
+# The stock reader rejects the RTL's size casts (dcc_search), so slang reads it
 export SYNTH_HDL_FRONTEND = slang
 
 # Corners: synthesis at the slow one, repair at both
