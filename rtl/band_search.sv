@@ -103,7 +103,7 @@ module band_search #(
             else if (step_done) state <= FB_SETTLE;
           end
 
-          // let vctrl leave the preset; only vc_hi counts
+          // let vctrl leave the preset, judging vc_hi only
           SETTLE, FB_SETTLE: begin
             if (state == FB_SETTLE && hi_seen) begin
               fail  <= 1'b1;
@@ -130,7 +130,7 @@ module band_search #(
           default: ;
         endcase
 
-        // keep the band, try a longer one, or end: every later band is longer than a band too long
+        // keep the band, try a longer one, or end, since every band after one too long is longer still
         if (keep) begin
           done  <= 1'b1;
           state <= IDLE;

@@ -88,7 +88,7 @@ module dcc_search #(
       count <= count + 1'b1;
 
       if (load) begin
-        // restored code: both crossings start from it
+        // both crossings from the restored code
         code        <= load_kept;
         applied     <= load_kept;
         cross_plain <= load_kept;
@@ -101,7 +101,7 @@ module dcc_search #(
         chop  <= 1'b0;
         state <= IDLE;
       end else if (start) begin
-        // plain SAR from mid-code; no code is applied until it ends
+        // plain SAR from mid-code, no code applied until it ends
         sar       <= 7'h40;
         bit_index <= 3'd6;
         code      <= '0;
@@ -138,7 +138,7 @@ module dcc_search #(
                 chop       <= 1'b1;
                 state      <= SAR_CHOP;
               end else begin
-                // the mean cancels the detector's offset; each crossing is tracked from here
+                // the mean cancels the detector's offset, and each crossing is tracked from here
                 cross_plain <= code_plain;
                 cross_chop  <= sar_code;
                 applied     <= mean(code_plain, sar_code);

@@ -51,7 +51,7 @@ module drain_arm #(
       if (rx_on || arm) empty <= '0;
       else if (empty != CW'(DRAIN_LCLK)) empty <= empty + 1'b1;
 
-      // A new request restarts the sequence from any step: the first steps only lower arm and rx_on.
+      // A new request restarts the sequence from any step, since the first steps only lower arm and rx_on.
       // A line already empty for DRAIN_LCLK (standby) is changed at once.
       if (go) begin
         band_req   <= band_next;
@@ -69,7 +69,7 @@ module drain_arm #(
           // stop the pump, then the line
           ARM_LOW: begin
             rx_on <= 1'b0;
-            count <= CW'(DRAIN_LCLK - 1);
+            count <= CW'(DRAIN_LCLK - 2);  // change DRAIN_LCLK after rx_on
             state <= RX_LOW;
           end
           RX_LOW: begin

@@ -54,7 +54,7 @@ module regs (
   assign write   = psel && penable && pwrite;
   assign addr    = paddr[3:2];
 
-  // Write control and load registers; each command flips a toggle
+  // Write control and load registers, each command flipping a toggle
   always_ff @(posedge pclk or negedge rst_p_n)
     if (!rst_p_n) begin
       stby_reg <= 1'b0;

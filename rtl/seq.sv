@@ -207,7 +207,7 @@ module seq #(
       end
     end
 
-  // A search clears the calibration; loss of lock takes this path too.
+  // A search clears the calibration, and loss of lock takes this path too.
   task automatic cold_start();
     cal_done   <= 1'b0;
     cal_fail   <= 1'b0;

@@ -32,13 +32,13 @@ struct Analog {
   double freq_ghz = 3.2;
   double duty_in = 0.5;
   double drift_ps = 0.0;   // line delay drift (temperature, supply)
-  double skew_ps = 0.0;    // static d4-to-d0 offset seen by the window samplers
+  double skew_ps = 0.0;    // samplers' static offset
   double pump_scale = 1.0; // loop gain multiplier
   double dd_offset = 0.008;
-  double glitch_ps = 0.0;  // extra edge shift the window samplers see in the lclk after a trim step
+  double glitch_ps = 0.0;  // sampler shift after a trim step
   int glitch_left = 0;
   double vctrl = 0.35;
-  int pairing = 1;         // reference periods between the edges the PFD compares
+  int pairing = 1;         // periods the PFD spans
   int code_last = 0;
   bool arm_last = false;
   double rc1 = 0.0, rc2 = 0.0;
@@ -131,7 +131,7 @@ struct Bench {
   int last_band = 0;
   long drained_lclk = 0;
   int order_errors = 0;  // drain-and-arm order broken
-  bool bus_used = false;  // the wrapper's bus is idle, so it matches ctrl until the bus is used
+  bool bus_used = false;  // bus written since reset
   int cosim_mismatches = 0;
   long cosim_compared = 0;
   std::function<bool()> hook;
@@ -272,6 +272,13 @@ struct Bench {
     }
   }
 
+  void run_ref(long n) {
+    for (long i = 0; i < n && !halted; ++i) {
+      ref_cycle();
+      if (hook && ref_cycles % 8 == 2 && hook()) halted = true;
+    }
+  }
+
   // Runs until cond holds at an lclk edge or max lclk pass; true if it held.
   bool run_until(const std::function<bool()>& cond, long max_lclk) {
     for (long i = 0; i < max_lclk && !halted; ++i) {
@@ -352,7 +359,7 @@ int expected_band(double ghz) {
 
 int expected_code(double duty) { return (int)std::lround((0.5 - duty) / TRIM_STEP); }
 
-constexpr long CAL_MAX_LCLK = 20000;  // 8 bands judged in full is about 2200 lclk
+constexpr long CAL_MAX_LCLK = 20000;  // about 9 full searches
 
 // Tracking as the logic guide states it: a +0.7 % duty step followed within this, and the outputs at a
 // crossing's code for at most this share of lclk
@@ -644,7 +651,7 @@ void case_load_standby(Bench& b) {
     else b.stby_pin = true;
     b.run_lclk(40);
     const double v_held = b.an.vctrl;
-    b.run_lclk(2000);  // 10 us at 200 MHz lclk, 5 us at 400 MHz
+    b.run_lclk(2000);  // 10 us at 200 MHz
     std::printf("    standby (%s): cg %d arm %d rx_on %d, vctrl %.3f -> %.3f V\n", how, b.dut->cg, b.dut->arm,
                 b.dut->rx_on, v_held, b.an.vctrl);
     b.check(!b.dut->cg && !b.dut->arm && !b.dut->rx_on, "standby drains with cg off");
@@ -668,7 +675,7 @@ void case_load_standby(Bench& b) {
 void case_stby_in_search(Bench& b, SeqState during) {
   start_at(b, 2.4, 0.42);
   b.run_until([&] { return b.seq_state() == during; }, CAL_MAX_LCLK);
-  if (during == DCC) b.run_lclk(8);  // the second trial code in place
+  if (during == DCC) b.run_lclk(8);  // second trial code applied
   b.check(b.seq_state() == during, "search reached");
   const int trial = b.code();
   b.stby_pin = true;
@@ -946,6 +953,221 @@ void case_start_in_stby(Bench& b, bool pin) {
           "calibrated again on the new duty");
 }
 
+// Outputs to the analog side, status left out
+uint64_t drive_word(const Vctrl_pair* d) {
+  return (uint64_t)d->arm << 24 | (uint64_t)d->rx_on << 23 | (uint64_t)d->vc_preset << 22 | (uint64_t)d->cg << 21 |
+         (uint64_t)d->chop << 20 | (uint64_t)d->band << 16 | (uint64_t)d->trim_up << 8 | (uint64_t)d->trim_dn;
+}
+
+bool drained(const Bench& b) { return b.seq_state() == STBY && !b.dut->cg && !b.dut->arm && !b.dut->rx_on; }
+
+// Released from standby: lclk to lock, whether it stayed at one period, and whether it searched
+struct Wake {
+  long lclk;
+  bool locked, one_period, searched;
+};
+
+Wake release_and_relock(Bench& b, long max_lclk) {
+  b.clear_watch();
+  b.stby_pin = false;
+  bool searched = false, two_periods = false;
+  long n = 0;
+  const std::function<bool()> outer = b.hook;
+  b.hook = [&] {
+    if (outer) outer();
+    searched |= b.seq_state() == BAND;
+    two_periods |= b.dut->locked && std::lround(b.an.delay_ps / b.an.period_ps()) != 1;
+    return false;
+  };
+  const bool locked = b.run_until([&] { return ++n, b.dut->locked && b.seq_state() == TRACK; }, max_lclk);
+  b.hook = nullptr;
+  const bool one = locked && !two_periods && std::lround(b.an.delay_ps / b.an.period_ps()) == 1 &&
+                   std::abs(b.an.error_ps) < DELTA_PS;
+  return {n, locked, one, searched || b.presets > 0};
+}
+
+void case_long_standby(Bench& b, double ghz, long stby_lclk) {
+  // 10 us of standby: nothing but the status moves
+  calibrate(b, ghz, 0.45, 0.008);
+  b.check(b.dut->cal_done && b.dut->locked, "calibrated");
+  const int band = b.dut->band, held = b.applied();
+  long n = 0, arm_at = 0, rx_at = 0, cg_at = 0;
+  b.stby_pin = true;
+  const bool entered = b.run_until([&] {
+    ++n;
+    if (!arm_at && !b.dut->arm) arm_at = n;
+    if (!rx_at && !b.dut->rx_on) rx_at = n;
+    if (!cg_at && !b.dut->cg) cg_at = n;
+    return drained(b);
+  }, 40);
+  std::printf("    entry, lclk after the pin rises: arm low at %ld, rx_on low at %ld, cg low at %ld\n", arm_at, rx_at,
+              cg_at);
+  const uint64_t word = drive_word(b.dut);
+  const double v_held = b.an.vctrl;
+  long toggles = 0, not_stby = 0;
+  b.hook = [&] {
+    toggles += drive_word(b.dut) != word;
+    not_stby += b.seq_state() != STBY;
+    return false;
+  };
+  b.run_lclk(stby_lclk);
+  b.hook = nullptr;
+  const uint32_t status = b.apb_read(R_STATUS);
+  std::printf("    %.1f GHz, %ld lclk (%.1f us) in standby: %ld lclk with an output changed, %ld out of STBY, band %d, "
+              "code %d (held %d), vctrl %.4f -> %.4f V, STATUS 0x%02x\n", ghz, stby_lclk, stby_lclk * 8e-3 / ghz,
+              toggles, not_stby, b.dut->band, b.code(), held, v_held, b.an.vctrl, status);
+  b.check(entered, "standby drained with cg, arm and rx_on low");
+  b.check(toggles == 0 && not_stby == 0, "no output to the analog side toggles in standby");
+  b.check(b.dut->band == band && b.code() == held && b.applied() == held && !b.dut->chop, "band and code held");
+  b.check(b.dut->cal_done && !b.dut->locked && (status & 0xC5) == 0x44, "STATUS shows stby and cal_done, not lock");
+
+  long cg_up = 0, arm_up = 0, rx_up = 0;
+  n = 0;
+  b.hook = [&] {
+    ++n;
+    if (!cg_up && b.dut->cg) cg_up = n;
+    if (!arm_up && b.dut->arm) arm_up = n;
+    if (!rx_up && b.dut->rx_on) rx_up = n;
+    return false;
+  };
+  const Wake wake = release_and_relock(b, 400);
+  std::printf("    wake, lclk after the pin falls: cg high at %ld, arm at %ld, rx_on at %ld, locked at %ld; band %d, "
+              "code %d\n", cg_up, arm_up, rx_up, wake.lclk, b.dut->band, b.applied());
+  b.check(wake.locked && wake.one_period && !wake.searched, "relocks at one period without a search");
+  b.check(b.dut->band == band && b.dut->cg, "held band, outputs on");
+}
+
+void case_wake_drifted(Bench& b, double ghz, double dv, double dline_ps) {
+  // vctrl (held pump leakage) or the line (temperature, supply) moves during standby
+  calibrate(b, ghz, 0.45, 0.008);
+  b.check(b.dut->cal_done && b.dut->locked, "calibrated");
+  const int band = b.dut->band, held = b.applied();
+  const double v0 = b.an.vctrl;
+  b.stby_pin = true;
+  b.run_until([&] { return drained(b); }, 40);
+  const long steps = 2000;
+  for (long i = 0; i < steps; ++i) {
+    b.an.vctrl += dv / steps;
+    b.an.drift_ps += dline_ps / steps;
+    b.run_lclk(1);
+  }
+  const double error_ps = Analog::line_delay(band, b.an.vctrl, b.an.drift_ps) - b.an.period_ps();
+  const Wake wake = release_and_relock(b, CAL_MAX_LCLK);
+  std::printf("    %.1f GHz, band %d: vctrl %.3f -> %+.0f mV, line %+.0f ps; at the wake %+.1f ps from one period; "
+              "locked %d after %ld lclk, searched %d, band %d, vctrl %.3f V, D/T %.3f, code %d (held %d)\n",
+              ghz, band, v0, dv * 1e3, dline_ps, error_ps, wake.locked, wake.lclk, wake.searched, b.dut->band,
+              b.an.vctrl, b.an.delay_ps / b.an.period_ps(), b.applied(), held);
+  if (!b.bands_preset.empty()) {
+    std::printf("    presets in bands");
+    for (int preset_band : b.bands_preset) std::printf(" %d", preset_band);
+    std::printf("\n");
+  }
+  b.check(wake.locked && wake.one_period, "relocks at one period");
+  b.check(!wake.searched && b.dut->band == band, "without a band search");
+  b.check(b.dut->cal_done && b.dut->cg && b.applied() == held, "held code, outputs on");
+}
+
+void case_short_stby(Bench& b) {
+  // pin pulses of 1 to 7 reference cycles at each phase of lclk: sampled once by the synchroniser or not at all
+  calibrate(b, 2.4, 0.45, 0.008);
+  b.check(b.dut->cal_done && b.dut->locked, "calibrated");
+  const int band = b.dut->band;
+  int ignored = 0, whole = 0, half = 0;
+  for (int len = 1; len <= 7; ++len) {
+    for (int phase = 0; phase < 8; ++phase) {
+      b.run_until([&] { return b.dut->locked && b.seq_state() == TRACK; }, 400);
+      b.run_lclk(3);
+      b.run_ref((8 + phase - b.ref_cycles % 8) % 8);
+      const int held = b.applied();
+      bool arm_fell = false, rx_fell = false, cg_fell = false, reached = false;
+      b.hook = [&] {
+        arm_fell |= !b.dut->arm;
+        rx_fell |= !b.dut->rx_on;
+        cg_fell |= !b.dut->cg;
+        reached |= drained(b) && b.code() == held;
+        return false;
+      };
+      b.clear_watch();
+      b.stby_pin = true;
+      b.dut->stby = 1;
+      b.dut->eval();
+      b.run_ref(len);
+      b.stby_pin = false;
+      b.dut->stby = 0;
+      b.dut->eval();
+      b.run_lclk(20);
+      const bool relocked = b.run_until([&] { return b.dut->locked && b.seq_state() == TRACK; }, 400);
+      b.hook = nullptr;
+      const bool none = !arm_fell && !rx_fell && !cg_fell;
+      const bool full = reached && relocked && b.dut->cg && b.presets == 0 && b.dut->band == band;
+      if (none) ++ignored;
+      else if (full) ++whole;
+      else {
+        ++half;
+        std::printf("    %d reference cycles from phase %d: arm fell %d, rx_on %d, cg %d, drained %d, relocked %d\n",
+                    len, phase, arm_fell, rx_fell, cg_fell, reached, relocked);
+      }
+    }
+  }
+  std::printf("    56 pulses shorter than 1 lclk: %d ignored, %d taken whole (drained, woke, relocked), %d otherwise\n",
+              ignored, whole, half);
+  b.check(half == 0, "each short pulse ignored or taken whole");
+  b.check(ignored > 0 && whole > 0, "both outcomes seen");
+}
+
+void case_stby_in_wake(Bench& b) {
+  // standby asked again k lclk after the pin falls, while the wake drains and arms
+  calibrate(b, 2.4, 0.45, 0.008);
+  b.check(b.dut->cal_done && b.dut->locked, "calibrated");
+  const int band = b.dut->band, held = b.applied();
+  int good = 0;
+  for (int k = 1; k <= 10; ++k) {
+    b.stby_pin = true;
+    b.run_until([&] { return drained(b); }, 40);
+    b.run_lclk(20);
+    b.clear_watch();
+    b.stby_pin = false;
+    b.run_lclk(k);
+    const int seq = b.seq_state(), drain = b.drain_state();
+    const bool cg = b.dut->cg, arm = b.dut->arm, rx_on = b.dut->rx_on;
+    b.stby_pin = true;
+    const bool back = b.run_until([&] { return drained(b); }, 40);
+    b.run_lclk(50);
+    const bool held_ok = drained(b) && b.dut->band == band && b.code() == held && b.applied() == held &&
+                         b.dut->cal_done && b.presets == 0;
+    std::printf("    again after %2d lclk (seq %d, drain %d, cg %d arm %d rx_on %d): back in standby %d, codes held %d\n",
+                k, seq, drain, cg, arm, rx_on, back, held_ok);
+    good += back && held_ok;
+  }
+  b.check(good == 10, "every request during the wake ends drained in standby with the codes held");
+  const Wake wake = release_and_relock(b, 400);
+  b.check(wake.locked && wake.one_period && !wake.searched && b.dut->band == band && b.applied() == held,
+          "the last release relocks on the held codes");
+}
+
+void case_stby_in_trial(Bench& b) {
+  // a tracking trial runs at a crossing's code when standby comes
+  calibrate(b, 1.6, 0.45, 0.008);
+  b.check(b.dut->cal_done && b.dut->locked, "calibrated");
+  b.run_lclk(200);
+  const bool in_trial = b.run_until([&] { return b.code() != b.applied(); }, 300);
+  const int trial = b.code(), held = b.applied(), plain = b.cross_plain(), chopped = b.cross_chop();
+  b.stby_pin = true;
+  const bool entered = b.run_until([&] { return drained(b); }, 40);
+  b.run_lclk(100);
+  std::printf("    trial code %d (applied %d) when the pin rose: in standby code %d, applied %d, chop %d, crossings "
+              "%d and %d (were %d and %d)\n", trial, held, b.code(), b.applied(), b.dut->chop, b.cross_plain(),
+              b.cross_chop(), plain, chopped);
+  b.check(in_trial && trial != held, "a trial was running");
+  b.check(entered && b.code() == held && b.applied() == held && !b.dut->chop, "standby holds the applied code");
+  b.check(b.cross_plain() == plain && b.cross_chop() == chopped, "the interrupted trial decides nothing");
+
+  const Wake wake = release_and_relock(b, 400);
+  b.check(wake.locked && !wake.searched && b.applied() == held, "wake relocks on the applied code");
+  const bool trials = b.run_until([&] { return b.code() != b.applied(); }, 300);
+  b.check(trials && b.dut->locked, "tracking trials resume");
+}
+
 // Reset asserted in one state of one machine, then a clean cold start
 struct Target {
   const char* machine;
@@ -1078,6 +1300,17 @@ int main(int argc, char** argv) {
       {"load|stby then 0 after 40 pclk", [](Bench& x) { case_load_stby_then_0(x, 40); }},
       {"start in standby (pin)", [](Bench& x) { case_start_in_stby(x, true); }},
       {"start in standby (register)", [](Bench& x) { case_start_in_stby(x, false); }},
+      {"standby 10 us at 1.6 GHz (2000 lclk)", [](Bench& x) { case_long_standby(x, 1.6, 2000); }},
+      {"standby 10 us at 3.2 GHz (4000 lclk)", [](Bench& x) { case_long_standby(x, 3.2, 4000); }},
+      {"wake with vctrl +30 mV, 1.6 GHz", [](Bench& x) { case_wake_drifted(x, 1.6, 0.030, 0.0); }},
+      {"wake with vctrl -30 mV, 1.6 GHz", [](Bench& x) { case_wake_drifted(x, 1.6, -0.030, 0.0); }},
+      {"wake with vctrl +30 mV, 3.2 GHz", [](Bench& x) { case_wake_drifted(x, 3.2, 0.030, 0.0); }},
+      {"wake with vctrl -30 mV, 3.2 GHz", [](Bench& x) { case_wake_drifted(x, 3.2, -0.030, 0.0); }},
+      {"wake with the line +100 ps, 2.4 GHz", [](Bench& x) { case_wake_drifted(x, 2.4, 0.0, 100.0); }},
+      {"wake with the line -100 ps, 2.4 GHz", [](Bench& x) { case_wake_drifted(x, 2.4, 0.0, -100.0); }},
+      {"stby pulses shorter than 1 lclk", case_short_stby},
+      {"standby during the wake's drain and arm", case_stby_in_wake},
+      {"standby during a tracking trial", case_stby_in_trial},
       {"reset in every state", case_reset_everywhere},
   };
 
