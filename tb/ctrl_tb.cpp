@@ -1135,8 +1135,8 @@ void case_stby_in_wake(Bench& b) {
     b.run_lclk(50);
     const bool held_ok = drained(b) && b.dut->band == band && b.code() == held && b.applied() == held &&
                          b.dut->cal_done && b.presets == 0;
-    std::printf("    again after %2d lclk (seq %d, drain %d, cg %d arm %d rx_on %d): back in standby %d, codes held %d\n",
-                k, seq, drain, cg, arm, rx_on, back, held_ok);
+    std::printf("    again after %2d lclk (seq %d, drain %d, cg %d arm %d rx_on %d): back in standby %d, "
+                "codes held %d\n", k, seq, drain, cg, arm, rx_on, back, held_ok);
     good += back && held_ok;
   }
   b.check(good == 10, "every request during the wake ends drained in standby with the codes held");
