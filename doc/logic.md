@@ -131,7 +131,7 @@ crossing when the duty drifts or when the offset moves with temperature. The fir
 
 During a trial the outputs run at a crossing's code, which is off the applied code by the detector's
 offset and up to one step more. That excursion is what this tracking costs. The figures below are from
-the logic bench (model), `signoff sim` at tt of commit dc16718, with a detector offset of ±0.8 % and a
+the logic bench (model), `signoff sim` at tt of commit 9162f1e, with a detector offset of ±0.8 % and a
 trim step of 0.22 % of duty:
 
 | figure | value |
@@ -139,7 +139,7 @@ trim step of 0.22 % of duty:
 | share of `lclk` at a crossing's code | 7 of 128 (5.5 %), 5.2 % over the first 2000 `lclk` after `cal_done` |
 | outputs' distance from the applied code during a trial | 4 codes (0.88 % of duty) |
 | tracking time for a +0.7 % input duty step, applied code within one step of the right code | 1024 `lclk` at most (5.1 µs at 1.6 GHz, 2.6 µs at 3.2 GHz) |
-| measured over 512 step times, one every `lclk` | 771 `lclk` at worst, 494 on average |
+| measured over 512 step times, one every `lclk` | 770 `lclk` at worst, 492 on average |
 
 An offset trim in the detector's comparator, set from the search's plain and chopped codes, would let
 the logic track one code at the applied point with no excursion. It needs a change to `dd` and is not
@@ -159,14 +159,42 @@ does every 7 `lclk` during the DCC search.
 
 ## Standby and wake
 
-Standby (the pin or the CTRL bit) drains the line with `cg` = 0 and `arm` = 0 and holds the band, the
-applied trim code and `vctrl` (a tracking trial in progress ends at the applied code). `lclk` keeps running. A standby request interrupts a search.
+Standby (the pin or the CTRL bit, each through its synchroniser) drains the line with `cg` = 0 and leaves
+`arm` and `rx_on` low. It holds the band, the applied trim code and `vctrl`. A tracking trial in progress
+ends at the applied code and decides nothing, and tracking pauses. `lclk` and the logic keep running, and
+no output to the analog side changes while the request stays. Only the status moves, as `locked` falls
+and STATUS shows `stby`. A standby request interrupts a search.
 
-On wake with `cal_done` set, the logic arms with `cg` = 1 from the held codes, without a preset, and
-goes back to tracking once locked. In the logic bench (model), `rx_on` and `cg` rise 7 `lclk` after the
-pin falls and lock is declared 65 `lclk` later. On wake without `cal_done` (standby came during a
-search, or after loss) the logic starts calibration from the band search, so the DCC search always
-runs with the outputs on.
+On wake with `cal_done` set, the logic raises `cg` on the empty line, arms and opens the gate on the held
+codes without a preset, and goes back to tracking once locked. On wake without `cal_done` (standby came
+during a search, or after loss) the logic starts calibration from the band search, so the DCC search always
+runs with the outputs on. The logic bench (model) gives these times, counted in `lclk` from the pin's
+change, of which the first two are the synchroniser's:
+
+| event | `lclk` |
+|---|---|
+| entry: `arm` low | 4 |
+| entry: `rx_on` low | 5 |
+| entry: `cg` low | 7 |
+| wake: `cg` high | 5 |
+| wake: `arm` high | 6 |
+| wake: `rx_on` high | 7 |
+| wake: lock declared, four clean windows | 72 to 73 |
+
+The held `vctrl` drifts by the pump's leakage during standby, and the line's delay moves with temperature
+and supply. The relock absorbs what the held band can tune. A line moved further than that ends the relock
+at a window end or without lock, and the logic then calibrates again from band 0. In the logic bench a
+`vctrl` moved by ±30 mV relocks on the held band at 1.6 and 3.2 GHz, while a line moved by ±100 ps at
+2.4 GHz is outside the held band's reach (about ±50 ps there) and is calibrated again.
+
+On transistors, the bench `enable` (schematic, `signoff sim` of commit 0ae0215 at tt, ss and ff) drives the
+receiver, the line and the four regenerators through a standby entry, 2 ns of standby with `vctrl` raised
+by 30 mV and a wake. It saw no pulse under 40 % of T, no output pulse in standby, and no period after the
+wake's first with a missing or a doubled pulse at any corner.
+
+A request that arrives while the wake drains and arms drains the line again with `cg` = 0, and the logic
+stays in standby with the codes held. A pin pulse shorter than one `lclk` reaches the logic for one `lclk`
+or not at all. A one-`lclk` request runs the whole entry, and the wake follows at once.
 
 A `start` written while standby is requested is kept for the wake. The logic stays drained, `cal_done`
 stays set and the codes are held until standby is released, and then it starts calibration from the
@@ -238,6 +266,12 @@ make it. Its cases are:
 | `load` and `stby` in one write, then 0 at once and 40 `pclk` later | no search, locks on the loaded codes |
 | `start` written in standby (pin and register) | stays in standby, wake calibrates from band 0 on the new duty |
 | standby during the band search and during the DCC search | wake restarts calibration from band 0 |
+| standby of 2000 `lclk` at 1.6 GHz and 4000 `lclk` at 3.2 GHz (10 µs each) | no output to the analog side changes, band and code held, STATUS shows `stby` and `cal_done`, the wake relocks at one period without a search |
+| `vctrl` moved by +30 and −30 mV during standby, at 1.6 and 3.2 GHz | relock at one period without a band search, on the held code |
+| the line moved by +100 and −100 ps during standby, at 2.4 GHz | relock at one period without a band search (both fail, see below) |
+| `stby` pin pulses of 1 to 7 reference cycles at each of the 8 phases of `lclk` | each one ignored or taken whole (drained, woken and relocked on the held codes) |
+| standby asked again 1 to 10 `lclk` after the pin falls | back in standby with the codes held each time, then one wake without a search |
+| standby during a tracking trial | the applied code held, the trial decides nothing, trials resume after the wake |
 | register read-back | LOAD, STATUS, CODES, CTRL |
 | reset in every state of every machine | outputs cleared while `rst_n` is low, then a full cold start |
 
@@ -245,8 +279,14 @@ Every case also checks that each band, preset and `cg` change followed the drain
 that `ctrl_cosim` matched `ctrl`. Every case that fails is listed after the cases, and its failed checks
 count in `failures`.
 
+The two cases with the line moved by ±100 ps fail their check of no band search, one check each. The held
+band at 2.4 GHz tunes about ±50 ps between the window ends, so the relock cannot absorb 100 ps, and the
+logic calibrates again from band 0 and locks at one period (+100 ps in band 0, −100 ps in band 5). They stay
+listed as misses.
+
 | run (logic bench, model, tt) | checks | failures | wall | CPU |
 |---|---|---|---|---|
+| `signoff sim` of commit 9162f1e | 583 | 2 in 2 cases (the line moved by ±100 ps) | 10 s | 14.2 s |
 | `signoff sim` of commit dc16718 | 511 | 0 | 11 s | 18.0 s |
 | the same bench on the logic of commit e1605e2, its one trim code read as the applied code | 503 | 25 in 12 cases | not timed | not timed |
 | `signoff sim` of commit e1605e2, its own bench | 387 | 0 | 9 s | 16.4 s |

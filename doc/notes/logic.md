@@ -70,3 +70,12 @@ Found in review, not by a failing run. Drain and arm pulses `done` at the end of
 sequencer issued a new request in that same `lclk` (a load arriving as standby's drain completes), it saw
 the old pulse in its next state and moved on before the new drain had run. The sequencer now ignores
 `done` in the `lclk` in which drain and arm takes a new request.
+
+## The drain waited one lclk more than stated
+Seen in the logic bench (model) with the long-standby case, which prints the entry's times: `arm` fell 4
+`lclk` after the pin rose, `rx_on` at 5 and `cg` at 8, so the line stood empty 3 `lclk` before the change
+where the control logic guide gives 2 under Drain and arm. The countdown in drain and arm started from
+`DRAIN_LCLK` − 1 and the step into the change took one more `lclk`. It now starts from `DRAIN_LCLK` − 2,
+and `cg` falls at 7. Every drain of a running line is one `lclk` shorter, and the tracking time over 512
+step times moved from 771 to 770 `lclk` at worst (`signoff sim` of commit 9162f1e). The wake and the start
+after reset skip this wait and are unchanged.
