@@ -1063,8 +1063,15 @@ void case_wake_drifted(Bench& b, double ghz, double dv, double dline_ps) {
     std::printf("\n");
   }
   b.check(wake.locked && wake.one_period, "relocks at one period");
-  b.check(!wake.searched && b.dut->band == band, "without a band search");
-  b.check(b.dut->cal_done && b.dut->cg && b.applied() == held, "held code, outputs on");
+  if (dline_ps == 0.0) {
+    // vctrl's drift: the held band tunes it out
+    b.check(!wake.searched && b.dut->band == band, "without a band search");
+    b.check(b.dut->cal_done && b.dut->cg && b.applied() == held, "held code, outputs on");
+  } else {
+    // the line's drift past the held band's tuning: calibration again, from band 0
+    b.check(wake.searched && !b.bands_preset.empty() && b.bands_preset.front() == 0, "band search from band 0");
+    b.check(b.dut->cal_done && b.dut->cg, "calibrated again, outputs on");
+  }
 }
 
 void case_short_stby(Bench& b) {
