@@ -141,7 +141,9 @@ def row_line(row, item, values):
     lo, hi = row["min"], row["max"]
     corners = values.get(row["name"], {})
     cells = []
-    if row["no_corners"]:
+    if item is None:
+        cells = ["—", "—", "—"]
+    elif row["no_corners"]:
         ran = [v for vs in corners.values() for v in vs]
         cells = [f"{number(worst(ran, lo, hi))} (one run)" if ran else "—", "", ""]
     else:

@@ -220,8 +220,8 @@ run):
 
 ![strike map](strike_map_tt.png)
 
-The routed layout of the logic from the kit's stock OpenROAD flow (bench `flow`, routed layout, its run named
-in the flow guide):
+The routed layout of the logic from the kit's stock OpenROAD flow (bench `flow`, routed layout, single run on
+the flow files of commit 4517ee8, which the flow guide describes):
 
 ![routed logic](logic_layout.png)
 

@@ -34,6 +34,10 @@ Every row of the sign-off with its figure in the whole sign-off run of fceefa2, 
 
 | row | limit | tt | ss | ff | margin | bench, source | state |
 |---|---|---|---|---|---|---|---|
+| `stby_runts`: output pulses under 40 % of T from the standby entry to the end (entry, wake with vctrl +30 mV, disable; line and four regenerators on transistors) | ≤ 0 pulses | — | — | — | — | `enable`, schematic | not in this run |
+| `stby_quiet`: output pulses from cg falling at the standby entry until rx_on rises at the wake | ≤ 0 pulses | — | — | — | — | `enable`, schematic | not in this run |
+| `wake_missing`: periods after the wake's first in which an output did not pulse (vctrl moved +30 mV in standby) | ≤ 0 periods | — | — | — | — | `enable`, schematic | not in this run |
+| `wake_extra`: periods after the wake's first in which an output pulsed twice | ≤ 0 periods | — | — | — | — | `enable`, schematic | not in this run |
 | `rx_glitch_ckf`: extra ckf edges when the band changes while the trim node rises (receiver bench) | ≤ 0 edges | 0 | 0 | 0 | 0 edges | `rx`, schematic | met |
 | `rx_glitch_gate`: ckr pulses under 40 % of T from the closed gate when the band changes while the trim node rises | ≤ 0 pulses | 0 | 0 | 0 | 0 pulses | `rx`, schematic | met |
 | `rx_dead`: code windows in which ckr or a trim node (t1, t2) missed a full edge: every code at mid-window, codes -63, 0, +63 at both window ends, band 0 at 3.2 GHz and band 7 at 1.6 GHz, 40 and 60 % input | ≤ 0 cases | 0 | 0 | 0 | 0 cases | `rx`, schematic | met |

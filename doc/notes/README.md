@@ -45,9 +45,11 @@ Each note records a design failure with its cause and fix, or the attempts at a 
 - [dd bench: the duty was judged at the source, not at the detector's inputs](dd-bench-output-duty.md)
 - [Receiver and duty-detector bench: what failed on the way](rxdd.md)
 
-## Control logic
+## Control logic and its flow
 
 - [Control logic: failures met while building it](logic.md)
+- [Standby: a wake with the line moved by 100 ps searches again](standby-line-drift.md)
+- [The flow bench read a route count that the flow does not write](flow-unrouted-count.md)
 
 ## Model and whole loop
 
