@@ -168,6 +168,11 @@ whose verdict was SIGNOFF OPEN. The main figures of that run are these.
 | power, 3.2 GHz, four loaded outputs | ≤ 4 mW (stretch 2.5) | 1.07 | | | schematic |
 | model against transistors, decay and phase step | ≤ 20 % | 5.1 | 10.0 | 6.2 | schematic against model |
 
+The logic, routed by the kit's stock OpenROAD flow, meets its timing with a 5 % derate in a single run of the
+flow bench on the flow files of commit 4517ee8 (routed layout). Its worst slack is 54.9 ps at the slow corner
+and 18.7 ps at the fast corner, both hold, and the route has no DRC violation, unrouted net or antenna
+violation. The flow guide gives the rest of that run.
+
 Random jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in
 transient. The noise guide says how it is made and how far it moves with the kicks chosen.
 
@@ -181,7 +186,7 @@ with its reason, and only SIGNOFF PASS signs the part off.
 | quadrature (≤ 1.5 % of T) | 5.03 / 3.31 / 6.25 % at tt / ss / ff | The threshold offsets of the line stages' starved feet set most of the spread (81 % of a stage's variance). Larger stages reach 1.76 % at tt but take the part over 4 mW, so the line needs a stage whose edge no starved foot sets. |
 | window samplers' flags and their early and late side | flags wrong at ss and ff, window 28.5 ps at ss and 8.5 ps at ff against 8.4 to 10.3 ps | The samplers set their window through a trim capacitor against a clock edge, so it follows the devices' speed instead of the period. They are redesigned with the line's next cut. |
 | relock after 10 µs of standby (≤ 5 ps) | not measured | Standby in the model is being built. |
-| routed logic, slack at the slow and fast corners and route violations | not measured | The logic's OpenROAD flow is being built. |
+| routed logic, slack at the slow and fast corners and route violations | not judged in a whole run | The flow is built, and its single run met all three (below), but no whole sign-off run has judged it yet. |
 | strike edge shift (stretch, ≤ 15 ps) | 15.87 ps at ss | A strike that raises the recombiner's node n5 as rclk rises moves that edge. The recombiner is not resized, since every bench with a regenerator and the jitter estimate would move. |
 | line range with every wire load doubled and at the temperature crossings | 2.94 GHz at tt and 2.48 GHz at ss with doubled loads, 2.93 GHz at ss −40 °C, 1.80 GHz at ff 125 °C 0.665 V | The stage current spreads about 3 times over these cases, beyond what eight bands cover. |
 | receiver trim and line with the passives at the opposite spread | trim step 0.74 % at ss −40 °C, line duty shift 0.40 % a stage | The bias's reference current moves about as 1/R² of its resistor, and the trim gain spreads about 2 times with temperature and passives. |
