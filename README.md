@@ -31,7 +31,7 @@ with its margin and source.
 | logic bench and reset test | met | |
 | `quadrature` | open | threshold mismatch of the line's starved feet |
 | `samp_flags`, `samp_delta_early`, `samp_delta_late` | open | the samplers' window follows device speed |
-| `relock` | open | standby in the model is being built |
+| `relock`, standby rows of `enable` | open | built, not yet judged in a whole run |
 | `slack_slow`, `slack_fast`, `route_violations` | open | met in a single flow run, not yet in a whole run |
 | `strike_edge_shift` (stretch) | missed | 15.87 ps at ss against 15 |
 

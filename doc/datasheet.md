@@ -185,7 +185,6 @@ with its reason, and only SIGNOFF PASS signs the part off.
 |---|---|---|
 | quadrature (≤ 1.5 % of T) | 5.03 / 3.31 / 6.25 % at tt / ss / ff | The threshold offsets of the line stages' starved feet set most of the spread (81 % of a stage's variance). Larger stages reach 1.76 % at tt but take the part over 4 mW, so the line needs a stage whose edge no starved foot sets. |
 | window samplers' flags and their early and late side | flags wrong at ss and ff, window 28.5 ps at ss and 8.5 ps at ff against 8.4 to 10.3 ps | The samplers set their window through a trim capacitor against a clock edge, so it follows the devices' speed instead of the period. They are redesigned with the line's next cut. |
-| relock after 10 µs of standby (≤ 5 ps) | not measured | Standby in the model is being built. |
 | routed logic, slack at the slow and fast corners and route violations | not judged in a whole run | The flow is built, and its single run met all three (below), but no whole sign-off run has judged it yet. |
 | strike edge shift (stretch, ≤ 15 ps) | 15.87 ps at ss | A strike that raises the recombiner's node n5 as rclk rises moves that edge. The recombiner is not resized, since every bench with a regenerator and the jitter estimate would move. |
 | line range with every wire load doubled and at the temperature crossings | 2.94 GHz at tt and 2.48 GHz at ss with doubled loads, 2.93 GHz at ss −40 °C, 1.80 GHz at ff 125 °C 0.665 V | The stage current spreads about 3 times over these cases, beyond what eight bands cover. |
@@ -193,7 +192,7 @@ with its reason, and only SIGNOFF PASS signs the part off.
 | enable with every wire load doubled, and at ff with slow passives | runts and missing periods at ss and ff | The bench holds the lock point and trim code of the nominal loads, so the outputs' duty drifts along the line. A copy of the bench at the code that the loads need passes. |
 | model and loop with every wire load doubled | no figure at tt | The model's fit bisects the detector's threshold at the source's duty, and the doubled loads move it to the edge of that span. The fit should bisect the duty at the detector's inputs. |
 | random jitter with every wire load doubled | 0.826 ps at ss against 0.8 | The regenerator's and the pump's shares grow as the PFD's on-time grows. |
-| standby on transistors and the routed-layout fault | not built | Both come with the standby and flow work now being built. |
+| relock after 10 µs of standby (≤ 5 ps, model), standby entry and wake on transistors | not judged in a whole run | The model's standby and the enable bench's standby cases are now built, and the next whole run judges them. |
 | loop gain at the steepest slope between the search thresholds | 0.389 at ff against 0.35 | The line's slope is steepest near the search thresholds. |
 | sign-off run time | 2423 s against an aim of 30 minutes | The loop bench takes 902 to 1192 s a corner against its 12 minutes. |
 
