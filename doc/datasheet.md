@@ -142,8 +142,10 @@ the outputs off and restarts the band search from band 0. `loss` stays set until
 release with `cal_done` set, the logic arms with `cg` = 1 from the held codes, without a preset, and returns
 to tracking once locked. In the logic bench (model) the outputs start 7 `lclk` after the pin falls and lock
 is declared 65 `lclk` later. Without `cal_done` (standby came during a search, or after a loss) the wake
-starts a full calibration. The relock error after 10 µs of standby is a row of the model bench, and the
-standby entry and wake on transistors are cases of the enable bench. Their figures are in the rows table.
+starts a full calibration. A line that drifted during standby further than the held band can tune ends
+the relock in a search from band 0. The relock error after 10 µs of standby is a row of the model bench,
+and the standby entry and wake on transistors are cases of the enable bench. The rows table gives their
+figures once a whole run has judged them.
 
 **Code load.** To restore a calibration, write the band and trim code to LOAD and then write `load`. The
 logic drains, sets the codes, presets `vctrl`, sets `cal_done` and skips both searches. A loaded band that
