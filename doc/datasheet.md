@@ -138,14 +138,18 @@ Once locked, a window with a sample outside the lock window or a wrong harmonic 
 the outputs off and restarts the band search from band 0. `loss` stays set until you clear it.
 
 **Standby and wake.** Standby is requested by the `stby` pin or the CTRL bit. The logic drains the line with
-`cg` = 0 and `arm` = 0 and holds the band, the trim code and `vctrl`. `lclk` and the logic keep running. On
-release with `cal_done` set, the logic arms with `cg` = 1 from the held codes, without a preset, and returns
-to tracking once locked. In the logic bench (model) the outputs start 7 `lclk` after the pin falls and lock
-is declared 65 `lclk` later. Without `cal_done` (standby came during a search, or after a loss) the wake
-starts a full calibration. A line that drifted during standby further than the held band can tune ends
-the relock in a search from band 0. The relock error after 10 µs of standby is a row of the model bench,
-and the standby entry and wake on transistors are cases of the enable bench. The rows table gives their
-figures once a whole run has judged them.
+`cg` = 0 and leaves `arm` and `rx_on` low, and it holds the band, the trim code and `vctrl`. `lclk` and the
+logic keep running. On release with `cal_done` set, the logic raises `cg` on the empty line, arms and opens
+the gate on the held codes without a preset, and returns to tracking once locked. In the logic bench
+(model) `cg` rises 5 `lclk` after the pin falls and lock is declared 72 to 73 `lclk` after it. Without
+`cal_done` (standby came during a search, or after a loss) the wake starts a full calibration. A line that
+drifted during standby further than the held band can tune ends the relock in a search from band 0.
+
+On transistors, the enable bench takes the receiver, the line and the four regenerators through a standby
+entry, 2 ns of standby with `vctrl` raised by 30 mV and a wake. In single-corner runs at tt, ss and ff
+(schematic, commit 0ae0215) it saw no pulse under 40 % of T, no output pulse in standby and no missing or
+doubled pulse after the wake. The relock error after 10 µs of standby is a row of the model bench. The rows
+table gives these figures once a whole run has judged them.
 
 **Code load.** To restore a calibration, write the band and trim code to LOAD and then write `load`. The
 logic drains, sets the codes, presets `vctrl`, sets `cal_done` and skips both searches. A loaded band that
