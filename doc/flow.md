@@ -70,8 +70,8 @@ status outputs on the top edge, and `lclk`, `pclk` and `rst_n` on the bottom edg
 
 ## Results
 
-The figures below come from `signoff sim signoff/gastrel.toml flow --out build/flow15/run2`, on the flow
-files of commit 4517ee8, on 2 cores. They are from the routed layout of the logic, timed with the kit's
+The figures below come from `signoff sim signoff/gastrel.toml flow --out build/flow15/run3`, on commit
+7003116, on 2 cores. They are from the routed layout of the logic, timed with the kit's
 Liberty.
 
 | figure | slow (SS 0.63 V 100 °C) | fast (FF 0.77 V 0 °C) |
@@ -89,15 +89,16 @@ Liberty.
 | core and die | 617.0 µm² and 729 µm² |
 | utilisation | 43.1 % |
 | wire length | 5192 µm |
-| run time | 302 s wall (detailed route 152 s), 462.4 CPU seconds |
+| run time | 328 s wall (flow 319 s, of which detailed route 161 s), 497.7 CPU seconds |
 
-Most of the tie cells hold the unused set input of a flip-flop with an asynchronous reset. The
-detailed router's first pass left 332 violations, and its third pass cleared them.
+Most of the tie cells (303 of 322) hold the unused set or reset input of the kit's flip-flop with
+asynchronous set and reset, which every register of the logic maps to. The
+detailed router's first pass left 451 DRC violations, and its fourth pass cleared them.
 
 ![routed logic](logic_layout.png)
 
-The routed logic, from the GDS of the run above (routed layout, `python benches/plot_layout.py
-build/flow15/run2/spec/flow/tt` with the klayout module): cell outlines in grey, M2 blue, M3 red, M4 green,
+The routed logic, from the GDS of the run above (routed layout, `$PYTHON_EXE benches/plot_layout.py
+build/flow15/run3/spec/flow/tt` with the klayout module): cell outlines in grey, M2 blue, M3 red, M4 green,
 M5 and the power stripes orange, M6 purple, pins black.
 
 ## What is not covered
