@@ -3,7 +3,8 @@
 The model runs gastrel's loop in ngspice with the analog blocks replaced by behavioural sources whose
 parameters come from short transistor decks at the same corner, and with the control logic itself
 (`rtl/ctrl_cosim.sv`) running through `d_cosim` and Verilator. You use it for what a transistor run
-can't hold in CI time: cold start, band search, lock qualification, the DCC search and drift.
+can't hold in CI time: cold start, band search, lock qualification, the DCC search, drift, and a
+standby with the relock after it.
 Every figure it gives is a model figure and is printed as such by bench `model`.
 
 ## Block decks and fits
@@ -100,6 +101,9 @@ The loop reads like its equations:
 
 - each line stage S0…S4 is a delay cell with rise delay D/4 and fall delay D/4 + ε (S0: D/4 + Δt,
   below), both evaluated at `vctrl` (plus the drift term) and the band from the logic;
+- the host clock is a list of digital events (`d_source`, written into the run's folder), and the gate
+  passes it to `ckr` with 20 ps edges while the retimed `rx_on` is high, so that no analog node moves
+  while the gate is shut. The divider counts the same events;
 - the receiver inverts the input; d0's high time is the inverted input's plus
   Δt(code, duty)·D(band, vctrl)/D(band_fit, vctrl_fit), from the fit at the input's duty and nearer
   frequency, scaled from the fit's band and vctrl since the trim stage is biased and loaded like a line
@@ -108,7 +112,8 @@ The loop reads like its equations:
 - the phase detector is a reset PFD (XSPICE flip-flops) with the first ref edge after `arm` masked;
 - the pump sources k·(I_up(vctrl)·up − I_dn(vctrl)·dn) − I_pre(vctrl)·vc_preset + I_leak(vctrl), with k
   scaling the static currents to the measured charge per cycle, plus a steady I_CP·t₀/T while armed
-  that puts the lock point at the measured offset;
+  that puts the lock point at the measured offset. I_leak is the idle pump's leakage from a DC deck
+  without shunts (below);
 - the loop capacitor is `model/loop_filter.va`, compiled by OpenVAF into the run's own folder and
   loaded with `pre_osdi`;
 - window samplers (d4 against d0 ± 15 ps), harmonic samplers (d1, d3 at d0), the window monitor
@@ -128,6 +133,86 @@ next time point, so the pump's charge is rounded to the time step. The cold star
 with a 5 ps step (cycle-to-cycle error within about ±5 ps at lock), and the static phase error comes
 from a short run of the found state with a 1 ps step.
 
+The step cap is set by two instances of a Verilog-A module (`step_cap`, `$bound_step`), compiled into the
+run's folder beside the loop filter. The first caps the step at 5 ps while `rx_on`, the gate's retimed
+`rx_on`, `arm` or `cg` is high or `stby` is low. The second caps it at 1 ps while its enable source is
+high, which the static phase error's runs hold from the start and the relock places on its judged
+cycles. Where neither binds, the transient's own cap is 2.5 ns, about one `lclk` at 3.2 GHz, so the window
+monitor still sees `vctrl`. A cap on the `tran` line can't change during the run, which is why the caps
+are instances. The note "Step control of the model's standby" gives the trials behind this and the cold
+start's figures before and after it.
+
+## Standby and relock
+
+Bench `model` puts each case into standby once its cold start is done. At 1.6 GHz `stby` rises 100 `lclk`
+after `cal_done`, and at 3.2 GHz 100 `lclk` after the drift case has ended. It stays high for 10 µs and then
+falls. The logic drains with `cg` = 0 and `arm` low and holds the band, the trim code and `vctrl`, and on the
+wake it arms from them with `cg` = 1 (the logic guide, Standby and wake). The pin is a pulse source that the
+run's control script places while the run is paused at `cal_done`.
+
+In standby nothing drives `vctrl` but the idle pump's leakage and the loop filter's 100 GΩ hold resistor.
+The leakage comes from a DC deck of the idle pump with no shunts (`fit_leak`). The pump deck's 10 GΩ shunts
+at −40 °C would read 339 pA at ff and mid-window where the pump leaks 21 pA (the note "Leakage on vctrl in
+the model's standby"). A leakage sweep that does not converge fails the fit.
+
+The relock is judged on the phase error of each d4 rise against the nearest d0 rise, over the 128
+reference cycles that follow 100 ns after `stby` falls. The step is capped at 1 ps from 50 ns before those
+cycles to their end, as in the static phase error's runs, because at 5 ps the pump's charge rounding alone
+moves the lock point by up to 4 ps (tt, 1.6 GHz, the cold start's mean error was 4.27 ps where the 1 ps run
+of its state gives 0.63 ps, model). The run goes on for 100 `lclk` after the wake, so the lock detector's
+flag is read after the relock.
+
+The host clock is digital and the step is free while the line is drained, so the standby's 10 µs take
+about 10,000 time points, where the 5 ps cap would take 2 million. The bench prints, for each case:
+
+| figure | meaning |
+|---|---|
+| `c16_stby_vctrl_entry_v`, `c16_stby_vctrl_wake_v`, `c16_stby_drift_mv` | `vctrl` as `stby` rises and as it falls, and the change between them |
+| `c16_stby_leak_pa` | the idle pump's leakage without shunts at the entry `vctrl`, which the standby uses |
+| `c16_stby_points` | time points while `stby` is high |
+| `c16_wake_to_arm_cycles`, `c16_wake_to_lock_ns` | from the fall of `stby` to `arm` (reference cycles) and to the lock flag |
+| `c16_relock_err_ps`, `c16_relock_mean_ps` | worst and mean phase error of the 128 judged cycles |
+| `c16_relock_locked`, `c16_relock_loss` | the lock and loss flags at the run's end |
+| `relock_err_ps` | the worse of `c16_relock_err_ps` and `c32_relock_err_ps`, judged against 5 ps |
+
+The figures below come from bench `model` of commit 8647736, `signoff sim` with `GASTREL_JOBS=3` (model),
+beside other benches on the machine:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst phase error after the wake, either frequency (≤ 5 ps) | 0.984 ps | 1.714 ps | 1.261 ps |
+| 1.6 GHz: `vctrl` at standby entry | 0.4349 V | 0.3600 V | 0.4563 V |
+| 1.6 GHz: `vctrl` change over the standby | −3.122 mV | −7.292 mV | −0.661 mV |
+| 1.6 GHz: leakage used at entry | −172.25 pA | −456.89 pA | −33.64 pA |
+| 1.6 GHz: time points in standby | 12452 | 12459 | 12450 |
+| 1.6 GHz: wake to `arm` | 46.8 cycles | 46.8 cycles | 46.8 cycles |
+| 1.6 GHz: wake to the lock flag | 359.2 ns | 359.2 ns | 359.2 ns |
+| 1.6 GHz: worst phase error, 128 cycles | 0.780 ps | 0.779 ps | 1.261 ps |
+| 1.6 GHz: mean phase error, 128 cycles | 0.631 ps | 0.688 ps | −1.077 ps |
+| 1.6 GHz: locked at the run's end | 1 | 1 | 1 |
+| 1.6 GHz: the case's run (cold start, standby, relock), wall | 155.9 s | 160.0 s | 199.6 s |
+| 3.2 GHz: `vctrl` at standby entry | 0.4025 V | 0.2238 V | 0.4698 V |
+| 3.2 GHz: `vctrl` change over the standby | −3.025 mV | 11.849 mV | −0.859 mV |
+| 3.2 GHz: leakage used at entry | −165.49 pA | 724.86 pA | −37.67 pA |
+| 3.2 GHz: time points in standby | 8469 | 8496 | 8484 |
+| 3.2 GHz: wake to `arm` | 45.5 cycles | 45.5 cycles | 45.5 cycles |
+| 3.2 GHz: wake to the lock flag | 219.2 ns | 179.2 ns | 219.2 ns |
+| 3.2 GHz: worst phase error, 128 cycles | 0.984 ps | 1.714 ps | 0.817 ps |
+| 3.2 GHz: mean phase error, 128 cycles | 0.923 ps | 1.683 ps | −0.739 ps |
+| 3.2 GHz: locked at the run's end | 1 | 1 | 1 |
+| 3.2 GHz: the case's run (cold start, standby, relock), wall | 88.0 s | 88.1 s | 92.9 s |
+| bench, wall | 283.2 s | 291.3 s | 347.8 s |
+| bench, CPU | 575.3 s | 587.1 s | 639.8 s |
+
+At every corner the relock has settled before its judged cycles. Its mean error lies within 0.2 ps of the
+case's static phase error (`c16_spe_ps`, `c32_spe_ps`), and its worst lies within 0.2 ps of its mean. The
+standby's change of `vctrl` is the leakage over the loop capacitor's 500 fF (−165 pA for 10 µs is
+−3.3 mV). At ss and 3.2 GHz the drift case leaves `vctrl` at 0.224 V, where the idle pump leaks 725 pA into
+it, so `vctrl` rises 11.8 mV. `arm` rises 45.5 reference cycles (5.7 `lclk`) after `stby` falls at 3.2 GHz
+and 46.8 (5.9 `lclk`) at 1.6 GHz. In the
+tt run the 10 µs of standby cost 8,469 and 12,452 time points, and the bench took 575 CPU seconds, where the
+whole sign-off run of fceefa2 took 553 without the standby.
+
 ## Using it from a bench
 
 ```python
@@ -138,7 +223,9 @@ err = gm.response(fits, cal.band, cal.code, cal.vctrl + 0.05, 3.2e9, 0.40, workd
 ```
 
 `calibrate` releases `rst_n` after four input cycles and runs until 100 lclk after `cal_done`
-(1000 lclk at most). It reads the band and the trim code at `cal_done`, the searches' result: after it the
+(1000 lclk at most). With `standby=True` that is where `stby` rises, and the run goes on through the
+standby and the relock; `cal.relock` then holds their figures, and the cold start's are read where
+`stby` rises. It reads the band and the trim code at `cal_done`, the searches' result: after it the
 logic's duty tracking may apply short trial codes between the applied code. vctrl and the outputs' duty are
 read at the end of the run; with `drift=True` the line then drifts by the drift margin's worth of vctrl
 (vdd/14) over 300 ns, towards the nearer end of the window, and `drift_held` says whether lock held.
