@@ -83,7 +83,8 @@ def main():
     print(f"model_g_max = {max(gains):.3f}")
     print(f"model_pump_offset_ps = {fits.pump_offset * 1e12:.3f}", flush=True)
     print(f"# standby: vctrl held on the loop capacitor, leaked by the idle pump's leakage from a DC run without "
-          f"shunts (fit_leak, fit_ileak_free_*), {gm.STBY_TIME * 1e6:.0f} us; relock judged over {gm.N_RELOCK} "
+          f"shunts (fit_leak, fit_ileak_free_*; a sweep that does not converge fails the fit, it is never taken "
+          f"as zero), {gm.STBY_TIME * 1e6:.0f} us; relock judged over {gm.N_RELOCK} "
           f"cycles from {gm.RELOCK_SKIP * 1e9:.0f} ns after stby falls, step cap {gm.TMAX_FINE * 1e12:.0f} ps "
           f"from {gm.FINE_LEAD * 1e9:.0f} ns before them", flush=True)
 
