@@ -131,6 +131,9 @@ module ctrl #(
   assign trim_up = (code > 0) ? code[5:0] : 6'd0;
   assign trim_dn = (code < 0) ? 6'(-code) : 6'd0;
 
-  assign status = {cg, stby_pin | stby_reg, low_margin, dcc_sat, cal_fail, cal_done, loss, locked};
+  // Status word registered on lclk, so that no gate's glitch reaches the pclk synchroniser
+  always_ff @(posedge lclk or negedge rst_l_n)
+    if (!rst_l_n) status <= '0;
+    else          status <= {cg, stby_pin | stby_reg, low_margin, dcc_sat, cal_fail, cal_done, loss, locked};
 
 endmodule

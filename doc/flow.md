@@ -106,5 +106,5 @@ M5 and the power stripes orange, M6 purple, pins black.
 The flow's LVS is not run, and no KLayout DRC deck is run on the GDS. Only the detailed router's own DRC
 and antenna checks count. The timing is the bench's own reading of the flow's extraction, not the
 sign-off's timing group, which judges designs of kind block only. The status word crosses into `pclk`
-bit by bit, and two of its bits (`dcc_sat` and the standby request) are gates of `lclk` registers rather
-than registers themselves, so a glitch on them can be caught by the synchroniser for one `pclk` cycle.
+bit by bit from a register on `lclk`; the flow's first runs had two of its bits (`dcc_sat` and the standby
+request) straight from gates, whose glitches the synchroniser could catch for one `pclk` cycle.

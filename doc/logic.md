@@ -39,7 +39,7 @@ Every input from the analog side passes a two-flop synchroniser on `lclk`, and s
 The bus is APB-style without wait states: a write takes effect in the access phase (`psel` and
 `penable` high), and `paddr[3:2]` selects the register. Values cross between `pclk` and `lclk`
 through two-flop synchronisers in both directions, so a command reaches the logic two to three `lclk`
-after the write, and status reaches the bus two `pclk` after it changes.
+after the write, and status reaches the bus one `lclk` and two `pclk` after it changes.
 
 | address | bits | field | access | meaning |
 |---|---|---|---|---|
