@@ -7,7 +7,7 @@ BASE_PYTHON ?= python3
 # Benches run python3 from PATH, so the environment's python3 goes first
 IN_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: test venv pytest blocks-lint signoff bench loop model plots tables clean logic logic-synth quad-sens \
+.PHONY: test venv pytest blocks-lint signoff bench loop model flow plots tables clean logic logic-synth quad-sens \
 	margins crossings rows
 
 # Measurement and model tests, netlist rules
@@ -97,6 +97,12 @@ crossings: venv
 	$(IN_VENV) $(PYTHON) -m gastrel.margins crossings --jobs 2 $(MARGIN_BASE) --doc doc/margins_tables.md $(MARGIN_ARGS); \
 	status=$$?; \
 	$(IN_VENV) $(PYTHON) -m gastrel.margins passives --jobs 2 $(MARGIN_BASE) --doc doc/margins_tables.md $(MARGIN_ARGS) && exit $$status
+
+# The logic through the kit's stock OpenROAD flow (bench flow, about 5.5 minutes on 2 cores): routed slack
+# at the kit's slow and fast corners and route violations. The layout plot needs the klayout module:
+# $$PYTHON_EXE benches/plot_layout.py RUN_FOLDER.
+flow:
+	bash benches/flow.sh
 
 # Rows table of the datasheet, e.g. make rows RUN=build/signoff/gastrel RUN_NAME="whole sign-off run of fceefa2"
 RUN ?= build/signoff/gastrel
