@@ -100,7 +100,7 @@ crossings: venv
 
 # The logic through the kit's stock OpenROAD flow (bench flow, about 5.5 minutes on 2 cores): routed slack
 # at the kit's slow and fast corners and route violations. The layout plot needs the klayout module:
-# $$PYTHON_EXE benches/plot_layout.py RUN_FOLDER.
+# $PYTHON_EXE benches/plot_layout.py RUN_FOLDER.
 flow:
 	bash benches/flow.sh
 

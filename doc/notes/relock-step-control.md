@@ -32,7 +32,7 @@ standby of 10 µs then costs 8,469 time points at 3.2 GHz and 12,452 at 1.6 GHz 
 
 The cold start moved with the new placement of its time points. The figures below are bench `model` at
 tt, from the whole sign-off run of fceefa2 (old deck) and from commit 8647736 (new deck, with the standby
-and the relock after the cold start). Both fits give the same band, code and loop gain.
+and the relock after the cold start). The two runs printed the same `fit_` lines.
 
 | figure | 3.2 GHz, old | 3.2 GHz, new | 1.6 GHz, old | 1.6 GHz, new |
 |---|---|---|---|---|
