@@ -63,3 +63,17 @@ of the new one from the same state agree within 0.01 ps, and both end flat at �
 and at −0.86 ps from 0.4170 V, at code −39 and −40 alike. The model's phase detector therefore has a dead
 band of at least 0.46 ps at a 1 ps step, and the static phase error keeps the place in it where its run
 starts.
+
+Bench `loop` starts its transistor runs from the model's cold start, so it was run again at tt on commit
+beab76a (`signoff sim`, `GASTREL_JOBS=3`). The model's codes stayed (−49 at 3.2 GHz, 48 at 1.6 GHz) and
+every row it judges held:
+
+| figure (tt) | fceefa2 | beab76a |
+|---|---|---|
+| model's `vctrl` at 3.2 and 1.6 GHz | 0.3506, 0.4376 V | 0.3524, 0.4349 V |
+| static phase error, 3.2 GHz (schematic) | 0.927 ps | 0.903 ps |
+| worst output duty error, 3.2 GHz (schematic) | 0.193 % | 0.193 % |
+| worst output duty error, 1.6 GHz (schematic) | 1.132 % | 1.132 % |
+| power, 3.2 GHz (schematic) | 1.0661 mW | 1.0659 mW |
+| model against transistors, decay and step | 5.1 %, 5.1 % | 5.1 %, 5.1 % |
+| bench CPU | 1052.6 s | 1072.7 s |
