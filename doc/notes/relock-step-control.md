@@ -64,11 +64,11 @@ and at −0.86 ps from 0.4170 V, at code −39 and −40 alike. The model's phas
 band of at least 0.46 ps at a 1 ps step, and the static phase error keeps the place in it where its run
 starts.
 
-Bench `loop` starts its transistor runs from the model's cold start, so it was run again at tt on commit
-beab76a (`signoff sim`, `GASTREL_JOBS=3`). The model's codes stayed (−49 at 3.2 GHz, 48 at 1.6 GHz) and
+Bench `loop` starts its transistor runs from the model's cold start, so it was run again at tt with the model of commit
+8647736 (`signoff sim`, `GASTREL_JOBS=3`). The model's codes stayed (−49 at 3.2 GHz, 48 at 1.6 GHz) and
 every row it judges held:
 
-| figure (tt) | fceefa2 | beab76a |
+| figure (tt) | fceefa2 | 8647736 |
 |---|---|---|
 | model's `vctrl` at 3.2 and 1.6 GHz | 0.3506, 0.4376 V | 0.3524, 0.4349 V |
 | static phase error, 3.2 GHz (schematic) | 0.927 ps | 0.903 ps |
