@@ -42,14 +42,18 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - ``cg`` changes only while the line is drained (drain and arm).
      - ``enable`` (rows ``enable_*``)
-     - Met at tt, ss and ff: no runt, no pulse with ``cg`` = 0, none missing (``enable``, schematic, whole
-       sign-off run).
+     - Met at tt, ss and ff: no runt, no pulse with ``cg`` = 0, none missing through an enable, a standby
+       entry, a wake with ``vctrl`` moved 30 mV and a disable (``enable``, rows ``enable_*``, ``stby_*``,
+       ``wake_*``, schematic, whole sign-off run of ca9a7b6).
    * - R4
      - ``lclk`` comes from the gated clock, so standby stops the logic that must end it.
      - high
      - ``div8`` runs from the free-running ``ckf``; standby drains with the pump off first.
      - ``div``; ``logic`` standby cases; 10 µs standby on the model (``relock``)
-     - ``div8`` on ``ckf`` (``div``, schematic). Standby entry, ``stby`` during each search and wake are covered by ``logic`` (model). The 10 µs standby on the model is open (fourth release).
+     - Met. ``div8`` on ``ckf`` (``div``, schematic). The logic bench covers entry and exit, a 10 µs standby in
+       which no output to the analog side moves, and ``stby`` during each search (``logic``, model). In the
+       model's 10 µs standby ``vctrl`` moves by the pump's leakage only: −3.1 / −3.0 mV at tt, −7.3 / +12.4 mV at
+       ss and −0.7 / −0.9 mV at ff at 1.6 / 3.2 GHz (``model``, whole sign-off run of ca9a7b6, model).
    * - R5
      - Re-arming with the held delay past one period pairs a stale ``fb`` edge; the loop can sit at two
        periods.
@@ -57,7 +61,10 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - Arm only with the line drained and mask the first ``ref`` edge; harmonic samplers; loss starts a
        full band search from band 0.
      - ``pdcp`` mask; ``samp`` harmonics; ``logic`` two-period start and loss cases
-     - Met on the logic: 1.6 → 3.2 GHz and 3.2 → 2.4 GHz input steps relock at one period, and a two-period start is caught by the harmonic samplers (``logic``, model). Mask: ``pdcp`` at tt and ss (schematic).
+     - Met on the logic: 1.6 → 3.2 GHz and 3.2 → 2.4 GHz input steps relock at one period, a two-period start
+       is caught by the harmonic samplers, and a wake with the line moved by ±100 ps relocks at one period after
+       a search from band 0, since the held band tunes about ±50 ps (``logic``, model). Mask: ``pdcp`` at tt and
+       ss (schematic).
    * - R6
      - Receiver trim cannot meet ±12 % of T range and a 0.4 % step over the corner spread.
      - high
@@ -81,8 +88,11 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - medium
      - Split static 2 + residual 2 + margin 1 ps; g ≥ 0.04; leakage fitted from ``pdcp``.
      - ``model`` (``relock``)
-     - Open: standby and relock are built with the fourth release; the pump's leakage is printed by
-       ``pdcp``.
+     - Relock met: 0.98 / 1.71 / 1.26 ps at tt / ss / ff against 5 ps from 100 ns after a 10 µs standby, with
+       the idle pump's leakage measured without shunts and a drift of at most 12.4 mV at ss, 125 °C, against
+       30 mV (``model``, whole sign-off run of ca9a7b6, model). Open: the wake arms the pump 45.5 to 46.8
+       reference cycles after ``stby`` falls against its 30; the synchroniser and the drain-and-arm order need
+       5 ``lclk`` at the least (``signoff/pending``, wake-overhead).
    * - R10
      - Load 46.0 fF, not 45.7; SAR mean rounding; samplers entering ``lclk`` logic unsynchronised.
      - low
@@ -159,7 +169,8 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - high
      - ``cal_done`` means valid codes, searched or loaded; wake without them follows the cold-start order.
      - ``logic``: load, standby, wake; standby during each search
-     - Met on the logic: code load, standby and wake relock with no search; ``stby`` during each search restarts calibration on wake (``logic``, model).
+     - Met on the logic: code load, standby and wake relock with no search; ``stby`` during each search restarts
+       calibration on wake; a 10 µs standby holds band and code (``logic``, model).
    * - R22
      - The quadrature budget had no share for the static error.
      - medium
@@ -266,10 +277,10 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - medium
      - A load honours a standby request that changes during it; a start in standby is kept for the wake.
      - ``logic`` cases for each
-     - Met on the logic: LOAD then ``stby`` after 0, 4 and 20 ``pclk``, ``load|stby`` then 0, and a start in
-       standby, pin and register (``logic``, model, dc16718). The fault ``seq_start_in_standby_dropped``
-       plants the last slip back; the bench fails on it with 4 failed checks (signoff's faults check, whole
-       sign-off run of fceefa2).
+     - Met on the logic: LOAD then ``stby`` after 0, 4 and 20 ``pclk``, ``load|stby`` then 0, a start in
+       standby (pin and register), standby asked during the wake's drain and arm and during a tracking trial
+       (``logic``, model). The fault ``seq_start_in_standby_dropped`` plants the start's slip back; the bench
+       fails on it with 4 failed checks (signoff's faults check, whole sign-off run of ca9a7b6).
    * - R31
      - The random-jitter estimate leaves out the receiver's bias rails, runs the receiver at code 0 while the
        DCC search finds 51–54, gives 4 kicks a net in the receiver's lanes, and reads 0.797 ps against 0.8
@@ -367,10 +378,11 @@ row or makes a check unsound; *low* is a slip in a figure or a document.
      - Faults on short benches, counted in the run: the pump's dn mirror at twice its ratio on the model
        bench's pump-offset row; the phase step appended to the 3.2 GHz run only.
      - the faults check
-     - Met: the faults check took 767 s and caught all three faults; the dn-mirror fault moves the pump's
-       offset to −4.06 / −3.54 / −5.33 ps at tt / ss / ff against ±2 ps (whole sign-off run of af4a533). The
-       receiver fit at three duties and two frequencies runs in two transients, 0.90 of the CPU of the two
-       decks it replaces (paired, tt, alone on the machine).
+     - Met: the whole run of ca9a7b6 took 2618 s (spec 1803, faults 815) against 5,400 s with the flow and
+       standby; the faults check caught all six faults, the dn-mirror fault moving the pump's offset to
+       −4.06 / −3.54 / −5.33 ps at tt / ss / ff against ±2 ps. The model's 10 µs standby costs about 12,500
+       time points and 60 CPU-seconds a corner, its host clock as digital events and its step cap lifted
+       while the line is empty.
    * - R41
      - One window cannot both qualify lock and tolerate disturbances: Δ = 3 % of T is 9.4 ps at 3.2 GHz, where
        an 8 ps one-cycle disturbance declares loss and stops the outputs.

@@ -16,7 +16,7 @@ the ASAP7 predictive FinFET models at 0.7 V ± 5 % and −40 to 125 °C, simulat
 
 ## Verdict
 
-The last whole sign-off run, of commit fceefa2, ended SIGNOFF OPEN: every row that failed is listed with its
+The last whole sign-off run, of commit ca9a7b6, ended SIGNOFF OPEN: every row that failed is listed with its
 reason. Only SIGNOFF PASS signs the part off. The [rows table](doc/rows.md) gives every row at tt, ss and ff
 with its margin and source.
 
@@ -29,10 +29,10 @@ with its margin and source.
 | model against transistors, model's fits and cold starts | met | |
 | receiver trim, enable and disable, pump clamps, window monitor, divider, bias, detector | met | |
 | logic bench and reset test | met | |
+| routed logic: `slack_slow`, `slack_fast`, `route_violations` | met | 52.8 ps, 18.2 ps, 0 (routed layout) |
+| `relock` after 10 µs standby, standby entry and wake on transistors | met | 0.98 / 1.71 / 1.26 ps at tt / ss / ff against 5 |
 | `quadrature` | open | threshold mismatch of the line's starved feet |
 | `samp_flags`, `samp_delta_early`, `samp_delta_late` | open | the samplers' window follows device speed |
-| `relock`, standby rows of `enable` | open | built, not yet judged in a whole run |
-| `slack_slow`, `slack_fast`, `route_violations` | open | met in a single flow run, not yet in a whole run |
 | `strike_edge_shift` (stretch) | missed | 15.87 ps at ss against 15 |
 
 ## The two commands
@@ -49,7 +49,7 @@ path, the kit under `PDK_ROOT` and Python 3.11 with `venv`. Both commands make `
   and up to 20 minutes a corner beside the other benches of the whole sign-off.
 
 `bash .ci/run` runs `make test` and then the whole sign-off, `signoff run signoff/gastrel.toml`, which takes
-about 40 minutes on 8 cores. `make bench B=dline CORNER=tt` runs any other bench at one corner.
+about 45 minutes on 8 cores (2618 s in the run of ca9a7b6). `make bench B=dline CORNER=tt` runs any other bench at one corner.
 
 ## Where the rest is
 

@@ -203,7 +203,7 @@ a time, at 3.2 GHz, and prints each device's share of the stage's and the regene
 
 ## Run times
 
-The table gives the wall and CPU seconds of every bench run in the whole sign-off run of fceefa2 (`bash .ci/run`
+The table gives the wall and CPU seconds of every bench run in the whole sign-off run of ca9a7b6 (`bash .ci/run`
 on a fresh clone with nothing else on the machine), as CI prints them. The spec group's runs go side by side on
 8 cores, then the faults check reruns its benches on patched copies. Wall time runs from the first to the last
 file of the run's folder. CPU seconds are the run's own figure `cpu_s`: the bench's processes and the simulators
@@ -211,40 +211,60 @@ they started, or a deck's ngspice read from `/proc`.
 
 | bench | tt wall / CPU (s) | ss wall / CPU (s) | ff wall / CPU (s) |
 |---|---|---|---|
-| `loop` | 902 / 1053 | 974 / 1129 | 1192 / 1283 |
-| `model` | 493 / 553 | 472 / 561 | 493 / 606 |
-| `quad` | 545 / 554 | 497 / 523 | 708 / 675 |
-| `rxdd` | 495 / 443 | 505 / 441 | 623 / 562 |
-| `rx` | 407 / 483 | 395 / 477 | 375 / 492 |
-| `noise` | — | 536 / 515 | — |
-| `dline` | 307 / 158 | 292 / 160 | 303 / 152 |
-| `strike` | 271 / 244 | 278 / 242 | 291 / 263 |
-| `pdcp` | 156 / 142 | 160 / 148 | 190 / 175 |
-| `enable` | 139 / 82 | 137 / 83 | 121 / 80 |
-| `dd` | 79 / 79 | 69 / 69 | 79 / 79 |
-| `vmon` | 52 / 43 | 50 / 48 | 55 / 54 |
-| `regen` | 51 / 32 | 38 / 29 | 41 / 29 |
-| `samp` | 37 / 36 | 42 / 42 | 36 / 36 |
-| `div` | 21 / 21 | 19 / 19 | 26 / 26 |
-| `bias` | 11 / 11 | 11 / 11 | 12 / 12 |
-| `logic` | 22 / 13 | — | — |
-| `logic` (fault logic_search_from_band7) | 14 / 13 | — | — |
-| `logic` (fault seq_start_in_standby_dropped) | 12 / 13 | — | — |
-| `logic` (fault seq_state_unreset) | 19 / 20 | — | — |
-| `model` (fault cp_dn_mirror_double) | 473 / 539 | 231 / 510 | 542 / 613 |
-| `regen` (fault regen_chain_p_side) | 36 / 32 | 66 / 30 | 60 / 29 |
+| `loop` | 939 / 1125 | 1004 / 1195 | 1217 / 1356 |
+| `model` | 537 / 615 | 508 / 617 | 562 / 667 |
+| `quad` | 529 / 562 | 537 / 550 | 718 / 680 |
+| `rxdd` | 526 / 469 | 520 / 452 | 632 / 568 |
+| `flow` | 567 / 602 | — | — |
+| `noise` | — | 547 / 531 | — |
+| `rx` | 389 / 489 | 345 / 466 | 331 / 472 |
+| `dline` | 327 / 165 | 357 / 180 | 308 / 160 |
+| `strike` | 278 / 240 | 276 / 236 | 281 / 248 |
+| `enable` | 218 / 143 | 223 / 143 | 201 / 139 |
+| `pdcp` | 191 / 147 | 202 / 147 | 211 / 171 |
+| `dd` | 65 / 64 | 64 / 64 | 68 / 68 |
+| `vmon` | 60 / 42 | 55 / 42 | 50 / 43 |
+| `regen` | 39 / 28 | 50 / 31 | 42 / 31 |
+| `samp` | 32 / 32 | 30 / 30 | 32 / 32 |
+| `div` | 23 / 17 | 20 / 18 | 22 / 21 |
+| `bias` | 10 / 10 | 10 / 10 | 11 / 11 |
+| `logic` | 20 / 14 | — | — |
+| `flow` (fault flow_bus_budget_lclk) | 296 / 450 | — | — |
+| `logic` (fault logic_search_from_band7) | 16 / 15 | — | — |
+| `logic` (fault seq_start_in_standby_dropped) | 14 / 15 | — | — |
+| `logic` (fault seq_state_unreset) | 22 / 22 | — | — |
+| `model` (fault cp_dn_mirror_double) | 500 / 532 | 243 / 528 | 567 / 645 |
+| `regen` (fault regen_chain_p_side) | 37 / 33 | 66 / 28 | 55 / 26 |
 
-The spec group took 1646 s and the faults check 777 s, 2423 s in all with 14,797 CPU-seconds. The whole run
-of af4a533 took 3358 s with 23,046 CPU-seconds, but benches that did not change between the two runs took
-15 to 50 % less CPU in this one (`quad` at tt 554 against 915 s, `strike` 244 against 409 s, `dd` 79 against
-93 s), so most of that fall comes from the machine and not from the change. The bench-times note keeps the
-earlier whole runs and what each cut saved.
+The spec group took 1803 s and the faults check 815 s, 2618 s in all with 16,468 CPU-seconds, against the
+plan's 5,400 s with the flow and standby. Against the whole run of fceefa2 (2423 s, 14,797 CPU-seconds) the
+new bench `flow` added 602 CPU-seconds and its fault 450, the model's standby about 60 a corner, and the
+enable bench's standby entry and wake about 60 a corner. The bench-times note keeps the earlier whole runs
+and what each cut saved.
 
 ## Releases
 
 The first release closed the loop on transistors at tt, at 3.2 GHz with 40 % input and all four regenerators
 loaded. The later releases are below, newest first. The figures of the whole sign-off runs are in the rows
 table, which `make rows` makes from a run's folder.
+
+### Fourth release
+
+The fourth release routes the logic through the kit's stock OpenROAD flow and adds standby with retained
+codes. Bench `flow` synthesises, places and routes `ctrl` with `lclk` at 400 MHz and `pclk` at 100 MHz and
+times the routed layout at the kit's slow and fast Liberty with a 5 % derate: worst slack 52.8 ps at the
+slow corner and 18.2 ps at the fast corner, both hold, and no route violation (the flow guide). The model
+bench holds the part in standby for 10 µs after its cold starts and judges the relock from 100 ns after
+the wake: 0.98 / 1.71 / 1.26 ps at tt / ss / ff against 5 ps (model). Its host clock runs as digital
+events and its step cap is lifted while the line is empty, so the 10 µs cost about 12,500 time points.
+Bench `enable` takes a standby entry and a wake with `vctrl` moved 30 mV on transistors, with no runt,
+missing or extra pulse at any corner (schematic). The logic bench adds the standby cases (583 checks),
+and the status word now crosses into `pclk` from a register. The datasheet and the rows table describe
+the part as a user sees it.
+
+The whole sign-off run of ca9a7b6 ended SIGNOFF OPEN in 2618 s with every failing item on the pending list.
+Its faults check caught all six planted faults, the new one a register bus budgeted against `lclk` in the
+flow's constraints (`slack_slow` −5826 ps).
 
 ### Repairs of the logic and the model
 

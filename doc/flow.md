@@ -70,9 +70,12 @@ status outputs on the top edge, and `lclk`, `pclk` and `rst_n` on the bottom edg
 
 ## Results
 
-The figures below come from `signoff sim signoff/gastrel.toml flow --out build/flow15/run3`, on commit
-7003116, on 2 cores. They are from the routed layout of the logic, timed with the kit's
-Liberty.
+In the whole sign-off run of ca9a7b6, with the status word registered before its synchroniser, the worst
+slack is 52.8 ps at the slow corner and 18.2 ps at the fast corner, both hold, the worst setup slack 299.0
+and 397.6 ps, and the route has no violation (routed layout). The bench took 566 s wall and 602 CPU
+seconds there, beside the other benches. The tables below come from an earlier single run, `signoff sim
+signoff/gastrel.toml flow --out build/flow15/run3` on commit 7003116 on 2 cores, whose status word still
+left two bits from gates. They are from the routed layout of the logic, timed with the kit's Liberty.
 
 | figure | slow (SS 0.63 V 100 °C) | fast (FF 0.77 V 0 °C) |
 |---|---|---|
@@ -97,8 +100,8 @@ detailed router's first pass left 451 DRC violations, and its fourth pass cleare
 
 ![routed logic](logic_layout.png)
 
-The routed logic, from the GDS of the run above (routed layout, `$PYTHON_EXE benches/plot_layout.py
-build/flow15/run3/spec/flow/tt` with the klayout module): cell outlines in grey, M2 blue, M3 red, M4 green,
+The routed logic, from the GDS of the whole sign-off run of ca9a7b6 (routed layout, `$PYTHON_EXE
+benches/plot_layout.py build/signoff/gastrel/spec/flow/tt` with the klayout module): cell outlines in grey, M2 blue, M3 red, M4 green,
 M5 and the power stripes orange, M6 purple, pins black.
 
 ## What is not covered

@@ -78,7 +78,15 @@ where the fitted loop predicts 23.
    554 against 915 s, `strike` 244 against 409 s), so the machine, not the change, accounts for most of the
    fall.
 
-**Left.** In the run of fceefa2 `loop` took 902-1192 s a corner (wall, the spec group's runs side by side on 8
-cores), against the plan's 12 minutes a corner; `quad`, `rxdd` and `noise` ran under 12 minutes there. The
-whole run takes 40 minutes against its aim of 30. The budget of 4,500 s is met. Listed in `signoff/pending`
+   The whole sign-off run of ca9a7b6 added the flow bench, the model's 10 µs standby and the enable bench's
+   standby entry and wake. It took 2618 s: spec 1803 s and faults 815 s (six faults), with 16,468 CPU-s, and
+   ended SIGNOFF OPEN. That is 195 s and 1,671 CPU-s more than the run of fceefa2: `flow` 602 CPU-s and its
+   fault 450, the model's standby about 60 CPU-s a corner (the host clock as digital events, the step cap
+   lifted while the line is empty, about 12,500 time points for the 10 µs) and the enable bench's new
+   stretch about 60 a corner.
+
+**Left.** In the run of ca9a7b6 `loop` took 939-1217 s a corner (wall, the spec group's runs side by side on 8
+cores), against the plan's 12 minutes a corner; `quad`, `rxdd`, `flow` and `noise` ran under 12 minutes
+there. The whole run takes 44 minutes against its aim of 30. The budget of 5,400 s with the flow and
+standby is met. Listed in `signoff/pending`
 as `bench-times`.
