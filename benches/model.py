@@ -1,5 +1,4 @@
-"""Bench `model`: the fitted behavioural loop through a cold start at 1.6 and 3.2 GHz, a drift case, and a
-standby with retained codes and the relock after it."""
+"""Bench `model`: the fitted behavioural loop"""
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -68,6 +67,8 @@ def run_case(fits, lib, work, name, f_in, drift):
 
 
 def main():
+    """Fits at the corner, then cold starts at 1.6 and 3.2 GHz, a drift case, and a standby with retained codes
+    and the relock after it."""
     t0 = time.time()
     corner, vdd, work = benchdeck.command_env()
 

@@ -64,6 +64,8 @@ Each note records a design failure with its cause and fix, or the attempts at a 
 - [Loop: the model's DCC code misses the outputs' duty on transistors](loop-model-dcc-code.md)
 - [Loop at 1.6 GHz: the outputs' duty from the model's code](loop-1g6-duty.md)
 - [Loop at 1.6 GHz: the line loses a pulse as vctrl rises](loop-1g6-lost-pulse.md)
+- [Leakage on vctrl in the model's standby](relock-leakage.md)
+- [Step control of the model's standby](relock-step-control.md)
 - [Agreement inside the loop bench](loop-agreement-step.md)
 - [Agreement in one transistor run](agree-one-run.md)
 
