@@ -1036,23 +1036,6 @@ def _control(tstop, tstep, vectors, events, stop_after=None, vdd=0.7, standby=No
         ".endc", ".end"])
 
 
-STEP_CAP_VA = """// gastrel model step cap
-`include "disciplines.vams"
-
-// Caps the transient's time step at tmax while en is above 0.5 V, and leaves it free below.
-module step_cap(en);
-    inout en;
-    electrical en;
-    parameter real tmax = 5e-12 from (0:inf);
-
-    analog begin
-        if (V(en) > 0.5)
-            $bound_step(tmax);
-    end
-endmodule
-"""
-
-
 def _openvaf(source, out):
     proc = subprocess.run(["openvaf", str(source), "-o", str(out)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -1064,8 +1047,7 @@ def _openvaf(source, out):
 def compile_filter(workdir):
     """Compile the loop filter and the step cap with OpenVAF into the run's folder."""
     work = Path(workdir)
-    (work / "step_cap.va").write_text(STEP_CAP_VA)
-    _openvaf(work / "step_cap.va", work / "step_cap.osdi")
+    _openvaf(ROOT / "model" / "step_cap.va", work / "step_cap.osdi")
     return _openvaf(ROOT / "model" / "loop_filter.va", work / "loop_filter.osdi")
 
 

@@ -133,7 +133,7 @@ next time point, so the pump's charge is rounded to the time step. The cold star
 with a 5 ps step (cycle-to-cycle error within about ±5 ps at lock), and the static phase error comes
 from a short run of the found state with a 1 ps step.
 
-The step cap is set by two instances of a Verilog-A module (`step_cap`, `$bound_step`), compiled into the
+The step cap is set by two instances of a Verilog-A module (`model/step_cap.va`, `$bound_step`), compiled into the
 run's folder beside the loop filter. The first caps the step at 5 ps while `rx_on`, the gate's retimed
 `rx_on`, `arm` or `cg` is high or `stby` is low. The second caps it at 1 ps while its enable source is
 high, which the static phase error's runs hold from the start and the relock places on its judged
