@@ -66,5 +66,5 @@ about 45 minutes on 8 cores (2618 s in the run of ca9a7b6). `make bench B=dline 
 | `signoff/pending` | every row or part not met, with its reason |
 
 The repository holds `blocks/` (one subcircuit a file), `rtl/` and `tb/` (the logic and its benches),
-`benches/` (decks and command benches), `model/` (the loop filter and the step cap in Verilog-A), `gastrel/` (the Python
-package), `tests/`, `signoff/` and `doc/`.
+`benches/` (decks and command benches), `model/` (the loop filter and the step cap in Verilog-A), `flow/`
+(the logic's stock OpenROAD flow), `gastrel/` (the Python package), `tests/`, `signoff/` and `doc/`.
