@@ -5,8 +5,9 @@ import json
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+from gastrel.margins import config_tables
 
 CONFIG = "signoff/gastrel.toml"
 CORNERS = ("tt", "ss", "ff")
@@ -22,18 +23,8 @@ class RunError(Exception):
 
 def spec_rows(config=CONFIG):
     """Every [[spec]] row of the configuration and its included files, in order, with the file it is in."""
-    rows, seen, no_corners = [], set(), set()
-    paths = [Path(config)]
-    while paths:
-        path = paths.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        data = tomllib.loads(path.read_text())
-        include = data.get("include", [])
-        # Paths are the project root's, else the including file's folder
-        paths += [Path(p) if Path(p).exists() else path.parent / p
-                  for p in ([include] if isinstance(include, str) else include)]
+    rows, no_corners = [], set()
+    for path, data in config_tables(config):
         no_corners |= {b["name"] for b in data.get("bench", []) if "no_corners" in b}
         for spec in data.get("spec", []):
             bench = spec["figure"].split(".", 1)[0]

@@ -105,19 +105,26 @@ def read_values(path, where=None):
     return out
 
 
+def config_tables(config=CONFIG):
+    """(path, table) of the sign-off configuration and each file it includes, in include order, once each.
+    An include path is the project root's, else the including file's folder."""
+    paths, seen = [Path(config)], set()
+    while paths:
+        path = paths.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        data = tomllib.loads(path.read_text())
+        include = data.get("include", [])
+        paths += [Path(i) if Path(i).exists() else path.parent / i
+                  for i in ([include] if isinstance(include, str) else include)]
+        yield path, data
+
+
 def load_rows(config=CONFIG):
     """The [[spec]] rows of the configuration and its included limits: bench -> list of rows."""
     rows = {}
-    paths = [Path(config)]
-    seen = set()
-    while paths:
-        p = paths.pop(0)
-        if p in seen:
-            continue
-        seen.add(p)
-        data = tomllib.loads(p.read_text())
-        inc = data.get("include", [])
-        paths += [Path(i) for i in ([inc] if isinstance(inc, str) else inc)]
+    for _, data in config_tables(config):
         for s in data.get("spec", []):
             bench, fig = s["figure"].split(".", 1)
             rows.setdefault(bench, []).append({
