@@ -129,16 +129,21 @@ def pump_fit(toff, charge):
     return -slope, -q0 / slope
 
 
+def join_sweeps(lo, hi, names, what):
+    """Two DC sweeps from mid-window (lo down, hi up, both holding it) joined in rising vctrl, names[0]."""
+    out = {n: np.concatenate([lo[n][::-1], hi[n][1:]]) for n in names}
+    if np.any(np.diff(out[names[0]]) <= 0):
+        raise FitError(f"{what}: the sweeps do not join in rising vctrl")
+    return out
+
+
 def pump_dc(workdir):
     """The pump's static sweeps (mid-window up, mid-window down) joined in rising vctrl; 'time' is vctrl."""
     names = ["vcs", "iup", "idn", "ipre", "ileak"]
     hi = measure.read_wrdata(Path(workdir) / "pump_dc_hi.txt", names, single_scale=True)
     lo = measure.read_wrdata(Path(workdir) / "pump_dc_lo.txt", names, single_scale=True)
-    out = {"time": np.concatenate([lo["vcs"][::-1], hi["vcs"][1:]])}
-    for n in names[1:]:
-        out[n] = np.concatenate([lo[n][::-1], hi[n][1:]])
-    if np.any(np.diff(out["time"]) <= 0):
-        raise FitError("pump: the static sweeps do not join in rising vctrl")
+    out = join_sweeps(lo, hi, names, "pump")
+    out["time"] = out.pop("vcs")
     return out
 
 
@@ -421,12 +426,8 @@ def leak_dc(workdir, vdd):
         if w["vcs"].size != n or abs(w["vcs"][-1] - stop) > LEAK_STEP / 2 or not np.isfinite(w["ileak"]).all():
             raise FitError(f"{name}: {w['vcs'].size} finite points of {n} to {stop} V: the sweep did not converge")
         parts.append(w)
-    lo, hi = parts
-    v = np.concatenate([lo["vcs"][::-1], hi["vcs"][1:]])
-    i = np.concatenate([lo["ileak"][::-1], hi["ileak"][1:]])
-    if np.any(np.diff(v) <= 0):
-        raise FitError("leak: the sweeps do not join in rising vctrl")
-    return v, i
+    out = join_sweeps(*parts, ["vcs", "ileak"], "leak")
+    return out["vcs"], out["ileak"]
 
 
 @dataclass(frozen=True)
@@ -822,12 +823,6 @@ def _select(exprs, index):
 def _pwl(x, xs, ys, scale=1.0):
     pairs = ", ".join(f"{_num(a)}, {_num(b * scale)}" for a, b in zip(xs, ys))
     return f"pwl({x}, {pairs})"
-
-
-def _clock_source(name, node, vdd, f_in, duty_in, t_delay):
-    period = 1.0 / f_in
-    return (f"{name} {node} 0 pulse(0 {vdd} {_num(t_delay)} 20p 20p "
-            f"{_num(duty_in * period - 20e-12)} {_num(period)})")
 
 
 def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, drift=False, cosim_lib=None, fine_from=1.0):
@@ -1238,9 +1233,11 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     ngspice.check_reached(t[-1], t_need, name)
     end = t[-1]
     h = fits.vdd / 2
+    r0 = measure.edges(t, w["d0"], h, "rise")
+    r4 = measure.edges(t, w["d4"], h, "rise")
     rel = None
     if standby and t_cal is not None:
-        rel = _relock(fits, f_in, t, w, ev, relock, name)
+        rel = _relock(fits, f_in, t, w, ev, r0, r4, relock, name)
         # the cold start's figures are read where stby rises
         end = rel.t_stby
     t_lock = first_rise(ev["locked"])
@@ -1249,8 +1246,6 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
     # tracking applies short trial codes between the applied code, so a later read could catch a trial.
     band, code = band_and_code(ev, end if t_cal is None else t_cal)
     vctrl = float(np.interp(t_judge, t, w["vctrl"]))
-    r0 = measure.edges(t, w["d0"], h, "rise")
-    r4 = measure.edges(t, w["d4"], h, "rise")
     r0, r4 = r0[r0 <= end], r4[r4 <= end]
     try:
         pairs = measure.pair_edges(r0, r4)
@@ -1286,9 +1281,8 @@ def calibrate(fits, f_in, duty_in, workdir, drift=False, tstop=None, cosim_lib=N
                        drift_held=held, wall=wall, points=points, relock=rel)
 
 
-def _relock(fits, f_in, t, w, ev, relock, name):
-    """The standby's and the relock's figures of a calibration run with standby."""
-    h = fits.vdd / 2
+def _relock(fits, f_in, t, w, ev, r0, r4, relock, name):
+    """The standby's and the relock's figures of a calibration run with standby (r0, r4: d0's and d4's rises)."""
     t_sb = first_rise(ev["stby"])
     t_wake = None if t_sb is None else next((te for te, ve in ev["stby"] if te > t_sb and ve[:1] == "0"), None)
     if t_wake is None:
@@ -1296,8 +1290,6 @@ def _relock(fits, f_in, t, w, ev, relock, name):
     ngspice.check_reached(t[-1], t_wake + relock, name)
     t_arm = first_rise(ev["arm"], after=t_wake)
     t_lock = first_rise(ev["locked"], after=t_wake)
-    r0 = measure.edges(t, w["d0"], h, "rise")
-    r4 = measure.edges(t, w["d4"], h, "rise")
     err = relock_errors(r0, r4, t_wake + RELOCK_SKIP, N_RELOCK)
     vc_entry = float(np.interp(t_sb, t, w["vctrl"]))
     return Relock(t_stby=t_sb, t_wake=t_wake, vc_entry=vc_entry, vc_wake=float(np.interp(t_wake, t, w["vctrl"])),
