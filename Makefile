@@ -8,7 +8,7 @@ BASE_PYTHON ?= python3
 IN_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: test venv pytest blocks-lint signoff bench loop model flow plots tables clean logic logic-synth quad-sens \
-	margins crossings rows
+	margins crossings rows stage-study
 
 # Measurement and model tests, netlist rules
 test: pytest blocks-lint
@@ -80,6 +80,13 @@ logic-synth:
 # Each device's share of the quadrature spread
 quad-sens: venv
 	$(IN_VENV) QUAD_SENS=1 signoff sim $(CONFIG) quad --corner $(CORNER) --out build/quad-sens
+
+# A candidate line stage alone: tuning, each device's offset, drift (benches/stage/NAME.sp), e.g.
+# make stage-study STAGE=a CORNER=ss STUDY_ARGS="--modes sens,drift --bands 0,15"
+STAGE ?= a
+STUDY_ARGS ?=
+stage-study: venv
+	$(IN_VENV) $(PYTHON) -m benches.stage_study --cand $(STAGE) --corner $(CORNER) $(STUDY_ARGS)
 
 # Doubled wire loads and crossings into doc/margins_tables.md. BASE_RUN names a whole sign-off run's folder
 # whose figures serve as the 1x base, and MARGIN_ARGS narrows a run (--benches, --cases, --table-only).
