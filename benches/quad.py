@@ -140,7 +140,8 @@ def measure_run(path, vdd, f_in, t_from=None):
         j = np.searchsorted(e, src, side="right")
         ok = j < e.size
         regen[o] = float(np.mean(e[j[ok]] - src[ok]))
-    return {"line": line, "pairs": pairs, "stages": stages, "regen": regen, "t_end": float(t[-1]),
+    duty = {o: measure.duty(t, w[o], half, t_from, t_to + T).mean for o in OUTS}
+    return {"line": line, "pairs": pairs, "stages": stages, "regen": regen, "duty": duty, "t_end": float(t[-1]),
             "d4_first": float(r["d4"][0]), "t_from": float(t_from)}
 
 
@@ -295,7 +296,7 @@ def stepped_run(vdd, f_in, band, vc, subckts, offsets, tag, work, t_a, next_vc):
 def combine(a, b, d_target):
     """Figures at line delay d_target from runs a and b."""
     out = {"pairs": mismatch.at_delay(a["line"], a["pairs"], b["line"], b["pairs"], d_target)}
-    for key in ("stages", "regen"):
+    for key in ("stages", "regen", "duty"):
         out[key] = mismatch.at_delay(a["line"], a[key], b["line"], b[key], d_target)
     return out
 
@@ -477,6 +478,20 @@ def report(nom, results, seeds):
         per_seed[r["seed"]] = max(per_seed.get(r["seed"], 0.0), pct)
         if worst is None or pct > worst[0]:
             worst = (pct, r["seed"], r["f"], pair, off, err)
+    # each output's duty at T, and its distance from the four outputs' mean, which the duty loop cannot correct
+    spread = None
+    for r in results:
+        d = combine(r["a"], r["b"], 1 / r["f"])["duty"]
+        mean = sum(d.values()) / len(d)
+        far = max(d, key=lambda o: abs(d[o] - mean))
+        outs = " ".join(f"{o} {100 * d[o]:.2f}" for o in OUTS)
+        print(f"quad: seed {r['seed']} {r['f'] / 1e9:.1f} GHz: duty % {outs}; {far} "
+              f"{100 * (d[far] - mean):+.3f} % of T from their mean")
+        if spread is None or abs(d[far] - mean) > spread[0]:
+            spread = (abs(d[far] - mean), r["seed"], r["f"], far)
+    print(f"quad: duty farthest from the four outputs' mean: {spread[3]} at seed {spread[1]}, "
+          f"{spread[2] / 1e9:.1f} GHz")
+    print(f"duty_spread_max_pct = {100 * spread[0]:.3f}")
     pcts = np.array([per_seed[s] for s in seeds])
     print(f"quad_seed_mean_pct = {pcts.mean():.3f}")
     print(f"quad_seed_std_pct = {pcts.std(ddof=1) if pcts.size > 1 else 0.0:.3f}")
