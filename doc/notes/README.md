@@ -14,6 +14,7 @@ Each note records a design failure with its cause and fix, or the attempts at a 
 
 - [dl_stage: the first pulse after an idle line shrank and died](dl_stage-first-pulse.md)
 - [dline: second cut of the stage and the bias](dline-second-cut.md)
+- [The line's third cut: choosing the stage](line-stage-choice.md)
 - [dline: too little control range at ss, bands leave gaps](dline-ss-range.md)
 - [dline bench: a fixed 1.6 GHz clock lost the slow bands' first pulse; the op needed a shunt](dline-bench-clock.md)
 - [dline bench: band 7 outlasted its run at ss −40 °C](dline-bench-cold-run.md)

@@ -45,7 +45,7 @@ degenerated slvt transconductor and floor into stacked replica diodes.
 | loop gain g over bands 0 and 15 | 0.083 to 0.371 (tt) | 0.032 to 0.52 | 0.025 to 0.62 | 0.04 to 0.35 |
 | supply step of 5 %, % of delay | +8.8 (tt) | +6.2 (tt), +5.1 (ff) | +10 to +16 | |
 | 50 °C step, % of delay | +6.4 (tt) | +6.6 (tt), +7.5 (ff) | ±1.5 to ±4.4 | |
-| both steps, vctrl to restore | 75 mV (tt) | about 70 mV | 80 to 100 mV | 50 mV |
+| both steps, vctrl to restore | 75 to 84 mV (tt, bands 0 and 7) | about 70 mV | 80 to 100 mV | 50 mV |
 | f_high at ss −40 °C / f_low at ff 125 °C 0.665 V | 2.93 / 1.80 GHz | 5.75 / 1.10 GHz | 4.84 / 1.616 GHz | ≥ 3.2 / ≤ 1.6 |
 | f_high / f_low with doubled wire loads, worst corner | 2.48 (ss) / 1.21 GHz | 3.80 (ss) / 1.53 GHz (ff) | 4.08 (ss) / 1.541 GHz (ff) | ≥ 3.2 / ≤ 1.6 |
 | line and bias power at 3.2 GHz, tt | 0.44 mW | about 2.75 mW | about 1.0 mW | about 1.5 mW |
