@@ -200,6 +200,8 @@ about half the time.
 Run it with `make bench B=quad CORNER=tt`. `QUAD_SEEDS=1,2` limits a run to those seeds while you work.
 `make quad-sens` moves each device of line stage S2 and of rclk90's regenerator by its own +1 sigma, one at
 a time, at 3.2 GHz, and prints each device's share of the stage's and the regenerator's delay variance.
+The bench also prints each output's duty at T for every seed and frequency, and `duty_spread_max_pct`, the
+worst output's distance from the four outputs' mean, which the duty loop cannot correct.
 
 ## Run times
 
@@ -349,6 +351,7 @@ These run outside CI, and their results are recorded in the guides, failures too
 | `make crossings` | each block's shortest bench at the crossings |
 | `make tables` | the sizing tables, about 8 minutes on one core |
 | `make quad-sens` | which devices set the mismatch spread |
+| `make stage-study STAGE=a` | one candidate line stage alone: tuning, each device's offset, drift (note on the stage choice) |
 | `make rows RUN=... RUN_NAME="..."` | the rows table from a whole sign-off run's folder |
 | `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis of the logic |
 | `make plots` | the committed plots, each from a run of its bench |
