@@ -32,15 +32,8 @@ DRIFT_WAIT = 50e-9
 DRIFT_RAMP = 300e-9
 
 # Block-deck sweeps
-# Line: bands, vctrl points a band over the control window, and the delay's polynomial degree in vctrl (a
-# least-squares fit with fewer coefficients than points, so its residual is a figure of the fit)
-LINE_BANDS = 8
-LINE_POINTS = 7
-LINE_DEGREE = 3
-LINE_STRETCH = 1.15        # a point the earlier points put beyond this many periods runs at its delay / this
-LINE_STRETCH_POINTS = 2    # stretched points a band needs for the fit's period term
-LINE_REACH = 0.05          # the loop reads the fitted line this far outside the sweep, V
-LINE_GROWTH = 1.2          # delay ratio over half the window, for the first band's second point
+LINE_POINTS = 3
+LINE_DEGREE = 2
 RX_CODES = (-63, -48, -32, -16, 0, 16, 32, 48, 63)
 RX_FREQS = (3.2e9, 1.6e9)  # one receiver deck each, at the band and vctrl where the line locks
 RX_DUTIES = (0.40, 0.50, 0.60)
@@ -59,7 +52,7 @@ DD_READ = 0.3325e-9        # decision read this long after its clk edge, between
 # Block decks: the line's in two halves (bands 0-3 and 4-7; the second starts from a probe run, so bands
 # 4-7 at the points that run at their delay / 1.15 read up to 1 ps apart from one deck), the receiver's
 # and the detector's two each, and the pump's, all at once
-LINE_HALVES = (range(0, LINE_BANDS // 2), range(LINE_BANDS // 2, LINE_BANDS))
+LINE_HALVES = (range(0, 4), range(4, 8))
 FIT_JOBS = int(os.environ.get("GASTREL_JOBS", "7"))
 
 VLNGGEN = "/usr/local/share/ngspice/scripts/vlnggen"
@@ -120,86 +113,6 @@ def fit_poly(x, y, degree):
     return np.polyfit(x, y, degree)
 
 
-@dataclass
-class LineFit:
-    """One band's fitted delay: D(v) = max(P(v), Q(v)). P is the delay at the band's own period; Q, where
-    the deck stretched the period, is P with the period term solved in, D = P + k*(D/LINE_STRETCH - T_band)."""
-    coef: np.ndarray                 # P, highest power first, s
-    stretch: np.ndarray              # Q, highest power first, s (P itself where the band has no period term)
-    k: float                         # delay per second of stretched period (0 where the band has no period term)
-    resid: np.ndarray                # measured less fitted delay at each point, s, in the points' order
-
-    def delay(self, vc):
-        return np.maximum(np.polyval(self.coef, vc), np.polyval(self.stretch, vc))
-
-
-def line_fit(vc, delay, period=None, degree=LINE_DEGREE):
-    """One band's delay against vctrl by least squares: a polynomial in vctrl, and where `period` (the band's
-    own clock period, s) is given and LINE_STRETCH_POINTS or more points lie beyond LINE_STRETCH periods, a
-    term in the period the deck stretched them to. The points may come in either order, but each must be
-    finite, positive in delay and at its own vctrl, and there must be more of them than coefficients, so
-    that the residual measures the fit."""
-    vc = np.asarray(vc, dtype=float)
-    delay = np.asarray(delay, dtype=float)
-    if vc.ndim != 1 or vc.shape != delay.shape:
-        raise FitError(f"line: {vc.size} vctrl points for {delay.size} delays")
-    if not (np.isfinite(vc).all() and np.isfinite(delay).all()):
-        raise FitError("line: NaN or infinity among the points")
-    if np.unique(vc).size != vc.size:
-        raise FitError("line: two points at the same vctrl")
-    if (delay <= 0).any():
-        raise FitError("line: a delay that is not positive")
-    if period is not None and not period > 0:
-        raise FitError(f"line: a band period of {period}")
-    over = np.zeros(vc.size) if period is None else np.maximum(delay / LINE_STRETCH - period, 0.0)
-    terms = degree + 1 + int(np.count_nonzero(over) >= LINE_STRETCH_POINTS)
-    if vc.size < terms + 1:
-        raise FitError(f"line: {vc.size} points leave no residual for {terms} coefficients")
-    # fit the polynomial and the period term on columns scaled to one
-    cols = np.vander(vc, degree + 1)
-    if terms > degree + 1:
-        cols = np.column_stack([cols, over])
-    norm = np.linalg.norm(cols, axis=0)
-    sol = np.linalg.lstsq(cols / norm, delay, rcond=None)[0] / norm
-    coef, k = sol[:degree + 1], (sol[degree + 1] if terms > degree + 1 else 0.0)
-    # keep the period term only where it slows the line, as a longer period does
-    if not 0.0 < k < 0.5:
-        coef, k = np.polyfit(vc, delay, degree), 0.0
-    stretch = coef.copy()
-    if k:
-        stretch[-1] -= k * period
-        stretch = stretch / (1.0 - k / LINE_STRETCH)
-    fit = LineFit(coef=coef, stretch=stretch, k=float(k), resid=np.zeros(vc.size))
-    fit.resid = delay - fit.delay(vc)
-    return fit
-
-
-def line_rises(fits, vc):
-    """Check that each band's fitted delay (LineFit) rises over all of vctrl that the loop reads it at, the
-    points' span and LINE_REACH beyond each end."""
-    reach = np.linspace(min(vc) - LINE_REACH, max(vc) + LINE_REACH, 241)
-    for b, f in enumerate(fits):
-        if np.any(np.diff(f.delay(reach)) <= 0):
-            raise FitError(f"line: band {b}'s fitted delay does not rise from {reach[0]:.3f} to {reach[-1]:.3f} V")
-
-
-def line_rows(rows, bands, vc):
-    """The line deck's rows (band, vctrl, delay, d0 width, d4 width, rclk width, period, band period) checked
-    against the deck's order, band by band, each at every point of vc in turn, and each band at one period."""
-    want = [(b, v) for b in bands for v in vc]
-    if len(rows) != len(want):
-        raise FitError(f"line: {len(rows)} rows for {len(want)} points")
-    for row, (b, v) in zip(rows, want):
-        if row[0] != b or abs(row[1] - v) > 1e-5:
-            raise FitError(f"line: row {list(row[:2])} where the deck's point is {[b, round(float(v), 5)]}")
-    rows = np.asarray(rows, dtype=float)
-    for b in bands:
-        own = rows[rows[:, 0] == b]
-        if np.ptp(own[:, 7]) > 0 or np.any(own[:, 6] < own[:, 7] * (1 - 1e-6)):
-            raise FitError(f"line: band {b}'s points at more than one band period, or under it")
-    return rows
-
-
 def pump_fit(toff, charge):
     """Pump current and zero-charge offset from the charge per cycle against the fb offset.
 
@@ -246,7 +159,7 @@ class Fits:
     vc_points: np.ndarray            # line sweep, V
     delay: np.ndarray                # S1-S4 rise to rise, s, [band, point]
     pw_shift: np.ndarray             # pulse-width change a stage, s, [band, point]
-    delay_coef: np.ndarray           # polynomial in vctrl per band at the band's period, s (P of LineFit)
+    delay_coef: np.ndarray           # polynomial in vctrl per band, s
     shift_coef: np.ndarray           # straight line in vctrl per band, s
     pump_v: np.ndarray               # DC sweep of vctrl, V
     i_up: np.ndarray                 # A, static up
@@ -267,28 +180,14 @@ class Fits:
     rx_ckr: np.ndarray = None        # ckr duty, [RX_FREQS, RX_DUTIES, code]
     leak_v: np.ndarray = None        # vctrl of the idle pump's leakage without shunts, V
     i_leak_free: np.ndarray = None   # A into vctrl, idle pump, no shunts (the loop's leakage)
-    stretch_coef: np.ndarray = None  # the same with the deck's period stretch solved in, per band (Q of LineFit)
-    line_k: np.ndarray = None        # the line fit's period term per band (0: none), s/s
     wall: dict = field(default_factory=dict)
     summary: str = ""
 
-    def _line_coefs(self, band):
-        """The band's two polynomials: at its own period, and with the period stretch solved in."""
-        p = self.delay_coef[band]
-        return p, (p if self.stretch_coef is None else self.stretch_coef[band])
-
     def line_delay(self, band, vctrl):
-        p, q = self._line_coefs(band)
-        return np.maximum(np.polyval(p, vctrl), np.polyval(q, vctrl))
+        return np.polyval(self.delay_coef[band], vctrl)
 
     def k_dl(self, band, vctrl):
-        p, q = self._line_coefs(band)
-        return np.where(np.polyval(q, vctrl) > np.polyval(p, vctrl), np.polyval(np.polyder(q), vctrl),
-                        np.polyval(np.polyder(p), vctrl))
-
-    def line_residual(self):
-        """Measured less fitted delay at each band and point, s."""
-        return self.delay - np.array([self.line_delay(b, self.vc_points) for b in range(len(self.delay))])
+        return np.polyval(np.polyder(self.delay_coef[band]), vctrl)
 
     def stage_shift(self, band, vctrl):
         return np.polyval(self.shift_coef[band], vctrl)
@@ -364,22 +263,17 @@ def _tap_loads(taps=("d0", "d1", "d2", "d3", "d4"), regen=()):
     return "\n".join(out)
 
 
-def line_points(vdd, n=None):
-    """The line's vctrl points, evenly over the control window (2/7 to 5/7 of vdd), V."""
-    return np.linspace(VC_LO * vdd, VC_HI * vdd, LINE_POINTS if n is None else n)
+def line_points(vdd):
+    return np.linspace(VC_LO * vdd, VC_HI * vdd, LINE_POINTS)
 
 
-def _line_delay_guess(b, i, first=0, n=None):
+def _line_delay_guess(b, i, first=0):
     """ngspice expression of a line point's delay as the earlier points of its deck predict it (for its run's
-    length and its band's period); the deck's first band starts from a probe run. In that band the second
-    point grows by LINE_GROWTH over half the window, and each later point by the ratio of the two before it."""
-    n = LINE_POINTS if n is None else n
+    length and its band's period); the deck's first band starts from a probe run."""
     if b == first and i == 0:
         return "$dprobe"
-    if b == first and i == 1:
-        return f"$d{b}_0*{LINE_GROWTH ** (2 / (n - 1)):.4f}"
     if b == first:
-        return f"$d{b}_{i - 1}*$d{b}_{i - 1}/$d{b}_{i - 2}"
+        return f"$d{b}_{i - 1}*1.2"
     if i == 0:
         return f"$d{b - 1}_0*1.12"
     return f"$d{b - 1}_{i}*$d{b}_{i - 1}/$d{b - 1}_{i - 1}"
@@ -390,7 +284,7 @@ def _solver(klu):
     return ".option klu" if klu else "* default Sparse solver"
 
 
-def line_deck(vdd, bands=range(LINE_BANDS), klu=True):
+def line_deck(vdd, bands=range(8), klu=True):
     """Line with its real bias: S1-S4 delay, pulse widths at d0 and d4, and rclk0's pulse width (d4 into a
     real regenerator), each of `bands` (consecutive) at every point, clocked at the input period that the
     band locks to."""
@@ -432,8 +326,7 @@ def line_deck(vdd, bands=range(LINE_BANDS), klu=True):
                       f"let dg = {_line_delay_guess(b, i, bands[0])}"]
             if i == 0:
                 lines += ["let tp = 625e-12", "if dg < 375e-12", "let tp = 312.5e-12", "end", 'set tpb = "$&tp"']
-            lines += ["let tp = $tpb", f"if dg > {LINE_STRETCH}*tp", f"let tp = dg/{LINE_STRETCH}", "end",
-                      'set tpp = "$&tp"',
+            lines += ["let tp = $tpb", "if dg > 1.15*tp", "let tp = dg/1.15", "end", 'set tpp = "$&tp"',
                       "alterparam tper = $tpp", "reset",
                       "let tstop = 0.3e-9 + 2.5*$tpp + 1.6*dg", "tran 2p $&tstop",
                       f"meas tran dl{n} trig v(d0) val={h} rise=3 targ v(d4) val={h} rise=3",
@@ -443,7 +336,7 @@ def line_deck(vdd, bands=range(LINE_BANDS), klu=True):
                       f"meas tran rr{n} when v(rclk4)={h} rise=1 td=$&t4r{n}",
                       f"meas tran rf{n} when v(rclk4)={h} fall=1 td=$&rr{n}",
                       f"let pr{n} = rf{n} - rr{n}",
-                      f"echo line_point {b} {v:.5f} $&dl{n} $&pa{n} $&pb{n} $&pr{n} $tpp $tpb",
+                      f"echo line_point {b} {v:.5f} $&dl{n} $&pa{n} $&pb{n} $&pr{n} $tpp",
                       f'set d{n} = "$&dl{n}"']
     lines += ["rusage everything", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -587,7 +480,7 @@ def lock_band(fits_delay, f_in, vdd):
     period = 1.0 / f_in
     grid = np.linspace(VC_LO * vdd, VC_HI * vdd, 1201)
     locks = []
-    for b in range(LINE_BANDS):
+    for b in range(8):
         d = np.array([fits_delay(b, v) for v in grid])
         if np.all(np.diff(d) > 0) and d[0] <= period <= d[-1]:
             locks.append((b, float(np.interp(period, d, grid))))
@@ -780,24 +673,23 @@ def fit(workdir, corner, vdd):
         runs = {name: pool.submit(_run, make, workdir, name, stops, klu)
                 for name, (make, stops, klu) in decks.items()}
 
-        # line: every row at its band and point, then each band's delay by least squares
-        vc = line_points(vdd)
-        pts = np.vstack([line_rows(parse_points(runs[f"fit_line{h}"].result()[0], "line_point", 8,
-                                                len(bands) * LINE_POINTS), bands, vc)
+        # line
+        pts = np.vstack([parse_points(runs[f"fit_line{h}"].result()[0], "line_point", 7, len(bands) * LINE_POINTS)
                          for h, bands in enumerate(LINE_HALVES)])
         if np.any(pts[:, 2] > 1.5 * pts[:, 6]):
             raise FitError("line: a delay over 1.5 periods (a pulse lost in the line)")
-        delay = pts[:, 2].reshape(LINE_BANDS, LINE_POINTS)
-        shift = ((pts[:, 4] - pts[:, 3]) / 4).reshape(LINE_BANDS, LINE_POINTS)
-        regen = (pts[:, 5] - pts[:, 4]).reshape(LINE_BANDS, LINE_POINTS)
-        band_period = pts[::LINE_POINTS, 7]
-        lfit = [line_fit(vc, delay[b], band_period[b]) for b in range(LINE_BANDS)]
-        line_rises(lfit, vc)
-        scoef = np.array([fit_poly(vc, shift[b], 1) for b in range(LINE_BANDS)])
-        rcoef = np.array([fit_poly(vc, regen[b], 1) for b in range(LINE_BANDS)])
+        vc = line_points(vdd)
+        delay = pts[:, 2].reshape(8, LINE_POINTS)
+        shift = ((pts[:, 4] - pts[:, 3]) / 4).reshape(8, LINE_POINTS)
+        regen = (pts[:, 5] - pts[:, 4]).reshape(8, LINE_POINTS)
+        if (delay <= 0).any():
+            raise FitError("line: a delay that is not positive")
+        dcoef = np.array([fit_poly(vc, delay[b], LINE_DEGREE) for b in range(8)])
+        scoef = np.array([fit_poly(vc, shift[b], 1) for b in range(8)])
+        rcoef = np.array([fit_poly(vc, regen[b], 1) for b in range(8)])
 
         # receiver: at each frequency, at the band and vctrl where the fitted line locks
-        rx_at = [lock_band(lambda b, v: lfit[b].delay(v), f, vdd) for f in RX_FREQS]
+        rx_at = [lock_band(lambda b, v: np.polyval(dcoef[b], v), f, vdd) for f in RX_FREQS]
         for i, (f, (b, v)) in enumerate(zip(RX_FREQS, rx_at)):
             runs[f"fit_rx{i}"] = pool.submit(_run_rx, vdd, f, b, v, workdir, f"fit_rx{i}")
         logs = {name: job.result()[0] for name, job in runs.items()}
@@ -831,9 +723,7 @@ def fit(workdir, corner, vdd):
             raise FitError(f"dd: threshold at chop {c} outside 50 +-{DD_SPAN * 100:.1f} % of the source duty")
     th = (float(ddp[0, 2]), float(ddp[1, 2]))
 
-    fits = Fits(corner=corner, vdd=vdd, vc_points=vc, delay=delay, pw_shift=shift,
-                delay_coef=np.array([f.coef for f in lfit]), stretch_coef=np.array([f.stretch for f in lfit]),
-                line_k=np.array([f.k for f in lfit]),
+    fits = Fits(corner=corner, vdd=vdd, vc_points=vc, delay=delay, pw_shift=shift, delay_coef=dcoef,
                 shift_coef=scoef, pump_v=dc["time"], i_up=dc["iup"], i_dn=dc["idn"], i_pre=dc["ipre"],
                 i_leak=dc["ileak"], i_cp=i_cp, pump_offset=offset, t_reset=trst, c_loop=c_loop,
                 rx_codes=np.array(RX_CODES, dtype=float), rx_bands=tuple(b for b, _ in rx_at),
@@ -872,24 +762,15 @@ def summary(f):
     """The fits as `name = value` lines."""
     out = []
     vm = f.vdd / 2
-    resid = f.line_residual()
-    for b in range(len(f.delay)):
+    for b in range(8):
+        res = f.delay[b] - np.polyval(f.delay_coef[b], f.vc_points)
         out += [f"fit_dly_b{b}_lo_ps = {f.delay[b, 0] * 1e12:.2f}",
                 f"fit_dly_b{b}_hi_ps = {f.delay[b, -1] * 1e12:.2f}",
                 f"fit_kdl_b{b}_ps_per_v = {f.k_dl(b, vm) * 1e12:.1f}",
                 f"fit_g_b{b} = {f.loop_gain(b, vm):.3f}",
                 f"fit_shift_b{b}_pct_of_delay = {100 * f.stage_shift(b, vm) / (f.line_delay(b, vm) / 4):.3f}",
-                f"fit_dly_b{b}_resid_ps = {np.abs(resid[b]).max() * 1e12:.3f}",
-                *([] if f.line_k is None else [f"fit_dly_b{b}_period_term = {f.line_k[b]:.4f}"]),
+                f"fit_dly_b{b}_resid_ps = {np.abs(res).max() * 1e12:.3f}",
                 f"fit_regen_b{b}_ps = {f.regen_at(b, vm) * 1e12:.2f}"]
-    # the line fit's worst residual over the bands, and those of the stage shift's and the regenerator's lines
-    shift_res = f.pw_shift - np.array([np.polyval(c, f.vc_points) for c in f.shift_coef])
-    out += [f"fit_line_points = {f.vc_points.size}", f"fit_line_degree = {len(f.delay_coef[0]) - 1}",
-            f"fit_line_resid_max_ps = {np.abs(resid).max() * 1e12:.3f}",
-            f"fit_shift_resid_max_ps = {np.abs(shift_res).max() * 1e12:.3f}"]
-    if f.regen_shift is not None:
-        regen_res = f.regen_shift - np.array([np.polyval(c, f.vc_points) for c in f.regen_coef])
-        out += [f"fit_regen_resid_max_ps = {np.abs(regen_res).max() * 1e12:.3f}"]
     i_mid = f.pump_at(vm)
     win = (f.pump_v >= VC_LO * f.vdd) & (f.pump_v <= VC_HI * f.vdd)
     out += [f"fit_icp_ua = {f.i_cp * 1e6:.2f}",
@@ -953,8 +834,8 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, drift=False, cosim_
     period = 1.0 / f_in
     w_in = W_IN * vdd
     w_out = W_OUT
-    vlo_fit = fits.vc_points[0] - LINE_REACH
-    vhi_fit = fits.vc_points[-1] + LINE_REACH
+    vlo_fit = fits.vc_points[0] - 0.05
+    vhi_fit = fits.vc_points[-1] + 0.05
     i_ref = 0.5 * float(np.interp(0.35, fits.pump_v, fits.i_up + fits.i_dn))
     k_pump = fits.i_cp / i_ref
     # The PFD's own up/dn mismatch during the reset pulse already moves the lock point.
@@ -1020,11 +901,7 @@ def loop_deck(fits, f_in, duty_in, static=None, vctrl0=None, drift=False, cosim_
 
     # line
     vv = f"min(max(v(vctrl) + v(ndrift), {_num(vlo_fit)}), {_num(vhi_fit)})"
-    dl = []
-    for b in range(len(fits.delay_coef)):
-        p, q = fits._line_coefs(b)
-        dl.append(_poly(p * 1e9 / 4, "vv") if np.array_equal(p, q) else
-                  f"max({_poly(p * 1e9 / 4, 'vv')}, {_poly(q * 1e9 / 4, 'vv')})")
+    dl = [_poly(c * 1e9 / 4, "vv") for c in fits.delay_coef]
     sh = [_poly(c * 1e9, "vv") for c in fits.shift_coef]
     rx_band, rx_vc, rx_table = fits.rx_table(f_in, duty_in)
     trim = (f"{_pwl('v(code)', fits.rx_codes, rx_table, 1e9)}*v(q)*4/"

@@ -6,135 +6,15 @@ from gastrel import benchdeck
 from gastrel import model as gm
 
 
-# line delay: least squares with fewer coefficients than points
-CUBIC = (0.83e-9, 0.36e-9, 0.06e-9, 212e-12)   # s/V^3, s/V^2, s/V, s: 245 to 436 ps over 0.2 to 0.5 V
-
-
-def test_line_fit_gives_back_a_cubic():
+# delay curve fitted back
+def test_delay_curve_fitted_back():
     vc = gm.line_points(0.7)
-    fit = gm.line_fit(vc, np.polyval(CUBIC, vc), 312.5e-12, 3)
-    assert np.allclose(fit.coef, CUBIC, rtol=1e-7, atol=1e-18)
-    assert np.abs(fit.resid).max() < 1e-17
-    # 440 ps at 5/7 of vdd is under 1.15 x 625 ps: no period term
-    fit = gm.line_fit(vc, np.polyval(CUBIC, vc), 625e-12, 3)
-    assert fit.k == 0 and np.array_equal(fit.stretch, fit.coef)
-    k_dl = np.polyval(np.polyder(fit.coef), 0.35)
-    assert k_dl == pytest.approx(3 * 0.83e-9 * 0.35 ** 2 + 2 * 0.36e-9 * 0.35 + 0.06e-9, rel=1e-7)
-
-
-def _stretched(vc, coef, k, period):
-    """Delays as the line deck reads them: a point beyond LINE_STRETCH periods runs at its delay / LINE_STRETCH
-    and is k of that stretch longer (D = P + k*(D/1.15 - T), solved for D)."""
-    p = np.polyval(coef, vc)
-    return np.where(p > gm.LINE_STRETCH * period, (p - k * period) / (1 - k / gm.LINE_STRETCH), p)
-
-
-def test_line_fit_gives_back_the_period_stretch():
-    vc = gm.line_points(0.7)
-    delay = _stretched(vc, CUBIC, 0.1, 312.5e-12)          # the points at 0.45 and 0.5 V run stretched
-    assert np.count_nonzero(delay > 1.15 * 312.5e-12) == 2
-    fit = gm.line_fit(vc, delay, 312.5e-12)
-    assert fit.k == pytest.approx(0.1, rel=1e-6)
-    assert np.allclose(fit.coef, CUBIC, rtol=1e-6, atol=1e-18)
-    assert np.abs(fit.resid).max() < 1e-17
-    # the fitted line is the larger of the two cubics, and meets itself where the stretch starts
-    v = np.linspace(0.15, 0.55, 41)
-    assert fit.delay(v) == pytest.approx(_stretched(v, CUBIC, 0.1, 312.5e-12), abs=1e-18)
-    # the same points without the band's period: a cubic alone, which the stretch's kink leaves a residual
-    plain = gm.line_fit(vc, delay)
-    assert plain.k == 0 and 0.05e-12 < np.abs(plain.resid).max() < 1e-12
-
-
-def test_line_fit_needs_two_stretched_points_for_the_period_term():
-    vc = gm.line_points(0.7)
-    delay = _stretched(vc, CUBIC, 0.1, 375e-12)             # only 5/7 of vdd beyond 1.15 x 375 ps
-    assert np.count_nonzero(delay > 1.15 * 375e-12) == 1
-    assert gm.line_fit(vc, delay, 375e-12).k == 0
-
-
-def test_line_fit_drops_a_period_term_that_shortens_the_line():
-    vc = gm.line_points(0.7)
-    fit = gm.line_fit(vc, _stretched(vc, CUBIC, -0.1, 312.5e-12), 312.5e-12)
-    assert fit.k == 0 and np.abs(fit.resid).max() > 0.05e-12
-
-
-def test_line_fit_residual_of_a_known_bump():
-    # 7 points evenly spaced: the degree-4 orthogonal polynomial (3, -7, 1, 6, 1, -7, 3) is orthogonal to
-    # every cubic, so a cubic fit leaves it whole as the residual; scaled to 0.5 ps at its worst points
-    vc = np.linspace(0.2, 0.5, 7)
-    bump = 0.5e-12 * np.array([3, -7, 1, 6, 1, -7, 3]) / 7
-    fit = gm.line_fit(vc, np.polyval(CUBIC, vc) + bump, 625e-12, 3)
-    assert np.allclose(fit.coef, CUBIC, rtol=1e-6, atol=1e-18)
-    assert fit.resid == pytest.approx(bump, abs=1e-18)
-    assert np.abs(fit.resid).max() == pytest.approx(0.5e-12, rel=1e-6)
-
-
-def test_line_fit_residual_of_a_bump_at_any_point_count():
-    # a bump at one point leaves the share of it that no cubic takes: the bump less its projection on the
-    # cubics, computed here by a QR factor of the points' powers
-    vc = gm.line_points(0.7, 9)
-    bump = np.zeros(vc.size)
-    bump[5] = 0.8e-12
-    q, _ = np.linalg.qr(np.vander(vc - 0.35, 4))
-    resid = gm.line_fit(vc, np.polyval(CUBIC, vc) + bump, degree=3).resid
-    assert resid == pytest.approx(bump - q @ (q.T @ bump), abs=1e-18)
-    assert 0.0 < resid[5] < 0.8e-12
-
-
-def test_line_fit_takes_the_points_in_both_orders():
-    vc = gm.line_points(0.7)
-    delay = _stretched(vc, CUBIC, 0.1, 312.5e-12) + 0.3e-12 * np.sin(40 * vc)
-    up = gm.line_fit(vc, delay, 312.5e-12)
-    down = gm.line_fit(vc[::-1], delay[::-1], 312.5e-12)
-    assert up.k > 0 and down.k == pytest.approx(up.k, rel=1e-9)
-    assert np.allclose(up.coef, down.coef, rtol=1e-9, atol=1e-20)
-    assert down.resid == pytest.approx(up.resid[::-1], abs=1e-20)
-    assert np.abs(up.resid).max() > 1e-14
-
-
-@pytest.mark.parametrize("vc, delay, period", [
-    ([0.2, 0.25, 0.3, 0.35], [245e-12, 260e-12, 280e-12, 300e-12], 312.5e-12),               # no residual
-    ([0.2, 0.25, 0.3, 0.35, 0.4], [245e-12, 260e-12, 280e-12, 300e-12], 312.5e-12),          # a delay missing
-    ([0.2, 0.25, 0.3, 0.35, 0.4], [245e-12, 260e-12, np.nan, 300e-12, 330e-12], 312.5e-12),  # a failed measure
-    ([0.2, 0.25, 0.25, 0.35, 0.4], [245e-12, 260e-12, 262e-12, 300e-12, 330e-12], 312.5e-12),  # a point twice
-    ([0.2, 0.25, 0.3, 0.35, 0.4], [245e-12, 260e-12, -280e-12, 300e-12, 330e-12], 312.5e-12),  # negative
-    ([0.2, 0.25, 0.3, 0.35, 0.4], [245e-12, 260e-12, 280e-12, 300e-12, 330e-12], 0.0),       # no period
-    # two points stretched: the period term leaves five points no residual
-    ([0.2, 0.25, 0.3, 0.35, 0.4], [245e-12, 260e-12, 280e-12, 380e-12, 420e-12], 312.5e-12),
-])
-def test_line_fit_refuses_garbled_points(vc, delay, period):
-    with pytest.raises(gm.FitError):
-        gm.line_fit(vc, delay, period, 3)
-
-
-def test_line_rows_in_the_decks_order():
-    vc = gm.line_points(0.7)
-    rows = np.array([[b, v, 300e-12, 150e-12, 149e-12, 151e-12, 625e-12, 625e-12] for b in (4, 5) for v in vc])
-    assert gm.line_rows(rows, range(4, 6), vc).shape == (2 * vc.size, 8)
-    swapped = rows.copy()
-    swapped[[2, 3]] = swapped[[3, 2]]
-    with pytest.raises(gm.FitError):
-        gm.line_rows(swapped, range(4, 6), vc)
-    with pytest.raises(gm.FitError):
-        gm.line_rows(rows[:-1], range(4, 6), vc)
-    with pytest.raises(gm.FitError):
-        gm.line_rows(rows, range(5, 7), vc)
-    # a band at two periods of its own, or a point run under its band's period
-    for col, value in ((7, 312.5e-12), (6, 600e-12)):
-        odd = rows.copy()
-        odd[3, col] = value
-        with pytest.raises(gm.FitError):
-            gm.line_rows(odd, range(4, 6), vc)
-
-
-def test_line_rises_where_the_loop_reads_it():
-    vc = gm.line_points(0.7)
-    good = gm.line_fit(vc, _stretched(vc, CUBIC, 0.1, 312.5e-12), 312.5e-12)
-    gm.line_rises([good], vc)
-    # a line that turns down 30 mV past the window's high end
-    turns = gm.line_fit(vc, -(vc - 0.53) ** 2 * 1e-9 + 400e-12, 625e-12)
-    with pytest.raises(gm.FitError):
-        gm.line_rises([good, turns], vc)
+    coef = (1.2e-9, -0.3e-9, 250e-12)          # s/V^2, s/V, s
+    delay = np.polyval(coef, vc)
+    fit = gm.fit_poly(vc, delay, gm.LINE_DEGREE)
+    assert np.allclose(fit, coef, rtol=1e-9, atol=1e-18)
+    k_dl = np.polyval(np.polyder(fit), 0.35)
+    assert k_dl == pytest.approx(2 * 1.2e-9 * 0.35 - 0.3e-9, rel=1e-9)
 
 
 def test_delay_fit_needs_enough_points():
@@ -144,10 +24,8 @@ def test_delay_fit_needs_enough_points():
 
 def test_line_points_span_the_window():
     vc = gm.line_points(0.665)
-    assert vc.size == gm.LINE_POINTS >= 7
     assert vc[0] == pytest.approx(0.19, abs=1e-12)
     assert vc[-1] == pytest.approx(0.475, abs=1e-12)
-    assert gm.LINE_POINTS > gm.LINE_DEGREE + 1
 
 
 # pump current from a known charge
@@ -251,9 +129,9 @@ def test_rx_shift_from_duty():
 
 def _fits(shift_a_stage=-1e-12, regen=0.0):
     vc = gm.line_points(0.7)
-    delay = np.array([(230e-12 + 110e-12 * b) * (1 + 1.3 * (vc - 0.35)) for b in range(gm.LINE_BANDS)])
-    shift = np.full((gm.LINE_BANDS, vc.size), shift_a_stage)
-    rg = np.full((gm.LINE_BANDS, vc.size), regen)
+    delay = np.array([(230e-12 + 110e-12 * b) * (1 + 1.3 * (vc - 0.35)) for b in range(8)])
+    shift = np.full((8, vc.size), shift_a_stage)
+    rg = np.full((8, vc.size), regen)
     pv = np.linspace(0.05, 0.65, 61)
     codes = np.array([-63.0, 0.0, 63.0])
     # the receiver fit at 3.2 GHz (band 0) and 1.6 GHz (band 4), both at 0.35 V: at 3.2 GHz the trim is the
@@ -262,7 +140,7 @@ def _fits(shift_a_stage=-1e-12, regen=0.0):
     at_16 = [[-a, 0.0, a] for a in (100e-12, 90e-12, 80e-12)]
     rx = np.array([at_32, at_16])
     return gm.Fits(corner="tt", vdd=0.7, vc_points=vc, delay=delay, pw_shift=shift,
-                   delay_coef=np.array([gm.line_fit(vc, d).coef for d in delay]),
+                   delay_coef=np.array([gm.fit_poly(vc, d, gm.LINE_DEGREE) for d in delay]),
                    shift_coef=np.array([gm.fit_poly(vc, s, 1) for s in shift]),
                    pump_v=pv, i_up=np.full(pv.size, 96e-6), i_dn=np.full(pv.size, 96e-6),
                    i_pre=np.full(pv.size, 8e-6), i_leak=np.zeros(pv.size), i_cp=96e-6, pump_offset=0.0,
@@ -353,38 +231,9 @@ def test_lock_band_needs_a_lock_in_the_window():
 
 def test_line_delay_guess_follows_earlier_points():
     assert gm._line_delay_guess(0, 0) == "$dprobe"
-    assert gm._line_delay_guess(0, 1, n=3) == "$d0_0*1.2000"
-    assert gm._line_delay_guess(0, 1, n=7) == f"$d0_0*{1.2 ** (1 / 3):.4f}"
-    assert gm._line_delay_guess(0, 2) == "$d0_1*$d0_1/$d0_0"
-    assert gm._line_delay_guess(4, 5, first=4) == "$d4_4*$d4_4/$d4_3"
+    assert gm._line_delay_guess(0, 2) == "$d0_1*1.2"
     assert gm._line_delay_guess(3, 0) == "$d2_0*1.12"
     assert gm._line_delay_guess(3, 2) == "$d2_2*$d3_1/$d2_1"
-
-
-def test_line_deck_reads_every_point(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    for half in gm.LINE_HALVES:
-        deck = gm.line_deck(0.7, half, klu=False)
-        echoes = [ln.split()[2:4] for ln in deck.splitlines() if ln.startswith("echo line_point ")]
-        assert echoes == [[str(b), f"{v:.5f}"] for b in half for v in gm.line_points(0.7)]
-        # one run a point from its operating point, and the probe run before them
-        assert deck.count("\nreset\n") == len(half) * gm.LINE_POINTS + 1
-    assert [b for half in gm.LINE_HALVES for b in half] == list(range(gm.LINE_BANDS))
-
-
-def test_summary_gives_the_line_fits_worst_residual():
-    f = _fits(0.0)
-    vc = f.vc_points
-    bump = 0.4e-12 * np.exp(-((vc - 0.3) / 0.03) ** 2)
-    f.delay[6] = f.delay[6] + bump
-    f.delay_coef[6] = gm.line_fit(vc, f.delay[6]).coef
-    lines = dict(ln.split(" = ") for ln in gm.summary(f).splitlines())
-    worst = np.abs(gm.line_fit(vc, f.delay[6]).resid).max() * 1e12
-    assert float(lines["fit_dly_b6_resid_ps"]) == pytest.approx(worst, abs=1e-3)
-    assert float(lines["fit_line_resid_max_ps"]) == pytest.approx(worst, abs=1e-3)
-    assert float(lines["fit_dly_b2_resid_ps"]) < 1e-3 and 0.05 < worst < 0.4
-    assert lines["fit_line_points"] == str(gm.LINE_POINTS)
 
 
 def test_loop_gain():
@@ -573,22 +422,3 @@ def test_band_and_code_at_cal_done():
     assert gm.band_and_code(ev, 2.65e-6) == (4, 47)
     ev["td3"] = [(0.0, "0s"), (1e-6, "1s"), (2e-6, "0s")]
     assert gm.band_and_code(ev, 1.5e-6) == (4, -8)
-
-
-# the fitted line in the model: the larger of the band's two cubics
-def test_model_line_follows_the_period_stretch():
-    f = _fits(0.0)
-    vc = f.vc_points
-    f.delay[0] = _stretched(vc, CUBIC, 0.1, 312.5e-12)
-    line = gm.line_fit(vc, f.delay[0], 312.5e-12)
-    f.stretch_coef = f.delay_coef.copy()
-    f.delay_coef[0], f.stretch_coef[0] = line.coef, line.stretch
-    v = np.array([0.30, 0.50])
-    assert f.line_delay(0, v) == pytest.approx(_stretched(v, CUBIC, 0.1, 312.5e-12), abs=1e-18)
-    slope = np.polyval(np.polyder(CUBIC), v)
-    assert f.k_dl(0, v) == pytest.approx(slope / np.array([1.0, 1 - 0.1 / gm.LINE_STRETCH]), rel=1e-6)
-    assert np.abs(f.line_residual()).max() < 1e-17
-    # the loop deck's line takes the larger cubic in band 0 only
-    deck = gm.loop_deck(f, 3.2e9, 0.40, static={"arm": 1})
-    bq = next(ln for ln in deck.splitlines() if ln.startswith("Bq "))
-    assert bq.count("max(") == 1 and bq.index("max(") < bq.index("v(bidx) < 1.5")

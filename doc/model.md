@@ -30,7 +30,7 @@ three corners.
 
 | deck | what it runs | fit |
 |---|---|---|
-| line | `dline` with its real bias and every tap loaded as in the loop (d4 into a whole regenerator and its flip-flop load), 8 bands at 7 vctrl points each, evenly from 2/7 to 5/7 of vdd, clocked at the period of the input that locks in the band (312.5 ps where the delay at 2/7 of vdd is under 375 ps, else 625 ps) and at delay / 1.15 where the points before it put the delay beyond 1.15 periods, a run a point from its operating point, read on the third pulse, 2 ps step | S1–S4 delay D(band, vctrl) per band by least squares, a cubic in vctrl with a term in the stretched period (below); pulse-width change a stage ε(band, vctrl) and the regenerator's ρ(band, vctrl) as straight lines |
+| line | `dline` with its real bias and every tap loaded as in the loop (d4 into a whole regenerator and its flip-flop load), 8 bands at vctrl = 2/7, 1/2 and 5/7 of vdd, clocked at the period of the input that locks in the band (312.5 ps where the delay at 2/7 of vdd is under 375 ps, else 625 ps), a run a point from its operating point, read on the third pulse, 2 ps step | S1–S4 delay D(band, vctrl) as a quadratic per band; pulse-width change a stage ε(band, vctrl) and the regenerator's ρ(band, vctrl) as straight lines |
 | pump | `pfd` + `cp` into 500 fF·cscale: static up, dn and preset currents and the idle leakage over vctrl (DC), charge per cycle at fb offsets of −10 and +10 ps (3.2 GHz) | tables over vctrl; I_CP = −dQ/dt_off and the zero-charge offset t₀ from a straight line; the reset pulse |
 | rx | `rx` on the line's bias driving S0, at 3.2 and 1.6 GHz, one deck each, at the band and vctrl where the fitted line delays one period (the shortest band that locks between the search thresholds, as the band search keeps it); in one transient, 40, 50 and 60 % input, 9 trim codes at each, each code held two periods and read on the ckr and d0 pulses that start in its second; step cap 2.5 ps at 3.2 GHz and 3 ps at 1.6 GHz | d0's high-time change Δt(code, input duty) at each frequency (the receiver and S0) |
 | dd | `dd` on four-phase clocks through regenerators into their flip-flop loads, bisection of the input duty in one transient, chop 0 and 1, each trial decided on a clk edge 2.5 ns after its duty was set and after a decision of 1 | the duty at which `dd_out` turns, per chop |
@@ -41,83 +41,9 @@ the second decision of a run of its own does, and where a trial read 0 the next 
 first. The threshold the fit gives is the one after a decision of 1.
 
 The fits are printed as `fit_...` lines: delay at the window ends, K_DL and the loop gain g per band,
-the line fit's worst residual and its period term per band, the worst residual over the bands
-(`fit_line_resid_max_ps`, row `model_line_residual`), pump currents, offset, leakage, the regenerator's
-pulse-width change, the receiver's band and vctrl at each frequency with d0's duty at code 0 and its range
-each way and ckr's duty at code 0, at each input duty, and the detector's thresholds.
-
-## The line's fit
-
-The line's deck reads each band at `LINE_POINTS` = 7 points of vctrl, and the fit gives each band's delay
-by least squares with fewer coefficients than points. Its worst residual, the measured delay less the
-fitted one at any point of any band, is therefore a figure of the fit, which row `model_line_residual`
-holds to 1 ps at every corner. The fit takes the number of bands from `LINE_BANDS` and the number of
-points from `LINE_POINTS`, and the deck's halves split the bands in two.
-
-The delay is a cubic in vctrl with one more term. The deck runs a point at delay / 1.15 where the points
-before it put the delay beyond 1.15 periods, and a longer period lengthens the line's delay. The measured
-curve therefore bends where the stretch begins, and no polynomial follows the bend. Where two or more of a
-band's points lie beyond 1.15 periods, the fit adds a term in the stretched period:
-
-D = P(vctrl) + k·max(0, D/1.15 − T_band)
-
-P is a cubic, k the delay gained per second of stretched period, and T_band the band's own clock period
-(the deck prints it beside each point). Solved for D, the fitted line is the larger of two cubics, P and
-(P − k·T_band)/(1 − k/1.15), which meet where P = 1.15·T_band, and the loop's delay cells evaluate it so.
-A band with one point beyond 1.15 periods or none, or whose k comes out negative or over 0.5, is fitted by
-the cubic alone. The fit stops when a band's fitted delay does not rise over the whole range the loop
-reads it at, from 50 mV below the first point to 50 mV above the last.
-
-The table gives each form's worst residual in each band, every form fitted to the same seven points a band
-from one `make model CORNER=tt` run of the working tree (`GASTREL_JOBS=2`, schematic block decks, model):
-
-| band | quadratic (ps) | cubic (ps) | quartic (ps) | cubic and period term (ps) | k |
-|---|---|---|---|---|---|
-| 0 | 1.739 | 0.457 | 0.273 | 0.282 | 0.105 |
-| 1 | 2.020 | 0.679 | 0.448 | 0.292 | 0.099 |
-| 2 | 1.527 | 0.463 | 0.173 | 0.384 | 0.085 |
-| 3 | 1.399 | 0.238 | 0.243 | 0.230 | 0.085 |
-| 4 | 1.467 | 0.448 | 0.138 | 0.448 | none |
-| 5 | 2.098 | 0.316 | 0.114 | 0.316 | none |
-| 6 | 2.732 | 0.440 | 0.365 | 0.133 | 0.068 |
-| 7 | 3.772 | 0.977 | 0.962 | 0.199 | 0.082 |
-
-The quadratic of the three-point fit before it misses by up to 3.8 ps. A quartic barely improves on the
-cubic in bands 6 and 7, whose worst points lie where the stretch begins. The period term takes the bend,
-and the worst residual over the bands falls from 0.977 ps to 0.448 ps.
-
-Between the points the fit holds about as well as at them. The line's decks run alone at 13 points a band
-(every 25 mV, tt, working tree, schematic) read the six points between the fit's seven within 0.53 ps of
-the fitted line in every band, where the cubic alone missed them by up to 1.22 ps (band 7). At the seven
-common points the two runs agreed within 0.35 ps, since a point's period follows the guesses of the points
-before it.
-
-The fit also improves the line's slope at mid-window. The three-point quadratic's slope at vdd/2 equals
-the secant over the window, which overstates K_DL where the delay curves up. Against bench `model` at tt on
-commit 9d4153a, K_DL at vdd/2 fell by 3 to 10 % (band 1 from 763.3 to 686.3 ps/V, band 7 from 1410.6 to
-1312.7 ps/V), and the model's loop gain with it (`model_g_max` 0.286 to 0.266, `model_g_min` 0.131 to 0.126).
-
-The stage shift ε and the regenerator's ρ stay straight lines. At seven points their worst residuals are
-0.234 ps and 0.084 ps (`fit_shift_resid_max_ps`, `fit_regen_resid_max_ps`, same run).
-
-The points of a band take their run length and period from the points before it. In the first band of each
-half, the second point's delay is guessed at 1.2 times the first's over half the window (1.063 a step at
-seven points), and each later point's at the ratio of the two before it. The three-point deck guessed its
-last point at 1.2 times the middle one, 14 % short in band 0 at tt, so that point ran at 326.9 ps, 1.34
-periods, where the deck's rule sets 1.15. It read 439.06 ps and a stage shift of −3.82 ps, where at
-382.9 ps (1.16 periods) the same point reads 445.21 ps and −1.10 ps. Between bench `model` at tt on
-commit 9d4153a and the run above (both `GASTREL_JOBS=2`, model), band 0's stage shift at vdd/2 moved
-from −1.518 to −0.305 % of the stage's delay, nearer the delay-line bench's worst of 0.019 % of T at tt
-(whole sign-off run of ca9a7b6, schematic). With it the model's 3.2 GHz trim code at tt moved from −49 to
-−53, and its duty error there from 1.490 to 0.813 % (`c32_duty_err_run_pct`, model). The transistor loop
-(bench `loop`) starts from that code and was not run on this fit.
-
-The seven points cost the fit about 160 CPU seconds a corner, and benches `model` and `loop` each fit at
-every corner. The fit of commit 9d4153a and the fit of the working tree, run alone side by side at tt on the
-header and cells of a bench `model` run (`GASTREL_JOBS=1` each, schematic block decks), took 382.6 and
-542.0 CPU seconds, and their two line decks 172.1 and 353.1 s of wall time. With the decks at once, as in
-the whole sign-off, the fit's wall time is that of its longest deck, the line's second half, which took 98.5
-and 185.1 s in those runs.
+pump currents, offset, leakage, the regenerator's pulse-width change, the receiver's band and vctrl at
+each frequency with d0's duty at code 0 and its range each way and ckr's duty at code 0, at each input duty,
+and the detector's thresholds.
 
 ## The receiver's fit
 
