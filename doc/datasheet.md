@@ -117,7 +117,11 @@ stop on whole pulses.
 
 **Reset.** While `rst_n` is low every output of the logic except `pready` is 0, so the outputs are off. After you release
 it, the logic starts calibration by itself. `vc_preset` rises at the 6th `lclk` with band 0, and `arm` rises
-at the 15th.
+at the 15th. Hold `rst_n` low for at least 8 µs after `vdd` is within its range. The band search judges
+`vctrl` against the window monitor's thresholds, which come from a 7 MΩ ladder with 200 fF on each tap.
+The ladder's slowest time constant is 0.85 µs, and 1.13 µs with its resistors 20 % and its capacitors 10 %
+above nominal (worked out from the `vmon` netlist, no run). After 8 µs, seven of those, every threshold is
+within 0.1 % of its final value.
 
 **Calibration.** The band search starts at band 0, the shortest delay, and moves only to longer bands, so the
 line cannot lock at two periods. A band is kept when the loop locks with `vctrl` between the search
@@ -166,9 +170,9 @@ whose verdict was SIGNOFF OPEN. The main figures of that run are these.
 | quantity | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | lock range of the line, lowest / highest frequency | ≤ 1.6 / ≥ 3.2 GHz | 1.21 / 3.80 | 1.08 / 3.25 | 1.45 / 4.46 | schematic |
-| static phase error, 3.2 GHz | ≤ 5 ps | 0.90 | 1.51 | 1.43 | schematic |
-| worst output duty error, 3.2 GHz, 40 % input | ≤ 1.5 % | 0.19 | 0.66 | 0.47 | schematic |
-| worst output duty error, 1.6 GHz, 60 % input | ≤ 1.5 % | 1.13 | 0.48 | 1.28 | schematic |
+| static phase error, 3.2 GHz, nominal devices | ≤ 5 ps | 0.90 | 1.51 | 1.43 | schematic |
+| worst output duty error, 3.2 GHz, 40 % input, nominal devices | ≤ 1.5 % | 0.19 | 0.66 | 0.47 | schematic |
+| worst output duty error, 1.6 GHz, 60 % input, nominal devices | ≤ 1.5 % | 1.13 | 0.48 | 1.28 | schematic |
 | quadrature error, 10 mismatch seeds | ≤ 1.5 % of T | 5.03 | 3.31 | 6.25 | schematic |
 | added random jitter, 1.6 GHz | ≤ 0.8 ps rms | | 0.797 | | schematic estimate |
 | bad pulses for a 5 fC strike on any regenerator node | 0 | 0 | 0 | 0 | schematic |
@@ -186,15 +190,16 @@ transient. The noise guide says how it is made and how far it moves with the kic
 
 ## What is not met
 
-These rows are open in the whole sign-off run of ca9a7b6. The sign-off lists each of them
+These rows are open in the whole sign-off run of ca9a7b6, or in the run that a row names. The sign-off lists each of them
 with its reason, and only SIGNOFF PASS signs the part off.
 
 | row | figure | why |
 |---|---|---|
 | quadrature (≤ 1.5 % of T) | 5.03 / 3.31 / 6.25 % at tt / ss / ff | The threshold offsets of the line stages' starved feet set most of the spread (81 % of a stage's variance). Larger stages reach 1.76 % at tt but take the part over 4 mW, so the line needs a stage whose edge no starved foot sets. |
+| output duty and static phase error with threshold mismatch | an output's duty up to 5.355 % from the four outputs' mean under the fixed mismatch seeds (`quad`, tt, seed 3, 1.6 GHz, whole sign-off run of 1038b58, schematic), and a static phase error that can exceed 5 ps (closed loop on transistors with threshold mismatch, tt, 3.2 GHz, 40 % input, calibrated by the DCC search) | The receiver's trim corrects only the outputs' mean duty, so each output's duty is set by its own line stages and regenerator. |
 | window samplers' flags and their early and late side | flags wrong at ss and ff, window 28.5 ps at ss and 8.5 ps at ff against 8.4 to 10.3 ps | The samplers set their window through a trim capacitor against a clock edge, so it follows the devices' speed instead of the period. They are redesigned with the line's next cut. |
 | strike edge shift (stretch, ≤ 15 ps) | 15.87 ps at ss | A strike that raises the recombiner's node n5 as rclk rises moves that edge. The recombiner is not resized, since every bench with a regenerator and the jitter estimate would move. |
-| line range with every wire load doubled and at the temperature crossings | 2.94 GHz at tt and 2.48 GHz at ss with doubled loads, 2.93 GHz at ss −40 °C, 1.80 GHz at ff 125 °C 0.665 V | The stage current spreads about 3 times over these cases, beyond what eight bands cover. |
+| line range with every wire load doubled and at the temperature crossings | 2.94 GHz at tt and 2.48 GHz at ss with doubled loads, 2.93 GHz at ss −40 °C, 1.80 GHz at ff 125 °C 0.665 V | The low end is missed at ff 125 °C with 0.735 V as well, where band 7 is faster than at 0.665 V. The stage current spreads about 3 times over these cases, beyond what eight bands cover. |
 | receiver trim and line with the passives at the opposite spread | trim step 0.74 % at ss −40 °C, line duty shift 0.40 % a stage | The bias's reference current moves about as 1/R² of its resistor, and the trim gain spreads about 2 times with temperature and passives. |
 | enable with every wire load doubled, and at ff with slow passives | runts and missing periods at ss and ff | The bench holds the lock point and trim code of the nominal loads, so the outputs' duty drifts along the line. A copy of the bench at the code that the loads need passes. |
 | model and loop with every wire load doubled | no figure at tt | The model's fit bisects the detector's threshold at the source's duty, and the doubled loads move it to the edge of that span. The fit should bisect the duty at the detector's inputs. |

@@ -86,6 +86,10 @@ edges from the release, `vc_preset` rises at the 6th with band 0 and `cg` = 0 an
 `arm` rises at the 15th and `rx_on` at the 16th. Every other output keeps its reset value through the
 24th and beyond, while the band settles.
 
+Hold `rst_n` low for at least 8 µs after `vdd` is within its range, so that the window monitor's thresholds
+have settled before the band search judges `vc_lo`, `vs_lo`, `vs_hi` and `vc_hi`. The datasheet's Reset
+paragraph gives the ladder's time constants behind this figure.
+
 ## Calibration
 
 Calibration starts by itself when `rst_n` is released, and again on a `start` command, after loss of

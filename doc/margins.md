@@ -93,6 +93,8 @@ receiver's bench (`rx`) ran at the passives' cases and at ss −40 °C, not at f
 - **The line misses the lock range at both temperature crossings** (`dline`). At ff 125 °C 0.665 V band 7
   reaches down to 1.795 GHz, not 1.6 (`lock_range_low`); at ss −40 °C band 0 reaches 2.925 GHz, not 3.2
   (`lock_range_high`). The stage's current spreads about 3× between them, more than the eight bands cover.
+  The low end is missed at ff 125 °C with 0.735 V as well, where band 7 is faster than at 0.665 V. `make
+  crossings` takes the hot case at 0.665 V only, so this guide gives no figure at 0.735 V.
   Every other row of the line holds at both (ff 125 °C, then ss −40 °C): overlap 64.6 and 74.0 %, tuning 14.7
   and 24.1 %, duty shift 0.053 and 0.021 % a stage, g 0.150–0.285 and 0.115–0.271 at vdd/2; the steepest slope
   between the search thresholds gives g 0.372 and 0.361, over the 0.35 budget, as at ff (0.389).
