@@ -196,7 +196,7 @@ with its reason, and only SIGNOFF PASS signs the part off.
 | row | figure | why |
 |---|---|---|
 | quadrature (≤ 1.5 % of T) | 5.03 / 3.31 / 6.25 % at tt / ss / ff | The threshold offsets of the line stages' starved feet set most of the spread (81 % of a stage's variance). Larger stages reach 1.76 % at tt but take the part over 4 mW, so the line needs a stage whose edge no starved foot sets. |
-| output duty and static phase error with threshold mismatch | an output's duty up to 5.355 % from the four outputs' mean under the fixed mismatch seeds (`quad`, tt, seed 3, 1.6 GHz, whole sign-off run of 1038b58, schematic), and a static phase error that can exceed 5 ps (closed loop on transistors with threshold mismatch, tt, 3.2 GHz, 40 % input, calibrated by the DCC search) | The receiver's trim corrects only the outputs' mean duty, so each output's duty is set by its own line stages and regenerator. |
+| output duty and static phase error with threshold mismatch | an output's duty up to 5.355 % from the four outputs' mean under the fixed mismatch seeds (`quad`, tt, seed 3, 1.6 GHz, whole sign-off run of 1038b58, schematic), and a static phase error that can exceed 5 ps (seen in a closed loop on transistors with threshold mismatch, tt, 3.2 GHz, 40 % input, calibrated by the DCC search, which is not a run of this repository's benches) | The receiver's trim corrects only the outputs' mean duty, so each output's duty is set by its own line stages and regenerator. |
 | window samplers' flags and their early and late side | flags wrong at ss and ff, window 28.5 ps at ss and 8.5 ps at ff against 8.4 to 10.3 ps | The samplers set their window through a trim capacitor against a clock edge, so it follows the devices' speed instead of the period. They are redesigned with the line's next cut. |
 | strike edge shift (stretch, ≤ 15 ps) | 15.87 ps at ss | A strike that raises the recombiner's node n5 as rclk rises moves that edge. The recombiner is not resized, since every bench with a regenerator and the jitter estimate would move. |
 | line range with every wire load doubled and at the temperature crossings | 2.94 GHz at tt and 2.48 GHz at ss with doubled loads, 2.93 GHz at ss −40 °C, 1.80 GHz at ff 125 °C 0.665 V | The low end is missed at ff 125 °C with 0.735 V as well, where band 7 is faster than at 0.665 V. The stage current spreads about 3 times over these cases, beyond what eight bands cover. |
